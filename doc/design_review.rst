@@ -1,0 +1,109 @@
+Design review findings
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown by a
+failing case worked through the plan's own numbers, and the plan was fixed before any block was designed. A second
+reading of the plan and the specification added the cases R1 to R3. The column "state" says whether the fix and the
+test or run that covers it exist in this repository (built) or not yet (pending, with its row in ``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+     - state
+   * - DR1
+     - The logic clock came from the strobe path, so power-down of the strobe receiver's bias stopped the sequencer
+       that had to release it. A coarse code change during the search could also send a runt pulse into the word
+       clock divider.
+     - serious
+     - The logic runs on the free-running controller clock with an asynchronous FIFO. The strobe path has its own
+       always-on bias. The coarse mux of dline is thermometer-coded and its code is latched on the delayed strobe's
+       low phase.
+     - The ``dline`` deck steps every code both ways and counts word clock edges missed or doubled (row
+       ``strobe_glitch``). The logic-bench case with the word clock stopped during power-down is pending.
+     - dline built, logic pending
+   * - DR2
+     - A failed training still passed the training-time rows, because the time-out came before the budget.
+     - serious
+     - Time-outs lie above the budgets, and the model bench exits non-zero on the fail status, a time-out or a
+       fall-back.
+     - Logic-bench case where calibration cannot succeed, and a model test with a dead channel.
+     - pending
+   * - DR3
+     - The DFE loop was budgeted at a 60 mV slicer input. At 20 mV the loop took 710 ps against 625 ps.
+     - serious
+     - Loop budgeted at 30 mV (215 ps at ss), slicer designed for 265 ps at 20 mV with an 8/0.25 um input pair, its
+       load counted on the summing node, VREF at the pad's DC mid-level.
+     - ``dfe`` deck at 30 mV at the slicer (rows ``dfe_settle`` and ``dfe_settle_mismatch``).
+     - built
+   * - DR4
+     - The strobe search assumed one passing window, so centring from first to last pass landed near an edge at
+       ss, and at ff a window straddling code 0 left two fragments.
+     - serious
+     - The search measures codes per UI from two edges of the same kind, folds passes modulo one UI and centres
+       the whole window nearest mid-range. dline has a range well above one UI at ff.
+     - Logic-bench cases on the model's ss and ff delay tables.
+     - dline built, logic pending
+   * - DR5
+     - The energy figure counted the aggressors, about 13.5 pJ/bit each.
+     - serious
+     - Aggressors and strobe drivers draw from their own bench supplies, which the figure leaves out.
+     - Tests of the energy measurement: a known-answer waveform, and the lane at tt with aggressors quiet and
+       switching within 1 pJ/bit of each other.
+     - built
+   * - DR6
+     - A tap DAC used as the monitor reference could not reach the data level, so the LMS error sign stayed +1.
+     - serious
+     - A separate PMOS reference DAC with 127 units and a sign.
+     - The model prints the trained level code at each corner and fails at either end of the range.
+     - pending
+   * - DR7
+     - Split tap DAC units joined outp and outn through triode switches, so steps doubled above code 40 at ss.
+     - serious
+     - Each unit is two half-current sources with their own switches. The summing node stays at about 1.15 V or
+       more at ss.
+     - ``tapdac`` deck at every code with the summer inputs balanced and at +300 mV and -300 mV (rows
+       ``tap_range``, ``tap_step``, ``tap_monotonic`` and their mismatch rows). The monitor summer's gain deck is
+       pending.
+     - tapdac built, monitor pending
+   * - DR8
+     - The codes found on the model did not carry over to the transistors, because the model had no strobe path
+       and no txmux.
+     - serious
+     - The model reads the strobe delay for every code and the pulse response from the txmux input, both from
+       transistor runs at that corner.
+     - The lane prints ``sample_offset_ps``. The model is pending.
+     - lane built, model pending
+   * - DR9
+     - The resistor spread of the kit (-17% to +19%) rules out a +/-10% driver and termination without trim.
+     - minor
+     - The targets hold at tt and follow the kit's spread at the corners.
+     - The lane at ss and ff runs with the corner's real driver and termination.
+     - built
+   * - R1
+     - At ff a delay range of 950 ps holds no whole 440 ps passing window for about 18% of strobe skews, so cold
+       training can fail.
+     - serious
+     - dline is designed for a range of at least two UI at ff.
+     - ``dline`` deck (row ``strobe_range``). A model sweep of the strobe skew over one UI at ff is pending.
+     - dline built, model pending
+   * - R2
+     - The strobe code is changed on the controller clock and latched in every low phase of the delayed strobe,
+       so a 63 to 64 step can be captured part way and hold a wrong code for a cycle.
+     - serious
+     - Capture the code only on an update signal synchronised to the strobe, sent once the bus is stable.
+     - A ``dline`` deck case with skewed code bits at varied phase against the strobe.
+     - pending
+   * - R3
+     - No bench checks the transistor monitor path, so a swapped reference DAC output or a monitor slicer on the
+       wrong clock phase passes every lane row.
+     - serious
+     - The lane compares the monitor's words with those expected at zero reference and at references beyond both
+       data levels, and adds any mismatch to the error count.
+     - ``lane`` bench with the monitor path.
+     - pending

@@ -1,0 +1,633 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+import energy
+import eye
+import prbs
+import raw
+
+ROOT = Path(__file__).resolve().parents[1]
+COMPOSITES = ["cells/tx.spice", "cells/rx_dq.spice", "cells/rx_dqs.spice", "cells/deser.spice", "cells/lane.spice"]
+CHANNEL = "channel/channel.spice"
+
+UI = 625e-12
+PERIOD = 2 * UI
+CLOCK_START = 0.5e-9
+START = CLOCK_START + 3 * PERIOD
+STEP = 5e-12
+LANE_STEP = 10e-12
+EDGE = 30e-12
+SOURCE_OHMS = 50
+IREF = 50e-6
+TAP_BITS = 6
+STROBE_BITS = 7
+
+# lane run, counted in bits from START
+RESET_BITS = 2
+SETTLE_BITS = 16
+FIRST_WORD_BITS = 24
+TAIL_BITS = 4
+WORD_BITS = 8
+AGGRESSOR_SHIFTS = (42, 85)
+
+# pulse response, in bits: an isolated one, then a run of ones
+PULSE_ISOLATED = 6
+PULSE_RUN = 12
+PULSE_RUN_LENGTH = 6
+PULSE_SPAN = 22
+
+# strobe table: dline loads a new code only after a whole high phase without change, so each code is held
+# three periods and its last edge is taken
+STROBE_DWELL = 3.1 * PERIOD
+STROBE_SETTLE = 2.1 * PERIOD
+STROBE_REFERENCE = 64
+STROBE_FINE_BITS = 3
+STROBE_CHECKS = (7, 127)
+STROBE_REFERENCE_PERIODS = 5
+
+FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|not a valid|unable to open|"
+                     r"no such (vector|command)|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+class LaneError(RuntimeError):
+    pass
+
+
+def param(text, name):
+    found = re.findall(rf"(?im)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)", text)
+    if not found:
+        raise LaneError(f"the header sets no .param {name}")
+    return float(found[-1])
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which the wave crosses level in one direction, by linear interpolation."""
+    above = wave > level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+class Bench:
+    def __init__(self, header, netlist, folder, composites, corner):
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
+        self.folder = Path(folder).resolve()
+        self.corner = corner
+        if not self.header.is_file():
+            raise LaneError(f"{self.header} is missing")
+        text = self.header.read_text()
+        self.vdd = param(text, "vdd")
+        self.vddq = param(text, "vddq")
+        self.includes = [self.header, self.netlist, *composites, (ROOT / CHANNEL).resolve()]
+        for path in self.includes:
+            if not path.is_file():
+                raise LaneError(f"{path} is missing")
+        self.elapsed = {}
+        self.running = set()
+
+    def stop(self):
+        for process in list(self.running):
+            process.kill()
+
+    def supplies(self):
+        return [
+            "vvdd vdd 0 {vdd}",
+            "vvddq vddq 0 {vddq}",
+            "vvddqa vddq_agg 0 {vddq}",
+            "vvddqs vddq_dqs 0 {vddq}",
+            "viref iref_supply 0 {vdd}",
+        ]
+
+    def source(self, node, wave):
+        """A bench source behind its source impedance."""
+        return [f"v{node} {node}_src 0 {wave}", f"r{node} {node}_src {node} {SOURCE_OHMS}"]
+
+    def clock(self, node="clk"):
+        shape = f"{EDGE:.4e} {EDGE:.4e} {UI - EDGE:.4e} {PERIOD:.4e}"
+        return self.source(node, f"pulse(0 {self.vdd} {CLOCK_START - EDGE / 2:.4e} {shape})")
+
+    def level(self, node, high):
+        return self.source(node, f"dc {self.vdd if high else 0}")
+
+    def pwl(self, node, changes):
+        """A source stepping to each (time, level) in turn, with one bench edge centred on each time."""
+        points = [(0.0, changes[0][1])]
+        for moment, value in changes[1:]:
+            if value != points[-1][1]:
+                points += [(moment - EDGE / 2, points[-1][1]), (moment + EDGE / 2, value)]
+        text = " ".join(f"{moment:.5e} {value:g}" for moment, value in points)
+        return self.source(node, f"pwl({text})")
+
+    def data(self, prefix, bits):
+        """Mux inputs for a serial pattern whose bit n leaves on the clock edge at START + n UI.
+
+        txmux takes both bits of a pair at the falling edge before the even bit leaves, so both inputs
+        change on the rising edge a UI earlier. The inputs are low until the first pair."""
+        bits = np.asarray(bits)
+        lines = []
+        for name, first in ((f"{prefix}_even", 0), (f"{prefix}_odd", 1)):
+            changes = [(START + (n - first - 2) * UI, self.vdd * bits[n]) for n in range(first, bits.size, 2)]
+            lines += self.pwl(name, [(0.0, 0.0), *changes])
+        return lines
+
+    def code(self, prefix, value, width):
+        return [line for bit in range(width) for line in self.level(f"{prefix}{bit}", (value >> bit) & 1)]
+
+    def vref(self, volts):
+        return [f"vvref vref_src 0 dc {volts:.6f}", f"rvref vref_src vref {SOURCE_OHMS}", "cvref vref 0 10p"]
+
+    def simulate(self, name, body, control):
+        deck = self.folder / f"{name}.sp"
+        lines = [f"cliveq lane, {name} at {self.corner}", *(f".include {path}" for path in self.includes), "", *body, "",
+                 ".control", "set num_threads=1", "set filetype=binary", "option klu", *control, ".endc", ".end", ""]
+        deck.write_text("\n".join(lines))
+        for line in control:
+            if line.startswith("write "):
+                (self.folder / line.split()[1]).unlink(missing_ok=True)
+        began = time.monotonic()
+        with open(self.folder / f"{name}.log", "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
+            self.running.add(process)
+            code = process.wait()
+            self.running.discard(process)
+        self.elapsed[name] = time.monotonic() - began
+        text = (self.folder / f"{name}.log").read_text(errors="replace")
+        failures = FAILURE.findall(text)
+        if code != 0 or failures:
+            first = next((line.strip() for line in text.split("\n") if FAILURE.search(line)), f"exit code {code}")
+            raise LaneError(f"ngspice failed in {name}: {first} (see {self.folder / name}.log)")
+
+    def read(self, name):
+        path = self.folder / f"{name}.raw"
+        if not path.is_file():
+            raise LaneError(f"{name}.raw was not written")
+        return raw.read(path)
+
+
+def vector(waves, name):
+    if name not in waves:
+        raise LaneError(f"vector {name} is missing")
+    values = waves[name]
+    if not np.all(np.isfinite(values)):
+        raise LaneError(f"vector {name} holds values that are not finite")
+    return values
+
+
+# block characterisation
+
+def operating_point(bench):
+    """Pad DC levels with the victim driver held high, then low, and VREF at their mid-level."""
+    body = bench.supplies() + [
+        f"va a 0 dc {bench.vdd}",
+        f"vquiet quiet 0 dc {bench.vdd}",
+        "xdrv a dq_near vddq vdd 0 txdrv",
+        "xesdn dq_near vddq 0 esd",
+        "xdrva quiet agg_a_near vddq_agg vddq_agg 0 txdrv",
+        "xdrvb quiet agg_b_near vddq_agg vddq_agg 0 txdrv",
+        "xchannel agg_a_near dq_near agg_b_near agg_a_far pad agg_b_far 0 dq_channel",
+        "xesd pad vddq 0 esd",
+        "xterm pad vdd vddq 0 term",
+        "xterma agg_a_far vddq_agg vddq_agg 0 term",
+        "xtermb agg_b_far vddq_agg vddq_agg 0 term",
+    ]
+    control = ["op", "write op_high.raw v(pad)", "alter va dc=0", "op", "write op_low.raw v(pad)"]
+    bench.simulate("op", body, control)
+    high = float(vector(bench.read("op_high"), "pad")[0])
+    low = float(vector(bench.read("op_low"), "pad")[0])
+    if not 0 < low < high:
+        raise LaneError(f"pad levels {low:.3f} V and {high:.3f} V make no eye")
+    return {"pad_high_v": high, "pad_low_v": low, "vref_v": (high + low) / 2}
+
+
+def tap_step(bench, vref):
+    """Summer output change per tap code between the two states of the opposite latch."""
+    full = (1 << TAP_BITS) - 1
+    body = bench.supplies() + [
+        f"iiref iref_supply iref {IREF}",
+        f"vpad pad 0 dc {vref:.6f}",
+        f"vvref vref 0 dc {vref:.6f}",
+        "vclke clk_e 0 dc 0",
+        "vclko clk_o 0 dc 0",
+        *(f"vt{bit} t{bit} 0 dc 0" for bit in range(TAP_BITS)),
+        f"vqe qe 0 dc {bench.vdd}", "vqeb qeb 0 dc 0", f"vqo qo 0 dc {bench.vdd}", "vqob qob 0 dc 0",
+        "xrx pad vref iref 0 clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n sumo_p sumo_n vddq vdd 0 rx_dq",
+    ]
+    outputs = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n)"
+    control = ["op", f"write tap_off.raw {outputs}"]
+    control += [f"alter vt{bit} dc={bench.vdd}" for bit in range(TAP_BITS)]
+    control += ["op", f"write tap_one.raw {outputs}"]
+    control += ["alter vqe dc=0", f"alter vqeb dc={bench.vdd}", "alter vqo dc=0", f"alter vqob dc={bench.vdd}"]
+    control += ["op", f"write tap_zero.raw {outputs}"]
+    bench.simulate("tap", body, control)
+    out = {}
+    for state in ("off", "one", "zero"):
+        waves = bench.read(f"tap_{state}")
+        out[state] = {side: float(vector(waves, f"sum{side}_p")[0] - vector(waves, f"sum{side}_n")[0]) for side in "eo"}
+
+    # the decision at 1 pulls its summer down, the decision at 0 pushes it up
+    steps = [(out["zero"][side] - out["one"][side]) / full for side in "eo"]
+    if min(steps) <= 0:
+        raise LaneError(f"tap steps {steps} V are not positive, so the tap polarity is reversed")
+    return {"tap_lsb_mv": 1e3 * sum(steps) / 2, "tap_lsb_even_mv": 1e3 * steps[0], "tap_lsb_odd_mv": 1e3 * steps[1],
+            "tap_off_offset_mv": 1e3 * (out["off"]["e"] + out["off"]["o"]) / 2}
+
+
+def pulse_response(bench, vref, crosstalk=False):
+    """Summer output for an isolated one and a run of ones on the victim, tap at code 0, slicers idle.
+
+    With crosstalk, each aggressor then sends an isolated one for the link model."""
+    count = PULSE_SPAN + (2 * PULSE_SPAN if crosstalk else 0)
+    patterns = [np.zeros(count, dtype=int) for _ in range(3)]
+    patterns[0][PULSE_ISOLATED] = 1
+    patterns[0][PULSE_RUN:PULSE_RUN + PULSE_RUN_LENGTH] = 1
+    if crosstalk:
+        patterns[1][PULSE_SPAN + PULSE_ISOLATED] = 1
+        patterns[2][2 * PULSE_SPAN + PULSE_ISOLATED] = 1
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.vref(vref), *bench.clock()]
+    body += bench.data("d", patterns[0]) + bench.data("a", patterns[1]) + bench.data("b", patterns[2])
+    body += bench.level("clk_e", False) + bench.level("clk_o", False) + bench.code("t", 0, TAP_BITS)
+    body += ["xdq d_even d_odd a_even a_odd b_even b_odd clk vref iref clk_e clk_o t0 t1 t2 t3 t4 t5 "
+             "qe qeb qo qob sume_p sume_n sumo_p sumo_n pad vddq vddq_agg vdd 0 dq_link"]
+    stop = START + count * UI
+    nodes = "v(sume_p) v(sume_n) v(pad)"
+    control = [f"save {nodes}", f"tran {STEP:.1e} {stop:.4e}", f"write pulse.raw {nodes}"]
+    bench.simulate("pulse", body, control)
+    waves = bench.read("pulse")
+    grid = np.arange(0, stop, 1e-12)
+    summed = np.interp(grid, vector(waves, "time"), vector(waves, "sume_p") - vector(waves, "sume_n"))
+    pad = np.interp(grid, vector(waves, "time"), vector(waves, "pad"))
+
+    def response(wave, bit):
+        launch = START + bit * UI
+        baseline = wave[(grid > launch - 2 * UI) & (grid <= launch)].mean()
+        window = (grid >= launch) & (grid < launch + (PULSE_RUN - PULSE_ISOLATED) * UI)
+        return grid[window] - launch, wave[window] - baseline
+
+    # the summer limits, so the eye centre is taken midway between the threshold crossings of the isolated one
+    delay, victim = response(summed, PULSE_ISOLATED)
+    absolute = summed[(grid >= START + PULSE_ISOLATED * UI)][:delay.size]
+    rises = crossings(delay, absolute, 0.0)
+    falls = crossings(delay, absolute, 0.0, rising=False)
+    if victim.max() <= 0.02 or rises.size == 0 or falls[falls > rises[0]].size == 0:
+        raise LaneError(f"the isolated one peaks at {1e3 * victim.max():.1f} mV over its baseline and never crosses the "
+                        "threshold, so the data path is broken or inverted")
+    cursor = (rises[0] + falls[falls > rises[0]][0]) / 2
+
+    def level(bit, offset=0.0):
+        return float(np.interp(START + bit * UI + cursor + offset, grid, summed))
+
+    # the first post-cursor as the summer passes it, from ones and zeros after each other value
+    after_zero = level(PULSE_RUN)
+    after_one = level(PULSE_RUN + 1)
+    zero_after_one = level(PULSE_RUN + PULSE_RUN_LENGTH)
+    zero_after_zero = level(PULSE_RUN + PULSE_RUN_LENGTH + 1)
+    post = ((after_one - after_zero) + (zero_after_one - zero_after_zero)) / 2
+
+    columns = [delay, victim, np.interp(delay, *response(pad, PULSE_ISOLATED))]
+    names = ["delay_s", "summer_v", "pad_v"]
+    if crosstalk:
+        for side, bit in (("a", PULSE_SPAN + PULSE_ISOLATED), ("b", 2 * PULSE_SPAN + PULSE_ISOLATED)):
+            columns.append(np.interp(delay, *response(summed, bit)))
+            names.append(f"summer_aggressor_{side}_v")
+    np.savetxt(bench.folder / "pulse.csv", np.column_stack(columns)[::5], delimiter=",", fmt="%.6e",
+               header=",".join(names), comments="")
+    return {"cursor_ps": 1e12 * cursor, "h0_mv": 1e3 * float(np.interp(cursor, delay, victim)), "h1_mv": 1e3 * post,
+            "h1_pulse_mv": 1e3 * float(np.interp(cursor + UI, delay, victim)),
+            "hm1_mv": 1e3 * float(np.interp(cursor - UI, delay, victim))}
+
+
+def strobe_sweep(bench, codes):
+    """Delay of receiver, delay line and clock split for the given codes, from a strobe at the receiver's input.
+
+    The codes are stepped without the drivers and channel, whose delay does not depend on them."""
+    starts = START + STROBE_DWELL * np.arange(len(codes))
+    stop = starts[-1] + STROBE_DWELL
+    low, high, swing = 0.42 * bench.vddq, bench.vddq, 100e-12
+    shape = f"{swing:.3e} {swing:.3e} {UI - swing:.4e} {PERIOD:.4e}"
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}"]
+    body += bench.source("strobe_t", f"pulse({low:.4f} {high:.4f} {CLOCK_START - swing / 2:.4e} {shape})")
+    body += bench.source("strobe_c", f"pulse({high:.4f} {low:.4f} {CLOCK_START - swing / 2:.4e} {shape})")
+    for bit in range(STROBE_BITS):
+        steps = [(moment, bench.vdd * ((code >> bit) & 1)) for code, moment in zip(codes, starts)]
+        body += bench.pwl(f"c{bit}", [(0.0, 0.0), *steps])
+    body += [
+        "xbias iref 0 nbias pbias vdd 0 bias",
+        "xrx strobe_t strobe_c nbias strobe vdd 0 dqsrx",
+        "xdelay strobe delayed c0 c1 c2 c3 c4 c5 c6 vdd 0 dline",
+        "xsplit delayed clk_e clk_o vdd 0 clksplit",
+        f"vsum_p sum_p 0 dc {bench.vdd - 0.40:.4f}",
+        f"vsum_n sum_n 0 dc {bench.vdd - 0.45:.4f}",
+        "xslce sum_p sum_n clk_e slce_p slce_n vdd 0 slicer",
+        "xslco sum_p sum_n clk_o slco_p slco_n vdd 0 slicer",
+    ]
+    control = ["save v(clk_e)", f"tran {STEP:.1e} {stop:.4e}", "write sweep.raw v(clk_e)"]
+    bench.simulate("sweep", body, control)
+    waves = bench.read("sweep")
+    edges = crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2)
+
+    # each code's edge is taken once the line has loaded it, and unwrapped against the code before
+    delays, previous = {}, None
+    for code, moment in zip(codes, starts):
+        inside = edges[(edges >= moment + STROBE_SETTLE) & (edges < moment + STROBE_DWELL)]
+        if inside.size != 1:
+            raise LaneError(f"strobe code {code} gave {inside.size} clk_e edges where one was expected")
+        folded = (inside[0] - CLOCK_START) % PERIOD
+        delay = folded if previous is None else folded + PERIOD * round((previous - folded) / PERIOD)
+        delays[code] = delay
+        previous = delay
+    return delays
+
+
+def strobe_codes(every):
+    """Codes to step in rising order, so that each delay unwraps against the one before.
+
+    Either every code, or each coarse code at fine code 0 and each fine code at the reference."""
+    fine = 1 << STROBE_FINE_BITS
+    if every:
+        return list(range(1 << STROBE_BITS))
+    coarse = range(0, 1 << STROBE_BITS, fine)
+    return sorted({*coarse, *(STROBE_REFERENCE + step for step in range(1, fine)), *STROBE_CHECKS})
+
+
+def strobe_relative(measured):
+    """Delays of every code, each measured or built from its coarse part and the fine step at the reference."""
+    fine = 1 << STROBE_FINE_BITS
+    delays = np.array([measured[code] if code in measured else
+                       measured[code - code % fine] + measured[STROBE_REFERENCE + code % fine] - measured[STROBE_REFERENCE]
+                       for code in range(1 << STROBE_BITS)])
+    residual = max((abs(delays[code] - (measured[code - code % fine] + measured[STROBE_REFERENCE + code % fine]
+                                         - measured[STROBE_REFERENCE])) for code in STROBE_CHECKS), default=0.0)
+    return delays, residual
+
+
+def strobe_reference(bench):
+    """Delay from the clock edge that launches a DQS rising edge to the rising edge of clk_e, at one code,
+    through drivers, channel, receiver and the lane's own clock loads."""
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.clock()]
+
+    # the strobe idles until START, so the first edge of clk_e after it comes from the launch at START
+    body += bench.pwl("dqs_t_even", [(0.0, 0.0), (START - 2 * UI, bench.vdd)]) + bench.level("dqs_t_odd", False)
+    body += bench.pwl("dqs_c_even", [(0.0, bench.vdd), (START - 2 * UI, 0.0)]) + bench.level("dqs_c_odd", True)
+    body += bench.code("c", STROBE_REFERENCE, STROBE_BITS)
+    body += bench.pwl("rb", [(0.0, 0.0), (START, bench.vdd)])
+    body += [
+        "xdqs clk dqs_t_even dqs_t_odd dqs_c_even dqs_c_odd iref c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd 0 dqs_link",
+        f"vsum_p sum_p 0 dc {bench.vdd - 0.40:.4f}",
+        f"vsum_n sum_n 0 dc {bench.vdd - 0.45:.4f}",
+        "xslce sum_p sum_n clk_e slce_p slce_n vdd 0 slicer",
+        "xslco sum_p sum_n clk_o slco_p slco_n vdd 0 slicer",
+        "xlate slce_n slce_p qe qeb vdd 0 srlatch",
+        "xlato slco_n slco_p qo qob vdd 0 srlatch",
+        "xdeser qe qo clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd 0 deser28",
+    ]
+    stop = START + STROBE_REFERENCE_PERIODS * PERIOD
+    control = ["save v(clk_e)", f"tran {STEP:.1e} {stop:.4e}", "write reference.raw v(clk_e)"]
+    bench.simulate("reference", body, control)
+    waves = bench.read("reference")
+    edges = crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2)
+    edges = edges[edges > START]
+    if edges.size < STROBE_REFERENCE_PERIODS - 3:
+        raise LaneError(f"clk_e rose {edges.size} times after the strobe started")
+    first = edges[0] - START
+    last = edges[-2:] - START
+    folded = float(np.mean(last % PERIOD))
+    return folded + PERIOD * round((first - folded) / PERIOD)
+
+
+def strobe_table(bench, reference, relative):
+    """Delay from the DQS launch to clk_e for every code, the sweep placed on the reference run."""
+    delays = reference + relative - relative[STROBE_REFERENCE]
+    np.savetxt(bench.folder / "strobe.csv", np.column_stack([np.arange(delays.size), delays]), delimiter=",",
+               fmt=["%d", "%.6e"], header="code,delay_s", comments="")
+    return delays
+
+
+def choose_codes(pulse, step, delays):
+    """Tap from the first post-cursor, strobe code putting the clk_e edge on the main cursor modulo one UI.
+
+    Every window of codes within half a mean step of the best offers its best code, and the one nearest
+    mid-range is taken, as the training does."""
+    tap = int(np.clip(round(pulse["h1_mv"] / step["tap_lsb_mv"]), 0, (1 << TAP_BITS) - 1))
+    signed = (delays - pulse["cursor_ps"] * 1e-12 + UI / 2) % UI - UI / 2
+    error = np.abs(signed)
+    candidates = np.flatnonzero(error <= error.min() + abs(delays[-1] - delays[0]) / (delays.size - 1) / 2)
+    windows = np.split(candidates, np.flatnonzero(np.diff(candidates) > 1) + 1)
+    best = [int(window[np.argmin(error[window])]) for window in windows]
+    strobe = min(best, key=lambda code: abs(code - delays.size / 2))
+    return tap, strobe, float(signed[strobe])
+
+
+# transistor lane
+
+def run_lane(bench, name, vref, tap, strobe, words, aggressors=True):
+    count = FIRST_WORD_BITS + WORD_BITS * words + TAIL_BITS
+    victim = prbs.prbs7(count)
+    shifted = [prbs.prbs7(count, shift) if aggressors else np.ones(count, dtype=int) for shift in AGGRESSOR_SHIFTS]
+    body = bench.supplies() + [f"iirefdq iref_supply iref_dq {IREF}", f"iirefdqs iref_supply iref_dqs {IREF}"]
+    body += [*bench.vref(vref), *bench.clock()]
+    body += bench.data("d", victim) + bench.data("a", shifted[0]) + bench.data("b", shifted[1])
+    body += bench.code("t", tap, TAP_BITS) + bench.code("c", strobe, STROBE_BITS)
+    body += bench.pwl("rb", [(0.0, 0.0), (START + RESET_BITS * UI, bench.vdd)])
+    body += ["xlane d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq iref_dqs t0 t1 t2 t3 t4 t5 "
+             "c0 c1 c2 c3 c4 c5 c6 rb w0 w1 w2 w3 w4 w5 w6 w7 wclk qe qo clk_e clk_o sume_p sume_n sumo_p sumo_n pad "
+             "vddq vddq_agg vddq_dqs vdd 0 lane"]
+    stop = START + count * UI
+    nodes = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n) v(clk_e) v(clk_o) v(wclk) v(pad) v(qe) v(qo) " + \
+        " ".join(f"v(w{bit})" for bit in range(WORD_BITS))
+    currents = "i(vvdd) i(vvddq) i(viref) i(vvddqa) i(vvddqs)"
+    control = [f"save {nodes} {currents}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write {name}.raw {nodes} {currents}"]
+    bench.simulate(name, body, control)
+    return victim, stop
+
+
+def received_words(bench, waves, words):
+    """Words sampled just before each following rising edge of wclk, from the end of the settling time."""
+    moments = vector(waves, "time")
+    edges = crossings(moments, vector(waves, "wclk"), bench.vdd / 2)
+    samples = edges[1:] - 0.1 * WORD_BITS * UI
+    samples = samples[samples > START + FIRST_WORD_BITS * UI][:words]
+    if samples.size < words:
+        raise LaneError(f"only {samples.size} of {words} words arrived before the end of the run")
+    levels = np.array([np.interp(samples, moments, vector(waves, f"w{bit}")) for bit in range(WORD_BITS)])
+    return samples, (levels > bench.vdd / 2).astype(int).T.reshape(-1)
+
+
+def measure(bench, waves, victim, stop, words, cursor):
+    moments = vector(waves, "time")
+    results = {}
+    samples, stream = received_words(bench, waves, words)
+    np.savetxt(bench.folder / "received.txt", stream.reshape(-1, WORD_BITS), fmt="%d")
+    failures = []
+    try:
+        offset, errors = prbs.align(stream, prbs.prbs7(prbs.PERIOD))
+        results["prbs_errors"] = errors
+        print(f"note: received stream matches the sent PRBS7 from bit {offset} of its period")
+    except prbs.AlignmentError as error:
+        failures.append(str(error))
+        for name, trial in (("inverted", 1 - stream), ("pair-swapped", stream.reshape(-1, 2)[:, ::-1].reshape(-1))):
+            try:
+                found = prbs.align(trial, prbs.prbs7(prbs.PERIOD))
+                print(f"note: the {name} stream would align with {found[1]} errors")
+            except prbs.AlignmentError:
+                pass
+    results["prbs_bits"] = prbs.prbs_bits(stream)
+
+    # eyes over the bits sent after settling, each labelled by the bit whose main cursor it samples
+    instants, bits = {}, {}
+    for side, clock in (("even", "clk_e"), ("odd", "clk_o")):
+        edges = crossings(moments, vector(waves, clock), bench.vdd / 2)
+        index = np.rint((edges - START - cursor) / UI).astype(int)
+        keep = (index >= SETTLE_BITS) & (index < victim.size) & (edges < stop - 1.5 * UI)
+        instants[side], bits[side] = edges[keep], victim[index[keep]]
+    waves_by_side = {"even": vector(waves, "sume_p") - vector(waves, "sume_n"),
+                     "odd": vector(waves, "sumo_p") - vector(waves, "sumo_n")}
+    eyes = eye.fold_eyes(moments, waves_by_side, instants, bits, UI)
+    results["eye_height_mv"] = eye.eye_height_mv(eyes)
+    results["eye_width_ui"] = eye.eye_width_ui(eyes, UI)
+    results["sample_offset_ps"] = eye.sample_offset_ps(eyes)
+    segments = {side: eye.fold(moments, waves_by_side[side], instants[side], UI)[1] for side in eye.SIDES}
+    np.savez_compressed(bench.folder / "eye.npz", offsets=eyes["even"][0], even=segments["even"], odd=segments["odd"],
+                        even_bits=bits["even"], odd_bits=bits["odd"], ui=UI)
+
+    results["energy_pj_per_bit"] = lane_energy(bench, waves, samples)
+    return results, failures
+
+
+def lane_energy(bench, waves, samples):
+    """Energy over the compared words, the bench's own supplies left out."""
+    drawn = {"vdd": -vector(waves, "i(vvdd)"), "vddq": -vector(waves, "i(vvddq)"), "iref": -vector(waves, "i(viref)")}
+    volts = {"vdd": bench.vdd, "vddq": bench.vddq, "iref": bench.vdd}
+    return energy.energy_pj_per_bit(vector(waves, "time"), drawn, volts, samples[0] - WORD_BITS * UI, samples[-1],
+                                    WORD_BITS * samples.size)
+
+
+# running by hand
+
+def hand_header(folder, corner):
+    if corner != "tt":
+        raise LaneError("by hand, only tt can be run without --header, because the other corners swap the passive models")
+    limits = tomllib.loads((ROOT / "signoff/cliveq.limits.toml").read_text())
+    entry = next(item for item in limits["corner"] if item["name"] == corner)
+    path = folder / "header.spice"
+    path.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+                    f".temp {entry['temp']}\n.param vdd={entry['vdd']}\n.param vddq={entry['params']['vddq']}\n")
+    return path
+
+
+def hand_netlist(folder):
+    benches = tomllib.loads((ROOT / "signoff/cliveq.toml").read_text())["bench"]
+    bench = next(item for item in benches if item["name"] == "lane")
+    path = folder / "cells.spice"
+    path.write_text("\n".join((ROOT / f"cells/{cell}.spice").read_text() for cell in bench["cell"]))
+    return path
+
+
+def arguments():
+    parser = argparse.ArgumentParser(description="Cliveq lane bench: block characterisation, code choice, transistor lane.")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, .temp and .param vdd, vddq")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the leaf cells")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--composite", action="append", default=[], help="replaces the composite file of the same name")
+    parser.add_argument("--words", type=int, default=16, help="8-bit words compared")
+    parser.add_argument("--quiet-too", action="store_true",
+                        help="also run the lane with the aggressors held high, for the energy comparison")
+    parser.add_argument("--strobe-all", action="store_true", help="step every strobe code rather than coarse and fine apart")
+    parser.add_argument("--codes", type=int, nargs=2, metavar=("TAP", "STROBE"), help="skip the code choice")
+    parser.add_argument("--cursor-ps", type=float, help="with --codes, main cursor delay from the launching clock edge")
+    parser.add_argument("--vref", type=float, help="with --codes, skip the operating point")
+    return parser.parse_args()
+
+
+def main():
+    options = arguments()
+    if not options.dir:
+        raise LaneError("no run folder: give --dir or run under signoff")
+    folder = Path(options.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    header = options.header or hand_header(folder, options.corner)
+    netlist = options.netlist or hand_netlist(folder)
+    replaced = {Path(path).name: Path(path).resolve() for path in options.composite}
+    composites = [replaced.get(Path(path).name, (ROOT / path).resolve()) for path in COMPOSITES]
+    bench = Bench(header, netlist, folder, composites, options.corner)
+    began = time.monotonic()
+    figures = {}
+
+    # characterisation and code choice
+    if options.codes:
+        if options.vref is None:
+            figures.update(operating_point(bench))
+        vref = options.vref if options.vref is not None else figures["vref_v"]
+        if options.cursor_ps is None:
+            raise LaneError("--codes needs --cursor-ps to label the eye's bits")
+        tap, strobe = options.codes
+        cursor = options.cursor_ps * 1e-12
+        print("note: tap and strobe codes given on the command line")
+    else:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            sweep = pool.submit(strobe_sweep, bench, strobe_codes(options.strobe_all))
+            try:
+                figures.update(operating_point(bench))
+                vref = figures["vref_v"]
+                step = tap_step(bench, vref)
+                pulse = pulse_response(bench, vref)
+                reference = strobe_reference(bench)
+            except Exception:
+                bench.stop()
+                raise
+            relative, residual = strobe_relative(sweep.result())
+            delays = strobe_table(bench, reference, relative)
+        figures.update(step)
+        figures.update(pulse)
+        tap, strobe, miss = choose_codes(pulse, step, delays)
+        cursor = pulse["cursor_ps"] * 1e-12
+        figures.update({"strobe_delay_ps": 1e12 * delays[strobe], "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
+                        "strobe_miss_ps": 1e12 * miss, "strobe_fine_residual_ps": 1e12 * residual})
+        print("note: tap and strobe codes chosen from this corner's pulse response, not by the training logic")
+    figures.update({"vref_v": vref, "tap_code": tap, "strobe_code": strobe})
+
+    # transistor lane
+    names = ["lane", "lane_quiet"] if options.quiet_too else ["lane"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(run_lane, bench, name, vref, tap, strobe, options.words, name == "lane") for name in names]
+        try:
+            victim, stop = [run.result() for run in runs][0]
+        except Exception:
+            bench.stop()
+            raise
+    results, failures = measure(bench, bench.read("lane"), victim, stop, options.words, cursor)
+    figures.update(results)
+    if options.quiet_too:
+        quiet = bench.read("lane_quiet")
+        figures["energy_quiet_pj_per_bit"] = lane_energy(bench, quiet, received_words(bench, quiet, options.words)[0])
+    record = {"corner": options.corner, "stand_ins": sorted(Path(name).stem for name in replaced), "figures": figures,
+              "seconds": bench.elapsed}
+    (folder / "lane.json").write_text(json.dumps(record, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print("note: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in bench.elapsed.items())
+          + f", total {time.monotonic() - began:.0f} s")
+    for failure in failures:
+        print(f"lane failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (LaneError, ValueError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        sys.exit(1)

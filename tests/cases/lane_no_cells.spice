@@ -1,0 +1,1 @@
+* a netlist that lacks every leaf cell
