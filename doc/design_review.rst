@@ -26,7 +26,7 @@ test or run that covers it exist in this repository (built) or not yet (pending,
        low phase.
      - The ``dline`` deck steps every code both ways and counts word clock edges missed or doubled (row
        ``strobe_glitch``). The logic-bench case with the word clock stopped during power-down is pending.
-     - dline built, logic pending
+     - pending
    * - DR2
      - A failed training still passed the training-time rows, because the time-out came before the budget.
      - serious
@@ -48,14 +48,14 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - The search measures codes per UI from two edges of the same kind, folds passes modulo one UI and centres
        the whole window nearest mid-range. dline has a range well above one UI at ff.
      - Logic-bench cases on the model's ss and ff delay tables.
-     - dline built, logic pending
+     - pending
    * - DR5
      - The energy figure counted the aggressors, about 13.5 pJ/bit each.
      - serious
      - Aggressors and strobe drivers draw from their own bench supplies, which the figure leaves out.
      - Tests of the energy measurement: a known-answer waveform, and the lane at tt with aggressors quiet and
        switching within 1 pJ/bit of each other.
-     - built
+     - known-answer test built, lane comparison pending
    * - DR6
      - A tap DAC used as the monitor reference could not reach the data level, so the LMS error sign stayed +1.
      - serious
@@ -78,20 +78,20 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - The model reads the strobe delay for every code and the pulse response from the txmux input, both from
        transistor runs at that corner.
      - The lane prints ``sample_offset_ps``. The model is pending.
-     - lane built, model pending
+     - pending
    * - DR9
      - The resistor spread of the kit (-17% to +19%) rules out a +/-10% driver and termination without trim.
      - minor
      - The targets hold at tt and follow the kit's spread at the corners.
      - The lane at ss and ff runs with the corner's real driver and termination.
-     - built
+     - pending
    * - R1
      - At ff a delay range of 950 ps holds no whole 440 ps passing window for about 18% of strobe skews, so cold
        training can fail.
      - serious
      - dline is designed for a range of at least two UI at ff.
-     - ``dline`` deck (row ``strobe_range``). A model sweep of the strobe skew over one UI at ff is pending.
-     - dline built, model pending
+     - ``dline`` deck (row ``strobe_range``), and a model sweep of the strobe skew over one UI at ff.
+     - pending
    * - R2
      - The strobe code is changed on the controller clock and latched in every low phase of the delayed strobe,
        so a 63 to 64 step can be captured part way and hold a wrong code for a cycle.

@@ -3,10 +3,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 WORDS = 4
 
 
+@pytest.mark.xfail(reason="listed miss: the lane needs the transistor strobe path (dqsrx, dline, clksplit, rx_dqs), "
+                          "which is not in the repository yet", strict=False)
 def test_aggressor_supplies_left_out(tmp_path):
     done = subprocess.run([sys.executable, "lane/lane.py", "--corner", "tt", "--dir", str(tmp_path), "--words", str(WORDS),
                            "--quiet-too"], cwd=ROOT, capture_output=True, text=True, timeout=3600)
