@@ -115,3 +115,13 @@ Deck runtime
 Lost continuation in a PWL source
    The first line of a generated PWL had lost its ``+`` and ngspice stopped with "parameter value out of range".
    Every PWL data line now starts with ``+``.
+
+Slicer decision wrong in one mismatch sample (attempt 1 on ``slicer_resolve_mismatch``)
+   In the sign-off run, sample 8 at ss decided a -20 mV input as a one right after a +20 mV decision, so the bench
+   found no crossing of outp. The outputs were still rising from the previous decision when the next evaluation
+   began, because the regeneration nodes reset through 1 um pfets and the outputs rise through 1.5 um pfets. Doubling
+   both (2 um and 3 um) let the outputs reach the rail before the edge, but the sample still decided a one at -18 mV,
+   so the offset of that sample exceeds 18 mV and reset speed is not the whole cause. The cells were left as they
+   were. The likely cause is the mismatch of the 2/0.15 um regeneration pair and 1.5/0.15 um pfets, which the input
+   pair's gain does not divide down enough at ss. An earlier ``signoff sim`` of the same bench gave 231 ps for its
+   sample 8, and the reason for the difference between the two runs is not found yet.

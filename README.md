@@ -27,14 +27,16 @@ Results
 
 Every figure below comes from a schematic-level ngspice run of the committed cells (no layout is drawn yet). Each
 block figure was made by `signoff sim signoff/cliveq.toml BENCH --corner C` for tt, ss and ff, at -40 and 105 °C
-at each corner, and with ten fixed-seed mismatch samples at ss where the row asks for them. The worst value over
-those runs is given.
+at each corner, and with ten fixed-seed mismatch samples at ss where the row asks for them, and again by the
+whole `signoff run signoff/cliveq.toml` of `.ci/run` on a clean clone, which gave the same worst values but for the
+slicer's mismatch row. The worst
+value over those runs is given.
 
 | row | limit | worst figure | where | state |
 |---|---|---|---|---|
 | channel loss at 800 MHz | 7.8 to 8.2 dB | 8.00 dB | channel model | met |
 | slicer resolves 20 mV | at most 350 ps | 192.9 ps | ss, 105 °C | met |
-| slicer resolves 20 mV, mismatch | at most 350 ps | 231.3 ps | ss, sample 8 | met |
+| slicer resolves 20 mV, mismatch | at most 350 ps | no crossing for -20 mV | ss, sample 8 | missed |
 | DFE loop settles, 30 mV at the slicer | at most 625 ps | 431.8 ps | ss, 105 °C | met |
 | DFE loop settles, mismatch | at most 625 ps | 446.1 ps | ss, sample 3 | met |
 | tap range at the summing node | at least 240 mV | 273.6 mV | ff, -40 °C | met |
@@ -69,7 +71,9 @@ make test
 ```
 
 `make signoff` runs every bench at every corner. `.ci/run` installs what the project uses, rebuilds the channel,
-runs the tests and the sign-off, and prints the open items.
+runs the tests and the sign-off, and prints the open items. On a clean clone with 8 cores it took 520 s
+(9 minutes), with the lane bench unable to run for want of the strobe path, so a run with the lane will take
+longer.
 
 Sign-off
 --------
