@@ -35,8 +35,10 @@ xrx dqs_t_far dqs_c_far iref c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd vss r
 
 xdq d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq clk_e clk_o t0 t1 t2 t3 t4 t5
 + qe qeb qo qob sume_p sume_n sumo_p sumo_n pad vddq vddq_agg vdd vss dq_link
+
 * strobe inputs tied so that dqs_t rises with every even bit
 xdqs clk vddq_dqs vss vss vddq_dqs iref_dqs c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd vss dqs_link
+
 xdeser qe qo clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss deser28
 
 .ends

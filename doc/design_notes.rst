@@ -125,3 +125,31 @@ Slicer decision wrong in one mismatch sample (attempt 1 on ``slicer_resolve_mism
    were. The likely cause is the mismatch of the 2/0.15 um regeneration pair and 1.5/0.15 um pfets, which the input
    pair's gain does not divide down enough at ss. An earlier ``signoff sim`` of the same bench gave 231 ps for its
    sample 8, and the reason for the difference between the two runs is not found yet.
+
+Lane bench
+----------
+
+Odd bit lost at the mux input
+   txmux takes both bits of a pair at the falling clock edge, and the first bench changed the odd input on that same
+   edge, so bits were lost. Both inputs of a pair now change together on the rising edge one UI earlier.
+
+Post-cursor from an isolated pulse
+   The summer limits at the full pad swing, so the isolated one's post-cursor at its output was about 5 mV and would
+   have given tap code 0, and the flat-topped pulse had no clear peak. The first post-cursor is now taken from a run
+   of ones, (1 after 1 minus 1 after 0 plus 0 after 1 minus 0 after 0) / 2 at the cursor, and the cursor is the
+   midpoint of the isolated one's threshold crossings. The pad response is written beside the summer's for the link
+   model, which cannot treat the summer as linear.
+
+Strobe table cost
+   Stepping all 128 codes through the whole strobe path was estimated at over 20 minutes a corner. The table is now
+   a sweep of receiver, delay line and clock split over the coarse codes, the fine codes and two check codes, with
+   the other codes built as coarse plus fine, and one run of the whole strobe path at code 64 for the absolute delay.
+
+Stiff stand-ins
+   Transmission lines and 0.5 ps outputs in the behavioural stand-ins drove ngspice to femtosecond steps. They were
+   replaced by RC comparator stages with 5 ps outputs.
+
+Lane runtime
+   With KLU and a 10 ps largest step the lane runs at about 3.8 CPU s a UI with a stand-in strobe path, not the
+   1 s a bit that was planned, so a lane corner is expected to take 17 to 21 minutes once the transistor strobe path
+   is in.

@@ -40,7 +40,7 @@ TAIL_BITS = 4
 WORD_BITS = 8
 AGGRESSOR_SHIFTS = (42, 85)
 
-# pulse response, in bits: an isolated one, then a run of ones
+# pulse response, in bits, with an isolated one and then a run of ones
 PULSE_ISOLATED = 6
 PULSE_RUN = 12
 PULSE_RUN_LENGTH = 6
@@ -527,9 +527,12 @@ def hand_header(folder, corner):
 
 def hand_netlist(folder):
     benches = tomllib.loads((ROOT / "signoff/cliveq.toml").read_text())["bench"]
-    bench = next(item for item in benches if item["name"] == "lane")
+    cells = next(item for item in benches if item["name"] == "lane")["cell"]
+    missing = [cell for cell in cells if not (ROOT / f"cells/{cell}.spice").is_file()]
+    if missing:
+        raise LaneError(f"no schematic yet for {', '.join(missing)}")
     path = folder / "cells.spice"
-    path.write_text("\n".join((ROOT / f"cells/{cell}.spice").read_text() for cell in bench["cell"]))
+    path.write_text("\n".join((ROOT / f"cells/{cell}.spice").read_text() for cell in cells))
     return path
 
 

@@ -1,5 +1,3 @@
-* behavioural stand-ins of the leaf cells, for debugging the lane bench only
-
 .subckt txmux d_even d_odd clk q vdd vss
 * both inputs taken at the falling edge, even sent on the next high phase, odd on the low phase after it
 beven1 vss even1 i = 20m*(v(d_even,vss)-v(even1,vss))*0.5*(1+tanh((v(clk,vss)-0.5*v(vdd,vss))*20))

@@ -1,5 +1,3 @@
-* behavioural stand-in of the deserialiser composites
-
 .subckt clkdiv clk rb wclk vdd vss
 * two-stage johnson counter
 binv nq2 vss v = v(vdd,vss)*0.5*(1-tanh((v(wclk,vss)-0.5*v(vdd,vss))*20))

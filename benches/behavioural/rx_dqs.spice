@@ -1,5 +1,3 @@
-* structural stand-in of the rx_dqs composite
-
 .subckt rx_dqs pad_t pad_c iref c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd vss
 xesdt pad_t vddq_dqs vss esd
 xesdc pad_c vddq_dqs vss esd
