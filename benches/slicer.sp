@@ -8,7 +8,7 @@ data slicer resolving 20 mV from its summer
 .include ../cells/dff.spice
 
 .param vref={0.71*vddq}
-.param vpos=0 vneg=0 vcal=0
+.param vfirst=0 vpos=0 vneg=0 vlast=0 vcal=0
 .param tper=1.25n tedge=1.6n
 
 vdd vdd 0 {vdd}
@@ -24,8 +24,9 @@ xbias iref vss nbias pbias vdd vss bias
 vrefs vref_src 0 {vref}
 rref vref_src vref 50
 cref vref 0 10p
-vdata data_src 0 pwl(0 {vref+vcal+vneg} {tedge+0.7n} {vref+vcal+vneg} {tedge+0.75n} {vref+vcal+vpos}
-+ {tedge+tper+0.7n} {vref+vcal+vpos} {tedge+tper+0.75n} {vref+vcal+vneg})
+vdata data_src 0 pwl(0 {vref+vcal+vfirst} {tedge+0.7n} {vref+vcal+vfirst} {tedge+0.75n} {vref+vcal+vpos}
++ {tedge+tper+0.7n} {vref+vcal+vpos} {tedge+tper+0.75n} {vref+vcal+vneg}
++ {tedge+2*tper+0.7n} {vref+vcal+vneg} {tedge+2*tper+0.75n} {vref+vcal+vlast})
 rdata data_src data 50
 
 * clock buffer
@@ -40,8 +41,9 @@ xc2n clk clk_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xsum data vref sum_p sum_n nbias vdd vss summer
 xtap vss vdd vss vss vss vss vss vss sum_p sum_n nbias vdd vss tapdac
 
-* slicer and latch
-xdut sum_p sum_n clk outp outn vdd vss slicer
+* slicer and latch, the clock pin through an ammeter
+vclkpin clk clk_pin 0
+xdut sum_p sum_n clk_pin outp outn vdd vss slicer
 xlat outn outp q qb vdd vss srlatch
 
 * latch loads, the opposite tap at full scale and a deserialiser input
@@ -78,6 +80,7 @@ alterparam vcal=0
 * opposite tap disturbs the summing node through the shared bias
 set fit = 0
 repeat 4
+  alterparam vfirst=$vnv
   alterparam vpos=$vpv
   alterparam vneg=$vnv
   reset
@@ -136,7 +139,157 @@ end
 let resolve_pos = (tdn_pos - tck_pos)*1e12
 let resolve_neg = (tdn_neg - tck_neg)*1e12
 let resolve_ps = max(resolve_pos, resolve_neg)
+
+* clock pin charge over the rising edge
+let tq_start = tck_pos - 100p
+let tq_stop = tck_pos + 100p
+meas tran q_clk integ i(vclkpin) from=$&tq_start to=$&tq_stop
+meas tran vclk_start find v(clk) at=$&tq_start
+meas tran vclk_stop find v(clk) at=$&tq_stop
+let swing = vclk_stop - vclk_start
+if swing < 0.9*v(vdd)[0]
+  echo "error: the clock edge did not settle in its window"
+  quit 1
+end
+let clk_cap_ff = q_clk/swing*1e15
+set resolve_pos_value = "$&resolve_pos"
+set resolve_neg_value = "$&resolve_neg"
+set resolve_value = "$&resolve_ps"
+set clk_cap_value = "$&clk_cap_ff"
+
+* offset search, two bisections in each run
+* edge 2 is tested after edge 1 decides a zero and edge 4 after edge 3 decides a one, so the mean of
+* the two thresholds is the offset and half their difference is the decision memory
+* the search runs at a 4 ps step, which gave the thresholds of a 1 ps step to 0.01 mV at tt
+let vf = (-0.05 - $offset)/$gainv
+let vn = (0.05 - $offset)/$gainv
+set vfv = "$&vf"
+set vnv = "$&vn"
+set lo_zero = -0.048
+set hi_zero = 0.048
+set lo_one = -0.048
+set hi_one = 0.048
+set vs_lo_zero = 0
+set vs_hi_zero = 0
+set vs_lo_one = 0
+set vs_hi_one = 0
+set found_zero = 0
+set found_one = 0
+destroy all
+repeat 7
+  let x_zero = ($lo_zero + $hi_zero)/2
+  let x_one = ($lo_one + $hi_one)/2
+  set x_zero_value = "$&x_zero"
+  set x_one_value = "$&x_one"
+  let vp = (x_zero - $offset)/$gainv
+  let vl = (x_one - $offset)/$gainv
+  set vpv = "$&vp"
+  set vlv = "$&vl"
+  alterparam vfirst=$vfv
+  alterparam vpos=$vpv
+  alterparam vneg=$vnv
+  alterparam vlast=$vlv
+  reset
+  tran 4p 5.9n
+  let half = v(vdd)[0]/2
+  let vslice = v(sum_p) - v(sum_n)
+  let tck1 = -1
+  let tck2 = -1
+  let tck3 = -1
+  let tck4 = -1
+  meas tran tck1 when v(clk)=half rise=1
+  meas tran tck2 when v(clk)=half rise=2
+  meas tran tck3 when v(clk)=half rise=3
+  meas tran tck4 when v(clk)=half rise=4
+  if tck1 < 0 or tck2 < 0 or tck3 < 0 or tck4 < 0
+    echo "error: clock edges not found in the offset search"
+    quit 1
+  end
+
+  * decisions 450 ps after each edge, presets first
+  let at2 = tck2 - 40p
+  let at4 = tck4 - 40p
+  let dec1 = tck1 + 450p
+  let dec2 = tck2 + 450p
+  let dec3 = tck3 + 450p
+  let dec4 = tck4 + 450p
+  meas tran vs_zero find vslice at=$&at2
+  meas tran vs_one find vslice at=$&at4
+  meas tran p1 find v(outp) at=$&dec1
+  meas tran n1 find v(outn) at=$&dec1
+  meas tran p2 find v(outp) at=$&dec2
+  meas tran n2 find v(outn) at=$&dec2
+  meas tran p3 find v(outp) at=$&dec3
+  meas tran n3 find v(outn) at=$&dec3
+  meas tran p4 find v(outp) at=$&dec4
+  meas tran n4 find v(outn) at=$&dec4
+  if p1 > half or n1 < half or p3 < half or n3 > half
+    echo "error: a preset decision of the offset search was wrong"
+    quit 1
+  end
+
+  * a one lets outn fall and a zero lets outp fall
+  * an undecided output puts the test point on the threshold and ends that search
+  set vs_zero_value = "$&vs_zero"
+  set vs_one_value = "$&vs_one"
+  if (n2 < half) and (p2 > half)
+    set hi_zero = $x_zero_value
+    set vs_hi_zero = $vs_zero_value
+    set found_zero = 1
+  else
+    if (p2 < half) and (n2 > half)
+      set lo_zero = $x_zero_value
+      set vs_lo_zero = $vs_zero_value
+    else
+      set lo_zero = $x_zero_value
+      set hi_zero = $x_zero_value
+      set vs_lo_zero = $vs_zero_value
+      set vs_hi_zero = $vs_zero_value
+      set found_zero = 1
+    end
+  end
+  if (n4 < half) and (p4 > half)
+    set hi_one = $x_one_value
+    set vs_hi_one = $vs_one_value
+    set found_one = 1
+  else
+    if (p4 < half) and (n4 > half)
+      set lo_one = $x_one_value
+      set vs_lo_one = $vs_one_value
+    else
+      set lo_one = $x_one_value
+      set hi_one = $x_one_value
+      set vs_lo_one = $vs_one_value
+      set vs_hi_one = $vs_one_value
+      set found_one = 1
+    end
+  end
+  destroy all
+end
+
+* both ends of each search must have been seen
+let span_zero = $hi_zero - $lo_zero
+let span_one = $hi_one - $lo_one
+if $found_zero = 0 or $found_one = 0 or $lo_zero < -0.047 or $lo_one < -0.047
+  echo "error: the offset lies outside the search range"
+  quit 1
+end
+if span_zero > 1m or span_one > 1m
+  echo "error: the offset search did not narrow"
+  quit 1
+end
+let offset_zero = ($vs_lo_zero + $vs_hi_zero)/2
+let offset_one = ($vs_lo_one + $vs_hi_one)/2
+let offset_mv = (offset_zero + offset_one)/2*1e3
+let memory_mv = (offset_one - offset_zero)/2*1e3
+
+let resolve_pos = $resolve_pos_value
+let resolve_neg = $resolve_neg_value
+let resolve_ps = $resolve_value
+let clk_cap_ff = $clk_cap_value
 print resolve_pos resolve_neg
 print resolve_ps
+print clk_cap_ff
+print offset_mv memory_mv
 .endc
 .end
