@@ -1,5 +1,9 @@
 tapdac: tap steps at the summing node, every code with both signs
 
+.include ../channel/channel.spice
+.include ../cells/txdrv.spice
+.include ../cells/term.spice
+.include ../cells/esd.spice
 .include ../cells/bias.spice
 .include ../cells/summer.spice
 .include ../cells/tapdac.spice
@@ -8,6 +12,23 @@ tapdac: tap steps at the summing node, every code with both signs
 * supplies
 vdd vdd 0 {vdd}
 vss vss 0 0
+vvddq vddq 0 {vddq}
+vvddqa vddq_agg 0 {vddq}
+
+* victim driver, channel and pad for the dc levels, aggressors held high
+vdrive drive_src 0 {vdd}
+rdrive drive_src drive 50
+vquiet quiet_src 0 {vdd}
+rquiet quiet_src quiet 50
+xdrv drive dq_near vddq vdd vss txdrv
+xesdn dq_near vddq vss esd
+xdrva quiet agg_a_near vddq_agg vddq_agg vss txdrv
+xdrvb quiet agg_b_near vddq_agg vddq_agg vss txdrv
+xchannel agg_a_near dq_near agg_b_near agg_a_far pad agg_b_far 0 dq_channel
+xesd pad vddq vss esd
+xterm pad vdd vddq vss term
+xterma agg_a_far vddq_agg vddq_agg vss term
+xtermb agg_b_far vddq_agg vddq_agg vss term
 
 * reference current through a pfet mirror
 iset mirror 0 50u
@@ -16,12 +37,11 @@ xmout iref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 
 vpd pd 0 0
 xbias iref pd nbias pbias vdd vss bias
 
-* vref through 50 ohm with decoupling, dq at vref plus the input step
+* vref through 50 ohm with decoupling, dq set for each input state
 vvref vref_src 0 {0.71*vddq}
 rvref vref_src vref 50
 cvref vref 0 10p
-vdq dq_mid 0 {0.71*vddq}
-vdiff dq_src dq_mid 0
+vdq dq_src 0 {0.71*vddq}
 rdq dq_src dq 50
 
 * summer, tap dac and the slicer that loads the summing node
@@ -43,16 +63,37 @@ bc5 c5 0 v = {vdd}*(floor((v(index)+0.5)/32)-2*floor((v(index)+0.5)/64))
 
 .control
 set num_threads=1
-let range = vector(3)
-let stepmax = vector(3)
-let stepmin = vector(3)
-let cm0 = vector(3)
-let cm63 = vector(3)
+let range = vector(5)
+let stepmax = vector(5)
+let stepmin = vector(5)
+let cm0 = vector(5)
+let cm63 = vector(5)
 let bad = 0
 let k = 0
 
-foreach din 0 0.3 -0.3
-  alter vdiff dc = $din
+* pad levels from the driver held high, then low, and vref at their mid-level
+op
+let level = v(pad)
+set pad_high = "$&level"
+alter vdrive dc = 0
+op
+let level = v(pad)
+set pad_low = "$&level"
+if ($pad_low <= 0) or ($pad_low > $pad_high - 0.1)
+  echo "error: pad levels $pad_low V and $pad_high V make no eye"
+  quit 1
+end
+let level = ($pad_high + $pad_low)/2
+set vref = "$&level"
+let level = $vref + 0.3
+set above = "$&level"
+let level = $vref - 0.3
+set below = "$&level"
+alter vvref dc = $vref
+echo "pad levels $pad_low V and $pad_high V, vref $vref V"
+
+foreach din $vref $above $below $pad_high $pad_low
+  alter vdq dc = $din
   dc vcode 0 127 1
 
   * the decoded code and sign must follow the sweep
@@ -69,7 +110,7 @@ foreach din 0 0.3 -0.3
   if abs(sign[63]) > 0.01 or abs(sign[64] - 1) > 0.01
     let bad = bad + 1
   end
-  if abs(v(dq)[0] - v(vref)[0] - $din) > 0.001
+  if (abs(v(dq)[0] - $din) > 0.001) or (abs(v(vref)[0] - $vref) > 0.001)
     let bad = bad + 1
   end
 
@@ -88,12 +129,13 @@ foreach din 0 0.3 -0.3
   let stepmin[k] = least
   let cm0[k] = low
   let cm63[k] = high
-  echo "input $din V: range $&span, steps $&least to $&most, cm $&low at code 0, $&high at code 63"
+  echo "dq at $din V: range $&span, steps $&least to $&most, cm $&low at code 0, $&high at code 63"
   let k = k + 1
 end
 
 if bad > 0
   echo "error: $&bad failed checks on the code, sign or input"
+  quit 1
 else
   let range_mv = 1000*vecmin(const.range)
   let step_max_mv = 1000*vecmax(const.stepmax)
