@@ -8,26 +8,22 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} p
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends
 
-* supplies
+* supplies, the nominal case alone on vdut
 vdut vdd 0 {vdd}
+vcases vdd_cases 0 {vdd}
 vbench vbuf 0 {vdd}
 vgnd vss 0 0
 
-* complementary clocks
+* complementary clocks, shared by the three cases
 vck_e clk_e_src 0 pulse(0 {vdd} 1n 30p 30p 595p 1250p)
 vck_o clk_o_src 0 pulse({vdd} 0 1n 30p 30p 595p 1250p)
-rck_e clk_e_src clk_e_in 50
-rck_o clk_o_src clk_o_in 50
-xck_e1 clk_e_in clk_e_mid vbuf vss bench_inv wn=2 wp=4
-xck_e2 clk_e_mid clk_e vbuf vss bench_inv wn=6 wp=12
-xck_o1 clk_o_in clk_o_mid vbuf vss bench_inv wn=2 wp=4
-xck_o2 clk_o_mid clk_o vbuf vss bench_inv wn=6 wp=12
 
-* reset, released between clock edges
-vrst rb_src 0 pwl(0 0 5.3n 0 5.33n {vdd})
-rrst rb_src rb_in 50
-xrst1 rb_in rb_mid vbuf vss bench_inv wn=1 wp=2
-xrst2 rb_mid rb vbuf vss bench_inv wn=4 wp=8
+* reset, released between a clk_e and a clk_o edge
+vrst rb_src 0 pwl(0 0 5.05n 0 5.08n {vdd})
+
+* the reset buffer is about 50 ps slower than the clock buffer at tt, so this release reaches
+* rb within a few ps of the clk_e edge at 4.75 ns
+vrst_near near_rb_src 0 pwl(0 0 4.7n 0 4.73n {vdd})
 
 * data, each bit about 250 ps or 500 ps after its clock edge in turn
 vde de_src 0 pwl(
@@ -54,16 +50,56 @@ vdo do_src 0 pwl(
 + 75915p 0 76875p 0 76905p {vdd} 85885p {vdd} 85915p 0 93385p 0 93415p {vdd} 94375p {vdd}
 + 94405p 0
 + )
+
+* late data, each bit about 560 ps or 590 ps after its clock edge, still 660 ps before the next
+vlate_de late_de_src 0 pwl(
++ 0p 0 1560p 0 1590p {vdd} 6560p {vdd} 6590p 0 14060p 0
++ 14090p {vdd} 15340p {vdd} 15370p 0 21560p 0 21590p {vdd} 24060p {vdd}
++ 24090p 0 29060p 0 29090p {vdd} 30340p {vdd} 30370p 0 31560p 0
++ 31590p {vdd} 32840p {vdd} 32870p 0 36560p 0 36590p {vdd} 41560p {vdd}
++ 41590p 0 44060p 0 44090p {vdd} 45340p {vdd} 45370p 0 49060p 0
++ 49090p {vdd} 50340p {vdd} 50370p 0 51560p 0 51590p {vdd} 54060p {vdd}
++ 54090p 0 56560p 0 56590p {vdd} 60340p {vdd} 60370p 0 61560p 0
++ 61590p {vdd} 62840p {vdd} 62870p 0 64060p 0 64090p {vdd} 65340p {vdd}
++ 65370p 0 67840p 0 67870p {vdd} 74060p {vdd} 74090p 0 75340p 0
++ 75370p {vdd} 76560p {vdd} 76590p 0 81560p 0 81590p {vdd} 85340p {vdd}
++ 85370p 0 89060p 0 89090p {vdd} 90340p {vdd} 90370p 0 92840p 0
++ 92870p {vdd} 94060p {vdd} 94090p 0 96560p 0 96590p {vdd}
++ )
+vlate_do late_do_src 0 pwl(
++ 0p 0 2215p 0 2245p {vdd} 5935p {vdd} 5965p 0 9715p 0
++ 9745p {vdd} 10935p {vdd} 10965p 0 13435p 0 13465p {vdd} 14715p {vdd}
++ 14745p 0 17215p 0 17245p {vdd} 19715p {vdd} 19745p 0 20935p 0
++ 20965p {vdd} 23435p {vdd} 23465p 0 24715p 0 24745p {vdd} 25935p {vdd}
++ 25965p 0 27215p 0 27245p {vdd} 29715p {vdd} 29745p 0 30935p 0
++ 30965p {vdd} 35935p {vdd} 35965p 0 37215p 0 37245p {vdd} 39715p {vdd}
++ 39745p 0 43435p 0 43465p {vdd} 45935p {vdd} 45965p 0 47215p 0
++ 47245p {vdd} 48435p {vdd} 48465p 0 50935p 0 50965p {vdd} 52215p {vdd}
++ 52245p 0 53435p 0 53465p {vdd} 57215p {vdd} 57245p 0 58435p 0
++ 58465p {vdd} 62215p {vdd} 62245p 0 64715p 0 64745p {vdd} 67215p {vdd}
++ 67245p 0 69715p 0 69745p {vdd} 70935p {vdd} 70965p 0 72215p 0
++ 72245p {vdd} 73435p {vdd} 73465p 0 74715p 0 74745p {vdd} 75935p {vdd}
++ 75965p 0 77215p 0 77245p {vdd} 85935p {vdd} 85965p 0 93435p 0
++ 93465p {vdd} 94715p {vdd} 94745p 0
++ )
+
+* nominal case
+rck_e clk_e_src clk_e_in 50
+rck_o clk_o_src clk_o_in 50
+xck_e1 clk_e_in clk_e_mid vbuf vss bench_inv wn=2 wp=4
+xck_e2 clk_e_mid clk_e vbuf vss bench_inv wn=6 wp=12
+xck_o1 clk_o_in clk_o_mid vbuf vss bench_inv wn=2 wp=4
+xck_o2 clk_o_mid clk_o vbuf vss bench_inv wn=6 wp=12
+rrst rb_src rb_in 50
+xrst1 rb_in rb_mid vbuf vss bench_inv wn=1 wp=2
+xrst2 rb_mid rb vbuf vss bench_inv wn=4 wp=8
 rde de_src de_in 50
 rdo do_src do_in 50
 xde1 de_in de_mid vbuf vss bench_inv wn=1 wp=2
 xde2 de_mid de vbuf vss bench_inv wn=2 wp=4
 xdo1 do_in do_mid vbuf vss bench_inv wn=1 wp=2
 xdo2 do_mid do vbuf vss bench_inv wn=2 wp=4
-
 xdut de do clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss deser28
-
-* fifo inputs and their route
 xl0 w0 f0 vbuf vss bench_inv
 xl1 w1 f1 vbuf vss bench_inv
 xl2 w2 f2 vbuf vss bench_inv
@@ -83,11 +119,83 @@ cr6 w6 vss 10f
 cr7 w7 vss 10f
 crw wclk vss 10f
 
-.save v(clk_e) v(clk_o) v(rb) v(de) v(do) v(wclk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) i(vdut)
+* late data
+rck_e_late clk_e_src late_clk_e_in 50
+rck_o_late clk_o_src late_clk_o_in 50
+xlate_ck_e1 late_clk_e_in late_clk_e_mid vbuf vss bench_inv wn=2 wp=4
+xlate_ck_e2 late_clk_e_mid late_clk_e vbuf vss bench_inv wn=6 wp=12
+xlate_ck_o1 late_clk_o_in late_clk_o_mid vbuf vss bench_inv wn=2 wp=4
+xlate_ck_o2 late_clk_o_mid late_clk_o vbuf vss bench_inv wn=6 wp=12
+rlate_rst rb_src late_rb_in 50
+xlate_rst1 late_rb_in late_rb_mid vbuf vss bench_inv wn=1 wp=2
+xlate_rst2 late_rb_mid late_rb vbuf vss bench_inv wn=4 wp=8
+rlate_de late_de_src late_de_in 50
+rlate_do late_do_src late_do_in 50
+xlate_de1 late_de_in late_de_mid vbuf vss bench_inv wn=1 wp=2
+xlate_de2 late_de_mid late_de vbuf vss bench_inv wn=2 wp=4
+xlate_do1 late_do_in late_do_mid vbuf vss bench_inv wn=1 wp=2
+xlate_do2 late_do_mid late_do vbuf vss bench_inv wn=2 wp=4
+xlate_dut late_de late_do late_clk_e late_clk_o late_rb late_w0 late_w1 late_w2 late_w3 late_w4 late_w5 late_w6 late_w7 late_wclk vdd_cases vss deser28
+xlate_l0 late_w0 late_f0 vbuf vss bench_inv
+xlate_l1 late_w1 late_f1 vbuf vss bench_inv
+xlate_l2 late_w2 late_f2 vbuf vss bench_inv
+xlate_l3 late_w3 late_f3 vbuf vss bench_inv
+xlate_l4 late_w4 late_f4 vbuf vss bench_inv
+xlate_l5 late_w5 late_f5 vbuf vss bench_inv
+xlate_l6 late_w6 late_f6 vbuf vss bench_inv
+xlate_l7 late_w7 late_f7 vbuf vss bench_inv
+xlate_lw late_wclk late_fw vbuf vss bench_inv
+clate_r0 late_w0 vss 10f
+clate_r1 late_w1 vss 10f
+clate_r2 late_w2 vss 10f
+clate_r3 late_w3 vss 10f
+clate_r4 late_w4 vss 10f
+clate_r5 late_w5 vss 10f
+clate_r6 late_w6 vss 10f
+clate_r7 late_w7 vss 10f
+clate_rw late_wclk vss 10f
+
+* reset released near a clk_e edge
+rck_e_near clk_e_src near_clk_e_in 50
+rck_o_near clk_o_src near_clk_o_in 50
+xnear_ck_e1 near_clk_e_in near_clk_e_mid vbuf vss bench_inv wn=2 wp=4
+xnear_ck_e2 near_clk_e_mid near_clk_e vbuf vss bench_inv wn=6 wp=12
+xnear_ck_o1 near_clk_o_in near_clk_o_mid vbuf vss bench_inv wn=2 wp=4
+xnear_ck_o2 near_clk_o_mid near_clk_o vbuf vss bench_inv wn=6 wp=12
+rnear_rst near_rb_src near_rb_in 50
+xnear_rst1 near_rb_in near_rb_mid vbuf vss bench_inv wn=1 wp=2
+xnear_rst2 near_rb_mid near_rb vbuf vss bench_inv wn=4 wp=8
+rnear_de de_src near_de_in 50
+rnear_do do_src near_do_in 50
+xnear_de1 near_de_in near_de_mid vbuf vss bench_inv wn=1 wp=2
+xnear_de2 near_de_mid near_de vbuf vss bench_inv wn=2 wp=4
+xnear_do1 near_do_in near_do_mid vbuf vss bench_inv wn=1 wp=2
+xnear_do2 near_do_mid near_do vbuf vss bench_inv wn=2 wp=4
+xnear_dut near_de near_do near_clk_e near_clk_o near_rb near_w0 near_w1 near_w2 near_w3 near_w4 near_w5 near_w6 near_w7 near_wclk vdd_cases vss deser28
+xnear_l0 near_w0 near_f0 vbuf vss bench_inv
+xnear_l1 near_w1 near_f1 vbuf vss bench_inv
+xnear_l2 near_w2 near_f2 vbuf vss bench_inv
+xnear_l3 near_w3 near_f3 vbuf vss bench_inv
+xnear_l4 near_w4 near_f4 vbuf vss bench_inv
+xnear_l5 near_w5 near_f5 vbuf vss bench_inv
+xnear_l6 near_w6 near_f6 vbuf vss bench_inv
+xnear_l7 near_w7 near_f7 vbuf vss bench_inv
+xnear_lw near_wclk near_fw vbuf vss bench_inv
+cnear_r0 near_w0 vss 10f
+cnear_r1 near_w1 vss 10f
+cnear_r2 near_w2 vss 10f
+cnear_r3 near_w3 vss 10f
+cnear_r4 near_w4 vss 10f
+cnear_r5 near_w5 vss 10f
+cnear_r6 near_w6 vss 10f
+cnear_r7 near_w7 vss 10f
+cnear_rw near_wclk vss 10f
+
+.save v(clk_e) v(clk_o) v(rb) v(de) v(do) v(wclk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7) v(late_clk_e) v(late_clk_o) v(late_rb) v(late_de) v(late_do) v(late_wclk) v(late_w0) v(late_w1) v(late_w2) v(late_w3) v(late_w4) v(late_w5) v(late_w6) v(late_w7) v(near_clk_e) v(near_clk_o) v(near_rb) v(near_de) v(near_do) v(near_wclk) v(near_w0) v(near_w1) v(near_w2) v(near_w3) v(near_w4) v(near_w5) v(near_w6) v(near_w7) i(vdut)
 
 .control
 set num_threads=1
-tran 50p 97n
+tran 50p 98n
 
 * supply current of deser28 over the compared words
 meas tran idd avg i(vdut) from=12.5n to=92.5n
@@ -97,6 +205,8 @@ echo "deser_idd_ua = $&idd_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata deser_waves.txt v(clk_e) v(clk_o) v(rb) v(de) v(do) v(wclk) v(w0) v(w1) v(w2) v(w3) v(w4) v(w5) v(w6) v(w7)
+wrdata deser_waves_late.txt v(late_clk_e) v(late_clk_o) v(late_rb) v(late_de) v(late_do) v(late_wclk) v(late_w0) v(late_w1) v(late_w2) v(late_w3) v(late_w4) v(late_w5) v(late_w6) v(late_w7)
+wrdata deser_waves_near.txt v(near_clk_e) v(near_clk_o) v(near_rb) v(near_de) v(near_do) v(near_wclk) v(near_w0) v(near_w1) v(near_w2) v(near_w3) v(near_w4) v(near_w5) v(near_w6) v(near_w7)
 .endc
 
 .end

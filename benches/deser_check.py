@@ -6,13 +6,21 @@ import numpy as np
 
 COLUMNS = ["clk_e", "clk_o", "rb", "de", "do", "wclk"] + [f"w{i}" for i in range(8)]
 WORD = 8
+CASES = {"deser_waves.txt": "", "deser_waves_late.txt": "late_", "deser_waves_near.txt": "near_"}
+
+# designed word boundary in clk_e edges, where pair j is launched on clk_e edge j and on the clk_o edge after it
+# the synchroniser lets the divider go on the second clk_o edge after rb rises, so the word clock first rises on
+# the third clk_e edge after the first of those clk_o edges and then on every fourth one, and the word that it
+# captures holds the pairs of the fifth to the second clk_e edge before its own
+FIRST_CAPTURE = 3
+WORD_START = 5
 
 
 class CheckError(Exception):
     pass
 
 
-def read_waves(path):
+def read_waves(path, prefix=""):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
@@ -20,7 +28,7 @@ def read_waves(path):
     if not lines:
         raise CheckError(f"{path}: empty")
     names = [name.lower() for name in lines[0].split()]
-    wanted = ["time"] + [f"v({name})" for name in COLUMNS]
+    wanted = ["time"] + [f"v({prefix}{name})" for name in COLUMNS]
     missing = [name for name in wanted if name not in names]
     if missing:
         raise CheckError(f"{path}: no column {', '.join(missing)}")
@@ -32,7 +40,7 @@ def read_waves(path):
         raise CheckError(f"{path}: rows do not match the header")
     if np.any(np.diff(data[:, names.index("time")]) <= 0) or not np.all(np.isfinite(data)):
         raise CheckError(f"{path}: time does not rise or a value is not finite")
-    return {name: data[:, names.index(f"v({name})")] for name in COLUMNS} | {"time": data[:, names.index("time")]}
+    return {name: data[:, names.index(f"v({prefix}{name})")] for name in COLUMNS} | {"time": data[:, names.index("time")]}
 
 
 def rising(time, wave, level):
@@ -61,10 +69,11 @@ def prbs7_ok(bits):
 
 
 def sent_bits(waves, high):
-    """The serial stream and the clock edge that decided each bit.
+    """The serial stream, the clock edge that launched each bit, the clock period and the clk_e edges.
 
-    A bit is read 0.75 of a clock period after its edge, the middle of the window from 500 ps to
-    1500 ps after the edge where the data holds.
+    Pair j is launched on clk_e edge j and the clk_o edge after it. A bit is read 0.75 of a clock
+    period after its edge, the middle of the window from 500 ps to 1500 ps after the edge where the
+    data holds.
     """
     time, half = waves["time"], high / 2
     edges_e = rising(time, waves["clk_e"], half)
@@ -83,11 +92,14 @@ def sent_bits(waves, high):
     bits = np.array(bits, dtype=int)
     if not prbs7_ok(bits):
         raise CheckError("the bits on de and do are not PRBS7")
-    return bits, np.array(decided), period
+    return bits, np.array(decided), period, edges_e
 
 
 def received_words(waves, high):
-    """Each word after the first after reset, read at the wclk falling edge that follows its capture."""
+    """Each word after the first after reset, read at the wclk falling edge that follows its capture.
+
+    Returns the levels, the wclk rising edges that captured them and the release of rb.
+    """
     time, half = waves["time"], high / 2
     released = rising(time, waves["rb"], half)
     if len(released) != 1 or np.any(waves["rb"][time > released[0]] < half):
@@ -102,33 +114,58 @@ def received_words(waves, high):
             break
         levels.append([sample(time, waves[f"w{i}"], later[0]) / high for i in range(WORD)])
         captured.append(up)
-    return np.array(levels).reshape(-1, WORD), np.array(captured)
+    return np.array(levels).reshape(-1, WORD), np.array(captured), released[0]
 
 
-def align(levels, bits):
-    """The offset of the first word in the stream with the fewest errors, and that count.
+def designed_edges(waves, high, edges_e, released, count):
+    """Index of the clk_e edge that must raise wclk for each compared word."""
+    edges_o = rising(waves["time"], waves["clk_o"], high / 2)
+    after = edges_o[edges_o > released]
+    if not len(after):
+        raise CheckError("no clk_o edge after the release of rb")
+    first = np.nonzero(edges_e > after[0])[0]
+    if not len(first):
+        raise CheckError("no clk_e edge after the release of rb")
+    # the first capture is not compared, so the compared words start one word later
+    return first[0] + FIRST_CAPTURE - 1 + 4 + 4 * np.arange(count)
 
-    A level between 20% and 80% of the supply is an error whatever the bit.
+
+def compare(levels, captured, bits, edges_e, capture_edges):
+    """Bit errors against the designed word boundary.
+
+    A level between 20% and 80% of the supply is an error whatever the bit, and a word whose wclk
+    edge does not follow its designed clk_e edge counts all its bits as errors.
     """
-    levels = levels.reshape(-1)
-    received, unclean = (levels > 0.5).astype(int), (levels > 0.2) & (levels < 0.8)
-    if len(received) == 0 or len(received) > len(bits):
-        raise CheckError(f"{len(received)} bits received against {len(bits)} sent")
-    counts = [int(np.sum((received != bits[start:start + len(received)]) | unclean)) for start in range(len(bits) - len(received) + 1)]
-    start = int(np.argmin(counts))
-    return start, counts[start]
+    if len(levels) == 0:
+        raise CheckError("no word received after the first")
+    errors = 0
+    for word, capture, edge in zip(levels, captured, capture_edges):
+        start = 2 * (edge - WORD_START)
+        if start < 0 or start + WORD > len(bits) or edge + 1 >= len(edges_e):
+            raise CheckError(f"the word captured at {capture * 1e9:.3f} ns lies outside the stream sent")
+        received, unclean = (word > 0.5).astype(int), (word > 0.2) & (word < 0.8)
+        if not edges_e[edge] < capture < edges_e[edge + 1]:
+            errors += WORD
+        else:
+            errors += int(np.sum((received != bits[start:start + WORD]) | unclean))
+    return errors
 
 
-def check(path):
-    waves = read_waves(path)
+def check(path, prefix=""):
+    waves = read_waves(path, prefix)
     high = float(np.max(waves["clk_e"]))
-    bits, decided, period = sent_bits(waves, high)
-    levels, captured = received_words(waves, high)
-    start, errors = align(levels, bits)
+    bits, decided, period, edges_e = sent_bits(waves, high)
+    levels, captured, released = received_words(waves, high)
+
+    # words whose designed pairs were all sent
+    capture_edges = designed_edges(waves, high, edges_e, released, len(levels))
+    inside = (2 * (capture_edges - WORD_START) + WORD <= len(bits)) & (capture_edges + 1 < len(edges_e))
+    levels, captured, capture_edges = levels[inside], captured[inside], capture_edges[inside]
+    errors = compare(levels, captured, bits, edges_e, capture_edges)
 
     # newest bit of each word against its capture edge
-    newest = decided[start + WORD - 1::WORD][:len(captured)]
-    latency = float(np.mean(captured[:len(newest)] - newest))
+    newest = decided[2 * (capture_edges - WORD_START) + WORD - 1]
+    latency = float(np.mean(captured - newest))
 
     # data edges after the clock edge that launched them
     delays = []
@@ -138,6 +175,7 @@ def check(path):
             before = edges[edges < change]
             if len(before):
                 delays.append(change - before[-1])
+    gap = edges_e[np.argmin(np.abs(edges_e - released))] - released
     return {
         "bit_errors": errors,
         "bits": levels.size,
@@ -145,18 +183,25 @@ def check(path):
         "data_delay_min_ps": min(delays) * 1e12,
         "data_delay_max_ps": max(delays) * 1e12,
         "clock_period_ps": period * 1e12,
+        "reset_to_clk_e_ps": gap * 1e12,
     }
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "deser_waves.txt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    cases = {Path(argv[1]): ""} if len(argv) > 1 else {folder / name: prefix for name, prefix in CASES.items()}
+    results = {}
     try:
-        figures = check(path)
+        for path, prefix in cases.items():
+            results[prefix.rstrip("_") or "nominal"] = check(path, prefix)
     except CheckError as error:
         print(f"deser_check: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for case, figures in results.items():
+        for name, value in figures.items():
+            print(f"{case}_{name} = {value:.6g}" if isinstance(value, float) else f"{case}_{name} = {value}")
+    print(f"bit_errors = {sum(figures['bit_errors'] for figures in results.values())}")
+    print(f"bits = {min(figures['bits'] for figures in results.values())}")
     return 0
 
 

@@ -43,13 +43,21 @@ cw_clk clk vss 6f $ 30 um along the shift register
 * its latest change and 250 ps before its earliest
 xre de clk_e rb re vdd vss dff
 
+* reset synchroniser for the divider
+* rb is released on clk_o, half a period from every clk_e edge, so a release of rb close to a
+* clk_e edge can no longer start the word clock on either of two edges
+xsync1 vdd clk_o rb sync vdd vss dff
+xsync2 sync clk_o rb rbs vdd vss dff
+
 * both shift registers run on clk_o while wclk follows clk_e, so every
 * capture lands half a clock period from a shift
 xeven re clk_o wclk rb w0 w2 w4 w6 vdd vss deser14
 xodd do clk_o wclk rb w1 w3 w5 w7 vdd vss deser14
 
-xdiv clk_e rb wclk vdd vss clkdiv
+xdiv clk_e rbs wclk vdd vss clkdiv
 
 cw_re re vss 2f $ 10 um
 cw_clk_e clk_e vss 4f $ 20 um to the divider
+cw_sync sync vss 1f $ 5 um
+cw_rbs rbs vss 2f $ 10 um to the divider
 .ends

@@ -9,9 +9,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import deser_check  # noqa: E402
 
 SCRIPT = Path(deser_check.__file__)
+CASES = Path(__file__).resolve().parent / "cases"
 HIGH = 1.8
 PERIOD = 1.25e-9
 STEP = 5e-12
+FIRST_E = 1e-9
+RELEASE = 5.05e-9
+WCLK_DELAY = 200e-12
 
 
 def prbs7(count):
@@ -35,47 +39,56 @@ def steps(time, changes, values, high=HIGH):
     return wave
 
 
-def waves(stream, shift=0, flip=None, bad_level=None, even_delay=300e-12, odd_delay=450e-12):
-    """Ideal bench waveforms: the stream on de and do, and words taken from it at a given offset."""
+def waves(stream, shift_bits=0, phase_edges=0, swap=False, flip=None, bad_level=None, release=RELEASE,
+          even_delay=300e-12, odd_delay=450e-12):
+    """Bench waveforms of a deserialiser built as designed, with the faults that the arguments ask for.
+
+    shift_bits moves the word boundary in the stream, phase_edges starts the word clock that many clk_e
+    edges late, and swap exchanges the even and odd bits of every word.
+    """
     pairs = len(stream) // 2
-    end = 1e-9 + pairs * PERIOD
+    end = FIRST_E + pairs * PERIOD
     time = np.arange(0, end, STEP)
-    first_e = 1e-9
-    edges_e = first_e + PERIOD * np.arange(pairs)
+    edges_e = FIRST_E + PERIOD * np.arange(pairs)
     edges_o = edges_e + PERIOD / 2
     table = {"time": time}
-    table["clk_e"] = square(time, first_e, PERIOD)
-    table["clk_o"] = square(time, first_e + PERIOD / 2, PERIOD)
-    table["rb"] = steps(time, [4.3e-9], [1])
+    table["clk_e"] = square(time, FIRST_E, PERIOD)
+    table["clk_o"] = square(time, FIRST_E + PERIOD / 2, PERIOD)
+    table["rb"] = steps(time, [release], [1])
     table["de"] = steps(time, edges_e + even_delay, stream[0::2])
     table["do"] = steps(time, edges_o + odd_delay, stream[1::2])
 
-    # word clock from clk_e edge 3 on, words out 200 ps after its rising edges
-    word_period = 4 * PERIOD
-    table["wclk"] = square(time, edges_e[3] + 200e-12, word_period)
-    ups = edges_e[3] + 200e-12 + word_period * np.arange(pairs)
-    ups = ups[ups < end]
-    # the word captured after clk_e edge 3 ends with stream bit 5 (o_2)
-    start = -2 + shift
+    # word clock on the third clk_e edge after the first clk_o edge after release, then every fourth
+    first = int(np.nonzero(edges_e > edges_o[edges_o > release][0])[0][0]) + 2 + phase_edges
+    capture = np.arange(first, pairs, 4)
+    ups = edges_e[capture] + WCLK_DELAY
+    table["wclk"] = np.zeros_like(time)
+    for up in ups:
+        table["wclk"][(time >= up) & (time < up + 2 * PERIOD)] = HIGH
+
+    # the word captured on clk_e edge m holds the pairs of edges m-5 to m-2
     words = []
-    for index in range(len(ups)):
-        begin = start + 8 * index
+    for edge in capture:
+        begin = 2 * (edge - 5) + shift_bits
         word = stream[begin:begin + 8] if begin >= 0 and begin + 8 <= len(stream) else np.zeros(8, int)
-        words.append(np.array(word))
+        word = np.array(word)
+        if swap:
+            word = word.reshape(4, 2)[:, ::-1].reshape(8)
+        words.append(word)
     words = np.array(words)
     if flip is not None:
         words[flip] ^= 1
     for bit in range(8):
-        table[f"w{bit}"] = steps(time, ups + 200e-12, words[:, bit])
+        table[f"w{bit}"] = steps(time, ups + WCLK_DELAY, words[:, bit])
     if bad_level is not None:
         word, bit = bad_level
-        mask = (time >= ups[word] + 200e-12) & (time < ups[word + 1] + 200e-12)
+        mask = (time >= ups[word] + WCLK_DELAY) & (time < ups[word + 1] + WCLK_DELAY)
         table[f"w{bit}"][mask] = 0.5 * HIGH
     return table
 
 
-def write(path, table, drop=None):
-    names = ["time"] + [f"v({name})" for name in deser_check.COLUMNS if name != drop]
+def write(path, table, drop=None, prefix=""):
+    names = ["time"] + [f"v({prefix}{name})" for name in deser_check.COLUMNS if name != drop]
     columns = [table["time"]] + [table[name] for name in deser_check.COLUMNS if name != drop]
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
@@ -85,14 +98,20 @@ def write(path, table, drop=None):
 
 @pytest.fixture
 def stream():
-    return prbs7(160)
+    return prbs7(170)
 
 
-def test_known_pattern_has_no_errors(tmp_path, stream):
+def test_designed_boundary_has_no_errors(tmp_path, stream):
     figures = deser_check.check(write(tmp_path / "w.txt", waves(stream)))
     assert figures["bit_errors"] == 0
     assert figures["bits"] >= 128 and figures["bits"] % 8 == 0
     assert figures["clock_period_ps"] == pytest.approx(1250, abs=1)
+
+
+def test_latency_known_answer(tmp_path, stream):
+    # newest bit launched on the clk_o edge 1.5 periods before the capturing clk_e edge, wclk 200 ps later
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream)))
+    assert figures["word_latency_ps"] == pytest.approx(1875 + 200, abs=5)
 
 
 @pytest.mark.parametrize("even, odd", [(300, 450), (450, 300)])
@@ -102,29 +121,48 @@ def test_data_delays_are_read_from_the_pins(tmp_path, stream, even, odd):
     assert figures["data_delay_max_ps"] == pytest.approx(450, abs=10)
 
 
-def test_latency_known_answer(tmp_path, stream):
-    # newest bit decided on clk_o, half a clock period before the next clk_e, and wclk 200 ps after that
-    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream)))
-    assert figures["word_latency_ps"] == pytest.approx(625 + 200, abs=5)
-
-
-@pytest.mark.parametrize("shift", [1, 2, 5, -3])
-def test_any_alignment_is_found(tmp_path, stream, shift):
-    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, shift=shift)))
+def test_late_data_keeps_the_designed_boundary(tmp_path, stream):
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, even_delay=590e-12, odd_delay=560e-12)))
     assert figures["bit_errors"] == 0
+    assert figures["data_delay_max_ps"] == pytest.approx(590, abs=10)
 
 
-def test_latency_follows_the_alignment(tmp_path, stream):
-    plain = deser_check.check(write(tmp_path / "a.txt", waves(stream)))
-    later = deser_check.check(write(tmp_path / "b.txt", waves(stream, shift=-2)))
-    assert later["word_latency_ps"] - plain["word_latency_ps"] == pytest.approx(PERIOD * 1e12, abs=2)
+@pytest.mark.parametrize("offset", [-20e-12, 20e-12])
+def test_release_near_a_clk_e_edge(tmp_path, stream, offset):
+    release = FIRST_E + 3 * PERIOD + offset
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, release=release)))
+    assert figures["bit_errors"] == 0
+    assert figures["reset_to_clk_e_ps"] == pytest.approx(-offset * 1e12, abs=6)
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+def test_stream_one_bit_off_fails(tmp_path, stream, shift):
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, shift_bits=shift)))
+    assert figures["bit_errors"] > 20
+
+
+@pytest.mark.parametrize("shift", [8, -8])
+def test_words_one_word_off_fail(tmp_path, stream, shift):
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, shift_bits=shift)))
+    assert figures["bit_errors"] > 20
+
+
+def test_swapped_even_and_odd_fail(tmp_path, stream):
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, swap=True)))
+    assert figures["bit_errors"] > 20
+
+
+@pytest.mark.parametrize("edges", [1, -1])
+def test_word_clock_one_edge_off_fails(tmp_path, stream, edges):
+    # words hold the right pairs for their own capture edge, but the boundary has moved by a pair
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, phase_edges=edges, shift_bits=2 * edges)))
+    assert figures["bit_errors"] == figures["bits"]
 
 
 @pytest.mark.parametrize("word, bit", [(3, 0), (7, 5), (12, 7)])
 def test_one_flipped_bit_counts_once(tmp_path, stream, word, bit):
     # the first word after reset is not compared, so flip from the second on
-    flip = (word + 1, bit)
-    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, flip=flip)))
+    figures = deser_check.check(write(tmp_path / "w.txt", waves(stream, flip=(word + 1, bit))))
     assert figures["bit_errors"] == 1
 
 
@@ -140,7 +178,7 @@ def test_mid_level_counts_as_error(tmp_path, stream):
 
 def test_slipped_words_count_many_errors(tmp_path, stream):
     table = waves(stream)
-    slipped = waves(stream, shift=1)
+    slipped = waves(stream, shift_bits=2)
     half = table["time"] > table["time"][-1] / 2
     for bit in range(8):
         table[f"w{bit}"][half] = slipped[f"w{bit}"][half]
@@ -187,9 +225,56 @@ def test_stimulus_that_is_not_prbs7_fails(tmp_path, stream):
         deser_check.check(write(tmp_path / "w.txt", waves(stuck)))
 
 
-def test_command_prints_figures(tmp_path, stream):
-    path = write(tmp_path / "deser_waves.txt", waves(stream))
+def test_no_word_clock_fails(tmp_path, stream):
+    table = waves(stream)
+    table["wclk"][:] = 0
+    with pytest.raises(deser_check.CheckError):
+        deser_check.check(write(tmp_path / "w.txt", table))
+
+
+def test_reset_never_released_fails(tmp_path, stream):
+    table = waves(stream)
+    table["rb"][:] = 0
+    with pytest.raises(deser_check.CheckError, match="rb"):
+        deser_check.check(write(tmp_path / "w.txt", table))
+
+
+def test_garbled_case_file_fails(tmp_path):
+    path = CASES / "deser_garbled.txt"
+    with pytest.raises(deser_check.CheckError):
+        deser_check.check(path)
+
+
+def write_cases(folder, stream, skip=None):
+    for name, prefix in deser_check.CASES.items():
+        if name != skip:
+            write(folder / name, waves(stream), prefix=prefix)
+
+
+def test_command_prints_figures_of_every_case(tmp_path, stream):
+    write_cases(tmp_path, stream)
     done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
-    assert "bit_errors = 0" in done.stdout
-    assert "bits = " in done.stdout
+    lines = done.stdout.splitlines()
+    assert "bit_errors = 0" in lines
+    assert any(line.startswith("bits = ") for line in lines)
+    for case in ("nominal", "late", "near"):
+        assert f"{case}_bit_errors = 0" in lines
+
+
+def test_command_adds_errors_and_keeps_the_fewest_bits(tmp_path, stream):
+    write_cases(tmp_path, stream)
+    write(tmp_path / "deser_waves_late.txt", waves(stream, flip=(2, 1)), prefix="late_")
+    write(tmp_path / "deser_waves_near.txt", waves(stream[:150], flip=(4, 6)), prefix="near_")
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    figures = dict(line.split(" = ") for line in lines)
+    assert figures["bit_errors"] == "2"
+    assert int(figures["bits"]) == int(figures["near_bits"]) < int(figures["nominal_bits"])
+
+
+def test_command_fails_when_a_case_is_missing(tmp_path, stream):
+    write_cases(tmp_path, stream, skip="deser_waves_near.txt")
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode != 0 and "bit_errors" not in done.stdout
