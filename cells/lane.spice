@@ -18,26 +18,26 @@ xrx pad vref iref vss clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n 
 
 .ends
 
-.subckt dqs_link clk t_even t_odd c_even c_odd iref c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd vss
+.subckt dqs_link clk t_even t_odd c_even c_odd iref c0 c1 c2 c3 c4 c5 c6 load clk_e clk_o vddq_dqs vdd vss
 
 * strobe drivers
 xdqst t_even t_odd clk dqs_t_near vddq_dqs vddq_dqs vss tx
 xdqsc c_even c_odd clk dqs_c_near vddq_dqs vddq_dqs vss tx
 
 xchannel dqs_t_near dqs_c_near dqs_t_far dqs_c_far vss dqs_channel
-xrx dqs_t_far dqs_c_far iref c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd vss rx_dqs
+xrx dqs_t_far dqs_c_far iref c0 c1 c2 c3 c4 c5 c6 load clk_e clk_o vddq_dqs vdd vss rx_dqs
 
 .ends
 
 .subckt lane d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq iref_dqs t0 t1 t2 t3 t4 t5
-+ c0 c1 c2 c3 c4 c5 c6 rb w0 w1 w2 w3 w4 w5 w6 w7 wclk qe qo clk_e clk_o sume_p sume_n sumo_p sumo_n pad
++ c0 c1 c2 c3 c4 c5 c6 load rb w0 w1 w2 w3 w4 w5 w6 w7 wclk qe qo clk_e clk_o sume_p sume_n sumo_p sumo_n pad
 + vddq vddq_agg vddq_dqs vdd vss
 
 xdq d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq clk_e clk_o t0 t1 t2 t3 t4 t5
 + qe qeb qo qob sume_p sume_n sumo_p sumo_n pad vddq vddq_agg vdd vss dq_link
 
 * strobe inputs tied so that dqs_t rises with every even bit
-xdqs clk vddq_dqs vss vss vddq_dqs iref_dqs c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd vss dqs_link
+xdqs clk vddq_dqs vss vss vddq_dqs iref_dqs c0 c1 c2 c3 c4 c5 c6 load clk_e clk_o vddq_dqs vdd vss dqs_link
 
 xdeser qe qo clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss deser28
 

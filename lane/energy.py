@@ -32,4 +32,8 @@ def energy_pj_per_bit(time, currents, volts, start, stop, bits):
         if not volts[rail] > 0:
             raise ValueError(f"rail {rail} has no positive voltage")
         joules += _integral(time, current, start, stop) * volts[rail]
+
+    # a lane cannot return energy to its supplies, so a sign lost on the way in must not pass a maximum
+    if not joules > 0:
+        raise ValueError(f"the counted rails drew {joules:.4g} J, which is not a positive energy")
     return joules / bits * 1e12

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -26,6 +25,7 @@ CLOCK_START = 0.5e-9
 START = CLOCK_START + 3 * PERIOD
 STEP = 5e-12
 LANE_STEP = 10e-12
+STROBE_STEP = 10e-12
 EDGE = 30e-12
 SOURCE_OHMS = 50
 IREF = 50e-6
@@ -46,14 +46,27 @@ PULSE_RUN = 12
 PULSE_RUN_LENGTH = 6
 PULSE_SPAN = 22
 
-# strobe table: dline loads a new code only after a whole high phase without change, so each code is held
-# three periods and its last edge is taken
-STROBE_DWELL = 3.1 * PERIOD
-STROBE_SETTLE = 2.1 * PERIOD
+# strobe table: with load held high the line takes a new code in the next low phase of its tap mux, and an edge
+# shows the whole new delay once it entered the line after that, which takes up to about four periods at ss for
+# the long codes, so each code is held five periods and judged on its last two edges
+STROBE_DWELL_PERIODS = 5
+STROBE_DWELL = STROBE_DWELL_PERIODS * PERIOD
+STROBE_STEADY = 0.5e-12
+STROBE_MOVED = 0.2e-12
 STROBE_REFERENCE = 64
 STROBE_FINE_BITS = 3
 STROBE_CHECKS = (7, 127)
-STROBE_REFERENCE_PERIODS = 5
+# the reference strobe starts from idle, and the line's load synchroniser needs a few edges of its own output
+STROBE_REFERENCE_PERIODS = STROBE_DWELL_PERIODS + 7
+
+# the strobe pair leaves its idle levels through the channel's long tail, so the reference run's edges still
+# creep by a few ps a period when it ends, while a code not taken or a coarse change moves them by a step or more
+REFERENCE_STEADY = 5e-12
+
+# the largest step of the lane and the strobe runs stays at 10 ps, because 25 ps moved clk_e edges by up to 12 ps
+# against a run at 2 ps, and 50 ps moved the sweep's delays by 11 to 20 ps. Bypass is left off, because it
+# started clk_e from a wrong operating point.
+SPICE_OPTIONS = ("option klu",)
 
 FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|not a valid|unable to open|"
                      r"no such (vector|command)|undefined parameter|too (few|many) parameters", re.I | re.M)
@@ -79,7 +92,7 @@ def crossings(time, wave, level, rising=True):
 
 
 class Bench:
-    def __init__(self, header, netlist, folder, composites, corner):
+    def __init__(self, header, netlist, folder, composites, corner, strobe_step=STROBE_STEP):
         self.header = Path(header).resolve()
         self.netlist = Path(netlist).resolve()
         self.folder = Path(folder).resolve()
@@ -93,7 +106,8 @@ class Bench:
         for path in self.includes:
             if not path.is_file():
                 raise LaneError(f"{path} is missing")
-        self.elapsed = {}
+        self.strobe_step = strobe_step
+        self.cpu = {}
         self.running = set()
 
     def stop(self):
@@ -150,18 +164,19 @@ class Bench:
     def simulate(self, name, body, control):
         deck = self.folder / f"{name}.sp"
         lines = [f"cliveq lane, {name} at {self.corner}", *(f".include {path}" for path in self.includes), "", *body, "",
-                 ".control", "set num_threads=1", "set filetype=binary", "option klu", *control, ".endc", ".end", ""]
+                 ".control", "set num_threads=1", "set filetype=binary", *SPICE_OPTIONS, *control,
+                 "rusage traniter tranpoints", ".endc", ".end", ""]
         deck.write_text("\n".join(lines))
         for line in control:
             if line.startswith("write "):
                 (self.folder / line.split()[1]).unlink(missing_ok=True)
-        began = time.monotonic()
         with open(self.folder / f"{name}.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
             self.running.add(process)
-            code = process.wait()
+            _, status, usage = os.wait4(process.pid, 0)
+            code = process.returncode = os.waitstatus_to_exitcode(status)
             self.running.discard(process)
-        self.elapsed[name] = time.monotonic() - began
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
         text = (self.folder / f"{name}.log").read_text(errors="replace")
         failures = FAILURE.findall(text)
         if code != 0 or failures:
@@ -321,31 +336,44 @@ def strobe_sweep(bench, codes):
     for bit in range(STROBE_BITS):
         steps = [(moment, bench.vdd * ((code >> bit) & 1)) for code, moment in zip(codes, starts)]
         body += bench.pwl(f"c{bit}", [(0.0, 0.0), *steps])
+    body += bench.level("load", True)
     body += [
         "xbias iref 0 nbias pbias vdd 0 bias",
         "xrx strobe_t strobe_c nbias strobe vdd 0 dqsrx",
-        "xdelay strobe delayed c0 c1 c2 c3 c4 c5 c6 vdd 0 dline",
+        "xdelay strobe delayed c0 c1 c2 c3 c4 c5 c6 load vdd 0 dline",
         "xsplit delayed clk_e clk_o vdd 0 clksplit",
         f"vsum_p sum_p 0 dc {bench.vdd - 0.40:.4f}",
         f"vsum_n sum_n 0 dc {bench.vdd - 0.45:.4f}",
         "xslce sum_p sum_n clk_e slce_p slce_n vdd 0 slicer",
         "xslco sum_p sum_n clk_o slco_p slco_n vdd 0 slicer",
     ]
-    control = ["save v(clk_e)", f"tran {STEP:.1e} {stop:.4e}", "write sweep.raw v(clk_e)"]
+    control = ["save v(clk_e)", f"tran {bench.strobe_step:.1e} {stop:.4e}", "write sweep.raw v(clk_e)"]
     bench.simulate("sweep", body, control)
     waves = bench.read("sweep")
-    edges = crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2)
+    return code_delays(crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2), codes, starts)
 
-    # each code's edge is taken once the line has loaded it, and unwrapped against the code before
+
+def code_delays(edges, codes, starts):
+    """Delay of each code from the rising clk_e edges of a sweep whose codes start at the given times.
+
+    The last two edges of a code must agree, and its delay must lie beyond the lower code's before it, or else
+    the line had not taken the code by the end of its dwell."""
     delays, previous = {}, None
     for code, moment in zip(codes, starts):
-        inside = edges[(edges >= moment + STROBE_SETTLE) & (edges < moment + STROBE_DWELL)]
-        if inside.size != 1:
-            raise LaneError(f"strobe code {code} gave {inside.size} clk_e edges where one was expected")
-        folded = (inside[0] - CLOCK_START) % PERIOD
-        delay = folded if previous is None else folded + PERIOD * round((previous - folded) / PERIOD)
+        inside = edges[(edges >= moment) & (edges < moment + STROBE_DWELL)]
+        if inside.size < STROBE_DWELL_PERIODS - 1:
+            raise LaneError(f"strobe code {code} gave {inside.size} clk_e edges in {STROBE_DWELL_PERIODS} periods")
+        drift = inside[-1] - inside[-2] - PERIOD
+        if abs(drift) > STROBE_STEADY:
+            raise LaneError(f"clk_e still moved by {1e12 * drift:.2f} ps a period at the end of strobe code {code}, "
+                            "so the line had not settled on the code")
+        folded = (inside[-1] - CLOCK_START) % PERIOD
+        delay = folded if previous is None else folded + PERIOD * round((previous[1] - folded) / PERIOD)
+        if previous is not None and delay - previous[1] < STROBE_MOVED:
+            raise LaneError(f"strobe code {code} moved clk_e by {1e12 * (delay - previous[1]):.2f} ps from code "
+                            f"{previous[0]}, so the line did not take the code or its delay is not monotonic")
         delays[code] = delay
-        previous = delay
+        previous = code, delay
     return delays
 
 
@@ -373,16 +401,18 @@ def strobe_relative(measured):
 
 def strobe_reference(bench):
     """Delay from the clock edge that launches a DQS rising edge to the rising edge of clk_e, at one code,
-    through drivers, channel, receiver and the lane's own clock loads."""
+    through drivers, channel, receiver and the lane's own clock loads, and its change over the last period."""
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.clock()]
 
-    # the strobe idles until START, so the first edge of clk_e after it comes from the launch at START
-    body += bench.pwl("dqs_t_even", [(0.0, 0.0), (START - 2 * UI, bench.vdd)]) + bench.level("dqs_t_odd", False)
-    body += bench.pwl("dqs_c_even", [(0.0, bench.vdd), (START - 2 * UI, 0.0)]) + bench.level("dqs_c_odd", True)
-    body += bench.code("c", STROBE_REFERENCE, STROBE_BITS)
-    body += bench.pwl("rb", [(0.0, 0.0), (START, bench.vdd)])
+    # the strobe idles until its first launch, one period after the clock starts
+    launch = CLOCK_START + PERIOD
+    body += bench.pwl("dqs_t_even", [(0.0, 0.0), (launch - 2 * UI, bench.vdd)]) + bench.level("dqs_t_odd", False)
+    body += bench.pwl("dqs_c_even", [(0.0, bench.vdd), (launch - 2 * UI, 0.0)]) + bench.level("dqs_c_odd", True)
+    body += bench.code("c", STROBE_REFERENCE, STROBE_BITS) + bench.level("load", True)
+    body += bench.pwl("rb", [(0.0, 0.0), (launch, bench.vdd)])
     body += [
-        "xdqs clk dqs_t_even dqs_t_odd dqs_c_even dqs_c_odd iref c0 c1 c2 c3 c4 c5 c6 clk_e clk_o vddq_dqs vdd 0 dqs_link",
+        "xdqs clk dqs_t_even dqs_t_odd dqs_c_even dqs_c_odd iref c0 c1 c2 c3 c4 c5 c6 load clk_e clk_o vddq_dqs vdd 0 "
+        "dqs_link",
         f"vsum_p sum_p 0 dc {bench.vdd - 0.40:.4f}",
         f"vsum_n sum_n 0 dc {bench.vdd - 0.45:.4f}",
         "xslce sum_p sum_n clk_e slce_p slce_n vdd 0 slicer",
@@ -391,18 +421,28 @@ def strobe_reference(bench):
         "xlato slco_n slco_p qo qob vdd 0 srlatch",
         "xdeser qe qo clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd 0 deser28",
     ]
-    stop = START + STROBE_REFERENCE_PERIODS * PERIOD
-    control = ["save v(clk_e)", f"tran {STEP:.1e} {stop:.4e}", "write reference.raw v(clk_e)"]
+    stop = launch + STROBE_REFERENCE_PERIODS * PERIOD
+    control = ["save v(clk_e)", f"tran {bench.strobe_step:.1e} {stop:.4e}", "write reference.raw v(clk_e)"]
     bench.simulate("reference", body, control)
     waves = bench.read("reference")
-    edges = crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2)
-    edges = edges[edges > START]
-    if edges.size < STROBE_REFERENCE_PERIODS - 3:
-        raise LaneError(f"clk_e rose {edges.size} times after the strobe started")
-    first = edges[0] - START
-    last = edges[-2:] - START
-    folded = float(np.mean(last % PERIOD))
-    return folded + PERIOD * round((first - folded) / PERIOD)
+    return reference_delay(crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2), launch)
+
+
+def reference_delay(edges, launch):
+    """Delay of the last clk_e edge from the clock edge that launched it, and its change over the last period.
+
+    The n-th edge after the first launch belongs to the n-th launch. The line may take the code only after the
+    strobe has started, but it neither drops nor adds an edge on a code change, so the count holds. The run outlasts
+    the sweep's dwell, which has shown that a code is taken by then, and its last two edges must agree."""
+    edges = edges[edges > launch]
+    if not STROBE_REFERENCE_PERIODS - 4 <= edges.size <= STROBE_REFERENCE_PERIODS:
+        raise LaneError(f"clk_e rose {edges.size} times in the {STROBE_REFERENCE_PERIODS} periods after the strobe "
+                        "started")
+    drift = edges[-1] - edges[-2] - PERIOD
+    if abs(drift) > REFERENCE_STEADY:
+        raise LaneError(f"clk_e still moved by {1e12 * drift:.2f} ps a period at the end of the reference run, so "
+                        "the line had not settled on the code")
+    return float(edges[-1] - launch - (edges.size - 1) * PERIOD), float(drift)
 
 
 def strobe_table(bench, reference, relative):
@@ -437,11 +477,11 @@ def run_lane(bench, name, vref, tap, strobe, words, aggressors=True):
     body = bench.supplies() + [f"iirefdq iref_supply iref_dq {IREF}", f"iirefdqs iref_supply iref_dqs {IREF}"]
     body += [*bench.vref(vref), *bench.clock()]
     body += bench.data("d", victim) + bench.data("a", shifted[0]) + bench.data("b", shifted[1])
-    body += bench.code("t", tap, TAP_BITS) + bench.code("c", strobe, STROBE_BITS)
+    body += bench.code("t", tap, TAP_BITS) + bench.code("c", strobe, STROBE_BITS) + bench.level("load", True)
     body += bench.pwl("rb", [(0.0, 0.0), (START + RESET_BITS * UI, bench.vdd)])
     body += ["xlane d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq iref_dqs t0 t1 t2 t3 t4 t5 "
-             "c0 c1 c2 c3 c4 c5 c6 rb w0 w1 w2 w3 w4 w5 w6 w7 wclk qe qo clk_e clk_o sume_p sume_n sumo_p sumo_n pad "
-             "vddq vddq_agg vddq_dqs vdd 0 lane"]
+             "c0 c1 c2 c3 c4 c5 c6 load rb w0 w1 w2 w3 w4 w5 w6 w7 wclk qe qo clk_e clk_o sume_p sume_n sumo_p sumo_n "
+             "pad vddq vddq_agg vddq_dqs vdd 0 lane"]
     stop = START + count * UI
     nodes = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n) v(clk_e) v(clk_o) v(wclk) v(pad) v(qe) v(qo) " + \
         " ".join(f"v(w{bit})" for bit in range(WORD_BITS))
@@ -463,24 +503,30 @@ def received_words(bench, waves, words):
     return samples, (levels > bench.vdd / 2).astype(int).T.reshape(-1)
 
 
+def compare(bench, waves, words, name):
+    """Word sampling times, error count (None when the stream does not align) and failures of one lane run."""
+    samples, stream = received_words(bench, waves, words)
+    np.savetxt(bench.folder / f"{name}_received.txt", stream.reshape(-1, WORD_BITS), fmt="%d")
+    try:
+        offset, errors = prbs.align(stream, prbs.prbs7(prbs.PERIOD))
+        print(f"note: the {name} run's stream matches the sent PRBS7 from bit {offset} of its period")
+        return samples, stream, errors, []
+    except prbs.AlignmentError as error:
+        for label, trial in (("inverted", 1 - stream), ("pair-swapped", stream.reshape(-1, 2)[:, ::-1].reshape(-1))):
+            try:
+                found = prbs.align(trial, prbs.prbs7(prbs.PERIOD))
+                print(f"note: the {name} run's {label} stream would align with {found[1]} errors")
+            except prbs.AlignmentError:
+                pass
+        return samples, stream, None, [f"{name} run: {error}"]
+
+
 def measure(bench, waves, victim, stop, words, cursor):
     moments = vector(waves, "time")
     results = {}
-    samples, stream = received_words(bench, waves, words)
-    np.savetxt(bench.folder / "received.txt", stream.reshape(-1, WORD_BITS), fmt="%d")
-    failures = []
-    try:
-        offset, errors = prbs.align(stream, prbs.prbs7(prbs.PERIOD))
+    samples, stream, errors, failures = compare(bench, waves, words, "lane")
+    if errors is not None:
         results["prbs_errors"] = errors
-        print(f"note: received stream matches the sent PRBS7 from bit {offset} of its period")
-    except prbs.AlignmentError as error:
-        failures.append(str(error))
-        for name, trial in (("inverted", 1 - stream), ("pair-swapped", stream.reshape(-1, 2)[:, ::-1].reshape(-1))):
-            try:
-                found = prbs.align(trial, prbs.prbs7(prbs.PERIOD))
-                print(f"note: the {name} stream would align with {found[1]} errors")
-            except prbs.AlignmentError:
-                pass
     results["prbs_bits"] = prbs.prbs_bits(stream)
 
     # eyes over the bits sent after settling, each labelled by the bit whose main cursor it samples
@@ -505,11 +551,24 @@ def measure(bench, waves, victim, stop, words, cursor):
 
 
 def lane_energy(bench, waves, samples):
-    """Energy over the compared words, the bench's own supplies left out."""
+    """Energy over the compared words, the bench's own supplies left out.
+
+    ngspice gives a source's current from its positive node through the source, so a supply that delivers
+    current shows a negative i(v...)."""
     drawn = {"vdd": -vector(waves, "i(vvdd)"), "vddq": -vector(waves, "i(vvddq)"), "iref": -vector(waves, "i(viref)")}
     volts = {"vdd": bench.vdd, "vddq": bench.vddq, "iref": bench.vdd}
     return energy.energy_pj_per_bit(vector(waves, "time"), drawn, volts, samples[0] - WORD_BITS * UI, samples[-1],
                                     WORD_BITS * samples.size)
+
+
+def behavioural_cells(paths):
+    """Subcircuits in the given files that hold a B-source, that is, behavioural stand-ins."""
+    found = set()
+    for path in paths:
+        for name, body in re.findall(r"(?ims)^\.subckt\s+(\S+)(.*?)^\.ends", Path(path).read_text()):
+            if re.search(r"(?im)^\s*b", body) and not name.lower().startswith("standin_"):
+                found.add(name.lower())
+    return sorted(found)
 
 
 # running by hand
@@ -544,9 +603,11 @@ def arguments():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--composite", action="append", default=[], help="replaces the composite file of the same name")
     parser.add_argument("--words", type=int, default=16, help="8-bit words compared")
-    parser.add_argument("--quiet-too", action="store_true",
-                        help="also run the lane with the aggressors held high, for the energy comparison")
+    parser.add_argument("--quiet", choices=("auto", "yes", "no"), default="auto",
+                        help="also run the lane with the aggressors held high, for the energy comparison (auto: at tt)")
     parser.add_argument("--strobe-all", action="store_true", help="step every strobe code rather than coarse and fine apart")
+    parser.add_argument("--strobe-step", type=float, default=STROBE_STEP,
+                        help="largest step of the strobe sweep and reference runs, s (stand-in delay lines need 5e-12)")
     parser.add_argument("--codes", type=int, nargs=2, metavar=("TAP", "STROBE"), help="skip the code choice")
     parser.add_argument("--cursor-ps", type=float, help="with --codes, main cursor delay from the launching clock edge")
     parser.add_argument("--vref", type=float, help="with --codes, skip the operating point")
@@ -565,8 +626,7 @@ def main():
     netlist = options.netlist or hand_netlist(folder)
     replaced = {Path(path).name: Path(path).resolve() for path in options.composite}
     composites = [replaced.get(Path(path).name, (ROOT / path).resolve()) for path in COMPOSITES]
-    bench = Bench(header, netlist, folder, composites, options.corner)
-    began = time.monotonic()
+    bench = Bench(header, netlist, folder, composites, options.corner, options.strobe_step)
     figures = {}
 
     # characterisation and code choice
@@ -587,7 +647,7 @@ def main():
                 vref = figures["vref_v"]
                 step = tap_step(bench, vref)
                 pulse = pulse_response(bench, vref)
-                reference = strobe_reference(bench)
+                reference, drift = strobe_reference(bench)
             except Exception:
                 bench.stop()
                 raise
@@ -598,12 +658,14 @@ def main():
         tap, strobe, miss = choose_codes(pulse, step, delays)
         cursor = pulse["cursor_ps"] * 1e-12
         figures.update({"strobe_delay_ps": 1e12 * delays[strobe], "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
-                        "strobe_miss_ps": 1e12 * miss, "strobe_fine_residual_ps": 1e12 * residual})
+                        "strobe_miss_ps": 1e12 * miss, "strobe_fine_residual_ps": 1e12 * residual,
+                        "strobe_reference_drift_ps": 1e12 * drift})
         print("note: tap and strobe codes chosen from this corner's pulse response, not by the training logic")
     figures.update({"vref_v": vref, "tap_code": tap, "strobe_code": strobe})
 
-    # transistor lane
-    names = ["lane", "lane_quiet"] if options.quiet_too else ["lane"]
+    # transistor lane, and at tt the same lane with the aggressors held for the energy comparison
+    quiet = options.quiet == "yes" or (options.quiet == "auto" and options.corner == "tt")
+    names = ["lane", "lane_quiet"] if quiet else ["lane"]
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(run_lane, bench, name, vref, tap, strobe, options.words, name == "lane") for name in names]
         try:
@@ -613,16 +675,28 @@ def main():
             raise
     results, failures = measure(bench, bench.read("lane"), victim, stop, options.words, cursor)
     figures.update(results)
-    if options.quiet_too:
-        quiet = bench.read("lane_quiet")
-        figures["energy_quiet_pj_per_bit"] = lane_energy(bench, quiet, received_words(bench, quiet, options.words)[0])
-    record = {"corner": options.corner, "stand_ins": sorted(Path(name).stem for name in replaced), "figures": figures,
-              "seconds": bench.elapsed}
+    if quiet:
+        waves = bench.read("lane_quiet")
+        samples, stream, errors, missed = compare(bench, waves, options.words, "lane_quiet")
+        failures += missed
+        if errors is not None:
+            figures["prbs_errors_quiet"] = errors
+        figures["prbs_bits_quiet"] = prbs.prbs_bits(stream)
+        figures["energy_quiet_pj_per_bit"] = lane_energy(bench, waves, samples)
+        delta = figures["energy_pj_per_bit"] - figures["energy_quiet_pj_per_bit"]
+        figures["energy_quiet_delta_pj_per_bit"] = abs(delta)
+
+    stand_ins = behavioural_cells(bench.includes)
+    cpu = {**bench.cpu, "script": sum(os.times()[:2])}
+    record = {"bench": "lane", "corner": options.corner, "transistors": not stand_ins, "stand_ins": stand_ins,
+              "figures": figures, "cpu_seconds": cpu}
     (folder / "lane.json").write_text(json.dumps(record, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print("note: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in bench.elapsed.items())
-          + f", total {time.monotonic() - began:.0f} s")
+    if stand_ins:
+        print(f"note: behavioural stand-ins in this run: {', '.join(stand_ins)}")
+    print("note: cpu seconds " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
+          + f", total {sum(cpu.values()):.1f}")
     for failure in failures:
         print(f"lane failed: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -54,3 +54,11 @@ def test_missing_or_garbled_input_fails():
         energy_pj_per_bit(TIME, rails(), VOLTS, 50 * UI, 150 * UI, 0)
     with pytest.raises(ValueError):
         energy_pj_per_bit(TIME, rails(), {"vdd": 1.8, "vddq": 1.7}, 50 * UI, 150 * UI, 100)
+
+
+def test_zero_or_negative_energy_fails():
+    with pytest.raises(ValueError, match="not a positive energy"):
+        energy_pj_per_bit(TIME, rails(vdd=np.zeros_like(TIME), vddq=np.zeros_like(TIME), iref=np.zeros_like(TIME)),
+                          VOLTS, 50 * UI, 150 * UI, 100)
+    with pytest.raises(ValueError, match="not a positive energy"):
+        energy_pj_per_bit(TIME, rails(vdd=np.full_like(TIME, -20e-3)), VOLTS, 50 * UI, 150 * UI, 100)

@@ -80,11 +80,26 @@ rout outi out 1k
 cout out vss 20f
 .ends
 
-.subckt dline in out c0 c1 c2 c3 c4 c5 c6 vdd vss
+.subckt dline in out c0 c1 c2 c3 c4 c5 c6 load vdd vss
+* code register follows the bus in the low phase of out while load is high, with no synchroniser
+bhold0 vss k0 i = 20m*(v(c0,vss)-v(k0,vss))*0.5*(1+tanh((v(load,vss)-0.5*v(vdd,vss))*20))*0.5*(1-tanh((v(out,vss)-0.5*v(vdd,vss))*20))
+ck0 k0 vss 100f
+bhold1 vss k1 i = 20m*(v(c1,vss)-v(k1,vss))*0.5*(1+tanh((v(load,vss)-0.5*v(vdd,vss))*20))*0.5*(1-tanh((v(out,vss)-0.5*v(vdd,vss))*20))
+ck1 k1 vss 100f
+bhold2 vss k2 i = 20m*(v(c2,vss)-v(k2,vss))*0.5*(1+tanh((v(load,vss)-0.5*v(vdd,vss))*20))*0.5*(1-tanh((v(out,vss)-0.5*v(vdd,vss))*20))
+ck2 k2 vss 100f
+bhold3 vss k3 i = 20m*(v(c3,vss)-v(k3,vss))*0.5*(1+tanh((v(load,vss)-0.5*v(vdd,vss))*20))*0.5*(1-tanh((v(out,vss)-0.5*v(vdd,vss))*20))
+ck3 k3 vss 100f
+bhold4 vss k4 i = 20m*(v(c4,vss)-v(k4,vss))*0.5*(1+tanh((v(load,vss)-0.5*v(vdd,vss))*20))*0.5*(1-tanh((v(out,vss)-0.5*v(vdd,vss))*20))
+ck4 k4 vss 100f
+bhold5 vss k5 i = 20m*(v(c5,vss)-v(k5,vss))*0.5*(1+tanh((v(load,vss)-0.5*v(vdd,vss))*20))*0.5*(1-tanh((v(out,vss)-0.5*v(vdd,vss))*20))
+ck5 k5 vss 100f
+bhold6 vss k6 i = 20m*(v(c6,vss)-v(k6,vss))*0.5*(1+tanh((v(load,vss)-0.5*v(vdd,vss))*20))*0.5*(1-tanh((v(out,vss)-0.5*v(vdd,vss))*20))
+ck6 k6 vss 100f
 * 16 coarse taps 60 ps apart, fine step 7.5 ps from a code-controlled rc
 bin tap0 vss v = v(vdd,vss)*0.5*(1+tanh((v(in,vss)-0.5*v(vdd,vss))*20))
-bcoarse coarse vss v = 0.5*(1+tanh((v(c3,vss)-0.9)*20)) + 2*0.5*(1+tanh((v(c4,vss)-0.9)*20)) + 4*0.5*(1+tanh((v(c5,vss)-0.9)*20)) + 8*0.5*(1+tanh((v(c6,vss)-0.9)*20))
-bfine fine vss v = 0.5*(1+tanh((v(c0,vss)-0.9)*20)) + 2*0.5*(1+tanh((v(c1,vss)-0.9)*20)) + 4*0.5*(1+tanh((v(c2,vss)-0.9)*20))
+bcoarse coarse vss v = 0.5*(1+tanh((v(k3,vss)-0.9)*20)) + 2*0.5*(1+tanh((v(k4,vss)-0.9)*20)) + 4*0.5*(1+tanh((v(k5,vss)-0.9)*20)) + 8*0.5*(1+tanh((v(k6,vss)-0.9)*20))
+bfine fine vss v = 0.5*(1+tanh((v(k0,vss)-0.9)*20)) + 2*0.5*(1+tanh((v(k1,vss)-0.9)*20)) + 4*0.5*(1+tanh((v(k2,vss)-0.9)*20))
 xstage0 tap0 tap1 vdd vss standin_delay tau=86.6p
 xstage1 tap1 tap2 vdd vss standin_delay tau=86.6p
 xstage2 tap2 tap3 vdd vss standin_delay tau=86.6p

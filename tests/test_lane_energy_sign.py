@@ -1,0 +1,60 @@
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
+import lane  # noqa: E402
+
+UI = lane.UI
+BENCH = SimpleNamespace(vdd=1.8, vddq=1.7)
+TIME = np.linspace(0, 200 * UI, 4001)
+
+# 16 words sampled from 28 UI on, so the energy window runs from 20 UI to 148 UI
+SAMPLES = 20 * UI + lane.WORD_BITS * UI * np.arange(1, 17)
+BITS = lane.WORD_BITS * SAMPLES.size
+
+VOLTS = {"i(vvdd)": 1.8, "i(vvddq)": 1.7, "i(viref)": 1.8}
+DRAWN = {"i(vvdd)": 12e-3, "i(vvddq)": 7e-3, "i(viref)": 50e-6}
+
+
+def waves(delivered):
+    """Supply currents in ngspice's convention, where a supply that delivers current shows a negative i(v...)."""
+    return {"time": TIME, **{name: np.full_like(TIME, -delivered.get(name, 0.0)) for name in VOLTS}}
+
+
+def expected(delivered):
+    return sum(current * VOLTS[name] for name, current in delivered.items()) * 128 * UI / BITS * 1e12
+
+
+@pytest.mark.parametrize("rail", sorted(VOLTS))
+def test_each_delivering_supply_counts_positive(rail):
+    delivered = {rail: DRAWN[rail]}
+    assert lane.lane_energy(BENCH, waves(delivered), SAMPLES) == pytest.approx(expected(delivered), rel=1e-9)
+
+
+def test_all_supplies_together():
+    assert lane.lane_energy(BENCH, waves(DRAWN), SAMPLES) == pytest.approx(expected(DRAWN), rel=1e-9)
+    assert expected(DRAWN) == pytest.approx((12e-3 * 1.8 + 7e-3 * 1.7 + 50e-6 * 1.8) * UI * 1e12, rel=1e-9)
+
+
+def test_bench_supplies_left_out():
+    busy = waves({"i(vvdd)": 12e-3})
+    busy["i(vvddqa)"] = np.full_like(TIME, -40e-3)
+    busy["i(vvddqs)"] = np.full_like(TIME, -40e-3)
+    assert lane.lane_energy(BENCH, busy, SAMPLES) == pytest.approx(expected({"i(vvdd)": 12e-3}), rel=1e-9)
+
+
+@pytest.mark.parametrize("rail", sorted(VOLTS))
+def test_supply_taking_current_back_fails(rail):
+    with pytest.raises(ValueError, match="not a positive energy"):
+        lane.lane_energy(BENCH, waves({rail: -1e-3}), SAMPLES)
+
+
+def test_missing_current_fails():
+    partial = waves(DRAWN)
+    del partial["i(viref)"]
+    with pytest.raises(lane.LaneError):
+        lane.lane_energy(BENCH, partial, SAMPLES)
