@@ -68,6 +68,11 @@ xdeser code_low code_low clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss des
 .control
 set num_threads=1
 option klu
+
+* the idle trim plates of the line float, and at ff and -40 c the operating point
+* converges only with a shunt and more gmin and source steps
+option rshunt=1e10
+option itl1=500 gminsteps=200 srcsteps=200
 tran 10p 16.4n
 
 let pad = v(pad_t) - v(pad_c)
