@@ -14,9 +14,9 @@ cw_gpd gpd vss 8f $ gate bus along the pull-down
 
 * output stage
 xmu pu gpu vddq vddq sky130_fd_pr__pfet_01v8 w=320 l=0.15 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ about 11 ohm of the 40
-xru pu pad vss sky130_fd_pr__res_high_po w=5.73 l=2.88 m=8 $ about 29 ohm, sets linearity
+xru pu pad vss sky130_fd_pr__res_high_po w=5.73 l=2.88 m=8 mult=8 $ about 29 ohm, sets linearity
 xmd pd gpd vss vss sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38 $ about 4 ohm of the 40
-xrd pd pad vss sky130_fd_pr__res_high_po w=5.73 l=3.8 m=8 $ about 36 ohm, sets linearity
+xrd pd pad vss sky130_fd_pr__res_high_po w=5.73 l=3.8 m=8 mult=8 $ about 36 ohm, sets linearity
 cw_pu pu vss 15f $ strap from pull-up drains to legs
 cw_pd pd vss 10f $ strap from pull-down drains to legs
 .ends txdrv
