@@ -21,7 +21,18 @@ Long post-cursor tail
    The internal inductance that comes with the fitted skin resistance exceeds the outer inductance below about
    1.5 GHz, which no passive R-L fit avoids at 8 dB over 60 mm. The line delay is 589 ps at 800 MHz against 390 ps
    nominal, and for a 1 V source behind 40 ohm the cursors are h0 279 mV, h1 41 mV, h2 24 mV and h3 17 mV. The
-   one-tap DFE removes only h1, so the residual tail is part of every eye figure.
+   one-tap DFE removes only h1, so the residual tail is part of every eye figure. These figures were taken with the
+   first 40-section ladder.
+
+Impedance and delay in band
+   The trace is 40 ohm only as its high-frequency limit. The ``channel_z`` deck gives the impedance from open and
+   short runs of the victim line with its packages, and the group delay of S21 in 40 ohm, at 100 MHz and 800 MHz.
+   The model is kept as it is, and the figures are stated in the README beside the loss.
+
+Twenty sections in place of forty
+   Halving the ladder's sections cut a 30 ns lane slice from 150 to 131 CPU s. The pad waveform moved by 1.2 mV
+   rms against a 2 ps reference run, the loss at 800 MHz is still 8.00 dB, and the pulse-response check still
+   agrees with the inverse FFT of S21 (peak within 0.19%, RMS error 0.17% of the peak).
 
 Transmit side and pads
 ----------------------
@@ -60,8 +71,28 @@ Tap range missed at ff and -40 C (attempt 1 on ``tap_range``)
    current up by 8%, which gives 273.6 mV. The row has been met at every corner since.
 
 Tail near the edge of saturation at ss
-   With a 10/0.25 um pair the tail node sat at 0.21 V. A 16 um pair raised it to 0.27 V, 70 mV above the tail's
-   saturation voltage.
+   With a 10/0.25 um pair the tail node sat at 0.21 V. A 16 um pair raised it to 0.27 V with the inputs balanced,
+   but that was not enough over the pad's whole DC range, as the next entry shows.
+
+Summer tail out of saturation at the pad's DC low
+   At ss and 105 C with the pad at its DC low, the tail node sat at 0.178 V against a saturation voltage of 0.19 V,
+   and the tail lost 15% of its current. Two causes added up. nbias comes from a 1.3/2 um diode at about 0.27 V of
+   overdrive, and the 16 um pair needed 1.04 V from a VREF of 1.21 V. Lengthening the tail alone does not help,
+   because a longer nfet on the same gate has a lower threshold and more overdrive. The summer now makes its own
+   tail gate: eight DAC unit halves on nbias feed a pfet mirror into a 4 x 8/1.5 um diode, the tail is
+   56 x 8/1.5 um at about 0.1 V of overdrive, and the pair went to 40 um. The ``summer`` deck gives 48.5 mV of
+   headroom and a 4.8% current change between the DC high and low at worst. The summing node gained 19 fF and the
+   DFE loop at ss went from 485.5 to 512.7 ps. A cascode tail does not fit in the 0.26 V that the tail node has at
+   ss and -40 C, so a current change of about 4% through the tail's output resistance remains.
+
+Summer deck slow at -40 C
+   The victim driver needs gmin stepping at nearly every DC point at tt and ff, -40 C, so the headroom sweep went
+   from 4 mV to 10 mV steps.
+
+Summing-node capacitance not repeatable in a deck
+   With the slicer in precharge its tail node floats, so an AC result of the summing node depended on the previous
+   operating point (61 or 71 fF). The figure was taken without the slicer, in a plain ngspice run (35.2 fF before
+   the tail repair, 54.1 fF after, at ss and 105 C).
 
 Steering logic starved the DAC during the latch transition
    The first steering gate took both sp and sn. For 70 ps at ss the NAND latch holds q = qb = 1, every selected half
@@ -75,7 +106,8 @@ Slow bias wake-up
 
 Mismatch of multiplied devices
    A kit device written with ``m=`` alone gives every copy the same mismatch draw, so the spread does not average
-   down. The unit devices carry ``mult=`` as well.
+   down. The unit devices carry ``mult=`` as well, and so do the driver's and termination's resistor legs, which
+   lacked it in the first landing.
 
 Slicer, latch and DFE loop
 --------------------------
@@ -116,6 +148,18 @@ Lost continuation in a PWL source
    The first line of a generated PWL had lost its ``+`` and ngspice stopped with "parameter value out of range".
    Every PWL data line now starts with ``+``.
 
+Word boundary set by the release of reset
+   The divider's flip-flops took rb directly, and their minimum-size keeper let a release up to about 22 ps after a
+   rising clk_e edge still count that edge. At tt and ss, releases 23 to 38 ps after the edge gave word clocks one
+   clk_e edge apart. The divider now takes its reset through two flip-flops on clk_o, half a period from every
+   clk_e edge, and every release from 18 ps before to 38 ps after the edge gave the same word clock.
+
+Deserialiser check blind to the word boundary
+   The check kept the best of every stream offset, so a boundary moved by a bit, a pair or a word still passed. It
+   now holds each word to the designed boundary, stated once in the script, and a word whose clock edge is off
+   counts all eight bits as errors. The deck carries a late-data case and a case with reset released near a clk_e
+   edge.
+
 Slicer decision wrong in one mismatch sample (attempt 1 on ``slicer_resolve_mismatch``)
    In the sign-off run, sample 8 at ss decided a -20 mV input as a one right after a +20 mV decision, so the bench
    found no crossing of outp. The outputs were still rising from the previous decision when the next evaluation
@@ -125,6 +169,103 @@ Slicer decision wrong in one mismatch sample (attempt 1 on ``slicer_resolve_mism
    were. The likely cause is the mismatch of the 2/0.15 um regeneration pair and 1.5/0.15 um pfets, which the input
    pair's gain does not divide down enough at ss. An earlier ``signoff sim`` of the same bench gave 231 ps for its
    sample 8, and the reason for the difference between the two runs is not found yet.
+
+Latch offset not divided by the pair (attempt 2 on ``slicer_resolve_mismatch``, met)
+   In the kit's mismatch law the 2/0.15 um latch nfets have a threshold difference sigma of 15.9 mV. With 10 mV put
+   in series with one latch gate, the input-referred offset moved by 4.5 mV, so the 8/0.25 um pair ran at too high
+   an overdrive to give much gain before the latch turned on. A narrower 5 um tail lowers the pair's current and
+   overdrive, and a 20/0.25 um pair and 4/0.15 um latch nfets complete the repair. The latch's weight fell to 0.23.
+   Over 30 samples at tt (``signoff sim signoff/cliveq.toml slicer --corner tt --samples 30``) the input-referred
+   sigma is 3.96 mV, against 8.89 mV for the first cell on the same deck, and ten samples at ss all resolve 20 mV
+   within 231.6 ps. Resolving 20 mV at ss and 105 C now takes 222.3 ps, against 192.9 ps before.
+
+Double-tail slicer dropped
+   In a slicer-only sweep deck, a double-tail slicer with a 12/0.3 um pair gave 10.3 mV over 10 samples and 259 ps
+   at ss. Its 3/0.15 um latch pfets decide after both first-stage outputs have fallen, so 0.8 of their threshold
+   difference reached the input.
+
+Longer latch devices raised their weight
+   In the same sweep deck, 3/0.3 um latch devices with a 12/0.3 um pair gave 4.9 mV over 10 samples, but the latch
+   nfet weight rose to between 0.6 and 1.05, resolving took 276 ps at ss, and the fallen output came back only to
+   0.90 V by the next edge. The latch was kept at L = 0.15 um and widened instead.
+
+Incomplete reset with the larger core
+   At ss the fallen output came back only to 1.52 V of 1.71 V before the next edge, because the reset pfets and
+   output pull-ups drove more capacitance. With 2.5 um and 1.5 um reset pfets and 4 um pull-ups the output is at
+   1.7097 V before the edge, and the deck's ``memory_mv`` is at most 0.34 mV.
+
+Junction areas missing from a sizing sweep
+   A sweep wrote devices without ad, as, pd and ps. The cell with its areas was 35 ps slower at ss, so the tail went
+   from 3 um to 5 um.
+
+Offset search runtime
+   At a 1 ps step the slicer deck's offset search made a tt run take 225 CPU s. At 4 ps the thresholds agreed to
+   0.01 mV in 110 CPU s.
+
+Strobe path
+-----------
+
+Complementary receiver outputs did not cancel duty error
+   In dqsrx the mirror output oa rises about 12 ps slower than it falls, and ob mirrors it. The first inverters
+   switched at trip points that move with the corner, which turned that into -16 to +12 ps of duty error. A half-size
+   latch on those inverters did not help. A second inverter stage with its own half-size latch brought the receiver
+   to +1.3 to +3.0 ps at every corner and both temperature ends.
+
+Unequal clock loads skewed the split
+   With clkdiv alone on clk_e, the bench loaded clk_e much more than clk_o, and the skew reached 11.8 ps at ss. In
+   the lane the deserialiser's shift registers load clk_o about as much as clkdiv loads clk_e, so the bench carries
+   the whole deser28.
+
+The split's pass gate follows temperature
+   The pass gate on the even side passes rising edges mostly through its pfet, so its balance against the odd
+   side's inverter moves with temperature. A 0.6 um nfet and a first latch keep the skew under 3 ps at 25 C and
+   105 C, but it reaches about 10 ps at ss and -40 C. A stronger output latch (18 ps) and a shared input inverter
+   (16 ps) made it worse.
+
+Split duty error depended on the input edge
+   Driven by edges as sharp as the delay line's, the split added +7 to +10 ps. An odd-side input inverter pfet of
+   2.8 um and an even-side second-stage pfet of 5.4 um moved it to -2.5 to -4.8 ps.
+
+Differential tail from the start state
+   Starting the strobe drivers at complementary levels left a 100 mV differential offset still decaying after 11 ns
+   through the channel's tail. The dqsrx deck starts both legs at the idle high level.
+
+Fine step did not track the coarse step
+   With no MIM on the coarse nodes, seven fine steps made 0.64 of a coarse step at ff and 1.03 at ss, because the
+   MIM corner spread entered the fine step alone. The coarse nodes now carry MIM units of the same kind, and the
+   ratio stays between 0.76 and 0.94.
+
+Tap position changed the coarse step
+   With a NAND-tree mux the coarse steps were 131 and 138 ps at tt, from the input order in the gates. A two-level
+   tri-state mux gives every tap the same path.
+
+Select switched at a corner-dependent phase
+   Clocked from the mux output, the tap select switched while both taps were high at tt and while the old tap was
+   mid-edge at ss, because the mux delay alone was 360 ps at tt and 660 ps at ss. Each thermometer bit is now a
+   flip-flop clocked from the middle of its own stage, which lands the switch while both neighbouring taps are low
+   with at least 103 ps to spare at ss.
+
+Window pulse too narrow
+   A NOR3 of tap k and the middle of stage k+1 peaked at 0.7 V, and codes were not taken. It was dropped.
+
+Floating trim plates
+   KLU failed the operating point while the idle fine-step MIM plates floated. Every deck that holds the delay line
+   sets ``option rshunt=1e10``.
+
+Update held too briefly
+   Three periods of ``load`` did not guarantee a capture at every phase. The deck holds it for 3.5 periods, with
+   4.625 periods a setting.
+
+Post script read the wrong edges
+   Taking edges by launch time picked up transients from the next code, with false steps of 150 ps at ss. The
+   script offsets its read window by the code-0 delay.
+
+Delay line too costly to sweep in CI
+   The line has about 1000 devices, and a deck that steps every code both ways through the update protocol spans
+   1484 ns at 2 to 2.5 CPU s a ns, about 51 CPU minutes a run. Looser tolerances (a 50 ps step, reltol 3e-3) moved
+   delays by up to 25 ps and added an edge error, so they were not used. The every-code sweep is a make target, and
+   the CI deck crosses the coarse boundaries at a few places only. Most of the cost is the thermometer flip-flops
+   clocked every period from the line's own stages.
 
 Lane bench
 ----------
@@ -149,7 +290,31 @@ Stiff stand-ins
    Transmission lines and 0.5 ps outputs in the behavioural stand-ins drove ngspice to femtosecond steps. They were
    replaced by RC comparator stages with 5 ps outputs.
 
-Lane runtime
-   With KLU and a 10 ps largest step the lane runs at about 3.8 CPU s a UI with a stand-in strobe path, not the
-   1 s a bit that was planned, so a lane corner is expected to take 17 to 21 minutes once the transistor strobe path
-   is in.
+Lane runtime (attempts 1 to 6 on a lane corner under 10 CPU minutes, missed)
+   With KLU and a 10 ps largest step the lane ran at about 3.8 CPU s a UI with a stand-in strobe path. Each setting
+   was measured on a 30 ns lane slice against a 2 ps reference. Twenty channel sections cut the slice from 150 to
+   131 CPU s and were kept. Strobe runs at a 10 ps step in place of 5 ps cut a sweep slice from 332 to 189 CPU s,
+   with relative delays within 0.3 ps, and were kept. Bypass saved 13% but left clk_e at 0.88 V after the operating
+   point. Reltol 3e-3 saved no CPU. A 25 ps largest step in the lane saved 5% and doubled the clk_e error to 12 ps,
+   and a 50 ps step in the sweep moved delays by 11 to 20 ps. Gear integration cost 71% more. With the transistor
+   strobe path a whole lane bench costs 1496 to 1776 CPU s at ss and ff and 2293 CPU s at tt with its quiet run,
+   because the delay line holds about 40% of the lane's devices. A lighter delay line is the way left.
+
+Strobe code read before the line took it
+   The sweep read one edge 2.1 periods after each code step. The transistor line takes a new code in a low phase of
+   its own output, which can take about four periods at ss. Each code is now held five periods, and the sweep stops
+   if its last two edges disagree by more than 0.5 ps or the delay does not rise.
+
+Reference read while the strobe settled
+   With transistors, the reference run's delay stepped by 979 ps after the third edge, as the code arrived through
+   the synchroniser. The run now lasts twelve periods, counts launches, and stops if the last period still moves by
+   more than 5 ps.
+
+Bypass and a wrong operating point
+   ``option bypass=1`` left clk_e at 0.88 V and added an edge at the start, which would have put the reference count
+   one period off. Turned on after the operating point, it stopped the transient with too many iterations. Bypass
+   stays off.
+
+Stand-in line at 10 ps
+   At a 10 ps step the stand-in's code 72 edges wandered by 5.5 ps from period to period. Hand runs on stand-ins
+   pass ``--strobe-step 5e-12``.

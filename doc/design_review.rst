@@ -3,7 +3,8 @@ Design review findings
 
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown by a
 failing case worked through the plan's own numbers, and the plan was fixed before any block was designed. A second
-reading of the plan and the specification added the cases R1 to R3. The column "state" says whether the fix and the
+reading of the plan and the specification added the cases R1 to R3, and a review of the first landed blocks, in
+which each failing case was shown by simulation of the committed cells, added L1 to L5. The column "state" says whether the fix and the
 test or run that covers it exist in this repository (built) or not yet (pending, with its row in ``signoff/pending``).
 
 .. list-table::
@@ -24,9 +25,10 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - The logic runs on the free-running controller clock with an asynchronous FIFO. The strobe path has its own
        always-on bias. The coarse mux of dline is thermometer-coded and its code is latched on the delayed strobe's
        low phase.
-     - The ``dline`` deck steps every code both ways and counts word clock edges missed or doubled (row
+     - The ``dline`` deck crosses coarse boundaries both ways through the update signal and counts word clock edges
+       missed or doubled, and the ``dline_sweep`` deck (a make target) does so for every code (row
        ``strobe_glitch``). The logic-bench case with the word clock stopped during power-down is pending.
-     - pending
+     - strobe path built, logic pending
    * - DR2
      - A failed training still passed the training-time rows, because the time-out came before the budget.
      - serious
@@ -37,8 +39,8 @@ test or run that covers it exist in this repository (built) or not yet (pending,
    * - DR3
      - The DFE loop was budgeted at a 60 mV slicer input. At 20 mV the loop took 710 ps against 625 ps.
      - serious
-     - Loop budgeted at 30 mV (215 ps at ss), slicer designed for 265 ps at 20 mV with an 8/0.25 um input pair, its
-       load counted on the summing node, VREF at the pad's DC mid-level.
+     - Loop budgeted at 30 mV (215 ps at ss), slicer designed for 265 ps at 20 mV with an 8/0.25 um input pair
+       (20/0.25 um since L1), its load counted on the summing node, VREF at the pad's DC mid-level.
      - ``dfe`` deck at 30 mV at the slicer (rows ``dfe_settle`` and ``dfe_settle_mismatch``).
      - built
    * - DR4
@@ -53,9 +55,10 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - The energy figure counted the aggressors, about 13.5 pJ/bit each.
      - serious
      - Aggressors and strobe drivers draw from their own bench supplies, which the figure leaves out.
-     - Tests of the energy measurement: a known-answer waveform, and the lane at tt with aggressors quiet and
-       switching within 1 pJ/bit of each other.
-     - known-answer test built, lane comparison pending
+     - Tests of the energy measurement: a known-answer waveform and its sign. The lane at tt runs with the
+       aggressors switching and quiet, compares both runs' words, and prints the difference of energy per bit
+       (row ``energy_quiet_delta``, at most 1 pJ/bit).
+     - built
    * - DR6
      - A tap DAC used as the monitor reference could not reach the data level, so the LMS error sign stayed +1.
      - serious
@@ -91,14 +94,15 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - serious
      - dline is designed for a range of at least two UI at ff.
      - ``dline`` deck (row ``strobe_range``), and a model sweep of the strobe skew over one UI at ff.
-     - pending
+     - delay line built, model pending
    * - R2
      - The strobe code is changed on the controller clock and latched in every low phase of the delayed strobe,
        so a 63 to 64 step can be captured part way and hold a wrong code for a cycle.
      - serious
      - Capture the code only on an update signal synchronised to the strobe, sent once the bus is stable.
-     - A ``dline`` deck case with skewed code bits at varied phase against the strobe.
-     - pending
+     - The ``dline`` and ``dline_sweep`` decks drive the code bits with up to 200 ps of skew and raise the update
+       signal at phases spread over the strobe period.
+     - built
    * - R3
      - No bench checks the transistor monitor path, so a swapped reference DAC output or a monitor slicer on the
        wrong clock phase passes every lane row.
@@ -107,3 +111,42 @@ test or run that covers it exist in this repository (built) or not yet (pending,
        data levels, and adds any mismatch to the error count.
      - ``lane`` bench with the monitor path.
      - pending
+   * - L1
+     - At ss, mismatch sample 8 of the slicer had an input-referred offset near -24 mV, most of it from the
+       2/0.15 um latch nfets, so -20 mV was decided as a one. The slicer's sigma was 8 to 10 mV.
+     - serious
+     - A 20/0.25 um pair at lower overdrive behind a narrower tail, and 4/0.15 um latch nfets. The sigma over 30
+       samples at tt fell from 8.89 mV to 3.96 mV.
+     - Row ``slicer_resolve_mismatch`` (ten samples at ss). The slicer deck prints ``offset_mv`` for the design-time
+       run of 30 samples.
+     - built
+   * - L2
+     - At ss and 105 C the summer's tail left saturation with the pad at its DC low (0.713 mA against 0.841 mA at
+       the DC high), so the summer limited asymmetrically.
+     - serious
+     - The summer makes its own tail gate at low overdrive, with a 56 x 8/1.5 um tail and a 40 um pair.
+     - ``summer`` deck at the pad's DC high and low (rows ``summer_tail_headroom``, ``summer_tail_change``,
+       ``summer_gain``, ``summer_common_mode``), and the ``tapdac`` deck at the DC high and low as well as +/-300 mV.
+     - built
+   * - L3
+     - The deserialiser check aligned at the best of every offset, so a word boundary that moved still passed.
+     - moderate
+     - The check holds each word to its designed boundary. The divider takes its reset through two flip-flops on
+       clk_o, because a release near a clk_e edge moved the word clock by one edge.
+     - ``deser`` deck cases with late data and with reset released near a clk_e edge, and the checker's tests with
+       a stream one bit late, words shifted by a word and swapped even and odd streams.
+     - built
+   * - L4
+     - The trace is 40 ohm only as its high-frequency limit, and its in-band impedance and delay were not stated.
+     - moderate
+     - The model is kept, and the figures are stated beside the loss.
+     - ``channel_z`` deck, printing the impedance and group delay at 100 MHz and 800 MHz.
+     - built
+   * - L5
+     - ``make test`` failed in a fresh shell for want of pytest, the lane's energy could lose its sign with every
+       test passing, and the DR5 comparison would have run a whole lane inside ``make test``.
+     - moderate
+     - The make targets build the Python environment they need, the energy measurement refuses a zero or negative
+       energy, and the comparison moved into the lane bench.
+     - ``make test`` on a clean clone in a fresh shell, the energy sign tests, row ``energy_quiet_delta``.
+     - built
