@@ -6,7 +6,14 @@ import numpy as np
 
 COLUMNS = ["clk_e", "clk_o", "rb", "de", "do", "wclk"] + [f"w{i}" for i in range(8)]
 WORD = 8
-CASES = {"deser_waves.txt": "", "deser_waves_late.txt": "late_", "deser_waves_near.txt": "near_"}
+
+# waves and compared words of each case, None for the whole stream
+# the late and near runs end after a few words, so a lost word must fail
+CASES = {
+    "nominal": ("deser_waves.txt", None),
+    "late": ("deser_waves_late.txt", 4),
+    "near": ("deser_waves_near.txt", 4),
+}
 
 # designed word boundary in clk_e edges, where pair j is launched on clk_e edge j and on the clk_o edge after it
 # the synchroniser lets the divider go on the second clk_o edge after rb rises, so the word clock first rises on
@@ -20,7 +27,7 @@ class CheckError(Exception):
     pass
 
 
-def read_waves(path, prefix=""):
+def read_waves(path):
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
@@ -28,7 +35,7 @@ def read_waves(path, prefix=""):
     if not lines:
         raise CheckError(f"{path}: empty")
     names = [name.lower() for name in lines[0].split()]
-    wanted = ["time"] + [f"v({prefix}{name})" for name in COLUMNS]
+    wanted = ["time"] + [f"v({name})" for name in COLUMNS]
     missing = [name for name in wanted if name not in names]
     if missing:
         raise CheckError(f"{path}: no column {', '.join(missing)}")
@@ -40,7 +47,7 @@ def read_waves(path, prefix=""):
         raise CheckError(f"{path}: rows do not match the header")
     if np.any(np.diff(data[:, names.index("time")]) <= 0) or not np.all(np.isfinite(data)):
         raise CheckError(f"{path}: time does not rise or a value is not finite")
-    return {name: data[:, names.index(f"v({prefix}{name})")] for name in COLUMNS} | {"time": data[:, names.index("time")]}
+    return {name: data[:, names.index(f"v({name})")] for name in COLUMNS} | {"time": data[:, names.index("time")]}
 
 
 def rising(time, wave, level):
@@ -151,8 +158,8 @@ def compare(levels, captured, bits, edges_e, capture_edges):
     return errors
 
 
-def check(path, prefix=""):
-    waves = read_waves(path, prefix)
+def check(path):
+    waves = read_waves(path)
     high = float(np.max(waves["clk_e"]))
     bits, decided, period, edges_e = sent_bits(waves, high)
     levels, captured, released = received_words(waves, high)
@@ -187,13 +194,21 @@ def check(path, prefix=""):
     }
 
 
+def check_case(path, words):
+    """Figures of one case, which must compare at least its given number of words."""
+    figures = check(path)
+    if words is not None and figures["bits"] < words * WORD:
+        raise CheckError(f"{path}: {figures['bits'] // WORD} words compared, {words} expected")
+    return figures
+
+
 def main(argv):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    cases = {Path(argv[1]): ""} if len(argv) > 1 else {folder / name: prefix for name, prefix in CASES.items()}
+    cases = {"nominal": (Path(argv[1]), None)} if len(argv) > 1 else {case: (folder / name, words) for case, (name, words) in CASES.items()}
     results = {}
     try:
-        for path, prefix in cases.items():
-            results[prefix.rstrip("_") or "nominal"] = check(path, prefix)
+        for case, (path, words) in cases.items():
+            results[case] = check_case(path, words)
     except CheckError as error:
         print(f"deser_check: {error}", file=sys.stderr)
         return 1
@@ -201,7 +216,9 @@ def main(argv):
         for name, value in figures.items():
             print(f"{case}_{name} = {value:.6g}" if isinstance(value, float) else f"{case}_{name} = {value}")
     print(f"bit_errors = {sum(figures['bit_errors'] for figures in results.values())}")
-    print(f"bits = {min(figures['bits'] for figures in results.values())}")
+
+    # only the nominal case runs the whole stream
+    print(f"bits = {results['nominal']['bits']}")
     return 0
 
 

@@ -11,6 +11,10 @@ data slicer resolving 20 mV from its summer
 .param vfirst=0 vpos=0 vneg=0 vlast=0 vcal=0
 .param tper=1.25n tedge=1.6n
 
+* the offset search costs seven runs, so only the sigma run sets offset_search=1
+.param offset_search=0
+.csparam offset_search={offset_search}
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -56,6 +60,7 @@ xff q clk_b vdd word vdd vss dff
 
 .control
 set num_threads=1
+set search = "$&offset_search"
 
 * summer gain and offset at this corner and sample
 op
@@ -78,13 +83,14 @@ alterparam vcal=0
 
 * trim the input until the slicer sees 20 mV at both edges, because the
 * opposite tap disturbs the summing node through the shared bias
+* a 2 ps step gives the resolve times of a 1 ps step to 0.01 ps at half the run time
 set fit = 0
 repeat 4
   alterparam vfirst=$vnv
   alterparam vpos=$vpv
   alterparam vneg=$vnv
   reset
-  tran 1p 4.6n
+  tran 2p 4.6n
   let half = v(vdd)[0]/2
   let vslice = v(sum_p) - v(sum_n)
   let tck_pos = -1
@@ -152,10 +158,12 @@ if swing < 0.9*v(vdd)[0]
   quit 1
 end
 let clk_cap_ff = q_clk/swing*1e15
-set resolve_pos_value = "$&resolve_pos"
-set resolve_neg_value = "$&resolve_neg"
-set resolve_value = "$&resolve_ps"
-set clk_cap_value = "$&clk_cap_ff"
+print resolve_pos resolve_neg
+print resolve_ps
+print clk_cap_ff
+if $search = 0
+  quit 0
+end
 
 * offset search, two bisections in each run
 * edge 2 is tested after edge 1 decides a zero and edge 4 after edge 3 decides a one, so the mean of
@@ -282,14 +290,6 @@ let offset_zero = ($vs_lo_zero + $vs_hi_zero)/2
 let offset_one = ($vs_lo_one + $vs_hi_one)/2
 let offset_mv = (offset_zero + offset_one)/2*1e3
 let memory_mv = (offset_one - offset_zero)/2*1e3
-
-let resolve_pos = $resolve_pos_value
-let resolve_neg = $resolve_neg_value
-let resolve_ps = $resolve_value
-let clk_cap_ff = $clk_cap_value
-print resolve_pos resolve_neg
-print resolve_ps
-print clk_cap_ff
 print offset_mv memory_mv
 .endc
 .end

@@ -87,8 +87,8 @@ def waves(stream, shift_bits=0, phase_edges=0, swap=False, flip=None, bad_level=
     return table
 
 
-def write(path, table, drop=None, prefix=""):
-    names = ["time"] + [f"v({prefix}{name})" for name in deser_check.COLUMNS if name != drop]
+def write(path, table, drop=None):
+    names = ["time"] + [f"v({name})" for name in deser_check.COLUMNS if name != drop]
     columns = [table["time"]] + [table[name] for name in deser_check.COLUMNS if name != drop]
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
@@ -245,15 +245,20 @@ def test_garbled_case_file_fails(tmp_path):
         deser_check.check(path)
 
 
-def write_cases(folder, stream, skip=None):
-    for name, prefix in deser_check.CASES.items():
+def write_cases(folder, stream, skip=None, short=None):
+    for name, words in deser_check.CASES.values():
         if name != skip:
-            write(folder / name, waves(stream), prefix=prefix)
+            cut = stream if short is None or words is None else stream[:short]
+            write(folder / name, waves(cut))
+
+
+def run_script(folder):
+    return subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env={"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"})
 
 
 def test_command_prints_figures_of_every_case(tmp_path, stream):
     write_cases(tmp_path, stream)
-    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
     assert "bit_errors = 0" in lines
@@ -262,19 +267,46 @@ def test_command_prints_figures_of_every_case(tmp_path, stream):
         assert f"{case}_bit_errors = 0" in lines
 
 
-def test_command_adds_errors_and_keeps_the_fewest_bits(tmp_path, stream):
+def test_command_adds_errors_and_counts_the_nominal_bits(tmp_path, stream):
     write_cases(tmp_path, stream)
-    write(tmp_path / "deser_waves_late.txt", waves(stream, flip=(2, 1)), prefix="late_")
-    write(tmp_path / "deser_waves_near.txt", waves(stream[:150], flip=(4, 6)), prefix="near_")
-    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    write(tmp_path / "deser_waves_late.txt", waves(stream, flip=(2, 1)))
+    write(tmp_path / "deser_waves_near.txt", waves(stream[:150], flip=(4, 6)))
+    done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
-    lines = done.stdout.splitlines()
-    figures = dict(line.split(" = ") for line in lines)
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert figures["bit_errors"] == "2"
-    assert int(figures["bits"]) == int(figures["near_bits"]) < int(figures["nominal_bits"])
+    assert int(figures["near_bits"]) < int(figures["nominal_bits"]) == int(figures["bits"])
+
+
+def test_short_cases_with_their_words_pass(tmp_path, stream):
+    # 50 bits leave four compared words after the first capture
+    write_cases(tmp_path, stream, short=50)
+    done = run_script(tmp_path)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert figures["late_bits"] == figures["near_bits"] == "32"
+    assert figures["bits"] == figures["nominal_bits"] == "152"
+    assert figures["bit_errors"] == "0"
+
+
+@pytest.mark.parametrize("case", ["late", "near"])
+def test_short_case_with_too_few_words_fails(tmp_path, stream, case):
+    write_cases(tmp_path, stream, short=50)
+    name, words = deser_check.CASES[case]
+    write(tmp_path / name, waves(stream[:48]))
+    with pytest.raises(deser_check.CheckError, match="3 words compared, 4 expected"):
+        deser_check.check_case(tmp_path / name, words)
+    done = run_script(tmp_path)
+    assert done.returncode != 0 and "bit_errors" not in done.stdout
+    assert "3 words compared" in done.stderr
+
+
+def test_nominal_case_has_no_word_count(tmp_path, stream):
+    path = write(tmp_path / "w.txt", waves(stream[:48]))
+    assert deser_check.check_case(path, None)["bits"] == 24
 
 
 def test_command_fails_when_a_case_is_missing(tmp_path, stream):
     write_cases(tmp_path, stream, skip="deser_waves_near.txt")
-    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    done = run_script(tmp_path)
     assert done.returncode != 0 and "bit_errors" not in done.stdout
