@@ -260,6 +260,32 @@ Post script read the wrong edges
    Taking edges by launch time picked up transients from the next code, with false steps of 150 ps at ss. The
    script offsets its read window by the code-0 delay.
 
+Close clk_e edge pair on a jump from code 127 to 0
+   After the line has settled at code 127, one update to code 0 sends out an edge with an intermediate delay,
+   followed by an edge only 492 ps later at tt and -40 C (599 ps at 105 C), less than half a strobe period. At
+   -40 C the delays run 2670, 1336, 578 and then 733 ps. ss and ff show no such pair. The ``dline`` deck counts it
+   (row ``strobe_boundary_glitch``), and the line is not mended yet.
+
+One transient edge at every coarse boundary
+   At each coarse boundary crossing one clk_e edge comes out with the new fine code on the old tap. At ss and
+   105 C the step from 8 to 7 gives one edge at 1343 ps between settled values of 1199 and 1182 ps. It is neither
+   a runt nor a lost edge, and no figure counts it.
+
+Code 127 read too early
+   With 4.625 strobe periods a setting, a jump from code 0 reaches clk_e about one edge before the next update, and
+   that edge read 44 ps short at tt and 105 C. The short deck loads 127 twice and reads the second setting.
+
+Whole periods lost on a long jump
+   A jump from code 0 to 127 moves the delay by 2 to 2.8 ns, more than two strobe periods, so a folded delay cannot
+   be unwrapped from the setting before. The short deck saves the sixteen taps, and the check takes the whole
+   periods from the tap that each code selects. A jump of many codes also leaves one long clk_e interval, so in the
+   short deck the longest interval of a jump may stretch by that jump's delay change, and nothing else may.
+
+Code bus read as unsettled
+   The first check wanted every code bit settled when ``load`` rises, but c6, driven by a small bench inverter, is
+   at 75% then at ss. Each bit must now be past mid-level when ``load`` rises and settled one period later, before
+   the synchroniser can pass ``load`` on.
+
 Delay line too costly to sweep in CI
    The line has about 1000 devices, and a deck that steps every code both ways through the update protocol spans
    1484 ns at 2 to 2.5 CPU s a ns, about 51 CPU minutes a run. Looser tolerances (a 50 ps step, reltol 3e-3) moved

@@ -1,0 +1,297 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ["in", "out", "clk_e", "wclk", "load"] + [f"c{bit}" for bit in range(7)]
+TAPS = [f"xdut.tap{stage}" for stage in range(16)]
+SWEEP = list(range(128)) + list(range(126, -1, -1))
+DUTY_CODES = (0, 64, 127)
+WORD_PERIODS = 4
+CODES_PER_TAP = 8
+
+
+class CheckError(Exception):
+    pass
+
+
+def read_waves(path, columns=COLUMNS):
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise CheckError(f"{path}: empty")
+    names = [name.lower() for name in lines[0].split()]
+    wanted = ["time"] + [f"v({name})" for name in columns]
+    missing = [name for name in wanted if name not in names]
+    if missing:
+        raise CheckError(f"{path}: no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise CheckError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
+        raise CheckError(f"{path}: rows do not match the header")
+    time = data[:, names.index("time")]
+    if np.any(np.diff(time) <= 0) or not np.all(np.isfinite(data)):
+        raise CheckError(f"{path}: time does not rise or a value is not finite")
+    return {name: data[:, names.index(f"v({name})")] for name in columns} | {"time": time}
+
+
+def read_codes(path):
+    """The codes in the order the deck set them, as the deck wrote them."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    try:
+        codes = [int(word) for word in path.read_text().split()]
+    except ValueError as error:
+        raise CheckError(f"{path}: {error}") from None
+    if len(codes) < 4 or any(not 0 <= code <= 127 for code in codes):
+        raise CheckError(f"{path}: not a list of codes from 0 to 127")
+    if codes != SWEEP and (codes[:4] != [0, 127, 127, 0] or codes.count(127) != 2):
+        raise CheckError(f"{path}: neither the full sweep nor a list that starts 0, 127, 127, 0")
+    return codes
+
+
+def crossings(time, wave, level, rising=True):
+    """Times where the wave crosses level in one direction, interpolated."""
+    above = wave >= level
+    index = np.flatnonzero(~above[:-1] & above[1:]) if rising else np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def full_edges(time, wave, high):
+    """Rising mid-level crossings that belong to a full swing, and the times of all other crossings.
+
+    A full rising edge comes from below 20% of the supply since the crossing before it and reaches 80%
+    before the next one, and a full falling edge the other way round. Any other mid-level crossing,
+    up or down, is part of a runt."""
+    ups, downs = crossings(time, wave, high / 2), crossings(time, wave, high / 2, rising=False)
+    moments = np.concatenate([ups, downs])
+    order = np.argsort(moments)
+    moments, rising = moments[order], np.concatenate([np.ones(len(ups), bool), np.zeros(len(downs), bool)])[order]
+    if not len(moments):
+        return np.array([]), np.array([])
+
+    # extremes of the wave between one crossing and the next
+    bounds = np.concatenate([[0], np.searchsorted(time, moments), [len(time)]])
+    lows = np.array([wave[a:max(b, a + 1)].min() for a, b in zip(bounds[:-1], bounds[1:])])
+    highs = np.array([wave[a:max(b, a + 1)].max() for a, b in zip(bounds[:-1], bounds[1:])])
+    before_low, before_high, after_low, after_high = lows[:-1], highs[:-1], lows[1:], highs[1:]
+    whole = np.where(rising, (before_low <= 0.2 * high) & (after_high >= 0.8 * high),
+                     (before_high >= 0.8 * high) & (after_low <= 0.2 * high))
+    return moments[rising & whole], moments[~whole]
+
+
+def runt_pulses(runts, start):
+    """Runt pulses after start, two crossings each."""
+    return (int(np.sum(runts >= start)) + 1) // 2
+
+
+def clock_errors(edges, period, start, jumps=()):
+    """clk_e intervals after start that are not one period within half a period.
+
+    A missed edge leaves an interval near two periods and a doubled edge one below half a period.
+    Each jump is a span between two edges and a delay change, and the longest interval inside it
+    may be longer by that change."""
+    inside = edges[edges >= start]
+    if len(inside) < 2:
+        raise CheckError("fewer than two clk_e edges in the compared span")
+    gaps = np.diff(inside)
+    longest = 1.5 * period * np.ones(len(gaps))
+    for begin, end, change in jumps:
+        within = np.flatnonzero((inside[:-1] >= begin) & (inside[1:] <= end))
+        if len(within):
+            longest[within[np.argmax(gaps[within])]] += abs(change)
+    return int(np.sum((gaps < 0.5 * period) | (gaps > longest)))
+
+
+def word_errors(words, clock, start):
+    """Word clock intervals after start that do not span exactly WORD_PERIODS clk_e edges.
+
+    Each word clock edge is referred back to the clk_e edge nearest the median latency before it, and
+    an interval counts the clk_e edges between the two it was referred to. Binning by time instead
+    would count a close pair of clk_e edges once more in each of two intervals."""
+    inside = words[words >= start]
+    if len(inside) < 2:
+        raise CheckError("fewer than two word clock edges in the compared span")
+    lags = [word - clock[clock < word][-1] for word in inside if np.any(clock < word)]
+    if not lags:
+        raise CheckError("no clk_e edge before the word clock edges")
+    latency = np.median(lags)
+    made = np.abs(clock[None, :] - (inside - latency)[:, None]).argmin(axis=1)
+    return int(np.sum(np.abs(np.diff(made) - WORD_PERIODS)))
+
+
+def settings(waves, high, expected, period):
+    """Load pulses and the code on the bus at each, checked against the codes the deck set.
+
+    Every bit must be past the middle when load rises and settled one period later, before the
+    synchroniser can pass load to the line. At ss and -40 C the small bench inverter on c6 is still
+    short of 80% when load rises."""
+    time = waves["time"]
+    rises = crossings(time, waves["load"], high / 2)
+    falls = crossings(time, waves["load"], high / 2, rising=False)
+    if len(rises) != len(expected):
+        raise CheckError(f"{len(rises)} load pulses where {len(expected)} code settings were expected")
+    ends = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later):
+            raise CheckError("a load pulse never ends")
+        ends.append(later[0])
+    codes = []
+    for rise in rises:
+        early = [np.interp(rise, time, waves[f"c{bit}"]) for bit in range(7)]
+        late = [np.interp(rise + period, time, waves[f"c{bit}"]) for bit in range(7)]
+        if any(0.2 * high < level < 0.8 * high for level in late):
+            raise CheckError(f"code bus not settled a period after load rises at {rise * 1e9:.3f} ns")
+        if any((first > high / 2) != (last > high / 2) for first, last in zip(early, late)):
+            raise CheckError(f"code bus still moving when load rises at {rise * 1e9:.3f} ns")
+        codes.append(sum(int(level > high / 2) << bit for bit, level in enumerate(late)))
+    if codes != expected:
+        raise CheckError("the code bus does not carry the codes the deck set")
+    return rises, np.array(ends)
+
+
+def tap_delays(waves, strobe, high):
+    """Delay of each line tap from the strobe input, added up stage by stage.
+
+    Tap 0 is taken to be less than a period behind the strobe and each stage less than a period
+    behind the one before, so the sum holds the whole periods that a folded delay loses."""
+    time = waves["time"]
+    delays, earlier = [], strobe
+    for name in TAPS:
+        edges = crossings(time, waves[name], high / 2)
+        edges = edges[edges > earlier[0]]
+        if not len(edges):
+            raise CheckError(f"no edge on {name}")
+        lags = edges - earlier[np.searchsorted(earlier, edges) - 1]
+        delays.append((delays[-1] if delays else 0.0) + float(np.median(lags)))
+        earlier = edges
+    return np.array(delays)
+
+
+def check(path):
+    path = Path(path)
+    codes = read_codes(path.with_name("dline_codes.txt"))
+    sweep = codes == SWEEP
+    waves = read_waves(path, COLUMNS if sweep else COLUMNS + TAPS)
+    time = waves["time"]
+    high = float(np.max(waves["in"]))
+    if high < 1.0:
+        raise CheckError(f"the strobe input swings to {high:.3f} V only")
+    strobe = crossings(time, waves["in"], high / 2)
+    strobe_falls = crossings(time, waves["in"], high / 2, rising=False)
+    if len(strobe) < 4:
+        raise CheckError("fewer than four strobe edges")
+    period = float(np.median(np.diff(strobe)))
+    rises, ends = settings(waves, high, codes, period)
+
+    # an edge leaves the tap mux less than the code 0 delay before it reaches clk_e, so the last edge
+    # between the end of a load pulse and one period after the next load rise, both moved by that
+    # delay, has passed the mux after this code was taken and before the next one can be. The line
+    # and clock split are taken to be shorter than a period at code 0.
+    clock, clock_runts = full_edges(time, waves["clk_e"], high)
+
+    def phase(edge):
+        launched = strobe[strobe < edge]
+        if not len(launched):
+            raise CheckError("a clk_e edge comes before the first strobe edge")
+        return (edge - launched[-1]) % period
+
+    def read(index, lag):
+        stop = rises[index + 1] + period / 2 if index + 1 < len(codes) else time[-1] - lag
+        inside = clock[(clock >= ends[index] + lag) & (clock <= stop + lag)]
+        if not len(inside):
+            raise CheckError(f"no clk_e edge for setting {index} (code {codes[index]})")
+        return inside[-1]
+
+    # a code that the next setting loads again is read on that setting only
+    kept = [index for index in range(len(codes)) if index + 1 == len(codes) or codes[index + 1] != codes[index]]
+    first = read(0, period)
+    delays, chosen = [phase(first)], [first]
+    if not sweep:
+        # a jump of many codes can move the delay by several periods, so the whole periods come from
+        # the selected tap, and the fine section adds less than half a period to it
+        taps = tap_delays(waves, strobe, high)
+        offset = delays[0] - taps[0]
+    for index in kept[1:]:
+        edge = read(index, delays[0])
+        folded = phase(edge)
+        guess = delays[-1] if sweep else taps[codes[index] // CODES_PER_TAP] + offset
+        delays.append(folded + period * round((guess - folded) / period))
+        chosen.append(edge)
+    delays = np.array(delays)
+    taken = [codes[index] for index in kept]
+
+    # edge errors, counted from the end of the first load pulse: runt pulses on clk_e and wclk (a
+    # runt is a pair of mid-level crossings that are not part of a full swing), clk_e intervals off one
+    # period, and word clock intervals that do not hold four clk_e edges
+    start = ends[0]
+    words, word_runts = full_edges(time, waves["wclk"], high)
+    edge_errors = runt_pulses(clock_runts, start) + runt_pulses(word_runts, start)
+    edge_errors += word_errors(words, clock, start)
+
+    # a jump of many codes moves clk_e by more than half a period, and the line then leaves one long
+    # interval where it goes up or skips edges where it goes down, so that interval may stretch by
+    # the delay change. Steps of one code get no such room.
+    jumps = [(chosen[index - 1], chosen[index], delays[index] - delays[index - 1])
+             for index in range(1, len(taken)) if not sweep and abs(taken[index] - taken[index - 1]) > 1]
+    edge_errors += clock_errors(clock, period, start, jumps)
+
+    # range is code 127 against the later of the code 0 settings around it. The short deck loads 127
+    # twice, because the jump from 0 leaves it on clk_e for about one edge before the next update.
+    zeros = [delay for code, delay in zip(taken, delays) if code == 0]
+    span = delays[taken.index(127)] - max(zeros)
+    adjacent = [abs(after - before) for before, after, step in zip(delays, delays[1:], np.diff(taken)) if abs(step) == 1]
+    if sweep:
+        up, down = delays[:128], delays[127:][::-1]
+        steps = np.concatenate([np.diff(up), np.diff(down)])
+        figures = {
+            "range_ps": span * 1e12,
+            "step_max_ps": float(np.max(np.abs(steps))) * 1e12,
+            "step_min_ps": float(np.min(steps)) * 1e12,
+            "word_edge_errors": edge_errors,
+        }
+    else:
+        if not adjacent:
+            raise CheckError("no setting moves the code by one")
+        figures = {
+            "range_ps": span * 1e12,
+            "boundary_step_max_ps": float(max(adjacent)) * 1e12,
+            "boundary_edge_errors": edge_errors,
+        }
+        return figures
+
+    # duty error of out against the strobe input, on the pulse that made the chosen clk_e edge
+    out_ups, out_downs = crossings(time, waves["out"], high / 2), crossings(time, waves["out"], high / 2, rising=False)
+    strobe_widths = [strobe_falls[strobe_falls > rise][0] - rise for rise in strobe if np.any(strobe_falls > rise)]
+    for code in DUTY_CODES:
+        edge = chosen[taken.index(code)]
+        rise = out_ups[(out_ups <= edge + 1e-12) & (out_ups > edge - period / 2)]
+        if not len(rise) or not np.any(out_downs > rise[-1]):
+            raise CheckError(f"no whole out pulse at code {code}")
+        width = out_downs[out_downs > rise[-1]][0] - rise[-1]
+        figures[f"duty_error_{code}_ps"] = (width - float(np.median(strobe_widths))) * 1e12
+    return figures
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "dline_waves.txt"
+    try:
+        figures = check(path)
+    except CheckError as error:
+        print(f"dline_check: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

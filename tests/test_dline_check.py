@@ -1,0 +1,494 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import dline_check  # noqa: E402
+
+SCRIPT = Path(dline_check.__file__)
+HIGH = 1.8
+PERIOD = 1.25e-9
+EDGE = 40e-12
+FIRST = 1e-9
+START = 6e-9
+SETTING = 4.625 * PERIOD
+LOAD_AFTER = 450e-12
+LOAD_HIGH = 3.5 * PERIOD
+SETTLE = 3 * PERIOD
+BOUNDARY = [0, 127, 127, 0, 7, 8, 7, 31, 32, 31, 63, 64, 63, 119, 120, 119]
+
+
+def linear_delay(code):
+    return 600e-12 + 15e-12 * code
+
+
+# short deck clk_e pulses are narrow, so the old and new waves are low together after any jump
+NARROW = 0.35 * PERIOD
+
+
+def steep_delay(code):
+    # 0 to 127 moves the line by two periods and 40 ps
+    return 600e-12 + 20e-12 * code
+
+
+class Bench:
+    """Piecewise-linear bench waves with a known delay for every setting of a list of codes."""
+
+    def __init__(self, codes=None, delay=linear_delay, down_delay=None, duty_extra=None, shift=None, high=PERIOD / 2):
+        self.codes = list(dline_check.SWEEP if codes is None else codes)
+        self.high = high
+        self.stop = START + len(self.codes) * SETTING + 4e-9
+        self.delay = delay
+        self.down_delay = down_delay or delay
+        self.duty_extra = duty_extra or {}
+        self.shift = shift or {}
+
+    def setting_delay(self, index):
+        code = self.codes[index]
+        return (self.delay if index < 128 else self.down_delay)(code) + self.shift.get(index, 0.0)
+
+    def width(self, index):
+        return self.high + self.duty_extra.get(self.codes[index], 0.0)
+
+    def strobe(self):
+        points, moment = [(0.0, 0.0)], FIRST
+        while moment < self.stop:
+            points += [(moment, 0.0), (moment + EDGE, HIGH), (moment + PERIOD / 2, HIGH), (moment + PERIOD / 2 + EDGE, 0.0)]
+            moment += PERIOD
+        return points
+
+    def low(self, index, moment):
+        phase = (moment - FIRST - self.setting_delay(index)) % PERIOD
+        return phase >= self.width(index) + EDGE - 1e-15
+
+    def switch(self, index):
+        """First moment after the mux takes the new code when the old and the new clk_e are both low.
+
+        The mux is taken to sit 600 ps ahead of clk_e."""
+        nominal = START + index * SETTING + SETTLE + 600e-12
+        moments = []
+        for which in (index - 1, index):
+            first = FIRST + self.setting_delay(which) + self.width(which) + EDGE
+            count = np.ceil((nominal - first) / PERIOD)
+            moments += [first + (count + n) * PERIOD for n in range(4)]
+        for moment in sorted(moments):
+            if self.low(index - 1, moment) and self.low(index, moment):
+                return moment
+        raise AssertionError(f"setting {index} never finds both clk_e waves low")
+
+    def clock(self):
+        """clk_e: the strobe delayed by the delay of each setting in turn, switched glitch free."""
+        bounds = [0.0] + [self.switch(index) for index in range(1, len(self.codes))] + [self.stop - 3.5e-9]
+        points, edges, launched = [(0.0, 0.0)], [], -1
+        for index, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
+            # no strobe edge comes out twice, so a longer delay leaves one long interval
+            count = max(launched + 1, int(np.ceil((begin - FIRST - self.setting_delay(index)) / PERIOD)))
+            rise = FIRST + self.setting_delay(index) + count * PERIOD
+            while rise < end:
+                width = self.width(index)
+                points += [(rise, 0.0), (rise + EDGE, HIGH), (rise + width, HIGH), (rise + width + EDGE, 0.0)]
+                edges.append(rise)
+                launched = count
+                count += 1
+                rise += PERIOD
+        return points, edges
+
+    def taps(self, stage):
+        delay = self.delay(dline_check.CODES_PER_TAP * stage) - 500e-12
+        return [(0.0, 0.0)] + [(moment + delay, level) for moment, level in self.strobe()[1:]]
+
+    def bits(self, bit, skew=0.0, edge=EDGE):
+        level = (self.codes[0] >> bit) & 1
+        points = [(0.0, HIGH * level)]
+        for index, code in enumerate(self.codes):
+            new = (code >> bit) & 1
+            if new != level:
+                moment = START + index * SETTING + skew
+                points += [(moment, HIGH * level), (moment + edge, HIGH * new)]
+                level = new
+        return points
+
+    def load(self, count=None):
+        points = [(0.0, 0.0)]
+        for index in range(len(self.codes) if count is None else count):
+            moment = START + index * SETTING + LOAD_AFTER
+            points += [(moment, 0.0), (moment + EDGE, HIGH), (moment + LOAD_HIGH, HIGH), (moment + LOAD_HIGH + EDGE, 0.0)]
+        return points
+
+    @staticmethod
+    def divided(edges, every=4):
+        points = [(0.0, 0.0)]
+        for rise in edges[every - 1::every]:
+            points += [(rise + 100e-12, 0.0), (rise + 100e-12 + EDGE, HIGH), (rise + 100e-12 + 2 * PERIOD, HIGH),
+                       (rise + 100e-12 + 2 * PERIOD + EDGE, 0.0)]
+        return points
+
+    def table(self, clock=None, words=None, pulses=(), taps=False, loads=None, bus=None):
+        clock_points, edges = self.clock() if clock is None else clock
+        for start, width, peak in pulses:
+            clock_points = clock_points + [(start, 0.0), (start + 10e-12, peak), (start + width - 10e-12, peak),
+                                           (start + width, 0.0)]
+        waves = {
+            "in": self.strobe(),
+            "out": clock_points,
+            "clk_e": clock_points,
+            "wclk": self.divided(edges) if words is None else words,
+            "load": self.load(loads),
+        }
+        for bit in range(7):
+            skew, edge = (bus or {}).get(bit, (30e-12 * bit, EDGE))
+            waves[f"c{bit}"] = self.bits(bit, skew=skew, edge=edge)
+        if taps:
+            for stage, name in enumerate(dline_check.TAPS):
+                waves[name] = self.taps(stage)
+        time = np.unique(np.round(np.concatenate([[t for t, _ in points] for points in waves.values()] + [[self.stop]]), 15))
+        table = {"time": time}
+        for name, points in waves.items():
+            moments, levels = zip(*sorted(points, key=lambda point: point[0]))
+            table[name] = np.interp(time, np.array(moments) + np.arange(len(moments)) * 1e-18, levels)
+        return table
+
+
+def write(path, table, drop=None, codes=None):
+    names = [name for name in dline_check.COLUMNS + dline_check.TAPS if name in table and name != drop]
+    with open(path, "w") as stream:
+        stream.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
+        np.savetxt(stream, np.column_stack([table["time"]] + [table[name] for name in names]), fmt="%.12e")
+    codes = dline_check.SWEEP if codes is None else codes
+    path.with_name("dline_codes.txt").write_text(" ".join(map(str, codes)) + "\n")
+    return path
+
+
+@pytest.fixture(scope="module")
+def plain(tmp_path_factory):
+    bench = Bench()
+    path = write(tmp_path_factory.mktemp("plain") / "w.txt", bench.table())
+    return bench, path
+
+
+def test_known_delays(plain):
+    _, path = plain
+    figures = dline_check.check(path)
+    assert figures["range_ps"] == pytest.approx(127 * 15, abs=1)
+    assert figures["step_max_ps"] == pytest.approx(15, abs=0.5)
+    assert figures["step_min_ps"] == pytest.approx(15, abs=0.5)
+    assert figures["word_edge_errors"] == 0
+
+
+def test_duty_error_is_zero_for_equal_widths(plain):
+    _, path = plain
+    figures = dline_check.check(path)
+    for code in dline_check.DUTY_CODES:
+        assert figures[f"duty_error_{code}_ps"] == pytest.approx(0, abs=0.5)
+
+
+def test_duty_error_known_answer(tmp_path):
+    bench = Bench(duty_extra={64: 12e-12, 127: -7e-12})
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table()))
+    assert figures["duty_error_0_ps"] == pytest.approx(0, abs=0.5)
+    assert figures["duty_error_64_ps"] == pytest.approx(12, abs=0.5)
+    assert figures["duty_error_127_ps"] == pytest.approx(-7, abs=0.5)
+
+
+def test_delays_wrap_over_several_periods(tmp_path):
+    # 30 ps a code makes the line 3.8 ns long, three strobe periods
+    bench = Bench(delay=lambda code: 400e-12 + 30e-12 * code)
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table()))
+    assert figures["range_ps"] == pytest.approx(127 * 30, abs=1)
+    assert figures["step_max_ps"] == pytest.approx(30, abs=0.5)
+
+
+def coarse_boundary(size):
+    def delay(code):
+        return 600e-12 + 15e-12 * code + (size - 15e-12) * (code >= 41)
+    return delay
+
+
+@pytest.mark.parametrize("up, down, worst", [(24e-12, 15e-12, 24), (15e-12, 27e-12, 27), (22e-12, 26e-12, 26), (26e-12, 22e-12, 26)])
+def test_largest_step_of_either_sweep(tmp_path, up, down, worst):
+    bench = Bench(delay=coarse_boundary(up), down_delay=coarse_boundary(down))
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table()))
+    assert figures["step_max_ps"] == pytest.approx(worst, abs=0.5)
+
+
+def test_backward_step_is_negative(tmp_path):
+    bench = Bench(delay=coarse_boundary(-5e-12))
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table()))
+    assert figures["step_min_ps"] == pytest.approx(-5, abs=0.5)
+    assert figures["step_max_ps"] == pytest.approx(15, abs=0.5)
+
+
+@pytest.mark.parametrize("offset, span", [(5e-12, 127 * 15 - 5), (-5e-12, 127 * 15)])
+def test_range_is_the_smaller_sweep(tmp_path, offset, span):
+    # the down sweep comes back to code 0 with an offset, so one of the sweeps spans 5 ps less
+    bench = Bench(down_delay=lambda code: linear_delay(code) + offset)
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table()))
+    assert figures["range_ps"] == pytest.approx(span, abs=0.5)
+
+
+def pulse_after(bench, edge, offset, width, peak):
+    return bench.clock()[1][edge] + PERIOD / 2 + offset, width, peak
+
+
+def test_runt_on_clk_e_counts(plain, tmp_path):
+    bench, _ = plain
+    table = bench.table(pulses=[pulse_after(bench, 300, 250e-12, 60e-12, 0.6 * HIGH)])
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["word_edge_errors"] == 1
+
+
+def test_runt_below_the_middle_is_not_an_edge(plain, tmp_path):
+    bench, _ = plain
+    table = bench.table(pulses=[pulse_after(bench, 300, 250e-12, 60e-12, 0.4 * HIGH)])
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["word_edge_errors"] == 0
+
+
+def test_full_extra_pulse_counts(plain, tmp_path):
+    bench, _ = plain
+    extra = pulse_after(bench, 500, 200e-12, 150e-12, HIGH)
+    table = bench.table(words=Bench.divided(sorted(bench.clock()[1] + [extra[0]])), pulses=[extra])
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["word_edge_errors"] == 1
+
+
+def test_missed_edge_counts(plain, tmp_path):
+    bench, _ = plain
+    points, edges = bench.clock()
+    lost = edges[400]
+    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + PERIOD / 2 + EDGE + 1e-12]
+    remaining = [edge for edge in edges if edge != lost]
+    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining))
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["word_edge_errors"] == 1
+
+
+def test_runt_counted_by_the_divider_slips_the_word(plain, tmp_path):
+    bench, _ = plain
+    edges = bench.clock()[1]
+    runt = pulse_after(bench, 300, 250e-12, 60e-12, 0.6 * HIGH)
+    table = bench.table(words=Bench.divided(sorted(edges + [runt[0]])), pulses=[runt])
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    # the runt itself and one word clock interval that holds three clk_e edges
+    assert figures["word_edge_errors"] == 2
+
+
+def test_doubled_word_clock_edge_counts(plain, tmp_path):
+    bench, _ = plain
+    edges = bench.clock()[1]
+    words = Bench.divided(edges)
+    extra = edges[601] + 100e-12
+    words += [(extra, 0.0), (extra + EDGE, HIGH), (extra + PERIOD / 2, HIGH), (extra + PERIOD / 2 + EDGE, 0.0)]
+    table = bench.table(words=words)
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["word_edge_errors"] >= 1
+
+
+def copy(source, path, lines=None):
+    path.write_text("\n".join(source.read_text().splitlines() if lines is None else lines))
+    path.with_name("dline_codes.txt").write_text(source.with_name("dline_codes.txt").read_text())
+    return path
+
+
+def test_missing_load_pulse_fails(tmp_path):
+    bench = Bench(codes=dline_check.SWEEP[:-1])
+    with pytest.raises(dline_check.CheckError, match="load pulses"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table()))
+
+
+def test_wrong_code_sequence_fails(tmp_path):
+    codes = list(dline_check.SWEEP)
+    codes[50] = 52
+    bench = Bench(codes=codes)
+    with pytest.raises(dline_check.CheckError, match="code bus"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table()))
+
+
+def test_slow_bus_bit_past_the_middle_passes(short, tmp_path):
+    # c6 starts 200 ps after the bus and takes 400 ps, so it is at 62% when load rises
+    bench, _ = short
+    table = bench.table(taps=True, bus={6: (200e-12, 400e-12)})
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["range_ps"] == pytest.approx(127 * 20, abs=1)
+
+
+def test_bus_bit_after_load_rise_fails(short, tmp_path):
+    # c6 is at 30% when load rises
+    bench, _ = short
+    table = bench.table(taps=True, bus={6: (440e-12, 100e-12)})
+    with pytest.raises(dline_check.CheckError, match="still moving"):
+        dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+
+
+def test_missing_file_fails(plain, tmp_path):
+    with pytest.raises(dline_check.CheckError):
+        dline_check.check(tmp_path / "absent.txt")
+    done = subprocess.run([sys.executable, SCRIPT, tmp_path / "absent.txt"], capture_output=True, text=True)
+    assert done.returncode != 0 and "range_ps" not in done.stdout
+
+
+def test_missing_codes_file_fails(plain, tmp_path):
+    _, source = plain
+    path = tmp_path / "w.txt"
+    path.write_text(source.read_text())
+    with pytest.raises(dline_check.CheckError, match="dline_codes.txt"):
+        dline_check.check(path)
+
+
+@pytest.mark.parametrize("text", ["", "0 127 x 7", "0 127 0 7 8 7 63 64 63 119 120 128", "0 7 8 7 63 64 63 127 0",
+                                  "0 127 0 7 8 7 127 126"])
+def test_garbled_codes_file_fails(plain, tmp_path, text):
+    _, source = plain
+    path = copy(source, tmp_path / "w.txt")
+    path.with_name("dline_codes.txt").write_text(text)
+    with pytest.raises(dline_check.CheckError):
+        dline_check.check(path)
+
+
+def test_missing_column_fails(plain, tmp_path):
+    bench, _ = plain
+    with pytest.raises(dline_check.CheckError, match="v\\(wclk\\)"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(), drop="wclk"))
+
+
+def test_garbled_file_fails(plain, tmp_path):
+    _, source = plain
+    lines = source.read_text().splitlines()
+    lines[200] = lines[200].replace("e", "x", 1)
+    path = copy(source, tmp_path / "w.txt", lines)
+    with pytest.raises(dline_check.CheckError):
+        dline_check.check(path)
+    done = subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+    assert done.returncode != 0 and "step_max_ps" not in done.stdout
+
+
+def test_truncated_file_fails(plain, tmp_path):
+    _, source = plain
+    lines = source.read_text().splitlines()
+    path = copy(source, tmp_path / "w.txt", lines[: len(lines) // 2])
+    with pytest.raises(dline_check.CheckError):
+        dline_check.check(path)
+
+
+def test_command_prints_figures(plain, tmp_path):
+    _, source = plain
+    copy(source, tmp_path / "dline_waves.txt")
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert "word_edge_errors = 0" in done.stdout
+    assert "range_ps = " in done.stdout
+    assert "boundary" not in done.stdout
+
+
+# the short deck
+
+@pytest.fixture(scope="module")
+def short(tmp_path_factory):
+    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW)
+    path = write(tmp_path_factory.mktemp("short") / "w.txt", bench.table(taps=True), codes=BOUNDARY)
+    return bench, path
+
+
+def test_short_deck_known_answer(short):
+    _, path = short
+    figures = dline_check.check(path)
+    assert figures["range_ps"] == pytest.approx(127 * 20, abs=1)
+    assert figures["boundary_step_max_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["boundary_edge_errors"] == 0
+    assert sorted(figures) == ["boundary_edge_errors", "boundary_step_max_ps", "range_ps"]
+
+
+@pytest.mark.parametrize("shift, span", [({3: 30e-12}, 127 * 20 - 30), ({0: 30e-12}, 127 * 20 - 30),
+                                         ({1: -40e-12}, 127 * 20), ({2: -40e-12}, 127 * 20 - 40)])
+def test_short_deck_range(tmp_path, shift, span):
+    # a later code 0 setting shortens the range from either side, and only the second code 127 setting counts
+    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
+    assert figures["range_ps"] == pytest.approx(span, abs=1)
+
+
+@pytest.mark.parametrize("shift, worst", [({5: 9e-12}, 29), ({14: 12e-12}, 32), ({5: 9e-12, 14: 12e-12}, 32),
+                                          ({5: 12e-12, 14: 9e-12}, 32), ({14: -50e-12}, 30)])
+def test_short_deck_largest_boundary_step(tmp_path, shift, worst):
+    # setting 5 is code 8 between two code 7 settings, setting 14 is code 120 between codes 119, and
+    # 50 ps less at code 120 turns its steps to 30 ps backwards
+    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
+    assert figures["boundary_step_max_ps"] == pytest.approx(worst, abs=0.5)
+
+
+def test_short_deck_runt_counts(short, tmp_path):
+    bench, _ = short
+    table = bench.table(taps=True, pulses=[pulse_after(bench, 40, 250e-12, 60e-12, 0.6 * HIGH)])
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+def test_short_deck_missed_edge_counts(short, tmp_path):
+    bench, _ = short
+    points, edges = bench.clock()
+    lost = edges[45]
+    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + PERIOD / 2 + EDGE + 1e-12]
+    remaining = [edge for edge in edges if edge != lost]
+    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+def test_short_deck_missed_edge_after_a_jump_counts(short, tmp_path):
+    # the jump from 0 to 127 leaves one interval of a period and 2540 ps, and the edge after it goes
+    bench, _ = short
+    points, edges = bench.clock()
+    gaps = np.diff(edges)
+    lost = edges[int(np.argmax(gaps)) + 1]
+    assert gaps.max() == pytest.approx(PERIOD + 127 * 20e-12, abs=1e-12)
+    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + NARROW + EDGE + 1e-12]
+    remaining = [edge for edge in edges if edge != lost]
+    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+def test_short_deck_close_pair_counts_once(short, tmp_path):
+    # a full extra edge 560 ps after the edge that makes a word clock edge, which the divider counts,
+    # is one error and not a word interval of five edges next to one of three
+    bench, _ = short
+    edges = bench.clock()[1]
+    extra = (edges[51] + 560e-12, 150e-12, HIGH)
+    table = bench.table(words=Bench.divided(sorted(edges + [extra[0]])), pulses=[extra], taps=True)
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+@pytest.mark.parametrize("loads", [len(BOUNDARY) - 1, len(BOUNDARY) + 1])
+def test_short_deck_wrong_number_of_settings_fails(short, tmp_path, loads):
+    bench, _ = short
+    with pytest.raises(dline_check.CheckError, match="load pulses"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True, loads=loads), codes=BOUNDARY))
+
+
+def test_short_deck_codes_file_of_the_other_deck_fails(short, tmp_path):
+    bench, _ = short
+    with pytest.raises(dline_check.CheckError):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True)))
+
+
+def test_short_deck_without_taps_fails(short, tmp_path):
+    bench, _ = short
+    with pytest.raises(dline_check.CheckError, match="xdut.tap"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(), codes=BOUNDARY))
+
+
+def test_short_deck_command_prints_figures(short, tmp_path):
+    _, source = short
+    copy(source, tmp_path / "dline_waves.txt")
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert "boundary_edge_errors = 0" in done.stdout
+    assert "step_max_ps" not in done.stdout.replace("boundary_step_max_ps", "")
+    assert "word_edge_errors" not in done.stdout
