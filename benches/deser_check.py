@@ -4,6 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
+from wrdata import CheckError, read_waves
+
 COLUMNS = ["clk_e", "clk_o", "rb", "de", "do", "wclk"] + [f"w{i}" for i in range(8)]
 WORD = 8
 
@@ -21,33 +23,6 @@ CASES = {
 # captures holds the pairs of the fifth to the second clk_e edge before its own
 FIRST_CAPTURE = 3
 WORD_START = 5
-
-
-class CheckError(Exception):
-    pass
-
-
-def read_waves(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise CheckError(f"{path}: empty")
-    names = [name.lower() for name in lines[0].split()]
-    wanted = ["time"] + [f"v({name})" for name in COLUMNS]
-    missing = [name for name in wanted if name not in names]
-    if missing:
-        raise CheckError(f"{path}: no column {', '.join(missing)}")
-    try:
-        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-    except ValueError as error:
-        raise CheckError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names):
-        raise CheckError(f"{path}: rows do not match the header")
-    if np.any(np.diff(data[:, names.index("time")]) <= 0) or not np.all(np.isfinite(data)):
-        raise CheckError(f"{path}: time does not rise or a value is not finite")
-    return {name: data[:, names.index(f"v({name})")] for name in COLUMNS} | {"time": data[:, names.index("time")]}
 
 
 def rising(time, wave, level):
@@ -159,7 +134,7 @@ def compare(levels, captured, bits, edges_e, capture_edges):
 
 
 def check(path):
-    waves = read_waves(path)
+    waves = read_waves(path, COLUMNS)
     high = float(np.max(waves["clk_e"]))
     bits, decided, period, edges_e = sent_bits(waves, high)
     levels, captured, released = received_words(waves, high)
