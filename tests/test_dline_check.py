@@ -247,6 +247,14 @@ def test_runt_below_the_middle_is_not_an_edge(plain, tmp_path):
     assert figures["word_edge_errors"] == 0
 
 
+def without_edge(bench, index):
+    """The clock's points and edges with one rising edge and its high phase taken out."""
+    points, edges = bench.clock()
+    lost = edges[index]
+    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + PERIOD / 2 + EDGE + 1e-12]
+    return kept, [edge for edge in edges if edge != lost]
+
+
 def test_full_extra_pulse_counts(plain, tmp_path):
     bench, _ = plain
     extra = pulse_after(bench, 500, 200e-12, 150e-12, HIGH)
@@ -257,10 +265,7 @@ def test_full_extra_pulse_counts(plain, tmp_path):
 
 def test_missed_edge_counts(plain, tmp_path):
     bench, _ = plain
-    points, edges = bench.clock()
-    lost = edges[400]
-    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + PERIOD / 2 + EDGE + 1e-12]
-    remaining = [edge for edge in edges if edge != lost]
+    kept, remaining = without_edge(bench, 400)
     table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining))
     figures = dline_check.check(write(tmp_path / "w.txt", table))
     assert figures["word_edge_errors"] == 1
@@ -430,10 +435,7 @@ def test_short_deck_runt_counts(short, tmp_path):
 
 def test_short_deck_missed_edge_counts(short, tmp_path):
     bench, _ = short
-    points, edges = bench.clock()
-    lost = edges[45]
-    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + PERIOD / 2 + EDGE + 1e-12]
-    remaining = [edge for edge in edges if edge != lost]
+    kept, remaining = without_edge(bench, 45)
     table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
     figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
     assert figures["boundary_edge_errors"] == 1
