@@ -252,6 +252,14 @@ Floating trim plates
    KLU failed the operating point while the idle fine-step MIM plates floated. Every deck that holds the delay line
    sets ``option rshunt=1e10``.
 
+Strobe deck operating point at -40 C
+   With the real delay line the dqsrx deck's operating point failed at ff and -40 C in every method (gmin, source
+   stepping and the transient operating point, over 11 CPU minutes). ``option rshunt=1e10`` with more gmin and
+   source steps made ff converge, but then tt and -40 C stalled in the transient operating point until the bench
+   time-out, while the first options converge at tt and fail at ff. Of the sets tried (a shunt alone, more steps
+   alone, a shunt with itl1 or with the steps, and ``uic``, which left the line unsettled by 9.5 ns at tt), none
+   served both. The deck keeps the set that serves ff, and the tt run at -40 C is listed.
+
 Update held too briefly
    Three periods of ``load`` did not guarantee a capture at every phase. The deck holds it for 3.5 periods, with
    4.625 periods a setting.
