@@ -175,8 +175,9 @@ Latch offset not divided by the pair (attempt 2 on ``slicer_resolve_mismatch``, 
    in series with one latch gate, the input-referred offset moved by 4.5 mV, so the 8/0.25 um pair ran at too high
    an overdrive to give much gain before the latch turned on. A narrower 5 um tail lowers the pair's current and
    overdrive, and a 20/0.25 um pair and 4/0.15 um latch nfets complete the repair. The latch's weight fell to 0.23.
-   Over 30 samples at tt (``signoff sim signoff/cliveq.toml slicer --corner tt --samples 30``) the input-referred
-   sigma is 3.96 mV, against 8.89 mV for the first cell on the same deck, and ten samples at ss all resolve 20 mV
+   Over 30 samples at tt (``signoff sim signoff/cliveq.toml slicer --corner tt --samples 30``, run while the
+   offset search was on by default, so the same run now needs ``--at offset_search=1``) the input-referred sigma
+   is 3.96 mV, against 8.89 mV for the first cell on the same deck, and ten samples at ss all resolve 20 mV
    within 231.6 ps. Resolving 20 mV at ss and 105 C now takes 222.3 ps, against 192.9 ps before.
 
 Double-tail slicer dropped
