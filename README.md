@@ -76,8 +76,8 @@ Results
 -------
 
 Every figure below is from the schematic-level ngspice runs of the committed cells (no layout is drawn yet) made by
-`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of this revision (its run folders and
-`spec/values.csv`). Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
+`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 387cfb2 (its run folders and
+`spec/values.csv`). The commits after it changed no cell, deck or limit. Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
 fixed-seed samples at ss. The lane runs at each corner's own temperature. The worst value over those runs is given.
 
 | row | limit | worst figure | where | state |
