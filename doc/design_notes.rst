@@ -353,3 +353,82 @@ Bypass and a wrong operating point
 Stand-in line at 10 ps
    At a 10 ps step the stand-in's code 72 edges wandered by 5.5 ps from period to period. Hand runs on stand-ins
    pass ``--strobe-step 5e-12``.
+
+Reference DAC
+-------------
+
+Range hidden by the summing node
+   With both summer inputs at VREF the node that takes the full-scale current would have to rise above VDD, because
+   each load carries only about 0.64 mA. The ``refdac`` deck moves DQ until the monitor's summing node balances and
+   reads the threshold on a data summer at the same DQ.
+
+Sources out of saturation
+   At the pbias leg's current density a PMOS unit needs about 0.35 V, and the DAC's own current leaves about 0.1 V at
+   ff. The units now run at about a quarter of that density from a bias made in the cell, and a cascoded 0.4 mA sink
+   on each output holds the node near the data summers' level.
+
+Range at ff and -40 C (attempt 1 on the reference reaching the data level)
+   The first cut gave 454.7 mV at ff and -40 C, so the local diode went from 16 to 15 unit halves (486.4 mV by the
+   deck's servo). The link model's block run measures the shift of the monitor output with DQ at VREF, which gives
+   +408 mV at ff against a ones level of 485 mV at the summer output, so the LMS reference stops at code 127 and cold
+   training fails at ff. The summer's gain of about 3.4 puts the data level near the summer's limit, well above the
+   360 mV that the range was planned for. The full scale has to grow to about 1.3 times the ones level at every
+   corner, and the two definitions of the threshold (open loop in the block run, balanced node in the deck) have to
+   be reconciled.
+
+Stiff servo
+   A servo gain of 3000 needed gmin stepping at every code, about 10 minutes at tt. A gain of 100 with interpolation
+   between targets 10 mV either side of balance converges without it.
+
+DC points slow at the temperature ends
+   Under the HSPICE compatibility mode (``ngbehavior=hsa``) that every signoff run sets, each DC point of the deck
+   needed gmin stepping at -40 C and 105 C, even with the reference DAC, the servo and the slicers removed. The same
+   deck ran in 18 to 23 s without that mode. The tap DAC deck's slow runs at -40 C probably have the same cause.
+
+Training logic
+--------------
+
+All-zero stream passed the checker
+   Seven zeros seed a PRBS7 checker that predicts zeros for ever, so a dead stream counted no errors. At tt the tap
+   preset gave all-zero words at some codes and the search took them as a window. A seed of seven zeros now counts as
+   16 errors and seeds again (self-check case ``cold_zero_fails``).
+
+Re-search kept an edge it could not see
+   Adaptation widened the ff eye by more than the four codes that the re-search looked at, so the code sat 1.5 to 3.4
+   codes above the centre in six of the model's cases. Each edge is now found again by walking from four codes
+   inside it until the result changes (self-check case ``cold_eye_opens``).
+
+FIFO too shallow
+   Four entries lost word pairs at some clock phases even at exactly 2:1 clocks. The FIFO has eight.
+
+Search time-out near mid-range
+   A measured code first took 19 cycles, so a search started near mid-range ran into its time-out. ``dly_load`` now
+   falls as a measurement ends and the next one starts as it rises, so a code takes 13 cycles.
+
+Link model
+----------
+
+Superposition through a limiting summer
+   The model first added up the summer's response to an isolated one. The summer limits (about 0.8 mA into about
+   700 ohm) and is saturated at the all-zero level, so the isolated one's first post-cursor came out at 1.4 mV at tt
+   against 123 mV at the pad, and a run of ones swung across the UI. The model now adds the pulses at the pad, where
+   driver, channel and termination are linear, passes the sum through the summer's DC transfer and one pole fitted
+   to the measured summer pulse, and adds the tap after the limiter.
+
+Crosstalk lost in a saturated summer
+   With the victim at zero the aggressor pulses showed only the victim's tail at the summer output. The aggressor
+   part of the pulse run steps VREF to the pad's zero level, and each aggressor's baseline is detrended, because the
+   pad still creeps on the victim's long tail.
+
+Reference levels do not add up
+   The reference DAC's bits added to 505 mV against 445 mV measured at code 127, and after a change of bit 6 the node
+   still moved by about 1 mV per 100 ps three nanoseconds later. Every code is measured by a DC sweep in Gray order.
+
+Tap settling fit too fast
+   An exponential fitted between 30% and 3% gave 20 ps at tt, while the node took 180 ps to come within 5% because
+   of its overshoot. The figure is now the single pole with the same 5% settling time.
+
+LMS tap above the averaged post-cursor
+   The sign-sign update runs on the bits decided as ones, whose first post-cursor at the summer output is 148 mV at
+   tt against 4 mV for zeros, because the zeros sit deeper in the summer's limit. The LMS tap settles near the ones'
+   post-cursor, 11 codes above the code of the averaged one at tt and 8 at ss (stretch row ``lms_tap``).

@@ -27,15 +27,19 @@ test or run that covers it exist in this repository (built) or not yet (pending,
        low phase.
      - The ``dline`` deck crosses coarse boundaries both ways through the update signal and counts word clock edges
        missed or doubled, and the ``dline_sweep`` deck (a make target) does so for every code (row
-       ``strobe_glitch``). The logic-bench case with the word clock stopped during power-down is pending.
-     - strobe path built, logic pending
+       ``strobe_glitch``). The logic steps the strobe code one code at a time. Logic-bench case
+       ``wclk_stopped_in_pd`` (word clock stopped during power-down, wake-up within 200 cycles) and the logic's
+       self-check cases ``wake_wclk_late`` and ``wake_no_wclk``.
+     - built
    * - DR2
      - A failed training still passed the training-time rows, because the time-out came before the budget.
      - serious
      - Time-outs lie above the budgets, and the model bench exits non-zero on the fail status, a time-out or a
        fall-back.
-     - Logic-bench case where calibration cannot succeed, and a model test with a dead channel.
-     - pending
+     - Logic-bench cases ``dead_channel``, ``stuck_channel``, ``stuck_channel_zero`` and ``monitor_stuck``, each of
+       which must end in the fail status, and a test that the model exits non-zero on the dead-channel parameter
+       file in ``tests/cases``.
+     - built
    * - DR3
      - The DFE loop was budgeted at a 60 mV slicer input. At 20 mV the loop took 710 ps against 625 ps.
      - serious
@@ -49,8 +53,10 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - serious
      - The search measures codes per UI from two edges of the same kind, folds passes modulo one UI and centres
        the whole window nearest mid-range. dline has a range well above one UI at ff.
-     - Logic-bench cases on the model's ss and ff delay tables.
-     - pending
+     - Logic-bench cases ``window_at_code_0_ss``, ``window_at_code_0_ff`` and ``skew_ff_0`` to ``skew_ff_7`` on the
+       model's delay tables, each judged against the true centre of the window, and the logic's self-check cases
+       with windows straddling code 0. The ff cases miss while training fails at ff (see DR6).
+     - built, ff cases missed
    * - DR5
      - The energy figure counted the aggressors, about 13.5 pJ/bit each.
      - serious
@@ -63,8 +69,10 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - A tap DAC used as the monitor reference could not reach the data level, so the LMS error sign stayed +1.
      - serious
      - A separate PMOS reference DAC with 127 units and a sign.
-     - The model prints the trained level code at each corner and fails at either end of the range.
-     - pending
+     - The model prints the trained level code at each corner and fails at either end of the range. It fails at ff:
+       the block run gives a full scale of 408 mV there against a ones level of 485 mV, because the summer's gain of
+       about 3.4 puts the data level near its limit (``signoff/pending``, rows ``cold_train`` and ``retrain``).
+     - built, unmet at ff
    * - DR7
      - Split tap DAC units joined outp and outn through triode switches, so steps doubled above code 40 at ss.
      - serious
@@ -80,8 +88,10 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - serious
      - The model reads the strobe delay for every code and the pulse response from the txmux input, both from
        transistor runs at that corner.
-     - The lane prints ``sample_offset_ps``. The model is pending.
-     - pending
+     - The model samples at the strobe table less the data path's delay, both from the block runs of its bench at
+       that corner. The lane prints ``sample_offset_ps``, and runs with the model's codes once the monitor path is
+       in the lane.
+     - model built, lane pending
    * - DR9
      - The resistor spread of the kit (-17% to +19%) rules out a +/-10% driver and termination without trim.
      - minor
@@ -93,8 +103,9 @@ test or run that covers it exist in this repository (built) or not yet (pending,
        training can fail.
      - serious
      - dline is designed for a range of at least two UI at ff.
-     - ``dline`` deck (row ``strobe_range``), and a model sweep of the strobe skew over one UI at ff.
-     - delay line built, model pending
+     - ``dline`` deck (row ``strobe_range``), and the logic-bench cases ``skew_ff_0`` to ``skew_ff_7`` over one UI at
+       ff, which miss while training fails at ff.
+     - built, ff cases missed
    * - R2
      - The strobe code is changed on the controller clock and latched in every low phase of the delayed strobe,
        so a 63 to 64 step can be captured part way and hold a wrong code for a cycle.

@@ -10,8 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+import characterise
 import energy
 import eye
+import params
 import prbs
 import raw
 
@@ -24,6 +26,7 @@ PERIOD = 2 * UI
 CLOCK_START = 0.5e-9
 START = CLOCK_START + 3 * PERIOD
 STEP = 5e-12
+PULSE_STEP = 5e-12
 LANE_STEP = 10e-12
 STROBE_STEP = 10e-12
 EDGE = 30e-12
@@ -45,6 +48,7 @@ PULSE_ISOLATED = 6
 PULSE_RUN = 12
 PULSE_RUN_LENGTH = 6
 PULSE_SPAN = 22
+AGGRESSOR_ISOLATED = 12
 
 # strobe table: with load held high the line takes a new code in the next low phase of its tap mux, and an edge
 # shows the whole new delay once it entered the line after that, which takes up to about four periods at ss for
@@ -161,10 +165,10 @@ class Bench:
     def vref(self, volts):
         return [f"vvref vref_src 0 dc {volts:.6f}", f"rvref vref_src vref {SOURCE_OHMS}", "cvref vref 0 10p"]
 
-    def simulate(self, name, body, control):
+    def simulate(self, name, body, control, options=SPICE_OPTIONS):
         deck = self.folder / f"{name}.sp"
         lines = [f"cliveq lane, {name} at {self.corner}", *(f".include {path}" for path in self.includes), "", *body, "",
-                 ".control", "set num_threads=1", "set filetype=binary", *SPICE_OPTIONS, *control,
+                 ".control", "set num_threads=1", "set filetype=binary", *options, *control,
                  "rusage traniter tranpoints", ".endc", ".end", ""]
         deck.write_text("\n".join(lines))
         for line in control:
@@ -258,18 +262,27 @@ def tap_step(bench, vref):
             "tap_off_offset_mv": 1e3 * (out["off"]["e"] + out["off"]["o"]) / 2}
 
 
-def pulse_response(bench, vref, crosstalk=False):
+def pulse_response(bench, vref, crosstalk=False, shapes=None, balance=None):
     """Summer output for an isolated one and a run of ones on the victim, tap at code 0, slicers idle.
 
-    With crosstalk, each aggressor then sends an isolated one for the link model."""
+    With crosstalk, each aggressor then sends an isolated one for the link model, and shapes, when given, receives
+    the responses on a PULSE_STEP grid, at the summer's output and at the pad, and both levels with every bit zero.
+    For the aggressors VREF moves to balance, the pad's level with every bit zero, so that the summer passes their
+    crosstalk in its linear range."""
     count = PULSE_SPAN + (2 * PULSE_SPAN if crosstalk else 0)
     patterns = [np.zeros(count, dtype=int) for _ in range(3)]
     patterns[0][PULSE_ISOLATED] = 1
     patterns[0][PULSE_RUN:PULSE_RUN + PULSE_RUN_LENGTH] = 1
+    aggressor_bits = (PULSE_SPAN + AGGRESSOR_ISOLATED, 2 * PULSE_SPAN + AGGRESSOR_ISOLATED)
     if crosstalk:
-        patterns[1][PULSE_SPAN + PULSE_ISOLATED] = 1
-        patterns[2][2 * PULSE_SPAN + PULSE_ISOLATED] = 1
-    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.vref(vref), *bench.clock()]
+        patterns[1][aggressor_bits[0]] = 1
+        patterns[2][aggressor_bits[1]] = 1
+    references = bench.vref(vref)
+    if crosstalk and balance is not None:
+        switch = START + (PULSE_RUN + 2 * PULSE_RUN_LENGTH + 1) * UI
+        references[0] = (f"vvref vref_src 0 pwl(0 {vref:.6f} {switch - EDGE / 2:.5e} {vref:.6f} "
+                         f"{switch + EDGE / 2:.5e} {balance:.6f})")
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *references, *bench.clock()]
     body += bench.data("d", patterns[0]) + bench.data("a", patterns[1]) + bench.data("b", patterns[2])
     body += bench.level("clk_e", False) + bench.level("clk_o", False) + bench.code("t", 0, TAP_BITS)
     body += ["xdq d_even d_odd a_even a_odd b_even b_odd clk vref iref clk_e clk_o t0 t1 t2 t3 t4 t5 "
@@ -312,11 +325,27 @@ def pulse_response(bench, vref, crosstalk=False):
     columns = [delay, victim, np.interp(delay, *response(pad, PULSE_ISOLATED))]
     names = ["delay_s", "summer_v", "pad_v"]
     if crosstalk:
-        for side, bit in (("a", PULSE_SPAN + PULSE_ISOLATED), ("b", 2 * PULSE_SPAN + PULSE_ISOLATED)):
-            columns.append(np.interp(delay, *response(summed, bit)))
+        # the pad still creeps on the victim's long tail, so each aggressor's baseline is the line through its
+        # levels before the one and at the end of its window, where the crosstalk has died away
+        def detrended(source, bit):
+            moments, wave = response(source, bit)
+            wave = np.interp(delay, moments, wave)
+            tail = wave[delay >= delay[-1] - UI].mean()
+            return wave - tail * (delay + UI) / (delay[-1] + UI / 2)
+
+        for side, bit in zip("ab", aggressor_bits):
+            columns.append(detrended(summed, bit))
+            if shapes is not None:
+                shapes[f"pad_aggressor_{side}_v"] = detrended(pad, bit)[::int(round(PULSE_STEP / 1e-12))]
             names.append(f"summer_aggressor_{side}_v")
     np.savetxt(bench.folder / "pulse.csv", np.column_stack(columns)[::5], delimiter=",", fmt="%.6e",
                header=",".join(names), comments="")
+    if shapes is not None:
+        launch = START + PULSE_ISOLATED * UI
+        shapes["summer_zero_v"] = float(summed[(grid > launch - 2 * UI) & (grid <= launch)].mean())
+        shapes["pad_zero_v"] = float(pad[(grid > launch - 2 * UI) & (grid <= launch)].mean())
+        for name, column in zip(names[1:], columns[1:]):
+            shapes[name] = column[::int(round(PULSE_STEP / 1e-12))]
     return {"cursor_ps": 1e12 * cursor, "h0_mv": 1e3 * float(np.interp(cursor, delay, victim)), "h1_mv": 1e3 * post,
             "h1_pulse_mv": 1e3 * float(np.interp(cursor + UI, delay, victim)),
             "hm1_mv": 1e3 * float(np.interp(cursor - UI, delay, victim))}
@@ -422,7 +451,8 @@ def strobe_reference(bench):
         "xdeser qe qo clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd 0 deser28",
     ]
     stop = launch + STROBE_REFERENCE_PERIODS * PERIOD
-    control = ["save v(clk_e)", f"tran {bench.strobe_step:.1e} {stop:.4e}", "write reference.raw v(clk_e)"]
+    nodes = "v(clk_e) v(clk_o)"
+    control = [f"save {nodes}", f"tran {bench.strobe_step:.1e} {stop:.4e}", f"write reference.raw {nodes}"]
     bench.simulate("reference", body, control)
     waves = bench.read("reference")
     return reference_delay(crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2), launch)
@@ -466,6 +496,374 @@ def choose_codes(pulse, step, delays):
     best = [int(window[np.argmin(error[window])]) for window in windows]
     strobe = min(best, key=lambda code: abs(code - delays.size / 2))
     return tap, strobe, float(signed[strobe])
+
+
+# block runs of the link model
+
+TAP_SEGMENT = 3e-9
+REF_BITS = 7
+TRANSFER_SPAN = 0.7
+TRANSFER_STEP = 0.01
+MONITOR_TAP = 24
+SLICER_AMPLITUDES = (20e-3, -20e-3, 10e-3, -10e-3, 5e-3, -5e-3, 2.5e-3, -2.5e-3, 1.25e-3, -1.25e-3)
+SLICER_WARMUP = (20e-3, -20e-3)
+APERTURE_AMPLITUDE = 10e-3
+APERTURE_OFFSETS = np.arange(-20e-12, 100.1e-12, 5e-12)
+APERTURE_EDGE = 5e-12
+SETTLE_CODE = 32
+SETTLE_HOLD = 2.5e-9
+NOISE_BAND = (1e6, 20e9)
+NOISE_CODE = 24
+WAKE_RELEASE = 2e-9
+WAKE_STOP = 300e-9
+WAKE_TOLERANCE = 0.01
+
+
+def segments_pwl(bench, node, levels, starts, edge=EDGE):
+    """A source holding levels[k] from starts[k], with an edge of the given width centred on each change."""
+    points = [(0.0, levels[0])]
+    for moment, value in zip(starts[1:], levels[1:]):
+        if value != points[-1][1]:
+            points += [(moment - edge / 2, points[-1][1]), (moment + edge / 2, value)]
+    text = " ".join(f"{moment:.6e} {value:.6g}" for moment, value in points)
+    return bench.source(node, f"pwl({text})")
+
+
+def segment_ends(waves, name, starts, length):
+    """Mean of a vector over the last tenth of each segment."""
+    moments = vector(waves, "time")
+    wave = vector(waves, name)
+    values = []
+    for start in starts:
+        window = (moments >= start + 0.9 * length) & (moments <= start + length)
+        if window.sum() < 2:
+            raise LaneError(f"too few points of {name} at the end of the segment from {start:.3e} s")
+        values.append(float(wave[window].mean()))
+    return np.array(values)
+
+
+def tap_table(bench, vref):
+    """Summer output with the previous decision 0 less that with it 1, for every tap code, from code 0, each
+    single-bit code and code 63, which checks the superposition."""
+    full = (1 << TAP_BITS) - 1
+    codes = [0, *(1 << bit for bit in range(TAP_BITS)), full]
+    states = [(code, decision) for code in codes for decision in (1, 0)]
+    starts = START + TAP_SEGMENT * np.arange(len(states))
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", f"vpad pad 0 dc {vref:.6f}", *bench.vref(vref)]
+    body += bench.level("clk_e", False) + bench.level("clk_o", False)
+    for bit in range(TAP_BITS):
+        body += segments_pwl(bench, f"t{bit}", [bench.vdd * ((code >> bit) & 1) for code, _ in states], starts)
+    for nodes, high in ((("qe", "qo"), True), (("qeb", "qob"), False)):
+        levels = [bench.vdd * (decision if high else 1 - decision) for _, decision in states]
+        for node in nodes:
+            body += segments_pwl(bench, node, levels, starts)
+    body += ["xrx pad vref iref 0 clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n sumo_p sumo_n vddq vdd 0 "
+             "rx_dq"]
+    stop = starts[-1] + TAP_SEGMENT
+    nodes = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n)"
+    bench.simulate("taps", body, [f"save {nodes}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write taps.raw {nodes}"])
+    waves = bench.read("taps")
+    ends = {f"{side}{pole}": segment_ends(waves, f"sum{side}_{pole}", starts, TAP_SEGMENT) for side in "eo" for pole in "pn"}
+    output = (ends["ep"] - ends["en"] + ends["op"] - ends["on"]) / 2
+    common = float((ends["ep"][0] + ends["en"][0] + ends["op"][0] + ends["on"][0]) / 4)
+    swings = {code: float(output[2 * index + 1] - output[2 * index]) for index, code in enumerate(codes)}
+    table = characterise.superpose(swings, TAP_BITS)
+    error = table[full] - swings[full]
+    if swings[full] <= 0:
+        raise LaneError(f"tap swing at code {full} is {1e3 * swings[full]:.1f} mV, so the tap polarity is reversed")
+    if abs(error) > swings[full] / full:
+        raise LaneError(f"the tap bits add up to {1e3 * table[full]:.1f} mV at code {full} against "
+                        f"{1e3 * swings[full]:.1f} mV measured")
+    return table, common, {"tap_swing_full_mv": 1e3 * swings[full], "tap_superposition_error_mv": 1e3 * error}
+
+
+def summer_transfer(bench, vref):
+    """DC transfer of a data summer with its tap DAC at code 0 and its slicer's input as load, the pad swept through
+    TRANSFER_SPAN either side of VREF."""
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", f"vpad pad 0 dc {vref:.6f}", *bench.vref(vref)]
+    body += bench.code("t", 0, TAP_BITS) + bench.level("q", True) + bench.level("qb", False)
+    body += bench.level("clk_e", False)
+    body += [
+        "xbias iref 0 nbias pbias vdd 0 bias",
+        "xsum pad vref sum_p sum_n nbias vdd 0 summer",
+        "xtap q qb t0 t1 t2 t3 t4 t5 sum_p sum_n nbias vdd 0 tapdac",
+        "xslc sum_p sum_n clk_e slc_p slc_n vdd 0 slicer",
+    ]
+    nodes = "v(pad) v(vref) v(sum_p) v(sum_n)"
+    control = [f"dc vpad {vref - TRANSFER_SPAN:.6f} {vref + TRANSFER_SPAN + TRANSFER_STEP / 2:.6f} {TRANSFER_STEP}",
+               f"write transfer.raw {nodes}"]
+    bench.simulate("transfer", body, control)
+    waves = bench.read("transfer")
+    inputs = vector(waves, "pad") - vector(waves, "vref")
+    outputs = vector(waves, "sum_p") - vector(waves, "sum_n")
+    if inputs.size < 3 or np.any(np.diff(inputs) <= 0):
+        raise LaneError("the summer's transfer sweep did not step the pad upwards")
+    if np.any(np.diff(outputs) < 0) or outputs[-1] - outputs[0] <= 0:
+        raise LaneError("the summer's DC transfer does not rise with the pad")
+    gain = float(np.interp(0.0, inputs[1:], np.diff(outputs) / np.diff(inputs)))
+    return inputs, outputs, {"summer_dc_gain": gain, "summer_out_low_mv": 1e3 * outputs[0],
+                             "summer_out_high_mv": 1e3 * outputs[-1]}
+
+
+def reference_levels(bench, vref):
+    """Monitor threshold for every reference code, as the shift of the monitor summer's output that the reference
+    DAC makes with DQ at VREF, the DAC sourcing into the monitor's loads beside its own tap DAC and slicer.
+
+    The codes are stepped by a DC sweep of an index whose Gray-coded bits drive the code pins through the bench's
+    source impedance, so every code is a settled operating point reached from its neighbour. A transient was not
+    used, because after a change of bit 6 the summing node still moves by about 1 mV a 100 ps 3 ns later, and every
+    code is measured, because the levels do not add up from the bits (505 mV against 445 mV at code 127 in the
+    first runs)."""
+    if not re.search(r"(?im)^\.subckt\s+refdac\b", bench.netlist.read_text()):
+        raise LaneError("the netlist holds no refdac subcircuit, so the reference levels cannot be run")
+    size = 1 << REF_BITS
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", f"vpad pad 0 dc {vref:.6f}", *bench.vref(vref)]
+    body += bench.code("t", MONITOR_TAP, TAP_BITS) + bench.level("qo", True) + bench.level("qob", False)
+    body += bench.level("clk_m", False) + ["vindex index 0 dc 0"]
+
+    def bit(k):
+        return f"(floor((v(index) + 0.5) / {1 << k}) - 2 * floor((v(index) + 0.5) / {1 << (k + 1)}))"
+
+    for k in range(REF_BITS + 1):
+        gray = bit(k) if k == REF_BITS else f"({bit(k)} + {bit(k + 1)} - 2 * {bit(k)} * {bit(k + 1)})"
+        node = "sign" if k == REF_BITS else f"r{k}"
+        body += [f"b{node} {node}_src 0 v = {bench.vdd} * {gray}", f"r{node} {node}_src {node} {SOURCE_OHMS}"]
+    body += [
+        "xbias iref 0 nbias pbias vdd 0 bias",
+        "xsum pad vref mon_p mon_n nbias vdd 0 summer",
+        "xtap qo qob t0 t1 t2 t3 t4 t5 mon_p mon_n nbias vdd 0 tapdac",
+        "xref sign r0 r1 r2 r3 r4 r5 r6 mon_p mon_n pbias vdd 0 refdac",
+        "xslm mon_p mon_n clk_m slm_p slm_n vdd 0 slicer",
+    ]
+    nodes = "v(mon_p) v(mon_n) v(sign) " + " ".join(f"v(r{k})" for k in range(REF_BITS))
+    bench.simulate("refs", body, [f"dc vindex 0 {2 * size - 1} 1", f"write refs.raw {nodes}"])
+    waves = bench.read("refs")
+    output = vector(waves, "mon_p") - vector(waves, "mon_n")
+    if output.size != 2 * size:
+        raise LaneError(f"the reference sweep gave {output.size} points, not {2 * size}")
+
+    # the code actually applied, read back from the pins
+    pins = [vector(waves, f"r{k}") for k in range(REF_BITS)] + [vector(waves, "sign")]
+    codes = sum((pin > bench.vdd / 2).astype(int) << k for k, pin in enumerate(pins))
+    if sorted(codes) != list(range(2 * size)):
+        raise LaneError("the reference sweep did not apply every code once")
+    ends = np.zeros(2 * size)
+    ends[codes] = output
+    levels = np.concatenate([ends[0] - ends[:size], ends[size] - ends[size:]])
+    steps = np.concatenate([np.diff(levels[:size]), -np.diff(levels[size:])])
+    figures = {"ref_full_pos_mv": 1e3 * levels[size - 1], "ref_full_neg_mv": 1e3 * levels[-1],
+               "ref_step_min_mv": 1e3 * steps.min(), "ref_step_max_mv": 1e3 * steps.max()}
+    if not levels[size - 1] > 0 > levels[-1]:
+        raise LaneError(f"reference full scale is {1e3 * levels[size - 1]:.1f} mV at sign 0 and "
+                        f"{1e3 * levels[-1]:.1f} mV at sign 1, so the sign or an output is swapped")
+    return levels, figures
+
+
+def slicer_deck(bench, common, levels, starts, edge, name):
+    """Data slicer behind its SR latch and the latch's loads, its inputs stepped through the bench's source
+    impedance and its clock through a bench buffer."""
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.clock("clk_in"), "vvrefs vref 0 dc 0"]
+    for node, sign in (("inp", 1), ("inn", -1)):
+        body += segments_pwl(bench, node, [common + sign * level / 2 for level in levels], starts, edge)
+    body += [
+        "xbias iref 0 nbias pbias vdd 0 bias",
+        "xc1p clk_b clk_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xc1n clk_b clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xc2p clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "xc2n clk clk_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xdut inp inn clk outp outn vdd 0 slicer",
+        "xlat outn outp q qb vdd 0 srlatch",
+        f"vcm cm 0 dc {common:.6f}",
+        "xsumo cm cm sumo_p sumo_n nbias vdd 0 summer",
+        "xtapo q qb vdd vdd vdd vdd vdd vdd sumo_p sumo_n nbias vdd 0 tapdac",
+        "xff q clk_b vdd word vdd 0 dff",
+    ]
+    stop = starts[-1] + PERIOD
+    nodes = "v(clk) v(inp) v(inn) v(outp) v(outn) v(q) v(qb)"
+    bench.simulate(name, body, [f"save {nodes}", f"tran 2e-12 {stop:.4e}", f"write {name}.raw {nodes}"])
+    return bench.read(name)
+
+
+def decisions(bench, waves, count):
+    """Clock edge, resolve time and decision (+1 when outn falls first) of the first count clock periods."""
+    moments = vector(waves, "time")
+    half = bench.vdd / 2
+    edges = crossings(moments, vector(waves, "clk"), half)
+    if edges.size < count:
+        raise LaneError(f"the slicer clock rose {edges.size} times, not {count}")
+    falls = {side: crossings(moments, vector(waves, f"out{side}"), half, rising=False) for side in "pn"}
+    found = []
+    for edge in edges[:count]:
+        first = {side: times[(times > edge) & (times < edge + UI)] for side, times in falls.items()}
+        sides = [side for side in "pn" if first[side].size]
+        if len(sides) != 1:
+            raise LaneError(f"the slicer clock edge at {edge:.4e} s left {len(sides)} outputs falling within its high "
+                            "phase, not one")
+        side = sides[0]
+        found.append((edge, first[side][0] - edge, 1 if side == "n" else -1, first[side][0]))
+    return found
+
+
+def slicer_timing(bench, common):
+    """Resolve time at 20 mV, regeneration time constant, offset without mismatch and latch delay, from one run
+    with a different input in every clock period, and then sampling instant and aperture from a run with an input
+    step placed at a different time about each clock edge."""
+    levels = [*SLICER_WARMUP, *SLICER_AMPLITUDES]
+    edges = CLOCK_START + PERIOD * np.arange(len(levels))
+
+    # inputs change in the precharge phase, half a UI after the clock falls
+    starts = np.concatenate([[0.0], edges[:-1] + 1.5 * UI])
+    waves = slicer_deck(bench, common, levels, starts, EDGE, "slicer")
+    found = decisions(bench, waves, len(levels))[len(SLICER_WARMUP):]
+    for (_, _, decision, _), level in zip(found, SLICER_AMPLITUDES):
+        if abs(level) >= 5e-3 and decision != np.sign(level):
+            raise LaneError(f"the slicer decided {decision:+d} for {1e3 * level:+.2f} mV")
+    resolve, tau, offset = characterise.regeneration(SLICER_AMPLITUDES, [item[1] for item in found])
+    buffer_delay = float(np.mean(np.array([item[0] for item in found]) - edges[len(SLICER_WARMUP):]))
+
+    # latch output, the later of q and qb through mid-supply, after each decision at 20 mV
+    moments = vector(waves, "time")
+    half = bench.vdd / 2
+    latch = []
+    for (edge, _, decision, fall), level in zip(found, SLICER_AMPLITUDES):
+        if abs(level) < 20e-3:
+            continue
+        rises = crossings(moments, vector(waves, "q" if decision > 0 else "qb"), half, rising=True)
+        drops = crossings(moments, vector(waves, "qb" if decision > 0 else "q"), half, rising=False)
+        later = [times[(times > fall) & (times < fall + UI)] for times in (rises, drops)]
+        if any(times.size == 0 for times in later):
+            raise LaneError(f"the SR latch did not follow the decision {decision:+d} at {edge:.4e} s")
+        latch.append(max(later[0][0], later[1][0]) - fall)
+
+    # aperture, steps from -A to +A and back, alternating, each about its own clock edge
+    count = APERTURE_OFFSETS.size
+    directions = np.tile([1, -1], count)
+    offsets = np.repeat(APERTURE_OFFSETS, 2)
+    warm = len(SLICER_WARMUP)
+    edges = CLOCK_START + PERIOD * np.arange(warm + 2 * count)
+    steps = edges[warm:] + buffer_delay + offsets
+    levels = [SLICER_WARMUP[0], -APERTURE_AMPLITUDE, *(direction * APERTURE_AMPLITUDE for direction in directions)]
+    starts = np.concatenate([[0.0], edges[:1] + 1.5 * UI, steps])
+    waves = slicer_deck(bench, common, levels, starts, APERTURE_EDGE, "aperture")
+    found = decisions(bench, waves, warm + 2 * count)[warm:]
+    clock = np.array([item[0] for item in found])
+    inputs = characterise.effective_input([item[1] for item in found], [item[2] for item in found], resolve, tau)
+    placed = steps - clock
+    rising = directions > 0
+    instant_rise, width_rise = characterise.aperture(placed[rising], inputs[rising], APERTURE_AMPLITUDE, offset)
+    instant_fall, width_fall = characterise.aperture(placed[~rising], -inputs[~rising], APERTURE_AMPLITUDE, -offset)
+    return {
+        "slicer_resolve_s": resolve, "slicer_tau_s": tau, "slicer_offset_v": offset,
+        "slicer_sample_offset_s": (instant_rise + instant_fall) / 2, "slicer_aperture_s": (width_rise + width_fall) / 2,
+        "latch_delay_s": float(max(latch)),
+    }, {"slicer_instant_split_ps": 1e12 * (instant_rise - instant_fall),
+        "slicer_aperture_split_ps": 1e12 * (width_rise - width_fall)}
+
+
+def tap_settle(bench, vref):
+    """Time constant of the summing node after the tap DAC switches, driven by its SR latch from bench pulses,
+    with the slicer's input on the node; the worse of the two directions.
+
+    It is the time from the latch output's crossing until the node stays within 5% of its step, divided by ln 20,
+    because the node follows the DAC's switching edge and then overshoots by a few percent as the bias recovers,
+    and a fit to the exponential part alone gave a third of that at tt."""
+    set_at, reset_at = START + SETTLE_HOLD, START + 2 * SETTLE_HOLD
+    pulse = 200e-12
+
+    def low_pulses(moments):
+        changes = [(0.0, bench.vdd)]
+        for moment in moments:
+            changes += [(moment, 0.0), (moment + pulse, bench.vdd)]
+        return changes
+
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", f"vpad pad 0 dc {vref:.6f}", *bench.vref(vref)]
+    body += bench.pwl("sb", low_pulses([set_at])) + bench.pwl("rb", low_pulses([START, reset_at]))
+    body += bench.code("t", SETTLE_CODE, TAP_BITS) + bench.level("clk_e", False)
+    body += [
+        "xbias iref 0 nbias pbias vdd 0 bias",
+        "xsum pad vref sum_p sum_n nbias vdd 0 summer",
+        "xlat sb rb q qb vdd 0 srlatch",
+        "xtap q qb t0 t1 t2 t3 t4 t5 sum_p sum_n nbias vdd 0 tapdac",
+        "xslc sum_p sum_n clk_e slc_p slc_n vdd 0 slicer",
+    ]
+    stop = reset_at + SETTLE_HOLD
+    nodes = "v(sum_p) v(sum_n) v(q) v(qb)"
+    bench.simulate("settle", body, [f"save {nodes}", f"tran 2e-12 {stop:.4e}", f"write settle.raw {nodes}"])
+    waves = bench.read("settle")
+    moments = vector(waves, "time")
+    output = vector(waves, "sum_p") - vector(waves, "sum_n")
+    taus = []
+    for moment, node in ((set_at, "q"), (reset_at, "qb")):
+        switched = crossings(moments, vector(waves, node), bench.vdd / 2)
+        switched = switched[(switched > moment) & (switched < moment + SETTLE_HOLD / 2)]
+        if switched.size == 0:
+            raise LaneError(f"the SR latch's {node} did not rise after the pulse at {moment:.3e} s")
+        window = (moments >= moment) & (moments < moment + SETTLE_HOLD)
+        taus.append(characterise.settle_tau(moments[window], output[window], switched[0]))
+    return max(taus), {"tap_settle_tau_set_ps": 1e12 * taus[0], "tap_settle_tau_reset_ps": 1e12 * taus[1]}
+
+
+def summer_noise(bench, vref):
+    """Rms noise at the summer's differential output from the pad termination, summer and tap DAC over NOISE_BAND,
+    the pad held at VREF through an inductor, so that the bench's source adds no noise of its own in band.
+
+    The channel, which would shunt part of the termination's noise, is left out, so the figure errs high."""
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", f"vpad pad_dc 0 dc {vref:.6f} ac 1", "lpad pad_dc pad 1",
+                               *bench.vref(vref)]
+    body += bench.code("t", NOISE_CODE, TAP_BITS) + bench.level("q", True) + bench.level("qb", False)
+    body += bench.level("clk_e", False)
+    body += [
+        "xesd pad vddq 0 esd",
+        "xterm pad vdd vddq 0 term",
+        "xbias iref 0 nbias pbias vdd 0 bias",
+        "xsum pad vref sum_p sum_n nbias vdd 0 summer",
+        "xtap q qb t0 t1 t2 t3 t4 t5 sum_p sum_n nbias vdd 0 tapdac",
+        "xslc sum_p sum_n clk_e slc_p slc_n vdd 0 slicer",
+    ]
+    low, high = NOISE_BAND
+    control = [f"noise v(sum_p,sum_n) vpad dec 20 {low / 1.2:.4e} {1.2 * high:.4e}", "setplot noise1",
+               "write noise.raw frequency onoise_spectrum"]
+
+    # KLU breaks .noise, so this run keeps the default solver
+    bench.simulate("noise", body, control, options=())
+    waves = bench.read("noise")
+    return characterise.integrated_noise(vector(waves, "frequency"), vector(waves, "onoise_spectrum"), low, high)
+
+
+def bias_wake(bench, vref):
+    """Time from the release of power-down until the DQ receiver's nbias and its summers' load current, each seen
+    as the drop across the loads, stay within 1% of their final values; the later of the two."""
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", f"vpad pad 0 dc {vref:.6f}", *bench.vref(vref)]
+    body += bench.level("clk_e", False) + bench.level("clk_o", False) + bench.code("t", NOISE_CODE, TAP_BITS)
+    body += bench.level("qe", True) + bench.level("qeb", False) + bench.level("qo", False) + bench.level("qob", True)
+    body += bench.pwl("pd", [(0.0, bench.vdd), (WAKE_RELEASE, 0.0)])
+    body += ["xrx pad vref iref pd clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n sumo_p sumo_n vddq vdd 0 "
+             "rx_dq"]
+    nodes = "v(xrx.nbias) v(sume_p) v(sume_n)"
+    bench.simulate("wake", body, [f"save {nodes}", f"tran 50e-12 {WAKE_STOP:.4e}", f"write wake.raw {nodes}"])
+    waves = bench.read("wake")
+    moments = vector(waves, "time")
+    drop = bench.vdd - (vector(waves, "sume_p") + vector(waves, "sume_n")) / 2
+    times = {name: characterise.settle_time(moments, wave, WAKE_RELEASE, WAKE_TOLERANCE)
+             for name, wave in (("nbias", vector(waves, "xrx.nbias")), ("load", drop))}
+    return max(times.values()), {f"bias_wake_{name}_ns": 1e9 * value for name, value in times.items()}
+
+
+def clk_o_offset(bench):
+    """Rising edge of clk_o less the rising edge of clk_e before it, over the reference run's last two periods."""
+    waves = bench.read("reference")
+    moments = vector(waves, "time")
+    rises = {name: crossings(moments, vector(waves, name), bench.vdd / 2) for name in ("clk_e", "clk_o")}
+    offsets = []
+    for edge in rises["clk_e"][-3:-1]:
+        after = rises["clk_o"][(rises["clk_o"] > edge) & (rises["clk_o"] < edge + PERIOD)]
+        if after.size != 1:
+            raise LaneError(f"clk_o rose {after.size} times in the period after the clk_e edge at {edge:.4e} s")
+        offsets.append(after[0] - edge)
+    offset = float(np.mean(offsets))
+    if not 0.25 * PERIOD < offset < 0.75 * PERIOD:
+        raise LaneError(f"clk_o rises {1e12 * offset:.1f} ps after clk_e, not near half a period")
+    return offset
 
 
 # transistor lane
@@ -571,6 +969,108 @@ def behavioural_cells(paths):
     return sorted(found)
 
 
+# link model
+
+MODEL = ROOT / "build/model/cliveq_model"
+
+
+def block_runs(bench):
+    """Every block run of the link model at the bench's corner, three ngspice runs at a time."""
+    figures, shapes = {}, {}
+    pool = ThreadPoolExecutor(max_workers=3)
+    try:
+        sweep = pool.submit(strobe_sweep, bench, strobe_codes(False))
+        reference = pool.submit(strobe_reference, bench)
+        figures.update(operating_point(bench))
+        vref = figures["vref_v"]
+        taps = pool.submit(tap_table, bench, vref)
+        pulse = pool.submit(pulse_response, bench, vref, True, shapes, figures["pad_low_v"])
+        slicer = pool.submit(lambda: slicer_timing(bench, taps.result()[1]))
+        settle = pool.submit(tap_settle, bench, vref)
+        noise = pool.submit(summer_noise, bench, vref)
+        wake = pool.submit(bias_wake, bench, vref)
+        levels = pool.submit(reference_levels, bench, vref)
+        transfer = pool.submit(summer_transfer, bench, vref)
+
+        absolute, drift = reference.result()
+        relative, residual = strobe_relative(sweep.result())
+        delays = strobe_table(bench, absolute, relative)
+        tap_swing, common, tap_figures = taps.result()
+        figures.update(pulse.result())
+        timing, timing_figures = slicer.result()
+        settle_tau, settle_figures = settle.result()
+        noise_rms = noise.result()
+        wake_time, wake_figures = wake.result()
+        ref_level, ref_figures = levels.result()
+        transfer_in, transfer_out, transfer_figures = transfer.result()
+        offset = clk_o_offset(bench)
+    except BaseException:
+        pool.shutdown(wait=False, cancel_futures=True)
+        bench.stop()
+        raise
+    pool.shutdown()
+
+    for part in (tap_figures, timing_figures, settle_figures, wake_figures, ref_figures, transfer_figures):
+        figures.update(part)
+    figures.update({
+        "summer_common_v": common, "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
+        "strobe_fine_residual_ps": 1e12 * residual, "strobe_reference_drift_ps": 1e12 * drift,
+        "clk_o_offset_ps": 1e12 * offset, "summer_zero_mv": 1e3 * shapes["summer_zero_v"],
+        "slicer_resolve_ps": 1e12 * timing["slicer_resolve_s"], "slicer_tau_ps": 1e12 * timing["slicer_tau_s"],
+        "slicer_offset_mv": 1e3 * timing["slicer_offset_v"],
+        "slicer_sample_offset_ps": 1e12 * timing["slicer_sample_offset_s"],
+        "slicer_aperture_ps": 1e12 * timing["slicer_aperture_s"], "latch_delay_ps": 1e12 * timing["latch_delay_s"],
+        "tap_settle_tau_ps": 1e12 * settle_tau, "noise_mv_rms": 1e3 * noise_rms, "bias_wake_ns": 1e9 * wake_time,
+    })
+    values = {
+        "corner": bench.corner, "ui_s": [UI], "vdd_v": [bench.vdd], "vref_v": [vref], "pulse_step_s": [PULSE_STEP],
+        "pulse_victim_v": shapes["summer_v"], "pulse_aggressor_a_v": shapes["summer_aggressor_a_v"],
+        "pulse_aggressor_b_v": shapes["summer_aggressor_b_v"], "summer_zero_v": [shapes["summer_zero_v"]],
+        "pad_zero_v": [shapes["pad_zero_v"]], "pad_victim_v": shapes["pad_v"],
+        "pad_aggressor_a_v": shapes["pad_aggressor_a_v"], "pad_aggressor_b_v": shapes["pad_aggressor_b_v"],
+        "summer_input_v": transfer_in, "summer_output_v": transfer_out,
+        "tap_swing_v": tap_swing, "ref_level_v": ref_level, "strobe_delay_s": delays, "clk_o_offset_s": [offset],
+        **{name: [value] for name, value in timing.items()},
+        "tap_settle_tau_s": [settle_tau], "noise_v_rms": [noise_rms], "bias_wake_s": [wake_time],
+    }
+    return values, figures
+
+
+def run_model(folder, parameters):
+    """The C++ link model on the parameter file, its figures printed as this bench's, and its exit status."""
+    if not MODEL.is_file():
+        raise LaneError(f"the link model {MODEL.relative_to(ROOT)} is not built (make model), so the model bench "
+                        "cannot run")
+    done = subprocess.run([str(MODEL), "--params", str(parameters), "--out", str(folder)], capture_output=True, text=True)
+    sys.stdout.write(done.stdout)
+    sys.stderr.write(done.stderr)
+    if done.returncode != 0:
+        print(f"model failed: cliveq_model exited with status {done.returncode}", file=sys.stderr)
+    return done.returncode
+
+
+def model_main(options, bench, folder):
+    values, figures = block_runs(bench)
+    parameters = folder / "params.txt"
+    params.write(parameters, values, "lane/lane.py model")
+    cpu = {**bench.cpu, "script": sum(os.times()[:2])}
+    stand_ins = behavioural_cells(bench.includes)
+    record = {"bench": "model", "corner": bench.corner, "transistors": not stand_ins, "stand_ins": stand_ins,
+              "figures": figures, "cpu_seconds": cpu}
+    (folder / "characterise.json").write_text(json.dumps(record, indent=1))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if stand_ins:
+        print(f"note: behavioural stand-ins in this run: {', '.join(stand_ins)}")
+    print("note: cpu seconds " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
+          + f", total {sum(cpu.values()):.1f}")
+    print(f"note: block parameters written to {parameters}")
+    if options.params_only:
+        print("note: stopped after the block runs, the link model was not run")
+        return 0
+    return run_model(folder, parameters)
+
+
 # running by hand
 
 def hand_header(folder, corner):
@@ -596,7 +1096,11 @@ def hand_netlist(folder):
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="Cliveq lane bench: block characterisation, code choice, transistor lane.")
+    parser = argparse.ArgumentParser(description="Cliveq lane bench: block characterisation, code choice, transistor lane. "
+                                     "In model mode, the link model's block runs and the C++ model.")
+    parser.add_argument("mode", nargs="?", choices=("lane", "model"), default="lane")
+    parser.add_argument("--params-only", action="store_true", default=os.environ.get("CLIVEQ_PARAMS_ONLY") == "1",
+                        help="model mode: stop after writing params.txt (also CLIVEQ_PARAMS_ONLY=1)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="models, .temp and .param vdd, vddq")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="the leaf cells")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
@@ -627,6 +1131,8 @@ def main():
     replaced = {Path(path).name: Path(path).resolve() for path in options.composite}
     composites = [replaced.get(Path(path).name, (ROOT / path).resolve()) for path in COMPOSITES]
     bench = Bench(header, netlist, folder, composites, options.corner, options.strobe_step)
+    if options.mode == "model":
+        return model_main(options, bench, folder)
     figures = {}
 
     # characterisation and code choice
@@ -706,5 +1212,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (LaneError, ValueError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
+        print(f"{sys.argv[1] if sys.argv[1:2] == ['model'] else 'lane'} failed: {error}", file=sys.stderr)
         sys.exit(1)

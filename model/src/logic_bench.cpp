@@ -1,0 +1,286 @@
+#include "figures.hpp"
+#include "params.hpp"
+#include "session.hpp"
+#include "training.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <string>
+#include <thread>
+#include <mutex>
+#include <vector>
+
+using namespace cliveq;
+
+namespace {
+
+constexpr long cold_budget = 4000;
+constexpr long wake_budget = 200;
+constexpr long cold_cap = 8000;
+constexpr long wake_cap = 400;
+constexpr long sleep_cycles = 300;
+constexpr int skew_steps = 8;
+
+struct Miss {
+    std::string reason;
+};
+
+struct Setup {
+    std::string params_name;
+    bool dead = false;
+    bool stuck = false;
+    LinkOptions link;
+};
+
+struct Case {
+    std::string name;
+    std::function<std::string()> run;
+};
+
+class Bench {
+public:
+    Bench(std::filesystem::path cases, bool synthetic) : cases_(std::move(cases)), synthetic_(synthetic) {}
+
+    Params params(const std::string& name) const
+    {
+        const auto file = cases_ / (synthetic_ ? std::string("model_synthetic.txt") : name);
+        try {
+            return read_params(file.string());
+        } catch (const ParamsError& error) {
+            throw Miss{error.what()};
+        }
+    }
+
+    std::filesystem::path cases_;
+    bool synthetic_;
+};
+
+std::string cycles_text(const Training& training)
+{
+    return std::to_string(training.cycles) + " cycles";
+}
+
+// cold training, verified within its budget, then sleep and a fast wake-up within its own
+std::string cold_and_wake(const Params& params, const LinkOptions& options, Codes* trained = nullptr)
+{
+    const Pattern pattern;
+    Session session(params, pattern, options);
+    session.reset();
+    const Training cold = run_training(session, ctrl::cold, cold_cap);
+    if (!cold.passed())
+        throw Miss{"cold training: " + cold.verdict()};
+    if (cold.cycles > cold_budget)
+        throw Miss{"cold training took " + cycles_text(cold) + ", more than " + std::to_string(cold_budget)};
+    if (trained)
+        *trained = trained_codes(session);
+
+    session.write(reg::ctrl, ctrl::sleep);
+    session.run(sleep_cycles);
+    if (!session.pd())
+        throw Miss{"pd is low after the sleep command"};
+    const Training wake = run_training(session, ctrl::wake, wake_cap);
+    if (!wake.passed())
+        throw Miss{"fast wake-up: " + wake.verdict()};
+    if (wake.cycles > wake_budget)
+        throw Miss{"fast wake-up took " + cycles_text(wake) + ", more than " + std::to_string(wake_budget)};
+    return "cold " + cycles_text(cold) + ", wake " + cycles_text(wake) + ", strobe code " +
+           std::to_string(session.link().strobe_code());
+}
+
+// calibration that cannot succeed must end in fail, and done must never be seen on the way
+std::string must_fail(const Params& params, const Pattern& pattern, const LinkOptions& options)
+{
+    Session session(params, pattern, options);
+    session.reset();
+    session.write(reg::ctrl, ctrl::cold);
+    for (long n = 1; n <= cold_cap; ++n) {
+        session.cycle();
+        if (session.done())
+            throw Miss{"done asserted after " + std::to_string(n) + " cycles"};
+        if (session.fail() && !session.busy()) {
+            const Status status{static_cast<std::uint16_t>(session.read(reg::status))};
+            return "fail after " + std::to_string(n) + " cycles in phase " + std::to_string(status.phase()) + " (" +
+                   phase_name(status.phase()) + ")" + (status.timeout() ? ", time-out" : "");
+        }
+    }
+    throw Miss{"neither fail nor done within " + std::to_string(cold_cap) + " cycles"};
+}
+
+// the trained code must lie within one code of the centre of a passing window
+std::string centred(const Params& params, double skew_s, bool straddle = false)
+{
+    LinkOptions options;
+    options.skew_s = skew_s;
+    Codes codes;
+    const std::string detail = cold_and_wake(params, options, &codes);
+    const Pattern pattern;
+    const std::vector<double> centres = window_centres(params, pattern, codes.tap, skew_s);
+    if (centres.empty())
+        throw Miss{"no passing window at the trained taps, so no centre to compare"};
+    double nearest = centres.front();
+    for (double centre : centres)
+        if (std::fabs(centre - codes.strobe) < std::fabs(nearest - codes.strobe))
+            nearest = centre;
+    char text[160];
+    std::snprintf(text, sizeof text, "skew %.1f ps, trained code %d, window centre %.2f", skew_s * 1e12, codes.strobe,
+                  nearest);
+    if (std::fabs(nearest - codes.strobe) > 1.0)
+        throw Miss{text};
+
+    // the case only counts if a window really lies across code 0
+    if (straddle) {
+        const bool across = std::any_of(centres.begin(), centres.end(), [](double c) { return std::fabs(c) < 4; });
+        if (!across)
+            throw Miss{std::string("no passing window lies across code 0 at the trained taps, ") + text};
+    }
+    return detail + ", " + text;
+}
+
+Params dead(Params params)
+{
+    for (auto* row : {&params.pulse_victim_v, &params.pulse_aggressor_a_v, &params.pulse_aggressor_b_v,
+                      &params.pad_victim_v, &params.pad_aggressor_a_v, &params.pad_aggressor_b_v})
+        std::fill(row->begin(), row->end(), 0.0);
+    return params;
+}
+
+std::vector<Case> cases(const Bench& bench)
+{
+    std::vector<Case> list;
+    for (const char* corner : {"tt", "ss", "ff"})
+        list.push_back({std::string("cold_wake_") + corner, [&bench, corner] {
+                            return cold_and_wake(bench.params(std::string("params_") + corner + ".txt"), {});
+                        }});
+
+    list.push_back({"dead_channel", [&bench] {
+                        return must_fail(dead(bench.params("params_tt.txt")), Pattern(), {});
+                    }});
+    list.push_back({"stuck_channel", [&bench] {
+                        Pattern stuck;
+                        stuck.stuck = true;
+                        return must_fail(bench.params("params_tt.txt"), stuck, {});
+                    }});
+    // an all-zero stream also obeys the PRBS7 recursion, so a checker seeded on it must not pass it
+    list.push_back({"stuck_channel_zero", [&bench] {
+                        Pattern stuck;
+                        stuck.stuck = true;
+                        stuck.stuck_level = 0;
+                        return must_fail(bench.params("params_tt.txt"), stuck, {});
+                    }});
+    list.push_back({"monitor_stuck", [&bench] {
+                        LinkOptions options;
+                        options.monitor_stuck = true;
+                        return must_fail(bench.params("params_tt.txt"), Pattern(), options);
+                    }});
+
+    for (const char* corner : {"ss", "ff"})
+        list.push_back({std::string("window_at_code_0_") + corner, [&bench, corner] {
+                            const Params params = bench.params(std::string("params_") + corner + ".txt");
+                            const Pattern pattern;
+                            std::array<int, dq_bits> taps;
+                            Codes probe;
+                            probe.strobe = strobe_codes / 2;
+                            taps.fill(link_figures(params, pattern, probe, {0.0, 0.0}).ideal_tap);
+                            const double skew = skew_centring(params, pattern, taps, 0);
+                            if (!std::isfinite(skew))
+                                throw Miss{"no passing window to place on code 0"};
+                            return centred(params, skew, true);
+                        }});
+
+    for (int step = 0; step < skew_steps; ++step)
+        list.push_back({"skew_ff_" + std::to_string(step), [&bench, step] {
+                            const Params params = bench.params("params_ff.txt");
+                            return centred(params, params.ui_s * step / skew_steps);
+                        }});
+
+    list.push_back({"wclk_stopped_in_pd", [&bench] {
+                        LinkOptions options;
+                        options.strobe_stops_in_pd = true;
+                        return cold_and_wake(bench.params("params_tt.txt"), options);
+                    }});
+    return list;
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    std::filesystem::path folder;
+    bool synthetic = false;
+    int jobs = 1;
+    std::string only;
+    for (int i = 1; i < argc; ++i) {
+        const std::string flag = argv[i];
+        if (flag == "--cases" && i + 1 < argc)
+            folder = argv[++i];
+        else if (flag == "--synthetic")
+            synthetic = true;
+        else if (flag == "-j" && i + 1 < argc)
+            jobs = std::max(1, std::atoi(argv[++i]));
+        else if (flag == "--only" && i + 1 < argc)
+            only = argv[++i];
+        else {
+            std::cerr << "usage: cliveq_logic_bench --cases DIR [-j N] [--only NAME] [--synthetic]\n";
+            return 2;
+        }
+    }
+    if (folder.empty() || !std::filesystem::is_directory(folder)) {
+        std::cerr << "cliveq_logic_bench: --cases must name the folder of test cases\n";
+        return 2;
+    }
+
+    const Bench bench(folder, synthetic);
+    if (synthetic)
+        std::cout << "note: every case runs on model_synthetic.txt, a hand-made input, not on the block runs\n";
+    std::vector<Case> list;
+    for (auto& item : cases(bench))
+        if (only.empty() || item.name == only)
+            list.push_back(item);
+
+    // cases run on their own sessions, so they can share the cores
+    std::vector<std::string> verdicts(list.size());
+    std::mutex lock;
+    std::size_t next = 0;
+    auto worker = [&] {
+        for (;;) {
+            std::size_t index;
+            {
+                std::lock_guard<std::mutex> guard(lock);
+                if (next >= list.size())
+                    return;
+                index = next++;
+            }
+            std::string verdict;
+            try {
+                const std::string detail = list[index].run();
+                verdict = "pass\n  " + detail;
+            } catch (const Miss& miss) {
+                verdict = "miss (" + miss.reason + ")";
+            } catch (const std::exception& error) {
+                verdict = std::string("miss (error: ") + error.what() + ")";
+            }
+            std::lock_guard<std::mutex> guard(lock);
+            verdicts[index] = verdict;
+        }
+    };
+    std::vector<std::thread> threads;
+    for (int n = 0; n < jobs; ++n)
+        threads.emplace_back(worker);
+    for (auto& thread : threads)
+        thread.join();
+
+    int failures = 0;
+    for (std::size_t i = 0; i < list.size(); ++i) {
+        std::cout << "case " << list[i].name << ": " << verdicts[i] << "\n";
+        failures += verdicts[i].rfind("miss", 0) == 0;
+    }
+    std::cout << "failures = " << failures << "\n";
+    std::cout << "cases = " << list.size() << "\n";
+    return 0;
+}

@@ -1,0 +1,74 @@
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL = ROOT / "build/model/cliveq_model"
+CASES = ROOT / "tests/cases"
+
+
+def run(params, folder, *options):
+    assert MODEL.is_file(), "build/model/cliveq_model is missing; make model builds it"
+    return subprocess.run([str(MODEL), "--params", str(params), "--out", str(folder), *options], capture_output=True,
+                          text=True)
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = ([-+0-9.eE]+)$", text)}
+
+
+def test_synthetic_link_trains(tmp_path):
+    result = run(CASES / "model_synthetic.txt", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    for name in ("cold_train_us", "retrain_us", "lms_tap_error_codes", "timing_margin_ui", "eye_height_mv",
+                 "eye_width_ui", "strobe_code", "tap_code_0", "ref_code_0", "prbs_errors", "prbs_bits",
+                 "jitter_rms_ps", "noise_rms_mv", "summer_tau_ps", "summer_fit_rms_mv", "post_cursor_ones_mv",
+                 "post_cursor_zeros_mv"):
+        assert name in found, f"{name} is not printed"
+    assert found["prbs_bits"] > 100000
+    assert found["jitter_rms_ps"] == 2
+    assert abs(found["summer_tau_ps"] - 80) < 8
+    assert abs(found["ones_level_high_mv"] - found["ones_level_low_mv"]) < 1
+
+
+def test_dead_channel_fails(tmp_path):
+    result = run(CASES / "model_dead_channel.txt", tmp_path)
+    assert result.returncode == 1
+    assert "cold training" in result.stderr and "fail" in result.stderr
+    assert "cold_train_us" not in result.stdout
+
+
+def test_garbled_params_name_the_line(tmp_path):
+    lines = (CASES / "model_synthetic.txt").read_text().splitlines()
+    index = next(n for n, line in enumerate(lines) if line.startswith("slicer_tau_s "))
+    lines[index] = "slicer_tau_s 3e-11 oops"
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("\n".join(lines) + "\n")
+    result = run(garbled, tmp_path)
+    assert result.returncode == 1
+    assert f"garbled.txt:{index + 1}: slicer_tau_s takes 1 values, found 2" in result.stderr
+
+
+def test_params_without_pad_rows_fail(tmp_path):
+    lines = (CASES / "model_synthetic.txt").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith(("pad_", "summer_input_v ", "summer_output_v "))]
+    old = tmp_path / "old.txt"
+    old.write_text("\n".join(kept) + "\n")
+    result = run(old, tmp_path)
+    assert result.returncode == 1
+    assert ("old.txt: missing pad_aggressor_a_v, pad_aggressor_b_v, pad_victim_v, pad_zero_v, summer_input_v, "
+            "summer_output_v") in result.stderr
+    assert "cold_train_us" not in result.stdout
+
+
+def test_missing_params_fail(tmp_path):
+    result = run(tmp_path / "absent.txt", tmp_path)
+    assert result.returncode == 1
+    assert "cannot open" in result.stderr
+
+
+def test_bad_option_fails(tmp_path):
+    result = run(CASES / "model_synthetic.txt", tmp_path, "--jitter-ps", "two")
+    assert result.returncode == 2
+    assert "--jitter-ps takes a number" in result.stderr

@@ -19,8 +19,8 @@ cap_mim_m3_1.
  DQS_t/DQS_c ─ tx x2 ─ pkg ─ 2-line ladder ─ pkg ─ pads (esd, term) ─ dqsrx ─ dline ─ clksplit ─ clk_e / clk_o ─ clkdiv ─ word clock
 ```
 
-The monitor slicer with its reference DAC, the byte-lane training logic, the C++ link model and the drawn layouts
-are not built yet. They are listed in `signoff/pending`.
+The reference DAC, the byte-lane training logic and the C++ link model are built. The monitor path in the
+transistor lane and the drawn layouts are not built yet, and are listed in `signoff/pending`.
 
 Strobe path
 -----------
@@ -71,6 +71,68 @@ channel, and include the packages. The deck has no row, so `signoff run` does no
 the inverse FFT of the `.ac` S21, and its tests run in `make test`.
 
 ![Insertion loss of package, trace and package](doc/channel_loss.png)
+
+Reference DAC
+-------------
+
+The monitor's reference DAC (`cells/refdac.spice`) is a signed PMOS DAC of 127 units that sources current into
+the monitor summer's loads. Each unit is two half sources with their own switches, so the common mode does not move
+with code and no switch joins the outputs. A selected unit goes to `outn` while `sign` is low, which raises the
+monitor's threshold. The units run at about a quarter of the `pbias` leg's current density from a bias made in the
+cell, so they stay saturated at ff, and a cascoded 0.4 mA sink on each output holds the summing node near the data
+summers' level.
+
+The `refdac` deck steps every code of both signs in one transient and servoes DQ until the monitor's summing node
+balances. The threshold is read on a data summer at the same DQ.
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| reference range, either sign | at least 450 mV | 486.4 mV | ff, -40 °C |
+| largest step | at most 8 mV | 5.98 mV | ss, 105 °C |
+| smallest step (monotonic) | at least 0.1 mV | 3.72 mV | ff, -40 °C |
+| smallest step, ten mismatch samples | at least 0.1 mV | 3.81 mV | ss, sample 10 |
+| summing-node common mode | at least 1.15 V | 1.226 V | ss, 105 °C |
+
+These figures come from `signoff sim signoff/cliveq.toml refdac --corner tt,ss,ff --at temp=-40,105` and, for the
+mismatch row, `--corner ss` with its ten samples, run on the cells and deck of this commit. The threshold does not
+yet reach the data level at the summer output at ff (see the link model below).
+
+Training logic
+--------------
+
+The byte-lane logic in `rtl/` trains the strobe delay of a byte and the tap and monitor reference of each of its
+eight DQ bits on the controller clock, behind an asynchronous 8:16 FIFO a bit. Its ports, register map, training
+phases and time-outs are in `doc/logic.rst`. `make rtl-check` lints it with Verilator, synthesises it with Yosys
+(22268 cells, 3646 flip-flops, no latches), runs the Icarus reset test (`reset_unknowns = 0`) and the logic's own
+self-check of 26 cases around an idealised link.
+
+Link model
+----------
+
+The link model in `model/` is a bit-by-bit C++ simulator around the Verilated logic, described in
+`doc/model.rst`. The `model` bench (`lane/lane.py model`) simulates the blocks at its corner, writes
+`params.txt` and runs the model on it. The pulses are added at the pad, where driver, channel and termination are
+linear, and pass through the summer's DC transfer and a pole fitted to the summer's own pulse. Error rates and the
+timing margin are estimates with 2 ps rms of random jitter (an assumption) and the noise of the `.noise` run.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| cold training (limit 40 us) | 26.85 us | 26.37 us | fails in the adapt phase |
+| wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | not reached |
+| trained strobe code, codes in one UI | 74, 41 | 64, 29 | |
+| trained tap codes, ideal code | 17 to 18, 7 | 18 to 19, 11 | |
+| trained reference codes | 121 to 123 | 115 to 116 | 127 (end of range) |
+| eye at the summer output, noise-free | 826.8 mV, 0.885 UI | 869.8 mV, 0.882 UI | |
+| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.584 UI | 0.601 UI | |
+| PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | |
+
+The tt column is from `signoff sim signoff/cliveq.toml model --corner tt`, and the ss and ff columns from the model
+run on `tests/cases/params_ss.txt` and `params_ff.txt`, which `make params` wrote from the same block runs. At ff
+the reference DAC shifts the monitor output by at most 408 mV against a ones level of 485 mV, so the LMS reference
+stops at code 127 and training ends in the fail status, as the model is built to report. The logic bench
+(`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files: 8 of its 18
+cases pass, and the 10 that miss are every case on the ff tables. The LMS tap settles near the first post-cursor of
+the ones (148 mV at tt) rather than the average of ones and zeros, so it lies 11 codes from the ideal code at tt.
 
 Results
 -------
@@ -134,7 +196,10 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 
 | command | what it does |
 |---|---|
-| `make test` | tests of the channel check and of every measurement the project writes (about a minute and a half) |
+| `make test` | builds the model, then the tests of the channel check, the lane and model measurements and the model's unit tests (about a minute) |
+| `make model` | builds the link model and the logic bench with CMake into `build/model` |
+| `make rtl-check` | lint, synthesis, reset test and self-check of the byte-lane logic (under a minute) |
+| `make params` | the model bench's block runs at tt, ss and ff, copied into `tests/cases/params_*.txt` for the logic bench (about 10 CPU minutes a corner) |
 | `make lane-tt` | the lane bench at tt through signoff, into `build/signoff/cliveq-lane-tt` (about 37 CPU minutes with its quiet run) |
 | `make plots` | redraws the channel loss, and the tt eye from the run that `make lane-tt` left |
 | `make dline-sweep` | the every-code delay line sweep at tt, ss and ff and both temperature ends (about 51 CPU minutes a run) |
@@ -155,7 +220,7 @@ benches declared in `signoff/cliveq.toml` at the corners and limits of `signoff/
 line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the
 list of open items in `signoff/pending`.
 
-Until the training logic and the link model exist, the lane script chooses the tap and strobe codes itself from a
+Until the monitor path is in the transistor lane, the lane script chooses the tap and strobe codes itself from a
 pulse-response run made at the same corner (tap from the first post-cursor, strobe at the data eye's centre) and
 says so in its output.
 
@@ -166,8 +231,10 @@ Layout
 |---|---|
 | `cells/` | one subcircuit a file: the leaf cells and the composites tx, rx_dq, rx_dqs, deser and lane |
 | `channel/` | the channel generator, its generated netlist and the pulse-response check |
-| `benches/` | ngspice decks of the blocks, and behavioural stand-ins for debugging the lane (never used by sign-off) |
-| `lane/` | the lane script and its measurements of bit errors, eye and energy |
+| `benches/` | ngspice decks of the blocks, the logic's reset test, self-check and bench script, and behavioural stand-ins for debugging the lane (never used by sign-off) |
+| `lane/` | the lane and model bench script, the block runs of the link model and the measurements of bit errors, eye and energy |
+| `rtl/` | the byte-lane logic, one module a file |
+| `model/` | the C++ link model and the logic bench |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | tests of the channel check and the measurements, with their own cases |
 | `doc/` | design review findings, design notes and plots |
