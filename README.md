@@ -93,8 +93,7 @@ balances. The threshold is read on a data summer at the same DQ.
 | smallest step, ten mismatch samples | at least 0.1 mV | 3.81 mV | ss, sample 10 |
 | summing-node common mode | at least 1.15 V | 1.226 V | ss, 105 °C |
 
-These figures come from `signoff sim signoff/cliveq.toml refdac --corner tt,ss,ff --at temp=-40,105` and, for the
-mismatch row, `--corner ss` with its ten samples, run on the cells and deck of this commit. The threshold does not
+These figures come from `signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit d6dc084. The threshold does not
 yet reach the data level at the summer output at ff (see the link model below).
 
 Training logic
@@ -126,12 +125,13 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 | timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.584 UI | 0.601 UI | |
 | PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | |
 
-The tt column is from `signoff sim signoff/cliveq.toml model --corner tt`, and the ss and ff columns from the model
-run on `tests/cases/params_ss.txt` and `params_ff.txt`, which `make params` wrote from the same block runs. At ff
+The tt and ss columns are from the `model` bench of `signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of
+commit d6dc084, and the ff column from the same run, whose model exited in the fail status. At ff
 the reference DAC shifts the monitor output by at most 408 mV against a ones level of 485 mV, so the LMS reference
 stops at code 127 and training ends in the fail status, as the model is built to report. The logic bench
-(`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files: 8 of its 18
-cases pass, and the 10 that miss are every case on the ff tables. The LMS tap settles near the first post-cursor of
+(`benches/logic/logic_bench.py`) closes the logic's loops around the model on the parameter files that
+`make params` wrote into `tests/cases` from the same block runs: in that CI run 8 of its 18 cases passed, and the 10
+that missed are every case on the ff tables. The reset test gave `reset_unknowns = 0`. The LMS tap settles near the first post-cursor of
 the ones (148 mV at tt) rather than the average of ones and zeros, so it lies 11 codes from the ideal code at tt.
 
 Results
@@ -205,11 +205,14 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 | `make dline-sweep` | the every-code delay line sweep at tt, ss and ff and both temperature ends (about 51 CPU minutes a run) |
 | `make signoff` | `signoff run signoff/cliveq.toml`, every bench at every corner |
 
-`.ci/run` installs what the project uses, rebuilds the channel, runs `make test` and `signoff run` on every
-configuration in `signoff/`, and prints the open items. On a clean clone with 8 cores it took 3299 s
-(55 minutes), with 171 tests passed and the sign-off OPEN, and for its last 23 minutes only the dqsrx run at tt and
--40 °C was left, stalled in its operating point until the bench time-out. The sign-off costs about 15000 CPU
-seconds, so on a machine with 2 cores CI would take about two hours, against the aim of 30 minutes. The cost is an
+`.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
+`make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. On a clean clone of
+commit d6dc084 with 8 cores, shared with other work, it took 3545 s (59 minutes), with 219 tests and 20 model unit
+tests passed and the sign-off OPEN, and for its last minutes only the dqsrx run at tt and -40 °C was left, stalled
+in its operating point until the bench time-out. The sign-off cost about 15000 CPU
+seconds before the model, logic and reference DAC benches, whose runs add about 2500 (about 1500 for the model
+bench's block runs at three corners), so on a machine with 2 cores CI would take over two hours, against the aim
+of 30 minutes and the limit of 120. The cost is an
 open item in `signoff/pending`.
 
 Sign-off
