@@ -30,23 +30,25 @@ cvref vref 0 10p
 * an integrator moves dq until the monitor's summing node sits at the target, which is where the
 * monitor slicer decides, so both monitor outputs are at their common mode as they are in use. the
 * data summer beside it sees the same dq, and its output there is the threshold. the integrator has
-* no slew limit, so the jump at the sign change settles within half a dwell like the others
+* no slew limit, so the jump at the sign change settles within half a dwell like the others.
+* dq is bounded to 0.6 v from vref by a tanh, because at tt and 25 c the unbounded servo started
+* from an operating point with dq about 1 kv up, where the summers no longer respond
 vtarget target 0 pulse(0.01 -0.01 {dwell/2} {edge} {edge} {dwell/2-edge} {dwell})
 bservo 0 servo i = 3m*(v(target) - v(moutp) + v(moutn))
 cservo servo 0 1p
 rservo servo 0 1g
-bdq dq_src 0 v = v(vref_src) + v(servo)
+bdq dq_src 0 v = v(vref_src) + 0.6*tanh(v(servo)/0.6)
 rdq dq_src dq 50
 
 * monitor summer with its tap dac, the reference dac and the monitor slicer
 xsum_mon dq vref moutp moutn nbias vdd vss summer
-xtap_mon tsp tsn vss vss vss vss vss tc5 moutp moutn nbias vdd vss tapdac
+xtap_mon tsp tsn tc tc tc tc tc tc moutp moutn nbias vdd vss tapdac
 xref sign c0 c1 c2 c3 c4 c5 c6 moutp moutn pbias vdd vss refdac
 xslc_mon moutp moutn clk mslcp mslcn vdd vss slicer
 
 * data summer with the same tap code and its slicer
 xsum_data dq vref doutp doutn nbias vdd vss summer
-xtap_data tsp tsn vss vss vss vss vss tc5 doutp doutn nbias vdd vss tapdac
+xtap_data tsp tsn tc tc tc tc tc tc doutp doutn nbias vdd vss tapdac
 xslc_data doutp doutn clk dslcp dslcn vdd vss slicer
 vclk clk 0 0
 
@@ -71,10 +73,10 @@ rc5 c5_src c5 50
 rc6 c6_src c6 50
 rsign sign_src sign 50
 
-* tap at code 32, its sign against the reference's
-* the reference's full scale of about 0.9 ma exceeds the 0.8 ma tail, so the pair alone could not
-* balance it
-vtc5 tc5 0 {vdd}
+* tap at code 63, its sign against the reference's
+* the reference's full scale of about 1.2 ma exceeds the 0.8 ma tail, so the pair alone could not
+* balance it. the tap's 0.49 ma leaves the pair at most 0.7 ma at either end of the code
+vtc tc 0 {vdd}
 vtsp tsp_src 0 pulse(0 {vdd} {128*dwell} {edge} {edge} {256*dwell} {512*dwell})
 vtsn tsn_src 0 pulse({vdd} 0 {128*dwell} {edge} {edge} {256*dwell} {512*dwell})
 rtsp tsp_src tsp 50

@@ -1,25 +1,25 @@
 .subckt refdac sign c0 c1 c2 c3 c4 c5 c6 outp outn pbias vdd vss
 
 * local bias
-* the unit sources run at about a quarter of the pbias diode's current density, because at the
+* the unit sources run at about a third of the pbias diode's current density, because at the
 * pbias density a source needs about 0.35 v to stay saturated and the summing node leaves it less
 * than 0.4 v at ff
 xpm nref pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the pbias diode, 54 ua
 xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=14 mult=14 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 14 tap dac unit halves
-xns pref nref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=14 mult=14 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 54 ua into the wide diode
-xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=15 mult=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 15 unit halves, so a unit half carries 54/15 ua
+xns pref nref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=18 mult=18 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 18 of 14, 69 ua into the wide diode, the most that the 8 mv step allows at ss
+xpd pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 m=15 mult=15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 15 unit halves, so a unit half carries 4.6 ua
 
 * sign
 xsgn signb sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static, minimum
 xsgp signb sign vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static, minimum
 
 * common-mode sinks
-* every code adds about 0.46 ma to each load, which alone would lift the summing node to about
-* 0.1 v below vdd at ff, so a cascoded sink of 0.4 ma on each side holds the node near the data
+* every code adds about 0.59 ma to each load, which alone would lift the summing node to about
+* 0.1 v below vdd at ff, so a cascoded sink of 0.53 ma on each side holds the node near the data
 * summers' level, where the sources stay saturated and the pair and tap switches do at ss
-xskp sink_p nref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=104 mult=104 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ long for matching
+xskp sink_p nref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=138 mult=138 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 0.53 ma, 56 ua short of the dac's half as before, long for matching
 xkcp outp vdd sink_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the long sink off the node
-xskn sink_n nref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=104 mult=104 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ long for matching
+xskn sink_n nref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=138 mult=138 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 0.53 ma, 56 ua short of the dac's half as before, long for matching
 xkcn outn vdd sink_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, keeps the long sink off the node
 
 * a selected unit goes to outn while sign is low, which raises the monitor's threshold

@@ -384,6 +384,34 @@ DC points slow at the temperature ends
    Under the HSPICE compatibility mode (``ngbehavior=hsa``) that every signoff run sets, each DC point of the deck
    needed gmin stepping at -40 C and 105 C, even with the reference DAC, the servo and the slicers removed. The same
    deck ran in 18 to 23 s without that mode. The tap DAC deck's slow runs at -40 C probably have the same cause.
+   The deck now steps the code in one transient with an integrating servo on DQ, sampled at the end of each half of
+   a 20 ns dwell, and only its first operating point needs gmin stepping. A run costs about a minute, and every
+   threshold agreed with the DC sweep within 0.035 mV at tt and -40 C.
+
+Servo ringing
+   Trapezoidal integration left the servo ringing by 0.1 to 0.3 mV at the end of a half dwell, which scattered the
+   steps by up to 0.3 mV. The deck and the model bench's reference run use Gear integration.
+
+Range at ff and -40 C (attempt 2 on the reference reaching the data level)
+   A full scale 1.30 times the first gave 631 mV at ff and -40 C but a step of 8.05 mV at ss and 105 C, because the
+   data summer then swings about 0.87 V, its pair leaves saturation and the steps over the top codes grow about 15%
+   above the mean. The local mirror now runs at 18 of 14 into the diode of 15 unit halves (1.29 times) with sinks of
+   138 units, which gives 623 mV at ff and -40 C (1.28 times the ones level of 485 mV), 741 mV at tt and 25 C
+   (1.30 times) and a step of 7.86 mV at ss and 105 C.
+
+Threshold taken off balance
+   The model bench measured each reference code as the shift of the monitor output with DQ at VREF, where the node
+   taking the DAC's current is driven far off balance and the PMOS sources compress (408 mV against 486 mV at ff).
+   The block run now servoes DQ to the monitor's balance and reads a data summer at the same DQ, as the deck does.
+
+Tap code of the reference runs
+   With the larger DAC the monitor pair could not balance codes above about 120 at tt with its tap DAC at code 32,
+   because the full scale exceeds the pair's tail. Both the deck and the block run hold the tap at code 63, which
+   balances every code and agrees with code 32 within 1.5% where both balance.
+
+Servo at a spurious operating point
+   At tt and 25 C the unbounded servo of the deck started with DQ about 1 kV above VREF, where the summers no longer
+   respond. DQ is bounded to 0.6 V from VREF by a tanh.
 
 Training logic
 --------------

@@ -55,8 +55,8 @@ test or run that covers it exist in this repository (built) or not yet (pending,
        the whole window nearest mid-range. dline has a range well above one UI at ff.
      - Logic-bench cases ``window_at_code_0_ss``, ``window_at_code_0_ff`` and ``skew_ff_0`` to ``skew_ff_7`` on the
        model's delay tables, each judged against the true centre of the window, and the logic's self-check cases
-       with windows straddling code 0. The ff cases miss while training fails at ff (see DR6).
-     - built, ff cases missed
+       with windows straddling code 0.
+     - built
    * - DR5
      - The energy figure counted the aggressors, about 13.5 pJ/bit each.
      - serious
@@ -69,10 +69,10 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - A tap DAC used as the monitor reference could not reach the data level, so the LMS error sign stayed +1.
      - serious
      - A separate PMOS reference DAC with 127 units and a sign.
-     - The model prints the trained level code at each corner and fails at either end of the range. It fails at ff:
-       the block run gives a full scale of 408 mV there against a ones level of 485 mV, because the summer's gain of
-       about 3.4 puts the data level near its limit (``signoff/pending``, rows ``cold_train`` and ``retrain``).
-     - built, unmet at ff
+     - The model prints the trained level code at each corner and fails at either end of the range. Because the
+       summer's gain of about 3.4 puts the data level near its limit, the full scale was raised to about 1.3 times the
+       ones level at the summer output (623 mV at ff and -40 C against 485 mV), and the trained codes lie at 79 to 88.
+     - built
    * - DR7
      - Split tap DAC units joined outp and outn through triode switches, so steps doubled above code 40 at ss.
      - serious
@@ -104,8 +104,8 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - serious
      - dline is designed for a range of at least two UI at ff.
      - ``dline`` deck (row ``strobe_range``), and the logic-bench cases ``skew_ff_0`` to ``skew_ff_7`` over one UI at
-       ff, which miss while training fails at ff.
-     - built, ff cases missed
+       ff.
+     - built
    * - R2
      - The strobe code is changed on the controller clock and latched in every low phase of the delayed strobe,
        so a 63 to 64 step can be captured part way and hold a wrong code for a cycle.

@@ -65,7 +65,8 @@ or the strobe edge.
      - summer output with the previous decision 0 less that with the previous decision 1, for each tap code
    * - ``ref_level_v``
      - 256
-     - threshold of the monitor for each reference code (bit 7 the sign), at the monitor summer's output
+     - threshold of the monitor for each reference code (bit 7 the sign), as the data summer's output at which the
+       monitor's summing node balances, tap at code 63 in both summers
    * - ``strobe_delay_s``
      - 128
      - delay from the clock edge that launches a rising DQS edge to the rising edge of ``clk_e``, for each strobe code
@@ -87,16 +88,18 @@ or the strobe edge.
      - sampling instant less the clock's rising crossing of VDD/2
    * - ``slicer_aperture_s``
      - 1
-     - width of the sampling aperture
+     - width of the rectangular window with the same 10% to 90% rise as the slicer's sensitivity to an input step
    * - ``latch_delay_s``
      - 1
      - SR latch delay from the slicer's output to the tap DAC's switch
    * - ``tap_settle_tau_s``
      - 1
-     - time constant of the summing node after a tap switch
+     - time constant of the summing node after a tap switch, as its 5% settling time from the latch output divided by
+       ln 20
    * - ``noise_v_rms``
      - 1
-     - rms noise at the summer output from ``.noise``, pad termination, summer and tap DAC included
+     - rms noise at the summer output from ``.noise`` from 1 MHz to 20 GHz, pad termination, summer and tap DAC
+       included and the channel left out, so the figure errs high
    * - ``bias_wake_s``
      - 1
      - time from the release of power-down until the DQ path's bias is within 1% of its final value

@@ -504,7 +504,12 @@ TAP_SEGMENT = 3e-9
 REF_BITS = 7
 TRANSFER_SPAN = 0.7
 TRANSFER_STEP = 0.01
-MONITOR_TAP = 24
+REF_TAP = 63
+REF_DWELL = 20e-9
+REF_EDGE = 50e-12
+REF_TARGET = 0.01
+REF_MISS = 1e-3
+REF_REACH = 0.55
 SLICER_AMPLITUDES = (20e-3, -20e-3, 10e-3, -10e-3, 5e-3, -5e-3, 2.5e-3, -2.5e-3, 1.25e-3, -1.25e-3)
 SLICER_WARMUP = (20e-3, -20e-3)
 APERTURE_AMPLITUDE = 10e-3
@@ -606,56 +611,124 @@ def summer_transfer(bench, vref):
 
 
 def reference_levels(bench, vref):
-    """Monitor threshold for every reference code, as the shift of the monitor summer's output that the reference
-    DAC makes with DQ at VREF, the DAC sourcing into the monitor's loads beside its own tap DAC and slicer.
+    """Monitor threshold for every reference code, referred to a data summer's output, with the monitor's summing
+    node balanced as it is when the monitor decides.
 
-    The codes are stepped by a DC sweep of an index whose Gray-coded bits drive the code pins through the bench's
-    source impedance, so every code is a settled operating point reached from its neighbour. A transient was not
-    used, because after a change of bit 6 the summing node still moves by about 1 mV a 100 ps 3 ns later, and every
-    code is measured, because the levels do not add up from the bits (505 mV against 445 mV at code 127 in the
-    first runs)."""
+    A transient holds each code of both signs for one dwell, while an integrator moves DQ until the monitor output
+    sits at +REF_TARGET in the first half of the dwell and at -REF_TARGET in the second. A data summer with the same
+    tap code sees the same DQ, and its output interpolated to the monitor's balance is the threshold. With DQ held at
+    VREF instead, the node taking the DAC's current is driven far off balance and the PMOS sources compress, which
+    cost about 80 mV of full scale at ff."""
     if not re.search(r"(?im)^\.subckt\s+refdac\b", bench.netlist.read_text()):
         raise LaneError("the netlist holds no refdac subcircuit, so the reference levels cannot be run")
     size = 1 << REF_BITS
-    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", f"vpad pad 0 dc {vref:.6f}", *bench.vref(vref)]
-    body += bench.code("t", MONITOR_TAP, TAP_BITS) + bench.level("qo", True) + bench.level("qob", False)
-    body += bench.level("clk_m", False) + ["vindex index 0 dc 0"]
+    dwell = REF_DWELL
+    edge = REF_EDGE
+    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.vref(vref), *bench.level("clk_m", False)]
 
-    def bit(k):
-        return f"(floor((v(index) + 0.5) / {1 << k}) - 2 * floor((v(index) + 0.5) / {1 << (k + 1)}))"
+    # code counter, every edge starting on a dwell boundary
+    for k in range(REF_BITS):
+        hold = (1 << k) * dwell
+        body += bench.source(f"r{k}", f"pulse(0 {bench.vdd} {hold:.4e} {edge:.4e} {edge:.4e} {hold - edge:.4e} "
+                                      f"{2 * hold:.4e})")
+    turn = f"{size * dwell:.4e} {edge:.4e} {edge:.4e} {2 * size * dwell:.4e} {4 * size * dwell:.4e}"
+    body += bench.source("sign", f"pulse(0 {bench.vdd} {turn})")
 
-    for k in range(REF_BITS + 1):
-        gray = bit(k) if k == REF_BITS else f"({bit(k)} + {bit(k + 1)} - 2 * {bit(k)} * {bit(k + 1)})"
-        node = "sign" if k == REF_BITS else f"r{k}"
-        body += [f"b{node} {node}_src 0 v = {bench.vdd} * {gray}", f"r{node} {node}_src {node} {SOURCE_OHMS}"]
+    # tap at full code against the reference's sign
+    # the DAC's full scale exceeds the pair's tail, and at tap code 32 the monitor could not balance codes above
+    # 120 at tt. Below that, code 32 gave thresholds up to 1.5% higher near the ones level, so the table is no
+    # closer than that for other tap codes.
+    body += bench.code("t", REF_TAP, TAP_BITS)
+    body += bench.source("q", f"pulse(0 {bench.vdd} {turn})") + bench.source("qb", f"pulse({bench.vdd} 0 {turn})")
+
+    # dq servo
+    # the integrator has no slew limit, so the jump at the sign change settles within half a dwell like the others
+    body += [
+        f"vtarget target 0 pulse({REF_TARGET} {-REF_TARGET} {dwell / 2:.4e} {edge:.4e} {edge:.4e} "
+        f"{dwell / 2 - edge:.4e} {dwell:.4e})",
+        "bservo 0 servo i = 3m * (v(target) - v(mon_p) + v(mon_n))",
+        "cservo servo 0 1p",
+        "rservo servo 0 1g",
+        "bdq dq_src 0 v = v(vref_src) + v(servo)",
+        f"rdq dq_src dq {SOURCE_OHMS}",
+    ]
+
     body += [
         "xbias iref 0 nbias pbias vdd 0 bias",
-        "xsum pad vref mon_p mon_n nbias vdd 0 summer",
-        "xtap qo qob t0 t1 t2 t3 t4 t5 mon_p mon_n nbias vdd 0 tapdac",
+        "xsum_mon dq vref mon_p mon_n nbias vdd 0 summer",
+        "xtap_mon q qb t0 t1 t2 t3 t4 t5 mon_p mon_n nbias vdd 0 tapdac",
         "xref sign r0 r1 r2 r3 r4 r5 r6 mon_p mon_n pbias vdd 0 refdac",
-        "xslm mon_p mon_n clk_m slm_p slm_n vdd 0 slicer",
+        "xslc_mon mon_p mon_n clk_m slm_p slm_n vdd 0 slicer",
+        "xsum_data dq vref dat_p dat_n nbias vdd 0 summer",
+        "xtap_data q qb t0 t1 t2 t3 t4 t5 dat_p dat_n nbias vdd 0 tapdac",
+        "xslc_data dat_p dat_n clk_m sld_p sld_n vdd 0 slicer",
     ]
-    nodes = "v(mon_p) v(mon_n) v(sign) " + " ".join(f"v(r{k})" for k in range(REF_BITS))
-    bench.simulate("refs", body, [f"dc vindex 0 {2 * size - 1} 1", f"write refs.raw {nodes}"])
-    waves = bench.read("refs")
-    output = vector(waves, "mon_p") - vector(waves, "mon_n")
-    if output.size != 2 * size:
-        raise LaneError(f"the reference sweep gave {output.size} points, not {2 * size}")
+    nodes = "v(mon_p) v(mon_n) v(dat_p) v(dat_n) v(dq) v(vref) v(sign) " + " ".join(f"v(r{k})" for k in range(REF_BITS))
 
-    # the code actually applied, read back from the pins
-    pins = [vector(waves, f"r{k}") for k in range(REF_BITS)] + [vector(waves, "sign")]
-    codes = sum((pin > bench.vdd / 2).astype(int) << k for k, pin in enumerate(pins))
-    if sorted(codes) != list(range(2 * size)):
-        raise LaneError("the reference sweep did not apply every code once")
-    ends = np.zeros(2 * size)
-    ends[codes] = output
-    levels = np.concatenate([ends[0] - ends[:size], ends[size] - ends[size:]])
-    steps = np.concatenate([np.diff(levels[:size]), -np.diff(levels[size:])])
-    figures = {"ref_full_pos_mv": 1e3 * levels[size - 1], "ref_full_neg_mv": 1e3 * levels[-1],
-               "ref_step_min_mv": 1e3 * steps.min(), "ref_step_max_mv": 1e3 * steps.max()}
+    # trapezoidal integration leaves the servo ringing by a few hundred microvolts at the end of a half dwell,
+    # which is a tenth of a step, so this run uses gear
+    control = [f"save {nodes}", f"tran {dwell / 2:.4e} {2 * size * dwell:.4e}", f"write refs.raw {nodes}"]
+    bench.simulate("refs", body, control, options=(*SPICE_OPTIONS, "option method=gear"))
+    return balanced_levels(bench.read("refs"), bench.vdd)
+
+
+def balanced_levels(waves, vdd, dwell=REF_DWELL):
+    """Threshold table and figures from the reference run, sampled at the end of every half dwell.
+
+    The threshold of a code is the data summer's output where the straight line through its two samples meets the
+    monitor's balance. Every code must be the one counted, the monitor must sit within REF_MISS of its target, DQ
+    within REF_REACH of VREF, and both summers must follow DQ."""
+    size = 1 << REF_BITS
+    moments = vector(waves, "time")
+    ends = dwell * np.arange(1, 2 * size + 1)
+    instants = np.concatenate([ends - dwell / 2, ends])
+    if moments.size < 2 or moments[0] > 0 or moments[-1] < ends[-1] * (1 - 1e-9) or np.any(np.diff(moments) < 0):
+        raise LaneError(f"the reference run covers {moments[0]:.3e} to {moments[-1]:.3e} s, not 0 to {ends[-1]:.3e} s")
+
+    def sample(name):
+        values = np.interp(instants, moments, vector(waves, name))
+        return values[:2 * size], values[2 * size:]
+
+    mon = [p - n for p, n in zip(sample("mon_p"), sample("mon_n"))]
+    data = [p - n for p, n in zip(sample("dat_p"), sample("dat_n"))]
+    drive = [d - r for d, r in zip(sample("dq"), sample("vref"))]
+
+    # the applied code, read back from the pins
+    want = np.arange(2 * size)
+    for k, name in enumerate([f"r{k}" for k in range(REF_BITS)] + ["sign"]):
+        for half, level in zip(("first", "second"), sample(name)):
+            ratio = level / vdd
+            wrong = (np.abs(ratio - np.round(ratio)) > 0.01) | ((ratio > 0.5) != ((want >> k) & 1).astype(bool))
+            if wrong.any():
+                raise LaneError(f"pin {name} does not follow the counter in the {half} half of code {np.argmax(wrong)}")
+
+    # servo on target and within reach
+    misses = np.concatenate([np.abs(mon[0] - REF_TARGET), np.abs(mon[1] + REF_TARGET)])
+    miss = float(misses.max())
+    if miss > REF_MISS:
+        code = int(np.argmax(misses) % (2 * size))
+        raise LaneError(f"the monitor misses its target by {1e3 * miss:.2f} mV at code {code}, so the servo did not "
+                        "settle")
+    reaches = np.abs(np.concatenate(drive))
+    reach = float(reaches.max())
+    if reach > REF_REACH:
+        code = int(np.argmax(reaches) % (2 * size))
+        raise LaneError(f"DQ reaches {1e3 * reach:.0f} mV from VREF at code {code}, beyond the servo's "
+                        f"{1e3 * REF_REACH:.0f} mV")
+    span_mon = mon[0] - mon[1]
+    span_data = data[0] - data[1]
+    if span_mon.min() < 1.5 * REF_TARGET or span_data.min() < 0.5 * REF_TARGET:
+        raise LaneError("the summers do not follow DQ at some code")
+
+    levels = data[1] - span_data * mon[1] / span_mon
     if not levels[size - 1] > 0 > levels[-1]:
         raise LaneError(f"reference full scale is {1e3 * levels[size - 1]:.1f} mV at sign 0 and "
                         f"{1e3 * levels[-1]:.1f} mV at sign 1, so the sign or an output is swapped")
+    steps = np.concatenate([np.diff(levels[:size]), -np.diff(levels[size:])])
+    figures = {"ref_full_pos_mv": 1e3 * levels[size - 1], "ref_full_neg_mv": 1e3 * levels[-1],
+               "ref_step_min_mv": 1e3 * steps.min(), "ref_step_max_mv": 1e3 * steps.max(),
+               "ref_zero_split_mv": 1e3 * (levels[size] - levels[0]), "ref_servo_miss_uv": 1e6 * miss,
+               "ref_dq_reach_mv": 1e3 * reach}
     return levels, figures
 
 

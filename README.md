@@ -78,8 +78,8 @@ Reference DAC
 The monitor's reference DAC (`cells/refdac.spice`) is a signed PMOS DAC of 127 units that sources current into
 the monitor summer's loads. Each unit is two half sources with their own switches, so the common mode does not move
 with code and no switch joins the outputs. A selected unit goes to `outn` while `sign` is low, which raises the
-monitor's threshold. The units run at about a quarter of the `pbias` leg's current density from a bias made in the
-cell, so they stay saturated at ff, and a cascoded 0.4 mA sink on each output holds the summing node near the data
+monitor's threshold. The units run at about a third of the `pbias` leg's current density from a bias made in the
+cell, so they stay saturated at ff, and a cascoded 0.53 mA sink on each output holds the summing node near the data
 summers' level.
 
 The `refdac` deck steps every code of both signs in one transient and servoes DQ until the monitor's summing node
@@ -87,14 +87,16 @@ balances. The threshold is read on a data summer at the same DQ.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| reference range, either sign | at least 450 mV | 486.4 mV | ff, -40 °C |
-| largest step | at most 8 mV | 5.98 mV | ss, 105 °C |
-| smallest step (monotonic) | at least 0.1 mV | 3.72 mV | ff, -40 °C |
-| smallest step, ten mismatch samples | at least 0.1 mV | 3.81 mV | ss, sample 10 |
-| summing-node common mode | at least 1.15 V | 1.226 V | ss, 105 °C |
+| reference range, either sign | at least 450 mV | 623.0 mV | ff, -40 °C |
+| largest step | at most 8 mV | 7.86 mV | ss, 105 °C |
+| smallest step (monotonic) | at least 0.1 mV | 4.76 mV | ff, -40 °C |
+| smallest step, ten mismatch samples | at least 0.1 mV | 5.47 mV | ss |
+| summing-node common mode | at least 1.15 V | 1.221 V | ss, 105 °C |
 
-These figures come from `signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit d6dc084. The threshold does not
-yet reach the data level at the summer output at ff (see the link model below).
+These figures come from `signoff sim signoff/cliveq.toml refdac --corner tt,ss,ff --at temp=-40,105` and, for the
+mismatch row, `--corner ss` with its ten samples, run on the cell and deck of this commit. The full scale is about
+1.3 times the ones level at the summer output at each corner's own temperature (623 mV against 485 mV at ff, 741 mV
+against 570 mV at tt), so that the LMS reference can reach the data level and the margin scan can pass it.
 
 Training logic
 --------------
@@ -116,23 +118,23 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold training (limit 40 us) | 26.85 us | 26.37 us | fails in the adapt phase |
-| wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | not reached |
-| trained strobe code, codes in one UI | 74, 41 | 64, 29 | |
-| trained tap codes, ideal code | 17 to 18, 7 | 18 to 19, 11 | |
-| trained reference codes | 121 to 123 | 115 to 116 | 127 (end of range) |
-| eye at the summer output, noise-free | 826.8 mV, 0.885 UI | 869.8 mV, 0.882 UI | |
-| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.584 UI | 0.601 UI | |
-| PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | |
+| cold training (limit 40 us) | 26.72 us | 26.18 us | 27.46 us |
+| wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | 0.74 us |
+| trained strobe code | 73 | 65 | 68 |
+| trained tap code of DQ 0, ideal code | 14, 8 | 16, 10 | 12, 6 |
+| trained reference code of DQ 0 | 84 | 79 | 88 |
+| eye height at the summer output, noise-free | 809.0 mV | 898.9 mV | 685.4 mV |
+| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.575 UI | 0.601 UI | 0.510 UI |
+| PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | 0 of 257024 |
 
-The tt and ss columns are from the `model` bench of `signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of
-commit d6dc084, and the ff column from the same run, whose model exited in the fail status. At ff
-the reference DAC shifts the monitor output by at most 408 mV against a ones level of 485 mV, so the LMS reference
-stops at code 127 and training ends in the fail status, as the model is built to report. The logic bench
-(`benches/logic/logic_bench.py`) closes the logic's loops around the model on the parameter files that
-`make params` wrote into `tests/cases` from the same block runs: in that CI run 8 of its 18 cases passed, and the 10
-that missed are every case on the ff tables. The reset test gave `reset_unknowns = 0`. The LMS tap settles near the first post-cursor of
-the ones (148 mV at tt) rather than the average of ones and zeros, so it lies 11 codes from the ideal code at tt.
+These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, which
+`make params` wrote from the model bench's block runs at each corner on the cells of this commit. The logic bench
+(`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files, and all 18 of its
+cases pass: cold training and wake-up at each corner, a dead, a stuck-high and a stuck-low channel and a monitor that
+never toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in
+eight steps over one UI at ff, and the word clock stopped in power-down. The reset test gives `reset_unknowns = 0`.
+The LMS tap settles near the first post-cursor of the ones, which lie higher in the summer's limit than the zeros,
+so it lies 6 to 9 codes from the code of the averaged post-cursor (stretch row `lms_tap`).
 
 Results
 -------
