@@ -209,8 +209,8 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 
 `.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
 `make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. On a clean clone of
-commit d6dc084 with 8 cores, shared with other work, it took 3545 s (59 minutes), with 219 tests and 20 model unit
-tests passed and the sign-off OPEN, and for its last minutes only the dqsrx run at tt and -40 °C was left, stalled
+commit e9fdb92 with 8 cores it took 3143 s (52 minutes), with 236 tests and 20 model unit tests passed and the
+sign-off OPEN, and for its last minutes only the dqsrx run at tt and -40 °C was left, stalled
 in its operating point until the bench time-out. The sign-off cost about 15000 CPU
 seconds before the model, logic and reference DAC benches, whose runs add about 2500 (about 1500 for the model
 bench's block runs at three corners), so on a machine with 2 cores CI would take over two hours, against the aim
