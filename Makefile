@@ -53,9 +53,29 @@ params: env
 signoff: env
 	signoff run $(CONFIG)
 
-plots: env
+plots: env model-plots
 	$(PYTHON) channel/plot_loss.py --out doc/channel_loss.png
 	$(PYTHON) lane/plot_eye.py $(LANE_RUN)/spec/lane/tt --out doc/lane_eye_tt.png
+
+# margin maps on every strobe code and every second reference code, 128 monitor decisions a point, and the
+# cold training trace, from the model built by make model
+PLOTS_RUN := build/plots
+MODEL := build/model/cliveq_model
+SCAN := --scan --scan-dq 0 --scan-dly 0:127 --scan-dly-step 1 --scan-ref -127:127 --scan-ref-step 2 --scan-log2 7
+
+.PHONY: model-plots
+model-plots: env
+	rm -rf $(PLOTS_RUN)
+	for corner in tt ss ff; do \
+	  mkdir -p $(PLOTS_RUN)/$$corner && \
+	  $(MODEL) --params tests/cases/params_$$corner.txt --out $(PLOTS_RUN)/$$corner $(SCAN) \
+	    > $(PLOTS_RUN)/$$corner/model.txt && \
+	  $(PYTHON) lane/plots.py margin $(PLOTS_RUN)/$$corner --params tests/cases/params_$$corner.txt --dq 0 \
+	    --out doc/margin_map_$$corner.png || exit 1; \
+	done
+	mkdir -p $(PLOTS_RUN)/trace
+	$(MODEL) --params tests/cases/params_tt.txt --out $(PLOTS_RUN)/trace --trace > $(PLOTS_RUN)/trace/model.txt
+	$(PYTHON) lane/plots.py trace $(PLOTS_RUN)/trace --out doc/training_trace_tt.png
 
 # lint, synthesis, reset test and the logic's own self-check, one core
 RTL := $(sort $(wildcard rtl/*.sv))
@@ -75,3 +95,28 @@ rtl-check:
 	  $(RTL) benches/logic/selfcheck.sv > $(RTL_RUN)/selfcheck_build.log
 	$(RTL_RUN)/selfcheck/Vselfcheck > $(RTL_RUN)/selfcheck.txt || (cat $(RTL_RUN)/selfcheck.txt; exit 1)
 	grep -v '^- ' $(RTL_RUN)/selfcheck.txt
+
+# each block's shortest bench at the crossed corners, outside CI; a run that gives no figure fails the table
+CROSSED_CONFIG := benches/crossed.toml
+CROSSED_RUN := build/crossed
+CROSSED_CORNERS := ff_hot_low_vdd ff_passive_high ss_passive_low
+CROSSED_BENCHES := slicer summer tapdac dfe refdac dqsrx dline deser \
+  $(if $(shell grep -l '^figure = "monitor\.' $(CONFIG)),monitor)
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+.PHONY: crossed
+crossed: env
+	rm -rf $(CROSSED_RUN)
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    mkdir -p $(CROSSED_RUN)/$$bench; \
+	    signoff sim $(CROSSED_CONFIG) $$bench --corner $$corner --samples 0 -j 2 \
+	      --out $(CROSSED_RUN)/$$bench/$$corner > $(CROSSED_RUN)/$$bench/$$corner.log 2>&1 \
+	      || echo "$$bench at $$corner: signoff sim exited non-zero, see its log"; \
+	  done; \
+	done
+	$(PYTHON) benches/crossed_table.py $(CROSSED_RUN) --config $(CROSSED_CONFIG) \
+	  --corners $(subst $(space),$(comma),$(strip $(CROSSED_CORNERS))) \
+	  --benches $(subst $(space),$(comma),$(strip $(CROSSED_BENCHES))) --out doc/crossed_corners.rst

@@ -90,7 +90,8 @@ repeat 4
   alterparam vpos=$vpv
   alterparam vneg=$vnv
   reset
-  tran 1p 6n
+  * a 5 ps step ceiling moved the settling, decision and latch times by under 0.2 ps from a 1 ps one
+  tran 1p 6n 0 5p
   let half = v(vdd)[0]/2
   let vslice = v(sume_p) - v(sume_n)
   let tck2 = -1

@@ -123,6 +123,10 @@ set num_threads=1
 * klu misses the operating point while the idle trim plates float, so every node gets a 10 Gohm shunt
 option klu
 option rshunt=1e10
+
+* where gmin and source stepping fail, the operating point is a 100 ns transient in 1 ns steps,
+* because the default 10 us one in 100 ns steps took minutes at some corners
+optran 1 1 1 1n 100n 0
 tran 20p 102.500n
 
 * average power of the line

@@ -49,13 +49,14 @@ rcode_high code_high_src code_high 50
 xrx pad_t pad_c iref code_low code_low code_low code_low code_low code_low code_high code_high
 + clk_e clk_o vddq_dqs vdd vss rx_dqs
 
-* data slicers at a summer output level
+* data and monitor slicers at a summer output level
 vsum_p sum_p_src 0 {vdd-0.40}
 rsum_p sum_p_src sum_p 50
 vsum_n sum_n_src 0 {vdd-0.45}
 rsum_n sum_n_src sum_n 50
 xslce sum_p sum_n clk_e slce_p slce_n vdd vss slicer
 xslco sum_p sum_n clk_o slco_p slco_n vdd vss slicer
+xslcm sum_p sum_n clk_e slcm_p slcm_n vdd vss slicer
 
 * deserialiser with its reset released at 2 ns
 * the whole deser28 is placed, not clkdiv alone, because its shift registers are most of the load on clk_o
@@ -63,22 +64,26 @@ vrb rb_src 0 pwl(0 0 1.985n 0 2.015n {vdd})
 rrb rb_src rb 50
 xdeser code_low code_low clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss deser28
 
+* monitor deserialiser, a flip-flop on clk_e and a shift register on clk_o
+xmonitor code_low clk_e clk_o rb wclk m0 m1 m2 m3 vdd vss deser_monitor
+
 .save v(pad_t) v(pad_c) v(clk_e) v(clk_o) v(vdd)
 
 .control
 set num_threads=1
 option klu
 
-* the idle trim plates of the line float, and at ff and -40 c the operating point
-* converges only with a shunt and more gmin and source steps
-option rshunt=1e10
-option itl1=500 gminsteps=200 srcsteps=200
-tran 10p 16.4n
+* the idle trim plates of the line float, and at -40 c gmin and source stepping fail and the
+* default transient fallback stalled at tt, so the operating point is a 100 ns transient in 1 ns
+* steps at every corner. from that start the line's load synchroniser and code settle by about
+* 11.8 ns at ss, so the measured cycles start at 12 ns
+optran 0 0 0 1n 100n 0
+tran 10p 19n
 
 let pad = v(pad_t) - v(pad_c)
 let even = v(clk_e) - v(vdd)/2
 let odd = v(clk_o) - v(vdd)/2
-let start = 9.5e-9
+let start = 12e-9
 let window = 300e-12
 let half = 625e-12
 

@@ -19,11 +19,13 @@ vss vss 0 0
 vsumss sum_vss 0 0
 
 * victim driver, channel and pad, aggressors held high
+* the victim's pre-driver has a supply of its own, so that the driver can be switched off
+vdrive_supply vdd_drive 0 {vdd}
 vdrive drive_src 0 {vdd}
 rdrive drive_src drive 50
 vquiet quiet_src 0 {vdd}
 rquiet quiet_src quiet 50
-xdrv drive dq_near vddq vdd vss txdrv
+xdrv drive dq_near vddq vdd_drive vss txdrv
 xesdn dq_near vddq vss esd
 xdrva quiet agg_a_near vddq_agg vddq_agg vss txdrv
 xdrvb quiet agg_b_near vddq_agg vddq_agg vss txdrv
@@ -74,6 +76,13 @@ end
 let level = ($pad_high + $pad_low)/2
 set vref = "$&level"
 alter vvref dc = $vref
+
+* drivers off for the rest
+* at -40 c, under the compatibility mode that signoff sets, the drivers' pre-drivers fail newton at
+* every dc point and force gmin stepping. the summer takes dq from vdq, so the pad is not needed again
+alter vdrive_supply dc = 0
+alter vquiet dc = 0
+alter vvddqa dc = 0
 
 * summer current with both inputs at ground, which is the local bias alone
 alter vdq dc = 0

@@ -16,11 +16,13 @@ vvddq vddq 0 {vddq}
 vvddqa vddq_agg 0 {vddq}
 
 * victim driver, channel and pad for the dc levels, aggressors held high
+* the victim's pre-driver has a supply of its own, so that the driver can be switched off
+vdrive_supply vdd_drive 0 {vdd}
 vdrive drive_src 0 {vdd}
 rdrive drive_src drive 50
 vquiet quiet_src 0 {vdd}
 rquiet quiet_src quiet 50
-xdrv drive dq_near vddq vdd vss txdrv
+xdrv drive dq_near vddq vdd_drive vss txdrv
 xesdn dq_near vddq vss esd
 xdrva quiet agg_a_near vddq_agg vddq_agg vss txdrv
 xdrvb quiet agg_b_near vddq_agg vddq_agg vss txdrv
@@ -91,6 +93,13 @@ let level = $vref - 0.3
 set below = "$&level"
 alter vvref dc = $vref
 echo "pad levels $pad_low V and $pad_high V, vref $vref V"
+
+* drivers off for the rest
+* at -40 c, under the compatibility mode that signoff sets, the drivers' pre-drivers fail newton at
+* every dc point and force gmin stepping. the summer takes dq from vdq, so the pad is not needed again
+alter vdrive_supply dc = 0
+alter vquiet dc = 0
+alter vvddqa dc = 0
 
 foreach din $vref $above $below $pad_high $pad_low
   alter vdq dc = $din

@@ -61,3 +61,16 @@ cw_clk_e clk_e vss 4f $ 20 um to the divider
 cw_sync sync vss 1f $ 5 um
 cw_rbs rbs vss 2f $ 10 um to the divider
 .ends
+
+
+.subckt deser_monitor dm clk_e clk_o rb wclk m0 m1 m2 m3 vdd vss
+
+* the monitor stream is retimed and shifted as the even stream is in deser28, so
+* m0..m3 land on the same wclk edge as w0, w2, w4 and w6
+xre dm clk_e rb re vdd vss dff
+xshift re clk_o wclk rb m0 m1 m2 m3 vdd vss deser14
+
+cw_re re vss 2f $ 10 um
+cw_clk_e clk_e vss 2f $ 10 um to the retiming flip-flop
+cw_wclk wclk vss 8f $ 40 um, the capture row beside the even and odd rows
+.ends

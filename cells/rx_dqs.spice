@@ -14,14 +14,10 @@ xrx pad_t pad_c nbias strobe vdd vss dqsrx
 xdelay strobe delayed c0 c1 c2 c3 c4 c5 c6 load vdd vss dline
 xsplit delayed clk_e clk_o vdd vss clksplit
 
-* monitor slicer clock load
-* its inputs sit at vdd until the monitor summer exists, which keeps the pair on as a summer output would
-xmon vdd vdd clk_e mon_p mon_n vdd vss slicer
-
 * wires
 cw_strobe strobe vss 4f $ 20 um from receiver to delay line
 cw_delayed delayed vss 4f $ 20 um from delay line to split
-cw_clk_e clk_e vss 20f $ 100 um to three slicers and clkdiv
+cw_clk_e clk_e vss 20f $ 100 um to three slicers, the retiming flip-flops and clkdiv
 cw_clk_o clk_o vss 20f $ 100 um to the odd slicer and shift registers
 
 .ends rx_dqs

@@ -259,7 +259,13 @@ Strobe deck operating point at -40 C
    source steps made ff converge, but then tt and -40 C stalled in the transient operating point until the bench
    time-out, while the first options converge at tt and fail at ff. Of the sets tried (a shunt alone, more steps
    alone, a shunt with itl1 or with the steps, and ``uic``, which left the line unsettled by 9.5 ns at tt), none
-   served both. The deck keeps the set that serves ff, and the tt run at -40 C is listed.
+   served both. The deck kept the set that serves ff, and the tt run at -40 C was listed.
+
+   The stall came from ngspice's fallback, a transient operating point of 10 us in 100 ns steps, taken where gmin
+   and source stepping fail on the floating trim plates. The deck now asks for its own transient operating point at
+   every corner (100 ns in 1 ns steps) and drops the other options. From that start the line's load synchroniser
+   settles by about 11.8 ns at ss, so the measured cycles start at 12 ns. Every run now converges in 85 to 100
+   CPU s, and strobe_duty and clksplit_skew moved by less than 0.9 ps on the same cells.
 
 Update held too briefly
    Three periods of ``load`` did not guarantee a capture at every phase. The deck holds it for 3.5 periods, with
@@ -301,6 +307,16 @@ Delay line too costly to sweep in CI
    delays by up to 25 ps and added an edge error, so they were not used. The every-code sweep is a make target, and
    the CI deck crosses the coarse boundaries at a few places only. Most of the cost is the thermometer flip-flops
    clocked every period from the line's own stages.
+
+Fine steps short of a coarse step at low MIM capacitance
+   The fine step is switched MIM alone, while MIM is about a third of a coarse stage's load and the rest is
+   transistor capacitance. Between the MIM corners a fine step moves by a factor of 1.57 and a coarse step by 1.22,
+   so seven fine steps make 0.70 of a coarse step with slow devices and low passives (a 44.4 ps step across the
+   boundary) and 0.73 with fast devices at 1.71 V and 105 C (32.95 ps), against 0.90 to 0.95 at the locked corners.
+   Attempt 1 made the MIM dominate a coarse stage (inverters three times as wide, 13 MIM units a node, 4 by 4 um
+   trim units) and held 0.81 to 0.90 at all six corners (27.2 and 16.5 ps at those crossings), but raised the
+   line's power from 2.5 to 6.4 mW and the strobe path's duty error at tt and -40 C from 12.4 to 17.4 ps, so it is
+   not in. The crossing with fast devices at 1.71 V is kept as the row ``strobe_boundary_step_low_supply``.
 
 Lane bench
 ----------
@@ -353,6 +369,25 @@ Bypass and a wrong operating point
 Stand-in line at 10 ps
    At a 10 ps step the stand-in's code 72 edges wandered by 5.5 ps from period to period. Hand runs on stand-ins
    pass ``--strobe-step 5e-12``.
+
+Eyes folded at the clock crossing
+   The logic trains the slicer's sampling instant, which lies 34.2 ps after the clk_e crossing at tt, while the lane
+   folded its eyes about the crossing. The lane printed a sampling offset of -40.1 ps (2.67 fine steps) and a model
+   eye error of 19.2% (763.2 against 944.7 mV). Both now fold about the crossing plus the slicer's sampling offset
+   from the block runs, which gave 0.41 steps and 5.0% at tt.
+
+Strobe table without the monitor's clock load
+   The strobe reference run loaded clk_e with the two data slicers and the deserialiser only, so in the lane clk_e
+   came about 14 ps (tt), 8 ps (ss) and 12 ps (ff) later than in the model's table. The reference run now carries
+   the monitor slicer, its latch and its deserialiser, and ff agrees within 3.3 ps. Taking the whole ``rx_dq`` into
+   that run failed its operating point at ff.
+
+Sampling instant late at ff (row ``sample_offset``, attempt 1)
+   With the corrections above the model's codes sample 36.8 ps (3.80 fine steps of 9.7 ps) from the transistor
+   eye's centre at ff, against 0.41 steps at tt and 0.14 at ss. The logic centres the byte's passing window on the
+   model exactly, but the model's decision window of DQ 3 lies 12.2 ps (even) and -19.5 ps (odd) from the sampling
+   instant, where the transistor eye's centres lie at -17.1 and -36.6 ps, so the model's eye timing at ff is 20 to
+   30 ps late. The summer's fitted pole and the pulse superposition are the suspects, and no repair is made yet.
 
 Reference DAC
 -------------
@@ -460,3 +495,40 @@ LMS tap above the averaged post-cursor
    The sign-sign update runs on the bits decided as ones, whose first post-cursor at the summer output is 148 mV at
    tt against 4 mV for zeros, because the zeros sit deeper in the summer's limit. The LMS tap settles near the ones'
    post-cursor, 11 codes above the code of the averaged one at tt and 8 at ss (stretch row ``lms_tap``).
+
+Monitor path
+------------
+
+Monitor summer too slow
+   The reference DAC's PMOS switches run in triode and hang about 0.85 pF of unit-source drain capacitance on each
+   monitor summing node. An AC run at tt and code 0 puts the monitor summer's -3 dB point at 251 MHz against
+   3.37 GHz for the data summers, so on short runs the monitor's decisions at code 0 differ from the even slicer's.
+   Driving the switch gates to an ideal cascode level of 0.8 V lifted the monitor to 1.62 GHz, but starved the unit
+   sources, so the common mode fell from 1.377 to 1.19 V and the gain ratio at code 0 from 0.976 to 0.935. It was
+   not adopted. The reference DAC needs cascoded outputs from a replica bias with its headroom checked at ff.
+
+Monitor gain falls at full reference
+   At the monitor's balance point for code 127 the pair's weak device sees 350 mV less drain voltage than the same
+   device in the data summer at that pad level, and the 0.25 um pair's drain-induced barrier lowering and
+   channel-length modulation give it 15% less transconductance. The gain match is within 5% up to a code of 93 to
+   95 and reaches 12.4 to 14.2% at code -127 over tt, ss and ff (row ``monitor_gain_match``). A longer or cascoded
+   summer pair is the repair.
+
+Monitor deck operating points
+   With the latches left to the solver and the slicer tails floating, every DC point needed gmin stepping under
+   signoff's hsa setting, and a DC servo never converged directly. A bench nfet holds each latch, every node has a
+   10 Gohm shunt, and a secant search over separate operating points finds the balance.
+
+Sign-off cost
+-------------
+
+Slow DC points at -40 C in the summer and tap DAC decks
+   Under signoff's hsa compatibility setting, a lone ``txdrv`` at -40 C failed Newton at every DC point, so the tap
+   DAC deck went through gmin stepping at all 642 points. The decks switch the pad drivers off once the pad levels
+   are taken, and feed the summer from the deck's own source. A run at -40 C fell from about 190 s to 70 s (tap
+   DAC) and from 74 s to 9 s (summer) with the same figures.
+
+DFE deck step ceiling
+   A 1 ps ceiling on the time step made each DFE run cost 32 to 58 CPU s. A 5 ps ceiling costs about 11 s and moves
+   the settling figures by less than 0.2 ps.
+

@@ -79,9 +79,11 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - Each unit is two half-current sources with their own switches. The summing node stays at about 1.15 V or
        more at ss.
      - ``tapdac`` deck at every code with the summer inputs balanced and at +300 mV and -300 mV (rows
-       ``tap_range``, ``tap_step``, ``tap_monotonic`` and their mismatch rows). The monitor summer's gain deck is
-       pending.
-     - tapdac built, monitor pending
+       ``tap_range``, ``tap_step``, ``tap_monotonic`` and their mismatch rows). The ``monitor`` deck finds the
+       monitor's balance at every reference code on the ``rx_dq`` composite and compares its gain with the even
+       summer's there (row ``monitor_gain_match``, missed at full reference), and checks the thresholds' order
+       (row ``monitor_ref_order``).
+     - built, gain match missed
    * - DR8
      - The codes found on the model did not carry over to the transistors, because the model had no strobe path
        and no txmux.
@@ -89,15 +91,16 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - The model reads the strobe delay for every code and the pulse response from the txmux input, both from
        transistor runs at that corner.
      - The model samples at the strobe table less the data path's delay, both from the block runs of its bench at
-       that corner. The lane prints ``sample_offset_ps``, and runs with the model's codes once the monitor path is
-       in the lane.
-     - model built, lane pending
+       that corner. The lane runs with the model's codes and prints ``sample_offset_steps`` (row
+       ``sample_offset``, one fine step, missed at ff).
+     - built, missed at ff
    * - DR9
      - The resistor spread of the kit (-17% to +19%) rules out a +/-10% driver and termination without trim.
      - minor
      - The targets hold at tt and follow the kit's spread at the corners.
-     - The lane at ss and ff runs with the corner's real driver and termination.
-     - pending
+     - The lane at ss and ff runs with the corner's real driver and termination (rows ``prbs_errors``,
+       ``eye_height`` and ``eye_width`` at every corner).
+     - built
    * - R1
      - At ff a delay range of 950 ps holds no whole 440 ps passing window for about 18% of strobe skews, so cold
        training can fail.
@@ -120,8 +123,9 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - serious
      - The lane compares the monitor's words with those expected at zero reference and at references beyond both
        data levels, and adds any mismatch to the error count.
-     - ``lane`` bench with the monitor path.
-     - pending
+     - ``lane`` bench with the monitor path: the reference runs the trained code, 0, +127 and -127 over the
+       compared words, and ``monitor_errors`` is added into ``prbs_errors``.
+     - built
    * - L1
      - At ss, mismatch sample 8 of the slicer had an input-referred offset near -24 mV, most of it from the
        2/0.15 um latch nfets, so -20 mV was decided as a one. The slicer's sigma was 8 to 10 mV.

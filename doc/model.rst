@@ -113,7 +113,12 @@ Link
 Each of the eight DQ bits sends PRBS7 (x^7 + x^6 + 1, the generator of ``lane/prbs.py``) at its own offset in the
 period, and bit n of every DQ is launched at n UI. The two aggressors of a DQ are its neighbours in the byte. DQ 0
 and DQ 7 each have one neighbour outside the byte, which sends PRBS7 at an offset of its own. Aggressor a is the
-lower neighbour and aggressor b the upper one.
+lower neighbour and aggressor b the upper one. Stream s (DQ 0 to 7, then the neighbours below and above the byte)
+starts at offset 47 s modulo 127, so bit n of stream s is bit n + 47 s of the period.
+
+The transistor lane carries DQ 3, an inner bit whose aggressors are DQ 2 and DQ 4. It takes the three offsets from
+the codes file (see Codes file), and sends bit n of each stream at n UI as the model does, so both carry exactly the
+same bits on the victim and both aggressors.
 
 Summer
 ~~~~~~
@@ -240,6 +245,9 @@ the seed, so a run is repeatable.
    * - ``--scan-dq``, ``--scan-dly``, ``--scan-dly-step``, ``--scan-ref``, ``--scan-ref-step``, ``--scan-log2``
      - 0, 0:127, 4, -127:127, 8, 7
      - scan settings, written to ``SCAN_CFG``, ``SCAN_DLY``, ``SCAN_REF`` and ``SCAN_STEP``
+   * - ``--lane-dq I``, ``--lane-bits FIRST:LAST``
+     - off
+     - prints ``lane_eye_height_mv`` for DQ I over bits FIRST to LAST - 1, and adds it to the codes file
 
 .. list-table::
    :header-rows: 1
@@ -277,6 +285,8 @@ the seed, so a run is repeatable.
      - the same check made by the model on its own decisions against the bits sent
    * - ``scan_points``
      - points of the margin scan, with ``--scan``
+   * - ``lane_eye_height_mv``
+     - noise-free eye of one DQ over the transistor lane's bits, with ``--lane-dq`` (see Codes file)
 
 The first post-cursor is measured at the trained sampling instants without tap or noise, over one PRBS7 period
 of every DQ on both phases, aggressors included. The summer output at each instant is sorted by the bit sampled
@@ -311,6 +321,57 @@ is the mean over the folded bits of Q(margin / ``noise_v_rms``), where the margi
 timing margin is the width of the run of offsets around the instant whose rate is at most 1e-12, with its ends
 interpolated on the logarithm of the rate. Any rate from the model is an estimate that holds only for the stated
 noise and jitter.
+
+Margin maps and training trace
+------------------------------
+
+``make plots`` runs the model at each corner on ``tests/cases/params_*.txt`` with the scan over every strobe code
+and every second reference code of DQ 0 (128 monitor decisions a point), and once at tt with ``--trace``.
+``lane/plots.py margin`` draws the map against the strobe table's delay and the reference table's threshold, marks
+the trained point, and prints the opening, which is the error-free run through the trained strobe code and the
+reference nearest 0 mV. It fails on a point where the words stopped, a grid with a missing or repeated point, an
+opening closed at the trained code or cut by the end of the scan, and a run at another corner than its parameter
+file. ``lane/plots.py trace`` draws the strobe, tap and reference codes against time through cold training with the
+phases marked, and fails when its end differs from the printed ``cold_train_us``.
+
+Codes file
+----------
+
+After a run that trains and wakes up, the model writes ``codes.txt`` in its output folder, in the format of the
+parameter file. The lane bench reads its codes and pattern from this file and never from the printed figures. A
+run that fails writes no codes file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - values
+     - meaning
+   * - ``strobe_code``
+     - 1
+     - trained strobe code of the byte
+   * - ``tap_code``
+     - 8
+     - trained tap code of DQ 0 to 7
+   * - ``ref_code``
+     - 8
+     - trained reference code of DQ 0 to 7, signed
+   * - ``pattern_offset``
+     - 10
+     - PRBS7 offset of each stream, DQ 0 to 7 and then the neighbours below and above the byte
+   * - ``lane_dq``, ``lane_bits``
+     - 1, 2
+     - with ``--lane-dq``, the DQ and the first and one past the last bit of the lane's eye
+   * - ``lane_eye_height_v``
+     - 1
+     - with ``--lane-dq``, the eye height of that DQ over those bits
+
+The lane's eye is measured as the transistor lane measures its own, so that the two can be compared. It is the
+eye of the Figures section for one DQ, kept to the lane's bits. Bits are counted from the bit launched at time 0,
+and every stream and the loop repeat after two PRBS7 periods, so bit n stands for every bit n + 254 k. Only the
+segments whose bit lies in the range are kept, and the height is the worse opening of the even and odd summers at
+the sampling instant. The transistor lane folds its summer outputs about the ``clk_e`` and ``clk_o`` crossings
+delayed by ``slicer_sample_offset_s`` from the same block runs, so both eyes are taken at the same instant.
 
 Assumptions
 -----------
@@ -426,6 +487,12 @@ inputs:
    * - ``link_eye_synthetic``
      - A rectangular cursor of 0.4 V with a 60 mV post-cursor gives a height of 0.4 V with the matching tap and
        0.34 V with no tap or twice the tap. A DQ two codes off its tap is found as the worst.
+   * - ``lane_eye_bits``
+     - The lane's fold over bits 16 to 155 holds each bit once, the even ones on the even phase, and the same
+       range one repeat later holds the same bits. Its height is 0.4 V with the matching tap, 0.34 V without, 0.8 V
+       for a cursor twice as large, and does not follow another DQ's tap. With the slicer sampling half a UI after
+       a late clock edge, the even fold holds the odd bits that it samples. A range of one bit, of no bits or of
+       more than 254 bits fails.
 
 ``tests/cases/model_synthetic.txt``, ``tests/cases/model_synthetic_linear.txt`` and
 ``tests/cases/model_dead_channel.txt`` are hand-made inputs written by ``model/tests/synthetic_params.py`` from

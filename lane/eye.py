@@ -104,3 +104,13 @@ def sample_offset_ps(eyes):
             start, stop = _span(offsets, open_, centre)
         found.append(-(start + stop) / 2 * 1e12)
     return max(found, key=abs)
+
+
+def model_eye_error_pct(model_mv, transistor_mv):
+    """Model eye height against the transistor eye's, in percent of the transistor eye."""
+    if not (np.isfinite(model_mv) and np.isfinite(transistor_mv)):
+        raise ValueError("the model and transistor eye heights must be finite")
+    if transistor_mv <= 0:
+        raise ValueError(f"the transistor eye is closed ({transistor_mv:.1f} mV), so the model cannot be compared "
+                         "with it")
+    return 100 * abs(model_mv - transistor_mv) / transistor_mv

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,8 +12,10 @@ from pathlib import Path
 import numpy as np
 
 import characterise
+import codes
 import energy
 import eye
+import monitor
 import params
 import prbs
 import raw
@@ -41,7 +44,20 @@ SETTLE_BITS = 16
 FIRST_WORD_BITS = 24
 TAIL_BITS = 4
 WORD_BITS = 8
-AGGRESSOR_SHIFTS = (42, 85)
+
+# the lane carries the model's DQ 3, an inner bit with both neighbours in the byte, and its aggressors a and b are
+# the model's DQ 2 and DQ 4
+LANE_DQ = 3
+
+# reference code segments over the compared words, each change placed half a UI before the cursor of its bit and
+# taken as settled one settle time later
+REF_SEGMENT_BITS = 32
+REF_FIRST_CHANGE_BITS = 40
+REF_SETTLE = 1e-9
+REF_FULL = 127
+
+# at most this many ngspice runs at a time in one bench
+SPICE_RUNS = 2
 
 # pulse response, in bits, with an isolated one and then a run of ones
 PULSE_ISOLATED = 6
@@ -113,10 +129,33 @@ class Bench:
         self.strobe_step = strobe_step
         self.cpu = {}
         self.running = set()
+        self.slots = threading.BoundedSemaphore(SPICE_RUNS)
+        self.ports = subckt_ports(self.includes)
 
     def stop(self):
         for process in list(self.running):
             process.kill()
+
+    def instance(self, name, cell, **nets):
+        """An instance line with every port on the net of its own name, vss on ground, unless given."""
+        if cell not in self.ports:
+            raise LaneError(f"no subcircuit {cell} in the composites and cells")
+        unknown = set(nets) - set(self.ports[cell])
+        if unknown:
+            raise LaneError(f"{cell} has no port {', '.join(sorted(unknown))}")
+        nets = {"vss": "0", **nets}
+        return f"x{name} " + " ".join(nets.get(port, port) for port in self.ports[cell]) + f" {cell}"
+
+    def reference_code(self, cell, value=0):
+        """Bench levels for the monitor's reference code, where the cell has those ports."""
+        names = ["rs", *(f"r{bit}" for bit in range(REF_BITS))]
+        if not set(names) <= set(self.ports.get(cell, ())):
+            return []
+        magnitude = abs(value)
+        lines = self.level("rs", value < 0)
+        for bit in range(REF_BITS):
+            lines += self.level(f"r{bit}", (magnitude >> bit) & 1)
+        return lines
 
     def supplies(self):
         return [
@@ -174,7 +213,7 @@ class Bench:
         for line in control:
             if line.startswith("write "):
                 (self.folder / line.split()[1]).unlink(missing_ok=True)
-        with open(self.folder / f"{name}.log", "w") as log:
+        with self.slots, open(self.folder / f"{name}.log", "w") as log:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
             self.running.add(process)
             _, status, usage = os.wait4(process.pid, 0)
@@ -192,6 +231,18 @@ class Bench:
         if not path.is_file():
             raise LaneError(f"{name}.raw was not written")
         return raw.read(path)
+
+
+def subckt_ports(paths):
+    """{name: ports} of every subcircuit in the given files, continuation lines joined."""
+    found = {}
+    for path in paths:
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+        for line in text.split("\n"):
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == ".subckt":
+                found[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return found
 
 
 def vector(waves, name):
@@ -240,7 +291,7 @@ def tap_step(bench, vref):
         "vclko clk_o 0 dc 0",
         *(f"vt{bit} t{bit} 0 dc 0" for bit in range(TAP_BITS)),
         f"vqe qe 0 dc {bench.vdd}", "vqeb qeb 0 dc 0", f"vqo qo 0 dc {bench.vdd}", "vqob qob 0 dc 0",
-        "xrx pad vref iref 0 clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n sumo_p sumo_n vddq vdd 0 rx_dq",
+        *bench.reference_code("rx_dq"), bench.instance("rx", "rx_dq", pd="0"),
     ]
     outputs = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n)"
     control = ["op", f"write tap_off.raw {outputs}"]
@@ -285,8 +336,7 @@ def pulse_response(bench, vref, crosstalk=False, shapes=None, balance=None):
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *references, *bench.clock()]
     body += bench.data("d", patterns[0]) + bench.data("a", patterns[1]) + bench.data("b", patterns[2])
     body += bench.level("clk_e", False) + bench.level("clk_o", False) + bench.code("t", 0, TAP_BITS)
-    body += ["xdq d_even d_odd a_even a_odd b_even b_odd clk vref iref clk_e clk_o t0 t1 t2 t3 t4 t5 "
-             "qe qeb qo qob sume_p sume_n sumo_p sumo_n pad vddq vddq_agg vdd 0 dq_link"]
+    body += [*bench.reference_code("dq_link"), bench.instance("dq", "dq_link")]
     stop = START + count * UI
     nodes = "v(sume_p) v(sume_n) v(pad)"
     control = [f"save {nodes}", f"tran {STEP:.1e} {stop:.4e}", f"write pulse.raw {nodes}"]
@@ -450,6 +500,12 @@ def strobe_reference(bench):
         "xlato slco_n slco_p qo qob vdd 0 srlatch",
         "xdeser qe qo clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd 0 deser28",
     ]
+
+    # the monitor's slicer and deserialiser load the clocks too, and without them the table ran about 10 ps early.
+    # Discrete slicers stand for rx_dq, because the whole receiver's operating point failed in this run at ff.
+    if "deser_monitor" in bench.ports:
+        body += ["xslcm sum_p sum_n clk_e slcm_p slcm_n vdd 0 slicer", "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch",
+                 bench.instance("monitor", "deser_monitor", dm="qm")]
     stop = launch + STROBE_REFERENCE_PERIODS * PERIOD
     nodes = "v(clk_e) v(clk_o)"
     control = [f"save {nodes}", f"tran {bench.strobe_step:.1e} {stop:.4e}", f"write reference.raw {nodes}"]
@@ -562,8 +618,7 @@ def tap_table(bench, vref):
         levels = [bench.vdd * (decision if high else 1 - decision) for _, decision in states]
         for node in nodes:
             body += segments_pwl(bench, node, levels, starts)
-    body += ["xrx pad vref iref 0 clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n sumo_p sumo_n vddq vdd 0 "
-             "rx_dq"]
+    body += [*bench.reference_code("rx_dq"), bench.instance("rx", "rx_dq", pd="0")]
     stop = starts[-1] + TAP_SEGMENT
     nodes = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n)"
     bench.simulate("taps", body, [f"save {nodes}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write taps.raw {nodes}"])
@@ -910,8 +965,7 @@ def bias_wake(bench, vref):
     body += bench.level("clk_e", False) + bench.level("clk_o", False) + bench.code("t", NOISE_CODE, TAP_BITS)
     body += bench.level("qe", True) + bench.level("qeb", False) + bench.level("qo", False) + bench.level("qob", True)
     body += bench.pwl("pd", [(0.0, bench.vdd), (WAKE_RELEASE, 0.0)])
-    body += ["xrx pad vref iref pd clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n sumo_p sumo_n vddq vdd 0 "
-             "rx_dq"]
+    body += [*bench.reference_code("rx_dq"), bench.instance("rx", "rx_dq")]
     nodes = "v(xrx.nbias) v(sume_p) v(sume_n)"
     bench.simulate("wake", body, [f"save {nodes}", f"tran 50e-12 {WAKE_STOP:.4e}", f"write wake.raw {nodes}"])
     waves = bench.read("wake")
@@ -941,47 +995,76 @@ def clk_o_offset(bench):
 
 # transistor lane
 
-def run_lane(bench, name, vref, tap, strobe, words, aggressors=True):
-    count = FIRST_WORD_BITS + WORD_BITS * words + TAIL_BITS
-    victim = prbs.prbs7(count)
-    shifted = [prbs.prbs7(count, shift) if aggressors else np.ones(count, dtype=int) for shift in AGGRESSOR_SHIFTS]
+def reference_schedule(trained, cursor):
+    """(time, code) of each reference segment: the trained code, then 0, +127 and -127."""
+    moments = [START + (REF_FIRST_CHANGE_BITS + k * REF_SEGMENT_BITS) * UI + cursor - UI / 2 for k in range(3)]
+    return list(zip([0.0, *moments], [trained, 0, REF_FULL, -REF_FULL]))
+
+
+def reference_sources(bench, schedule):
+    starts = [moment for moment, _ in schedule]
+    lines = segments_pwl(bench, "rs", [bench.vdd * (code < 0) for _, code in schedule], starts)
+    for bit in range(REF_BITS):
+        lines += segments_pwl(bench, f"r{bit}", [bench.vdd * ((abs(code) >> bit) & 1) for _, code in schedule], starts)
+    return lines
+
+
+def lane_bits(words):
+    return FIRST_WORD_BITS + WORD_BITS * words + TAIL_BITS
+
+
+def run_lane(bench, name, vref, chosen, schedule, words, aggressors=True):
+    count = lane_bits(words)
+    victim_shift, *aggressor_shifts = chosen["shifts"]
+    victim = prbs.prbs7(count, victim_shift)
+    shifted = [prbs.prbs7(count, shift) if aggressors else np.ones(count, dtype=int) for shift in aggressor_shifts]
     body = bench.supplies() + [f"iirefdq iref_supply iref_dq {IREF}", f"iirefdqs iref_supply iref_dqs {IREF}"]
     body += [*bench.vref(vref), *bench.clock()]
     body += bench.data("d", victim) + bench.data("a", shifted[0]) + bench.data("b", shifted[1])
-    body += bench.code("t", tap, TAP_BITS) + bench.code("c", strobe, STROBE_BITS) + bench.level("load", True)
+    body += bench.code("t", chosen["tap"], TAP_BITS) + bench.code("c", chosen["strobe"], STROBE_BITS)
+    body += bench.level("load", True) + reference_sources(bench, schedule)
     body += bench.pwl("rb", [(0.0, 0.0), (START + RESET_BITS * UI, bench.vdd)])
-    body += ["xlane d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq iref_dqs t0 t1 t2 t3 t4 t5 "
-             "c0 c1 c2 c3 c4 c5 c6 load rb w0 w1 w2 w3 w4 w5 w6 w7 wclk qe qo clk_e clk_o sume_p sume_n sumo_p sumo_n "
-             "pad vddq vddq_agg vddq_dqs vdd 0 lane"]
+    body += [bench.instance("lane", "lane")]
     stop = START + count * UI
-    nodes = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n) v(clk_e) v(clk_o) v(wclk) v(pad) v(qe) v(qo) " + \
-        " ".join(f"v(w{bit})" for bit in range(WORD_BITS))
+    ports = set(bench.ports["lane"])
+    monitor_nodes = [node for node in ("qm", "summ_p", "summ_n", *MONITOR_WORD) if node in ports]
+    nodes = " ".join(f"v({node})" for node in ["sume_p", "sume_n", "sumo_p", "sumo_n", "clk_e", "clk_o", "wclk", "pad",
+                                              "qe", "qo", *(f"w{bit}" for bit in range(WORD_BITS)), *monitor_nodes])
     currents = "i(vvdd) i(vvddq) i(viref) i(vvddqa) i(vvddqs)"
     control = [f"save {nodes} {currents}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write {name}.raw {nodes} {currents}"]
     bench.simulate(name, body, control)
     return victim, stop
 
 
-def received_words(bench, waves, words):
-    """Words sampled just before each following rising edge of wclk, from the end of the settling time."""
-    moments = vector(waves, "time")
-    edges = crossings(moments, vector(waves, "wclk"), bench.vdd / 2)
+MONITOR_WORD = ("m0", "m1", "m2", "m3")
+
+
+def word_samples(bench, waves, words):
+    """Instants just before each rising edge of wclk after the first, from the end of the settling time."""
+    edges = crossings(vector(waves, "time"), vector(waves, "wclk"), bench.vdd / 2)
     samples = edges[1:] - 0.1 * WORD_BITS * UI
     samples = samples[samples > START + FIRST_WORD_BITS * UI][:words]
     if samples.size < words:
         raise LaneError(f"only {samples.size} of {words} words arrived before the end of the run")
-    levels = np.array([np.interp(samples, moments, vector(waves, f"w{bit}")) for bit in range(WORD_BITS)])
-    return samples, (levels > bench.vdd / 2).astype(int).T.reshape(-1)
+    return samples
+
+
+def sampled_bits(bench, waves, samples, nodes):
+    moments = vector(waves, "time")
+    levels = np.array([np.interp(samples, moments, vector(waves, node)) for node in nodes])
+    return (levels > bench.vdd / 2).astype(int).T
 
 
 def compare(bench, waves, words, name):
-    """Word sampling times, error count (None when the stream does not align) and failures of one lane run."""
-    samples, stream = received_words(bench, waves, words)
+    """Word instants, received stream, alignment offset and error count (None when the stream does not align), and
+    failures of one lane run."""
+    samples = word_samples(bench, waves, words)
+    stream = sampled_bits(bench, waves, samples, [f"w{bit}" for bit in range(WORD_BITS)]).reshape(-1)
     np.savetxt(bench.folder / f"{name}_received.txt", stream.reshape(-1, WORD_BITS), fmt="%d")
     try:
         offset, errors = prbs.align(stream, prbs.prbs7(prbs.PERIOD))
         print(f"note: the {name} run's stream matches the sent PRBS7 from bit {offset} of its period")
-        return samples, stream, errors, []
+        return samples, stream, offset, errors, []
     except prbs.AlignmentError as error:
         for label, trial in (("inverted", 1 - stream), ("pair-swapped", stream.reshape(-1, 2)[:, ::-1].reshape(-1))):
             try:
@@ -989,24 +1072,73 @@ def compare(bench, waves, words, name):
                 print(f"note: the {name} run's {label} stream would align with {found[1]} errors")
             except prbs.AlignmentError:
                 pass
-        return samples, stream, None, [f"{name} run: {error}"]
+        return samples, stream, None, None, [f"{name} run: {error}"]
 
 
-def measure(bench, waves, victim, stop, words, cursor):
+def first_sent_bit(offset, shift, first_sample, cursor):
+    """Index of the sent bit that the first received bit holds.
+
+    The received stream sits at PRBS7 phase offset and the sent bit n at phase n + shift, which fixes n modulo the
+    period. The last bit of the first word was sampled before that word was, which picks the latest such n."""
+    newest = int(np.floor((first_sample - START - cursor) / UI)) - (WORD_BITS - 1)
+    return newest - (newest - (offset - shift)) % prbs.PERIOD
+
+
+def monitor_check(bench, waves, samples, stream, first_bit, cursor, schedule):
+    """Monitor errors, monitor bits and words compared for each code, over the compared words."""
+    if not set(MONITOR_WORD) <= set(bench.ports["lane"]):
+        raise LaneError("the lane has no monitor words m0 to m3, so the monitor cannot be checked")
+    words = samples.size
+    monitor_words = sampled_bits(bench, waves, samples, MONITOR_WORD)
+    np.savetxt(bench.folder / "monitor_received.txt", monitor_words, fmt="%d")
+    sent = first_bit + WORD_BITS * np.arange(words)[:, None] + 2 * np.arange(len(MONITOR_WORD))[None, :]
+    segment_codes = monitor.word_codes(START + sent * UI + cursor, schedule, REF_SETTLE)
+    errors, bits, counted = monitor.compare(stream.reshape(words, WORD_BITS), monitor_words, segment_codes)
+    missing = [code for _, code in schedule if code not in counted]
+    if missing:
+        raise LaneError(f"no compared word lies wholly within the reference code {missing[0]}")
+    return errors, bits, counted
+
+
+def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_delay):
     moments = vector(waves, "time")
     results = {}
-    samples, stream, errors, failures = compare(bench, waves, words, "lane")
-    if errors is not None:
-        results["prbs_errors"] = errors
+    samples, stream, offset, errors, failures = compare(bench, waves, words, "lane")
     results["prbs_bits"] = prbs.prbs_bits(stream)
 
-    # eyes over the bits sent after settling, each labelled by the bit whose main cursor it samples
-    instants, bits = {}, {}
+    # monitor words against the data words, over the reference segments
+    if offset is None:
+        failures.append("the monitor check needs the data stream aligned")
+    else:
+        first_bit = first_sent_bit(offset, shift, samples[0], cursor)
+        try:
+            monitor_errors, monitor_bits, counted = monitor_check(bench, waves, samples, stream, first_bit, cursor,
+                                                                  schedule)
+        except (LaneError, monitor.MonitorError) as error:
+            failures.append(str(error))
+        else:
+            results["monitor_errors"] = monitor_errors
+            results["monitor_bits"] = monitor_bits
+            results["prbs_errors"] = errors + monitor_errors
+            print("note: monitor words compared " + ", ".join(f"{count} at code {code:+d}"
+                                                                 for code, count in counted.items())
+                  + f"; the data words hold {errors} PRBS errors")
+
+    # eyes over the bits sent after settling, each labelled by the bit whose main cursor it samples, both sides kept
+    # to one range of bits. The slicer samples sample_delay after its clock's crossing, which the block runs measure.
+    instants, labels = {}, {}
     for side, clock in (("even", "clk_e"), ("odd", "clk_o")):
-        edges = crossings(moments, vector(waves, clock), bench.vdd / 2)
+        edges = crossings(moments, vector(waves, clock), bench.vdd / 2) + sample_delay
         index = np.rint((edges - START - cursor) / UI).astype(int)
         keep = (index >= SETTLE_BITS) & (index < victim.size) & (edges < stop - 1.5 * UI)
-        instants[side], bits[side] = edges[keep], victim[index[keep]]
+        instants[side], labels[side] = edges[keep], index[keep]
+    if min(labels[side].size for side in eye.SIDES) == 0:
+        raise LaneError("no clock edge falls within the folded bits")
+    last = min(labels[side].max() for side in eye.SIDES) + 1
+    bits = {}
+    for side in eye.SIDES:
+        keep = labels[side] < last
+        instants[side], bits[side] = instants[side][keep], victim[labels[side][keep]]
     waves_by_side = {"even": vector(waves, "sume_p") - vector(waves, "sume_n"),
                      "odd": vector(waves, "sumo_p") - vector(waves, "sumo_n")}
     eyes = eye.fold_eyes(moments, waves_by_side, instants, bits, UI)
@@ -1018,7 +1150,7 @@ def measure(bench, waves, victim, stop, words, cursor):
                         even_bits=bits["even"], odd_bits=bits["odd"], ui=UI)
 
     results["energy_pj_per_bit"] = lane_energy(bench, waves, samples)
-    return results, failures
+    return results, failures, (SETTLE_BITS, int(last))
 
 
 def lane_energy(bench, waves, samples):
@@ -1048,7 +1180,7 @@ MODEL = ROOT / "build/model/cliveq_model"
 
 
 def block_runs(bench):
-    """Every block run of the link model at the bench's corner, three ngspice runs at a time."""
+    """Every block run of the link model at the bench's corner."""
     figures, shapes = {}, {}
     pool = ThreadPoolExecutor(max_workers=3)
     try:
@@ -1109,39 +1241,195 @@ def block_runs(bench):
     return values, figures
 
 
-def run_model(folder, parameters):
-    """The C++ link model on the parameter file, its figures printed as this bench's, and its exit status."""
+def run_model(folder, parameters, *extra, prefix=""):
+    """The C++ link model on the parameter file, its figures printed as this bench's under the prefix, and its exit
+    status."""
     if not MODEL.is_file():
         raise LaneError(f"the link model {MODEL.relative_to(ROOT)} is not built (make model), so the model bench "
                         "cannot run")
-    done = subprocess.run([str(MODEL), "--params", str(parameters), "--out", str(folder)], capture_output=True, text=True)
-    sys.stdout.write(done.stdout)
+    done = subprocess.run([str(MODEL), "--params", str(parameters), "--out", str(folder), *extra], capture_output=True,
+                          text=True)
+    sys.stdout.write(re.sub(r"(?m)^(\w+ = )", rf"{prefix}\1", done.stdout) if prefix else done.stdout)
     sys.stderr.write(done.stderr)
     if done.returncode != 0:
         print(f"model failed: cliveq_model exited with status {done.returncode}", file=sys.stderr)
     return done.returncode
 
 
-def model_main(options, bench, folder):
+def link_steps(options, bench, folder):
+    """Block runs, the parameter file and its figures, and the CPU seconds of the block runs."""
     values, figures = block_runs(bench)
     parameters = folder / "params.txt"
     params.write(parameters, values, "lane/lane.py model")
-    cpu = {**bench.cpu, "script": sum(os.times()[:2])}
+    return values, figures, dict(bench.cpu), parameters, [f"block parameters written to {parameters}"]
+
+
+def report(bench, folder, name, figures, cpu, notes=()):
+    """Figures printed as name = value, the run's record written beside them."""
     stand_ins = behavioural_cells(bench.includes)
-    record = {"bench": "model", "corner": bench.corner, "transistors": not stand_ins, "stand_ins": stand_ins,
+    cpu = {**cpu, "script": sum(os.times()[:2])}
+    record = {"bench": name, "corner": bench.corner, "transistors": not stand_ins, "stand_ins": stand_ins,
               "figures": figures, "cpu_seconds": cpu}
-    (folder / "characterise.json").write_text(json.dumps(record, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    (folder / ("characterise.json" if name == "model" else f"{name}.json")).write_text(json.dumps(record, indent=1))
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
     if stand_ins:
         print(f"note: behavioural stand-ins in this run: {', '.join(stand_ins)}")
-    print("note: cpu seconds " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
+    for note in notes:
+        print(f"note: {note}")
+    print("note: cpu seconds " + ", ".join(f"{part} {seconds:.1f}" for part, seconds in cpu.items())
           + f", total {sum(cpu.values()):.1f}")
-    print(f"note: block parameters written to {parameters}")
+
+
+def model_main(options, bench, folder):
+    _, figures, cpu, parameters, notes = link_steps(options, bench, folder)
+    report(bench, folder, "model", figures, {**cpu, **bench.cpu}, notes)
     if options.params_only:
         print("note: stopped after the block runs, the link model was not run")
         return 0
     return run_model(folder, parameters)
+
+
+# lane
+
+def model_codes(folder, parameters):
+    """Codes that the logic trained on the model, the model's figures printed with the prefix model_."""
+    status = run_model(folder, parameters, prefix="model_")
+    if status != 0:
+        raise LaneError(f"the link model exited with status {status}, so there are no trained codes")
+    values = codes.read(folder / "codes.txt")
+    chosen = codes.for_dq(values, LANE_DQ)
+    print(f"note: codes of DQ {LANE_DQ} trained by the logic on the model (tap {chosen['tap']}, reference "
+          f"{chosen['ref']:+d}, strobe {chosen['strobe']}), and its pattern with DQ {LANE_DQ - 1} and DQ {LANE_DQ + 1} "
+          "as aggressors a and b")
+    return chosen
+
+
+def model_eye_mv(folder, parameters, chosen, eye_bits):
+    """The model's eye of the lane's DQ over the bits that the lane folded, from a second model run, which must
+    train to the same codes."""
+    again = folder / "model_eye"
+    done = subprocess.run([str(MODEL), "--params", str(parameters), "--out", str(again), "--lane-dq", str(LANE_DQ),
+                           "--lane-bits", f"{eye_bits[0]}:{eye_bits[1]}"], capture_output=True, text=True)
+    if again.is_dir():
+        (again / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise LaneError(f"the link model's eye run exited with status {done.returncode}: {done.stderr.strip()}")
+    values = codes.read(again / "codes.txt", lane=True)
+    if codes.for_dq(values, LANE_DQ) != chosen:
+        raise LaneError("the link model's eye run trained other codes than its first run")
+    if values["lane_dq"] != LANE_DQ or tuple(values["lane_bits"]) != tuple(eye_bits):
+        raise LaneError("the link model's eye run names another DQ or other bits")
+    return 1e3 * values["lane_eye_height_v"]
+
+
+def fine_step(delays, code):
+    """Mean fine step of the coarse group that holds the code."""
+    fine = 1 << STROBE_FINE_BITS
+    first = code - code % fine
+    step = (delays[first + fine - 1] - delays[first]) / (fine - 1)
+    if not step > 0:
+        raise LaneError(f"the strobe table's fine steps about code {code} do not rise")
+    return float(step)
+
+
+def own_codes(options, bench, figures):
+    """The script's own code choice from a pulse response, for debugging only."""
+    if options.codes:
+        if options.vref is None:
+            figures.update(operating_point(bench))
+        vref = options.vref if options.vref is not None else figures["vref_v"]
+        if options.cursor_ps is None:
+            raise LaneError("--codes needs --cursor-ps to label the eye's bits")
+        tap, strobe = options.codes
+        print("note: tap and strobe codes given on the command line")
+        return vref, tap, strobe, options.cursor_ps * 1e-12, None
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(strobe_sweep, bench, strobe_codes(options.strobe_all))
+        try:
+            figures.update(operating_point(bench))
+            vref = figures["vref_v"]
+            step = tap_step(bench, vref)
+            pulse = pulse_response(bench, vref)
+            reference, drift = strobe_reference(bench)
+        except Exception:
+            bench.stop()
+            raise
+        relative, residual = strobe_relative(sweep.result())
+        delays = strobe_table(bench, reference, relative)
+    figures.update(step)
+    figures.update(pulse)
+    tap, strobe, miss = choose_codes(pulse, step, delays)
+    figures.update({"strobe_delay_ps": 1e12 * delays[strobe], "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
+                    "strobe_miss_ps": 1e12 * miss, "strobe_fine_residual_ps": 1e12 * residual,
+                    "strobe_reference_drift_ps": 1e12 * drift})
+    print("note: tap and strobe codes chosen from this corner's pulse response, not by the training logic")
+    return vref, tap, strobe, pulse["cursor_ps"] * 1e-12, delays
+
+
+def lane_main(options, bench, folder):
+    figures, cpu, notes = {}, {}, []
+    parameters = None
+    if options.own_codes or options.codes:
+        vref, tap, strobe, cursor, delays = own_codes(options, bench, figures)
+        shifts = tuple((47 * stream) % prbs.PERIOD for stream in (LANE_DQ, LANE_DQ - 1, LANE_DQ + 1))
+        chosen = {"strobe": strobe, "tap": tap, "ref": options.ref_code, "shifts": shifts}
+        sample_delay = 0.0
+        notes.append("eyes folded about the clock crossings, because the slicer's sampling instant is not measured "
+                     "without the block runs")
+    else:
+        values, block_figures, cpu, parameters, notes = link_steps(options, bench, folder)
+        figures.update(block_figures)
+        chosen = model_codes(folder, parameters)
+        vref, cursor = values["vref_v"][0], block_figures["cursor_ps"] * 1e-12
+        delays = np.asarray(values["strobe_delay_s"])
+        sample_delay = values["slicer_sample_offset_s"][0]
+    figures.update({"vref_v": vref, "tap_code": chosen["tap"], "ref_code": chosen["ref"],
+                    "strobe_code": chosen["strobe"]})
+    schedule = reference_schedule(chosen["ref"], cursor)
+
+    # transistor lane, and at tt the same lane with the aggressors held for the energy comparison
+    quiet = options.quiet == "yes" or (options.quiet == "auto" and options.corner == "tt")
+    names = ["lane", "lane_quiet"] if quiet else ["lane"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(run_lane, bench, name, vref, chosen, schedule, options.words, name == "lane")
+                for name in names]
+        try:
+            victim, stop = [run.result() for run in runs][0]
+        except Exception:
+            bench.stop()
+            raise
+    results, failures, eye_bits = measure(bench, bench.read("lane"), victim, stop, options.words, cursor, schedule,
+                                          chosen["shifts"][0], sample_delay)
+    figures.update(results)
+    if quiet:
+        waves = bench.read("lane_quiet")
+        samples, stream, _, errors, missed = compare(bench, waves, options.words, "lane_quiet")
+        failures += missed
+        if errors is not None:
+            figures["prbs_errors_quiet"] = errors
+        figures["prbs_bits_quiet"] = prbs.prbs_bits(stream)
+        figures["energy_quiet_pj_per_bit"] = lane_energy(bench, waves, samples)
+        delta = figures["energy_pj_per_bit"] - figures["energy_quiet_pj_per_bit"]
+        figures["energy_quiet_delta_pj_per_bit"] = abs(delta)
+
+    # sampling instant in fine steps, and the model's eye on the same bits
+    if delays is not None:
+        step = fine_step(delays, chosen["strobe"])
+        figures["strobe_fine_step_ps"] = 1e12 * step
+        figures["sample_offset_steps"] = abs(figures["sample_offset_ps"]) * 1e-12 / step
+    if parameters is not None:
+        figures["model_eye_mv"] = model_eye_mv(folder, parameters, chosen, eye_bits)
+        try:
+            figures["model_eye_error_pct"] = eye.model_eye_error_pct(figures["model_eye_mv"], figures["eye_height_mv"])
+        except ValueError as error:
+            failures.append(str(error))
+        notes.append(f"eyes compared over bits {eye_bits[0]} to {eye_bits[1] - 1} of DQ {LANE_DQ}")
+
+    report(bench, folder, "lane", figures, {**cpu, **bench.cpu}, notes)
+    for failure in failures:
+        print(f"lane failed: {failure}", file=sys.stderr)
+    return 1 if failures else 0
 
 
 # running by hand
@@ -1169,8 +1457,9 @@ def hand_netlist(folder):
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="Cliveq lane bench: block characterisation, code choice, transistor lane. "
-                                     "In model mode, the link model's block runs and the C++ model.")
+    parser = argparse.ArgumentParser(description="Cliveq lane bench: the link model's block runs and the C++ model, "
+                                     "then the transistor lane on the codes that the logic trained on the model. In "
+                                     "model mode, the block runs and the model only.")
     parser.add_argument("mode", nargs="?", choices=("lane", "model"), default="lane")
     parser.add_argument("--params-only", action="store_true", default=os.environ.get("CLIVEQ_PARAMS_ONLY") == "1",
                         help="model mode: stop after writing params.txt (also CLIVEQ_PARAMS_ONLY=1)")
@@ -1182,12 +1471,16 @@ def arguments():
     parser.add_argument("--words", type=int, default=16, help="8-bit words compared")
     parser.add_argument("--quiet", choices=("auto", "yes", "no"), default="auto",
                         help="also run the lane with the aggressors held high, for the energy comparison (auto: at tt)")
-    parser.add_argument("--strobe-all", action="store_true", help="step every strobe code rather than coarse and fine apart")
     parser.add_argument("--strobe-step", type=float, default=STROBE_STEP,
                         help="largest step of the strobe sweep and reference runs, s (stand-in delay lines need 5e-12)")
-    parser.add_argument("--codes", type=int, nargs=2, metavar=("TAP", "STROBE"), help="skip the code choice")
-    parser.add_argument("--cursor-ps", type=float, help="with --codes, main cursor delay from the launching clock edge")
-    parser.add_argument("--vref", type=float, help="with --codes, skip the operating point")
+    debug = parser.add_argument_group("debugging, without the model's codes")
+    debug.add_argument("--own-codes", action="store_true",
+                       help="tap and strobe codes chosen by this script from a pulse response")
+    debug.add_argument("--strobe-all", action="store_true", help="with --own-codes, step every strobe code")
+    debug.add_argument("--codes", type=int, nargs=2, metavar=("TAP", "STROBE"), help="tap and strobe codes as given")
+    debug.add_argument("--cursor-ps", type=float, help="with --codes, main cursor delay from the launching clock edge")
+    debug.add_argument("--vref", type=float, help="with --codes, skip the operating point")
+    debug.add_argument("--ref-code", type=int, default=0, help="with --own-codes or --codes, the trained reference code")
     return parser.parse_args()
 
 
@@ -1206,79 +1499,7 @@ def main():
     bench = Bench(header, netlist, folder, composites, options.corner, options.strobe_step)
     if options.mode == "model":
         return model_main(options, bench, folder)
-    figures = {}
-
-    # characterisation and code choice
-    if options.codes:
-        if options.vref is None:
-            figures.update(operating_point(bench))
-        vref = options.vref if options.vref is not None else figures["vref_v"]
-        if options.cursor_ps is None:
-            raise LaneError("--codes needs --cursor-ps to label the eye's bits")
-        tap, strobe = options.codes
-        cursor = options.cursor_ps * 1e-12
-        print("note: tap and strobe codes given on the command line")
-    else:
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            sweep = pool.submit(strobe_sweep, bench, strobe_codes(options.strobe_all))
-            try:
-                figures.update(operating_point(bench))
-                vref = figures["vref_v"]
-                step = tap_step(bench, vref)
-                pulse = pulse_response(bench, vref)
-                reference, drift = strobe_reference(bench)
-            except Exception:
-                bench.stop()
-                raise
-            relative, residual = strobe_relative(sweep.result())
-            delays = strobe_table(bench, reference, relative)
-        figures.update(step)
-        figures.update(pulse)
-        tap, strobe, miss = choose_codes(pulse, step, delays)
-        cursor = pulse["cursor_ps"] * 1e-12
-        figures.update({"strobe_delay_ps": 1e12 * delays[strobe], "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
-                        "strobe_miss_ps": 1e12 * miss, "strobe_fine_residual_ps": 1e12 * residual,
-                        "strobe_reference_drift_ps": 1e12 * drift})
-        print("note: tap and strobe codes chosen from this corner's pulse response, not by the training logic")
-    figures.update({"vref_v": vref, "tap_code": tap, "strobe_code": strobe})
-
-    # transistor lane, and at tt the same lane with the aggressors held for the energy comparison
-    quiet = options.quiet == "yes" or (options.quiet == "auto" and options.corner == "tt")
-    names = ["lane", "lane_quiet"] if quiet else ["lane"]
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(run_lane, bench, name, vref, tap, strobe, options.words, name == "lane") for name in names]
-        try:
-            victim, stop = [run.result() for run in runs][0]
-        except Exception:
-            bench.stop()
-            raise
-    results, failures = measure(bench, bench.read("lane"), victim, stop, options.words, cursor)
-    figures.update(results)
-    if quiet:
-        waves = bench.read("lane_quiet")
-        samples, stream, errors, missed = compare(bench, waves, options.words, "lane_quiet")
-        failures += missed
-        if errors is not None:
-            figures["prbs_errors_quiet"] = errors
-        figures["prbs_bits_quiet"] = prbs.prbs_bits(stream)
-        figures["energy_quiet_pj_per_bit"] = lane_energy(bench, waves, samples)
-        delta = figures["energy_pj_per_bit"] - figures["energy_quiet_pj_per_bit"]
-        figures["energy_quiet_delta_pj_per_bit"] = abs(delta)
-
-    stand_ins = behavioural_cells(bench.includes)
-    cpu = {**bench.cpu, "script": sum(os.times()[:2])}
-    record = {"bench": "lane", "corner": options.corner, "transistors": not stand_ins, "stand_ins": stand_ins,
-              "figures": figures, "cpu_seconds": cpu}
-    (folder / "lane.json").write_text(json.dumps(record, indent=1))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if stand_ins:
-        print(f"note: behavioural stand-ins in this run: {', '.join(stand_ins)}")
-    print("note: cpu seconds " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in cpu.items())
-          + f", total {sum(cpu.values()):.1f}")
-    for failure in failures:
-        print(f"lane failed: {failure}", file=sys.stderr)
-    return 1 if failures else 0
+    return lane_main(options, bench, folder)
 
 
 if __name__ == "__main__":

@@ -88,3 +88,17 @@ def test_missing_or_garbled_input_fails():
         eye.eye_height_mv({"even": (np.linspace(-UI, UI, 5), np.ones(5))})
     with pytest.raises(ValueError):
         eye.sample_offset_ps({side: (np.linspace(-UI, UI, 5), -np.ones(5)) for side in eye.SIDES})
+
+
+def test_model_eye_error_factor_of_two_and_sign():
+    assert eye.model_eye_error_pct(200.0, 100.0) == pytest.approx(100.0)
+    assert eye.model_eye_error_pct(50.0, 100.0) == pytest.approx(50.0)
+    assert eye.model_eye_error_pct(100.0, 200.0) == pytest.approx(50.0)
+    assert eye.model_eye_error_pct(-100.0, 100.0) == pytest.approx(200.0)
+    assert eye.model_eye_error_pct(110.0, 100.0) == pytest.approx(10.0)
+
+
+def test_model_eye_error_against_a_closed_eye_fails():
+    for transistors in (0.0, -30.0, float("nan")):
+        with pytest.raises(ValueError):
+            eye.model_eye_error_pct(100.0, transistors)

@@ -1,6 +1,9 @@
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "build/model/cliveq_model"
@@ -72,3 +75,42 @@ def test_bad_option_fails(tmp_path):
     result = run(CASES / "model_synthetic.txt", tmp_path, "--jitter-ps", "two")
     assert result.returncode == 2
     assert "--jitter-ps takes a number" in result.stderr
+
+
+def test_codes_file_and_lane_eye(tmp_path):
+    sys.path.insert(0, str(ROOT / "lane"))
+    import codes
+
+    result = run(CASES / "model_synthetic.txt", tmp_path, "--lane-dq", "3", "--lane-bits", "16:156")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    values = codes.read(tmp_path / "codes.txt", lane=True)
+    assert values["strobe_code"] == found["strobe_code"]
+    assert values["tap_code"] == [found[f"tap_code_{dq}"] for dq in range(8)]
+    assert values["ref_code"] == [found[f"ref_code_{dq}"] for dq in range(8)]
+    assert values["pattern_offset"] == [(47 * stream) % 127 for stream in range(10)]
+    assert values["lane_dq"] == 3 and values["lane_bits"] == [16, 156]
+    assert values["lane_eye_height_v"] * 1e3 == pytest.approx(found["lane_eye_height_mv"], rel=1e-5)
+
+
+def test_codes_file_without_lane_rows(tmp_path):
+    sys.path.insert(0, str(ROOT / "lane"))
+    import codes
+
+    assert run(CASES / "model_synthetic.txt", tmp_path).returncode == 0
+    values = codes.read(tmp_path / "codes.txt")
+    assert "lane_dq" not in values
+    with pytest.raises(codes.CodesError, match="missing lane_dq"):
+        codes.read(tmp_path / "codes.txt", lane=True)
+
+
+def test_failed_training_writes_no_codes(tmp_path):
+    assert run(CASES / "model_dead_channel.txt", tmp_path).returncode == 1
+    assert not (tmp_path / "codes.txt").exists()
+
+
+def test_bad_lane_options_fail(tmp_path):
+    for options in (("--lane-dq", "8", "--lane-bits", "16:156"), ("--lane-dq", "3", "--lane-bits", "16:16"),
+                    ("--lane-dq", "3", "--lane-bits", "0:300"), ("--lane-dq", "3")):
+        result = run(CASES / "model_synthetic.txt", tmp_path, *options)
+        assert result.returncode == 2, options

@@ -28,6 +28,8 @@ struct Options {
     int scan_dly_first = 0, scan_dly_last = 127, scan_dly_step = 4;
     int scan_ref_first = -127, scan_ref_last = 127, scan_ref_step = 8;
     int scan_log2 = 7;
+    int lane_dq = -1;
+    int lane_first = 0, lane_last = 0;
 };
 
 constexpr long cold_limit = 20000;
@@ -40,7 +42,7 @@ constexpr long scan_limit = 2000000;
               << "usage: cliveq_model --params FILE --out DIR [--jitter-ps S] [--skew-ps T] [--seed N]\n"
               << "       [--prbs-cycles N] [--sleep-cycles N] [--trace] [--scan] [--scan-dq I]\n"
               << "       [--scan-dly FIRST:LAST] [--scan-dly-step N] [--scan-ref FIRST:LAST] [--scan-ref-step N]\n"
-              << "       [--scan-log2 K]\n";
+              << "       [--scan-log2 K] [--lane-dq I --lane-bits FIRST:LAST]\n";
     std::exit(2);
 }
 
@@ -110,6 +112,10 @@ Options parse(int argc, char** argv)
             options.scan_ref_step = integer(flag, value());
         else if (flag == "--scan-log2")
             options.scan_log2 = integer(flag, value());
+        else if (flag == "--lane-dq")
+            options.lane_dq = integer(flag, value());
+        else if (flag == "--lane-bits")
+            range(flag, value(), options.lane_first, options.lane_last);
         else
             usage("unknown option " + flag);
     }
@@ -125,6 +131,11 @@ Options parse(int argc, char** argv)
         !inside(options.scan_ref_first, -127, 127) || !inside(options.scan_ref_last, -127, 127) ||
         !inside(options.scan_ref_step, 1, 15) || !inside(options.scan_log2, 0, 15))
         usage("a scan setting lies outside its register field");
+    if (options.lane_dq != -1 && !inside(options.lane_dq, 0, dq_bits - 1))
+        usage("--lane-dq must name a DQ from 0 to " + std::to_string(dq_bits - 1));
+    if (options.lane_dq != -1 && (options.lane_first < 0 || options.lane_last <= options.lane_first ||
+                                  options.lane_last - options.lane_first > 2 * prbs_period))
+        usage("--lane-bits must give FIRST:LAST with 0 <= FIRST < LAST <= FIRST + " + std::to_string(2 * prbs_period));
     return options;
 }
 
@@ -184,6 +195,34 @@ void scan(Session& session, const Options& options, const std::filesystem::path&
     if (points == 0)
         fail("the margin scan gave no point");
     print("scan_points", static_cast<double>(points));
+}
+
+// the trained codes and the lane's eye, read by the lane bench
+void write_codes(const std::filesystem::path& file, const Params& params, const Pattern& pattern, const Codes& codes,
+                 const Options& options, double lane_eye_v)
+{
+    std::ofstream out(file);
+    out << "# cliveq_model codes at corner " << params.corner << "\n";
+    out << "strobe_code " << codes.strobe << "\n";
+    out << "tap_code";
+    for (int code : codes.tap)
+        out << ' ' << code;
+    out << "\nref_code";
+    for (int code : codes.ref)
+        out << ' ' << signed_code(code);
+    out << "\npattern_offset";
+    for (int offset : pattern.offsets)
+        out << ' ' << offset;
+    out << "\n";
+    if (options.lane_dq >= 0) {
+        char text[64];
+        std::snprintf(text, sizeof text, "%.9g", lane_eye_v);
+        out << "lane_dq " << options.lane_dq << "\nlane_bits " << options.lane_first << ' ' << options.lane_last
+            << "\nlane_eye_height_v " << text << "\n";
+    }
+    out.close();
+    if (!out)
+        fail("cannot write " + file.string());
 }
 
 }
@@ -288,6 +327,14 @@ int run_model(const Options& options)
     print("prbs_bits", static_cast<double>(words * 16 * dq_bits));
     print("link_bit_errors", static_cast<double>(link_errors));
     print("link_bits", static_cast<double>(link_bits));
+
+    // the lane's dq on the lane's bits
+    double lane_eye_v = 0;
+    if (options.lane_dq >= 0) {
+        lane_eye_v = lane_eye_height_v(params, pattern, codes, options.lane_dq, options.lane_first, options.lane_last);
+        print("lane_eye_height_mv", lane_eye_v * 1e3);
+    }
+    write_codes(out / "codes.txt", params, pattern, codes, options, lane_eye_v);
 
     return 0;
 }

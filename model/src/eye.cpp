@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <string>
 
 namespace cliveq {
 
@@ -239,6 +240,30 @@ std::array<Fold, 2> fold_link(const Summer& summer, const Params& params, const 
             fold.labels.push_back(label);
             fold.bits.push_back(pattern.bit(dq, label));
         }
+    }
+    return folds;
+}
+
+std::array<Fold, 2> fold_bits(const Summer& summer, const Params& params, const Pattern& pattern, int dq,
+                              const Timing& timing, int points, long first_bit, long last_bit)
+{
+    constexpr long repeat = 2 * prbs_period;
+    if (first_bit < 0 || last_bit <= first_bit || last_bit - first_bit > repeat)
+        throw MeasureError("the lane's bits must be a range of 1 to " + std::to_string(repeat) + " bits from bit 0");
+
+    // one period of edges labels every bit of the repeat once on each phase
+    std::array<Fold, 2> folds = fold_link(summer, params, pattern, dq, timing, points, prbs_period);
+    for (Fold& fold : folds) {
+        Fold kept{fold.offsets, {}, {}, {}};
+        for (std::size_t n = 0; n < fold.segments.size(); ++n) {
+            const long after = ((fold.labels[n] - first_bit) % repeat + repeat) % repeat;
+            if (after >= last_bit - first_bit)
+                continue;
+            kept.segments.push_back(std::move(fold.segments[n]));
+            kept.bits.push_back(fold.bits[n]);
+            kept.labels.push_back(first_bit + after);
+        }
+        fold = std::move(kept);
     }
     return folds;
 }

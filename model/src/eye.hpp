@@ -52,4 +52,9 @@ std::array<Fold, 2> fold_link(const Summer& summer, const Params& params, const 
 std::array<Fold, 2> fold_link(const Params& params, const Pattern& pattern, int dq, const Timing& timing, int points,
                               long edges = prbs_period);
 
+// the same folds kept to the bits first_bit to last_bit - 1, counted as the lane counts them from the bit launched
+// at time 0; every stream and the loop repeat after two PRBS7 periods, so a bit is taken modulo 254
+std::array<Fold, 2> fold_bits(const Summer& summer, const Params& params, const Pattern& pattern, int dq,
+                              const Timing& timing, int points, long first_bit, long last_bit);
+
 }

@@ -115,6 +115,17 @@ LinkFigures link_figures(const Params& params, const Pattern& pattern, const Cod
     return figures;
 }
 
+double lane_eye_height_v(const Params& params, const Pattern& pattern, const Codes& codes, int dq, long first_bit,
+                         long last_bit)
+{
+    const Summer summer(params, pattern);
+    const Timing timing{params.strobe_delay_s[codes.strobe], codes.tap[dq]};
+    std::vector<Eye> eyes;
+    for (const Fold& fold : fold_bits(summer, params, pattern, dq, timing, eye_points, first_bit, last_bit))
+        eyes.push_back(open_eye(fold));
+    return eye_height_v(eyes);
+}
+
 double worst_margin_v(const Summer& summer, const Params& params, const Pattern& pattern,
                       const std::array<int, dq_bits>& taps, double clk_e_base_s)
 {

@@ -47,6 +47,10 @@ PostCursor post_cursor(const Summer& summer, const Params& params, const Pattern
 
 LinkFigures link_figures(const Params& params, const Pattern& pattern, const Codes& codes, const Assumed& assumed);
 
+// noise-free eye height of one DQ over the lane's bits, as the transistor lane measures its own
+double lane_eye_height_v(const Params& params, const Pattern& pattern, const Codes& codes, int dq, long first_bit,
+                         long last_bit);
+
 // worst signed slicer margin over every DQ, both phases and one PRBS period, for a clk_e base time
 double worst_margin_v(const Summer& summer, const Params& params, const Pattern& pattern,
                       const std::array<int, dq_bits>& taps, double clk_e_base_s);

@@ -523,6 +523,64 @@ void link_eye_synthetic()
     near(figures.eye_height_v, 0.4 - 2 * 4e-3, 1e-6, "worst eye with one DQ two codes off its tap");
 }
 
+
+void lane_eye_bits()
+{
+    const Params params = rectangle_params(0.4, 0.06);
+    const Pattern pattern;
+    const Summer summer(params, pattern);
+
+    // every bit of the range once, even bits on the even phase
+    const Timing timing{0.45 * ui, 15};
+    const auto folds = fold_bits(summer, params, pattern, 3, timing, 257, 16, 156);
+    std::vector<int> seen(156, 0);
+    for (int side = 0; side < 2; ++side)
+        for (long label : folds[side].labels) {
+            check(label >= 16 && label < 156, "label " + std::to_string(label) + " outside 16 to 155");
+            check(label % 2 == side, "bit " + std::to_string(label) + " on the wrong phase");
+            ++seen[label];
+        }
+    for (long bit = 16; bit < 156; ++bit)
+        check(seen[bit] == 1, "bit " + std::to_string(bit) + " folded " + std::to_string(seen[bit]) + " times");
+
+    // a range past one repeat folds the same bits as its remainder
+    const auto later = fold_bits(summer, params, pattern, 3, timing, 257, 16 + 254, 156 + 254);
+    check(later[0].segments.size() == folds[0].segments.size(), "a range one repeat later holds other bits");
+    check(later[0].bits == folds[0].bits, "a range one repeat later holds other bit values");
+
+    Codes codes;
+    codes.strobe = 0;
+    codes.tap.fill(15);
+    Params shifted = params;
+    shifted.strobe_delay_s.fill(0.45 * ui);
+    near(lane_eye_height_v(shifted, pattern, codes, 3, 16, 156), 0.4, 1e-6, "lane eye with the tap matched");
+    codes.tap[3] = 0;
+    near(lane_eye_height_v(shifted, pattern, codes, 3, 16, 156), 0.34, 1e-6, "lane eye without a tap");
+    codes.tap[4] = 30;
+    near(lane_eye_height_v(shifted, pattern, codes, 3, 16, 156), 0.34, 1e-6, "another DQ's tap moved the eye");
+
+    // the cursor doubled doubles the eye
+    Params doubled = rectangle_params(0.8, 0.06);
+    doubled.strobe_delay_s.fill(0.45 * ui);
+    codes.tap[3] = 15;
+    near(lane_eye_height_v(doubled, pattern, codes, 3, 16, 156), 0.8, 1e-6, "lane eye of a doubled cursor");
+
+    // the slicer samples half a UI after a late clock edge, so the even fold holds the odd bits that it samples
+    Params late = params;
+    late.slicer_sample_offset_s = 0.5 * ui;
+    const Summer late_summer(late, pattern);
+    const auto late_folds = fold_bits(late_summer, late, pattern, 3, {0.9 * ui, 15}, 257, 16, 156);
+    check(!late_folds[0].labels.empty(), "the late even fold is empty");
+    for (long label : late_folds[0].labels)
+        check(label % 2 == 1, "the even fold holds bit " + std::to_string(label) + " of the clock edge");
+
+    throws<MeasureError>([&] { lane_eye_height_v(shifted, pattern, codes, 3, 20, 21); }, "both ones and zeros",
+                         "one bit");
+    throws<MeasureError>([&] { fold_bits(summer, params, pattern, 3, timing, 257, 10, 300); }, "range",
+                         "more than a repeat");
+    throws<MeasureError>([&] { fold_bits(summer, params, pattern, 3, timing, 257, 20, 20); }, "range", "no bits");
+}
+
 }
 
 int main(int argc, char** argv)
@@ -548,6 +606,7 @@ int main(int argc, char** argv)
         {"ideal_tap", ideal_tap},
         {"ones_level", ones_level_known},
         {"link_eye_synthetic", link_eye_synthetic},
+        {"lane_eye_bits", lane_eye_bits},
     };
     int failures = 0;
     for (auto& [name, run] : cases) {

@@ -14,13 +14,16 @@ cap_mim_m3_1.
  PRBS7 ─ txmux ─ txdrv ─ pkg ─ 60 mm 3-line ladder ─ pkg ─ DQ pad (esd, term 60 Ω) ─┬─ summer even ─ slicer ─ srlatch ─┬─ deser28 ─► 8 bits
  aggressors A, B ─ tx ──┘ (own supply, coupled neighbours)                        │   ▲ tapdac ◄── odd decision ──────┤    200 MHz
                                                                    VREF ───────────┤                                   │
-                                                                                   └─ summer odd ── slicer ─ srlatch ──┘
-                                                                                       ▲ tapdac ◄── even decision
+                                                                                   ├─ summer odd ── slicer ─ srlatch ──┘
+                                                                                   │   ▲ tapdac ◄── even decision
+                                                                                   └─ summer mon ── slicer ─ srlatch ── deser_monitor ─► 4 bits
+                                                                                       ▲ tapdac (odd decision) + refdac
  DQS_t/DQS_c ─ tx x2 ─ pkg ─ 2-line ladder ─ pkg ─ pads (esd, term) ─ dqsrx ─ dline ─ clksplit ─ clk_e / clk_o ─ clkdiv ─ word clock
 ```
 
-The reference DAC, the byte-lane training logic and the C++ link model are built. The monitor path in the
-transistor lane and the drawn layouts are not built yet, and are listed in `signoff/pending`.
+The monitor path, the byte-lane training logic and the C++ link model are built, and the transistor lane runs on
+the codes that the logic trains on the model. The drawn layouts and the logic's place and route are not built yet,
+and are listed in `signoff/pending` with every figure not yet met.
 
 Strobe path
 -----------
@@ -98,6 +101,33 @@ mismatch row, `--corner ss` with its ten samples, run on the cell and deck of th
 1.3 times the ones level at the summer output at each corner's own temperature (623 mV against 485 mV at ff, 741 mV
 against 570 mV at tt), so that the LMS reference can reach the data level and the margin scan can pass it.
 
+Monitor path
+------------
+
+The monitor in `rx_dq` is a third summer on the pad against VREF with its own tap DAC, switched by the odd
+decision as the even summer's is, and the reference DAC on its loads. Its slicer runs on `clk_e`, so it samples the
+even bits, and its SR latch feeds `deser_monitor` (a flip-flop on `clk_e`, then a shift register on `clk_o`
+captured on the word clock), which gives four monitor bits a word. Monitor bit j is the decision on the bit that
+data word position 2j holds. The reference code is a sign (`rs`, high for negative) and seven magnitude bits
+(`r6` to `r0`). A positive code raises the monitor's threshold, so at +127 the monitor decides only zeros and at
+-127 only ones.
+
+| port | function |
+|---|---|
+| rs, r0 to r6 | reference code, sign and magnitude, r0 the LSB |
+| qm, qmb | monitor decision from its SR latch |
+| summ_p, summ_n | monitor summing node |
+| m0 to m3 | monitor bits of a word, on `wclk` |
+
+The `monitor` deck drives the `rx_dq` composite from a 40 ohm source, finds for every one of the 255 signed codes
+the pad voltage where the monitor balances, and compares the monitor summer's small-signal gain there with the even
+summer's at the same pad voltage and tap state (`gain_match_pct`). It also counts the codes whose threshold lies on
+the wrong side of zero or out of order (`ref_order_errors`), which catches a reference DAC connected the wrong way
+round. The gain matches within 5% up to a code of about 95, but the monitor pair's weak device sees less drain
+voltage at full reference, so the match reaches 12 to 14% at code -127. The monitor summing node is also slow,
+because the reference DAC's triode switches hang about 0.85 pF on it (a -3 dB point of 251 MHz against 3.37 GHz
+for the data summers at tt, from an AC run of `rx_dq`). Both are open items.
+
 Training logic
 --------------
 
@@ -118,13 +148,13 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold training (limit 40 us) | 26.72 us | 26.18 us | 27.46 us |
+| cold training (limit 40 us) | 26.72 us | 26.08 us | 27.40 us |
 | wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | 0.74 us |
 | trained strobe code | 73 | 65 | 68 |
-| trained tap code of DQ 0, ideal code | 14, 8 | 16, 10 | 12, 6 |
-| trained reference code of DQ 0 | 84 | 79 | 88 |
-| eye height at the summer output, noise-free | 809.0 mV | 898.9 mV | 685.4 mV |
-| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.575 UI | 0.601 UI | 0.510 UI |
+| trained tap code of DQ 0, ideal code | 14, 8 | 18, 10 | 13, 6 |
+| trained reference code of DQ 0 | 84 | 77 | 87 |
+| eye height at the summer output, noise-free | 808.3 mV | 903.4 mV | 684.9 mV |
+| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.573 UI | 0.605 UI | 0.508 UI |
 | PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | 0 of 257024 |
 
 These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, which
@@ -134,7 +164,19 @@ cases pass: cold training and wake-up at each corner, a dead, a stuck-high and a
 never toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in
 eight steps over one UI at ff, and the word clock stopped in power-down. The reset test gives `reset_unknowns = 0`.
 The LMS tap settles near the first post-cursor of the ones, which lie higher in the summer's limit than the zeros,
-so it lies 6 to 9 codes from the code of the averaged post-cursor (stretch row `lms_tap`).
+so it lies 7 to 10 codes from the code of the averaged post-cursor (stretch row `lms_tap`).
+
+![Margin map of DQ 0 at tt from the link model](doc/margin_map_tt.png)
+
+The margin maps (`doc/margin_map_tt.png`, `_ss.png` and `_ff.png`) come from the logic's own margin scan in the
+link model on each corner's parameter file, over every strobe code and every second reference code of DQ 0 with
+128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 24
+codes (373 ps) by 807 mV at tt, 17 codes (378 ps) by 908 mV at ss and 28 codes (321 ps) by 687 mV at ff, each
+measured between its outermost error-free points. In the training trace at tt (`doc/training_trace_tt.png`) the
+strobe search ends at 19.6 us, the adaptation at 23.5 us and the re-centring at 26.0 us, and cold training is done
+at 26.7 us. `make plots` redraws them.
+
+![Cold training at tt in the link model](doc/training_trace_tt.png)
 
 Results
 -------
@@ -191,6 +233,23 @@ and 33 ps (ff) from the centre of the transistor eye. The lane bench costs 2239 
 The eye above was drawn by `lane/plot_eye.py` from the tt run of that CI sign-off. `make plots` redraws it from
 the run that `make lane-tt` leaves.
 
+Crossed corners
+---------------
+
+The locked corners keep slow devices with high passives and the low supply, and fast devices with low passives and
+the high supply. `make crossed` runs each block's shortest bench, without mismatch, at three crossed corners
+defined in `benches/crossed.toml`: fast devices at 1.71 V and 105 °C, fast devices with high resistance and
+capacitance, and slow devices with low resistance and capacitance, each at both temperature ends. Slow devices at
+-40 °C are already run by the sign-off at the ss corner's cold end. `doc/crossed_corners.rst` holds the table that
+`benches/crossed_table.py` wrote from those runs.
+
+Every block kept working at the crossings. The delay line's step across a coarse boundary reached 32.95 ps with
+fast devices at 1.71 V and 105 °C and 44.4 ps with slow devices and low passives, against 30 ps, because its fine
+step is switched MIM alone while MIM is a third of a coarse stage's load. The first case is kept as the row
+`strobe_boundary_step_low_supply`. The reference DAC's largest step reached 8.29 mV against 8 mV with fast devices
+and high passives at 105 °C. The strobe path's duty error missed at the fast crossings as it does at ff, and the
+clock split's skew, a row at tt only, reached 11.7 and 13.8 ps, and the monitor's gain match reached 13.2 to 15.4% as it misses at the locked corners. These misses are open items.
+
 Commands
 --------
 
@@ -202,8 +261,9 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 | `make model` | builds the link model and the logic bench with CMake into `build/model` |
 | `make rtl-check` | lint, synthesis, reset test and self-check of the byte-lane logic (under a minute) |
 | `make params` | the model bench's block runs at tt, ss and ff, copied into `tests/cases/params_*.txt` for the logic bench (about 10 CPU minutes a corner) |
-| `make lane-tt` | the lane bench at tt through signoff, into `build/signoff/cliveq-lane-tt` (about 37 CPU minutes with its quiet run) |
-| `make plots` | redraws the channel loss, and the tt eye from the run that `make lane-tt` left |
+| `make lane-tt` | the lane bench at tt through signoff, into `build/signoff/cliveq-lane-tt` (about 30 CPU minutes with its block runs and quiet run) |
+| `make plots` | redraws the channel loss, the tt eye from the run that `make lane-tt` left, and the margin maps and training trace (`make model-plots`, about 2 CPU minutes after `make model`) |
+| `make crossed` | each block's shortest bench at the crossed corners, and `doc/crossed_corners.rst` from them (about 55 CPU minutes, outside CI) |
 | `make dline-sweep` | the every-code delay line sweep at tt, ss and ff and both temperature ends (about 51 CPU minutes a run) |
 | `make signoff` | `signoff run signoff/cliveq.toml`, every bench at every corner |
 
@@ -225,9 +285,15 @@ benches declared in `signoff/cliveq.toml` at the corners and limits of `signoff/
 line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the
 list of open items in `signoff/pending`.
 
-Until the monitor path is in the transistor lane, the lane script chooses the tap and strobe codes itself from a
-pulse-response run made at the same corner (tap from the first post-cursor, strobe at the data eye's centre) and
-says so in its output.
+The `lane` bench runs exactly what the `model` bench runs first (the block runs at its corner and the link model),
+then the corner's whole transistor lane with the codes that the logic trained on the model. The lane carries the
+model's DQ 3 with DQ 2 and DQ 4 as its aggressors, each with its pattern offset from the model's codes file, and
+applies DQ 3's tap and reference codes and the byte's strobe code. Over the compared words the monitor's reference
+runs the trained code, then 0, +127 and -127, and every monitor bit that differs from what the data decisions
+predict is added into `prbs_errors`. The eyes of both benches are folded about the slicer's sampling instant
+(the clock crossing plus the slicer's sampling offset from the block runs), and `model_eye_error_pct` compares the
+model's eye height with the transistors' over the same bits. `lane/lane.py --own-codes` keeps the script's earlier
+code choice from a pulse response for debugging, and no sign-off bench uses it.
 
 Layout
 ------
