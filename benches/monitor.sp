@@ -162,6 +162,12 @@ while entry < count
       let guess = 2*balance[entry - 1] - balance[entry - 2]
     end
   end
+  if guess < center[0] - 1
+    let guess = center[0] - 1
+  end
+  if guess > center[0] + 1
+    let guess = center[0] + 1
+  end
 
   * two points a fine step apart, moved by the secant until they bracket the balance
   * low and high hold drive, monitor, data, pad, common mode and odd decision
@@ -203,6 +209,12 @@ while entry < count
       if high[1] > low[1]
         let guess = low[0] - fine*low[1]/(high[1] - low[1])
       else
+        let tries = 6
+      end
+
+      * a balance beyond the coarse scan's drive range is not searched, because a drive far
+      * outside the rails fails the operating point in every method at ss
+      if guess < center[0] - 1 or guess > center[0] + 1
         let tries = 6
       end
     end

@@ -519,6 +519,13 @@ Monitor deck operating points
    signoff's hsa setting, and a DC servo never converged directly. A bench nfet holds each latch, every node has a
    10 Gohm shunt, and a secant search over separate operating points finds the balance.
 
+Monitor deck stalled on its planted fault
+   With the reference DAC's outputs swapped, the secant search extrapolated the pad drive far beyond the rails, and
+   at ss every operating point there failed through gmin, source and transient stepping, so the faulted run took
+   over 14 CPU minutes and had not ended. A guess is now held inside the coarse scan's drive range, and a balance
+   beyond it is not searched, so the faulted deck ends in about 2.5 CPU minutes at every corner with every
+   threshold out of order, and the unfaulted figures are the same.
+
 Sign-off cost
 -------------
 

@@ -182,23 +182,27 @@ Results
 -------
 
 Every figure below is from the schematic-level ngspice runs of the committed cells (no layout is drawn yet) made by
-`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 387cfb2 (its run folders and
-`spec/values.csv`). The commits after it changed no cell, deck or limit. Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
-fixed-seed samples at ss. The lane runs at each corner's own temperature. The worst value over those runs is given.
+`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 7e0603c (its run folders and
+`spec/table.md`). That run was stopped after every row had run, because the planted fault's monitor deck
+stalled at ss, and the deck was then mended without a change to its figures. Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
+fixed-seed samples at ss. The lane and the monitor deck run at each corner's own temperature. The worst value over
+those runs is given.
 
 | row | limit | worst figure | where | state |
 |---|---|---|---|---|
 | channel loss at 800 MHz | 7.8 to 8.2 dB | 8.00 dB | channel model | met |
-| lane PRBS7 errors, both aggressors switching | 0 | 0 over 128 bits | tt, ss and ff | met |
+| lane PRBS7 errors with the monitor's mismatches, both aggressors switching | 0 | 0 over 128 bits | tt, ss and ff | met |
 | lane PRBS7 errors, aggressors quiet | 0 | 0 over 128 bits | tt | met |
-| eye height at the summer output after the DFE | at least 120 mV | 809.8 mV | ff | met |
-| eye width at the summer output | at least 0.4 UI | 0.821 UI | tt | met |
-| energy per bit | at most 45 pJ/bit | 18.08 pJ/bit | tt | met |
-| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0006 pJ/bit | tt | met |
+| eye height at the summer output after the DFE | at least 120 mV | 651.7 mV | ff | met |
+| eye width at the summer output | at least 0.4 UI | 0.858 UI | ss | met |
+| energy per bit | at most 45 pJ/bit | 20.93 pJ/bit | tt | met |
+| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0015 pJ/bit | tt | met |
+| model eye height against the transistors' | at most 20% | 8.20% | ff | met |
+| sampling instant from the transistor eye's centre | at most 1 fine step | 3.80 steps (36.8 ps) | ff | missed |
 | slicer resolves 20 mV | at most 350 ps | 222.3 ps | ss, 105 °C | met |
 | slicer resolves 20 mV, mismatch | at most 350 ps | 231.6 ps | ss, sample 3 | met |
 | DFE loop settles, 30 mV at the slicer | at most 625 ps | 512.7 ps | ss, 105 °C | met |
-| DFE loop settles, mismatch | at most 625 ps | 526.2 ps | ss, sample 3 | met |
+| DFE loop settles, mismatch | at most 625 ps | 526.1 ps | ss, sample 3 | met |
 | tap range at the summing node | at least 240 mV | 269.2 mV | ff, -40 °C | met |
 | largest tap step | at most 10 mV | 6.26 mV | ss, 105 °C | met |
 | largest tap step, mismatch | at most 10 mV | 7.22 mV | ss, sample 4 | met |
@@ -208,30 +212,49 @@ fixed-seed samples at ss. The lane runs at each corner's own temperature. The wo
 | summer tail current change, DC high against low | at most 6% | 4.82% | ss, -40 °C | met |
 | summer gain | at least 1.2 | 2.87 | ff, 105 °C | met |
 | summing-node common mode | at least 1.15 V | 1.183 V | ss, 105 °C | met |
+| reference range, either sign | at least 450 mV | 623.0 mV | ff, -40 °C | met |
+| largest reference step | at most 8 mV | 7.86 mV | ss, 105 °C | met |
+| smallest reference step (monotonic), also with mismatch | at least 0.1 mV | 4.76 mV (5.47 mV with mismatch) | ff, -40 °C | met |
+| monitor summing-node common mode | at least 1.15 V | 1.221 V | ss, 105 °C | met |
+| monitor gain against the data summer's, every reference code | within 5% | 14.24% | ss, code -127 | missed |
+| monitor thresholds out of order | 0 | 0 | tt, ss and ff | met |
 | deserialiser bit errors at the designed word boundary | 0 over at least 128 bits | 0 over 136 bits | every corner and end | met |
+| cold training on the model | at most 40 us | 27.40 us | ff | met |
+| wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
+| logic bench failures | 0 | 0 of 18 cases | | met |
 | strobe delay range | at least 650 ps | 1424.4 ps | ff, -40 °C | met |
 | strobe delay step over every code | at most 30 ps | 24.6 ps, every-code sweep at ss and 105 °C only | | pending |
 | word clock edges while every code is stepped | 0 | 0, every-code sweep at ss and 105 °C only | | pending |
 | strobe delay step over the CI deck's steps | at most 30 ps | 28.8 ps | ff, 105 °C | met |
-| clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 and 105 °C | missed |
-| clock split skew | at most 10 ps at tt | 3.78 ps (9.24 ps at ss, -40 °C) | tt | met |
-| duty error added by the strobe path | at most 15 ps | 20.84 ps | ff, -40 °C | missed |
+| the same at 1.71 V (a crossed corner) | at most 30 ps | 32.95 ps | ff, 105 °C, 1.71 V | missed |
+| clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C | missed |
+| clock split skew | at most 10 ps at tt | 8.66 ps | tt | met |
+| duty error added by the strobe path | at most 15 ps | 20.03 ps | ff, -40 °C | missed |
 
-The strobe path's duty error at tt and -40 °C has no figure, because that run's operating point did not converge
-within the bench's time limit. The every-code delay line sweep (`make dline-sweep`) ran once, at ss and 105 °C, as
-a plain ngspice run of the same deck with signoff's header, giving a range of 2822 ps, a largest step of 24.6 ps
-and no word clock edge missed or doubled. The one missed edge of the CI deck is a close pair of clk_e edges when
-the code jumps from 127 to 0 in one update at tt. Every open item, with its reason, is in `signoff/pending`.
+Per corner, the lane gives:
 
-The lane uses tap and strobe codes chosen by its own script from a pulse-response run at the same corner (tap
-12, 16 and 11, strobe 76, 67 and 71 at tt, ss and ff). With them the sampling instant lies 11 ps (tt), 20 ps (ss)
-and 33 ps (ff) from the centre of the transistor eye. The lane bench costs 2239 CPU s at tt with its quiet run,
-1473 s at ss and 1718 s at ff, most of it in the strobe delay sweep and the lane runs.
+| figure | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors over bits compared | 0 of 128 | 0 of 128 | 0 of 128 |
+| monitor mismatches over monitor bits | 0 of 52 | 0 of 52 | 0 of 52 |
+| eye height, transistors | 776.4 mV | 841.6 mV | 651.7 mV |
+| eye height, model on the same bits and codes | 815.2 mV | 907.2 mV | 705.1 mV |
+| model eye error | 5.0% | 7.8% | 8.2% |
+| eye width | 0.866 UI | 0.858 UI | 0.864 UI |
+| sampling offset from the eye's centre | -6.2 ps (0.41 steps) | 7.0 ps (0.31 steps) | 36.8 ps (3.80 steps) |
+| trained tap, reference and strobe codes of DQ 3 | 16, +82, 73 | 19, +76, 65 | 13, +88, 68 |
+| energy per bit | 20.93 pJ/bit | | |
+
+The lane's CPU time was about 1670 s at tt with its quiet run, 1090 s at ss and 1310 s at ff, each with its own
+block runs. The every-code delay line sweep (`make dline-sweep`) ran once, at ss and 105 °C, as a plain ngspice run
+of the same deck with signoff's header, giving a range of 2822 ps, a largest step of 24.6 ps and no word clock edge
+missed or doubled. The one missed edge of the CI deck is a close pair of clk_e edges when the code jumps from 127
+to 0 in one update at tt. Every open item, with its reason, is in `signoff/pending`.
 
 ![Folded even and odd summer eyes of the transistor lane at tt](doc/lane_eye_tt.png)
 
-The eye above was drawn by `lane/plot_eye.py` from the tt run of that CI sign-off. `make plots` redraws it from
-the run that `make lane-tt` leaves.
+The eye above was drawn by `lane/plot_eye.py` from the tt run of that CI sign-off. `make plots` redraws it from the
+run that `make lane-tt` leaves.
 
 Crossed corners
 ---------------
@@ -268,14 +291,11 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 | `make signoff` | `signoff run signoff/cliveq.toml`, every bench at every corner |
 
 `.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
-`make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. On a clean clone of
-commit e9fdb92 with 8 cores it took 3143 s (52 minutes), with 236 tests and 20 model unit tests passed and the
-sign-off OPEN, and for its last minutes only the dqsrx run at tt and -40 °C was left, stalled
-in its operating point until the bench time-out. The sign-off cost about 15000 CPU
-seconds before the model, logic and reference DAC benches, whose runs add about 2500 (about 1500 for the model
-bench's block runs at three corners), so on a machine with 2 cores CI would take over two hours, against the aim
-of 30 minutes and the limit of 120. The cost is an
-open item in `signoff/pending`.
+`make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. The sign-off costs
+about 12000 CPU seconds, so on a machine with 2 cores CI takes about 100 minutes, against the aim of 30 minutes and
+the limit of 120. The lane's and the model's block runs, which both benches make, and the delay line's cost are the
+first to mend, and the cost is an open item in `signoff/pending`. The crossed corners and the every-code delay line
+sweep are make targets outside CI.
 
 Sign-off
 --------
