@@ -182,9 +182,8 @@ Results
 -------
 
 Every figure below is from the schematic-level ngspice runs of the committed cells (no layout is drawn yet) made by
-`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 7e0603c (its run folders and
-`spec/table.md`). That run was stopped after every row had run, because the planted fault's monitor deck
-stalled at ss, and the deck was then mended without a change to its figures. Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
+`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 957eac4 (its run folders and
+`spec/table.md`). Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
 fixed-seed samples at ss. The lane and the monitor deck run at each corner's own temperature. The worst value over
 those runs is given.
 
@@ -291,8 +290,10 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 | `make signoff` | `signoff run signoff/cliveq.toml`, every bench at every corner |
 
 `.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
-`make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. The sign-off costs
-about 12000 CPU seconds, so on a machine with 2 cores CI takes about 100 minutes, against the aim of 30 minutes and
+`make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. On a clean clone of
+commit 957eac4 with 8 cores it took 1355 s (23 minutes), with 297 tests and 21 model unit tests passed, the planted
+fault caught and the sign-off OPEN. The sign-off costs about 12000 CPU seconds, so on a machine with 2 cores CI
+takes about 100 minutes, against the aim of 30 minutes and
 the limit of 120. The lane's and the model's block runs, which both benches make, and the delay line's cost are the
 first to mend, and the cost is an open item in `signoff/pending`. The crossed corners and the every-code delay line
 sweep are make targets outside CI.
