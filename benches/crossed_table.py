@@ -165,8 +165,9 @@ def render(corners, corner_names, lines, problems, run_root, locked=("tt", "ss",
             "benches/crossed.toml, which includes the sign-off configuration, and are run by ``make crossed`` "
             "on each block's shortest bench without mismatch. The sign-off never runs them, so a miss here "
             "gates nothing until its row is added to the sign-off configuration.", "",
-            "Every block row runs at -40 °C and 105 °C, so each crossing is run at both ends whatever the "
-            "temperature of its definition, and a row that sets its own supply also runs at that supply. "
+            "A row that the sign-off runs at -40 °C and 105 °C is run at both ends of each crossing whatever "
+            "the temperature of its definition, a row without temperature ends (the monitor deck's) runs at the "
+            "crossing's own temperature, and a row that sets its own supply also runs at that supply. "
             "Slow devices at -40 °C with high resistance and capacitance at 1.71 V is therefore no crossing "
             "of its own, because the locked ss corner already runs it. Run folders are given relative to the "
             "run folder of ``make crossed`` (``CROSSED_RUN``).", "",

@@ -501,7 +501,7 @@ Monitor path
 
 Monitor summer too slow
    The reference DAC's PMOS switches run in triode and hang about 0.85 pF of unit-source drain capacitance on each
-   monitor summing node. An AC run at tt and code 0 puts the monitor summer's -3 dB point at 251 MHz against
+   monitor summing node. An AC run of ``rx_dq`` at tt and code 0, made while designing and not a committed bench, puts the monitor summer's -3 dB point at 251 MHz against
    3.37 GHz for the data summers, so on short runs the monitor's decisions at code 0 differ from the even slicer's.
    Driving the switch gates to an ideal cascode level of 0.8 V lifted the monitor to 1.62 GHz, but starved the unit
    sources, so the common mode fell from 1.377 to 1.19 V and the gain ratio at code 0 from 0.976 to 0.935. It was

@@ -123,10 +123,10 @@ The `monitor` deck drives the `rx_dq` composite from a 40 ohm source, finds for 
 the pad voltage where the monitor balances, and compares the monitor summer's small-signal gain there with the even
 summer's at the same pad voltage and tap state (`gain_match_pct`). It also counts the codes whose threshold lies on
 the wrong side of zero or out of order (`ref_order_errors`), which catches a reference DAC connected the wrong way
-round. The gain matches within 5% up to a code of about 95, but the monitor pair's weak device sees less drain
+round. In the CI sign-off the gain matches within 5% up to a code of about 95, but the monitor pair's weak device sees less drain
 voltage at full reference, so the match reaches 12 to 14% at code -127. The monitor summing node is also slow,
 because the reference DAC's triode switches hang about 0.85 pF on it (a -3 dB point of 251 MHz against 3.37 GHz
-for the data summers at tt, from an AC run of `rx_dq`). Both are open items.
+for the data summers at tt, from an AC run of `rx_dq` at code 0 made while designing, outside the committed benches). Both are open items.
 
 Training logic
 --------------
