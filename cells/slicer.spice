@@ -39,5 +39,10 @@ cw_regen_n regen_n vss 0.6f $ core beside the wider pair
 cw_foot_p foot_p vss 0.5f $ across the 20 um pair
 cw_foot_n foot_n vss 0.5f $ across the 20 um pair
 cw_tail tail vss 0.8f $ common source strap of the pair
+cw_inp inp vss 3f $ 15 um from the summing net to the pair gates
+cw_inn inn vss 3f $ 15 um from the summing net to the pair gates
+cw_clk clk vss 1f $ 5 um over the tail and reset gates
+cw_buf_p buf_p vss 0.4f $ 2 um, local
+cw_buf_n buf_n vss 0.4f $ 2 um, local
 
 .ends
