@@ -1,11 +1,25 @@
 .subckt dqsrx inp inn nbias out vdd vss
 
+* input network
+* the pads reach each gate with a tenth of their low-frequency swing and nearly all of their edges, so the slow
+* differential tail that the channel leaves after a static strobe cannot move the crossings for tens of ns.
+* xrtn is 0.1 um shorter than xrtp, which holds inn about 4 mV above inp, so that with both pads at one level the
+* output rests low and the first rising pad crossing gives the first clk_e edge
+xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes the edges
+xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes the edges
+xrsp inp gp vss sky130_fd_pr__res_high_po w=0.35 l=47.5 $ 45 kohm against the lower legs, a tenth of the swing below about 35 MHz
+xrsn inn gn vss sky130_fd_pr__res_high_po w=0.35 l=47.5 $ 45 kohm against the lower legs, a tenth of the swing below about 35 MHz
+xrtp vdd gp vss sky130_fd_pr__res_high_po w=0.35 l=7.6 $ 8 kohm, with the lower leg 0.62 vdd through 5 kohm
+xrbp gp vss vss sky130_fd_pr__res_high_po w=0.35 l=13.3 $ 13.3 kohm
+xrtn vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.9 kohm, sets the 4 mV rest offset
+xrbn gn vss vss sky130_fd_pr__res_high_po w=0.35 l=13.3 $ 13.3 kohm
+
 * tail
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=20 mult=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 20 unit halves, 77 ua
 
 * input pair
-xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fully switched by the pad swing
-xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fully switched by the pad swing
+xinp dp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fully switched by the pad swing
+xinn dn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fully switched by the pad swing
 
 * pfet diodes
 xdp dp dp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low gain, wide band
@@ -57,6 +71,8 @@ xdumn outb ja vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * wires
 cw_inp inp vss 3f $ pad to receiver
 cw_inn inn vss 3f $ pad to receiver
+cw_gp gp vss 1f $ network to the pair
+cw_gn gn vss 1f $ network to the pair
 cw_oa oa vss 1f $ local
 cw_ob ob vss 1f $ local
 cw_outb outb vss 2f $ stub matching the out route
