@@ -131,6 +131,44 @@ Slicer input set from the operating point alone
 Bench reference mirror out of headroom
    The 4/1 um pfet that mirrors IREF in the decks needed 1.57 V at ss and was widened to 16/1 um.
 
+Loop measured in one direction on light loads
+   The ``dfe`` deck measured only the even latch driving the odd summer, with bench inverters for clocks and no
+   monitor slicer. It now measures both directions in two runs, each with the deciding side's tap at code 0 and
+   the settling side's at full scale, with the monitor slicer and its routes on the even node, the clocks through
+   ``clksplit`` from a stand-in for the delay line's output stage, and every flip-flop that the latches and clocks
+   reach in the lane. The even node carries two slicers, so odd latch to even summer is the heavier direction.
+   On the first landing's summer, tap DAC, slicer and latch, without floorplan wire loads, it took 577.6 ps at ss
+   and 105 C against 526.7 ps the other way (decision 220.2 ps, latch 63.8 ps, tap DAC 87.6 ps, summing node
+   206.1 ps, ``signoff sim signoff/cliveq.toml dfe --corner ss --samples 0 --at temp=105``).
+
+Deck runtime with the deserialisers
+   The whole deser28 and monitor deserialiser made one transient cost 25 CPU s against 5.6 s without them. The
+   capture rows on wclk are left out, because neither the loop nor the clocks see them, and the 18 flip-flops on
+   the latch outputs and clock pins stay. A run of both directions costs about 75 CPU s at ss.
+
+Steering logic in the loop (attempt 1 on ``dfe_settle_schematic``)
+   The tap DAC steered each half through a NAND and an inverter, 87.6 ps from the latch crossing to half the tap
+   current. The latch outputs now drive the steering pairs directly and the code selects a bit through series
+   switches, which brings that time to 7.1 ps. With the wire loads of the DFE loop floorplan on every net of the
+   loop the heavier direction took 592.6 ps at ss and 105 C and the other 536.3 ps
+   (``signoff sim signoff/cliveq.toml dfe --corner ss --samples 0 --at temp=105``), with the summing node taking
+   291.2 ps of it, so the row was missed. Two failures were met on the way. With switches at about 75 uA a micron
+   the unit sources were left 0.32 V across them at ss and the node crept by 12 mV after the step, so the switches
+   went to about 50 uA a micron and the code switches were widened. The latch outputs, held high only by 1 um
+   pfets while the slicer resets, were kicked to 1.80 V through the steering gates, and 4 um hold pfets keep them
+   at the rail.
+
+Summing node time constant (attempt 2 on ``dfe_settle_schematic``, met)
+   The summer's gain was 2.87 at worst against 1.2, so its loads went from 700 to 500 ohm, and the tap DAC's unit
+   from 7.7 to 10.8 uA (1.82/2 um halves) with its switches scaled alike, which keeps the tap range. The tail is
+   unchanged, so the tail headroom does not move, and the summing node sits higher (1.274 V at ss and 105 C). In
+   ``signoff sim signoff/cliveq.toml dfe --corner ss --samples 10`` the heavier direction takes 521.5 ps at 105 C
+   and the other 466.2 ps (decision 217.8 ps, latch 70.5 ps, tap DAC 6.3 ps, summing node 226.9 ps), and over ten
+   mismatch samples 535.8 ps at worst (sample 4) and 473.2 ps the other way. The summer's gain is now 2.08 at
+   worst (ff, 105 C). The slicer's devices are unchanged, and with the higher summing node its input-referred
+   sigma over 30 samples at tt is 4.07 mV (``signoff sim signoff/cliveq.toml slicer --corner tt --samples 30 --at
+   offset_search=1``) against 3.96 mV before.
+
 Deserialiser
 ------------
 
