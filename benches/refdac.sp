@@ -1,14 +1,8 @@
-refdac: monitor threshold at the summing node, every code of both signs
+refdac: monitor reference at every code of both signs, from dc operating points
 
 .include ../cells/bias.spice
-.include ../cells/summer.spice
-.include ../cells/tapdac.spice
 .include ../cells/refdac.spice
-.include ../cells/slicer.spice
-
-* the transient below steps at half a dwell and stops after 256 dwells
-.param dwell = 20n
-.param edge = 50p
+.include ../cells/mslicer.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -26,36 +20,20 @@ vvref vref_src 0 {0.71*vddq}
 rvref vref_src vref 50
 cvref vref 0 10p
 
-* dq servo
-* an integrator moves dq until the monitor's summing node sits at the target, which is where the
-* monitor slicer decides, so both monitor outputs are at their common mode as they are in use. the
-* data summer beside it sees the same dq, and its output there is the threshold. the integrator has
-* no slew limit, so the jump at the sign change settles within half a dwell like the others.
-* dq is bounded to 0.6 v from vref by a tanh, because at tt and 25 c the unbounded servo started
-* from an operating point with dq about 1 kv up, where the summers no longer respond
-vtarget target 0 pulse(0.01 -0.01 {dwell/2} {edge} {edge} {dwell/2-edge} {dwell})
-bservo 0 servo i = 3m*(v(target) - v(moutp) + v(moutn))
-cservo servo 0 1p
-rservo servo 0 1g
-bdq dq_src 0 v = v(vref_src) + 0.6*tanh(v(servo)/0.6)
-rdq dq_src dq 50
-
-* monitor summer with its tap dac, the reference dac and the monitor slicer
-xsum_mon dq vref moutp moutn nbias vdd vss summer
-xtap_mon tsp tsn tc tc tc tc tc tc moutp moutn nbias vdd vss tapdac
-xref sign c0 c1 c2 c3 c4 c5 c6 moutp moutn pbias vdd vss refdac
-xslc_mon moutp moutn clk mslcp mslcn vdd vss slicer
-
-* data summer with the same tap code and its slicer
-xsum_data dq vref doutp doutn nbias vdd vss summer
-xtap_data tsp tsn tc tc tc tc tc tc doutp doutn nbias vdd vss tapdac
-xslc_data doutp doutn clk dslcp dslcn vdd vss slicer
+* the monitor slicer's reference pair as load, its signal pair on a bench level at the summer's
+* common mode, its clock low
+vsum sum 0 {vdd - 0.45}
+xmon sum sum refp refn clk mon_p mon_n vdd vss mslicer
 vclk clk 0 0
 
+* reference dac, sign high for negative codes
 * code counter
-* every code is held for one dwell, with the target above balance in its first half and below in
-* its second. bit b toggles every 2^b dwells and the sign after 128, all edges starting exactly on
-* a half-dwell boundary, so the samples taken there see the settled state before the edge
+* every code is held for one dwell. bit b toggles every 2^b dwells and the sign after 128, so the
+* entries 0..127 hold codes 0..127 and 128..255 the codes 0..-127
+.param dwell = 20n
+.param edge = 50p
+vsupply vdd vdd_ref 0
+xref sign c0 c1 c2 c3 c4 c5 c6 refp refn pbias vdd_ref vss refdac
 vc0 c0_src 0 pulse(0 {vdd} {1*dwell} {edge} {edge} {1*dwell-edge} {2*dwell})
 vc1 c1_src 0 pulse(0 {vdd} {2*dwell} {edge} {edge} {2*dwell-edge} {4*dwell})
 vc2 c2_src 0 pulse(0 {vdd} {4*dwell} {edge} {edge} {4*dwell-edge} {8*dwell})
@@ -64,6 +42,7 @@ vc4 c4_src 0 pulse(0 {vdd} {16*dwell} {edge} {edge} {16*dwell-edge} {32*dwell})
 vc5 c5_src 0 pulse(0 {vdd} {32*dwell} {edge} {edge} {32*dwell-edge} {64*dwell})
 vc6 c6_src 0 pulse(0 {vdd} {64*dwell} {edge} {edge} {64*dwell-edge} {128*dwell})
 vsign sign_src 0 pulse(0 {vdd} {128*dwell} {edge} {edge} {256*dwell} {512*dwell})
+rsign sign_src sign 50
 rc0 c0_src c0 50
 rc1 c1_src c1 50
 rc2 c2_src c2 50
@@ -71,122 +50,64 @@ rc3 c3_src c3 50
 rc4 c4_src c4 50
 rc5 c5_src c5 50
 rc6 c6_src c6 50
-rsign sign_src sign 50
-
-* tap at code 63, its sign against the reference's
-* the reference's full scale of about 1.2 ma exceeds the 0.8 ma tail, so the pair alone could not
-* balance it. the tap's 0.49 ma leaves the pair at most 0.7 ma at either end of the code
-vtc tc 0 {vdd}
-vtsp tsp_src 0 pulse(0 {vdd} {128*dwell} {edge} {edge} {256*dwell} {512*dwell})
-vtsn tsn_src 0 pulse({vdd} 0 {128*dwell} {edge} {edge} {256*dwell} {512*dwell})
-rtsp tsp_src tsp 50
-rtsn tsn_src tsn 50
 
 .control
 set num_threads=1
+
+* the slicer tails float while the clock is low
+option rshunt=1e10
+
+* trapezoidal integration left the outputs ringing by about half a millivolt after a code change
+option method=gear
+
+let swing = vector(2)
 let bad = 0
 
-* one sample at the end of each half dwell, just before the next edge
-* gear integration is used because trapezoidal integration leaves the servo ringing by a few
-* hundred microvolts at the end of a half dwell, which is a tenth of a step
-option method=gear
-tran 10n 5120n
+op
+let swing[0] = v(vdd)
+let swing[1] = i(vsupply)
+destroy $curplot
+
+* five samples a dwell, taken at 0.6 and 0.8 of each
+tran 4n 5120n
 linearize
-if length(time) <> 513
-  echo "error: the run has $&length(time) samples, not 513"
+if length(time) <> 1281
+  echo "error: the run has $&length(time) samples, not 1281"
   quit 1
 end
-let swing = v(vdd)[0]
-let mon = v(moutp) - v(moutn)
-let data = v(doutp) - v(doutn)
-let common = (v(moutp) + v(moutn))/2
-let drive = v(dq) - v(vref)
-let word = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6))/swing
-let sign_bit = v(sign)/swing
-
-* one entry a code for each target
-let mon_up = vector(256)
-let mon_down = vector(256)
-let data_up = vector(256)
-let data_down = vector(256)
-let cm_up = vector(256)
-let cm_down = vector(256)
-let drive_up = vector(256)
-let drive_down = vector(256)
-let code_up = vector(256)
-let code_down = vector(256)
-let sign_up = vector(256)
-let sign_down = vector(256)
+let count = 256
+let threshold = vector(count)
+let earlier = vector(count)
+let cm = vector(count)
+let decoded = vector(count)
 let k = 0
-while k < 256
-  let up = 2*k + 1
-  let down = 2*k + 2
-  let mon_up[k] = mon[up]
-  let mon_down[k] = mon[down]
-  let data_up[k] = data[up]
-  let data_down[k] = data[down]
-  let cm_up[k] = common[up]
-  let cm_down[k] = common[down]
-  let drive_up[k] = drive[up]
-  let drive_down[k] = drive[down]
-  let code_up[k] = word[up]
-  let code_down[k] = word[down]
-  let sign_up[k] = sign_bit[up]
-  let sign_down[k] = sign_bit[down]
+while k < count
+  let last = 5*k + 4
+  let before = 5*k + 3
+  let threshold[k] = v(refp)[last] - v(refn)[last]
+  let earlier[k] = v(refp)[before] - v(refn)[before]
+  let cm[k] = (v(refp)[last] + v(refn)[last])/2
+  let decoded[k] = (v(c0)[last] + 2*v(c1)[last] + 4*v(c2)[last] + 8*v(c3)[last] + 16*v(c4)[last] + 32*v(c5)[last] + 64*v(c6)[last] + 128*v(sign)[last])/swing[0]
   let k = k + 1
 end
 
-* the decoded code and sign must follow the counter
-let index = vector(256)
-let want = index - 128*floor(index/128)
-let want_sign = floor(index/128)
-if vecmax(abs(code_up - want)) > 0.01 or vecmax(abs(code_down - want)) > 0.01
-  echo "error: the decoded code does not follow the counter"
-  let bad = bad + 1
-end
-if vecmax(abs(sign_up - want_sign)) > 0.01 or vecmax(abs(sign_down - want_sign)) > 0.01
-  echo "error: the sign does not change between code 127 and 128"
-  let bad = bad + 1
-end
-if abs(v(vref)[0] - 0.71*swing) > 0.001
-  echo "error: vref is not at its level"
+* every code must have settled before its sample, to a fifteenth of the smallest step
+let drift = vecmax(abs(threshold - earlier))
+if drift > 300u
+  echo "error: the reference still moves by $&drift V at the end of a dwell"
   let bad = bad + 1
 end
 
-* the servo must settle on its target within each half dwell, and dq stay near vref
-let miss = vecmax(abs(mon_up - 0.01))
-if vecmax(abs(mon_down + 0.01)) > miss
-  let miss = vecmax(abs(mon_down + 0.01))
-end
-if miss > 0.001
-  echo "error: the monitor misses its target by $&miss V"
-  let bad = bad + 1
-end
-let reach = vecmax(abs(drive_up))
-if vecmax(abs(drive_down)) > reach
-  let reach = vecmax(abs(drive_down))
-end
-if reach > 0.55
-  echo "error: dq reaches $&reach V from vref"
-  let bad = bad + 1
-end
-
-* threshold where the monitor balances, by interpolation between the two targets
-* the spans are not printed as a gain ratio. a bias node in the summers settles over some 50 ns
-* and leaves the two halves of a dwell off by equal and opposite amounts, which cancels at balance
-* but not in the spans
-let span_mon = mon_up - mon_down
-let span_data = data_up - data_down
-if vecmin(span_mon) < 0.015 or vecmin(span_data) < 0.005
-  echo "error: the summers do not follow dq at some code"
+* the pins must carry the code that was meant
+let want = vector(count)
+if vecmax(abs(decoded - want)) > 0.01
+  echo "error: the code pins do not follow the counter"
   let bad = bad + 1
 end
 if bad > 0
   echo "error: $&bad failed checks"
   quit 1
 end
-let threshold = data_down - span_data*mon_down/span_mon
-let cm = (cm_up + cm_down)/2
 
 * signed codes -127..127, with code 0 taken from sign 0
 let positive = threshold[0,127]
@@ -194,12 +115,6 @@ let negative = threshold[129,255]
 let step_pos = positive[1,127] - positive[0,126]
 let step_neg = negative[0,125] - negative[1,126]
 let step_zero = positive[0] - negative[0]
-let range_pos_mv = 1000*(positive[127] - positive[0])
-let range_neg_mv = 1000*(positive[0] - negative[126])
-let range_mv = range_pos_mv
-if range_neg_mv < range_mv
-  let range_mv = range_neg_mv
-end
 let step_max_mv = 1000*vecmax(step_pos)
 if 1000*vecmax(step_neg) > step_max_mv
   let step_max_mv = 1000*vecmax(step_neg)
@@ -214,29 +129,29 @@ end
 if 1000*step_zero < step_min_mv
   let step_min_mv = 1000*step_zero
 end
+let range_pos_mv = 1000*(positive[127] - positive[0])
+let range_neg_mv = 1000*(positive[0] - negative[126])
+let range_mv = range_pos_mv
+if range_neg_mv < range_mv
+  let range_mv = range_neg_mv
+end
+let zero_mv = 1000*positive[0]
 let zero_split_mv = 1000*(threshold[128] - threshold[0])
-let cm_top_v = cm[127]
-let cm_bottom_v = cm[255]
-let cm_zero_v = cm[0]
-let cm_max_v = vecmax(cm)
 let cm_min_v = vecmin(cm)
-let source_headroom_mv = 1000*(swing - cm_max_v)
-let dq_reach_mv = 1000*reach
-let servo_miss_uv = 1e6*miss
+let cm_max_v = vecmax(cm)
 echo "range_pos_mv = $&range_pos_mv"
 echo "range_neg_mv = $&range_neg_mv"
 echo "range_mv = $&range_mv"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
+echo "zero_mv = $&zero_mv"
 echo "zero_split_mv = $&zero_split_mv"
-echo "cm_top_v = $&cm_top_v"
-echo "cm_bottom_v = $&cm_bottom_v"
-echo "cm_zero_v = $&cm_zero_v"
-echo "cm_max_v = $&cm_max_v"
+let settle_uv = 1e6*drift
+echo "settle_uv = $&settle_uv"
+let supply_ua = 1e6*swing[1]
+echo "supply_ua = $&supply_ua"
 echo "cm_min_v = $&cm_min_v"
-echo "source_headroom_mv = $&source_headroom_mv"
-echo "dq_reach_mv = $&dq_reach_mv"
-echo "servo_miss_uv = $&servo_miss_uv"
+echo "cm_max_v = $&cm_max_v"
 .endc
 
 .end

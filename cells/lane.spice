@@ -1,5 +1,5 @@
 .subckt dq_link d_even d_odd a_even a_odd b_even b_odd clk vref iref clk_e clk_o t0 t1 t2 t3 t4 t5
-+ rs r0 r1 r2 r3 r4 r5 r6 qe qeb qo qob qm qmb sume_p sume_n sumo_p sumo_n summ_p summ_n pad vddq vddq_agg vdd vss
++ rs r0 r1 r2 r3 r4 r5 r6 qe qeb qo qob qm qmb sume_p sume_n sumo_p sumo_n refm_p refm_n pad vddq vddq_agg vdd vss
 
 * victim and aggressor drivers
 xtx d_even d_odd clk dq_near vddq vdd vss tx
@@ -15,7 +15,7 @@ xtermb agg_b_far vddq_agg vddq_agg vss term
 
 * receiver, always powered
 xrx pad vref iref vss clk_e clk_o t0 t1 t2 t3 t4 t5 qe qeb qo qob sume_p sume_n sumo_p sumo_n
-+ rs r0 r1 r2 r3 r4 r5 r6 qm qmb summ_p summ_n vddq vdd vss rx_dq
++ rs r0 r1 r2 r3 r4 r5 r6 qm qmb refm_p refm_n vddq vdd vss rx_dq
 
 .ends
 
@@ -32,10 +32,10 @@ xrx dqs_t_far dqs_c_far iref c0 c1 c2 c3 c4 c5 c6 load clk_e clk_o vddq_dqs vdd 
 
 .subckt lane d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq iref_dqs t0 t1 t2 t3 t4 t5
 + c0 c1 c2 c3 c4 c5 c6 load rs r0 r1 r2 r3 r4 r5 r6 rb w0 w1 w2 w3 w4 w5 w6 w7 m0 m1 m2 m3 wclk
-+ qe qo qm clk_e clk_o sume_p sume_n sumo_p sumo_n summ_p summ_n pad vddq vddq_agg vddq_dqs vdd vss
++ qe qo qm clk_e clk_o sume_p sume_n sumo_p sumo_n refm_p refm_n pad vddq vddq_agg vddq_dqs vdd vss
 
 xdq d_even d_odd a_even a_odd b_even b_odd clk vref iref_dq clk_e clk_o t0 t1 t2 t3 t4 t5
-+ rs r0 r1 r2 r3 r4 r5 r6 qe qeb qo qob qm qmb sume_p sume_n sumo_p sumo_n summ_p summ_n pad vddq vddq_agg vdd vss
++ rs r0 r1 r2 r3 r4 r5 r6 qe qeb qo qob qm qmb sume_p sume_n sumo_p sumo_n refm_p refm_n pad vddq vddq_agg vdd vss
 + dq_link
 
 * strobe inputs tied so that dqs_t rises with every even bit

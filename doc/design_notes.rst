@@ -486,6 +486,25 @@ Servo at a spurious operating point
    At tt and 25 C the unbounded servo of the deck started with DQ about 1 kV above VREF, where the summers no longer
    respond. DQ is bounded to 0.6 V from VREF by a tanh.
 
+Reference DAC on its own loads
+   The reference DAC no longer loads a summing node. It is a signed NMOS DAC of 127 units of two 2.8 uA halves,
+   mirrored from ``pbias``, into two summer loads in series on each side, which carry about half the summer's load
+   current, so its common mode follows the summing node's over the corners. A selected unit sinks both halves
+   from one side and an unselected one a half from each, so the common mode does not move with code. The DAC
+   draws about 0.74 mA from VDD. Its thresholds are its differential outputs at DC, which the monitor slicer
+   balances against the even summer's output.
+
+Gmin stepping at every DC point
+   Under signoff's hsa setting every point of a DC sweep of the new DAC needed gmin stepping (146 of 255 at tt and
+   -40 C, 78 s a run), even with nothing switching, while without that setting it needed none. Removing any one
+   group of its devices cured it, so no single node was found. The ``refdac`` deck steps the codes in a Gear
+   transient, 20 ns a code, and checks that each code has settled to 0.3 mV, a fifteenth of the smallest step.
+   A run costs about 15 s at tt and -40 C, and its thresholds agreed with the DC sweep within 0.05 mV.
+
+Trapezoidal ringing after a code change
+   Trapezoidal integration left the outputs ringing by about 0.6 mV at 2 ns intervals after a large code change,
+   and the code pins overshot. The ``refdac`` and ``monitor`` decks use Gear integration.
+
 Training logic
 --------------
 
@@ -563,6 +582,57 @@ Monitor deck stalled on its planted fault
    over 14 CPU minutes and had not ended. A guess is now held inside the coarse scan's drive range, and a balance
    beyond it is not searched, so the faulted deck ends in about 2.5 CPU minutes at every corner with every
    threshold out of order, and the unfaulted figures are the same.
+
+Third summer replaced by a reference pair
+   The monitor was a third summer with its own tap DAC and the reference DAC on its loads. The DAC's units hung
+   about 0.85 pF on that summing node, which then carried 39% of a tap step one UI after a decision against 95.5%
+   on the data node at ss, its gain at full reference was 12 to 14% below the data summer's, and its tap DAC split
+   from the even one by up to 14.7 mV with mismatch (M2 and M4 of the design review). The third summer and its tap
+   DAC are gone. The monitor slicer (``mslicer``) sits on the even summing node beside the even data slicer, and a
+   second, cross-wired input pair of the same devices takes a static reference from the reference DAC's own loads.
+
+Threshold without gain at large codes (attempts 1 and 2 on ``monitor_gain_match``)
+   The first cut gave each pair its own tail. At a threshold of a few hundred millivolts both pairs switch fully,
+   each delivers its whole tail current, and the balance has no gain left, so it is set by small differences in
+   common mode and in the dip of each input. On the ``monitor`` deck at tt, with the reference DAC's switch and
+   sink drains on its outputs (about 150 fF), the thresholds lay 16 to 32% beyond the reference from code 8 to 96
+   (attempt 1). Moving those drains behind an output resistor swung code 127 to 28% short and code 8 to 11 to 17%
+   beyond (attempt 2). The pairs now share one source node with both tails, so the two conducting devices still
+   compete for the current at any threshold. These variants were run while designing and are not committed.
+
+Reference pair dipping less than the signal pair
+   When the slicers fire, the pairs' gate charge pulls both summing node and reference outputs down, by about 200
+   mV in common mode at tt. The summing node takes two pairs' charge into 500 ohm and recovers within about 150
+   ps. The reference outputs first carried the DAC's drains and recovered over some 500 ps, so they dipped less
+   during the decision. Each output now reaches the DAC through 1 kohm from a node held by 0.25 pF, which
+   carries one pair's charge into twice the summing node's resistance.
+
+Common mode and the threshold scale (attempt 3 on ``monitor_gain_match``, met at tt)
+   With the shared tail, a reference common mode equal to the clocked summing node's (1.431 V at tt) left the
+   thresholds 13 to 15% short of the reference at codes 96 and 127 and 6% short at 32. With the reference's
+   common mode about 55 mV higher, from 4 sink halves in place of 23, the slope of the threshold from code 32 to
+   96 and 127 is within 3.1% of the reference's at tt (``signoff sim signoff/cliveq.toml monitor --corner tt``).
+   The same cell gives 6.6% too steep at ss and 7.6% too shallow at ff (``--corner ss`` and ``--corner ff``),
+   where the reference's common mode sits 14 and 13 mV above the summing node's, so the row is met at tt alone.
+   The sink is set for tt, so the reference's common mode sits above the summing node's by design and no
+   tracking row is kept.
+
+Threshold offset beside a deciding data slicer (open, item ``monitor`` of the pending list)
+   At code 0 both slicers balance and the threshold lies 1.6 mV from zero. From code 8 up the data slicer decides
+   firmly while the monitor balances, and its input pair's charge moves the summing node alone, so the
+   threshold lies 13.5 mV beyond the reference at code 8 and 20 to 31 mV beyond it from code 32 to 127 at tt, of
+   the sign of the data decision, 19 to 85 mV at ss and up to 27 mV at ff. The reference's DC table does not
+   hold this offset.
+
+Odd latch held by a bench nfet in a transient
+   In the ``monitor`` deck a 1 um bench nfet that set the held odd latch in a DC point could only pull the latch's
+   high side to 1.26 V in a transient, against the latch's keeper, so the tap stayed on one side for both signs.
+   The deck uses 4 um nfets.
+
+Breakpoints of idle pulses
+   The ``monitor`` deck's first run, with the clocks held low, took about 69000 time points because the clock,
+   window and reset pulses still set breakpoints every 625 ps. Those pulses start after 1 s in the first run and
+   are moved to the start for the second.
 
 Sign-off cost
 -------------
