@@ -1,15 +1,19 @@
-dfe loop settling, 30 mV at the even slicer to the odd summing node
+dfe loop settling both ways, 30 mV at the deciding slicer to the opposite summing node
 
 .include ../cells/bias.spice
 .include ../cells/summer.spice
 .include ../cells/tapdac.spice
 .include ../cells/slicer.spice
+.include ../cells/mslicer.spice
 .include ../cells/srlatch.spice
 .include ../cells/dff.spice
+.include ../cells/clksplit.spice
 
+* direction 0 has the even slicer decide and the odd node settle, direction 1 the reverse
+.param direction=0
 .param vref={0.71*vddq}
 .param vpos=0 vneg=0 vcal=0
-.param tper=1.25n tedge=1.6n
+.param tper=1.25n tedge=1.6n tstart=1.3n
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -20,180 +24,343 @@ xmset mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.4
 xmout iref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
 xbias iref vss nbias pbias vdd vss bias
 
-* reference, data for the even half, balanced odd input
+* reference, and data on the deciding half only
+* odd bits are sampled half a clock period after even ones, so their data moves that much later
 vrefs vref_src 0 {vref}
 rref vref_src vref 50
 cref vref 0 10p
-vdata data_src 0 pwl(0 {vref+vcal+vneg} {tedge+0.7n} {vref+vcal+vneg} {tedge+0.75n} {vref+vcal+vpos}
-+ {tedge+tper+0.7n} {vref+vcal+vpos} {tedge+tper+0.75n} {vref+vcal+vneg})
-rdata data_src data 50
-vodd odd_src 0 {vref}
-rodd odd_src odd 50
+vdata_e even_src 0 pwl(0 {vref+(1-direction)*(vcal+vneg)}
++ {tedge+0.7n} {vref+(1-direction)*(vcal+vneg)} {tedge+0.75n} {vref+(1-direction)*(vcal+vpos)}
++ {tedge+tper+0.7n} {vref+(1-direction)*(vcal+vpos)} {tedge+tper+0.75n} {vref+(1-direction)*(vcal+vneg)})
+rdata_e even_src even 50
+vdata_o odd_src 0 pwl(0 {vref+direction*(vcal+vneg)}
++ {tedge+tper/2+0.7n} {vref+direction*(vcal+vneg)} {tedge+tper/2+0.75n} {vref+direction*(vcal+vpos)}
++ {tedge+1.5*tper+0.7n} {vref+direction*(vcal+vpos)} {tedge+1.5*tper+0.75n} {vref+direction*(vcal+vneg)})
+rdata_o odd_src odd 50
 
-* clocks, both low until the first odd edge
-vcke cke_src 0 pulse(0 {vdd} {tedge-0.15n} 50p 50p {tper/2-50p} {tper})
-vcko cko_src 0 pulse(0 {vdd} {tedge-0.15n-tper/2} 50p 50p {tper/2-50p} {tper})
-rcke cke_src cke_in 50
-rcko cko_src cko_in 50
-xe1p cke_b cke_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xe1n cke_b cke_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xe2p clk_e cke_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xe2n clk_e cke_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo1p cko_b cko_in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xo1n cko_b cko_in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo2p clk_o cko_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xo2n clk_o cko_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tap codes, full scale on the settling side and 0 on the deciding side, so that the
+* other latch leaves the deciding slicer's input alone
+vcode_e code_e 0 {direction*vdd}
+vcode_o code_o 0 {(1-direction)*vdd}
 
-* even half, its tap held at code 0 so its slicer sees exactly the set input
-xsume data vref sume_p sume_n nbias vdd vss summer
-xtape qo qob vss vss vss vss vss vss sume_p sume_n nbias vdd vss tapdac
+* delayed strobe from a stand-in for the delay line's output stage
+vstrobe strobe_src 0 pulse(0 {vdd} {tstart} 50p 50p {tper/2-50p} {tper})
+rstrobe strobe_src strobe 50
+xdl1n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdl1p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xdl2n delayed strobe_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdl2p delayed strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+xdls1 vdd delayed vdd sync1 vdd vss dff
+xdls2 sync1 delayed vdd update vdd vss dff
+cdelayed delayed vss 10f
+
+* clock split and the routes of rx_dqs
+xsplit delayed clk_e clk_o vdd vss clksplit
+cclk_e clk_e vss 20f
+cclk_o clk_o vss 20f
+
+* even half, the tap dac's outputs through ammeters
+xsume even vref sume_p sume_n nbias vdd vss summer
+xtape qo qob code_e code_e code_e code_e code_e code_e tape_p tape_n nbias vdd vss tapdac
+vtape_p sume_p tape_p 0
+vtape_n sume_n tape_n 0
 xslce sume_p sume_n clk_e slce_p slce_n vdd vss slicer
 xlate slce_n slce_p qe qeb vdd vss srlatch
-xffe qe clk_o vdd worde vdd vss dff
 
-* odd half, full-scale tap switched by the even decision
+* monitor slicer on the even node, its reference near zero as the reference dac's loads leave it
+vrefm_p refm_p_src 0 {vdd-0.5+0.5m}
+vrefm_n refm_n_src 0 {vdd-0.5-0.5m}
+rrefm_p refm_p_src refm_p 300
+rrefm_n refm_n_src refm_n 300
+xslcm sume_p sume_n refm_p refm_n clk_e slcm_p slcm_n vdd vss mslicer
+xlatm slcm_n slcm_p qm qmb vdd vss srlatch
+
+* monitor routes of rx_dq
+cmon_p sume_p vss 2f
+cmon_n sume_n vss 2f
+crefm_p refm_p vss 6f
+crefm_n refm_n vss 6f
+
+* odd half
 xsumo odd vref sumo_p sumo_n nbias vdd vss summer
-xtapo qe qeb vdd vdd vdd vdd vdd vdd sumo_p sumo_n nbias vdd vss tapdac
+xtapo qe qeb code_o code_o code_o code_o code_o code_o tapo_p tapo_n nbias vdd vss tapdac
+vtapo_p sumo_p tapo_p 0
+vtapo_n sumo_n tapo_n 0
 xslco sumo_p sumo_n clk_o slco_p slco_n vdd vss slicer
 xlato slco_n slco_p qo qob vdd vss srlatch
-xffo qo clk_e vdd wordo vdd vss dff
+
+* deserialiser flip-flops on the latch outputs and every clock pin that clk_e and clk_o reach in
+* the lane (retiming, divider, reset synchroniser and the three shift registers), out of reset
+* the capture rows on wclk are left out, because neither the loop nor the clocks see them, and
+* each flip-flop costs about as much to simulate as a tap dac's steering
+vrb rb_src 0 {vdd}
+rrb rb_src rb 50
+xffe qe clk_e rb re vdd vss dff
+xffo qo clk_o rb so vdd vss dff
+xffm qm clk_e rb rm vdd vss dff
+xdiv1 vss clk_e rb div1 vdd vss dff
+xdiv2 vss clk_e rb div2 vdd vss dff
+xsync1 vdd clk_o rb sync1 vdd vss dff
+xsync2 sync1 clk_o rb sync2 vdd vss dff
+xsh1 re clk_o rb sh1 vdd vss dff
+xsh2 sh1 clk_o rb sh2 vdd vss dff
+xsh3 sh2 clk_o rb sh3 vdd vss dff
+xsh4 sh3 clk_o rb sh4 vdd vss dff
+xsh5 so clk_o rb sh5 vdd vss dff
+xsh6 sh5 clk_o rb sh6 vdd vss dff
+xsh7 sh6 clk_o rb sh7 vdd vss dff
+xsh8 rm clk_o rb sh8 vdd vss dff
+xsh9 sh8 clk_o rb sh9 vdd vss dff
+xsh10 sh9 clk_o rb sh10 vdd vss dff
+xsh11 sh10 clk_o rb sh11 vdd vss dff
+cdes_e clk_e vss 6f
+cdes_o clk_o vss 18f
 
 * latches start as the first decisions leave them
-.ic v(qe)=0 v(qeb)={vdd} v(qo)={vdd} v(qob)=0
+.ic v(qe)=0 v(qeb)={vdd} v(qo)=0 v(qob)={vdd}
+
+.save v(vdd) v(clk_e) v(clk_o) v(sume_p) v(sume_n) v(sumo_p) v(sumo_n)
++ v(slce_p) v(slce_n) v(slco_p) v(slco_n) v(qe) v(qeb) v(qo) v(qob)
++ i(vtape_p) i(vtape_n) i(vtapo_p) i(vtapo_n)
 
 .control
 set num_threads=1
 
-* even summer gain and offset at this corner and sample
-op
-let off = v(sume_p) - v(sume_n)
-set offset = "$&off"
-alterparam vcal=0.02
-reset
-op
-let gain = (v(sume_p) - v(sume_n) - $offset)/0.02
-set gainv = "$&gain"
-if gain < 0.5
-  echo "error: even summer gain too low for the calibration"
-  quit 1
-end
-let vp = (0.03 - $offset)/gain
-let vn = (-0.03 - $offset)/gain
-set vpv = "$&vp"
-set vnv = "$&vn"
-alterparam vcal=0
+foreach direction 0 1
+  if $direction = 0
+    set side = e
+    set other = o
+  else
+    set side = o
+    set other = e
+  end
+  alterparam direction=$direction
+  alterparam vpos=0
+  alterparam vneg=0
 
-* trim the input until the even slicer sees 30 mV at both edges, because the
-* odd decision disturbs the even node through the shared bias
-set fit = 0
-repeat 4
-  alterparam vpos=$vpv
-  alterparam vneg=$vnv
+  * deciding summer's gain and offset at this corner and sample
+  alterparam vcal=0
   reset
-  * a 5 ps step ceiling moved the settling, decision and latch times by under 0.2 ps from a 1 ps one
-  tran 1p 6n 0 5p
-  let half = v(vdd)[0]/2
-  let vslice = v(sume_p) - v(sume_n)
-  let tck2 = -1
-  let tck3 = -1
-  meas tran tck2 when v(clk_e)=half rise=2
-  meas tran tck3 when v(clk_e)=half rise=3
-  if tck2 < 0 or tck3 < 0
-    echo "error: clock edges not found"
+  op
+  let off = v(sum{$side}_p) - v(sum{$side}_n)
+  set offset = "$&off"
+  alterparam vcal=0.02
+  reset
+  op
+  let gain = (v(sum{$side}_p) - v(sum{$side}_n) - $offset)/0.02
+  set gainv = "$&gain"
+  if gain < 0.5
+    echo "error: summer gain too low for the calibration"
     quit 1
   end
-  let at2 = tck2 - 40p
-  let at3 = tck3 - 40p
-  meas tran vs2 find vslice at=$&at2
-  meas tran vs3 find vslice at=$&at3
-  let err2 = 0.03 - vs2
-  let err3 = -0.03 - vs3
-  if abs(err2) < 0.3m and abs(err3) < 0.3m
-    set fit = 1
-    break
-  end
-  let vp = $vpv + err2/$gainv
-  let vn = $vnv + err3/$gainv
+  let vp = (0.03 - $offset)/gain
+  let vn = (-0.03 - $offset)/gain
   set vpv = "$&vp"
   set vnv = "$&vn"
+  alterparam vcal=0
+
+  * trim the input until the deciding slicer sees 30 mV at both edges, because the
+  * other latch disturbs the deciding node through the shared bias
+  set fit = 0
+  repeat 4
+    alterparam vpos=$vpv
+    alterparam vneg=$vnv
+    reset
+    * a 5 ps step ceiling moved the settling, decision and latch times by under 0.2 ps from a 1 ps one
+    tran 1p 6.2n 0 5p
+    let half = v(vdd)[0]/2
+    let vslice = v(sum{$side}_p) - v(sum{$side}_n)
+    let tck2 = -1
+    let tck3 = -1
+    meas tran tck2 when v(clk_{$side})=half rise=2
+    meas tran tck3 when v(clk_{$side})=half rise=3
+    if tck2 < 0 or tck3 < 0
+      echo "error: clock edges not found"
+      quit 1
+    end
+    let at2 = tck2 - 40p
+    let at3 = tck3 - 40p
+    let vs2 = 99
+    let vs3 = 99
+    meas tran vs2 find vslice at=$&at2
+    meas tran vs3 find vslice at=$&at3
+    if vs2 > 9 or vs3 > 9
+      echo "error: the deciding slicer's input was not measured"
+      quit 1
+    end
+    let err2 = 0.03 - vs2
+    let err3 = -0.03 - vs3
+    if abs(err2) < 0.3m and abs(err3) < 0.3m
+      set fit = 1
+      break
+    end
+    let vp = $vpv + err2/$gainv
+    let vn = $vnv + err3/$gainv
+    set vpv = "$&vp"
+    set vnv = "$&vn"
+    destroy all
+  end
+  if $fit = 0
+    echo "error: the deciding slicer input did not settle at 30 mV"
+    quit 1
+  end
+
+  * settling node before and late after each decision
+  let vdiff = v(sum{$other}_p) - v(sum{$other}_n)
+  let idiff = i(vtap{$other}_p) - i(vtap{$other}_n)
+  let w2a = tck2 - 150p
+  let w2b = tck2 - 20p
+  let w2c = tck2 + 1000p
+  let w2d = tck2 + 1200p
+  let w3a = tck3 - 150p
+  let w3b = tck3 - 20p
+  let w3c = tck3 + 1000p
+  let w3d = tck3 + 1200p
+  * a failed measure keeps its preset, which no real level reaches
+  let vi2 = 99
+  let vf2 = 99
+  let vi3 = 99
+  let vf3 = 99
+  let ii2 = 99
+  let if2 = 99
+  let ii3 = 99
+  let if3 = 99
+  meas tran vi2 avg vdiff from=$&w2a to=$&w2b
+  meas tran vf2 avg vdiff from=$&w2c to=$&w2d
+  meas tran vi3 avg vdiff from=$&w3a to=$&w3b
+  meas tran vf3 avg vdiff from=$&w3c to=$&w3d
+  meas tran ii2 avg idiff from=$&w2a to=$&w2b
+  meas tran if2 avg idiff from=$&w2c to=$&w2d
+  meas tran ii3 avg idiff from=$&w3a to=$&w3b
+  meas tran if3 avg idiff from=$&w3c to=$&w3d
+  if vi2 > 9 or vf2 > 9 or vi3 > 9 or vf3 > 9 or ii2 > 9 or if2 > 9 or ii3 > 9 or if3 > 9
+    echo "error: a level of the settling node or tap current was not measured"
+    quit 1
+  end
+  let step2 = vf2 - vi2
+  let step3 = vf3 - vi3
+  if step2 > -0.2 or step3 < 0.2
+    echo "error: the settling node did not take the full tap step"
+    quit 1
+  end
+  if if2 - ii2 < 0.1m or if3 - ii3 > -0.1m
+    echo "error: the tap dac current did not change sides"
+    quit 1
+  end
+
+  * first entry into the 5% band
+  let hi2 = vf2 - 0.05*step2
+  let lo2 = vf2 + 0.05*step2
+  let lo3 = vf3 - 0.05*step3
+  let hi3 = vf3 + 0.05*step3
+  let ts2 = -1
+  let ts3 = -1
+  meas tran ts2 when vdiff=$&hi2 fall=1 td=$&tck2
+  meas tran ts3 when vdiff=$&lo3 rise=1 td=$&tck3
+  if ts2 < 0 or ts3 < 0
+    echo "error: the settling node never reached its band"
+    quit 1
+  end
+
+  * it must stay there until the next edge of its own slicer
+  let h2 = tck2 + 600p
+  let h3 = tck3 + 600p
+  if ts2 > h2 or ts3 > h3
+    echo "error: the settling node reached its band only after its slicer's edge"
+    quit 1
+  end
+  let mx2 = 99
+  let mn2 = -99
+  let mx3 = 99
+  let mn3 = -99
+  meas tran mx2 max vdiff from=$&ts2 to=$&h2
+  meas tran mn2 min vdiff from=$&ts2 to=$&h2
+  meas tran mx3 max vdiff from=$&ts3 to=$&h3
+  meas tran mn3 min vdiff from=$&ts3 to=$&h3
+  if mx2 > hi2 + 1m or mn2 < lo2 or mx3 > hi3 or mn3 < lo3 - 1m
+    echo "error: the settling node left its band before its slicer's edge"
+    quit 1
+  end
+
+  * decision, latch crossing and the tap current half way between its sides
+  let id2 = (ii2 + if2)/2
+  let id3 = (ii3 + if3)/2
+  let td2 = -1
+  let td3 = -1
+  let tq2 = -1
+  let tq3 = -1
+  let ti2 = -1
+  let ti3 = -1
+  meas tran td2 when v(slc{$side}_n)=half fall=1 td=$&tck2
+  meas tran td3 when v(slc{$side}_p)=half fall=1 td=$&tck3
+  meas tran tq2 when v(q{$side})=v(q{$side}b) cross=1 td=$&tck2
+  meas tran tq3 when v(q{$side})=v(q{$side}b) cross=1 td=$&tck3
+  meas tran ti2 when idiff=$&id2 rise=1 td=$&tck2
+  meas tran ti3 when idiff=$&id3 fall=1 td=$&tck3
+  if td2 < 0 or td3 < 0 or tq2 < 0 or tq3 < 0 or ti2 < 0 or ti3 < 0
+    echo "error: the slicer, latch or tap dac did not switch"
+    quit 1
+  end
+  if td2 > tq2 or td3 > tq3 or tq2 > ts2 or tq3 > ts3
+    echo "error: the loop's crossings are out of order"
+    quit 1
+  end
+
+  * split of the slower edge
+  let up = (ts2 - tck2)*1e12
+  let down = (ts3 - tck3)*1e12
+  if up > down
+    let d_decide = (td2 - tck2)*1e12
+    let d_latch = (tq2 - td2)*1e12
+    let d_dac = (ti2 - tq2)*1e12
+    let d_node = (ts2 - ti2)*1e12
+  else
+    let d_decide = (td3 - tck3)*1e12
+    let d_latch = (tq3 - td3)*1e12
+    let d_dac = (ti3 - tq3)*1e12
+    let d_node = (ts3 - ti3)*1e12
+  end
+  let settle = max(up, down)
+  let slice_up = vs2*1e3
+  let slice_down = vs3*1e3
+  let tap_step = min(abs(step2), abs(step3))*1e3
+  set settle_{$direction} = "$&settle"
+  set decide_{$direction} = "$&d_decide"
+  set latch_{$direction} = "$&d_latch"
+  set dac_{$direction} = "$&d_dac"
+  set node_{$direction} = "$&d_node"
+  set up_{$direction} = "$&up"
+  set down_{$direction} = "$&down"
+  set slice_up_{$direction} = "$&slice_up"
+  set slice_down_{$direction} = "$&slice_down"
+  set step_{$direction} = "$&tap_step"
   destroy all
 end
-if $fit = 0
-  echo "error: the even slicer input did not settle at 30 mV"
-  quit 1
-end
 
-* odd summing node before and late after each even decision
-let vdiff = v(sumo_p) - v(sumo_n)
-let w2a = tck2 - 150p
-let w2b = tck2 - 20p
-let w2c = tck2 + 1000p
-let w2d = tck2 + 1200p
-let w3a = tck3 - 150p
-let w3b = tck3 - 20p
-let w3c = tck3 + 1000p
-let w3d = tck3 + 1200p
-meas tran vi2 avg vdiff from=$&w2a to=$&w2b
-meas tran vf2 avg vdiff from=$&w2c to=$&w2d
-meas tran vi3 avg vdiff from=$&w3a to=$&w3b
-meas tran vf3 avg vdiff from=$&w3c to=$&w3d
-let step2 = vf2 - vi2
-let step3 = vf3 - vi3
-if step2 > -0.2 or step3 < 0.2
-  echo "error: the odd summing node did not take the full tap step"
-  quit 1
+* both directions, and the split of the worse one
+let settle_even_to_odd_ps = $settle_0
+let settle_odd_to_even_ps = $settle_1
+let slice_up_eo_mv = $slice_up_0
+let slice_down_eo_mv = $slice_down_0
+let slice_up_oe_mv = $slice_up_1
+let slice_down_oe_mv = $slice_down_1
+let tap_step_eo_mv = $step_0
+let tap_step_oe_mv = $step_1
+if settle_odd_to_even_ps > settle_even_to_odd_ps
+  let decide_ps = $decide_1
+  let latch_ps = $latch_1
+  let dac_ps = $dac_1
+  let node_ps = $node_1
+else
+  let decide_ps = $decide_0
+  let latch_ps = $latch_0
+  let dac_ps = $dac_0
+  let node_ps = $node_0
 end
-
-* first entry into the 5% band
-let hi2 = vf2 - 0.05*step2
-let lo2 = vf2 + 0.05*step2
-let lo3 = vf3 - 0.05*step3
-let hi3 = vf3 + 0.05*step3
-let ts2 = -1
-let ts3 = -1
-meas tran ts2 when vdiff=$&hi2 fall=1 td=$&tck2
-meas tran ts3 when vdiff=$&lo3 rise=1 td=$&tck3
-if ts2 < 0 or ts3 < 0
-  echo "error: the odd summing node never reached its band"
-  quit 1
-end
-
-* it must stay there until the odd clock edge
-let h2 = tck2 + 600p
-let h3 = tck3 + 600p
-meas tran mx2 max vdiff from=$&ts2 to=$&h2
-meas tran mn2 min vdiff from=$&ts2 to=$&h2
-meas tran mx3 max vdiff from=$&ts3 to=$&h3
-meas tran mn3 min vdiff from=$&ts3 to=$&h3
-if mx2 > hi2 + 1m or mn2 < lo2 or mx3 > hi3 or mn3 < lo3 - 1m
-  echo "error: the odd summing node left its band before the odd edge"
-  quit 1
-end
-
-* even slicer decision and latch crossing
-let td2 = -1
-let td3 = -1
-let tq2 = -1
-let tq3 = -1
-meas tran td2 when v(slce_n)=half fall=1 td=$&tck2
-meas tran td3 when v(slce_p)=half fall=1 td=$&tck3
-meas tran tq2 when v(qe)=v(qeb) cross=1 td=$&tck2
-meas tran tq3 when v(qe)=v(qeb) cross=1 td=$&tck3
-if td2 < 0 or td3 < 0 or tq2 < 0 or tq3 < 0
-  echo "error: the even slicer or latch did not switch"
-  quit 1
-end
-let decide_ps = max(td2 - tck2, td3 - tck3)*1e12
-let latch_ps = max(tq2 - tck2, tq3 - tck3)*1e12
-
-let slice_up_mv = vs2*1e3
-let slice_down_mv = vs3*1e3
-let tap_step_mv = min(abs(step2), abs(step3))*1e3
-let settle_up = (ts2 - tck2)*1e12
-let settle_down = (ts3 - tck3)*1e12
-let settle_ps = max(settle_up, settle_down)
-print slice_up_mv slice_down_mv tap_step_mv decide_ps latch_ps
-print settle_up settle_down
+let settle_ps = max(settle_even_to_odd_ps, settle_odd_to_even_ps)
+print slice_up_eo_mv slice_down_eo_mv slice_up_oe_mv slice_down_oe_mv tap_step_eo_mv tap_step_oe_mv
+print settle_even_to_odd_ps settle_odd_to_even_ps
+print decide_ps latch_ps dac_ps node_ps
 print settle_ps
 .endc
 .end

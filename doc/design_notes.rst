@@ -162,10 +162,11 @@ Summing node time constant (attempt 2 on ``dfe_settle_schematic``, met)
    The summer's gain was 2.87 at worst against 1.2, so its loads went from 700 to 500 ohm, and the tap DAC's unit
    from 7.7 to 10.8 uA (1.82/2 um halves) with its switches scaled alike, which keeps the tap range. The tail is
    unchanged, so the tail headroom does not move, and the summing node sits higher (1.274 V at ss and 105 C). In
-   ``signoff sim signoff/cliveq.toml dfe --corner ss --samples 10`` the heavier direction takes 521.5 ps at 105 C
-   and the other 466.2 ps (decision 217.8 ps, latch 70.5 ps, tap DAC 6.3 ps, summing node 226.9 ps), and over ten
-   mismatch samples 535.8 ps at worst (sample 4) and 473.2 ps the other way. The summer's gain is now 2.08 at
-   worst (ff, 105 C). The slicer's devices are unchanged, and with the higher summing node its input-referred
+   ``signoff sim signoff/cliveq.toml dfe --corner ss --samples 10``, with the monitor slicer's pairs on one shared
+   tail, the heavier direction takes 527.6 ps at 105 C and the other 466.1 ps (decision 217.8 ps, latch 70.5 ps,
+   tap DAC 6.2 ps, summing node 233.0 ps), and over ten mismatch samples 541.5 ps at worst (sample 4) and 473.0 ps
+   the other way. With separate tails in the monitor slicer the same run gave 521.5 and 535.8 ps. The summer's
+   gain is now 2.08 at worst (ff, 105 C). The slicer's devices are unchanged, and with the higher summing node its input-referred
    sigma over 30 samples at tt is 4.07 mV (``signoff sim signoff/cliveq.toml slicer --corner tt --samples 30 --at
    offset_search=1``) against 3.96 mV before.
 
