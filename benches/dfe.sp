@@ -92,7 +92,7 @@ xlato slco_n slco_p qo qob vdd vss srlatch
 * deserialiser flip-flops on the latch outputs and every clock pin that clk_e and clk_o reach in
 * the lane (retiming, divider, reset synchroniser and the three shift registers), out of reset
 * the capture rows on wclk are left out, because neither the loop nor the clocks see them, and
-* each flip-flop costs about as much to simulate as a tap dac's steering
+* with them the whole of both deserialisers took four times the rest of the deck's simulation time
 vrb rb_src 0 {vdd}
 rrb rb_src rb 50
 xffe qe clk_e rb re vdd vss dff

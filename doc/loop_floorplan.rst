@@ -124,6 +124,18 @@ Nets inside the cells
      - regen_p, regen_n, foot_p, foot_n, tail, buf_p, buf_n
      - 3, 3, 2.5, 2.5, 4, 2, 2
      - 0.6, 0.6, 0.5, 0.5, 0.8, 0.4, 0.4
+   * - mslicer
+     - refp, refn over the reference pair gates
+     - 10
+     - 2
+   * - mslicer
+     - clk over both tails and the reset gates, tail strap of both pairs
+     - 8, 8
+     - 1.6, 1.6
+   * - mslicer
+     - regen_p, regen_n, foot_p, foot_n, buf_p, buf_n
+     - 3, 3, 4, 4, 2, 2
+     - 0.6, 0.6, 0.8, 0.8, 0.4, 0.4
    * - srlatch
      - mid_q, mid_qb
      - 1
