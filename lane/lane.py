@@ -19,6 +19,7 @@ import monitor
 import params
 import prbs
 import raw
+import strobe_drift
 
 ROOT = Path(__file__).resolve().parents[1]
 COMPOSITES = ["cells/tx.spice", "cells/rx_dq.spice", "cells/rx_dqs.spice", "cells/deser.spice", "cells/lane.spice"]
@@ -1145,6 +1146,12 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
     results["eye_height_mv"] = eye.eye_height_mv(eyes)
     results["eye_width_ui"] = eye.eye_width_ui(eyes, UI)
     results["sample_offset_ps"] = eye.sample_offset_ps(eyes)
+
+    # clk_e phase over the same bits
+    window = START + cursor + (np.array([SETTLE_BITS, last]) - 0.5) * UI
+    clock_edges = crossings(moments, vector(waves, "clk_e"), bench.vdd / 2) + sample_delay
+    results["strobe_phase_drift_ps"] = 1e12 * strobe_drift.phase_drift(clock_edges, PERIOD, *window)
+
     segments = {side: eye.fold(moments, waves_by_side[side], instants[side], UI)[1] for side in eye.SIDES}
     np.savez_compressed(bench.folder / "eye.npz", offsets=eyes["even"][0], even=segments["even"], odd=segments["odd"],
                         even_bits=bits["even"], odd_bits=bits["odd"], ui=UI)
@@ -1418,6 +1425,7 @@ def lane_main(options, bench, folder):
         step = fine_step(delays, chosen["strobe"])
         figures["strobe_fine_step_ps"] = 1e12 * step
         figures["sample_offset_steps"] = abs(figures["sample_offset_ps"]) * 1e-12 / step
+        figures["strobe_phase_drift_steps"] = figures["strobe_phase_drift_ps"] * 1e-12 / step
     if parameters is not None:
         figures["model_eye_mv"] = model_eye_mv(folder, parameters, chosen, eye_bits)
         try:
