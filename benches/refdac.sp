@@ -1,4 +1,4 @@
-refdac: monitor reference at every code of both signs, from dc operating points
+refdac: monitor reference at every code of both signs, each settled in a stepped transient
 
 .include ../cells/bias.spice
 .include ../cells/refdac.spice
@@ -15,19 +15,13 @@ xmout iref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 
 vpd pd 0 0
 xbias iref pd nbias pbias vdd vss bias
 
-* vref through 50 ohm with decoupling, at the pad's dc mid-level of about 0.71 vddq
-vvref vref_src 0 {0.71*vddq}
-rvref vref_src vref 50
-cvref vref 0 10p
-
 * the monitor slicer's reference pair as load, its signal pair on a bench level at the summer's
 * common mode, its clock low
-vsum sum 0 {vdd - 0.45}
+vsum sum 0 {vdd - 0.37}
 xmon sum sum refp refn clk mon_p mon_n vdd vss mslicer
 vclk clk 0 0
 
-* reference dac, sign high for negative codes
-* code counter
+* reference dac and code counter, sign high for negative codes
 * every code is held for one dwell. bit b toggles every 2^b dwells and the sign after 128, so the
 * entries 0..127 hold codes 0..127 and 128..255 the codes 0..-127
 .param dwell = 20n

@@ -614,7 +614,9 @@ Common mode and the threshold scale (attempt 3 on ``monitor_gain_match``, met at
    common mode about 55 mV higher, from 4 sink halves in place of 23, the slope of the threshold from code 32 to
    96 and 127 is within 3.1% of the reference's at tt (``signoff sim signoff/cliveq.toml monitor --corner tt``).
    The same cell gives 6.6% too steep at ss and 7.6% too shallow at ff (``--corner ss`` and ``--corner ff``),
-   where the reference's common mode sits 14 and 13 mV above the summing node's, so the row is met at tt alone.
+   where the reference's common mode sits 14 and 13 mV above the summing node's. At the temperature ends
+   (``--at temp=-40,105``) it gives 6.8% and 1.2% at tt, 5.1% and 6.6% at ss, and 7.6% and 3.0% at ff, so the row
+   is met at tt and 25 C, tt and 105 C, and ff and 105 C only.
    The sink is set for tt, so the reference's common mode sits above the summing node's by design and no
    tracking row is kept.
 
@@ -622,8 +624,8 @@ Threshold offset beside a deciding data slicer (open, item ``monitor`` of the pe
    At code 0 both slicers balance and the threshold lies 1.6 mV from zero. From code 8 up the data slicer decides
    firmly while the monitor balances, and its input pair's charge moves the summing node alone, so the
    threshold lies 13.5 mV beyond the reference at code 8 and 20 to 31 mV beyond it from code 32 to 127 at tt, of
-   the sign of the data decision, 19 to 85 mV at ss and up to 27 mV at ff. The reference's DC table does not
-   hold this offset.
+   the sign of the data decision, up to 66 mV at tt and -40 C, 85 mV at ss and 27 mV at ff. The reference's DC
+   table does not hold this offset.
 
 Odd latch held by a bench nfet in a transient
    In the ``monitor`` deck a 1 um bench nfet that set the held odd latch in a DC point could only pull the latch's
