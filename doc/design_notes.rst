@@ -612,7 +612,7 @@ Common mode and the threshold scale (attempt 3 on ``monitor_gain_match``, met at
    With the shared tail, a reference common mode equal to the clocked summing node's (1.431 V at tt) left the
    thresholds 13 to 15% short of the reference at codes 96 and 127 and 6% short at 32. With the reference's
    common mode about 55 mV higher, from 4 sink halves in place of 23, the slope of the threshold from code 32 to
-   96 and 127 is within 3.1% of the reference's at tt (``signoff sim signoff/cliveq.toml monitor --corner tt``).
+   96 and 127 is within 3.2% of the reference's at tt (``signoff sim signoff/cliveq.toml monitor --corner tt``).
    The same cell gives 6.6% too steep at ss and 7.6% too shallow at ff (``--corner ss`` and ``--corner ff``),
    where the reference's common mode sits 14 and 13 mV above the summing node's. At the temperature ends
    (``--at temp=-40,105``) it gives 6.8% and 1.2% at tt, 5.1% and 6.6% at ss, and 7.6% and 3.0% at ff, so the row
