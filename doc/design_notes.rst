@@ -492,12 +492,12 @@ Reference DAC on its own loads
    mirrored from ``pbias``, into two summer loads in series on each side, which carry about half the summer's load
    current, so its common mode follows the summing node's over the corners. A selected unit sinks both halves
    from one side and an unselected one a half from each, so the common mode does not move with code. The DAC
-   draws 0.75 to 0.78 mA from VDD at tt and ff (``refdac`` deck). Its thresholds are its differential outputs at DC, which the monitor slicer
-   balances against the even summer's output.
+   draws 0.75 to 0.78 mA from VDD at tt and ff (``refdac`` deck). Its thresholds are its differential outputs
+   at DC, which the monitor slicer balances against the even summer's output.
 
 Gmin stepping at every DC point
    Under signoff's hsa setting every point of a DC sweep of the new DAC needed gmin stepping (146 of 255 at tt and
-   -40 C, 78 s a run), even with nothing switching, while without that setting it needed none. Removing any one
+   -40 C, 78 s a run), even with nothing switching, against 7 without that setting. Removing any one
    group of its devices cured it, so no single node was found. The ``refdac`` deck steps the codes in a Gear
    transient, 20 ns a code, and checks that each code has settled to 0.3 mV, a fifteenth of the smallest step.
    A run costs about 15 s at tt and -40 C, and on the first cut its thresholds agreed with a DC sweep
