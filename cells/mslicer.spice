@@ -12,8 +12,8 @@ xinp foot_n inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35
 xinn foot_p inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as the data slicer's
 
 * reference pair, cross-wired
-xrfp foot_p refp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as the signal pair
-xrfn foot_n refn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as the signal pair
+xrefp foot_p refp tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as the signal pair
+xrefn foot_n refn tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ as the signal pair
 
 * regenerative pair
 xlnn regen_n regen_p foot_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ as the data slicer's
