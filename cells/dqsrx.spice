@@ -3,15 +3,15 @@
 * input network
 * the pads reach each gate with a tenth of their low-frequency swing and nearly all of their edges, so the slow
 * differential tail that the channel leaves after a static strobe cannot move the crossings for tens of ns.
-* xrtn is 0.1 um shorter than xrtp, which holds inn about 4 mV above inp, so that with both pads at one level the
-* output rests low and the first rising pad crossing gives the first clk_e edge
+* xrtn is 0.1 um shorter than xrtp, which holds inn about 4 mV above inp and took 3 to 4 ps off the path's duty
+* error at tt, ss and ff
 xcp inp gp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes the edges
 xcn inn gn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, passes the edges
 xrsp inp gp vss sky130_fd_pr__res_high_po w=0.35 l=47.5 $ 45 kohm against the lower legs, a tenth of the swing below about 35 MHz
 xrsn inn gn vss sky130_fd_pr__res_high_po w=0.35 l=47.5 $ 45 kohm against the lower legs, a tenth of the swing below about 35 MHz
 xrtp vdd gp vss sky130_fd_pr__res_high_po w=0.35 l=7.6 $ 8 kohm, with the lower leg 0.62 vdd through 5 kohm
 xrbp gp vss vss sky130_fd_pr__res_high_po w=0.35 l=13.3 $ 13.3 kohm
-xrtn vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.9 kohm, sets the 4 mV rest offset
+xrtn vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.9 kohm, sets the 4 mV offset
 xrbn gn vss vss sky130_fd_pr__res_high_po w=0.35 l=13.3 $ 13.3 kohm
 
 * tail

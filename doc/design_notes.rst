@@ -357,6 +357,52 @@ Fine steps short of a coarse step at low MIM capacitance
    line's power from 2.5 to 6.4 mW and the strobe path's duty error at tt and -40 C from 12.4 to 17.4 ps, so it is
    not in. The crossing with fast devices at 1.71 V is kept as the row ``strobe_boundary_step_low_supply``.
 
+Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
+   In a lane run at ss on the cells of a76f49a, made by hand (``lane/lane.py --codes 19 65``) on the codes that the
+   CI sign-off had trained there, clk_e's phase against the strobe period moved by 37.0 ps over the compared bits
+   (14.8 to 98.6 ns, M8 of the design review), settling with a time constant of 19 ns. The lane's operating point
+   leaves the strobe drivers at opposite levels (DQS_t high, DQS_c low). When they start to toggle, the channel's
+   slow tail carries that step as a differential offset at the pads, 127 mV at 6 ns, 62 mV at 16 ns and 3 mV at 50
+   ns (time constant 18.5 ns). The pad crossings move with it, the rising one by 41 ps and the falling one by 50 ps
+   the other way, and the receiver follows them. The pads' common mode stayed within 1 mV of 1.214 V and nbias
+   within 0.1 mV, and the lane's supplies are ideal. A deck of ``dqs_link`` alone with the slicer and deserialiser
+   loads, at ss and code 65 from the same operating point, gave 36.7 ps over the same window. The same deck with
+   both pads starting low, so that only the common mode settled (1.135 to 1.214 V over the same time), gave about 1
+   ps. The cause is the differential tail, not the receiver's common-mode rejection, the bias or the line's supply.
+   These decks were run while designing and are not committed, and the lane figure is printed as
+   ``strobe_phase_drift_ps``.
+
+   The receiver's pair now takes each pad through a lead network. 100 fF of MIM passes the edges, and 45 kohm
+   against a 5 kohm divider at 0.62 VDD passes a tenth of the low-frequency swing, so a slow offset reaches the
+   pair at a tenth of its size and the 0.5 ns network differentiates its change away. On the ``dqs_link`` deck
+   started after 60 ns of static strobe, clk_e's phase then moved by 1.8 ps from 14.3 to 43 ns after the start
+   (before the 4 mV offset below), against 29.0 ps before. A fully AC-coupled input (100 fF and 12 kohm to a shared
+   bias node) was tried first. It lost the first clk_e edges for about 8 ns after a static strobe, and the dqsrx
+   deck at ss stopped on its settling check (clk_e's period off by more than 2 ps at 12 ns), most likely because
+   the shared bias node (about 23 kohm and 0.4 pF) recovered slowly from the pads' common-mode step.
+
+   The lane at ss (``signoff sim signoff/cliveq.toml lane --corner ss --samples 0 -j 2``, strobe code 66 trained
+   on the model) then printed a drift of 2.11 ps, 0.09 fine steps of 22.96 ps, with no PRBS error and a sample
+   offset of 0.36 steps. The dqsrx deck's skew at tt moved from 8.66 to 8.35 ps, and its path duty error from
+   10.57, 12.39 and 6.69 ps to 7.12, 4.63 and 9.05 ps at tt (25, -40 and 105 C) and from 2.48 and 6.88 ps to
+   1.11 and 7.15 ps at ss (105 and -40 C). At ff (``signoff sim signoff/cliveq.toml dqsrx --corner ff --samples 0
+   -j 1``) it moved from 20.03 to 14.06 ps at -40 C and from 16.28 to 17.67 ps at 105 C, where clk_e's high time
+   grew by 1.3 ps while the pad's own duty error stayed at 9.85 ps, so row ``strobe_duty`` is still missed at ff
+   and 105 C (attempt 2, a change made for the phase drift).
+
+Receiver at rest with both pads at one level (open, item ``strobe-reference-count`` of the pending list)
+   With equal pads the receiver's chain rests wherever the operating point leaves its latches, and the lane's
+   reference run, whose pads start at one level, counts clk_e edges from the first launch. With the lead network
+   alone the output rested high in a hand run of that reference at ss, the first rising pad crossing gave no clk_e
+   edge, and the delay read one period long (5128.6 against 3926.3 ps before the network). The upper leg of the
+   inn divider was made 0.1 um shorter, which holds inn about 4 mV above inp. The same hand run then read 3877.8
+   ps, but in the lane bench at ss on the working cells the reference run again lost its first edge, with inn
+   4.5 mV above inp, oa and ob at 0.53 and 0.62 V and the output high, so the chain's own offset at rest outweighs
+   4 mV, and the strobe table at ss reads one period long (5180.7 ps at code 66, where clk_e sat 183.6 ps after
+   its launch edge modulo the period in the lane). The lane at ss still met its rows, with a sample offset of 0.36
+   steps. The offset is kept because it took 3 to 4 ps off the path duty error at tt, ss and ff
+   (5.25 to 1.09 ps at ss and 105 C). The reference run should count launches by time, or start its pads apart.
+
 Lane bench
 ----------
 
@@ -427,6 +473,14 @@ Sampling instant late at ff (row ``sample_offset``, attempt 1)
    model exactly, but the model's decision window of DQ 3 lies 12.2 ps (even) and -19.5 ps (odd) from the sampling
    instant, where the transistor eye's centres lie at -17.1 and -36.6 ps, so the model's eye timing at ff is 20 to
    30 ps late. The summer's fitted pole and the pulse superposition are the suspects, and no repair is made yet.
+
+Sampling instant late at ff (row ``sample_offset``, attempt 2)
+   With the strobe receiver's lead network (Strobe path) the lane at ff (``signoff sim signoff/cliveq.toml lane
+   --corner ff --samples 0 -j 2``, strobe code 73) printed a sample offset of 27.7 ps, 2.86 fine steps of 9.71 ps
+   (36.8 ps before), with clk_e's phase drift over the compared bits at 0.91 ps. Over those bits clk_e sat 1248.3
+   ps after its launch edge modulo the period, against 1245.1 ps in the model's strobe table at code 73 (2.9 ps at
+   ss), so the strobe path agrees with the model and the remaining offset lies on the data side, in the model's eye
+   timing at ff.
 
 Reference DAC
 -------------
