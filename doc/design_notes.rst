@@ -401,7 +401,10 @@ Receiver at rest with both pads at one level (open, item ``strobe-reference-coun
    4 mV, and the strobe table at ss reads one period long (5180.7 ps at code 66, where clk_e sat 183.6 ps after
    its launch edge modulo the period in the lane). The lane at ss still met its rows, with a sample offset of 0.36
    steps. The offset is kept because it took 3 to 4 ps off the path duty error at tt, ss and ff
-   (5.25 to 1.09 ps at ss and 105 C). The reference run should count launches by time, or start its pads apart.
+   (5.25 to 1.09 ps at ss and 105 C). The lane at tt read the table one period long too (4264.6 ps at code 64),
+   and ff counted right. A hand run of the reference at tt on the receiver before the network read two periods
+   long (5566.6 ps), so the count was already fragile there. The reference run should count launches by time, or
+   start its pads apart.
 
 Lane bench
 ----------
@@ -480,7 +483,9 @@ Sampling instant late at ff (row ``sample_offset``, attempt 2)
    (36.8 ps before), with clk_e's phase drift over the compared bits at 0.91 ps. Over those bits clk_e sat 1248.3
    ps after its launch edge modulo the period, against 1245.1 ps in the model's strobe table at code 73 (2.9 ps at
    ss), so the strobe path agrees with the model and the remaining offset lies on the data side, in the model's eye
-   timing at ff.
+   timing at ff. The lane at tt on the same working tree (``--corner tt``, strobe code 77) printed 24.1 ps, 1.60
+   steps of 15.06 ps, against 0.41 steps in the runs before this change and the monitor path's, with clk_e 2.9
+   ps from the table and a drift of 0.46 ps, so the offset at tt also lies on the data side.
 
 Reference DAC
 -------------
