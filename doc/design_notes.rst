@@ -487,6 +487,21 @@ Sampling instant late at ff (row ``sample_offset``, attempt 2)
    steps of 15.06 ps, against 0.41 steps in the runs before this change and the monitor path's, with clk_e 2.9
    ps from the table and a drift of 0.46 ps, so the offset at tt also lies on the data side.
 
+Monitor check that could not fail
+   Over the compared words the monitor's reference ran the trained code, then 0, +127 and -127, and a word was
+   compared only when its four monitor bits lay within one code. At full scale the outcome is forced, and at the
+   trained code only a monitor one on a data zero could be counted, so a reference DAC with swapped outputs or
+   slow thresholds passed. The reference now runs the trained code and its negative, then four codes outside and
+   inside each, changing sign at every change, and each monitor bit is judged by the code in force 1 ns after
+   the change. Each code must keep 6 monitor bits, 2 of them fixed by its rule, or the check fails.
+
+Monitor segments shorter than a word
+   A lane at tt on the working cells (codes given by hand, run while designing) compared 30 monitor bits with no
+   error, but the first compared bit was 11, so the first and last codes held 14 and 15 bits and the middle ones 7
+   or 8, one of them with only 2 bits fixed by its rule. The changes now start at bit 35, 17 bits apart, which
+   keeps at least 7 bits and 2 fixed ones for every code with the first bit anywhere from 0 to 20. In the lane at
+   tt on the committed cells the first bit was 5, and the codes held 7 to 15 bits, 3 to 11 of them fixed.
+
 Reference DAC
 -------------
 
@@ -613,6 +628,19 @@ LMS tap above the averaged post-cursor
    The sign-sign update runs on the bits decided as ones, whose first post-cursor at the summer output is 148 mV at
    tt against 4 mV for zeros, because the zeros sit deeper in the summer's limit. The LMS tap settles near the ones'
    post-cursor, 11 codes above the code of the averaged one at tt and 8 at ss (stretch row ``lms_tap``).
+
+Monitor with the data slicer's offset and noise
+   The model's monitor took the even summer's output less the reference threshold with the data slicer's offset
+   and the summer's noise, while the transistors had a monitor summer of their own. The monitor slicer now sits on
+   the even summing node with a second pair on the reference DAC, and the model gives it its own offset
+   (``monitor_offset_v``, from a run of the monitor slicer at code 0) and noise (``monitor_noise_v_rms``, the
+   summer's and the reference DAC's added in power).
+
+Reference thresholds from a servo transient
+   The thresholds came from a 5 us transient that moved DQ until a monitor summer balanced, 68 CPU s of the
+   model bench's block runs at tt. The reference DAC now has its own loads and the threshold is refp - refn, so
+   one DC sweep of the 256 codes in Gray order gives the table, with the noise run at full scale in the same deck,
+   in about 12 CPU s. The monitor slicer's offset run adds about 22 CPU s.
 
 Monitor path
 ------------

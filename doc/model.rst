@@ -65,8 +65,9 @@ or the strobe edge.
      - summer output with the previous decision 0 less that with the previous decision 1, for each tap code
    * - ``ref_level_v``
      - 256
-     - threshold of the monitor for each reference code (bit 7 the sign), as the data summer's output at which the
-       monitor's summing node balances, tap at code 63 in both summers
+     - threshold of the monitor for each reference code (bit 7 the sign), as the reference DAC's differential
+       output (``refp`` less ``refn``) at DC on its own loads. The monitor slicer balances where its signal pair's
+       input equals its reference pair's, so this is the threshold at the even summer's output.
    * - ``strobe_delay_s``
      - 128
      - delay from the clock edge that launches a rising DQS edge to the rising edge of ``clk_e``, for each strobe code
@@ -100,6 +101,15 @@ or the strobe edge.
      - 1
      - rms noise at the summer output from ``.noise`` from 1 MHz to 20 GHz, pad termination, summer and tap DAC
        included and the channel left out, so the figure errs high
+   * - ``monitor_offset_v``
+     - 1
+     - input-referred offset of the monitor slicer without mismatch: its balance with the reference DAC at code 0,
+       found as ``slicer_offset_v`` is, less ``ref_level_v`` at code 0
+   * - ``monitor_noise_v_rms``
+     - 1
+     - rms noise at the monitor's decision, ``noise_v_rms`` and the reference DAC's differential output noise at
+       full scale over the same band added in power. At full scale the bias's noise reaches the output through every
+       unit, so the figure errs high.
    * - ``bias_wake_s``
      - 1
      - time from the release of power-down until the DQ path's bias is within 1% of its final value
@@ -171,8 +181,10 @@ random jitter of the stated sigma, and the strobe-to-data skew is an option.
 The data slicer averages the summer output over five points spread across ``slicer_aperture_s`` and decides
 sign(v - ``slicer_offset_v``). It resolves after ``slicer_resolve_s`` + ``slicer_tau_s`` ln(0.02 V / \|v\|). When
 that is too late for the latch to switch the opposite tap before the next sampling instant, the decision is drawn
-at random and the tap switches at that instant. The monitor slicer sees the even summer's output, tap included,
-and decides sign(v - ``ref_level_v[code]`` - ``slicer_offset_v``) with noise of its own on every ``clk_e`` edge.
+at random and the tap switches at that instant. The monitor slicer sits on the even summer's output beside the even
+data slicer and sees the same input, tap and aperture included. On every ``clk_e`` edge it decides
+sign(v - ``ref_level_v[code]`` - ``monitor_offset_v`` + n), where n is Gaussian with ``monitor_noise_v_rms`` and is
+drawn apart from the data slicer's.
 
 Words and codes
 ---------------
@@ -254,7 +266,7 @@ the seed, so a run is repeatable.
 
    * - figure
      - meaning
-   * - ``jitter_rms_ps``, ``noise_rms_mv``, ``skew_ps``, ``seed``
+   * - ``jitter_rms_ps``, ``noise_rms_mv``, ``monitor_noise_rms_mv``, ``skew_ps``, ``seed``
      - the assumptions of every estimate in the run
    * - ``summer_tau_ps``, ``summer_fit_rms_mv``
      - the fitted pole of the summer and the rms error of the fit
@@ -384,7 +396,8 @@ Assumptions
 - The strobe runs at exactly 800 MHz and ``clk_ctl`` at exactly 100 MHz, so the phase between the word clock and
   the controller clock does not drift during a run.
 - The noise is Gaussian and white from decision to decision, and the jitter is Gaussian and independent from edge
-  to edge. Neither comes from a transistor run, except the noise's rms.
+  to edge. Neither comes from a transistor run, except the noise's rms. The monitor's noise is drawn independently
+  of the even data slicer's, although the summer's part of it is common to both.
 - The tap DAC switches as a single exponential after the latch, and a code change by the logic takes effect at
   once.
 - The delay line takes a new code as a whole, and the new delay applies from the next ``clk_e`` edge. A jump of
@@ -453,9 +466,9 @@ inputs:
      - input and expected result
    * - ``params_*``
      - The synthetic file reads back its values. A missing name, a short row, two values for one, a garbled or
-       non-finite number, an unknown or repeated name, a negative time constant, a transfer whose input does not
-       rise and rows of unequal length each fail, naming the line. A file without the pad and transfer rows names
-       all six.
+       non-finite number, an unknown or repeated name, a negative time constant or monitor noise, a transfer whose
+       input does not rise and rows of unequal length each fail, naming the line. A file without the pad and
+       transfer rows names all six, and one without the monitor slicer's rows names both.
    * - ``summer_fit``
      - The fit finds the generator's pole of 80 ps within 10% on both synthetic files, and finds poles of 40 ps
        and 160 ps within 10% on pulses rebuilt through the chain.
@@ -493,6 +506,11 @@ inputs:
        for a cursor twice as large, and does not follow another DQ's tap. With the slicer sampling half a UI after
        a late clock edge, the even fold holds the odd bits that it samples. A range of one bit, of no bits or of
        more than 254 bits fails.
+   * - ``link_monitor``
+     - With ones at 230 mV and zeros at -170 mV, the monitor repeats the even decisions at thresholds 2 mV inside
+       either level, decides zeros only with a monitor offset of +5 mV at the upper one and ones only with -5 mV at
+       the lower one, and ignores a data slicer offset of 5 mV. Data path noise of 20 mV leaves it unchanged, and
+       monitor noise of 20 mV puts 54% (within 10%) of the ones above a threshold 2 mV under them.
 
 ``tests/cases/model_synthetic.txt``, ``tests/cases/model_synthetic_linear.txt`` and
 ``tests/cases/model_dead_channel.txt`` are hand-made inputs written by ``model/tests/synthetic_params.py`` from

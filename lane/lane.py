@@ -50,12 +50,17 @@ WORD_BITS = 8
 # the model's DQ 2 and DQ 4
 LANE_DQ = 3
 
-# reference code segments over the compared words, each change placed half a UI before the cursor of its bit and
-# taken as settled one settle time later
-REF_SEGMENT_BITS = 32
-REF_FIRST_CHANGE_BITS = 40
+# reference code segments over the compared words: the trained code and its negative, then REF_STEPS codes outside
+# and inside each, the sign changing at every change, so that a swapped reference or one still near the last code
+# decides wrong. Each change is placed half a UI before the cursor of its bit and taken as settled one settle time
+# later. The changes were placed so that every segment keeps at least 7 monitor bits, 2 of them fixed by the code's
+# rule, with the first compared bit anywhere from 0 to 20 (5 in the lane at tt) and a settle time up to 2 ns.
+REF_FIRST_CHANGE_BITS = 35
+REF_SEGMENT_BITS = 17
+REF_STEPS = 4
 REF_SETTLE = 1e-9
-REF_FULL = 127
+REF_MIN_BITS = 6
+REF_MIN_DECIDED = 2
 
 # at most this many ngspice runs at a time in one bench
 SPICE_RUNS = 2
@@ -505,7 +510,9 @@ def strobe_reference(bench):
     # the monitor's slicer and deserialiser load the clocks too, and without them the table ran about 10 ps early.
     # Discrete slicers stand for rx_dq, because the whole receiver's operating point failed in this run at ff.
     if "deser_monitor" in bench.ports:
-        body += ["xslcm sum_p sum_n clk_e slcm_p slcm_n vdd 0 slicer", "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch",
+        monitor_slicer = ("xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer" if "mslicer" in bench.ports
+                          else "xslcm sum_p sum_n clk_e slcm_p slcm_n vdd 0 slicer")
+        body += [monitor_slicer, "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch",
                  bench.instance("monitor", "deser_monitor", dm="qm")]
     stop = launch + STROBE_REFERENCE_PERIODS * PERIOD
     nodes = "v(clk_e) v(clk_o)"
@@ -561,12 +568,6 @@ TAP_SEGMENT = 3e-9
 REF_BITS = 7
 TRANSFER_SPAN = 0.7
 TRANSFER_STEP = 0.01
-REF_TAP = 63
-REF_DWELL = 20e-9
-REF_EDGE = 50e-12
-REF_TARGET = 0.01
-REF_MISS = 1e-3
-REF_REACH = 0.55
 SLICER_AMPLITUDES = (20e-3, -20e-3, 10e-3, -10e-3, 5e-3, -5e-3, 2.5e-3, -2.5e-3, 1.25e-3, -1.25e-3)
 SLICER_WARMUP = (20e-3, -20e-3)
 APERTURE_AMPLITUDE = 10e-3
@@ -666,131 +667,87 @@ def summer_transfer(bench, vref):
                              "summer_out_high_mv": 1e3 * outputs[-1]}
 
 
-def reference_levels(bench, vref):
-    """Monitor threshold for every reference code, referred to a data summer's output, with the monitor's summing
-    node balanced as it is when the monitor decides.
+def gray_pins(bits):
+    """Bench sources for the reference code pins, rs the sign and r0 to r6 the magnitude, set to the Gray code of
+    the swept value of vstep, so that each step of a DC sweep over 0 to 2^bits - 1 moves one pin."""
+    count = "floor(v(step) + 0.5)"
 
-    A transient holds each code of both signs for one dwell, while an integrator moves DQ until the monitor output
-    sits at +REF_TARGET in the first half of the dwell and at -REF_TARGET in the second. A data summer with the same
-    tap code sees the same DQ, and its output interpolated to the monitor's balance is the threshold. With DQ held at
-    VREF instead, the node taking the DAC's current is driven far off balance and the PMOS sources compress, which
-    cost about 80 mV of full scale at ff."""
-    if not re.search(r"(?im)^\.subckt\s+refdac\b", bench.netlist.read_text()):
-        raise LaneError("the netlist holds no refdac subcircuit, so the reference levels cannot be run")
-    size = 1 << REF_BITS
-    dwell = REF_DWELL
-    edge = REF_EDGE
-    body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.vref(vref), *bench.level("clk_m", False)]
+    def bit(k):
+        return f"(floor({count} / {1 << k}) - 2 * floor({count} / {1 << (k + 1)}))"
 
-    # code counter, every edge starting on a dwell boundary
-    for k in range(REF_BITS):
-        hold = (1 << k) * dwell
-        body += bench.source(f"r{k}", f"pulse(0 {bench.vdd} {hold:.4e} {edge:.4e} {edge:.4e} {hold - edge:.4e} "
-                                      f"{2 * hold:.4e})")
-    turn = f"{size * dwell:.4e} {edge:.4e} {edge:.4e} {2 * size * dwell:.4e} {4 * size * dwell:.4e}"
-    body += bench.source("sign", f"pulse(0 {bench.vdd} {turn})")
-
-    # tap at full code against the reference's sign
-    # the DAC's full scale exceeds the pair's tail, and at tap code 32 the monitor could not balance codes above
-    # 120 at tt. Below that, code 32 gave thresholds up to 1.5% higher near the ones level, so the table is no
-    # closer than that for other tap codes.
-    body += bench.code("t", REF_TAP, TAP_BITS)
-    body += bench.source("q", f"pulse(0 {bench.vdd} {turn})") + bench.source("qb", f"pulse({bench.vdd} 0 {turn})")
-
-    # dq servo
-    # the integrator has no slew limit, so the jump at the sign change settles within half a dwell like the others
-    body += [
-        f"vtarget target 0 pulse({REF_TARGET} {-REF_TARGET} {dwell / 2:.4e} {edge:.4e} {edge:.4e} "
-        f"{dwell / 2 - edge:.4e} {dwell:.4e})",
-        "bservo 0 servo i = 3m * (v(target) - v(mon_p) + v(mon_n))",
-        "cservo servo 0 1p",
-        "rservo servo 0 1g",
-        "bdq dq_src 0 v = v(vref_src) + v(servo)",
-        f"rdq dq_src dq {SOURCE_OHMS}",
-    ]
-
-    body += [
-        "xbias iref 0 nbias pbias vdd 0 bias",
-        "xsum_mon dq vref mon_p mon_n nbias vdd 0 summer",
-        "xtap_mon q qb t0 t1 t2 t3 t4 t5 mon_p mon_n nbias vdd 0 tapdac",
-        "xref sign r0 r1 r2 r3 r4 r5 r6 mon_p mon_n pbias vdd 0 refdac",
-        "xslc_mon mon_p mon_n clk_m slm_p slm_n vdd 0 slicer",
-        "xsum_data dq vref dat_p dat_n nbias vdd 0 summer",
-        "xtap_data q qb t0 t1 t2 t3 t4 t5 dat_p dat_n nbias vdd 0 tapdac",
-        "xslc_data dat_p dat_n clk_m sld_p sld_n vdd 0 slicer",
-    ]
-    nodes = "v(mon_p) v(mon_n) v(dat_p) v(dat_n) v(dq) v(vref) v(sign) " + " ".join(f"v(r{k})" for k in range(REF_BITS))
-
-    # trapezoidal integration leaves the servo ringing by a few hundred microvolts at the end of a half dwell,
-    # which is a tenth of a step, so this run uses gear
-    control = [f"save {nodes}", f"tran {dwell / 2:.4e} {2 * size * dwell:.4e}", f"write refs.raw {nodes}"]
-    bench.simulate("refs", body, control, options=(*SPICE_OPTIONS, "option method=gear"))
-    return balanced_levels(bench.read("refs"), bench.vdd)
+    lines = []
+    for k, pin in enumerate([*(f"r{k}" for k in range(bits - 1)), "rs"]):
+        level = bit(k) if k == bits - 1 else f"abs({bit(k)} - {bit(k + 1)})"
+        lines += [f"b{pin} {pin}_src 0 v = {{vdd}} * {level}", f"r{pin} {pin}_src {pin} {SOURCE_OHMS}"]
+    return lines
 
 
-def balanced_levels(waves, vdd, dwell=REF_DWELL):
-    """Threshold table and figures from the reference run, sampled at the end of every half dwell.
+def reference_thresholds(bench):
+    """Monitor threshold for every reference code, as the reference DAC's differential output at DC on its own
+    loads, by one DC sweep of the codes in Gray order, and the output's rms noise over NOISE_BAND at full scale.
 
-    The threshold of a code is the data summer's output where the straight line through its two samples meets the
-    monitor's balance. Every code must be the one counted, the monitor must sit within REF_MISS of its target, DQ
-    within REF_REACH of VREF, and both summers must follow DQ."""
-    size = 1 << REF_BITS
-    moments = vector(waves, "time")
-    ends = dwell * np.arange(1, 2 * size + 1)
-    instants = np.concatenate([ends - dwell / 2, ends])
-    if moments.size < 2 or moments[0] > 0 or moments[-1] < ends[-1] * (1 - 1e-9) or np.any(np.diff(moments) < 0):
-        raise LaneError(f"the reference run covers {moments[0]:.3e} to {moments[-1]:.3e} s, not 0 to {ends[-1]:.3e} s")
+    The monitor slicer balances where its signal pair's input equals its reference pair's, so the threshold at the
+    summer output is refp - refn. The slicer's reference pair adds no DC load and is left out. At full scale the
+    bias's noise reaches the output through every unit on one side, so the noise figure errs high."""
+    for cell in ("refdac", "mslicer"):
+        if cell not in bench.ports:
+            raise LaneError(f"the netlist holds no {cell} subcircuit, so the reference thresholds cannot be run")
+    size = 1 << (REF_BITS + 1)
+    full = [n ^ (n >> 1) for n in range(size)].index((1 << REF_BITS) - 1)
+    body = bench.supplies() + [f"iiref iref_supply iref dc {IREF} ac 1", "vstep step 0 dc 0", *gray_pins(REF_BITS + 1)]
+    body += ["xbias iref 0 nbias pbias vdd 0 bias", "xref rs r0 r1 r2 r3 r4 r5 r6 refp refn pbias vdd 0 refdac"]
+    nodes = "v(step) v(refp) v(refn) v(rs) " + " ".join(f"v(r{k})" for k in range(REF_BITS))
+    low, high = NOISE_BAND
+    control = [f"dc vstep 0 {size - 1} 1", f"write thresholds.raw {nodes}", f"alter vstep dc={full}",
+               f"noise v(refp,refn) iiref dec 20 {low / 1.2:.4e} {1.2 * high:.4e}", "setplot noise1",
+               "write refnoise.raw frequency onoise_spectrum"]
 
-    def sample(name):
-        values = np.interp(instants, moments, vector(waves, name))
-        return values[:2 * size], values[2 * size:]
+    # KLU breaks .noise, so this run keeps the default solver
+    bench.simulate("thresholds", body, control, options=())
+    levels, figures = threshold_table(bench.read("thresholds"), bench.vdd)
+    waves = bench.read("refnoise")
+    noise = characterise.integrated_noise(vector(waves, "frequency"), vector(waves, "onoise_spectrum"), low, high)
+    return levels, noise, figures
 
-    mon = [p - n for p, n in zip(sample("mon_p"), sample("mon_n"))]
-    data = [p - n for p, n in zip(sample("dat_p"), sample("dat_n"))]
-    drive = [d - r for d, r in zip(sample("dq"), sample("vref"))]
 
-    # the applied code, read back from the pins
-    want = np.arange(2 * size)
-    for k, name in enumerate([f"r{k}" for k in range(REF_BITS)] + ["sign"]):
-        for half, level in zip(("first", "second"), sample(name)):
-            ratio = level / vdd
-            wrong = (np.abs(ratio - np.round(ratio)) > 0.01) | ((ratio > 0.5) != ((want >> k) & 1).astype(bool))
-            if wrong.any():
-                raise LaneError(f"pin {name} does not follow the counter in the {half} half of code {np.argmax(wrong)}")
+def threshold_table(waves, vdd):
+    """Threshold table, indexed by code with bit 7 the sign, and its figures from the Gray-ordered sweep.
 
-    # servo on target and within reach
-    misses = np.concatenate([np.abs(mon[0] - REF_TARGET), np.abs(mon[1] + REF_TARGET)])
-    miss = float(misses.max())
-    if miss > REF_MISS:
-        code = int(np.argmax(misses) % (2 * size))
-        raise LaneError(f"the monitor misses its target by {1e3 * miss:.2f} mV at code {code}, so the servo did not "
-                        "settle")
-    reaches = np.abs(np.concatenate(drive))
-    reach = float(reaches.max())
-    if reach > REF_REACH:
-        code = int(np.argmax(reaches) % (2 * size))
-        raise LaneError(f"DQ reaches {1e3 * reach:.0f} mV from VREF at code {code}, beyond the servo's "
-                        f"{1e3 * REF_REACH:.0f} mV")
-    span_mon = mon[0] - mon[1]
-    span_data = data[0] - data[1]
-    if span_mon.min() < 1.5 * REF_TARGET or span_data.min() < 0.5 * REF_TARGET:
-        raise LaneError("the summers do not follow DQ at some code")
-
-    levels = data[1] - span_data * mon[1] / span_mon
-    if not levels[size - 1] > 0 > levels[-1]:
-        raise LaneError(f"reference full scale is {1e3 * levels[size - 1]:.1f} mV at sign 0 and "
-                        f"{1e3 * levels[-1]:.1f} mV at sign 1, so the sign or an output is swapped")
-    steps = np.concatenate([np.diff(levels[:size]), -np.diff(levels[size:])])
-    figures = {"ref_full_pos_mv": 1e3 * levels[size - 1], "ref_full_neg_mv": 1e3 * levels[-1],
+    Every point must hold the code that the sweep meant, read back from the pins, and a positive code must raise the
+    threshold."""
+    size = 1 << (REF_BITS + 1)
+    half = size // 2
+    step = vector(waves, "step")
+    if step.size != size or np.any(np.abs(step - np.arange(size)) > 1e-6):
+        raise LaneError(f"the reference sweep gave {step.size} points, not the {size} codes in order")
+    want = np.arange(size) ^ (np.arange(size) >> 1)
+    for k, name in enumerate([*(f"r{k}" for k in range(REF_BITS)), "rs"]):
+        ratio = vector(waves, name) / vdd
+        wrong = (np.abs(ratio - np.round(ratio)) > 0.01) | ((ratio > 0.5) != ((want >> k) & 1).astype(bool))
+        if wrong.any():
+            raise LaneError(f"pin {name} does not hold code {want[np.argmax(wrong)]} of the reference sweep")
+    positive, negative = vector(waves, "refp"), vector(waves, "refn")
+    levels = np.empty(size)
+    levels[want] = positive - negative
+    common = np.empty(size)
+    common[want] = (positive + negative) / 2
+    if not levels[half - 1] > 0 > levels[-1]:
+        raise LaneError(f"reference full scale is {1e3 * levels[half - 1]:.1f} mV at code +{half - 1} and "
+                        f"{1e3 * levels[-1]:.1f} mV at code -{half - 1}, so the sign or the outputs are swapped")
+    steps = np.concatenate([np.diff(levels[:half]), -np.diff(levels[half:])])
+    figures = {"ref_full_pos_mv": 1e3 * levels[half - 1], "ref_full_neg_mv": 1e3 * levels[-1],
                "ref_step_min_mv": 1e3 * steps.min(), "ref_step_max_mv": 1e3 * steps.max(),
-               "ref_zero_split_mv": 1e3 * (levels[size] - levels[0]), "ref_servo_miss_uv": 1e6 * miss,
-               "ref_dq_reach_mv": 1e3 * reach}
+               "ref_zero_split_mv": 1e3 * (levels[half] - levels[0]), "ref_common_min_v": float(common.min()),
+               "ref_common_max_v": float(common.max())}
     return levels, figures
 
 
-def slicer_deck(bench, common, levels, starts, edge, name):
+def slicer_deck(bench, common, levels, starts, edge, name, monitor=False):
     """Data slicer behind its SR latch and the latch's loads, its inputs stepped through the bench's source
-    impedance and its clock through a bench buffer."""
+    impedance and its clock through a bench buffer.
+
+    With monitor, the slicer is the monitor slicer, its reference pair on the reference DAC at code 0 and the data
+    slicer beside it on the same inputs, and its latch drives the monitor's retiming flip-flop."""
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.clock("clk_in"), "vvrefs vref 0 dc 0"]
     for node, sign in (("inp", 1), ("inn", -1)):
         body += segments_pwl(bench, node, [common + sign * level / 2 for level in levels], starts, edge)
@@ -800,15 +757,27 @@ def slicer_deck(bench, common, levels, starts, edge, name):
         "xc1n clk_b clk_in 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
         "xc2p clk clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
         "xc2n clk clk_b 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "xdut inp inn clk outp outn vdd 0 slicer",
         "xlat outn outp q qb vdd 0 srlatch",
-        f"vcm cm 0 dc {common:.6f}",
-        "xsumo cm cm sumo_p sumo_n nbias vdd 0 summer",
-        "xtapo q qb vdd vdd vdd vdd vdd vdd sumo_p sumo_n nbias vdd 0 tapdac",
         "xff q clk_b vdd word vdd 0 dff",
     ]
-    stop = starts[-1] + PERIOD
     nodes = "v(clk) v(inp) v(inn) v(outp) v(outn) v(q) v(qb)"
+    if monitor:
+        body += bench.code("r", 0, REF_BITS) + bench.level("rs", False)
+        body += [
+            "xdut inp inn refp refn clk outp outn vdd 0 mslicer",
+            "xref rs r0 r1 r2 r3 r4 r5 r6 refp refn pbias vdd 0 refdac",
+            "xdata inp inn clk data_p data_n vdd 0 slicer",
+            "xlatd data_n data_p qd qdb vdd 0 srlatch",
+        ]
+        nodes += " v(refp) v(refn)"
+    else:
+        body += [
+            "xdut inp inn clk outp outn vdd 0 slicer",
+            f"vcm cm 0 dc {common:.6f}",
+            "xsumo cm cm sumo_p sumo_n nbias vdd 0 summer",
+            "xtapo q qb vdd vdd vdd vdd vdd vdd sumo_p sumo_n nbias vdd 0 tapdac",
+        ]
+    stop = starts[-1] + PERIOD
     bench.simulate(name, body, [f"save {nodes}", f"tran 2e-12 {stop:.4e}", f"write {name}.raw {nodes}"])
     return bench.read(name)
 
@@ -887,6 +856,31 @@ def slicer_timing(bench, common):
         "latch_delay_s": float(max(latch)),
     }, {"slicer_instant_split_ps": 1e12 * (instant_rise - instant_fall),
         "slicer_aperture_split_ps": 1e12 * (width_rise - width_fall)}
+
+
+def monitor_offset(bench, common, threshold):
+    """Input-referred offset of the monitor slicer without mismatch, as its balance less the threshold at code 0,
+    from one run as the first of slicer_timing's with the inputs about that threshold, and the reference's mean at
+    the clock edges less its DC value."""
+    levels = [threshold + level for level in (*SLICER_WARMUP, *SLICER_AMPLITUDES)]
+    edges = CLOCK_START + PERIOD * np.arange(len(levels))
+    starts = np.concatenate([[0.0], edges[:-1] + 1.5 * UI])
+    waves = slicer_deck(bench, common, levels, starts, EDGE, "mslicer", monitor=True)
+    found = decisions(bench, waves, len(levels))[len(SLICER_WARMUP):]
+    for (_, _, decision, _), level in zip(found, SLICER_AMPLITUDES):
+        if abs(level) >= 5e-3 and decision != np.sign(level):
+            raise LaneError(f"the monitor slicer decided {decision:+d} for {1e3 * level:+.2f} mV about its threshold "
+                            "at code 0")
+    _, _, offset = characterise.regeneration(SLICER_AMPLITUDES, [item[1] for item in found])
+
+    # the fit searches the offset within the smallest input only
+    reach = 0.8 * min(abs(level) for level in SLICER_AMPLITUDES)
+    if abs(offset) > reach:
+        raise LaneError(f"the monitor slicer's offset fit gave {1e3 * offset:+.3f} mV, at the edge of its "
+                        f"{1e3 * reach:.2f} mV reach")
+    moments = vector(waves, "time")
+    reference = np.interp([item[0] for item in found], moments, vector(waves, "refp") - vector(waves, "refn"))
+    return offset, {"monitor_offset_mv": 1e3 * offset, "monitor_ref_moved_mv": 1e3 * (reference.mean() - threshold)}
 
 
 def tap_settle(bench, vref):
@@ -996,10 +990,21 @@ def clk_o_offset(bench):
 
 # transistor lane
 
+def reference_codes(trained):
+    """The trained code and its negative, then REF_STEPS codes outside and inside each, alternating in sign."""
+    full = (1 << REF_BITS) - 1
+    sign = -1 if trained < 0 else 1
+    magnitude = abs(trained)
+    levels = (magnitude, min(magnitude + REF_STEPS, full), max(magnitude - REF_STEPS, 1))
+    return [code for level in levels for code in (sign * level, -sign * level)]
+
+
 def reference_schedule(trained, cursor):
-    """(time, code) of each reference segment: the trained code, then 0, +127 and -127."""
-    moments = [START + (REF_FIRST_CHANGE_BITS + k * REF_SEGMENT_BITS) * UI + cursor - UI / 2 for k in range(3)]
-    return list(zip([0.0, *moments], [trained, 0, REF_FULL, -REF_FULL]))
+    """(time, code) of each reference segment."""
+    codes = reference_codes(trained)
+    moments = [START + (REF_FIRST_CHANGE_BITS + k * REF_SEGMENT_BITS) * UI + cursor - UI / 2
+               for k in range(len(codes) - 1)]
+    return list(zip([0.0, *moments], codes))
 
 
 def reference_sources(bench, schedule):
@@ -1028,7 +1033,7 @@ def run_lane(bench, name, vref, chosen, schedule, words, aggressors=True):
     body += [bench.instance("lane", "lane")]
     stop = START + count * UI
     ports = set(bench.ports["lane"])
-    monitor_nodes = [node for node in ("qm", "summ_p", "summ_n", *MONITOR_WORD) if node in ports]
+    monitor_nodes = [node for node in ("qm", "refm_p", "refm_n", *MONITOR_WORD) if node in ports]
     nodes = " ".join(f"v({node})" for node in ["sume_p", "sume_n", "sumo_p", "sumo_n", "clk_e", "clk_o", "wclk", "pad",
                                               "qe", "qo", *(f"w{bit}" for bit in range(WORD_BITS)), *monitor_nodes])
     currents = "i(vvdd) i(vvddq) i(viref) i(vvddqa) i(vvddqs)"
@@ -1086,18 +1091,22 @@ def first_sent_bit(offset, shift, first_sample, cursor):
 
 
 def monitor_check(bench, waves, samples, stream, first_bit, cursor, schedule):
-    """Monitor errors, monitor bits and words compared for each code, over the compared words."""
+    """Monitor errors, monitor bits whose outcome the code's rule fixes, and the counts of each code, over the
+    compared words."""
     if not set(MONITOR_WORD) <= set(bench.ports["lane"]):
         raise LaneError("the lane has no monitor words m0 to m3, so the monitor cannot be checked")
     words = samples.size
     monitor_words = sampled_bits(bench, waves, samples, MONITOR_WORD)
     np.savetxt(bench.folder / "monitor_received.txt", monitor_words, fmt="%d")
     sent = first_bit + WORD_BITS * np.arange(words)[:, None] + 2 * np.arange(len(MONITOR_WORD))[None, :]
-    segment_codes = monitor.word_codes(START + sent * UI + cursor, schedule, REF_SETTLE)
-    errors, bits, counted = monitor.compare(stream.reshape(words, WORD_BITS), monitor_words, segment_codes)
-    missing = [code for _, code in schedule if code not in counted]
-    if missing:
-        raise LaneError(f"no compared word lies wholly within the reference code {missing[0]}")
+    in_force = monitor.bit_codes(START + sent * UI + cursor, schedule, REF_SETTLE)
+    errors, bits, counted = monitor.compare(stream.reshape(words, WORD_BITS), monitor_words, in_force)
+    for _, code in schedule:
+        count = counted.get(code, {"bits": 0, "decided": 0})
+        if count["bits"] < REF_MIN_BITS or count["decided"] < REF_MIN_DECIDED:
+            raise LaneError(f"reference code {code:+d} holds {count['bits']} monitor bits after its settle time, "
+                            f"{count['decided']} of them fixed by its rule, against at least {REF_MIN_BITS} and "
+                            f"{REF_MIN_DECIDED}")
     return errors, bits, counted
 
 
@@ -1121,8 +1130,9 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
             results["monitor_errors"] = monitor_errors
             results["monitor_bits"] = monitor_bits
             results["prbs_errors"] = errors + monitor_errors
-            print("note: monitor words compared " + ", ".join(f"{count} at code {code:+d}"
-                                                                 for code, count in counted.items())
+            print("note: monitor bits compared " + ", ".join(f"{count['decided']} of {count['bits']} at code "
+                                                                f"{code:+d} ({count['errors']} wrong)"
+                                                                for code, count in counted.items())
                   + f"; the data words hold {errors} PRBS errors")
 
     # eyes over the bits sent after settling, each labelled by the bit whose main cursor it samples, both sides kept
@@ -1201,8 +1211,9 @@ def block_runs(bench):
         settle = pool.submit(tap_settle, bench, vref)
         noise = pool.submit(summer_noise, bench, vref)
         wake = pool.submit(bias_wake, bench, vref)
-        levels = pool.submit(reference_levels, bench, vref)
+        levels = pool.submit(reference_thresholds, bench)
         transfer = pool.submit(summer_transfer, bench, vref)
+        monitor_slicer = pool.submit(lambda: monitor_offset(bench, taps.result()[1], levels.result()[0][0]))
 
         absolute, drift = reference.result()
         relative, residual = strobe_relative(sweep.result())
@@ -1213,8 +1224,9 @@ def block_runs(bench):
         settle_tau, settle_figures = settle.result()
         noise_rms = noise.result()
         wake_time, wake_figures = wake.result()
-        ref_level, ref_figures = levels.result()
+        ref_level, ref_noise, ref_figures = levels.result()
         transfer_in, transfer_out, transfer_figures = transfer.result()
+        monitor_offset_v, monitor_figures = monitor_slicer.result()
         offset = clk_o_offset(bench)
     except BaseException:
         pool.shutdown(wait=False, cancel_futures=True)
@@ -1222,7 +1234,8 @@ def block_runs(bench):
         raise
     pool.shutdown()
 
-    for part in (tap_figures, timing_figures, settle_figures, wake_figures, ref_figures, transfer_figures):
+    for part in (tap_figures, timing_figures, settle_figures, wake_figures, ref_figures, transfer_figures,
+                 monitor_figures):
         figures.update(part)
     figures.update({
         "summer_common_v": common, "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
@@ -1233,6 +1246,7 @@ def block_runs(bench):
         "slicer_sample_offset_ps": 1e12 * timing["slicer_sample_offset_s"],
         "slicer_aperture_ps": 1e12 * timing["slicer_aperture_s"], "latch_delay_ps": 1e12 * timing["latch_delay_s"],
         "tap_settle_tau_ps": 1e12 * settle_tau, "noise_mv_rms": 1e3 * noise_rms, "bias_wake_ns": 1e9 * wake_time,
+        "ref_noise_mv_rms": 1e3 * ref_noise, "monitor_noise_mv_rms": 1e3 * np.hypot(noise_rms, ref_noise),
     })
     values = {
         "corner": bench.corner, "ui_s": [UI], "vdd_v": [bench.vdd], "vref_v": [vref], "pulse_step_s": [PULSE_STEP],
@@ -1243,7 +1257,9 @@ def block_runs(bench):
         "summer_input_v": transfer_in, "summer_output_v": transfer_out,
         "tap_swing_v": tap_swing, "ref_level_v": ref_level, "strobe_delay_s": delays, "clk_o_offset_s": [offset],
         **{name: [value] for name, value in timing.items()},
-        "tap_settle_tau_s": [settle_tau], "noise_v_rms": [noise_rms], "bias_wake_s": [wake_time],
+        "tap_settle_tau_s": [settle_tau], "noise_v_rms": [noise_rms],
+        "monitor_offset_v": [monitor_offset_v], "monitor_noise_v_rms": [float(np.hypot(noise_rms, ref_noise))],
+        "bias_wake_s": [wake_time],
     }
     return values, figures
 

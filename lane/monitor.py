@@ -18,13 +18,17 @@ def _bits(values, width, what):
     return array.astype(int)
 
 
+def _check_code(code):
+    if not -FULL <= code <= FULL:
+        raise MonitorError(f"reference code {code} lies outside -{FULL} to {FULL}")
+
+
 def wrong(even, monitor, code):
     """Monitor bits that break the rule of a reference code, against the even data decisions they sit on.
 
     At 0 the monitor repeats the even decisions. A positive code raises its threshold, so a monitor one needs a
     data one, and at full scale it decides zeros only; a negative code mirrors this."""
-    if not -FULL <= code <= FULL:
-        raise MonitorError(f"reference code {code} lies outside -{FULL} to {FULL}")
+    _check_code(code)
     if code == 0:
         return monitor != even
     if code == FULL:
@@ -36,27 +40,43 @@ def wrong(even, monitor, code):
     return (monitor == 0) & (even == 1)
 
 
-def compare(data, monitor, word_codes):
-    """Errors, bits compared and words compared for each code, over the words whose code is not None."""
+def decided(even, code):
+    """Even data decisions whose monitor outcome the rule of the code fixes: the zeros under a positive code, the
+    ones under a negative code, and every bit at 0 and at full scale."""
+    _check_code(code)
+    even = np.asarray(even)
+    if code == 0 or abs(code) == FULL:
+        return np.ones(even.shape, dtype=bool)
+    return even == (0 if code > 0 else 1)
+
+
+def compare(data, monitor, bit_codes):
+    """Errors, decided bits and, for each code, the monitor bits, decided bits and errors, over the monitor bits
+    whose code is not None.
+
+    bit_codes holds the reference code in force at each monitor bit, words by bits."""
     data = _bits(data, WORD_BITS, "data words")
     monitor = _bits(monitor, MONITOR_BITS, "monitor words")
-    if data.shape[0] != monitor.shape[0] or len(word_codes) != data.shape[0]:
-        raise MonitorError(f"{data.shape[0]} data words, {monitor.shape[0]} monitor words and {len(word_codes)} codes "
-                           "do not match")
-    errors = bits = 0
-    words = {}
-    for index, code in enumerate(word_codes):
+    codes = np.asarray(bit_codes, dtype=object)
+    if data.shape[0] != monitor.shape[0] or codes.shape != monitor.shape:
+        raise MonitorError(f"{data.shape[0]} data words, {monitor.shape[0]} monitor words and codes for "
+                           f"{codes.shape} bits do not match")
+    even = data[:, ::2]
+    counts = {}
+    for (word, bit), code in np.ndenumerate(codes):
         if code is None:
             continue
-        errors += int(np.count_nonzero(wrong(data[index, ::2], monitor[index], code)))
-        bits += MONITOR_BITS
-        words[code] = words.get(code, 0) + 1
-    return errors, bits, words
+        count = counts.setdefault(code, {"bits": 0, "decided": 0, "errors": 0})
+        count["bits"] += 1
+        count["decided"] += int(decided(even[word, bit], code))
+        count["errors"] += int(wrong(even[word, bit], monitor[word, bit], code))
+    errors = sum(count["errors"] for count in counts.values())
+    return errors, sum(count["decided"] for count in counts.values()), counts
 
 
-def word_codes(sample_times, changes, settle):
-    """Reference code of every word whose monitor bits were all sampled at least settle after the change to that
-    code and before the next change, None for the others.
+def bit_codes(sample_times, changes, settle):
+    """Reference code in force at every monitor bit sampled at least settle after the change to that code and
+    before the next change, None for the others.
 
     sample_times holds the sampling instants of each word's monitor bits, changes the (time, code) of every code
     in force, the first from the start of the run."""
@@ -66,13 +86,9 @@ def word_codes(sample_times, changes, settle):
     moments = [moment for moment, _ in changes]
     if not changes or any(later <= earlier for earlier, later in zip(moments, moments[1:])):
         raise MonitorError("the reference code changes must be given in rising time")
-    found = []
-    for word in times:
-        code = None
-        for index, (moment, value) in enumerate(changes):
-            end = moments[index + 1] if index + 1 < len(changes) else np.inf
-            start = moment + settle if index else -np.inf
-            if word.min() >= start and word.max() < end:
-                code = value
-        found.append(code)
+    found = np.full(times.shape, None, dtype=object)
+    for index, (moment, value) in enumerate(changes):
+        end = moments[index + 1] if index + 1 < len(changes) else np.inf
+        start = moment + settle if index else -np.inf
+        found[(times >= start) & (times < end)] = value
     return found

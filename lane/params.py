@@ -33,6 +33,8 @@ COUNTS = {
     "latch_delay_s": 1,
     "tap_settle_tau_s": 1,
     "noise_v_rms": 1,
+    "monitor_offset_v": 1,
+    "monitor_noise_v_rms": 1,
     "bias_wake_s": 1,
 }
 

@@ -1,3 +1,5 @@
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
 import lane  # noqa: E402
 
 VDD = 1.8
-VREF = 1.27
 CODES = 1 << (lane.REF_BITS + 1)
 
 
@@ -20,134 +21,110 @@ def thresholds():
     return np.concatenate([positive, negative])
 
 
-def reference_waves(levels, up=0.0103, down=-0.0095, slope=0.6, edge=1e-10):
-    """Waves held at one value over each half dwell, the monitor near its targets and the data summer
-    levels + slope * monitor, so that the monitor balances exactly at the given levels."""
-    half = lane.REF_DWELL / 2
-    count = 2 * CODES
-    monitor = np.tile([up, down], CODES).astype(float)
-    data = np.repeat(levels, 2) + slope * monitor
-    drive = 0.2 * np.repeat(levels, 2) - 0.1 * monitor
-    codes = np.repeat(np.arange(CODES), 2)
-    values = {
-        "mon_p": 0.9 + monitor / 2, "mon_n": 0.9 - monitor / 2,
-        "dat_p": 0.9 + data / 2, "dat_n": 0.9 - data / 2,
-        "dq": VREF + drive, "vref": np.full(count, VREF),
-        "sign": VDD * (codes >> lane.REF_BITS & 1),
-        **{f"r{k}": VDD * (codes >> k & 1) for k in range(lane.REF_BITS)},
-    }
-
-    # each held value runs from just after its start to exactly its end
-    starts = half * np.arange(count)
-    moments = np.concatenate([[0.0], np.column_stack([starts + edge, starts + half]).reshape(-1)])
-    waves = {"time": moments}
-    for name, held in values.items():
-        held = np.asarray(held, dtype=float)
-        waves[name] = np.concatenate([[held[0]], np.repeat(held, 2)])
+def sweep_waves(levels, common=1.32):
+    """Points of the Gray-ordered DC sweep, each holding its code on the pins and the levels about a common mode
+    that moves a little with the code."""
+    step = np.arange(CODES, dtype=float)
+    codes = np.arange(CODES) ^ (np.arange(CODES) >> 1)
+    middle = common + 1e-4 * (codes & 127)
+    waves = {"step": step, "refp": middle + levels[codes] / 2, "refn": middle - levels[codes] / 2,
+             "rs": VDD * (codes >> lane.REF_BITS & 1)}
+    for k in range(lane.REF_BITS):
+        waves[f"r{k}"] = VDD * (codes >> k & 1)
     return waves
 
 
-def hold(waves, name, index, value):
-    """Replace the value that vector name holds over half dwell index."""
-    waves[name][1 + 2 * index:3 + 2 * index] = value
+def point(waves, code):
+    """Index of the sweep point that holds the code."""
+    return int(np.flatnonzero((np.arange(CODES) ^ (np.arange(CODES) >> 1)) == code)[0])
 
 
 def test_known_levels():
     levels = thresholds()
-    found, figures = lane.balanced_levels(reference_waves(levels), VDD)
-    assert found == pytest.approx(levels, abs=1e-9)
+    found, figures = lane.threshold_table(sweep_waves(levels), VDD)
+    assert found == pytest.approx(levels, abs=1e-12)
     steps = np.concatenate([np.diff(levels[:128]), -np.diff(levels[128:])])
-    assert figures["ref_full_pos_mv"] == pytest.approx(1e3 * levels[127], abs=1e-6)
-    assert figures["ref_full_neg_mv"] == pytest.approx(1e3 * levels[255], abs=1e-6)
-    assert figures["ref_step_min_mv"] == pytest.approx(1e3 * steps.min(), abs=1e-6)
-    assert figures["ref_step_max_mv"] == pytest.approx(1e3 * steps.max(), abs=1e-6)
-    assert figures["ref_zero_split_mv"] == pytest.approx(-0.3, abs=1e-6)
-    assert figures["ref_servo_miss_uv"] == pytest.approx(500, abs=1e-3)
-    reach = max(abs(0.2 * levels - 0.1 * 0.0103).max(), abs(0.2 * levels + 0.1 * 0.0095).max())
-    assert figures["ref_dq_reach_mv"] == pytest.approx(1e3 * reach, abs=1e-6)
-
-
-def test_level_at_balance_with_the_other_half_worst():
-    levels = thresholds()
-    found, figures = lane.balanced_levels(reference_waves(levels, up=0.0092, down=-0.0104, slope=1.5), VDD)
-    assert found == pytest.approx(levels, abs=1e-9)
-    assert figures["ref_servo_miss_uv"] == pytest.approx(800, abs=1e-3)
+    assert figures["ref_full_pos_mv"] == pytest.approx(1e3 * levels[127], abs=1e-9)
+    assert figures["ref_full_neg_mv"] == pytest.approx(1e3 * levels[255], abs=1e-9)
+    assert figures["ref_step_min_mv"] == pytest.approx(1e3 * steps.min(), abs=1e-9)
+    assert figures["ref_step_max_mv"] == pytest.approx(1e3 * steps.max(), abs=1e-9)
+    assert figures["ref_zero_split_mv"] == pytest.approx(-0.3, abs=1e-9)
+    assert figures["ref_common_min_v"] == pytest.approx(1.32, abs=1e-9)
+    assert figures["ref_common_max_v"] == pytest.approx(1.32 + 127e-4, abs=1e-9)
 
 
 @pytest.mark.parametrize("code", [40, 200])
 def test_largest_and_smallest_step_on_either_sign(code):
     levels = thresholds()
     levels[code:code + 128 - code % 128] += 0.003 if code < 128 else -0.003
-    _, figures = lane.balanced_levels(reference_waves(levels), VDD)
-    step = abs(levels[code] - levels[code - 1])
-    assert figures["ref_step_max_mv"] == pytest.approx(1e3 * step, abs=1e-6)
+    _, figures = lane.threshold_table(sweep_waves(levels), VDD)
+    assert figures["ref_step_max_mv"] == pytest.approx(1e3 * abs(levels[code] - levels[code - 1]), abs=1e-9)
 
     levels = thresholds()
     levels[code:code + 128 - code % 128] -= 0.003 if code < 128 else -0.003
-    _, figures = lane.balanced_levels(reference_waves(levels), VDD)
-    step = abs(levels[code] - levels[code - 1])
-    assert figures["ref_step_min_mv"] == pytest.approx(1e3 * step, abs=1e-6)
+    _, figures = lane.threshold_table(sweep_waves(levels), VDD)
+    assert figures["ref_step_min_mv"] == pytest.approx(1e3 * abs(levels[code] - levels[code - 1]), abs=1e-9)
 
 
-@pytest.mark.parametrize("index", [11, 400])
-def test_servo_off_target_in_either_half_fails(index):
-    waves = reference_waves(thresholds())
-    target = lane.REF_TARGET if index % 2 == 0 else -lane.REF_TARGET
-    hold(waves, "mon_p", index, 0.9 + (target + 0.0015) / 2)
-    hold(waves, "mon_n", index, 0.9 - (target + 0.0015) / 2)
-    with pytest.raises(lane.LaneError, match=f"misses its target.*code {index // 2}"):
-        lane.balanced_levels(waves, VDD)
-
-
-@pytest.mark.parametrize("index", [6, 301])
-def test_dq_at_its_limit_in_either_half_fails(index):
-    waves = reference_waves(thresholds())
-    hold(waves, "dq", index, VREF - 0.6)
-    with pytest.raises(lane.LaneError, match=f"DQ reaches 600 mV.*code {index // 2}"):
-        lane.balanced_levels(waves, VDD)
-
-
-def test_swapped_monitor_outputs_fail():
-    waves = reference_waves(thresholds())
-    waves["mon_p"], waves["mon_n"] = waves["mon_n"], waves["mon_p"]
-    with pytest.raises(lane.LaneError, match="misses its target"):
-        lane.balanced_levels(waves, VDD)
+def test_swapped_outputs_fail():
+    waves = sweep_waves(thresholds())
+    waves["refp"], waves["refn"] = waves["refn"], waves["refp"]
+    with pytest.raises(lane.LaneError, match="swapped"):
+        lane.threshold_table(waves, VDD)
 
 
 def test_swapped_sign_fails():
+    levels = thresholds()
     with pytest.raises(lane.LaneError, match="swapped"):
-        lane.balanced_levels(reference_waves(-thresholds()), VDD)
+        lane.threshold_table(sweep_waves(np.concatenate([levels[128:], levels[:128]])), VDD)
 
 
-def test_data_summer_that_does_not_follow_fails():
-    with pytest.raises(lane.LaneError, match="do not follow"):
-        lane.balanced_levels(reference_waves(thresholds(), slope=0.1), VDD)
+@pytest.mark.parametrize("name, code, value", [("r3", 24, 0.0), ("rs", 200, 0.0), ("r0", 2, VDD), ("r6", 70, 0.9)])
+def test_code_not_held_fails(name, code, value):
+    waves = sweep_waves(thresholds())
+    waves[name][point(waves, code)] = value
+    with pytest.raises(lane.LaneError, match=f"pin {name} does not hold code {code}"):
+        lane.threshold_table(waves, VDD)
 
 
-@pytest.mark.parametrize("name, index, value", [("r3", 17, 0.0), ("sign", 300, 0.0), ("r0", 2, 1.0)])
-def test_code_not_followed_fails(name, index, value):
-    waves = reference_waves(thresholds())
-    hold(waves, name, index, value)
-    with pytest.raises(lane.LaneError, match=f"pin {name} does not follow.*code {index // 2}"):
-        lane.balanced_levels(waves, VDD)
+def test_short_or_unordered_sweep_fails():
+    waves = sweep_waves(thresholds())
+    with pytest.raises(lane.LaneError, match="255 points"):
+        lane.threshold_table({name: wave[:-1] for name, wave in waves.items()}, VDD)
+    waves["step"] = waves["step"][::-1].copy()
+    with pytest.raises(lane.LaneError, match="not the 256 codes in order"):
+        lane.threshold_table(waves, VDD)
 
 
-def test_missing_vector_fails():
-    waves = reference_waves(thresholds())
-    del waves["dat_n"]
-    with pytest.raises(lane.LaneError, match="dat_n is missing"):
-        lane.balanced_levels(waves, VDD)
-
-
-def test_values_not_finite_fail():
-    waves = reference_waves(thresholds())
-    waves["mon_p"][100] = np.nan
+def test_missing_or_garbled_vector_fails():
+    waves = sweep_waves(thresholds())
+    del waves["refn"]
+    with pytest.raises(lane.LaneError, match="refn is missing"):
+        lane.threshold_table(waves, VDD)
+    waves = sweep_waves(thresholds())
+    waves["refp"][100] = np.nan
     with pytest.raises(lane.LaneError, match="not finite"):
-        lane.balanced_levels(waves, VDD)
+        lane.threshold_table(waves, VDD)
 
 
-def test_short_run_fails():
-    waves = reference_waves(thresholds())
-    keep = waves["time"] < 0.9 * waves["time"][-1]
-    with pytest.raises(lane.LaneError, match="covers"):
-        lane.balanced_levels({name: wave[keep] for name, wave in waves.items()}, VDD)
+def evaluate(expression, step):
+    """A bench B-source expression of gray_pins, evaluated in Python at one sweep value."""
+    text = expression.replace("{vdd}", str(VDD)).replace("v(step)", repr(step))
+    return eval(text, {"floor": math.floor, "abs": abs, "__builtins__": {}})
+
+
+def test_gray_pins_step_one_pin_at_a_time():
+    lines = lane.gray_pins(lane.REF_BITS + 1)
+    sources = dict(re.fullmatch(r"b(\w+) \1_src 0 v = (.*)", line).groups() for line in lines if line.startswith("b"))
+    assert sorted(sources) == sorted(["rs", *(f"r{k}" for k in range(lane.REF_BITS))])
+    assert all(f"r{pin} {pin}_src {pin} {lane.SOURCE_OHMS}" in lines for pin in sources)
+    previous = None
+    for step in range(CODES):
+        # the sweep's own rounding may leave the value a little off the integer
+        levels = {pin: evaluate(text, step + (1e-9 if step % 2 else -1e-9)) for pin, text in sources.items()}
+        code = sum(round(levels[f"r{k}"] / VDD) << k for k in range(lane.REF_BITS)) + (round(levels["rs"] / VDD) << 7)
+        assert code == step ^ (step >> 1)
+        assert all(level in (0.0, VDD) for level in levels.values())
+        if previous is not None:
+            assert bin(code ^ previous).count("1") == 1
+        previous = code

@@ -26,11 +26,12 @@ def test_synthetic_link_trains(tmp_path):
     found = figures(result.stdout)
     for name in ("cold_train_us", "retrain_us", "lms_tap_error_codes", "timing_margin_ui", "eye_height_mv",
                  "eye_width_ui", "strobe_code", "tap_code_0", "ref_code_0", "prbs_errors", "prbs_bits",
-                 "jitter_rms_ps", "noise_rms_mv", "summer_tau_ps", "summer_fit_rms_mv", "post_cursor_ones_mv",
-                 "post_cursor_zeros_mv"):
+                 "jitter_rms_ps", "noise_rms_mv", "monitor_noise_rms_mv", "summer_tau_ps", "summer_fit_rms_mv",
+                 "post_cursor_ones_mv", "post_cursor_zeros_mv"):
         assert name in found, f"{name} is not printed"
     assert found["prbs_bits"] > 100000
     assert found["jitter_rms_ps"] == 2
+    assert found["monitor_noise_rms_mv"] == pytest.approx(2.3)
     assert abs(found["summer_tau_ps"] - 80) < 8
     assert abs(found["ones_level_high_mv"] - found["ones_level_low_mv"]) < 1
 
@@ -62,6 +63,17 @@ def test_params_without_pad_rows_fail(tmp_path):
     assert result.returncode == 1
     assert ("old.txt: missing pad_aggressor_a_v, pad_aggressor_b_v, pad_victim_v, pad_zero_v, summer_input_v, "
             "summer_output_v") in result.stderr
+    assert "cold_train_us" not in result.stdout
+
+
+def test_params_without_monitor_rows_fail(tmp_path):
+    lines = (CASES / "model_synthetic.txt").read_text().splitlines()
+    kept = [line for line in lines if not line.startswith("monitor_")]
+    old = tmp_path / "shared.txt"
+    old.write_text("\n".join(kept) + "\n")
+    result = run(old, tmp_path)
+    assert result.returncode == 1
+    assert "shared.txt: missing monitor_noise_v_rms, monitor_offset_v" in result.stderr
     assert "cold_train_us" not in result.stdout
 
 

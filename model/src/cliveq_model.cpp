@@ -247,6 +247,7 @@ int run_model(const Options& options)
     std::printf("corner = %s\n", params.corner.c_str());
     print("jitter_rms_ps", options.jitter_ps);
     print("noise_rms_mv", params.noise_v_rms * 1e3);
+    print("monitor_noise_rms_mv", params.monitor_noise_v_rms * 1e3);
     print("skew_ps", options.skew_ps);
     print("seed", static_cast<double>(options.seed));
 

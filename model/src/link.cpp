@@ -216,9 +216,10 @@ void Link::sample_even(long m, double t_clk)
     for (int dq = 0; dq < dq_bits; ++dq) {
         word_bits_[dq][2 * slot] = decide(dq, 0, t_clk, params_.clk_o_offset_s);
 
+        // the monitor slicer sits on the even summer beside the data slicer, with an offset and noise of its own
         const double t_sample = t_clk + params_.slicer_sample_offset_s;
         const double v = slicer_input(dq, 0, t_sample) - params_.ref_level_v[ref_code_[dq]] -
-                         params_.slicer_offset_v + params_.noise_v_rms * gauss_(noise_random_);
+                         params_.monitor_offset_v + params_.monitor_noise_v_rms * gauss_(noise_random_);
         int monitor = v > 0;
         if (path_asleep(t_sample))
             monitor = static_cast<int>(coin_random_() & 1);

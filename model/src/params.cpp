@@ -54,6 +54,8 @@ const std::map<std::string, Field>& fields()
         {"latch_delay_s", {1, [](Params& p, const auto& v) { p.latch_delay_s = v[0]; }}},
         {"tap_settle_tau_s", {1, [](Params& p, const auto& v) { p.tap_settle_tau_s = v[0]; }}},
         {"noise_v_rms", {1, [](Params& p, const auto& v) { p.noise_v_rms = v[0]; }}},
+        {"monitor_offset_v", {1, [](Params& p, const auto& v) { p.monitor_offset_v = v[0]; }}},
+        {"monitor_noise_v_rms", {1, [](Params& p, const auto& v) { p.monitor_noise_v_rms = v[0]; }}},
         {"bias_wake_s", {1, [](Params& p, const auto& v) { p.bias_wake_s = v[0]; }}},
     };
     return table;
@@ -156,7 +158,8 @@ Params parse_params(const std::string& text, const std::string& source)
             throw ParamsError(line_of(name) + ": " + name + " must be positive");
     const std::pair<const char*, double> not_negative[] = {
         {"slicer_aperture_s", params.slicer_aperture_s}, {"latch_delay_s", params.latch_delay_s},
-        {"noise_v_rms", params.noise_v_rms}, {"bias_wake_s", params.bias_wake_s}};
+        {"noise_v_rms", params.noise_v_rms}, {"monitor_noise_v_rms", params.monitor_noise_v_rms},
+        {"bias_wake_s", params.bias_wake_s}};
     for (const auto& [name, value] : not_negative)
         if (value < 0)
             throw ParamsError(line_of(name) + ": " + name + " must not be negative");

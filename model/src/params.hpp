@@ -43,6 +43,8 @@ struct Params {
     double latch_delay_s = 0;
     double tap_settle_tau_s = 0;
     double noise_v_rms = 0;
+    double monitor_offset_v = 0;
+    double monitor_noise_v_rms = 0;
     double bias_wake_s = 0;
 
     // fitted when the file is read

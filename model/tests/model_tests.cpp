@@ -1,5 +1,6 @@
 #include "eye.hpp"
 #include "figures.hpp"
+#include "link.hpp"
 #include "params.hpp"
 #include "summer.hpp"
 
@@ -167,6 +168,8 @@ void params_good()
     near(params.ref_level_v[128 + 5], -19e-3, 1e-9, "ref_level_v of a negative code");
     near(params.strobe_delay_s[9], 640e-12 + 86e-12 + 11.2e-12, 1e-17, "strobe_delay_s[9]");
     near(params.bias_wake_s, 150e-9, 1e-15, "bias_wake_s");
+    near(params.monitor_offset_v, -0.4e-3, 1e-12, "monitor_offset_v");
+    near(params.monitor_noise_v_rms, 2.3e-3, 1e-12, "monitor_noise_v_rms");
     near(params.pad_zero_v, 1.03, 1e-9, "pad_zero_v");
     check(params.pad_victim_v.size() == 1251 && params.pad_aggressor_a_v.size() == 1251, "pad pulse length");
     check(params.summer_input_v.size() == 121 && params.summer_output_v.size() == 121, "transfer length");
@@ -192,6 +195,11 @@ void params_missing()
     throws<ParamsError>([&] { parse_params(drop_line(synthetic_text(), "summer_input_v"), "case"); },
                         "missing summer_input_v", "missing transfer input");
     throws<ParamsError>([&] { parse_params("", "case"); }, "missing corner", "empty file");
+
+    // a file from before the monitor slicer's own rows
+    const std::string shared = drop_line(drop_line(synthetic_text(), "monitor_offset_v"), "monitor_noise_v_rms");
+    throws<ParamsError>([&] { parse_params(shared, "case"); }, "case: missing monitor_noise_v_rms, monitor_offset_v",
+                        "file without the monitor rows");
     throws<ParamsError>([&] { read_params("/nonexistent/params.txt"); }, "cannot open", "missing file");
 }
 
@@ -226,6 +234,12 @@ void params_garbled()
     throws<ParamsError>([&] { parse_params(text, "case"); }, "noise_v_rms is not a number", "nan");
     text = replace_line(synthetic_text(), "slicer_tau_s", "slicer_tau_s -3e-11");
     throws<ParamsError>([&] { parse_params(text, "case"); }, "slicer_tau_s must be positive", "negative tau");
+    text = replace_line(synthetic_text(), "monitor_noise_v_rms", "monitor_noise_v_rms -2e-3");
+    throws<ParamsError>([&] { parse_params(text, "case"); }, "monitor_noise_v_rms must not be negative",
+                        "negative monitor noise");
+    text = replace_line(synthetic_text(), "monitor_offset_v", "monitor_offset_v 1e-3 2e-3");
+    throws<ParamsError>([&] { parse_params(text, "case"); }, "monitor_offset_v takes 1 values, found 2",
+                        "two monitor offsets");
     text = replace_line(synthetic_text(), "summer_input_v", "summer_input_v -0.1 0.1 0.1");
     text = replace_line(text, "summer_output_v", "summer_output_v -0.1 0.1 0.2");
     throws<ParamsError>([&] { parse_params(text, "case"); }, "summer_input_v must rise, but value 3 does not",
@@ -581,6 +595,86 @@ void lane_eye_bits()
     throws<MeasureError>([&] { fold_bits(summer, params, pattern, 3, timing, 257, 20, 20); }, "range", "no bits");
 }
 
+// monitor and even data bits of one DQ over the given words, each pair (monitor bit j, data bit 2j)
+struct MonitorCount {
+    int ones = 0, zeros = 0, ones_high = 0, zeros_high = 0, data_errors = 0;
+};
+
+MonitorCount monitor_count(const Params& params, int ref_code, int words = 64)
+{
+    const Pattern pattern;
+    LinkOptions options;
+    options.jitter_rms_s = 0;
+    Link link(params, pattern, options);
+    for (int dq = 0; dq < dq_bits; ++dq) {
+        link.set_tap(dq, 15);
+        link.set_ref(dq, ref_code);
+    }
+    MonitorCount count;
+    for (long m = 0; m < 4L * words; ++m) {
+        link.sample_even(m, link.clk_e_time(m));
+        link.sample_odd(m, link.clk_o_time(m));
+        if ((m & 3) != 3 || m < 8)
+            continue;
+        const Word& word = link.last_word();
+        for (int j = 0; j < 4; ++j) {
+            const int data = static_cast<int>((word.data >> (8 * 3 + 2 * j)) & 1);
+            const int monitor = static_cast<int>((word.monitor >> (4 * 3 + j)) & 1);
+            (data ? count.ones : count.zeros) += 1;
+            (data ? count.ones_high : count.zeros_high) += monitor;
+        }
+    }
+    count.data_errors = static_cast<int>(link.decision_errors());
+    return count;
+}
+
+void link_monitor()
+{
+    // ones at +0.23 V and zeros at -0.17 V with the matching tap, thresholds 3.8 mV a code
+    Params params = rectangle_params(0.4, 0.06);
+    params.strobe_delay_s.fill(0.45 * ui);
+    params.noise_v_rms = 0;
+    params.monitor_noise_v_rms = 0;
+    params.monitor_offset_v = 0;
+    const int below_ones = 60, above_zeros = 128 + 44;
+
+    // 228 mV, 2 mV under the ones, repeats the data; the monitor's own offset of 5 mV moves it above them
+    MonitorCount count = monitor_count(params, below_ones);
+    check(count.ones > 20 && count.zeros > 20, "too few even bits");
+    check(count.data_errors == 0, "data decisions wrong");
+    check(count.ones_high == count.ones && count.zeros_high == 0, "monitor at 228 mV differs from the data");
+    params.monitor_offset_v = 5e-3;
+    count = monitor_count(params, below_ones);
+    check(count.ones_high == 0 && count.zeros_high == 0, "monitor offset of 5 mV left a one above 233 mV");
+
+    // the data slicer's offset does not reach the monitor
+    params.monitor_offset_v = 0;
+    params.slicer_offset_v = 5e-3;
+    count = monitor_count(params, below_ones);
+    check(count.ones_high == count.ones && count.zeros_high == 0, "the data slicer's offset moved the monitor");
+    params.slicer_offset_v = 0;
+
+    // -167.2 mV, 2.8 mV over the zeros, repeats the data; an offset of -5 mV puts it under them
+    count = monitor_count(params, above_zeros);
+    check(count.ones_high == count.ones && count.zeros_high == 0, "monitor at -167.2 mV differs from the data");
+    params.monitor_offset_v = -5e-3;
+    count = monitor_count(params, above_zeros);
+    check(count.ones_high == count.ones && count.zeros_high == count.zeros, "monitor offset of -5 mV kept a zero low");
+
+    // noise: the data path's own leaves the monitor alone, the monitor's flips about half the ones at 2 mV margin
+    params.monitor_offset_v = 0;
+    params.noise_v_rms = 20e-3;
+    count = monitor_count(params, below_ones);
+    check(count.data_errors == 0 && count.ones_high == count.ones && count.zeros_high == 0,
+          "the data path's noise reached the monitor");
+    params.noise_v_rms = 0;
+    params.monitor_noise_v_rms = 20e-3;
+    count = monitor_count(params, below_ones, 256);
+    const double share = static_cast<double>(count.ones_high) / count.ones;
+    near(share, 0.54, 0.1, "share of ones above the threshold with 20 mV of monitor noise");
+    check(count.zeros_high == 0 && count.data_errors == 0, "monitor noise reached the zeros or the data");
+}
+
 }
 
 int main(int argc, char** argv)
@@ -607,6 +701,7 @@ int main(int argc, char** argv)
         {"ones_level", ones_level_known},
         {"link_eye_synthetic", link_eye_synthetic},
         {"lane_eye_bits", lane_eye_bits},
+        {"link_monitor", link_monitor},
     };
     int failures = 0;
     for (auto& [name, run] : cases) {

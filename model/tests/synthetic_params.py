@@ -115,6 +115,8 @@ def rows(dead, linear):
         ("latch_delay_s", [70e-12]),
         ("tap_settle_tau_s", [60e-12]),
         ("noise_v_rms", [2e-3]),
+        ("monitor_offset_v", [-0.4e-3]),
+        ("monitor_noise_v_rms", [2.3e-3]),
         ("bias_wake_s", [150e-9]),
     ]
 
