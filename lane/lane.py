@@ -342,7 +342,7 @@ def pulse_response(bench, vref, crosstalk=False, shapes=None, balance=None):
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *references, *bench.clock()]
     body += bench.data("d", patterns[0]) + bench.data("a", patterns[1]) + bench.data("b", patterns[2])
     body += bench.level("clk_e", False) + bench.level("clk_o", False) + bench.code("t", 0, TAP_BITS)
-    body += [*bench.reference_code("dq_link"), bench.instance("dq", "dq_link")]
+    body += [*bench.reference_code("dq_link"), bench.instance("dq", "dq_link", vdd_tx="vdd")]
     stop = START + count * UI
     nodes = "v(sume_p) v(sume_n) v(pad)"
     control = [f"save {nodes}", f"tran {STEP:.1e} {stop:.4e}", f"write pulse.raw {nodes}"]
@@ -1024,7 +1024,9 @@ def run_lane(bench, name, vref, chosen, schedule, words, aggressors=True):
     victim_shift, *aggressor_shifts = chosen["shifts"]
     victim = prbs.prbs7(count, victim_shift)
     shifted = [prbs.prbs7(count, shift) if aggressors else np.ones(count, dtype=int) for shift in aggressor_shifts]
-    body = bench.supplies() + [f"iirefdq iref_supply iref_dq {IREF}", f"iirefdqs iref_supply iref_dqs {IREF}"]
+    body = bench.supplies() + [f"v{name} {name} 0 {{vdd}}" for name in OWN_SUPPLIES]
+    body += ["vrefdqs iref_dqs_supply 0 {vdd}", f"iirefdq iref_supply iref_dq {IREF}",
+             f"iirefdqs iref_dqs_supply iref_dqs {IREF}"]
     body += [*bench.vref(vref), *bench.clock()]
     body += bench.data("d", victim) + bench.data("a", shifted[0]) + bench.data("b", shifted[1])
     body += bench.code("t", chosen["tap"], TAP_BITS) + bench.code("c", chosen["strobe"], STROBE_BITS)
@@ -1036,7 +1038,7 @@ def run_lane(bench, name, vref, chosen, schedule, words, aggressors=True):
     monitor_nodes = [node for node in ("qm", "refm_p", "refm_n", *MONITOR_WORD) if node in ports]
     nodes = " ".join(f"v({node})" for node in ["sume_p", "sume_n", "sumo_p", "sumo_n", "clk_e", "clk_o", "wclk", "pad",
                                               "qe", "qo", *(f"w{bit}" for bit in range(WORD_BITS)), *monitor_nodes])
-    currents = "i(vvdd) i(vvddq) i(viref) i(vvddqa) i(vvddqs)"
+    currents = " ".join(LANE_CURRENTS)
     control = [f"save {nodes} {currents}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write {name}.raw {nodes} {currents}"]
     bench.simulate(name, body, control)
     return victim, stop
@@ -1167,17 +1169,37 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
                         even_bits=bits["even"], odd_bits=bits["odd"], ui=UI)
 
     results["energy_pj_per_bit"] = lane_energy(bench, waves, samples)
+    for block in ENERGY_BLOCKS:
+        results[f"energy_{block}_pj_per_bit"] = lane_energy(bench, waves, samples, (block,))
     return results, failures, (SETTLE_BITS, int(last))
 
 
-def lane_energy(bench, waves, samples):
-    """Energy over the compared words, the bench's own supplies left out.
+# supply pins of the lane composite beside the receiver's vdd
+OWN_SUPPLIES = ("vdd_tx", "vdd_dqs", "vdd_deser")
+
+# energy by block, from the supply currents in ngspice's names and the rail each is counted on
+ENERGY_BLOCKS = {
+    "driver": (("i(vvddq)", "vddq"),),
+    "txmux": (("i(vvdd_tx)", "vdd"),),
+    "receiver": (("i(vvdd)", "vdd"), ("i(viref)", "iref")),
+    "strobe": (("i(vvdd_dqs)", "vdd"), ("i(vrefdqs)", "iref")),
+    "deser": (("i(vvdd_deser)", "vdd"),),
+}
+LANE_CURRENTS = (*(name for parts in ENERGY_BLOCKS.values() for name, _ in parts), "i(vvddqa)", "i(vvddqs)")
+
+
+def lane_energy(bench, waves, samples, blocks=tuple(ENERGY_BLOCKS)):
+    """Energy over the compared words drawn by the given blocks, the bench's own supplies left out.
 
     ngspice gives a source's current from its positive node through the source, so a supply that delivers
     current shows a negative i(v...)."""
-    drawn = {"vdd": -vector(waves, "i(vvdd)"), "vddq": -vector(waves, "i(vvddq)"), "iref": -vector(waves, "i(viref)")}
+    time = vector(waves, "time")
+    drawn = {rail: np.zeros_like(time) for rail in ("vdd", "vddq", "iref")}
+    for block in blocks:
+        for name, rail in ENERGY_BLOCKS[block]:
+            drawn[rail] = drawn[rail] - vector(waves, name)
     volts = {"vdd": bench.vdd, "vddq": bench.vddq, "iref": bench.vdd}
-    return energy.energy_pj_per_bit(vector(waves, "time"), drawn, volts, samples[0] - WORD_BITS * UI, samples[-1],
+    return energy.energy_pj_per_bit(time, drawn, volts, samples[0] - WORD_BITS * UI, samples[-1],
                                     WORD_BITS * samples.size)
 
 

@@ -16,8 +16,10 @@ TIME = np.linspace(0, 200 * UI, 4001)
 SAMPLES = 20 * UI + lane.WORD_BITS * UI * np.arange(1, 17)
 BITS = lane.WORD_BITS * SAMPLES.size
 
-VOLTS = {"i(vvdd)": 1.8, "i(vvddq)": 1.7, "i(viref)": 1.8}
-DRAWN = {"i(vvdd)": 12e-3, "i(vvddq)": 7e-3, "i(viref)": 50e-6}
+VOLTS = {"i(vvdd)": 1.8, "i(vvddq)": 1.7, "i(viref)": 1.8, "i(vvdd_tx)": 1.8, "i(vvdd_dqs)": 1.8, "i(vrefdqs)": 1.8,
+         "i(vvdd_deser)": 1.8}
+DRAWN = {"i(vvdd)": 12e-3, "i(vvddq)": 7e-3, "i(viref)": 50e-6, "i(vvdd_tx)": 2e-3, "i(vvdd_dqs)": 3e-3,
+         "i(vrefdqs)": 50e-6, "i(vvdd_deser)": 1e-3}
 
 
 def waves(delivered):
@@ -37,7 +39,7 @@ def test_each_delivering_supply_counts_positive(rail):
 
 def test_all_supplies_together():
     assert lane.lane_energy(BENCH, waves(DRAWN), SAMPLES) == pytest.approx(expected(DRAWN), rel=1e-9)
-    assert expected(DRAWN) == pytest.approx((12e-3 * 1.8 + 7e-3 * 1.7 + 50e-6 * 1.8) * UI * 1e12, rel=1e-9)
+    assert expected(DRAWN) == pytest.approx((18.1e-3 * 1.8 + 7e-3 * 1.7) * UI * 1e12, rel=1e-9)
 
 
 def test_bench_supplies_left_out():
@@ -58,3 +60,22 @@ def test_missing_current_fails():
     del partial["i(viref)"]
     with pytest.raises(lane.LaneError):
         lane.lane_energy(BENCH, partial, SAMPLES)
+
+
+@pytest.mark.parametrize("block, rails", [("driver", ["i(vvddq)"]), ("txmux", ["i(vvdd_tx)"]),
+                                          ("receiver", ["i(vvdd)", "i(viref)"]),
+                                          ("strobe", ["i(vvdd_dqs)", "i(vrefdqs)"]), ("deser", ["i(vvdd_deser)"])])
+def test_each_block_counts_its_own_supplies(block, rails):
+    own = {rail: DRAWN[rail] for rail in rails}
+    assert lane.lane_energy(BENCH, waves(DRAWN), SAMPLES, (block,)) == pytest.approx(expected(own), rel=1e-9)
+
+
+def test_blocks_add_up_to_the_whole():
+    parts = [lane.lane_energy(BENCH, waves(DRAWN), SAMPLES, (block,)) for block in lane.ENERGY_BLOCKS]
+    assert sum(parts) == pytest.approx(lane.lane_energy(BENCH, waves(DRAWN), SAMPLES), rel=1e-9)
+
+
+def test_block_that_draws_nothing_fails():
+    quiet = dict(DRAWN, **{"i(vvdd_deser)": 0.0})
+    with pytest.raises(ValueError, match="not a positive energy"):
+        lane.lane_energy(BENCH, waves(quiet), SAMPLES, ("deser",))
