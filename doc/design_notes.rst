@@ -601,6 +601,17 @@ Search time-out near mid-range
    A measured code first took 19 cycles, so a search started near mid-range ran into its time-out. ``dly_load`` now
    falls as a measurement ends and the next one starts as it rises, so a code takes 13 cycles.
 
+Strobe centring at ff on the new corner table (open, row ``logic_failures``)
+   On the ff table of ``make params`` after the loop, monitor and strobe receiver changes, three of the logic
+   bench's ff cases trained the strobe 1.12 to 1.33 codes from the passing window's centre, against one code
+   (``skew_ff_0``, ``skew_ff_4``, ``window_at_code_0_ff``). The same binary on the ff table of commit a76f49a put
+   those cases 0.18, 0.08 and 0.68 codes off. Taking only the old strobe table into the new file still missed
+   ``skew_ff_0`` (1.01 codes), and taking only the old pulse rows passed the two skew cases (0.30 and 0.23 codes)
+   but not ``window_at_code_0_ff`` (1.23 codes), so the misses follow both the table's offset and the eye's shape.
+   The search takes whole-code edges and rounds its centre towards mid-range, and at ff a coarse boundary step is
+   2.26 fine steps (21.9 against 9.7 ps), so a centre by code count can lie over half a code from the centre in time.
+   These were runs of ``build/model/cliveq_logic_bench --only`` on edited copies of the table, not committed.
+
 Link model
 ----------
 

@@ -4,8 +4,11 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below was shown by a
 failing case worked through the plan's own numbers, and the plan was fixed before any block was designed. A second
 reading of the plan and the specification added the cases R1 to R3, and a review of the first landed blocks, in
-which each failing case was shown by simulation of the committed cells, added L1 to L5. The column "state" says whether the fix and the
-test or run that covers it exist in this repository (built) or not yet (pending, with its row in ``signoff/pending``).
+which each failing case was shown by simulation of the committed cells, added L1 to L5. A review of the landed lane,
+logic and model added M1 to M8, from simulations of the committed cells with the loads that ``rx_dq`` puts on the
+loop, from the waveforms of a clean-clone sign-off, and from the pending list and the sign-off's costs. The column
+"state" says whether the fix and the test or run that covers it exist in this repository (built) or not yet
+(pending or open, with its row in ``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -164,4 +167,72 @@ test or run that covers it exist in this repository (built) or not yet (pending,
      - The make targets build the Python environment they need, the energy measurement refuses a zero or negative
        energy, and the comparison moved into the lane bench.
      - ``make test`` on a clean clone in a fresh shell, the energy sign tests, row ``energy_quiet_delta``.
+     - built
+   * - M1
+     - The DFE deck measured the lighter loop. In ``rx_dq`` the odd latch drove two tap DACs and the even one only
+       one, and with those loads the loop at ss and 105 C took 558 to 567 ps, 578 ps with mismatch.
+     - serious
+     - The deck measures both directions with every load that ``rx_dq`` puts on the latch and the summing node,
+       clocks through ``clksplit``. The tap DAC's steering pairs are driven straight from the latch, and the summer's
+       loads went from 700 to 500 ohm with the DAC unit scaled to keep the tap range.
+     - ``dfe`` deck, rows ``dfe_settle`` and ``dfe_settle_mismatch`` on the heavier direction, and the project row
+       ``dfe_settle_schematic`` (560 ps with mismatch at ss). The deck prints both directions and the time split.
+     - built
+   * - M2
+     - The monitor did not see the data slicer's signal. The reference DAC hung about 0.85 pF on the monitor's own
+       summing node (a -3 dB point of 251 MHz), and the model's monitor was the even data summer less a DC level.
+     - serious
+     - The monitor slicer sits on the even summing node, with a second cross-wired input pair on a static
+       reference from the reference DAC's own loads. The third summer and its tap DAC are gone, and the model's
+       monitor decides on the even summer's output with the monitor slicer's own offset and noise.
+     - ``monitor`` deck (rows ``monitor_gain_match``, ``monitor_ref_order``), ``refdac`` deck, the lane's monitor
+       check at codes either side of both data levels, the model's ``link_monitor`` test.
+     - built, gain match missed at ss, ff and tt at -40 C, and a decision-dependent offset of the monitor open
+   * - M3
+     - The loop's wiring was under-counted, with no wire load on the tap DAC's outputs and steering nets or on the
+       slicer inputs.
+     - serious
+     - Wire loads on every net of ``summer``, ``tapdac``, ``slicer``, ``mslicer`` and ``srlatch`` from a floorplan
+       sketch of the loop (``doc/loop_floorplan.rst``), which the layout will follow.
+     - ``dfe`` deck on those loads.
+     - built
+   * - M4
+     - The monitor's tap DAC and the even tap DAC both followed the odd decision, so their mismatch moved the
+       monitor's threshold with d(n-1), which sign-sign LMS correlates with.
+     - moderate
+     - Gone with the repair of M2, which leaves the monitor no tap DAC of its own.
+     - ``refdac`` deck, rows ``refdac_monotonic_mismatch`` and ``refdac_step_mismatch``.
+     - built
+   * - M5
+     - The sign-off does not fit a two-core CI (about 12000 CPU s before the extracted blocks and the flow).
+     - serious
+     - A cost budget per bench, the strobe table by superposition, reference thresholds from DC points, the
+       logic's engines shared.
+     - ``.ci/run`` under ``taskset -c 0,1``, each bench's CPU time in the README.
+     - open (``ci-runtime``, ``model-cost``, ``lane-runtime``); the reference thresholds now come from a DC sweep
+   * - M6
+     - ``strobe_step`` and ``strobe_glitch`` are judged outside CI, because stepping every code costs 51 CPU
+       minutes a run.
+     - serious
+     - A delay line that is cheap to simulate, and every code stepped both ways in CI.
+     - Rows ``strobe_step`` and ``strobe_glitch`` in CI.
+     - open (``dline-cost``)
+   * - M7
+     - The summing node dips as a slicer fires (956 mV at the clock edge and 716 mV 49 ps later in the tt lane),
+       so a reference pair that is not compressed alike scales the monitor's threshold.
+     - moderate
+     - Each reference output reaches the monitor's reference pair through 1 kohm from a node held by 0.25 pF, so it
+       takes one pair's charge as the summing node takes two into 500 ohm, and the threshold is measured at the
+       monitor's decision with the data slicer deciding beside it.
+     - ``monitor`` deck, row ``monitor_gain_match`` at the monitor's decision in transient.
+     - built, row missed at ss, ff and tt at -40 C
+   * - M8
+     - clk_e's phase moved by about 37 ps over the compared bits at ss. The strobe drivers start from static
+       opposite levels, and the channel's slow tail turns that step into a differential offset at the pads that
+       decays with about 19 ns, which moves both pad crossings.
+     - serious
+     - Each strobe pad reaches the receiver's gate through a 100 fF MIM and a resistive divider, which passes the
+       edges and a tenth of the slow offset.
+     - The lane prints ``strobe_phase_drift_ps`` and ``strobe_phase_drift_steps`` over the compared bits, with the
+       project row ``strobe_phase_drift`` (one fine step) at every corner.
      - built
