@@ -7,17 +7,17 @@ coupled board trace and a second package. The receiver equalises with a half-rat
 equaliser with direct feedback: the previous bit's SR latch steers a current tap DAC straight into the opposite
 summer's resistive summing node, so the first post-cursor is subtracted before the next sampling edge. Two
 StrongARM slicers sample the even and odd bits on the delayed strobe, and a transistor 2:8 deserialiser delivers
-8-bit words on a 200 MHz word clock. Every block is hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and
-cap_mim_m3_1.
+8-bit words on a 200 MHz word clock. A monitor slicer beside the even data slicer compares the even summer's output
+with a static reference from a signed reference DAC, for the LMS error sign and the margin scan. Every block is
+hand-written SPICE on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1.
 
 ```
- PRBS7 ─ txmux ─ txdrv ─ pkg ─ 60 mm 3-line ladder ─ pkg ─ DQ pad (esd, term 60 Ω) ─┬─ summer even ─ slicer ─ srlatch ─┬─ deser28 ─► 8 bits
- aggressors A, B ─ tx ──┘ (own supply, coupled neighbours)                        │   ▲ tapdac ◄── odd decision ──────┤    200 MHz
-                                                                   VREF ───────────┤                                   │
-                                                                                   ├─ summer odd ── slicer ─ srlatch ──┘
-                                                                                   │   ▲ tapdac ◄── even decision
-                                                                                   └─ summer mon ── slicer ─ srlatch ── deser_monitor ─► 4 bits
-                                                                                       ▲ tapdac (odd decision) + refdac
+ PRBS7 ─ txmux ─ txdrv ─ pkg ─ 60 mm 3-line ladder ─ pkg ─ DQ pad (esd, term 60 Ω) ─┬─ summer even ─┬─ slicer ─ srlatch ──┬─ deser28 ─► 8 bits
+ aggressors A, B ─ tx ──┘ (own supply, coupled neighbours)                        │   ▲ tapdac    │                     │    200 MHz
+                                                                   VREF ───────────┤   │ (odd      └─ mslicer ─ srlatch ─┼─ deser_monitor ─► 4 bits
+                                                                                   │   │ decision)      ▲ refdac         │
+                                                                                   └─ summer odd ── slicer ─ srlatch ────┘
+                                                                                       ▲ tapdac ◄── even decision
  DQS_t/DQS_c ─ tx x2 ─ pkg ─ 2-line ladder ─ pkg ─ pads (esd, term) ─ dqsrx ─ dline ─ clksplit ─ clk_e / clk_o ─ clkdiv ─ word clock
 ```
 
@@ -31,7 +31,11 @@ Strobe path
 The strobe pads carry the same `esd` and `term` cells as the DQ pad, terminated to the strobe's own supply. The
 strobe receiver (`dqsrx`) is an nfet pair with pfet diode loads and two complementary mirror outputs, each followed
 by two latched inverter stages, so that the rise and fall asymmetry of the mirrors cancels. It runs from a `bias`
-instance of its own with power-down tied off, so that power-down of the DQ path never stops the strobe.
+instance of its own with power-down tied off, so that power-down of the DQ path never stops the strobe. Each pad
+reaches its gate through a 100 fF MIM capacitor, which passes the edges, and a 45 kohm resistor against a divider
+at 0.62 VDD, which passes a tenth of the pads' slow swing. A strobe that starts after a static level leaves a
+differential offset at the pads that the channel's long tail lets decay over about 19 ns, and at the pair's gates
+that offset no longer moves the clock phase (`strobe_phase_drift` in the lane).
 
 The delay line (`dline`) has an input stage, 15 coarse buffer-pair stages and a fine section of binary-weighted
 switched `cap_mim_m3_1` loads. Every coarse node carries MIM units of the same kind, so that the coarse step follows
@@ -75,58 +79,67 @@ the inverse FFT of the `.ac` S21, and its tests run in `make test`.
 
 ![Insertion loss of package, trace and package](doc/channel_loss.png)
 
+DFE loop
+--------
+
+Each summer is an NMOS pair of 10 x 4/0.25 um devices with 500 ohm `res_high_po` loads and a 0.8 mA tail made from
+its own wide diode, so the tail stays saturated over the pad's whole DC range. Each tap DAC has 63 units of two
+5.4 uA half sources. The opposite latch's outputs drive the DAC's steering pairs directly, and the 6-bit tap code
+joins a bit's two halves into its pair through series switches, while an unselected bit sends one half to each
+side, so the common mode does not move with code. The even summing node carries the even data slicer and the
+monitor slicer's signal pair, so the loop from the odd latch to the even summer is the heavier direction.
+
+The `dfe` deck builds both halves of the loop with every load that `rx_dq` puts on the latches and summing nodes,
+the monitor slicer and its routes on the even node, the clocks through `clksplit` and every flip-flop that the
+latches and clocks reach in the lane. It drives 30 mV at the deciding slicer and measures each direction from the
+clock edge until the opposite summing node stays within 5% of its full-scale tap step, printing both directions
+and the split of the heavier one into slicer decision, latch, tap DAC switching and summing-node settling. Every
+net of the loop carries the wire load of the floorplan sketch in `doc/loop_floorplan.rst`, which the layout will
+follow, and the project row `dfe_settle_schematic` holds the loop to 560 ps with mismatch at ss, so that the drawn
+loop keeps 10% of the UI.
+
 Reference DAC
 -------------
 
-The monitor's reference DAC (`cells/refdac.spice`) is a signed PMOS DAC of 127 units that sources current into
-the monitor summer's loads. Each unit is two half sources with their own switches, so the common mode does not move
-with code and no switch joins the outputs. A selected unit goes to `outn` while `sign` is low, which raises the
-monitor's threshold. The units run at about a third of the `pbias` leg's current density from a bias made in the
-cell, so they stay saturated at ff, and a cascoded 0.53 mA sink on each output holds the summing node near the data
-summers' level.
+The monitor's reference DAC (`cells/refdac.spice`) is a signed NMOS current DAC of 127 units into its own
+`res_high_po` loads, so it gives a static differential voltage and loads no summing node. Each unit is two 2.8 uA
+half sources, mirrored from `pbias`, with their own switches, so the common mode does not move with code. Each side's
+load is two of the summer's load resistors in series carrying about half the summer's load current, so the output
+common mode follows the summing node's over the corners, set about 50 mV above it at tt where the monitor's
+threshold scale matches best. Each output reaches the monitor slicer through another 1 kohm from a node held by a
+0.25 pF MIM capacitor, so that the reference dips as the summing node does when the slicers fire. A positive code
+makes `outp` the higher output, which raises the monitor's threshold. The DAC draws about 0.76 mA at tt.
 
-The `refdac` deck steps every code of both signs in one transient and servoes DQ until the monitor's summing node
-balances. The threshold is read on a data summer at the same DQ.
-
-| row | limit | worst figure | where |
-|---|---|---|---|
-| reference range, either sign | at least 450 mV | 623.0 mV | ff, -40 °C |
-| largest step | at most 8 mV | 7.86 mV | ss, 105 °C |
-| smallest step (monotonic) | at least 0.1 mV | 4.76 mV | ff, -40 °C |
-| smallest step, ten mismatch samples | at least 0.1 mV | 5.47 mV | ss |
-| summing-node common mode | at least 1.15 V | 1.221 V | ss, 105 °C |
-
-These figures come from `signoff sim signoff/cliveq.toml refdac --corner tt,ss,ff --at temp=-40,105` and, for the
-mismatch row, `--corner ss` with its ten samples, run on the cell and deck of this commit. The full scale is about
-1.3 times the ones level at the summer output at each corner's own temperature (623 mV against 485 mV at ff, 741 mV
-against 570 mV at tt), so that the LMS reference can reach the data level and the margin scan can pass it.
+The `refdac` deck steps all 256 entries of the signed code in one transient and reads the differential output at
+the end of each step, at every corner and both temperature ends, with ten mismatch samples at ss.
 
 Monitor path
 ------------
 
-The monitor in `rx_dq` is a third summer on the pad against VREF with its own tap DAC, switched by the odd
-decision as the even summer's is, and the reference DAC on its loads. Its slicer runs on `clk_e`, so it samples the
-even bits, and its SR latch feeds `deser_monitor` (a flip-flop on `clk_e`, then a shift register on `clk_o`
-captured on the word clock), which gives four monitor bits a word. Monitor bit j is the decision on the bit that
-data word position 2j holds. The reference code is a sign (`rs`, high for negative) and seven magnitude bits
-(`r6` to `r0`). A positive code raises the monitor's threshold, so at +127 the monitor decides only zeros and at
--127 only ones.
+The monitor slicer (`cells/mslicer.spice`) is the data slicer with a second input pair of the same devices,
+cross-wired, on the reference. Both pairs share one source node fed by two tails of the data slicer's size, so the
+two conducting devices still compete for the current at a threshold of a few hundred millivolts, where pairs with
+tails of their own would both switch fully. It sits on the even summing node beside the even data slicer, on
+`clk_e`, and balances where the summer's differential output equals the reference's. Its SR latch feeds
+`deser_monitor` (a flip-flop on `clk_e`, then a shift register on `clk_o` captured on the word clock), which gives
+four monitor bits a word. Monitor bit j is the decision on the bit that data word position 2j holds. The reference
+code is a sign (`rs`, high for negative) and seven magnitude bits (`r6` to `r0`).
 
 | port | function |
 |---|---|
 | rs, r0 to r6 | reference code, sign and magnitude, r0 the LSB |
 | qm, qmb | monitor decision from its SR latch |
-| summ_p, summ_n | monitor summing node |
+| refm_p, refm_n | reference DAC outputs at the monitor slicer |
 | m0 to m3 | monitor bits of a word, on `wclk` |
 
-The `monitor` deck drives the `rx_dq` composite from a 40 ohm source, finds for every one of the 255 signed codes
-the pad voltage where the monitor balances, and compares the monitor summer's small-signal gain there with the even
-summer's at the same pad voltage and tap state (`gain_match_pct`). It also counts the codes whose threshold lies on
-the wrong side of zero or out of order (`ref_order_errors`), which catches a reference DAC connected the wrong way
-round. In the CI sign-off the gain matches within 5% up to a code of about 95, but the monitor pair's weak device sees less drain
-voltage at full reference, so the match reaches 12 to 14% at code -127. The monitor summing node is also slow,
-because the reference DAC's triode switches hang about 0.85 pF on it (a -3 dB point of 251 MHz against 3.37 GHz
-for the data summers at tt, from an AC run of `rx_dq` at code 0 made while designing, outside the committed benches). Both are open items.
+The `monitor` deck runs `rx_dq` from a 40 ohm pad driver. With the clocks stopped it reads the reference at the
+monitor's inputs for all 255 codes. With `clk_e` running it then searches the pad level at which the monitor
+balances for nine listed codes (0, ±8, ±32, ±96, ±127), with the data slicer deciding beside it on the same
+summing node, and reads the threshold on the even summer's output just before the clock edge. `gain_match_pct` is
+the difference from 1 of the threshold's slope against the reference from code 32 to codes 96 and 127, and
+`ref_order_errors` counts codes on the wrong side of zero or out of order. From code 8 up the data slicer decides
+firmly while the monitor balances, and its pair's charge moves the summing node alone, so the monitor's threshold
+lies beyond the reference by tens of millivolts in the direction of the data decision (`offset_mv`, an open item).
 
 Training logic
 --------------
@@ -148,33 +161,38 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold training (limit 40 us) | 26.72 us | 26.08 us | 27.40 us |
+| cold training (limit 40 us) | 26.73 us | 26.28 us | 27.11 us |
 | wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | 0.74 us |
-| trained strobe code | 73 | 65 | 68 |
-| trained tap code of DQ 0, ideal code | 14, 8 | 18, 10 | 13, 6 |
-| trained reference code of DQ 0 | 84 | 77 | 87 |
-| eye height at the summer output, noise-free | 808.3 mV | 903.4 mV | 684.9 mV |
-| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.573 UI | 0.605 UI | 0.508 UI |
+| trained strobe code | 77 | 66 | 73 |
+| trained tap code of DQ 0, ideal code | 10, 5 | 12, 7 | 7, 4 |
+| trained reference code of DQ 0 | 64 | 61 | 66 |
+| eye height at the summer output, noise-free | 583.2 mV | 625.5 mV | 485.8 mV |
+| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.567 UI | 0.597 UI | 0.502 UI |
 | PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | 0 of 257024 |
 
 These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, which
-`make params` wrote from the model bench's block runs at each corner on the cells of this commit. The logic bench
-(`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files, and all 18 of its
-cases pass: cold training and wake-up at each corner, a dead, a stuck-high and a stuck-low channel and a monitor that
-never toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in
-eight steps over one UI at ff, and the word clock stopped in power-down. The reset test gives `reset_unknowns = 0`.
-The LMS tap settles near the first post-cursor of the ones, which lie higher in the summer's limit than the zeros,
-so it lies 7 to 10 codes from the code of the averaged post-cursor (stretch row `lms_tap`).
+`make params` wrote from the model bench's block runs at each corner on the cells of this commit, from
+`build/model/cliveq_model --params tests/cases/params_CORNER.txt`. The model's monitor decides on the even summer's
+output less the reference DAC's threshold, with the monitor slicer's own offset and input-referred noise (1.23,
+1.43 and 1.05 mV rms at tt, ss and ff, the summer path's noise and the reference DAC's output noise added in power).
+The logic bench (`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files:
+cold training and wake-up at each corner, a dead, a stuck-high and a stuck-low channel and a monitor that never
+toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in eight
+steps over one UI at ff, and the word clock stopped in power-down. Three of its 18 cases miss on these tables, all
+at ff, where the trained strobe code lies 1.12 to 1.33 codes from the passing window's centre against one code
+(row `logic_failures`, an open item with its cause in `doc/design_notes.rst`). The reset test gives
+`reset_unknowns = 0`. The LMS tap settles near the first post-cursor of the ones, which lie higher in the summer's
+limit than the zeros, so it lies 4 to 6 codes from the code of the averaged post-cursor (stretch row `lms_tap`).
 
 ![Margin map of DQ 0 at tt from the link model](doc/margin_map_tt.png)
 
 The margin maps (`doc/margin_map_tt.png`, `_ss.png` and `_ff.png`) come from the logic's own margin scan in the
 link model on each corner's parameter file, over every strobe code and every second reference code of DQ 0 with
 128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 24
-codes (373 ps) by 807 mV at tt, 17 codes (378 ps) by 908 mV at ss and 28 codes (321 ps) by 687 mV at ff, each
+codes (373 ps) by 577 mV at tt, 17 codes (378 ps) by 620 mV at ss and 31 codes (349 ps) by 490 mV at ff, each
 measured between its outermost error-free points. In the training trace at tt (`doc/training_trace_tt.png`) the
-strobe search ends at 19.6 us, the adaptation at 23.5 us and the re-centring at 26.0 us, and cold training is done
-at 26.7 us. `make plots` redraws them.
+strobe search ends at 19.5 us, the adaptation at 23.3 us and the re-centring at 26.0 us, and cold training is done
+at 26.7 us. These come from `make model-plots` on the tables of this commit. `make plots` redraws them.
 
 ![Cold training at tt in the link model](doc/training_trace_tt.png)
 
@@ -310,8 +328,10 @@ The `lane` bench runs exactly what the `model` bench runs first (the block runs 
 then the corner's whole transistor lane with the codes that the logic trained on the model. The lane carries the
 model's DQ 3 with DQ 2 and DQ 4 as its aggressors, each with its pattern offset from the model's codes file, and
 applies DQ 3's tap and reference codes and the byte's strobe code. Over the compared words the monitor's reference
-runs the trained code, then 0, +127 and -127, and every monitor bit that differs from what the data decisions
-predict is added into `prbs_errors`. The eyes of both benches are folded about the slicer's sampling instant
+runs the trained level code L, then -L, L+4, -(L+4), L-4 and -(L-4), changing every 17 bits. Each monitor bit is judged
+by the code in force 1 ns after a change: at a positive code a monitor one on a data zero is an error, at a
+negative code a monitor zero on a data one, so a reference whose outputs are swapped or whose thresholds lag fails.
+Every such error is added into `prbs_errors`. The eyes of both benches are folded about the slicer's sampling instant
 (the clock crossing plus the slicer's sampling offset from the block runs), and `model_eye_error_pct` compares the
 model's eye height with the transistors' over the same bits. `lane/lane.py --own-codes` keeps the script's earlier
 code choice from a pulse response for debugging, and no sign-off bench uses it.
