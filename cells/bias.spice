@@ -1,7 +1,7 @@
 .subckt bias iref pd nbias pbias vdd vss
 
 * reference diode
-xmd iref iref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=13 mult=13 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 13 dac unit halves, 50 ua
+xmd iref iref vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=13 mult=13 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 13 units of 1.3/2 um, 50 ua
 xlink iref nbias vss sky130_fd_pr__res_high_po w=5.73 l=0.5 $ about 100 ohm, 1 ns with the mirror gates
 
 * power-down

@@ -140,7 +140,7 @@ every bit that is one::
 
 where b, a and c are the bits of the victim and its two aggressors and p are the pad pulses. The pulses are
 interpolated linearly between their samples and are zero outside them. The summer limits, because its tail
-current of about 0.8 mA flows into loads of about 700 ohm, and with every bit zero it is already saturated. Its
+current of about 0.8 mA flows into loads of about 500 ohm, and with every bit zero it is already saturated. Its
 output is therefore not a sum of its own pulses. The model takes pad(t) - ``vref_v`` through the DC transfer
 (``summer_input_v`` to ``summer_output_v``, linear between points and held beyond the ends), and then through one
 pole of time constant ``summer_tau`` at the summing node::

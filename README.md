@@ -200,7 +200,7 @@ Results
 -------
 
 Every figure below is from the schematic-level ngspice runs of the committed cells (no layout is drawn yet) made by
-`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 957eac4 (its run folders and
+`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 1d65b82 (its run folders and
 `spec/table.md`). Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
 fixed-seed samples at ss. The lane and the monitor deck run at each corner's own temperature. The worst value over
 those runs is given.
@@ -208,65 +208,95 @@ those runs is given.
 | row | limit | worst figure | where | state |
 |---|---|---|---|---|
 | channel loss at 800 MHz | 7.8 to 8.2 dB | 8.00 dB | channel model | met |
-| lane PRBS7 errors with the monitor's mismatches, both aggressors switching | 0 | 0 over 128 bits | tt, ss and ff | met |
+| lane PRBS7 errors with the monitor's errors, both aggressors switching | 0 | 0 over 128 bits | tt, ss and ff | met |
 | lane PRBS7 errors, aggressors quiet | 0 | 0 over 128 bits | tt | met |
-| eye height at the summer output after the DFE | at least 120 mV | 651.7 mV | ff | met |
-| eye width at the summer output | at least 0.4 UI | 0.858 UI | ss | met |
-| energy per bit | at most 45 pJ/bit | 20.93 pJ/bit | tt | met |
-| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0015 pJ/bit | tt | met |
-| model eye height against the transistors' | at most 20% | 8.20% | ff | met |
-| sampling instant from the transistor eye's centre | at most 1 fine step | 3.80 steps (36.8 ps) | ff | missed |
-| slicer resolves 20 mV | at most 350 ps | 222.3 ps | ss, 105 °C | met |
-| slicer resolves 20 mV, mismatch | at most 350 ps | 231.6 ps | ss, sample 3 | met |
-| DFE loop settles, 30 mV at the slicer | at most 625 ps | 512.7 ps | ss, 105 °C | met |
-| DFE loop settles, mismatch | at most 625 ps | 526.1 ps | ss, sample 3 | met |
-| tap range at the summing node | at least 240 mV | 269.2 mV | ff, -40 °C | met |
-| largest tap step | at most 10 mV | 6.26 mV | ss, 105 °C | met |
-| largest tap step, mismatch | at most 10 mV | 7.22 mV | ss, sample 4 | met |
-| smallest tap step (monotonic) | at least 0.1 mV | 4.22 mV | ff, -40 °C | met |
-| smallest tap step, mismatch | at least 0.1 mV | 4.39 mV | ss, sample 8 | met |
-| summer tail headroom at the pad's DC high and low | at least 30 mV | 48.5 mV | ss, 105 °C | met |
+| eye height at the summer output after the DFE | at least 120 mV | 458.1 mV | ff | met |
+| eye width at the summer output | at least 0.4 UI | 0.862 UI | ff | met |
+| energy per bit | at most 45 pJ/bit | 19.93 pJ/bit | tt | met |
+| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0004 pJ/bit | tt | met |
+| model eye height against the transistors' | at most 20% | 12.8% | tt | met |
+| sampling instant from the transistor eye's centre | at most 1 fine step | 2.86 steps (27.7 ps) | ff | missed |
+| clk_e phase drift over the compared bits | at most 1 fine step | 0.094 steps (0.91 ps) | ff | met |
+| slicer resolves 20 mV | at most 350 ps | 217.0 ps | ss, 105 °C | met |
+| slicer resolves 20 mV, mismatch | at most 350 ps | 226.7 ps | ss, sample 1 | met |
+| DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 527.6 ps | ss, 105 °C | met |
+| DFE loop settles, mismatch | at most 625 ps | 541.5 ps | ss, sample 4 | met |
+| DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 541.5 ps | ss, sample 4 | met |
+| tap range at the summing node | at least 240 mV | 280.3 mV | ff, -40 °C | met |
+| largest tap step | at most 10 mV | 6.38 mV | ss, 105 °C | met |
+| largest tap step, mismatch | at most 10 mV | 7.08 mV | ss, sample 2 | met |
+| smallest tap step (monotonic) | at least 0.1 mV | 4.28 mV | ff, -40 °C | met |
+| smallest tap step, mismatch | at least 0.1 mV | 5.27 mV | ss, sample 10 | met |
+| summer tail headroom at the pad's DC high and low | at least 30 mV | 49.7 mV | ss, 105 °C | met |
 | summer tail current change, DC high against low | at most 6% | 4.82% | ss, -40 °C | met |
-| summer gain | at least 1.2 | 2.87 | ff, 105 °C | met |
-| summing-node common mode | at least 1.15 V | 1.183 V | ss, 105 °C | met |
-| reference range, either sign | at least 450 mV | 623.0 mV | ff, -40 °C | met |
-| largest reference step | at most 8 mV | 7.86 mV | ss, 105 °C | met |
-| smallest reference step (monotonic), also with mismatch | at least 0.1 mV | 4.76 mV (5.47 mV with mismatch) | ff, -40 °C | met |
-| monitor summing-node common mode | at least 1.15 V | 1.221 V | ss, 105 °C | met |
-| monitor gain against the data summer's, every reference code | within 5% | 14.24% | ss, code -127 | missed |
+| summer gain | at least 1.2 | 2.08 | ff, 105 °C | met |
+| summing-node common mode | at least 1.15 V | 1.274 V | ss, 105 °C | met |
+| reference range, either sign | at least 450 mV | 583.9 mV | ff, -40 °C | met |
+| largest reference step, also with mismatch | at most 8 mV | 6.21 mV (7.26 mV with mismatch) | ss | met |
+| smallest reference step (monotonic), also with mismatch | at least 0.1 mV | 4.59 mV (5.07 mV with mismatch) | ff, -40 °C | met |
+| reference output common mode | at least 1.15 V | 1.304 V | ss, 105 °C | met |
+| monitor threshold scale against the reference | within 5% | 7.62% | ff | missed |
 | monitor thresholds out of order | 0 | 0 | tt, ss and ff | met |
 | deserialiser bit errors at the designed word boundary | 0 over at least 128 bits | 0 over 136 bits | every corner and end | met |
-| cold training on the model | at most 40 us | 27.40 us | ff | met |
+| cold training on the model | at most 40 us | 27.11 us | ff | met |
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
-| logic bench failures | 0 | 0 of 18 cases | | met |
-| strobe delay range | at least 650 ps | 1424.4 ps | ff, -40 °C | met |
+| logic bench failures | 0 | 3 of 18 cases | ff centring cases | missed |
+| strobe delay range | at least 650 ps | 1425.5 ps | ff, -40 °C | met |
 | strobe delay step over every code | at most 30 ps | 24.6 ps, every-code sweep at ss and 105 °C only | | pending |
 | word clock edges while every code is stepped | 0 | 0, every-code sweep at ss and 105 °C only | | pending |
-| strobe delay step over the CI deck's steps | at most 30 ps | 28.8 ps | ff, 105 °C | met |
-| the same at 1.71 V (a crossed corner) | at most 30 ps | 32.95 ps | ff, 105 °C, 1.71 V | missed |
+| strobe delay step over the CI deck's steps | at most 30 ps | 28.9 ps | ff, 105 °C | met |
+| the same at 1.71 V (a crossed corner) | at most 30 ps | 33.1 ps | ff, 105 °C, 1.71 V | missed |
 | clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C | missed |
-| clock split skew | at most 10 ps at tt | 8.66 ps | tt | met |
-| duty error added by the strobe path | at most 15 ps | 20.03 ps | ff, -40 °C | missed |
+| clock split skew | at most 10 ps at tt | 8.35 ps | tt | met |
+| duty error added by the strobe path | at most 15 ps | 17.67 ps | ff, 105 °C | missed |
+
+The DFE loop takes these times in the `dfe` deck of that run:
+
+| figure | ss, 105 °C | ss, -40 °C | tt, 105 °C | ff, -40 °C | ss, ten mismatch samples |
+|---|---|---|---|---|---|
+| odd latch to even summer (heavier) | 527.6 ps | 472.2 ps | 419.2 ps | 309.7 ps | 525.0 to 541.5 ps |
+| even latch to odd summer | 466.1 ps | 419.3 ps | 364.3 ps | 263.9 ps | 465.0 to 473.0 ps |
+| slicer decision, heavier direction | 217.8 ps | 195.0 ps | 174.2 ps | 120.3 ps | |
+| SR latch | 70.5 ps | 72.2 ps | 56.7 ps | 42.9 ps | |
+| tap DAC switching | 6.2 ps | 8.3 ps | 6.8 ps | 8.4 ps | |
+| summing node within 5% | 233.0 ps | 196.7 ps | 181.5 ps | 138.2 ps | |
+
+The monitor deck of that run gives a threshold scale within 3.15% of the reference at tt, 6.57% at ss and 7.62% at
+ff, no threshold out of order, and a decision-dependent offset of 31.0, 84.7 and 26.6 mV. The reference DAC draws
+754 to 768 uA over the corners.
 
 Per corner, the lane gives:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors over bits compared | 0 of 128 | 0 of 128 | 0 of 128 |
-| monitor mismatches over monitor bits | 0 of 52 | 0 of 52 | 0 of 52 |
-| eye height, transistors | 776.4 mV | 841.6 mV | 651.7 mV |
-| eye height, model on the same bits and codes | 815.2 mV | 907.2 mV | 705.1 mV |
-| model eye error | 5.0% | 7.8% | 8.2% |
-| eye width | 0.866 UI | 0.858 UI | 0.864 UI |
-| sampling offset from the eye's centre | -6.2 ps (0.41 steps) | 7.0 ps (0.31 steps) | 36.8 ps (3.80 steps) |
-| trained tap, reference and strobe codes of DQ 3 | 16, +82, 73 | 19, +76, 65 | 13, +88, 68 |
-| energy per bit | 20.93 pJ/bit | | |
+| monitor errors over monitor bits that the reference code decides | 0 of 31 | 0 of 24 | 0 of 24 |
+| eye height, transistors | 522.1 mV | 590.4 mV | 458.1 mV |
+| eye height, model on the same bits and codes | 588.8 mV | 627.3 mV | 500.7 mV |
+| model eye error | 12.8% | 6.3% | 9.3% |
+| eye width | 0.883 UI | 0.908 UI | 0.862 UI |
+| sampling offset from the eye's centre | 24.1 ps (1.60 steps) | -8.3 ps (0.36 steps) | 27.7 ps (2.86 steps) |
+| clk_e phase drift over the compared bits | 0.46 ps (0.03 steps) | 2.11 ps (0.09 steps) | 0.91 ps (0.09 steps) |
+| trained tap, reference and strobe codes of DQ 3 | 11, +62, 77 | 13, +59, 66 | 7, +66, 73 |
+| energy per bit | 19.93 pJ/bit | 17.13 pJ/bit | 23.00 pJ/bit |
 
-The lane's CPU time was about 1670 s at tt with its quiet run, 1090 s at ss and 1310 s at ff, each with its own
-block runs. The every-code delay line sweep (`make dline-sweep`) ran once, at ss and 105 °C, as a plain ngspice run
-of the same deck with signoff's header, giving a range of 2822 ps, a largest step of 24.6 ps and no word clock edge
-missed or doubled. The one missed edge of the CI deck is a close pair of clk_e edges when the code jumps from 127
-to 0 in one update at tt. Every open item, with its reason, is in `signoff/pending`.
+The energy splits by block from each block's own supply pins in the lane:
+
+| block | tt | ss | ff |
+|---|---|---|---|
+| data driver and receive termination (VDDQ) | 9.85 pJ/bit | 7.82 pJ/bit | 12.34 pJ/bit |
+| txmux and pre-driver | 0.93 pJ/bit | 0.83 pJ/bit | 1.01 pJ/bit |
+| receiver: summers, tap DACs, reference DAC, slicers, latches and bias, with IREF | 5.52 pJ/bit | 5.11 pJ/bit | 5.88 pJ/bit |
+| strobe receiver, delay line, clock split and their bias, with IREF | 3.02 pJ/bit | 2.81 pJ/bit | 3.11 pJ/bit |
+| deserialisers and word clock divider | 0.61 pJ/bit | 0.56 pJ/bit | 0.68 pJ/bit |
+| total | 19.93 pJ/bit | 17.13 pJ/bit | 23.00 pJ/bit |
+
+Of the receiver's share, the reference DAC's 0.76 mA is about 0.86 pJ/bit at tt, from its `supply_ua` in the
+`refdac` deck. The lane's CPU time was 2121 s at tt with its quiet run, 1392 s at ss and 1609 s at ff, each with its
+own block runs. The every-code delay line sweep (`make dline-sweep`) ran once, at ss and 105 °C, as a plain ngspice
+run of the same deck with signoff's header, giving a range of 2822 ps, a largest step of 24.6 ps and no word clock
+edge missed or doubled. The one missed edge of the CI deck is a close pair of clk_e edges when the code jumps from
+127 to 0 in one update at tt. Every open item, with its reason, is in `signoff/pending`.
 
 ![Folded even and odd summer eyes of the transistor lane at tt](doc/lane_eye_tt.png)
 
@@ -283,12 +313,16 @@ capacitance, and slow devices with low resistance and capacitance, each at both 
 -40 °C are already run by the sign-off at the ss corner's cold end. `doc/crossed_corners.rst` holds the table that
 `benches/crossed_table.py` wrote from those runs.
 
-Every block kept working at the crossings. The delay line's step across a coarse boundary reached 32.95 ps with
-fast devices at 1.71 V and 105 °C and 44.4 ps with slow devices and low passives, against 30 ps, because its fine
-step is switched MIM alone while MIM is a third of a coarse stage's load. The first case is kept as the row
-`strobe_boundary_step_low_supply`. The reference DAC's largest step reached 8.29 mV against 8 mV with fast devices
-and high passives at 105 °C. The strobe path's duty error missed at the fast crossings as it does at ff, and the
-clock split's skew, a row at tt only, reached 11.7 and 13.8 ps, and the monitor's gain match reached 13.2 to 15.4% as it misses at the locked corners. These misses are open items.
+The table was made on the cells of commit a76f49a, before the monitor slicer, the reference DAC on its own loads,
+the loop's resizing and the strobe receiver's lead network, and `make crossed` has not been run on the present
+cells. On those cells every block kept working at the crossings. The delay line's step across a coarse boundary
+reached 32.95 ps with fast devices at 1.71 V and 105 °C and 44.4 ps with slow devices and low passives, against 30
+ps, because its fine step is switched MIM alone while MIM is a third of a coarse stage's load. The first case is
+kept as the row `strobe_boundary_step_low_supply`. The strobe path's duty error missed at the fast crossings as it
+does at ff, and the clock split's skew, a row at tt only, reached 11.7 and 13.8 ps. These misses are open items.
+The new reference DAC alone was run at the crossing of fast devices with high passives
+(`signoff sim benches/crossed.toml refdac --corner ff_passive_high` at both temperature ends), where its largest
+step is 6.58 mV at 105 °C.
 
 Commands
 --------
@@ -309,11 +343,13 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 
 `.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
 `make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. On a clean clone of
-commit 957eac4 with 8 cores it took 1355 s (23 minutes), with 297 tests and 21 model unit tests passed, the planted
-fault caught and the sign-off OPEN. The sign-off costs about 12000 CPU seconds, so on a machine with 2 cores CI
-takes about 100 minutes, against the aim of 30 minutes and
-the limit of 120. The lane's and the model's block runs, which both benches make, and the delay line's cost are the
-first to mend, and the cost is an open item in `signoff/pending`. The crossed corners and the every-code delay line
+commit 1d65b82 with 8 cores it took 1939 s (32 minutes), with 358 tests and 22 model unit tests passed, the planted
+fault caught and the sign-off OPEN. The sign-off's runs add up to about 12600 s (lane 4383 s, model 1789 s, dfe
+1661 s, dline 1520 s, dqsrx 828 s, deser 822 s, monitor 519 s, tapdac 496 s, refdac 310 s, slicer 166 s, by the
+wall time of each run folder on 8 busy cores), so on a machine with 2 cores CI takes about 105 minutes, against the
+aim of 30 minutes and the limit of 120. The lane's and the model's block runs, which both benches make, the delay
+line's cost and the `dfe` deck's flip-flop loads are the first to mend, and the cost is an open item in
+`signoff/pending`. The crossed corners and the every-code delay line
 sweep are make targets outside CI.
 
 Sign-off
