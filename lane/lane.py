@@ -509,11 +509,8 @@ def strobe_reference(bench):
 
     # the monitor's slicer and deserialiser load the clocks too, and without them the table ran about 10 ps early.
     # Discrete slicers stand for rx_dq, because the whole receiver's operating point failed in this run at ff.
-    if "deser_monitor" in bench.ports:
-        monitor_slicer = ("xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer" if "mslicer" in bench.ports
-                          else "xslcm sum_p sum_n clk_e slcm_p slcm_n vdd 0 slicer")
-        body += [monitor_slicer, "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch",
-                 bench.instance("monitor", "deser_monitor", dm="qm")]
+    body += ["xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer", "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch",
+             bench.instance("monitor", "deser_monitor", dm="qm")]
     stop = launch + STROBE_REFERENCE_PERIODS * PERIOD
     nodes = "v(clk_e) v(clk_o)"
     control = [f"save {nodes}", f"tran {bench.strobe_step:.1e} {stop:.4e}", f"write reference.raw {nodes}"]
@@ -1034,10 +1031,9 @@ def run_lane(bench, name, vref, chosen, schedule, words, aggressors=True):
     body += bench.pwl("rb", [(0.0, 0.0), (START + RESET_BITS * UI, bench.vdd)])
     body += [bench.instance("lane", "lane")]
     stop = START + count * UI
-    ports = set(bench.ports["lane"])
-    monitor_nodes = [node for node in ("qm", "refm_p", "refm_n", *MONITOR_WORD) if node in ports]
     nodes = " ".join(f"v({node})" for node in ["sume_p", "sume_n", "sumo_p", "sumo_n", "clk_e", "clk_o", "wclk", "pad",
-                                              "qe", "qo", *(f"w{bit}" for bit in range(WORD_BITS)), *monitor_nodes])
+                                              "qe", "qo", *(f"w{bit}" for bit in range(WORD_BITS)), "qm", "refm_p",
+                                              "refm_n", *MONITOR_WORD])
     currents = " ".join(LANE_CURRENTS)
     control = [f"save {nodes} {currents}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write {name}.raw {nodes} {currents}"]
     bench.simulate(name, body, control)
