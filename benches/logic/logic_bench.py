@@ -1,6 +1,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -70,6 +71,11 @@ def arguments():
     return args
 
 
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 def main():
     args = arguments()
     folder = Path(args.dir).resolve()
@@ -86,6 +92,7 @@ def main():
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     print(f"reset_unknowns = {unknowns}")
+    print(f"note: cpu seconds total {cpu_seconds():.1f}")
     return 0
 
 
