@@ -34,12 +34,12 @@ def test_header_without_supplies_fails(tmp_path):
 
 def test_behavioural_cells_found(tmp_path):
     sys.path.insert(0, str(ROOT / "lane"))
-    import lane
+    import deck
 
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt dline in out vdd vss\nbout out vss v = v(in,vss)\n.ends\n"
                      ".subckt standin_delay in out vdd vss\nbrc vss out i = v(in,vss)\n.ends\n"
                      ".subckt esd pad vddq vss\n* bare pad\n"
                      "xm pad vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
-    assert lane.behavioural_cells([cells]) == ["dline"]
-    assert lane.behavioural_cells([CASES / "lane_no_cells.spice"]) == []
+    assert deck.behavioural_cells([cells]) == ["dline"]
+    assert deck.behavioural_cells([CASES / "lane_no_cells.spice"]) == []

@@ -5,8 +5,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
 import codes  # noqa: E402
-import lane  # noqa: E402
-import numpy as np  # noqa: E402
 
 GOOD = """# cliveq_model codes at corner tt
 strobe_code 73
@@ -68,12 +66,3 @@ def test_missing_rows_fail(tmp_path):
         codes.read(written(tmp_path, text))
     with pytest.raises(codes.CodesError, match="lane_eye_height_v"):
         codes.read(written(tmp_path, text.replace("strobe_code", "ref_code 1 2 3 4 5 6 7 8\nstrobe_code")), lane=True)
-
-
-def test_fine_step_of_the_trained_group():
-    table = 1e-9 + 80e-12 * (np.arange(128) // 8) + 10e-12 * (np.arange(128) % 8)
-    assert lane.fine_step(table, 73) == pytest.approx(10e-12)
-    assert lane.fine_step(table, 127) == pytest.approx(10e-12)
-    table[72:80] = table[72]
-    with pytest.raises(lane.LaneError):
-        lane.fine_step(table, 75)

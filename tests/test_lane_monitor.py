@@ -5,16 +5,18 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
-import lane  # noqa: E402
+import deck  # noqa: E402
+import lane_measure  # noqa: E402
+import lane_run  # noqa: E402
 import monitor  # noqa: E402
 import prbs  # noqa: E402
 
 WORDS = 16
-UI = lane.UI
+UI = deck.UI
 CURSOR = 1.4e-9
 STEP_V = 3.6e-3
 TRAINED = 96
-SHIFT = (47 * lane.LANE_DQ) % prbs.PERIOD
+SHIFT = (47 * lane_run.LANE_DQ) % prbs.PERIOD
 
 
 def summer_levels(bits, rng):
@@ -24,14 +26,14 @@ def summer_levels(bits, rng):
     return np.where(bits == 1, level, -level) + rng.uniform(-0.06, 0.06, bits.size)
 
 
-def lane_words(first, schedule, settle=lane.REF_SETTLE, lag=0.0, swapped=False, seed=3):
+def lane_words(first, schedule, settle=lane_run.REF_SETTLE, lag=0.0, swapped=False, seed=3):
     """Data words from the first sent bit on, the monitor's words for the schedule's codes, and the reference code
     in force at each monitor bit. The monitor's threshold is the code's times STEP_V (of the other sign when
     swapped), and for lag after each change it stays at the previous code's."""
     rng = np.random.default_rng(seed)
     bits = prbs.prbs7(first + 8 * WORDS, SHIFT)
     sent = first + 8 * np.arange(WORDS)[:, None] + 2 * np.arange(4)[None, :]
-    times = lane.START + sent * UI + CURSOR
+    times = deck.START + sent * UI + CURSOR
     levels = summer_levels(bits, rng)[sent]
     moments = np.array([moment for moment, _ in schedule])
     codes = np.array([code for _, code in schedule])
@@ -45,17 +47,17 @@ def lane_words(first, schedule, settle=lane.REF_SETTLE, lag=0.0, swapped=False, 
 
 
 def test_right_monitor_has_no_errors_and_every_code_is_checked():
-    schedule = lane.reference_schedule(TRAINED, CURSOR)
+    schedule = lane_run.reference_schedule(TRAINED, CURSOR)
     data, words, codes = lane_words(17, schedule)
     errors, decided, counted = monitor.compare(data, words, codes)
     assert errors == 0
-    assert sorted(counted) == sorted(lane.reference_codes(TRAINED))
+    assert sorted(counted) == sorted(lane_run.reference_codes(TRAINED))
     assert decided == sum(count["decided"] for count in counted.values()) > 20
-    assert all(count["decided"] >= lane.REF_MIN_DECIDED for count in counted.values())
+    assert all(count["decided"] >= lane_run.REF_MIN_DECIDED for count in counted.values())
 
 
 def test_swapped_reference_gives_errors_of_both_kinds():
-    schedule = lane.reference_schedule(TRAINED, CURSOR)
+    schedule = lane_run.reference_schedule(TRAINED, CURSOR)
     data, words, codes = lane_words(17, schedule, swapped=True)
     errors, _, counted = monitor.compare(data, words, codes)
     assert errors >= 10
@@ -65,7 +67,7 @@ def test_swapped_reference_gives_errors_of_both_kinds():
 
 def test_lagging_reference_gives_errors():
     # the threshold keeps the previous code for 5 ns after each change, against a settle time of 1 ns
-    schedule = lane.reference_schedule(TRAINED, CURSOR)
+    schedule = lane_run.reference_schedule(TRAINED, CURSOR)
     data, words, codes = lane_words(17, schedule, lag=5e-9)
     errors, _, counted = monitor.compare(data, words, codes)
     assert errors >= 2
@@ -73,33 +75,33 @@ def test_lagging_reference_gives_errors():
     assert sum(count["errors"] for code, count in counted.items() if code != TRAINED) == errors
 
     # a lag within the settle time is not counted
-    data, words, codes = lane_words(17, schedule, lag=0.8 * lane.REF_SETTLE)
+    data, words, codes = lane_words(17, schedule, lag=0.8 * lane_run.REF_SETTLE)
     assert monitor.compare(data, words, codes)[0] == 0
 
 
-@pytest.mark.parametrize("settle", [lane.REF_SETTLE, 2e-9])
+@pytest.mark.parametrize("settle", [lane_run.REF_SETTLE, 2e-9])
 @pytest.mark.parametrize("first", range(0, 21))
 def test_schedule_keeps_enough_bits_at_every_word_phase(first, settle):
-    schedule = lane.reference_schedule(TRAINED, CURSOR)
+    schedule = lane_run.reference_schedule(TRAINED, CURSOR)
     data, words, codes = lane_words(first, schedule, settle=settle)
     _, _, counted = monitor.compare(data, words, codes)
     assert len(counted) == 6
     for code, count in counted.items():
         assert count["bits"] >= 7, code
         assert count["decided"] >= 2, code
-    assert min(count["bits"] for count in counted.values()) >= lane.REF_MIN_BITS
-    assert min(count["decided"] for count in counted.values()) >= lane.REF_MIN_DECIDED
+    assert min(count["bits"] for count in counted.values()) >= lane_run.REF_MIN_BITS
+    assert min(count["decided"] for count in counted.values()) >= lane_run.REF_MIN_DECIDED
 
 
 def test_reference_codes_alternate_in_sign():
-    assert lane.reference_codes(96) == [96, -96, 100, -100, 92, -92]
-    assert lane.reference_codes(-40) == [-40, 40, -44, 44, -36, 36]
-    assert lane.reference_codes(125) == [125, -125, 127, -127, 121, -121]
-    schedule = lane.reference_schedule(96, CURSOR)
+    assert lane_run.reference_codes(96) == [96, -96, 100, -100, 92, -92]
+    assert lane_run.reference_codes(-40) == [-40, 40, -44, 44, -36, 36]
+    assert lane_run.reference_codes(125) == [125, -125, 127, -127, 121, -121]
+    schedule = lane_run.reference_schedule(96, CURSOR)
     moments = [moment for moment, _ in schedule]
     assert moments[0] == 0
-    assert moments[1] == pytest.approx(lane.START + lane.REF_FIRST_CHANGE_BITS * UI + CURSOR - UI / 2)
-    assert all(later - earlier == pytest.approx(lane.REF_SEGMENT_BITS * UI)
+    assert moments[1] == pytest.approx(deck.START + lane_run.REF_FIRST_CHANGE_BITS * UI + CURSOR - UI / 2)
+    assert all(later - earlier == pytest.approx(lane_run.REF_SEGMENT_BITS * UI)
                for earlier, later in zip(moments[1:], moments[2:]))
 
 
@@ -169,8 +171,8 @@ def test_unordered_changes_or_garbled_times_fail():
 def test_first_sent_bit():
     # bit 20 was sent at PRBS phase 20 + 14 and is the first received bit, whose word was sampled late enough
     cursor = 1.4e-9
-    sample = lane.START + (20 + 7) * lane.UI + cursor + 3.5 * lane.UI
-    assert lane.first_sent_bit((20 + 14) % 127, 14, sample, cursor) == 20
-    assert lane.first_sent_bit((20 + 14) % 127, 14, sample + 40 * lane.UI, cursor) == 20
-    assert lane.first_sent_bit((23 + 14) % 127, 14, sample, cursor) == 23
-    assert lane.first_sent_bit((24 + 14) % 127, 14, sample, cursor) == 24 - 127
+    sample = deck.START + (20 + 7) * deck.UI + cursor + 3.5 * deck.UI
+    assert lane_measure.first_sent_bit((20 + 14) % 127, 14, sample, cursor) == 20
+    assert lane_measure.first_sent_bit((20 + 14) % 127, 14, sample + 40 * deck.UI, cursor) == 20
+    assert lane_measure.first_sent_bit((23 + 14) % 127, 14, sample, cursor) == 23
+    assert lane_measure.first_sent_bit((24 + 14) % 127, 14, sample, cursor) == 24 - 127

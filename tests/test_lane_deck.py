@@ -5,7 +5,7 @@ from types import SimpleNamespace
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
-import lane  # noqa: E402
+import deck  # noqa: E402
 
 CELLS = """.subckt rx_dq pad vref iref pd clk_e
 + rs r0 r1 r2 r3 r4 r5 r6 qm vdd vss
@@ -20,11 +20,11 @@ xin pad vref out vdd vss summer
 def bench(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(CELLS)
-    fake = SimpleNamespace(ports=lane.subckt_ports([path]), vdd=1.8)
-    fake.instance = lane.Bench.instance.__get__(fake)
-    fake.level = lane.Bench.level.__get__(fake)
-    fake.source = lane.Bench.source.__get__(fake)
-    fake.reference_code = lane.Bench.reference_code.__get__(fake)
+    fake = SimpleNamespace(ports=deck.subckt_ports([path]), vdd=1.8)
+    fake.instance = deck.Bench.instance.__get__(fake)
+    fake.level = deck.Bench.level.__get__(fake)
+    fake.source = deck.Bench.source.__get__(fake)
+    fake.reference_code = deck.Bench.reference_code.__get__(fake)
     return fake
 
 
@@ -37,9 +37,9 @@ def test_ports_joined_over_continuation_lines(bench):
 def test_instance_by_port_name(bench):
     line = bench.instance("rx", "rx_dq", pd="0", iref="iref_dq")
     assert line == "xrx pad vref iref_dq 0 clk_e rs r0 r1 r2 r3 r4 r5 r6 qm vdd 0 rx_dq"
-    with pytest.raises(lane.LaneError, match="no port"):
+    with pytest.raises(deck.LaneError, match="no port"):
         bench.instance("rx", "rx_dq", clk_o="clk_o")
-    with pytest.raises(lane.LaneError, match="no subcircuit"):
+    with pytest.raises(deck.LaneError, match="no subcircuit"):
         bench.instance("lane", "lane")
 
 

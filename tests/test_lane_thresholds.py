@@ -7,13 +7,14 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
-import lane  # noqa: E402
+import deck  # noqa: E402
+import thresholds  # noqa: E402
 
 VDD = 1.8
-CODES = 1 << (lane.REF_BITS + 1)
+CODES = 1 << (deck.REF_BITS + 1)
 
 
-def thresholds():
+def compressive_levels():
     """Slightly compressive levels with a different gain for each sign and a small split at code 0."""
     magnitude = np.arange(CODES // 2)
     positive = 2e-4 + 3.8e-3 * magnitude * (1 - 4e-4 * magnitude)
@@ -28,8 +29,8 @@ def sweep_waves(levels, common=1.32):
     codes = np.arange(CODES) ^ (np.arange(CODES) >> 1)
     middle = common + 1e-4 * (codes & 127)
     waves = {"step": step, "refp": middle + levels[codes] / 2, "refn": middle - levels[codes] / 2,
-             "rs": VDD * (codes >> lane.REF_BITS & 1)}
-    for k in range(lane.REF_BITS):
+             "rs": VDD * (codes >> deck.REF_BITS & 1)}
+    for k in range(deck.REF_BITS):
         waves[f"r{k}"] = VDD * (codes >> k & 1)
     return waves
 
@@ -40,8 +41,8 @@ def point(waves, code):
 
 
 def test_known_levels():
-    levels = thresholds()
-    found, figures = lane.threshold_table(sweep_waves(levels), VDD)
+    levels = compressive_levels()
+    found, figures = thresholds.threshold_table(sweep_waves(levels), VDD)
     assert found == pytest.approx(levels, abs=1e-12)
     steps = np.concatenate([np.diff(levels[:128]), -np.diff(levels[128:])])
     assert figures["ref_full_pos_mv"] == pytest.approx(1e3 * levels[127], abs=1e-9)
@@ -55,56 +56,56 @@ def test_known_levels():
 
 @pytest.mark.parametrize("code", [40, 200])
 def test_largest_and_smallest_step_on_either_sign(code):
-    levels = thresholds()
+    levels = compressive_levels()
     levels[code:code + 128 - code % 128] += 0.003 if code < 128 else -0.003
-    _, figures = lane.threshold_table(sweep_waves(levels), VDD)
+    _, figures = thresholds.threshold_table(sweep_waves(levels), VDD)
     assert figures["ref_step_max_mv"] == pytest.approx(1e3 * abs(levels[code] - levels[code - 1]), abs=1e-9)
 
-    levels = thresholds()
+    levels = compressive_levels()
     levels[code:code + 128 - code % 128] -= 0.003 if code < 128 else -0.003
-    _, figures = lane.threshold_table(sweep_waves(levels), VDD)
+    _, figures = thresholds.threshold_table(sweep_waves(levels), VDD)
     assert figures["ref_step_min_mv"] == pytest.approx(1e3 * abs(levels[code] - levels[code - 1]), abs=1e-9)
 
 
 def test_swapped_outputs_fail():
-    waves = sweep_waves(thresholds())
+    waves = sweep_waves(compressive_levels())
     waves["refp"], waves["refn"] = waves["refn"], waves["refp"]
-    with pytest.raises(lane.LaneError, match="swapped"):
-        lane.threshold_table(waves, VDD)
+    with pytest.raises(deck.LaneError, match="swapped"):
+        thresholds.threshold_table(waves, VDD)
 
 
 def test_swapped_sign_fails():
-    levels = thresholds()
-    with pytest.raises(lane.LaneError, match="swapped"):
-        lane.threshold_table(sweep_waves(np.concatenate([levels[128:], levels[:128]])), VDD)
+    levels = compressive_levels()
+    with pytest.raises(deck.LaneError, match="swapped"):
+        thresholds.threshold_table(sweep_waves(np.concatenate([levels[128:], levels[:128]])), VDD)
 
 
 @pytest.mark.parametrize("name, code, value", [("r3", 24, 0.0), ("rs", 200, 0.0), ("r0", 2, VDD), ("r6", 70, 0.9)])
 def test_code_not_held_fails(name, code, value):
-    waves = sweep_waves(thresholds())
+    waves = sweep_waves(compressive_levels())
     waves[name][point(waves, code)] = value
-    with pytest.raises(lane.LaneError, match=f"pin {name} does not hold code {code}"):
-        lane.threshold_table(waves, VDD)
+    with pytest.raises(deck.LaneError, match=f"pin {name} does not hold code {code}"):
+        thresholds.threshold_table(waves, VDD)
 
 
 def test_short_or_unordered_sweep_fails():
-    waves = sweep_waves(thresholds())
-    with pytest.raises(lane.LaneError, match="255 points"):
-        lane.threshold_table({name: wave[:-1] for name, wave in waves.items()}, VDD)
+    waves = sweep_waves(compressive_levels())
+    with pytest.raises(deck.LaneError, match="255 points"):
+        thresholds.threshold_table({name: wave[:-1] for name, wave in waves.items()}, VDD)
     waves["step"] = waves["step"][::-1].copy()
-    with pytest.raises(lane.LaneError, match="not the 256 codes in order"):
-        lane.threshold_table(waves, VDD)
+    with pytest.raises(deck.LaneError, match="not the 256 codes in order"):
+        thresholds.threshold_table(waves, VDD)
 
 
 def test_missing_or_garbled_vector_fails():
-    waves = sweep_waves(thresholds())
+    waves = sweep_waves(compressive_levels())
     del waves["refn"]
-    with pytest.raises(lane.LaneError, match="refn is missing"):
-        lane.threshold_table(waves, VDD)
-    waves = sweep_waves(thresholds())
+    with pytest.raises(deck.LaneError, match="refn is missing"):
+        thresholds.threshold_table(waves, VDD)
+    waves = sweep_waves(compressive_levels())
     waves["refp"][100] = np.nan
-    with pytest.raises(lane.LaneError, match="not finite"):
-        lane.threshold_table(waves, VDD)
+    with pytest.raises(deck.LaneError, match="not finite"):
+        thresholds.threshold_table(waves, VDD)
 
 
 def evaluate(expression, step):
@@ -114,15 +115,15 @@ def evaluate(expression, step):
 
 
 def test_gray_pins_step_one_pin_at_a_time():
-    lines = lane.gray_pins(lane.REF_BITS + 1)
+    lines = thresholds.gray_pins(deck.REF_BITS + 1)
     sources = dict(re.fullmatch(r"b(\w+) \1_src 0 v = (.*)", line).groups() for line in lines if line.startswith("b"))
-    assert sorted(sources) == sorted(["rs", *(f"r{k}" for k in range(lane.REF_BITS))])
-    assert all(f"r{pin} {pin}_src {pin} {lane.SOURCE_OHMS}" in lines for pin in sources)
+    assert sorted(sources) == sorted(["rs", *(f"r{k}" for k in range(deck.REF_BITS))])
+    assert all(f"r{pin} {pin}_src {pin} {deck.SOURCE_OHMS}" in lines for pin in sources)
     previous = None
     for step in range(CODES):
         # the sweep's own rounding may leave the value a little off the integer
         levels = {pin: evaluate(text, step + (1e-9 if step % 2 else -1e-9)) for pin, text in sources.items()}
-        code = sum(round(levels[f"r{k}"] / VDD) << k for k in range(lane.REF_BITS)) + (round(levels["rs"] / VDD) << 7)
+        code = sum(round(levels[f"r{k}"] / VDD) << k for k in range(deck.REF_BITS)) + (round(levels["rs"] / VDD) << 7)
         assert code == step ^ (step >> 1)
         assert all(level in (0.0, VDD) for level in levels.values())
         if previous is not None:
