@@ -7,11 +7,11 @@ import numpy as np
 from wrdata import CheckError, read_waves
 
 COLUMNS = ["in", "out", "clk_e", "wclk", "load"] + [f"c{bit}" for bit in range(7)]
-TAPS = [f"xdut.tap{stage}" for stage in range(16)]
 SWEEP = list(range(128)) + list(range(126, -1, -1))
+JUMPS = [127, 127, 0]
+CODES = SWEEP + JUMPS
 DUTY_CODES = (0, 64, 127)
 WORD_PERIODS = 4
-CODES_PER_TAP = 8
 
 
 def read_codes(path):
@@ -23,10 +23,8 @@ def read_codes(path):
         codes = [int(word) for word in path.read_text().split()]
     except ValueError as error:
         raise CheckError(f"{path}: {error}") from None
-    if len(codes) < 4 or any(not 0 <= code <= 127 for code in codes):
-        raise CheckError(f"{path}: not a list of codes from 0 to 127")
-    if codes != SWEEP and (codes[:4] != [0, 127, 127, 0] or codes.count(127) != 2):
-        raise CheckError(f"{path}: neither the full sweep nor a list that starts 0, 127, 127, 0")
+    if codes != CODES:
+        raise CheckError(f"{path}: not every code from 0 to 127 and back followed by {', '.join(map(str, JUMPS))}")
     return codes
 
 
@@ -61,18 +59,18 @@ def full_edges(time, wave, high):
     return moments[rising & whole], moments[~whole]
 
 
-def runt_pulses(runts, start):
-    """Runt pulses after start, two crossings each."""
-    return (int(np.sum(runts >= start)) + 1) // 2
+def runt_pulses(runts, start, stop):
+    """Runt pulses from start to stop, two crossings each."""
+    return (int(np.sum((runts >= start) & (runts <= stop))) + 1) // 2
 
 
-def clock_errors(edges, period, start, jumps=()):
-    """clk_e intervals after start that are not one period within half a period.
+def clock_errors(edges, period, start, stop, jumps=()):
+    """clk_e intervals from start to stop that are not one period within half a period.
 
     A missed edge leaves an interval near two periods and a doubled edge one below half a period.
     Each jump is a span between two edges and a delay change, and the longest interval inside it
     may be longer by that change."""
-    inside = edges[edges >= start]
+    inside = edges[(edges >= start) & (edges <= stop)]
     if len(inside) < 2:
         raise CheckError("fewer than two clk_e edges in the compared span")
     gaps = np.diff(inside)
@@ -84,13 +82,13 @@ def clock_errors(edges, period, start, jumps=()):
     return int(np.sum((gaps < 0.5 * period) | (gaps > longest)))
 
 
-def word_errors(words, clock, start):
-    """Word clock intervals after start that do not span exactly WORD_PERIODS clk_e edges.
+def word_errors(words, clock, start, stop):
+    """Word clock intervals from start to stop that do not span exactly WORD_PERIODS clk_e edges.
 
     Each word clock edge is referred back to the clk_e edge nearest the median latency before it, and
     an interval counts the clk_e edges between the two it was referred to. Binning by time instead
     would count a close pair of clk_e edges once more in each of two intervals."""
-    inside = words[words >= start]
+    inside = words[(words >= start) & (words <= stop)]
     if len(inside) < 2:
         raise CheckError("fewer than two word clock edges in the compared span")
     lags = [word - clock[clock < word][-1] for word in inside if np.any(clock < word)]
@@ -132,29 +130,10 @@ def settings(waves, high, expected, period):
     return rises, np.array(ends)
 
 
-def tap_delays(waves, strobe, high):
-    """Delay of each line tap from the strobe input, added up stage by stage.
-
-    Tap 0 is taken to be less than a period behind the strobe and each stage less than a period
-    behind the one before, so the sum holds the whole periods that a folded delay loses."""
-    time = waves["time"]
-    delays, earlier = [], strobe
-    for name in TAPS:
-        edges = crossings(time, waves[name], high / 2)
-        edges = edges[edges > earlier[0]]
-        if not len(edges):
-            raise CheckError(f"no edge on {name}")
-        lags = edges - earlier[np.searchsorted(earlier, edges) - 1]
-        delays.append((delays[-1] if delays else 0.0) + float(np.median(lags)))
-        earlier = edges
-    return np.array(delays)
-
-
 def check(path):
     path = Path(path)
     codes = read_codes(path.with_name("dline_codes.txt"))
-    sweep = codes == SWEEP
-    waves = read_waves(path, COLUMNS if sweep else COLUMNS + TAPS)
+    waves = read_waves(path, COLUMNS)
     time = waves["time"]
     high = float(np.max(waves["in"]))
     if high < 1.0:
@@ -165,11 +144,6 @@ def check(path):
         raise CheckError("fewer than four strobe edges")
     period = float(np.median(np.diff(strobe)))
     rises, ends = settings(waves, high, codes, period)
-
-    # an edge leaves the tap mux less than the code 0 delay before it reaches clk_e, so the last edge
-    # between the end of a load pulse and one period after the next load rise, both moved by that
-    # delay, has passed the mux after this code was taken and before the next one can be. The line
-    # and clock split are taken to be shorter than a period at code 0.
     clock, clock_runts = full_edges(time, waves["clk_e"], high)
 
     def phase(edge):
@@ -178,9 +152,14 @@ def check(path):
             raise CheckError("a clk_e edge comes before the first strobe edge")
         return (edge - launched[-1]) % period
 
+    # a setting is read on the last clk_e edge of its window. The window opens at the end of its load
+    # pulse moved by the code 0 delay, since an edge leaves the tap mux less than that delay before it
+    # reaches clk_e, and the line and clock split are taken to be shorter than a period at code 0. It
+    # closes one period after the next load rise. The synchroniser raises the enable no sooner than
+    # that, so the edges in the window left the mux before the next code could reach it.
     def read(index, lag):
-        stop = rises[index + 1] + period / 2 if index + 1 < len(codes) else time[-1] - lag
-        inside = clock[(clock >= ends[index] + lag) & (clock <= stop + lag)]
+        stop = rises[index + 1] + period if index + 1 < len(codes) else time[-1] - lag
+        inside = clock[(clock >= ends[index] + lag) & (clock <= stop)]
         if not len(inside):
             raise CheckError(f"no clk_e edge for setting {index} (code {codes[index]})")
         return inside[-1]
@@ -189,58 +168,49 @@ def check(path):
     kept = [index for index in range(len(codes)) if index + 1 == len(codes) or codes[index + 1] != codes[index]]
     first = read(0, period)
     delays, chosen = [phase(first)], [first]
-    if not sweep:
-        # a jump of many codes can move the delay by several periods, so the whole periods come from
-        # the selected tap, and the fine section adds less than half a period to it
-        taps = tap_delays(waves, strobe, high)
-        offset = delays[0] - taps[0]
     for index in kept[1:]:
         edge = read(index, delays[0])
         folded = phase(edge)
-        guess = delays[-1] if sweep else taps[codes[index] // CODES_PER_TAP] + offset
+
+        # a jump can move the delay by several periods, so its whole periods come from the sweep's
+        # delay at the same code
+        guess = delays[-1] if index < len(SWEEP) else delays[codes[index]]
         delays.append(folded + period * round((guess - folded) / period))
         chosen.append(edge)
     delays = np.array(delays)
     taken = [codes[index] for index in kept]
+    swept = len(SWEEP)
 
     # edge errors, counted from the end of the first load pulse: runt pulses on clk_e and wclk (a
     # runt is a pair of mid-level crossings that are not part of a full swing), clk_e intervals off one
-    # period, and word clock intervals that do not hold four clk_e edges
-    start = ends[0]
+    # period, and word clock intervals that do not hold four clk_e edges. The sweep's own count stops
+    # at its last read edge.
+    start, sweep_stop, stop = ends[0], chosen[swept - 1], time[-1]
     words, word_runts = full_edges(time, waves["wclk"], high)
-    edge_errors = runt_pulses(clock_runts, start) + runt_pulses(word_runts, start)
-    edge_errors += word_errors(words, clock, start)
 
     # a jump of many codes moves clk_e by more than half a period, and the line then leaves one long
     # interval where it goes up or skips edges where it goes down, so that interval may stretch by
     # the delay change. Steps of one code get no such room.
     jumps = [(chosen[index - 1], chosen[index], delays[index] - delays[index - 1])
-             for index in range(1, len(taken)) if not sweep and abs(taken[index] - taken[index - 1]) > 1]
-    edge_errors += clock_errors(clock, period, start, jumps)
+             for index in range(1, len(taken)) if abs(taken[index] - taken[index - 1]) > 1]
 
-    # range is code 127 against the later of the code 0 settings around it. The short deck loads 127
-    # twice, because the jump from 0 leaves it on clk_e for about one edge before the next update.
-    zeros = [delay for code, delay in zip(taken, delays) if code == 0]
-    span = delays[taken.index(127)] - max(zeros)
-    adjacent = [abs(after - before) for before, after, step in zip(delays, delays[1:], np.diff(taken)) if abs(step) == 1]
-    if sweep:
-        up, down = delays[:128], delays[127:][::-1]
-        steps = np.concatenate([np.diff(up), np.diff(down)])
-        figures = {
-            "range_ps": span * 1e12,
-            "step_max_ps": float(np.max(np.abs(steps))) * 1e12,
-            "step_min_ps": float(np.min(steps)) * 1e12,
-            "word_edge_errors": edge_errors,
-        }
-    else:
-        if not adjacent:
-            raise CheckError("no setting moves the code by one")
-        figures = {
-            "range_ps": span * 1e12,
-            "boundary_step_max_ps": float(max(adjacent)) * 1e12,
-            "boundary_edge_errors": edge_errors,
-        }
-        return figures
+    def edge_errors(until):
+        count = runt_pulses(clock_runts, start, until) + runt_pulses(word_runts, start, until)
+        count += word_errors(words, clock, start, until)
+        return count + clock_errors(clock, period, start, until, jumps)
+
+    # range is code 127 against the code 0 settings around it
+    up, down = delays[:128], delays[127:swept][::-1]
+    steps = np.concatenate([np.diff(up), np.diff(down)])
+    span = min(up[-1] - up[0], down[-1] - down[0])
+    figures = {
+        "range_ps": span * 1e12,
+        "step_max_ps": float(np.max(np.abs(steps))) * 1e12,
+        "step_min_ps": float(np.min(steps)) * 1e12,
+        "word_edge_errors": edge_errors(sweep_stop),
+        "boundary_step_max_ps": float(np.max(np.abs(steps))) * 1e12,
+        "boundary_edge_errors": edge_errors(stop),
+    }
 
     # duty error of out against the strobe input, on the pulse that made the chosen clk_e edge
     out_ups, out_downs = crossings(time, waves["out"], high / 2), crossings(time, waves["out"], high / 2, rising=False)

@@ -18,14 +18,13 @@ SETTING = 4.625 * PERIOD
 LOAD_AFTER = 450e-12
 LOAD_HIGH = 3.5 * PERIOD
 SETTLE = 3 * PERIOD
-BOUNDARY = [0, 127, 127, 0, 7, 8, 7, 31, 32, 31, 63, 64, 63, 119, 120, 119]
 
 
 def linear_delay(code):
     return 600e-12 + 15e-12 * code
 
 
-# short deck clk_e pulses are narrow, so the old and new waves are low together after any jump
+# narrow clk_e pulses leave the old and new waves low together after any jump
 NARROW = 0.35 * PERIOD
 
 
@@ -37,14 +36,16 @@ def steep_delay(code):
 class Bench:
     """Piecewise-linear bench waves with a known delay for every setting of a list of codes."""
 
-    def __init__(self, codes=None, delay=linear_delay, down_delay=None, duty_extra=None, shift=None, high=PERIOD / 2):
-        self.codes = list(dline_check.SWEEP if codes is None else codes)
+    def __init__(self, codes=None, delay=linear_delay, down_delay=None, duty_extra=None, shift=None, high=PERIOD / 2,
+                 settle=None):
+        self.codes = list(dline_check.CODES if codes is None else codes)
         self.high = high
         self.stop = START + len(self.codes) * SETTING + 4e-9
         self.delay = delay
         self.down_delay = down_delay or delay
         self.duty_extra = duty_extra or {}
         self.shift = shift or {}
+        self.settle = settle or {}
 
     def setting_delay(self, index):
         code = self.codes[index]
@@ -68,7 +69,7 @@ class Bench:
         """First moment after the mux takes the new code when the old and the new clk_e are both low.
 
         The mux is taken to sit 600 ps ahead of clk_e."""
-        nominal = START + index * SETTING + SETTLE + 600e-12
+        nominal = START + index * SETTING + self.settle.get(index, SETTLE) + 600e-12
         moments = []
         for which in (index - 1, index):
             first = FIRST + self.setting_delay(which) + self.width(which) + EDGE
@@ -77,11 +78,16 @@ class Bench:
         for moment in sorted(moments):
             if self.low(index - 1, moment) and self.low(index, moment):
                 return moment
+
+        # a jump whose waves are never low together parks clk_e low from the old fall to the new rise
+        for moment in sorted(moments):
+            if self.low(index - 1, moment):
+                return moment
         raise AssertionError(f"setting {index} never finds both clk_e waves low")
 
     def clock(self):
         """clk_e: the strobe delayed by the delay of each setting in turn, switched glitch free."""
-        bounds = [0.0] + [self.switch(index) for index in range(1, len(self.codes))] + [self.stop - 3.5e-9]
+        bounds = [0.0] + [self.switch(index) for index in range(1, len(self.codes))] + [self.stop - 1e-9]
         points, edges, launched = [(0.0, 0.0)], [], -1
         for index, (begin, end) in enumerate(zip(bounds[:-1], bounds[1:])):
             # no strobe edge comes out twice, so a longer delay leaves one long interval
@@ -95,10 +101,6 @@ class Bench:
                 count += 1
                 rise += PERIOD
         return points, edges
-
-    def taps(self, stage):
-        delay = self.delay(dline_check.CODES_PER_TAP * stage) - 500e-12
-        return [(0.0, 0.0)] + [(moment + delay, level) for moment, level in self.strobe()[1:]]
 
     def bits(self, bit, skew=0.0, edge=EDGE):
         level = (self.codes[0] >> bit) & 1
@@ -126,7 +128,7 @@ class Bench:
                        (rise + 100e-12 + 2 * PERIOD + EDGE, 0.0)]
         return points
 
-    def table(self, clock=None, words=None, pulses=(), taps=False, loads=None, bus=None):
+    def table(self, clock=None, words=None, pulses=(), loads=None, bus=None):
         clock_points, edges = self.clock() if clock is None else clock
         for start, width, peak in pulses:
             clock_points = clock_points + [(start, 0.0), (start + 10e-12, peak), (start + width - 10e-12, peak),
@@ -141,9 +143,6 @@ class Bench:
         for bit in range(7):
             skew, edge = (bus or {}).get(bit, (30e-12 * bit, EDGE))
             waves[f"c{bit}"] = self.bits(bit, skew=skew, edge=edge)
-        if taps:
-            for stage, name in enumerate(dline_check.TAPS):
-                waves[name] = self.taps(stage)
         time = np.unique(np.round(np.concatenate([[t for t, _ in points] for points in waves.values()] + [[self.stop]]), 15))
         table = {"time": time}
         for name, points in waves.items():
@@ -153,11 +152,11 @@ class Bench:
 
 
 def write(path, table, drop=None, codes=None):
-    names = [name for name in dline_check.COLUMNS + dline_check.TAPS if name in table and name != drop]
+    names = [name for name in dline_check.COLUMNS if name in table and name != drop]
     with open(path, "w") as stream:
         stream.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
         np.savetxt(stream, np.column_stack([table["time"]] + [table[name] for name in names]), fmt="%.12e")
-    codes = dline_check.SWEEP if codes is None else codes
+    codes = dline_check.CODES if codes is None else codes
     path.with_name("dline_codes.txt").write_text(" ".join(map(str, codes)) + "\n")
     return path
 
@@ -305,27 +304,27 @@ def test_missing_load_pulse_fails(tmp_path):
 
 
 def test_wrong_code_sequence_fails(tmp_path):
-    codes = list(dline_check.SWEEP)
+    codes = list(dline_check.CODES)
     codes[50] = 52
     bench = Bench(codes=codes)
     with pytest.raises(dline_check.CheckError, match="code bus"):
         dline_check.check(write(tmp_path / "w.txt", bench.table()))
 
 
-def test_slow_bus_bit_past_the_middle_passes(short, tmp_path):
+def test_slow_bus_bit_past_the_middle_passes(plain, tmp_path):
     # c6 starts 200 ps after the bus and takes 400 ps, so it is at 62% when load rises
-    bench, _ = short
-    table = bench.table(taps=True, bus={6: (200e-12, 400e-12)})
-    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
-    assert figures["range_ps"] == pytest.approx(127 * 20, abs=1)
+    bench, _ = plain
+    table = bench.table(bus={6: (200e-12, 400e-12)})
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["range_ps"] == pytest.approx(127 * 15, abs=1)
 
 
-def test_bus_bit_after_load_rise_fails(short, tmp_path):
+def test_bus_bit_after_load_rise_fails(plain, tmp_path):
     # c6 is at 30% when load rises
-    bench, _ = short
-    table = bench.table(taps=True, bus={6: (440e-12, 100e-12)})
+    bench, _ = plain
+    table = bench.table(bus={6: (440e-12, 100e-12)})
     with pytest.raises(dline_check.CheckError, match="still moving"):
-        dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+        dline_check.check(write(tmp_path / "w.txt", table))
 
 
 def test_missing_file_fails(plain, tmp_path):
@@ -343,8 +342,11 @@ def test_missing_codes_file_fails(plain, tmp_path):
         dline_check.check(path)
 
 
-@pytest.mark.parametrize("text", ["", "0 127 x 7", "0 127 0 7 8 7 63 64 63 119 120 128", "0 7 8 7 63 64 63 127 0",
-                                  "0 127 0 7 8 7 127 126"])
+ALL = " ".join(map(str, dline_check.CODES))
+
+
+@pytest.mark.parametrize("text", ["", "0 127 x 7", ALL.replace(" 126 125 ", " 125 126 "), ALL + " 128", ALL[:-2],
+                                  ALL.replace(" 5 6 ", " 5 x ", 1), ALL.replace(" 64 ", " 64.5 ", 1)])
 def test_garbled_codes_file_fails(plain, tmp_path, text):
     _, source = plain
     path = copy(source, tmp_path / "w.txt")
@@ -385,112 +387,106 @@ def test_command_prints_figures(plain, tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
     assert "word_edge_errors = 0" in done.stdout
+    assert "boundary_edge_errors = 0" in done.stdout
     assert "range_ps = " in done.stdout
-    assert "boundary" not in done.stdout
 
 
-# the short deck
+# the jumps after the sweep
+
+def test_jump_errors_count_on_the_boundary_figure_only(plain, tmp_path):
+    # a runt after the sweep's last read edge, among the jumps
+    bench, _ = plain
+    edges = bench.clock()[1]
+    late = len(edges) - 8
+    table = bench.table(pulses=[pulse_after(bench, late, 250e-12, 60e-12, 0.6 * HIGH)])
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["word_edge_errors"] == 0
+    assert figures["boundary_edge_errors"] == 1
+
+
+def test_sweep_errors_count_on_both_figures(plain, tmp_path):
+    bench, _ = plain
+    table = bench.table(pulses=[pulse_after(bench, 300, 250e-12, 60e-12, 0.6 * HIGH)])
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
+    assert figures["word_edge_errors"] == 1
+    assert figures["boundary_edge_errors"] == 1
+
 
 @pytest.fixture(scope="module")
-def short(tmp_path_factory):
-    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW)
-    path = write(tmp_path_factory.mktemp("short") / "w.txt", bench.table(taps=True), codes=BOUNDARY)
+def steep(tmp_path_factory):
+    bench = Bench(delay=steep_delay, high=NARROW)
+    path = write(tmp_path_factory.mktemp("steep") / "w.txt", bench.table())
     return bench, path
 
 
-def test_short_deck_known_answer(short):
-    _, path = short
+def test_jumps_over_several_periods_known_answer(steep):
+    _, path = steep
     figures = dline_check.check(path)
     assert figures["range_ps"] == pytest.approx(127 * 20, abs=1)
+    assert figures["step_max_ps"] == pytest.approx(20, abs=0.5)
     assert figures["boundary_step_max_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["word_edge_errors"] == 0
     assert figures["boundary_edge_errors"] == 0
-    assert sorted(figures) == ["boundary_edge_errors", "boundary_step_max_ps", "range_ps"]
 
 
-@pytest.mark.parametrize("shift, span", [({3: 30e-12}, 127 * 20 - 30), ({0: 30e-12}, 127 * 20 - 30),
-                                         ({1: -40e-12}, 127 * 20), ({2: -40e-12}, 127 * 20 - 40)])
-def test_short_deck_range(tmp_path, shift, span):
-    # a later code 0 setting shortens the range from either side, and only the second code 127 setting counts
-    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
-    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
-    assert figures["range_ps"] == pytest.approx(span, abs=1)
-
-
-@pytest.mark.parametrize("shift, worst", [({5: 9e-12}, 29), ({14: 12e-12}, 32), ({5: 9e-12, 14: 12e-12}, 32),
-                                          ({5: 12e-12, 14: 9e-12}, 32), ({14: -50e-12}, 30)])
-def test_short_deck_largest_boundary_step(tmp_path, shift, worst):
-    # setting 5 is code 8 between two code 7 settings, setting 14 is code 120 between codes 119, and
-    # 50 ps less at code 120 turns its steps to 30 ps backwards
-    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
-    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
-    assert figures["boundary_step_max_ps"] == pytest.approx(worst, abs=0.5)
-
-
-def test_short_deck_runt_counts(short, tmp_path):
-    bench, _ = short
-    table = bench.table(taps=True, pulses=[pulse_after(bench, 40, 250e-12, 60e-12, 0.6 * HIGH)])
-    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
-    assert figures["boundary_edge_errors"] == 1
-
-
-def test_short_deck_missed_edge_counts(short, tmp_path):
-    bench, _ = short
-    kept, remaining = without_edge(bench, 45)
-    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
-    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
-    assert figures["boundary_edge_errors"] == 1
-
-
-def test_short_deck_missed_edge_after_a_jump_counts(short, tmp_path):
+def test_missed_edge_after_a_jump_counts(steep, tmp_path):
     # the jump from 0 to 127 leaves one interval of a period and 2540 ps, and the edge after it goes
-    bench, _ = short
+    bench, _ = steep
     points, edges = bench.clock()
     gaps = np.diff(edges)
     lost = edges[int(np.argmax(gaps)) + 1]
     assert gaps.max() == pytest.approx(PERIOD + 127 * 20e-12, abs=1e-12)
     kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + NARROW + EDGE + 1e-12]
     remaining = [edge for edge in edges if edge != lost]
-    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
-    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining))
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
     assert figures["boundary_edge_errors"] == 1
+    assert figures["word_edge_errors"] == 0
 
 
-def test_short_deck_close_pair_counts_once(short, tmp_path):
-    # a full extra edge 560 ps after the edge that makes a word clock edge, which the divider counts,
+def test_close_pair_at_a_jump_counts_once(steep, tmp_path):
+    # a full extra edge 560 ps after the last edge before the jump back to 0, which the divider counts,
     # is one error and not a word interval of five edges next to one of three
-    bench, _ = short
+    bench, _ = steep
     edges = bench.clock()[1]
-    extra = (edges[51] + 560e-12, 150e-12, HIGH)
-    table = bench.table(words=Bench.divided(sorted(edges + [extra[0]])), pulses=[extra], taps=True)
-    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    extra = (edges[-12] + 560e-12, 150e-12, HIGH)
+    table = bench.table(words=Bench.divided(sorted(edges + [extra[0]])), pulses=[extra])
+    figures = dline_check.check(write(tmp_path / "w.txt", table))
     assert figures["boundary_edge_errors"] == 1
+    assert figures["word_edge_errors"] == 0
 
 
-@pytest.mark.parametrize("loads", [len(BOUNDARY) - 1, len(BOUNDARY) + 1])
-def test_short_deck_wrong_number_of_settings_fails(short, tmp_path, loads):
-    bench, _ = short
+@pytest.mark.parametrize("shift, worst, least", [({5: 9e-12}, 24, 6), ({200: 12e-12}, 27, 3),
+                                                 ({5: 9e-12, 200: 12e-12}, 27, 3), ({5: 12e-12, 200: 9e-12}, 27, 3),
+                                                 ({200: -50e-12}, 65, -35)])
+def test_largest_step_in_either_order(tmp_path, shift, worst, least):
+    # setting 5 is code 5 going up and setting 200 is code 54 coming down
+    bench = Bench(shift=shift)
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table()))
+    assert figures["step_max_ps"] == pytest.approx(worst, abs=0.5)
+    assert figures["boundary_step_max_ps"] == pytest.approx(worst, abs=0.5)
+    assert figures["step_min_ps"] == pytest.approx(least, abs=0.5)
+
+
+def test_next_code_on_the_mux_early_is_not_read(tmp_path):
+    # code 1 reaches clk_e 1.1 periods after its load rise and the line's delay is 1100 ps at code 0,
+    # so a window that closed half a period and the code 0 delay after the load rise would read code
+    # 1 for code 0 and show a step of 0 ps
+    delay = lambda code: 1100e-12 + 15e-12 * code  # noqa: E731
+    bench = Bench(delay=delay, settle={1: LOAD_AFTER + 1.1 * PERIOD - 600e-12})
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table()))
+    assert figures["step_max_ps"] == pytest.approx(15, abs=0.5)
+    assert figures["step_min_ps"] == pytest.approx(15, abs=0.5)
+
+
+@pytest.mark.parametrize("loads", [len(dline_check.CODES) - 1, len(dline_check.CODES) + 1])
+def test_wrong_number_of_settings_fails(plain, tmp_path, loads):
+    bench, _ = plain
     with pytest.raises(dline_check.CheckError, match="load pulses"):
-        dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True, loads=loads), codes=BOUNDARY))
+        dline_check.check(write(tmp_path / "w.txt", bench.table(loads=loads)))
 
 
-def test_short_deck_codes_file_of_the_other_deck_fails(short, tmp_path):
-    bench, _ = short
-    with pytest.raises(dline_check.CheckError):
-        dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True)))
-
-
-def test_short_deck_without_taps_fails(short, tmp_path):
-    bench, _ = short
-    with pytest.raises(dline_check.CheckError, match="xdut.tap"):
-        dline_check.check(write(tmp_path / "w.txt", bench.table(), codes=BOUNDARY))
-
-
-def test_short_deck_command_prints_figures(short, tmp_path):
-    _, source = short
-    copy(source, tmp_path / "dline_waves.txt")
-    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
-                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
-    assert done.returncode == 0, done.stderr
-    assert "boundary_edge_errors = 0" in done.stdout
-    assert "step_max_ps" not in done.stdout.replace("boundary_step_max_ps", "")
-    assert "word_edge_errors" not in done.stdout
+def test_sweep_without_the_jumps_fails(tmp_path):
+    bench = Bench(codes=dline_check.SWEEP)
+    with pytest.raises(dline_check.CheckError, match="dline_codes.txt"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(), codes=dline_check.SWEEP))
