@@ -25,6 +25,7 @@ if (offset > 1) | (loss_db_800mhz < 0.1) | (loss_db_800mhz > 100)
 else
   print loss_db_800mhz
 end
+rusage time
 .endc
 
 .end

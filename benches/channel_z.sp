@@ -59,6 +59,7 @@ if (z_100mhz_ohm < 1) | (z_800mhz_ohm < 1) | (delay_100mhz_ps < 1) | (delay_800m
   quit 1
 end
 print z_100mhz_ohm z_800mhz_ohm delay_100mhz_ps delay_800mhz_ps
+rusage time
 .endc
 
 .end

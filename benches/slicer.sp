@@ -8,8 +8,10 @@ data slicer resolving 20 mV from its summer
 .include ../cells/dff.spice
 
 .param vref={0.71*vddq}
-.param vfirst=0 vpos=0 vneg=0 vlast=0 vcal=0
-.param tper=1.25n tedge=1.6n
+.param tper=1.25n tedge=0.6n
+.csparam vref_level={vref}
+.csparam tper_level={tper}
+.csparam tedge_level={tedge}
 
 * the offset search costs seven runs, so only the sigma run sets offset_search=1
 .param offset_search=0
@@ -28,9 +30,7 @@ xbias iref vss nbias pbias vdd vss bias
 vrefs vref_src 0 {vref}
 rref vref_src vref 50
 cref vref 0 10p
-vdata data_src 0 pwl(0 {vref+vcal+vfirst} {tedge+0.7n} {vref+vcal+vfirst} {tedge+0.75n} {vref+vcal+vpos}
-+ {tedge+tper+0.7n} {vref+vcal+vpos} {tedge+tper+0.75n} {vref+vcal+vneg}
-+ {tedge+2*tper+0.7n} {vref+vcal+vneg} {tedge+2*tper+0.75n} {vref+vcal+vlast})
+vdata data_src 0 pwl(0 {vref} 1n {vref})
 rdata data_src data 50
 
 * clock buffer
@@ -62,12 +62,24 @@ xff q clk_b vdd word vdd vss dff
 set num_threads=1
 set search = "$&offset_search"
 
+* the input's levels are written into its pwl and dc value without a reset, so that the run's own
+* time adds up in one circuit. an operating point takes a pwl source's dc value
+set vrefv = "$&vref_level"
+let levels = vector(16)
+let levels[2] = tedge_level + 0.7n
+let levels[4] = levels[2] + 50p
+let levels[6] = levels[2] + tper_level
+let levels[8] = levels[4] + tper_level
+let levels[10] = levels[6] + tper_level
+let levels[12] = levels[8] + tper_level
+let levels[14] = levels[12] + 1n
+
 * summer gain and offset at this corner and sample
 op
 let off = v(sum_p) - v(sum_n)
 set offset = "$&off"
-alterparam vcal=0.02
-reset
+let start_level = $vrefv + 0.02
+alter vdata dc = $&start_level
 op
 let gain = (v(sum_p) - v(sum_n) - $offset)/0.02
 set gainv = "$&gain"
@@ -79,18 +91,25 @@ let vp = (0.02 - $offset)/gain
 let vn = (-0.02 - $offset)/gain
 set vpv = "$&vp"
 set vnv = "$&vn"
-alterparam vcal=0
+alter vdata dc = $vrefv
 
 * trim the input until the slicer sees 20 mV at both edges, because the
 * opposite tap disturbs the summing node through the shared bias
-* a 2 ps step gives the resolve times of a 1 ps step to 0.01 ps at half the run time
+* a 5 ps step ceiling gives the resolve times of a 2 ps one to 0.03 ps at 0.4 of the time points
 set fit = 0
 repeat 4
-  alterparam vfirst=$vnv
-  alterparam vpos=$vpv
-  alterparam vneg=$vnv
-  reset
-  tran 2p 4.6n
+  let levels[1] = $vrefv + $vnv
+  let levels[3] = levels[1]
+  let levels[5] = $vrefv + $vpv
+  let levels[7] = levels[5]
+  let levels[9] = $vrefv + $vnv
+  let levels[11] = levels[9]
+  let levels[13] = $vrefv
+  let levels[15] = $vrefv
+  alter @vdata[pwl] = levels
+  let start_level = levels[1]
+  alter vdata dc = $&start_level
+  tran 2p 3.6n 0 5p
   let half = v(vdd)[0]/2
   let vslice = v(sum_p) - v(sum_n)
   let tck_pos = -1
@@ -161,9 +180,8 @@ let clk_cap_ff = q_clk/swing*1e15
 print resolve_pos resolve_neg
 print resolve_ps
 print clk_cap_ff
-if $search = 0
-  quit 0
-end
+
+if $search = 1
 
 * offset search, two bisections in each run
 * edge 2 is tested after edge 1 decides a zero and edge 4 after edge 3 decides a one, so the mean of
@@ -193,12 +211,18 @@ repeat 7
   let vl = (x_one - $offset)/$gainv
   set vpv = "$&vp"
   set vlv = "$&vl"
-  alterparam vfirst=$vfv
-  alterparam vpos=$vpv
-  alterparam vneg=$vnv
-  alterparam vlast=$vlv
-  reset
-  tran 4p 5.9n
+  let levels[1] = $vrefv + $vfv
+  let levels[3] = levels[1]
+  let levels[5] = $vrefv + $vpv
+  let levels[7] = levels[5]
+  let levels[9] = $vrefv + $vnv
+  let levels[11] = levels[9]
+  let levels[13] = $vrefv + $vlv
+  let levels[15] = levels[13]
+  alter @vdata[pwl] = levels
+  let start_level = levels[1]
+  alter vdata dc = $&start_level
+  tran 4p 4.9n
   let half = v(vdd)[0]/2
   let vslice = v(sum_p) - v(sum_n)
   let tck1 = -1
@@ -291,5 +315,7 @@ let offset_one = ($vs_lo_one + $vs_hi_one)/2
 let offset_mv = (offset_zero + offset_one)/2*1e3
 let memory_mv = (offset_one - offset_zero)/2*1e3
 print offset_mv memory_mv
+end
+rusage time
 .endc
 .end

@@ -216,5 +216,6 @@ if charge >= 0
 end
 
 print q_rise_ps q_fall_ps latency_min_ps latency_max_ps latency_pp_ps mux_errors tx_energy_pj_per_bit failures
+rusage time
 .endc
 .end
