@@ -9,7 +9,7 @@ from operating_point import operating_point
 from pulse import PULSE_STEP, pulse_response
 from settle import tap_settle
 from slicer import slicer_timing
-from strobe import clk_o_offset, strobe_codes, strobe_reference, strobe_relative, strobe_sweep, strobe_table
+from strobe import clk_o_offset, strobe_reference, strobe_relative, strobe_sweep, strobe_table
 from taps import tap_table
 from thresholds import reference_thresholds
 from transfer import summer_transfer
@@ -21,7 +21,7 @@ def block_runs(bench):
     figures, shapes = {}, {}
     pool = ThreadPoolExecutor(max_workers=3)
     try:
-        sweep = pool.submit(strobe_sweep, bench, strobe_codes(False))
+        sweep = pool.submit(strobe_sweep, bench)
         reference = pool.submit(strobe_reference, bench)
         figures.update(operating_point(bench))
         vref = figures["vref_v"]
@@ -35,8 +35,8 @@ def block_runs(bench):
         transfer = pool.submit(summer_transfer, bench, vref)
         monitor_slicer = pool.submit(lambda: monitor_offset(bench, taps.result()[1], levels.result()[0][0]))
 
-        absolute, drift = reference.result()
-        relative, residual = strobe_relative(sweep.result())
+        absolute, drift, lost = reference.result()
+        relative, residual = strobe_relative(*sweep.result())
         delays = strobe_table(bench, absolute, relative)
         tap_swing, common, tap_figures = taps.result()
         figures.update(pulse.result())
@@ -60,6 +60,7 @@ def block_runs(bench):
     figures.update({
         "summer_common_v": common, "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
         "strobe_fine_residual_ps": 1e12 * residual, "strobe_reference_drift_ps": 1e12 * drift,
+        "strobe_reference_lost_edges": lost,
         "clk_o_offset_ps": 1e12 * offset, "summer_zero_mv": 1e3 * shapes["summer_zero_v"],
         "slicer_resolve_ps": 1e12 * timing["slicer_resolve_s"], "slicer_tau_ps": 1e12 * timing["slicer_tau_s"],
         "slicer_offset_mv": 1e3 * timing["slicer_offset_v"],

@@ -162,7 +162,6 @@ def arguments():
     debug = parser.add_argument_group("debugging, without the model's codes")
     debug.add_argument("--own-codes", action="store_true",
                        help="tap and strobe codes chosen by this script from a pulse response")
-    debug.add_argument("--strobe-all", action="store_true", help="with --own-codes, step every strobe code")
     debug.add_argument("--codes", type=int, nargs=2, metavar=("TAP", "STROBE"), help="tap and strobe codes as given")
     debug.add_argument("--cursor-ps", type=float, help="with --codes, main cursor delay from the launching clock edge")
     debug.add_argument("--vref", type=float, help="with --codes, skip the operating point")

@@ -37,7 +37,7 @@ ENERGY_BLOCKS = {
     "strobe": (("i(vvdd_dqs)", "vdd"), ("i(vrefdqs)", "iref")),
     "deser": (("i(vvdd_deser)", "vdd"),),
 }
-LANE_CURRENTS = (*(name for parts in ENERGY_BLOCKS.values() for name, _ in parts), "i(vvddqa)", "i(vvddqs)")
+LANE_CURRENTS = tuple(name for parts in ENERGY_BLOCKS.values() for name, _ in parts)
 MONITOR_WORD = ("m0", "m1", "m2", "m3")
 
 
@@ -85,9 +85,8 @@ def run_lane(bench, name, vref, chosen, schedule, words, aggressors=True):
     body += bench.pwl("rb", [(0.0, 0.0), (START + RESET_BITS * UI, bench.vdd)])
     body += [bench.instance("lane", "lane")]
     stop = START + count * UI
-    nodes = " ".join(f"v({node})" for node in ["sume_p", "sume_n", "sumo_p", "sumo_n", "clk_e", "clk_o", "wclk", "pad",
-                                              "qe", "qo", *(f"w{bit}" for bit in range(WORD_BITS)), "qm", "refm_p",
-                                              "refm_n", *MONITOR_WORD])
+    nodes = " ".join(f"v({node})" for node in ["sume_p", "sume_n", "sumo_p", "sumo_n", "clk_e", "clk_o", "wclk",
+                                              *(f"w{bit}" for bit in range(WORD_BITS)), *MONITOR_WORD])
     currents = " ".join(LANE_CURRENTS)
     control = [f"save {nodes} {currents}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write {name}.raw {nodes} {currents}"]
     bench.simulate(name, body, control)

@@ -5,7 +5,7 @@ import numpy as np
 from deck import TAP_BITS, UI, LaneError
 from operating_point import operating_point
 from pulse import pulse_response
-from strobe import strobe_codes, strobe_reference, strobe_relative, strobe_sweep, strobe_table
+from strobe import strobe_reference, strobe_relative, strobe_sweep, strobe_table
 from taps import tap_step
 
 
@@ -36,17 +36,17 @@ def own_codes(options, bench, figures):
         print("note: tap and strobe codes given on the command line")
         return vref, tap, strobe, options.cursor_ps * 1e-12, None
     with ThreadPoolExecutor(max_workers=1) as pool:
-        sweep = pool.submit(strobe_sweep, bench, strobe_codes(options.strobe_all))
+        sweep = pool.submit(strobe_sweep, bench)
         try:
             figures.update(operating_point(bench))
             vref = figures["vref_v"]
             step = tap_step(bench, vref)
             pulse = pulse_response(bench, vref)
-            reference, drift = strobe_reference(bench)
+            reference, drift, _ = strobe_reference(bench)
         except Exception:
             bench.stop()
             raise
-        relative, residual = strobe_relative(sweep.result())
+        relative, residual = strobe_relative(*sweep.result())
         delays = strobe_table(bench, reference, relative)
     figures.update(step)
     figures.update(pulse)

@@ -2,7 +2,9 @@ import numpy as np
 
 from deck import EDGE, IREF, START, TAP_BITS, UI, LaneError, crossings, vector
 
-STEP = 5e-12
+# a 7 ps largest step moved the cursor by 0.17 ps and the written shapes by at most 0.7 mV against 5 ps, below the
+# summer's noise, and cost 25% less; 10 ps moved them by 0.64 ps and 2.2 mV
+STEP = 7e-12
 PULSE_STEP = 5e-12
 
 # pulse response, in bits, with an isolated one and then a run of ones

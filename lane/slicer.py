@@ -9,13 +9,18 @@ APERTURE_AMPLITUDE = 10e-3
 APERTURE_OFFSETS = np.arange(-20e-12, 100.1e-12, 5e-12)
 APERTURE_EDGE = 5e-12
 
+# a 4 ps largest step moved the slicer's times by at most 0.1 ps against 2 ps and cost 40% less; 5 ps moved the
+# aperture by 0.3 ps
+SLICER_STEP = 4e-12
 
-def slicer_deck(bench, common, levels, starts, edge, name, monitor=False):
+
+def slicer_deck(bench, common, levels, starts, edge, name, monitor=False, latch=False):
     """Data slicer behind its SR latch and the latch's loads, its inputs stepped through the bench's source
     impedance and its clock through a bench buffer.
 
     With monitor, the slicer is the monitor slicer, its reference pair on the reference DAC at code 0 and the data
-    slicer beside it on the same inputs, and its latch drives the monitor's retiming flip-flop."""
+    slicer beside it on the same inputs, and its latch drives the monitor's retiming flip-flop. The latch outputs
+    are saved only when asked for."""
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.clock("clk_in"), "vvrefs vref 0 dc 0"]
     for node, sign in (("inp", 1), ("inn", -1)):
         body += segments_pwl(bench, node, [common + sign * level / 2 for level in levels], starts, edge)
@@ -28,7 +33,7 @@ def slicer_deck(bench, common, levels, starts, edge, name, monitor=False):
         "xlat outn outp q qb vdd 0 srlatch",
         "xff q clk_b vdd word vdd 0 dff",
     ]
-    nodes = "v(clk) v(inp) v(inn) v(outp) v(outn) v(q) v(qb)"
+    nodes = "v(clk) v(outp) v(outn)" + (" v(q) v(qb)" if latch else "")
     if monitor:
         body += bench.code("r", 0, REF_BITS) + bench.level("rs", False)
         body += [
@@ -46,7 +51,7 @@ def slicer_deck(bench, common, levels, starts, edge, name, monitor=False):
             "xtapo q qb vdd vdd vdd vdd vdd vdd sumo_p sumo_n nbias vdd 0 tapdac",
         ]
     stop = starts[-1] + PERIOD
-    bench.simulate(name, body, [f"save {nodes}", f"tran 2e-12 {stop:.4e}", f"write {name}.raw {nodes}"])
+    bench.simulate(name, body, [f"save {nodes}", f"tran {SLICER_STEP:.1e} {stop:.4e}", f"write {name}.raw {nodes}"])
     return bench.read(name)
 
 
@@ -79,7 +84,7 @@ def slicer_timing(bench, common):
 
     # inputs change in the precharge phase, half a UI after the clock falls
     starts = np.concatenate([[0.0], edges[:-1] + 1.5 * UI])
-    waves = slicer_deck(bench, common, levels, starts, EDGE, "slicer")
+    waves = slicer_deck(bench, common, levels, starts, EDGE, "slicer", latch=True)
     found = decisions(bench, waves, len(levels))[len(SLICER_WARMUP):]
     for (_, _, decision, _), level in zip(found, SLICER_AMPLITUDES):
         if abs(level) >= 5e-3 and decision != np.sign(level):

@@ -2,39 +2,61 @@ import numpy as np
 
 from deck import CLOCK_START, IREF, PERIOD, START, STROBE_BITS, UI, LaneError, crossings, vector
 
-# strobe table: with load held high the line takes a new code in the next low phase of its tap mux, and an edge
-# shows the whole new delay once it entered the line after that, which takes up to about four periods at ss for
-# the long codes, so each code is held five periods and judged on its last two edges
-STROBE_DWELL_PERIODS = 5
-STROBE_DWELL = STROBE_DWELL_PERIODS * PERIOD
+STROBE_FINE_BITS = 3
+STROBE_REFERENCE = 64
+COARSE_TAPS = 1 << (STROBE_BITS - STROBE_FINE_BITS)
+
+# sweep segments, in periods: the reference code from the start, every fine code at the reference's tap, then the
+# check codes, which hold every fine bit and cross a coarse boundary. The fine codes are measured, not built from
+# their bits, because the bits' steps added up to 1.9 ps more than fine code 7 at tt. With load held high the line
+# takes a fine code in the next low phase of its tap mux, and a coarse code as the next edges pass its thermometer
+# flip-flops, which took up to four periods at ss, so a coarse change is held five periods. The long jump goes up
+# from the reference's tap, because a jump of 14 taps to code 127 still moved by 1.1 ps a period after five periods
+# at tt. Each code is judged on its last two edges, and a 20 ps largest step moved them by 1.1 ps a period.
+STROBE_WARM_PERIODS = 5
+STROBE_FINE_PERIODS = 3
+STROBE_CHECK_PERIODS = 5
+STROBE_FINE_CODES = tuple(range(STROBE_REFERENCE + 1, STROBE_REFERENCE + (1 << STROBE_FINE_BITS)))
+STROBE_CHECKS = (127, 63, 7, 8)
 STROBE_STEADY = 0.5e-12
 STROBE_MOVED = 0.2e-12
-STROBE_REFERENCE = 64
-STROBE_FINE_BITS = 3
-STROBE_CHECKS = (7, 127)
 
 # the reference strobe starts from idle, and the line's load synchroniser needs a few edges of its own output
-STROBE_REFERENCE_PERIODS = STROBE_DWELL_PERIODS + 7
+STROBE_REFERENCE_PERIODS = 10
 
 # the strobe pair leaves its idle levels through the channel's long tail, so the reference run's edges still
 # creep by a few ps a period when it ends, while a code not taken or a coarse change moves them by a step or more
 REFERENCE_STEADY = 5e-12
 
+# nodes from the strobe's receiver to clk_e, each less than half a period after the one before
+LINE_TAPS = tuple(f"tap{k}" for k in range(COARSE_TAPS))
+REFERENCE_CHAIN = ("xdqs.xrx.strobe", *(f"xdqs.xrx.xdelay.tap{k}" for k in range(STROBE_REFERENCE // 8 + 1)),
+                   "xdqs.xrx.xdelay.mux", "xdqs.xrx.delayed", "clk_e")
 
-def strobe_sweep(bench, codes):
-    """Delay of receiver, delay line and clock split for the given codes, from a strobe at the receiver's input.
+
+def sweep_schedule():
+    """(code, start, dwell) of each sweep segment."""
+    segments = [(STROBE_REFERENCE, STROBE_WARM_PERIODS), *((code, STROBE_FINE_PERIODS) for code in STROBE_FINE_CODES),
+                *((code, STROBE_CHECK_PERIODS) for code in STROBE_CHECKS)]
+    periods = np.cumsum([0, *(dwell for _, dwell in segments)])
+    return [(code, START + PERIOD * first, PERIOD * dwell) for (code, dwell), first in zip(segments, periods)]
+
+
+def strobe_sweep(bench):
+    """Phase of clk_e at each sweep code and the delay of every coarse tap from the reference code's tap, from a
+    strobe at the receiver's input.
 
     The codes are stepped without the drivers and channel, whose delay does not depend on them."""
-    starts = START + STROBE_DWELL * np.arange(len(codes))
-    stop = starts[-1] + STROBE_DWELL
+    schedule = sweep_schedule()
+    stop = schedule[-1][1] + schedule[-1][2]
     low, high, swing = 0.42 * bench.vddq, bench.vddq, 100e-12
     shape = f"{swing:.3e} {swing:.3e} {UI - swing:.4e} {PERIOD:.4e}"
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}"]
     body += bench.source("strobe_t", f"pulse({low:.4f} {high:.4f} {CLOCK_START - swing / 2:.4e} {shape})")
     body += bench.source("strobe_c", f"pulse({high:.4f} {low:.4f} {CLOCK_START - swing / 2:.4e} {shape})")
     for bit in range(STROBE_BITS):
-        steps = [(moment, bench.vdd * ((code >> bit) & 1)) for code, moment in zip(codes, starts)]
-        body += bench.pwl(f"c{bit}", [(0.0, 0.0), *steps])
+        steps = [(moment, bench.vdd * ((code >> bit) & 1)) for code, moment, _ in schedule]
+        body += bench.pwl(f"c{bit}", [(0.0, steps[0][1]), *steps[1:]])
     body += bench.level("load", True)
     body += [
         "xbias iref 0 nbias pbias vdd 0 bias",
@@ -46,65 +68,109 @@ def strobe_sweep(bench, codes):
         "xslce sum_p sum_n clk_e slce_p slce_n vdd 0 slicer",
         "xslco sum_p sum_n clk_o slco_p slco_n vdd 0 slicer",
     ]
-    control = ["save v(clk_e)", f"tran {bench.strobe_step:.1e} {stop:.4e}", "write sweep.raw v(clk_e)"]
+    nodes = " ".join(["v(clk_e)", *(f"v(xdelay.{tap})" for tap in LINE_TAPS)])
+    control = [f"save {nodes}", f"tran {bench.strobe_step:.1e} {stop:.4e}", f"write sweep.raw {nodes}"]
     bench.simulate("sweep", body, control)
     waves = bench.read("sweep")
-    return code_delays(crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2), codes, starts)
+    moments = vector(waves, "time")
+    edges = crossings(moments, vector(waves, "clk_e"), bench.vdd / 2)
+    phases = {code: code_phase(edges, code, start, dwell) for code, start, dwell in schedule}
+    taps = [crossings(moments, vector(waves, f"xdelay.{tap}"), bench.vdd / 2) for tap in LINE_TAPS]
+
+    # a stage's delay depends on the state of its thermometer flip-flop, which is set on every stage up to the
+    # selected tap, so the taps are read at the end of code 127, where every flip-flop is set. Read at the reference
+    # code, the taps above it came out up to 4.8 ps longer than through clk_e at tt.
+    _, start, dwell = next(segment for segment in schedule if segment[0] == (1 << STROBE_BITS) - 1)
+    return phases, tap_delays(taps, STROBE_REFERENCE // 8, start + dwell)
 
 
-def code_delays(edges, codes, starts):
-    """Delay of each code from the rising clk_e edges of a sweep whose codes start at the given times.
-
-    The last two edges of a code must agree, and its delay must lie beyond the lower code's before it, or else
-    the line had not taken the code by the end of its dwell."""
-    delays, previous = {}, None
-    for code, moment in zip(codes, starts):
-        inside = edges[(edges >= moment) & (edges < moment + STROBE_DWELL)]
-        if inside.size < STROBE_DWELL_PERIODS - 1:
-            raise LaneError(f"strobe code {code} gave {inside.size} clk_e edges in {STROBE_DWELL_PERIODS} periods")
-        drift = inside[-1] - inside[-2] - PERIOD
-        if abs(drift) > STROBE_STEADY:
-            raise LaneError(f"clk_e still moved by {1e12 * drift:.2f} ps a period at the end of strobe code {code}, "
-                            "so the line had not settled on the code")
-        folded = (inside[-1] - CLOCK_START) % PERIOD
-        delay = folded if previous is None else folded + PERIOD * round((previous[1] - folded) / PERIOD)
-        if previous is not None and delay - previous[1] < STROBE_MOVED:
-            raise LaneError(f"strobe code {code} moved clk_e by {1e12 * (delay - previous[1]):.2f} ps from code "
-                            f"{previous[0]}, so the line did not take the code or its delay is not monotonic")
-        delays[code] = delay
-        previous = code, delay
-    return delays
+def code_phase(edges, code, start, dwell):
+    """Phase of the last rising clk_e edge of a sweep segment against the strobe, whose last two edges must agree."""
+    inside = edges[(edges >= start) & (edges < start + dwell)]
+    if inside.size < 2:
+        raise LaneError(f"strobe code {code} gave {inside.size} clk_e edges in {dwell / PERIOD:.0f} periods")
+    drift = inside[-1] - inside[-2] - PERIOD
+    if abs(drift) > STROBE_STEADY:
+        raise LaneError(f"clk_e still moved by {1e12 * drift:.2f} ps a period at the end of strobe code {code}, "
+                        "so the line had not settled on the code")
+    return float((inside[-1] - CLOCK_START) % PERIOD)
 
 
-def strobe_codes(every):
-    """Codes to step in rising order, so that each delay unwraps against the one before.
+def tap_delays(taps, anchor, before):
+    """Delay of each tap's rising edge from that of the anchor tap, from the last two anchor edges before the given
+    time, each tap paired with the nearest edge of its neighbour towards the anchor, which must lie within half a
+    period."""
+    found = []
+    for edge in taps[anchor][taps[anchor] < before][-2:]:
+        times = {anchor: edge}
+        for k in [*range(anchor + 1, len(taps)), *range(anchor - 1, -1, -1)]:
+            neighbour = times[k - 1] if k > anchor else times[k + 1]
+            near = taps[k][(taps[k] > neighbour) & (taps[k] < neighbour + PERIOD / 2)] if k > anchor else \
+                taps[k][(taps[k] < neighbour) & (taps[k] > neighbour - PERIOD / 2)]
+            if near.size == 0:
+                raise LaneError(f"tap {k} of the delay line rose nowhere within half a period of tap "
+                                f"{k - 1 if k > anchor else k + 1}'s edge at {neighbour:.4e} s")
+            times[k] = near[0] if k > anchor else near[-1]
+        found.append(np.array([times[k] - edge for k in range(len(taps))]))
+    if len(found) < 2:
+        raise LaneError(f"tap {anchor} of the delay line rose {len(found)} times before the end of the first code")
+    moved = np.max(np.abs(found[1] - found[0]))
+    if moved > STROBE_STEADY:
+        raise LaneError(f"the delay line's tap delays still moved by {1e12 * moved:.2f} ps a period")
+    return found[1]
 
-    Either every code, or each coarse code at fine code 0 and each fine code at the reference."""
-    fine = 1 << STROBE_FINE_BITS
-    if every:
-        return list(range(1 << STROBE_BITS))
-    coarse = range(0, 1 << STROBE_BITS, fine)
-    return sorted({*coarse, *(STROBE_REFERENCE + step for step in range(1, fine)), *STROBE_CHECKS})
 
+def strobe_relative(phases, taps):
+    """Delays of every code from the reference code's, each its coarse tap's delay from the reference's tap plus the
+    fine step measured at the reference's tap, and the largest residual of the check codes against that sum.
 
-def strobe_relative(measured):
-    """Delays of every code, each measured or built from its coarse part and the fine step at the reference."""
-    fine = 1 << STROBE_FINE_BITS
-    delays = np.array([measured[code] if code in measured else
-                       measured[code - code % fine] + measured[STROBE_REFERENCE + code % fine] - measured[STROBE_REFERENCE]
-                       for code in range(1 << STROBE_BITS)])
-    residual = max((abs(delays[code] - (measured[code - code % fine] + measured[STROBE_REFERENCE + code % fine]
-                                         - measured[STROBE_REFERENCE])) for code in STROBE_CHECKS), default=0.0)
+    A check code keeps its own delay. A residual beyond half the mean fine step means the parts do not add."""
+    fine_count = 1 << STROBE_FINE_BITS
+    for code in (STROBE_REFERENCE, *STROBE_FINE_CODES):
+        if code not in phases:
+            raise LaneError(f"the strobe sweep holds no phase for code {code}")
+    base = phases[STROBE_REFERENCE]
+
+    def measured(code, guess):
+        return guess + (phases[code] - base - guess + PERIOD / 2) % PERIOD - PERIOD / 2
+
+    fine = [0.0]
+    for code in STROBE_FINE_CODES:
+        fine.append(measured(code, fine[-1]))
+        if fine[-1] - fine[-2] < STROBE_MOVED:
+            raise LaneError(f"strobe code {code} moved clk_e by {1e12 * (fine[-1] - fine[-2]):.2f} ps from code "
+                            f"{code - 1}, so the line did not take the code or its fine steps fall")
+    taps = np.asarray(taps, dtype=float)
+    if taps.size != COARSE_TAPS or np.any(np.diff(taps) <= 0):
+        raise LaneError(f"the delay line's {taps.size} tap delays do not rise along the line")
+    codes = np.arange(1 << STROBE_BITS)
+    delays = taps[codes // fine_count] - taps[STROBE_REFERENCE // fine_count] + np.array(fine)[codes % fine_count]
+    limit = fine[-1] / (fine_count - 1) / 2
+    residual = 0.0
+    for code in sorted(set(phases) - {STROBE_REFERENCE, *STROBE_FINE_CODES}):
+        found = measured(code, delays[code])
+        error = found - delays[code]
+        if abs(error) > limit:
+            raise LaneError(f"strobe code {code} lies {1e12 * found:.2f} ps from code {STROBE_REFERENCE} against "
+                            f"{1e12 * delays[code]:.2f} ps from its tap and fine step, a residual of "
+                            f"{1e12 * error:+.2f} ps beyond half the mean fine step ({1e12 * limit:.2f} ps)")
+        residual = max(residual, abs(error))
+        delays[code] = found
+    if np.any(np.diff(delays) <= 0):
+        code = int(np.argmax(np.diff(delays) <= 0))
+        raise LaneError(f"the strobe table falls from code {code} to code {code + 1}")
     return delays, residual
 
 
 def strobe_reference(bench):
     """Delay from the clock edge that launches a DQS rising edge to the rising edge of clk_e, at one code,
-    through drivers, channel, receiver and the lane's own clock loads, and its change over the last period."""
+    through drivers, channel, receiver and the lane's own clock loads, its change over the last period, and the
+    clk_e edges lost against the launches."""
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.clock()]
 
-    # the strobe idles until its first launch, one period after the clock starts
-    launch = CLOCK_START + PERIOD
+    # the drivers leave the operating point with both pads low, so the strobe idles for two periods, which takes its
+    # pads to opposite levels before the first launch
+    launch = CLOCK_START + 2 * PERIOD
     body += bench.pwl("dqs_t_even", [(0.0, 0.0), (launch - 2 * UI, bench.vdd)]) + bench.level("dqs_t_odd", False)
     body += bench.pwl("dqs_c_even", [(0.0, bench.vdd), (launch - 2 * UI, 0.0)]) + bench.level("dqs_c_odd", True)
     body += bench.code("c", STROBE_REFERENCE, STROBE_BITS) + bench.level("load", True)
@@ -126,28 +192,46 @@ def strobe_reference(bench):
     body += ["xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer", "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch",
              bench.instance("monitor", "deser_monitor", dm="qm")]
     stop = launch + STROBE_REFERENCE_PERIODS * PERIOD
-    nodes = "v(clk_e) v(clk_o)"
+    nodes = " ".join(f"v({node})" for node in ("xdqs.dqs_t_far", "xdqs.dqs_c_far", *REFERENCE_CHAIN, "clk_o"))
     control = [f"save {nodes}", f"tran {bench.strobe_step:.1e} {stop:.4e}", f"write reference.raw {nodes}"]
     bench.simulate("reference", body, control)
     waves = bench.read("reference")
-    return reference_delay(crossings(vector(waves, "time"), vector(waves, "clk_e"), bench.vdd / 2), launch)
+    moments = vector(waves, "time")
+    pads = crossings(moments, vector(waves, "xdqs.dqs_t_far") - vector(waves, "xdqs.dqs_c_far"), 0.0)
+    chain = [crossings(moments, vector(waves, node), bench.vdd / 2) for node in REFERENCE_CHAIN]
+    return reference_delay(pads, chain, launch)
 
 
-def reference_delay(edges, launch):
-    """Delay of the last clk_e edge from the clock edge that launched it, and its change over the last period.
+def reference_delay(pads, chain, launch):
+    """Delay of the last clk_e edge from the clock edge that launched it, its change over the last period, and the
+    number of clk_e edges lost before it.
 
-    The n-th edge after the first launch belongs to the n-th launch. The line may take the code only after the
-    strobe has started, but it neither drops nor adds an edge on a code change, so the count holds. The run outlasts
-    the sweep's dwell, which has shown that a code is taken by then, and its last two edges must agree."""
-    edges = edges[edges > launch]
-    if not STROBE_REFERENCE_PERIODS - 4 <= edges.size <= STROBE_REFERENCE_PERIODS:
-        raise LaneError(f"clk_e rose {edges.size} times in the {STROBE_REFERENCE_PERIODS} periods after the strobe "
-                        "started")
-    drift = edges[-1] - edges[-2] - PERIOD
+    The n-th rising crossing of the pad pair after the first launch belongs to the n-th launch, because the strobe
+    idles before it and the drivers neither drop nor add an edge. The last clk_e edge is traced back to its pad edge
+    through the given nodes (receiver output, line taps, tap mux, line output, clk_e), each edge paired with the
+    latest edge of the node before it, so that an edge lost or added at the receiver or at a code change cannot
+    shift the delay by a period."""
+    pads = pads[pads > launch]
+    if pads.size < 2 or np.any(np.abs(np.diff(pads) - PERIOD) > PERIOD / 4):
+        raise LaneError(f"the strobe pads crossed {pads.size} times after the first launch, not once a period")
+    clk_e = chain[-1][chain[-1] > launch]
+    if clk_e.size < 2:
+        raise LaneError(f"clk_e rose {clk_e.size} times after the strobe started")
+    edge = clk_e[-1]
+    for edges in chain[-2::-1]:
+        earlier = edges[edges < edge]
+        if earlier.size == 0 or edge - earlier[-1] >= PERIOD / 2:
+            raise LaneError("the strobe path's edges could not be traced back from clk_e within half a period a node")
+        edge = earlier[-1]
+    earlier = np.flatnonzero(pads < edge)
+    if earlier.size == 0 or edge - pads[earlier[-1]] >= PERIOD / 2:
+        raise LaneError("the receiver's output edge has no pad edge within half a period before it")
+    index = int(earlier[-1])
+    drift = clk_e[-1] - clk_e[-2] - PERIOD
     if abs(drift) > REFERENCE_STEADY:
         raise LaneError(f"clk_e still moved by {1e12 * drift:.2f} ps a period at the end of the reference run, so "
                         "the line had not settled on the code")
-    return float(edges[-1] - launch - (edges.size - 1) * PERIOD), float(drift)
+    return float(clk_e[-1] - launch - index * PERIOD), float(drift), index + 1 - clk_e.size
 
 
 def strobe_table(bench, reference, relative):

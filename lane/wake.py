@@ -6,6 +6,9 @@ WAKE_RELEASE = 2e-9
 WAKE_STOP = 300e-9
 WAKE_TOLERANCE = 0.01
 
+# the bias settles over tens of ns, and a 200 ps largest step moved the wake times by 0.3 ns against 50 ps
+WAKE_STEP = 200e-12
+
 
 def bias_wake(bench, vref):
     """Time from the release of power-down until the DQ receiver's nbias and its summers' load current, each seen
@@ -16,7 +19,7 @@ def bias_wake(bench, vref):
     body += bench.pwl("pd", [(0.0, bench.vdd), (WAKE_RELEASE, 0.0)])
     body += [*bench.reference_code("rx_dq"), bench.instance("rx", "rx_dq")]
     nodes = "v(xrx.nbias) v(sume_p) v(sume_n)"
-    bench.simulate("wake", body, [f"save {nodes}", f"tran 50e-12 {WAKE_STOP:.4e}", f"write wake.raw {nodes}"])
+    bench.simulate("wake", body, [f"save {nodes}", f"tran {WAKE_STEP:.1e} {WAKE_STOP:.4e}", f"write wake.raw {nodes}"])
     waves = bench.read("wake")
     moments = vector(waves, "time")
     drop = bench.vdd - (vector(waves, "sume_p") + vector(waves, "sume_n")) / 2
