@@ -502,6 +502,107 @@ Monitor segments shorter than a word
    keeps at least 7 bits and 2 fixed ones for every code with the first bit anywhere from 0 to 20. In the lane at
    tt on the committed cells the first bit was 5, and the codes held 7 to 15 bits, 3 to 11 of them fixed.
 
+Block run cost
+~~~~~~~~~~~~~~
+
+The model and lane benches make the same block runs at each corner, one module of ``lane/`` for each. The table
+gives each run's CPU seconds from the model bench at tt (``signoff sim signoff/cliveq.toml model --corner tt
+--samples 0 -j 1``) on commit 5a4e76b (before) and on commit 5897fd9 (after), both on the committed cells. CPU
+seconds vary by about 10% with the load of the machine. The split of the script into modules (commit b6eb453)
+wrote every deck exactly as before, and every figure that does not come from the delay line agreed to the last
+digit.
+
+============  ======  ======  ====================================================
+run           before  after   change
+============  ======  ======  ====================================================
+sweep         482.1   211.6   taps read from the line, fine codes at one tap
+reference     133.6   130.6   starts from opposite pad levels, ends 10 periods on
+pulse         127.1   113.8   largest step 7 ps (5 ps)
+aperture      56.7    25.4    largest step 4 ps (2 ps)
+taps          34.7    39.4
+mslicer       27.6    14.5    largest step 4 ps (2 ps)
+wake          29.5    8.8     largest step 200 ps (50 ps)
+slicer        15.5    9.0     largest step 4 ps (2 ps)
+thresholds    10.0    8.9
+settle        7.3     6.9
+transfer      3.1     2.5
+noise         0.9     0.9
+op            0.7     0.8
+total         928.9   572.9
+============  ======  ======  ====================================================
+
+The figures that these changes touch, from the same two runs:
+
+=============================  =======  =======
+figure                         before   after
+=============================  =======  =======
+strobe table, code 0 (ps)      3271.2   2021.7
+strobe table, code 7 (ps)      3377.0   2127.2
+strobe table, code 8 (ps)      3396.1   2146.3
+strobe table, code 64 (ps)     4264.6   3014.8
+strobe table, code 127 (ps)    5239.3   3989.6
+strobe_range_ps                1968.1   1967.9
+strobe_fine_residual_ps        0.35     0.63
+strobe_reference_drift_ps      0.073    0.098
+strobe_reference_lost_edges             0
+clk_o_offset_ps                634.99   634.74
+cursor_ps                      1383.60  1383.77
+h0_mv                          640.49   640.22
+h1_mv                          90.44    90.41
+h1_pulse_mv                    1.769    1.694
+hm1_mv                         -0.250   -0.304
+summer_zero_mv                 -397.34  -397.14
+slicer_resolve_ps              156.70   156.73
+slicer_tau_ps                  19.41    19.37
+slicer_sample_offset_ps        32.99    33.00
+slicer_aperture_ps             38.56    38.44
+latch_delay_ps                 75.62    75.70
+monitor_offset_mv              0.0019   0.0019
+bias_wake_nbias_ns             26.62    26.95
+bias_wake_load_ns              71.21    71.34
+ref_full_pos_mv                691.59   691.59
+ref_full_neg_mv                -691.59  -691.59
+ref_step_min_mv                5.441    5.441
+ref_step_max_mv                5.450    5.450
+=============================  =======  =======
+
+Strobe table by superposition
+   The sweep holds code 64 for five periods, each fine code of tap 8 (65 to 71) for three, and the check codes
+   127, 63, 7 and 8 for five, 49 periods against 128 before. The coarse part of every code is the delay of its tap
+   from tap 8, read from the line's tap nodes, each tap's edge paired with the nearest edge of its neighbour. Each
+   stage's delay depends on the state of its thermometer flip-flop, so the taps are read at the end of code 127,
+   where every flip-flop is set, as on the path of every code to its own tap. Read at code 64, the taps above tap 8
+   came out up to 4.8 ps longer than through clk_e, and code 127 missed its sum by 4.85 ps. The fine codes are
+   measured rather than built from the three fine bits, because the bits' steps added up to 1.9 ps more than fine
+   code 7. A check code whose delay misses its tap plus its fine step by more than half the mean fine step stops the
+   bench with the residual. On the committed line the table agrees with the every-code-of-five-periods table of
+   the run before within 0.58 ps at every code, relative to code 64, and the largest residual is 0.63 ps (code 8).
+   A 20 ps largest step in the sweep left clk_e moving by 1.1 ps a period at the end of a code, so the sweep keeps
+   10 ps.
+
+Strobe reference one period long
+   The drivers leave the operating point with both strobe pads low (0.747 V at tt), and the reference run's strobe
+   started one period after the clock, so its first launch reached the pads while the complement pad was still low.
+   The receiver rested high, its first rising output edge belonged to the second launch, and the run, which counted
+   clk_e edges from the first launch, read the table one period long (4264.6 ps at code 64 at tt). The strobe now
+   idles for two periods, which takes the pads to opposite levels before the first launch. The last clk_e edge is
+   traced back through the line output, the tap mux, taps 8 to 0 and the receiver output to its pad edge, each edge
+   paired with the latest edge of the node before it within half a period, and the pad edges are counted from the
+   first launch, so a clk_e edge lost or added at the receiver or at the line's first code change cannot shift the
+   delay. The bench prints the clk_e edges lost against that count (0 at tt). At tt the table moved by 1249.8 ps,
+   one period, to 3014.8 ps at code 64. Only tt was run.
+
+Step ceilings and saves
+   A ceiling was kept where the figures it feeds moved by less than the summer's rms noise (0.89 mV) or by about
+   0.1 ps in time. In the pulse run 7 ps moved the cursor by 0.17 ps and the written shapes by at most 0.7 mV
+   against 5 ps, where 10 ps moved them by 0.64 ps and 2.2 mV. In the slicer runs 4 ps moved the slicer's times by
+   at most 0.12 ps against 2 ps, where 5 ps moved the aperture by 0.29 ps. In the wake run 200 ps moved the wake
+   times by 0.33 ns of 71 ns. Tap table segments of 1.5 and 2.25 ns in place of 3 ns moved the full tap swing by
+   2.0 and 0.85 mV and the superposition error by 2.1 and 0.6 mV, so the segments stay at 3 ns. The slicer runs no
+   longer save their inputs, the monitor slicer and aperture runs no longer save the latch outputs, and the lane
+   run no longer saves the pad, the data and monitor latch outputs, the monitor's reference or the currents of the
+   bench's own aggressor and strobe supplies, none of which a figure reads.
+
 Reference DAC
 -------------
 
