@@ -10,11 +10,11 @@ COLUMNS = ["clk_e", "clk_o", "rb", "de", "do", "wclk"] + [f"w{i}" for i in range
 WORD = 8
 
 # waves and compared words of each case, None for the whole stream
-# the late and near runs end after a few words, so a lost word must fail
+# the late run, with late data and reset released near a clk_e edge, ends after a few words, so a lost word must
+# fail
 CASES = {
     "nominal": ("deser_waves.txt", None),
     "late": ("deser_waves_late.txt", 4),
-    "near": ("deser_waves_near.txt", 4),
 }
 
 # designed word boundary in clk_e edges, where pair j is launched on clk_e edge j and on the clk_o edge after it

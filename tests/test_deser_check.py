@@ -239,6 +239,19 @@ def test_reset_never_released_fails(tmp_path, stream):
         deser_check.check(write(tmp_path / "w.txt", table))
 
 
+@pytest.mark.parametrize("offset", [-20e-12, 20e-12])
+def test_late_data_with_release_near_a_clk_e_edge(tmp_path, stream, offset):
+    release = FIRST_E + 3 * PERIOD + offset
+    table = waves(stream, release=release, even_delay=590e-12, odd_delay=560e-12)
+    figures = deser_check.check(write(tmp_path / "w.txt", table))
+    assert figures["bit_errors"] == 0
+    assert figures["data_delay_max_ps"] == pytest.approx(590, abs=10)
+    assert figures["reset_to_clk_e_ps"] == pytest.approx(-offset * 1e12, abs=6)
+    late = deser_check.check(write(tmp_path / "v.txt", waves(stream, release=release, phase_edges=1,
+                                                               even_delay=590e-12, odd_delay=560e-12)))
+    assert late["bit_errors"] >= 8
+
+
 def test_garbled_case_file_fails(tmp_path):
     path = CASES / "deser_garbled.txt"
     with pytest.raises(deser_check.CheckError):
@@ -263,19 +276,20 @@ def test_command_prints_figures_of_every_case(tmp_path, stream):
     lines = done.stdout.splitlines()
     assert "bit_errors = 0" in lines
     assert any(line.startswith("bits = ") for line in lines)
-    for case in ("nominal", "late", "near"):
+    for case in ("nominal", "late"):
         assert f"{case}_bit_errors = 0" in lines
+    assert not any(line.startswith("near_") for line in lines)
 
 
 def test_command_adds_errors_and_counts_the_nominal_bits(tmp_path, stream):
     write_cases(tmp_path, stream)
-    write(tmp_path / "deser_waves_late.txt", waves(stream, flip=(2, 1)))
-    write(tmp_path / "deser_waves_near.txt", waves(stream[:150], flip=(4, 6)))
+    write(tmp_path / "deser_waves.txt", waves(stream, flip=(4, 6)))
+    write(tmp_path / "deser_waves_late.txt", waves(stream[:150], flip=(2, 1)))
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert figures["bit_errors"] == "2"
-    assert int(figures["near_bits"]) < int(figures["nominal_bits"]) == int(figures["bits"])
+    assert int(figures["late_bits"]) < int(figures["nominal_bits"]) == int(figures["bits"])
 
 
 def test_short_cases_with_their_words_pass(tmp_path, stream):
@@ -284,15 +298,14 @@ def test_short_cases_with_their_words_pass(tmp_path, stream):
     done = run_script(tmp_path)
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-    assert figures["late_bits"] == figures["near_bits"] == "32"
+    assert figures["late_bits"] == "32"
     assert figures["bits"] == figures["nominal_bits"] == "152"
     assert figures["bit_errors"] == "0"
 
 
-@pytest.mark.parametrize("case", ["late", "near"])
-def test_short_case_with_too_few_words_fails(tmp_path, stream, case):
+def test_short_case_with_too_few_words_fails(tmp_path, stream):
     write_cases(tmp_path, stream, short=50)
-    name, words = deser_check.CASES[case]
+    name, words = deser_check.CASES["late"]
     write(tmp_path / name, waves(stream[:48]))
     with pytest.raises(deser_check.CheckError, match="3 words compared, 4 expected"):
         deser_check.check_case(tmp_path / name, words)
@@ -307,6 +320,6 @@ def test_nominal_case_has_no_word_count(tmp_path, stream):
 
 
 def test_command_fails_when_a_case_is_missing(tmp_path, stream):
-    write_cases(tmp_path, stream, skip="deser_waves_near.txt")
+    write_cases(tmp_path, stream, skip="deser_waves_late.txt")
     done = run_script(tmp_path)
     assert done.returncode != 0 and "bit_errors" not in done.stdout
