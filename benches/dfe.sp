@@ -9,11 +9,36 @@ dfe loop settling both ways, 30 mV at the deciding slicer to the opposite summin
 .include ../cells/dff.spice
 .include ../cells/clksplit.spice
 
+* clock input of a flip-flop whose data does not reach the loop
+* the two clock inverters and the gates of the eight pass devices are the flip-flop's own, with the
+* pass channels held at the levels of a flip-flop holding a zero (low = vss, high = vdd) or a one.
+* whole flip-flops on these pins made two thirds of the deck's run time, and this form moved the
+* settling by under 0.1 ps at every corner and mismatch sample
+.subckt dff_clock clk low high vdd vss copies=1
+xm1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={copies} mult={copies} ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xm2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 m={copies} mult={copies} ad=0.377 as=0.377 pd=3.18 ps=3.18
+xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={copies} mult={copies} ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 m={copies} mult={copies} ad=0.377 as=0.377 pd=3.18 ps=3.18
+xm5 low clkb low vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 m={copies} mult={copies} ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xm6 low clkp low vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={copies} mult={copies} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm13 low clkp low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm14 low clkb low vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm15 high clkp high vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 m={copies} mult={copies} ad=0.1508 as=0.1508 pd=1.62 ps=1.62
+xm16 high clkb high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={copies} mult={copies} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm23 high clkb high vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm24 high clkp high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={copies} mult={copies} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_clkb clkb vss {0.6f*copies}
+cw_clkp clkp vss {0.6f*copies}
+.ends dff_clock
+
 * direction 0 has the even slicer decide and the odd node settle, direction 1 the reverse
-.param direction=0
 .param vref={0.71*vddq}
-.param vpos=0 vneg=0 vcal=0
-.param tper=1.25n tedge=1.6n tstart=1.3n
+.param tper=1.25n tedge=0.6n tstart=0.3n
+.csparam vref_level={vref}
+.csparam vdd_level={vdd}
+.csparam tper_level={tper}
+.csparam tedge_level={tedge}
+.csparam tstart_level={tstart}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -25,23 +50,20 @@ xmout iref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 
 xbias iref vss nbias pbias vdd vss bias
 
 * reference, and data on the deciding half only
-* odd bits are sampled half a clock period after even ones, so their data moves that much later
+* the control block writes each half's levels into its pwl. odd bits are sampled half a clock
+* period after even ones, so their data moves that much later
 vrefs vref_src 0 {vref}
 rref vref_src vref 50
 cref vref 0 10p
-vdata_e even_src 0 pwl(0 {vref+(1-direction)*(vcal+vneg)}
-+ {tedge+0.7n} {vref+(1-direction)*(vcal+vneg)} {tedge+0.75n} {vref+(1-direction)*(vcal+vpos)}
-+ {tedge+tper+0.7n} {vref+(1-direction)*(vcal+vpos)} {tedge+tper+0.75n} {vref+(1-direction)*(vcal+vneg)})
+vdata_e even_src 0 pwl(0 {vref} 1n {vref})
 rdata_e even_src even 50
-vdata_o odd_src 0 pwl(0 {vref+direction*(vcal+vneg)}
-+ {tedge+tper/2+0.7n} {vref+direction*(vcal+vneg)} {tedge+tper/2+0.75n} {vref+direction*(vcal+vpos)}
-+ {tedge+1.5*tper+0.7n} {vref+direction*(vcal+vpos)} {tedge+1.5*tper+0.75n} {vref+direction*(vcal+vneg)})
+vdata_o odd_src 0 pwl(0 {vref} 1n {vref})
 rdata_o odd_src odd 50
 
 * tap codes, full scale on the settling side and 0 on the deciding side, so that the
 * other latch leaves the deciding slicer's input alone
-vcode_e code_e 0 {direction*vdd}
-vcode_o code_o 0 {(1-direction)*vdd}
+vcode_e code_e 0 0
+vcode_o code_o 0 {vdd}
 
 * delayed strobe from a stand-in for the delay line's output stage
 vstrobe strobe_src 0 pulse(0 {vdd} {tstart} 50p 50p {tper/2-50p} {tper})
@@ -89,30 +111,19 @@ vtapo_n sumo_n tapo_n 0
 xslco sumo_p sumo_n clk_o slco_p slco_n vdd vss slicer
 xlato slco_n slco_p qo qob vdd vss srlatch
 
-* deserialiser flip-flops on the latch outputs and every clock pin that clk_e and clk_o reach in
-* the lane (retiming, divider, reset synchroniser and the three shift registers), out of reset
-* the capture rows on wclk are left out, because neither the loop nor the clocks see them, and
-* with them the whole of both deserialisers took four times the rest of the deck's simulation time
+* deserialiser flip-flops on the latch outputs, out of reset
 vrb rb_src 0 {vdd}
 rrb rb_src rb 50
 xffe qe clk_e rb re vdd vss dff
 xffo qo clk_o rb so vdd vss dff
 xffm qm clk_e rb rm vdd vss dff
-xdiv1 vss clk_e rb div1 vdd vss dff
-xdiv2 vss clk_e rb div2 vdd vss dff
-xsync1 vdd clk_o rb sync1 vdd vss dff
-xsync2 sync1 clk_o rb sync2 vdd vss dff
-xsh1 re clk_o rb sh1 vdd vss dff
-xsh2 sh1 clk_o rb sh2 vdd vss dff
-xsh3 sh2 clk_o rb sh3 vdd vss dff
-xsh4 sh3 clk_o rb sh4 vdd vss dff
-xsh5 so clk_o rb sh5 vdd vss dff
-xsh6 sh5 clk_o rb sh6 vdd vss dff
-xsh7 sh6 clk_o rb sh7 vdd vss dff
-xsh8 rm clk_o rb sh8 vdd vss dff
-xsh9 sh8 clk_o rb sh9 vdd vss dff
-xsh10 sh9 clk_o rb sh10 vdd vss dff
-xsh11 sh10 clk_o rb sh11 vdd vss dff
+
+* every other clock pin that clk_e and clk_o reach in the lane: the divider and reset synchroniser
+* and the eleven shift register stages, as clock inputs of the flip-flop in a held state
+* the capture rows on wclk are left out, because neither the loop nor the clocks see them
+xclk_e clk_e vss vdd vdd vss dff_clock copies=2
+xclk_o0 clk_o vss vdd vdd vss dff_clock copies=6
+xclk_o1 clk_o vdd vss vdd vss dff_clock copies=7
 cdes_e clk_e vss 6f
 cdes_o clk_o vss 18f
 
@@ -126,26 +137,56 @@ cdes_o clk_o vss 18f
 .control
 set num_threads=1
 
+* the deciding half's levels are written into its pwl and dc value without a reset, so that the
+* run's own time adds up in one circuit. an operating point takes a pwl source's dc value
+set vrefv = "$&vref_level"
+set vddv = "$&vdd_level"
+set tperv = "$&tper_level"
+set tedgev = "$&tedge_level"
+set tstartv = "$&tstart_level"
+
 foreach direction 0 1
   if $direction = 0
     set side = e
     set other = o
+    set deciding = vdata_e
+    set resting = vdata_o
   else
     set side = o
     set other = e
+    set deciding = vdata_o
+    set resting = vdata_e
   end
-  alterparam direction=$direction
-  alterparam vpos=0
-  alterparam vneg=0
+  let late = $direction*$tperv/2
+  let code_level = $direction*$vddv
+  alter vcode_e dc = $&code_level
+  let code_level = (1 - $direction)*$vddv
+  alter vcode_o dc = $&code_level
+  let step_times = vector(4)
+  let step_times[0] = $tedgev + late + 0.7n
+  let step_times[1] = step_times[0] + 50p
+  let step_times[2] = step_times[0] + $tperv
+  let step_times[3] = step_times[1] + $tperv
+  let rest = vector(4)
+  let rest[0] = 0
+  let rest[1] = $vrefv
+  let rest[2] = 1n
+  let rest[3] = $vrefv
+  alter @{$resting}[pwl] = rest
+  alter $resting dc = $vrefv
 
   * deciding summer's gain and offset at this corner and sample
-  alterparam vcal=0
-  reset
+  let level = rest
+  alter @{$deciding}[pwl] = level
+  alter $deciding dc = $vrefv
   op
   let off = v(sum{$side}_p) - v(sum{$side}_n)
   set offset = "$&off"
-  alterparam vcal=0.02
-  reset
+  let level[1] = $vrefv + 0.02
+  let level[3] = $vrefv + 0.02
+  alter @{$deciding}[pwl] = level
+  let start_level = $vrefv + 0.02
+  alter $deciding dc = $&start_level
   op
   let gain = (v(sum{$side}_p) - v(sum{$side}_n) - $offset)/0.02
   set gainv = "$&gain"
@@ -157,17 +198,34 @@ foreach direction 0 1
   let vn = (-0.03 - $offset)/gain
   set vpv = "$&vp"
   set vnv = "$&vn"
-  alterparam vcal=0
+  destroy all
+
+  * the run ends 1.5 ns after the deciding slicer's third edge
+  let stop = $tstartv + 2*$tperv + late + 1.8n
+  set stopv = "$&stop"
 
   * trim the input until the deciding slicer sees 30 mV at both edges, because the
   * other latch disturbs the deciding node through the shared bias
   set fit = 0
   repeat 4
-    alterparam vpos=$vpv
-    alterparam vneg=$vnv
-    reset
+    let data = vector(12)
+    let data[0] = 0
+    let data[1] = $vrefv + $vnv
+    let data[2] = step_times[0]
+    let data[3] = $vrefv + $vnv
+    let data[4] = step_times[1]
+    let data[5] = $vrefv + $vpv
+    let data[6] = step_times[2]
+    let data[7] = $vrefv + $vpv
+    let data[8] = step_times[3]
+    let data[9] = $vrefv + $vnv
+    let data[10] = step_times[3] + 1n
+    let data[11] = $vrefv + $vnv
+    alter @{$deciding}[pwl] = data
+    let start_level = data[1]
+    alter $deciding dc = $&start_level
     * a 5 ps step ceiling moved the settling, decision and latch times by under 0.2 ps from a 1 ps one
-    tran 1p 6.2n 0 5p
+    tran 1p $stopv 0 5p
     let half = v(vdd)[0]/2
     let vslice = v(sum{$side}_p) - v(sum{$side}_n)
     let tck2 = -1
@@ -362,5 +420,6 @@ print slice_up_eo_mv slice_down_eo_mv slice_up_oe_mv slice_down_oe_mv tap_step_e
 print settle_even_to_odd_ps settle_odd_to_even_ps
 print decide_ps latch_ps dac_ps node_ps
 print settle_ps
+rusage time
 .endc
 .end

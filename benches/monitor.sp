@@ -163,6 +163,8 @@ let kept = vector(2)
 let listed_entry = vector(9)
 let listed_ref = vector(9)
 let guess = vector(9)
+let wrong = 0*vector(255)
+let ordered = vector(255)
 let bad = 0
 
 * first run, five samples a dwell
@@ -230,6 +232,42 @@ if bad > 0
   echo "error: $&bad failed checks"
   quit 1
 end
+
+* order of the reference over every code
+* a code counts once if its threshold lies on the wrong side of zero for its sign or not above the
+* code below it. a reference out of order is already a failure of the row, so the deck then prints
+* the count and stops before the clocked search, which costs about twice the first run
+let step = 0
+while step < 255
+  let signed = step - 127
+  if signed >= 0
+    let ordered[step] = reference[signed]
+  else
+    let ordered[step] = reference[128 - signed]
+  end
+  if signed <> 0 and ordered[step]*signed <= 0
+    let wrong[step] = 1
+  end
+  if step > 0
+    if ordered[step] <= ordered[step - 1]
+      let wrong[step] = 1
+    end
+  end
+  let step = step + 1
+end
+let code_order_errors = floor(255*mean(wrong) + 0.5)
+if code_order_errors > 0
+  echo "the reference is out of order at $&code_order_errors codes, so the listed codes are not searched"
+  let ref_order_errors = code_order_errors
+  let ref_cm_min_v = vecmin(ref_cm)
+  let ref_drift_uv = 1e6*kept[0]
+  echo "ref_order_errors = $&ref_order_errors"
+  echo "ref_cm_min_v = $&ref_cm_min_v"
+  echo "ref_drift_uv = $&ref_drift_uv"
+  rusage time
+  quit 0
+end
+
 destroy $curplot
 
 * second run, the first guesses held for each segment
@@ -353,30 +391,8 @@ end
 let gain_match_pct = vecmax(deviation)
 let offset_mv = 1000*vecmax(abs(offset))
 
-* order of the thresholds
-* over every code from the first run, and over the listed codes from the second, a code counts once
-* if its threshold lies on the wrong side of zero for its sign or not above the code below it, and a
-* listed code also if the monitor never decided both ways during its search
-let wrong = 0*vector(255)
-let ordered = vector(255)
-let step = 0
-while step < 255
-  let signed = step - 127
-  if signed >= 0
-    let ordered[step] = reference[signed]
-  else
-    let ordered[step] = reference[128 - signed]
-  end
-  if signed <> 0 and ordered[step]*signed <= 0
-    let wrong[step] = 1
-  end
-  if step > 0
-    if ordered[step] <= ordered[step - 1]
-      let wrong[step] = 1
-    end
-  end
-  let step = step + 1
-end
+* order of the thresholds over the listed codes from the second run, added to the first run's
+* count, and a listed code also counts if the monitor never decided both ways during its search
 let j = 0
 while j < listed_count
   let step = listed[j] + 127
@@ -429,6 +445,7 @@ echo "ref_cm_min_v = $&ref_cm_min_v"
 echo "summer_cm_v = $&summer_cm_v"
 echo "ref_drift_uv = $&ref_drift_uv"
 echo "ref_kick_mv = $&ref_kick_mv"
+rusage time
 .endc
 
 .end

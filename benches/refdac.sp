@@ -1,4 +1,4 @@
-refdac: monitor reference at every code of both signs, each settled in a stepped transient
+refdac: monitor reference at every code of both signs, from a dc sweep
 
 .include ../cells/bias.spice
 .include ../cells/refdac.spice
@@ -21,21 +21,19 @@ vsum sum 0 {vdd - 0.37}
 xmon sum sum refp refn clk mon_p mon_n vdd vss mslicer
 vclk clk 0 0
 
-* reference dac and code counter, sign high for negative codes
-* every code is held for one dwell. bit b toggles every 2^b dwells and the sign after 128, so the
-* entries 0..127 hold codes 0..127 and 128..255 the codes 0..-127
-.param dwell = 20n
-.param edge = 50p
+* reference dac and its code pins, sign high for negative codes
+* sweep entries 0..127 hold codes 0..127 and 128..255 the codes 0..-127
 vsupply vdd vdd_ref 0
 xref sign c0 c1 c2 c3 c4 c5 c6 refp refn pbias vdd_ref vss refdac
-vc0 c0_src 0 pulse(0 {vdd} {1*dwell} {edge} {edge} {1*dwell-edge} {2*dwell})
-vc1 c1_src 0 pulse(0 {vdd} {2*dwell} {edge} {edge} {2*dwell-edge} {4*dwell})
-vc2 c2_src 0 pulse(0 {vdd} {4*dwell} {edge} {edge} {4*dwell-edge} {8*dwell})
-vc3 c3_src 0 pulse(0 {vdd} {8*dwell} {edge} {edge} {8*dwell-edge} {16*dwell})
-vc4 c4_src 0 pulse(0 {vdd} {16*dwell} {edge} {edge} {16*dwell-edge} {32*dwell})
-vc5 c5_src 0 pulse(0 {vdd} {32*dwell} {edge} {edge} {32*dwell-edge} {64*dwell})
-vc6 c6_src 0 pulse(0 {vdd} {64*dwell} {edge} {edge} {64*dwell-edge} {128*dwell})
-vsign sign_src 0 pulse(0 {vdd} {128*dwell} {edge} {edge} {256*dwell} {512*dwell})
+vcode index 0 0
+bsign sign_src 0 v = {vdd}*floor((v(index) + 0.5)/128)
+bc0 c0_src 0 v = {vdd}*(floor((v(index) + 0.5)/1) - 2*floor((v(index) + 0.5)/2))
+bc1 c1_src 0 v = {vdd}*(floor((v(index) + 0.5)/2) - 2*floor((v(index) + 0.5)/4))
+bc2 c2_src 0 v = {vdd}*(floor((v(index) + 0.5)/4) - 2*floor((v(index) + 0.5)/8))
+bc3 c3_src 0 v = {vdd}*(floor((v(index) + 0.5)/8) - 2*floor((v(index) + 0.5)/16))
+bc4 c4_src 0 v = {vdd}*(floor((v(index) + 0.5)/16) - 2*floor((v(index) + 0.5)/32))
+bc5 c5_src 0 v = {vdd}*(floor((v(index) + 0.5)/32) - 2*floor((v(index) + 0.5)/64))
+bc6 c6_src 0 v = {vdd}*(floor((v(index) + 0.5)/64) - 2*floor((v(index) + 0.5)/128))
 rsign sign_src sign 50
 rc0 c0_src c0 50
 rc1 c1_src c1 50
@@ -45,14 +43,21 @@ rc4 c4_src c4 50
 rc5 c5_src c5 50
 rc6 c6_src c6 50
 
+* output network near its common mode and the monitor slicer's precharge levels as the start of
+* every operating point
+* under signoff's hsa setting every point of a dc sweep starts from the devices' junction guesses,
+* and from there newton reached the dac's outputs (at tt and -40 c) and the slicer's output
+* inverters (at ff and -40 c) only through gmin stepping, at most codes
+.nodeset v(xref.loadp)={vdd - 0.17} v(xref.loadn)={vdd - 0.17} v(xref.dacp)={vdd - 0.35} v(xref.dacn)={vdd - 0.35}
++ v(xref.midp)={vdd - 0.35} v(xref.midn)={vdd - 0.35} v(refp)={vdd - 0.35} v(refn)={vdd - 0.35}
++ v(xmon.regen_p)={vdd} v(xmon.regen_n)={vdd} v(xmon.foot_p)={vdd} v(xmon.foot_n)={vdd}
++ v(xmon.buf_p)=0 v(xmon.buf_n)=0 v(mon_p)={vdd} v(mon_n)={vdd}
+
 .control
 set num_threads=1
 
 * the slicer tails float while the clock is low
 option rshunt=1e10
-
-* trapezoidal integration left the outputs ringing by about half a millivolt after a code change
-option method=gear
 
 let swing = vector(2)
 let bad = 0
@@ -62,40 +67,20 @@ let swing[0] = v(vdd)
 let swing[1] = i(vsupply)
 destroy $curplot
 
-* five samples a dwell, taken at 0.6 and 0.8 of each
-tran 4n 5120n
-linearize
-if length(time) <> 1281
-  echo "error: the run has $&length(time) samples, not 1281"
+dc vcode 0 255 1
+let count = 256
+let points = length(v(refp))
+if points <> count
+  echo "error: the sweep has $&points points, not 256"
   quit 1
 end
-let count = 256
-let threshold = vector(count)
-let earlier = vector(count)
-let cm = vector(count)
-let decoded = vector(count)
-let k = 0
-while k < count
-  let last = 5*k + 4
-  let before = 5*k + 3
-  let threshold[k] = v(refp)[last] - v(refn)[last]
-  let earlier[k] = v(refp)[before] - v(refn)[before]
-  let cm[k] = (v(refp)[last] + v(refn)[last])/2
-  let decoded[k] = (v(c0)[last] + 2*v(c1)[last] + 4*v(c2)[last] + 8*v(c3)[last] + 16*v(c4)[last] + 32*v(c5)[last] + 64*v(c6)[last] + 128*v(sign)[last])/swing[0]
-  let k = k + 1
-end
-
-* every code must have settled before its sample, to a fifteenth of the smallest step
-let drift = vecmax(abs(threshold - earlier))
-if drift > 300u
-  echo "error: the reference still moves by $&drift V at the end of a dwell"
-  let bad = bad + 1
-end
+let threshold = v(refp) - v(refn)
+let cm = (v(refp) + v(refn))/2
+let decoded = (v(c0) + 2*v(c1) + 4*v(c2) + 8*v(c3) + 16*v(c4) + 32*v(c5) + 64*v(c6) + 128*v(sign))/swing[0]
 
 * the pins must carry the code that was meant
-let want = vector(count)
-if vecmax(abs(decoded - want)) > 0.01
-  echo "error: the code pins do not follow the counter"
+if vecmax(abs(decoded - v(index))) > 0.01
+  echo "error: the code pins do not follow the sweep"
   let bad = bad + 1
 end
 if bad > 0
@@ -140,12 +125,11 @@ echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "zero_mv = $&zero_mv"
 echo "zero_split_mv = $&zero_split_mv"
-let settle_uv = 1e6*drift
-echo "settle_uv = $&settle_uv"
 let supply_ua = 1e6*swing[1]
 echo "supply_ua = $&supply_ua"
 echo "cm_min_v = $&cm_min_v"
 echo "cm_max_v = $&cm_max_v"
+rusage time
 .endc
 
 .end

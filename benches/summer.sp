@@ -56,6 +56,20 @@ xtap vdd vss vss vss vss vss vss vss outp outn nbias vdd vss tapdac
 xslc outp outn clk slcp slcn vdd vss slicer
 vclk clk 0 0
 
+* rail levels of the slicer in precharge, the pre-drivers with the pads high and the terminations
+* under signoff's hsa setting every point of a dc sweep starts from the devices' junction guesses,
+* and from there newton reached these nodes only through gmin stepping at ff and -40 c
+.nodeset v(xslc.regen_p)={vdd} v(xslc.regen_n)={vdd} v(xslc.foot_p)={vdd} v(xslc.foot_n)={vdd}
++ v(xslc.buf_p)=0 v(xslc.buf_n)=0 v(slcp)={vdd} v(slcn)={vdd}
++ v(xdrv.n1)=0 v(xdrv.n2)={vdd} v(xdrv.gpu)=0 v(xdrv.gpd)=0
++ v(xdrva.n1)=0 v(xdrva.n2)={vdd} v(xdrva.gpu)=0 v(xdrva.gpd)=0
++ v(xdrvb.n1)=0 v(xdrvb.n2)={vdd} v(xdrvb.gpu)=0 v(xdrvb.gpd)=0
++ v(xterm.enb)=0 v(xterma.enb)=0 v(xtermb.enb)=0
+
+* bias and summer nodes near their levels over the corners
+.nodeset v(iref)=0.8 v(nbias)=0.8 v(pbias)=0.45 v(xsum.pref)=0.4 v(xsum.tbias)=0.7 v(xsum.tail)=0.4
++ v(outp)={vdd-0.35} v(outn)={vdd-0.35}
+
 .control
 set num_threads=1
 let headroom = vector(2)
@@ -65,6 +79,8 @@ let k = 0
 op
 let level = v(pad)
 set pad_high = "$&level"
+let level = v(vdd)
+set drive_high = "$&level"
 alter vdrive dc = 0
 op
 let level = v(pad)
@@ -77,12 +93,10 @@ let level = ($pad_high + $pad_low)/2
 set vref = "$&level"
 alter vvref dc = $vref
 
-* drivers off for the rest
-* at -40 c, under the compatibility mode that signoff sets, the drivers' pre-drivers fail newton at
-* every dc point and force gmin stepping. the summer takes dq from vdq, so the pad is not needed again
-alter vdrive_supply dc = 0
-alter vquiet dc = 0
-alter vvddqa dc = 0
+* pad high again for the rest, which takes dq from vdq
+* switched-off drivers leave their pre-driver nodes held by off devices alone, so every cold point
+* went through gmin stepping at -40 c. the drivers stay powered in the state of the nodesets
+alter vdrive dc = $drive_high
 
 * summer current with both inputs at ground, which is the local bias alone
 alter vdq dc = 0
@@ -184,6 +198,7 @@ echo "gain = $&gain"
 echo "out_high_mv = $&out_high_mv"
 echo "out_low_mv = $&out_low_mv"
 echo "cm_min_v = $&cm_min_v"
+rusage time
 .endc
 
 .end

@@ -162,6 +162,7 @@ else
   echo "cm_code63_v = $&cm_code63_v"
   echo "cm_min_v = $&cm_min_v"
 end
+rusage time
 .endc
 
 .end
