@@ -220,7 +220,9 @@ One late case
    in place of three, and a word clock started on the wrong edge or a late bit lost still fails it. The late run's
    sources are copied in with ``alter`` rather than ``alterparam`` and ``reset``, because a reset restarts
    ngspice's analysis time, and the deck ends with ``rusage time`` so that it prints its own CPU seconds. The
-   costs are given under Lane bench, lane runtime by block.
+   stored sources are delayed past the end of every run, because their corners had added 562 time points and
+   1492 iterations to the nominal run at tt and -40 C (4979 points and 23243 iterations without them), with the
+   nominal figures within 1.2 ps. The costs are given under Lane bench, lane runtime by block.
 
 Slicer decision wrong in one mismatch sample (attempt 1 on ``slicer_resolve_mismatch``)
    In the sign-off run, sample 8 at ss decided a -20 mV input as a one right after a +20 mV decision, so the bench
@@ -337,11 +339,30 @@ Post script read the wrong edges
    Taking edges by launch time picked up transients from the next code, with false steps of 150 ps at ss. The
    script offsets its read window by the code-0 delay.
 
+   The window then closed half a period and the code-0 delay after the next load rise. The synchroniser raises the
+   enable no sooner than one period after that rise, so where the code-0 delay exceeds half a period the window
+   could take an edge that had passed the mux with the next code. The window now closes one period after the next
+   load rise, and any edge on clk_e by then left the mux before the enable. Read again on the waves of the old
+   short deck at tt (``signoff sim signoff/cliveq.toml dline --corner tt --samples 0 -j 1`` on 5a4e76b), the
+   largest boundary step went from 119.41 to 26.06 ps at 1.71 V and 105 C, from 28.22 to 24.60 ps at 105 C and
+   from 18.46 to 17.32 ps at -40 C. A test moves one code onto clk_e 1.1 periods after its load rise on a line
+   of 1100 ps at code 0, which the old window read as a step of 0 ps.
+
 Close clk_e edge pair on a jump from code 127 to 0
    After the line has settled at code 127, one update to code 0 sends out an edge with an intermediate delay,
    followed by an edge only 492 ps later at tt and -40 C (599 ps at 105 C), less than half a strobe period. At
    -40 C the delays run 2670, 1336, 578 and then 733 ps. ss and ff show no such pair. The ``dline`` deck counts it
    (row ``strobe_boundary_glitch``), and the line is not mended yet.
+
+   The taps of that run (old short deck, tt and -40 C, on 5a4e76b) show the cause. Going down, every thermometer
+   bit clears, and bit 1 clears first, at its own phase, where taps 0 and 1 are low. The first-zero logic then
+   selects tap 0 at once, but tap 15 is dropped through the priority chain and the group selects, at a phase
+   that bears no relation to its own. Here tap 15 was high from 26.75 to 27.35 ns, the mux took tap 0 at about
+   27.35 ns, ``out`` fell at 27.55 ns instead of about 27.85 ns, and tap 0's next rise followed, so clk_e rose at
+   27.39 and 27.89 ns (502 ps apart). Going up, the bits set in the order of the taps, so the selection walks one
+   tap at a time, each change at its own phase, and no pair appears. A mend must drop the old tap in its own low
+   phase and take the new one only after that, with the mux node held low in between. That is not built. The
+   training logic changes the code one step at a time, so only a jump outside that protocol meets this.
 
 One transient edge at every coarse boundary
    At each coarse boundary crossing one clk_e edge comes out with the new fine code on the old tap. At ss and
@@ -350,25 +371,67 @@ One transient edge at every coarse boundary
 
 Code 127 read too early
    With 4.625 strobe periods a setting, a jump from code 0 reaches clk_e about one edge before the next update, and
-   that edge read 44 ps short at tt and 105 C. The short deck loads 127 twice and reads the second setting.
+   that edge read 44 ps short at tt and 105 C. The deck loads 127 twice after the sweep and reads the second
+   setting.
 
 Whole periods lost on a long jump
    A jump from code 0 to 127 moves the delay by 2 to 2.8 ns, more than two strobe periods, so a folded delay cannot
-   be unwrapped from the setting before. The short deck saves the sixteen taps, and the check takes the whole
-   periods from the tap that each code selects. A jump of many codes also leaves one long clk_e interval, so in the
-   short deck the longest interval of a jump may stretch by that jump's delay change, and nothing else may.
+   be unwrapped from the setting before. The short deck saved the sixteen taps, and the check took the whole
+   periods from the tap that each code selects. The ``dline`` deck now makes its jumps after the every-code sweep,
+   so the check takes the whole periods from the sweep's delay at the same code and no tap is saved. A jump of many
+   codes also leaves one long clk_e interval, so the longest interval of a jump may stretch by that jump's delay
+   change, and nothing else may.
 
 Code bus read as unsettled
    The first check wanted every code bit settled when ``load`` rises, but c6, driven by a small bench inverter, is
    at 75% then at ss. Each bit must now be past mid-level when ``load`` rises and settled one period later, before
    the synchroniser can pass ``load`` on.
 
-Delay line too costly to sweep in CI
-   The line has about 1000 devices, and a deck that steps every code both ways through the update protocol spans
-   1484 ns at 2 to 2.5 CPU s a ns, about 51 CPU minutes a run. Looser tolerances (a 50 ps step, reltol 3e-3) moved
-   delays by up to 25 ps and added an edge error, so they were not used. The every-code sweep is a make target, and
-   the CI deck crosses the coarse boundaries at a few places only. Most of the cost is the thermometer flip-flops
-   clocked every period from the line's own stages.
+Delay line too costly to sweep in CI (item ``dline-cost`` of the pending list)
+   The line has 848 MOSFETs and 40 MIM capacitors, and a deck that steps every code both ways through the update
+   protocol spans about 1500 ns at 2 to 2.8 CPU s a ns. Looser tolerances (a 50 ps step, reltol 3e-3) moved delays
+   by up to 25 ps and added an edge error, so they were not used.
+
+   The time was measured with ``rusage all`` on slices of the old short deck at tt and 25 C, its netlist taken
+   from ``signoff sim`` and run by hand for 20 and 40 ns after the operating point (the slice decks are not
+   committed). The bench adds 136 MOSFETs (clock split, divider, two slicers and the bench inverters). Each run
+   spends about 41 s reading the netlist before any analysis, 9 s parsing and 32 s expanding the kit's device
+   subcircuits and their parameters. From 20 to 40 ns the transient took 72 time points and 331 Newton iterations
+   a ns (4.6 a point). Of its time, 77% went to loading the devices, 11% to factoring, 3% to solving and 3% to
+   the truncation error. One slice took from 74.6 to 95.7 CPU s in runs made at different times, with other work
+   on the machine, so each comparison below is between runs made side by side.
+
+   The time follows the number of devices, whether they switch or not. With its code logic taken out (the
+   fifteen thermometer flip-flops, the decoder and the priority chain, 466 MOSFETs) and the selects tied for code
+   64, the line ran the 40 ns slice in 39.5 s against 74.6 s, with iterations and points within 2.2%, and its
+   netlist took 13.7 s to read against 39.6 s. The flip-flops and their clock inverters alone are 270 MOSFETs.
+
+   Attempt 1 clocked each thermometer flip-flop only while the decoded bus differed from it (a pass-gate compare
+   and a NAND on its clock, ten MOSFETs more a bit), so the flip-flops were still between updates, in the deck and
+   in operation alike. The 40 ns slice took 99.6 CPU s against 91.5 s for the present line run beside it, 8.9%
+   more with 0.8% fewer iterations, because the 150 added devices cost more than the stilled ones saved. On the
+   old short deck at tt and 105 C it also shortened the range from 2021.5 to 1984.0 ps, because the idle clock
+   gates load the stage middles with less Miller charge, and saved 2.2% of the line's power (2999 against 3067
+   uW). It is not in. A clock gated by the synchronised load (``sync1``) alone would save nothing in operation,
+   because the training logic holds ``load`` high between updates.
+
+   An absolute tolerance of 1 nA and 100 uV took 5.8% of the iterations and moved clk_e by 0.23 ps at most over
+   the slice, and the ``dline`` deck uses it.
+
+   The ``dline`` deck now steps every code both ways through the update input and then jumps from 0 to 127 and
+   back (258 settings, 1501.6 ns), so rows ``strobe_step`` and ``strobe_glitch`` run in CI at every corner and
+   both temperature ends. COSTLINE A run of about 100 CPU s, the guide of the architecture's cost section,
+   would need a line of about a twentieth of the present cost a ns. Since the time follows the device count, the
+   way left is a code path of far fewer devices that keeps each tap change in its own phase.
+
+Strobe deck cost
+   The ``dqsrx`` deck costs 441 CPU s at tt for its three runs (25, -40 and 105 C, ``signoff sim
+   signoff/cliveq.toml dqsrx --corner tt --samples 0 -j 1`` on 5a4e76b). It holds 1853 MOSFETs, 848 of them in
+   the delay line, and a hand run of its tt netlist with ``rusage all``, on a busy machine, spent 112 of 191 CPU s
+   reading the netlist (26 s parsing and 87 s expanding the kit's device subcircuits) and 93 s in the transient,
+   including its 100 ns operating point. Both parts follow the MOSFET count, so the deck's cost falls only with the
+   line's device count, which is unchanged. An absolute tolerance of 1 nA and 100 uV took 5.6% of that run's
+   iterations and moved its figures by 0.02 ps at most, too little to be worth a change of the deck.
 
 Fine steps short of a coarse step at low MIM capacitance
    The fine step is switched MIM alone, while MIM is about a third of a coarse stage's load and the rest is
@@ -490,7 +553,10 @@ Lane runtime by block (attempt 7 on a lane corner under 10 CPU minutes, missed)
 
    The operating point costs 32 s of the slice (1538 iterations, ending in dynamic gmin stepping under the hsa
    setting), about 4% of a lane run. Without the delay line it takes 41 iterations and with the lumped channels
-   242. A looser ``abstol`` left the iterations where they were, as a looser ``reltol`` did before. The
+   242. With ``option itl1=400`` plain Newton found an operating point in 220 iterations (3.1 s against 21.8 s
+   for the operating point alone, run beside it) but not the same one, since the complement strobe driver's mux
+   latches sat at the other rail, so it is not used. ``option noopiter`` found the same point in 1437 iterations,
+   about a second less. A looser ``abstol`` left the iterations where they were, as a looser ``reltol`` did before. The
    channels cost about 5% of the transient, and going from 40 to 20 sections already moved the pad by 1.2 mV rms
    (Channel, twenty sections in place of forty), so a shorter ladder was not tried.
 
@@ -947,4 +1013,114 @@ Slow DC points at -40 C in the summer and tap DAC decks
 DFE deck step ceiling
    A 1 ps ceiling on the time step made each DFE run cost 32 to 58 CPU s. A 5 ps ceiling costs about 11 s and moves
    the settling figures by less than 0.2 ps.
+
+Deck cost
+~~~~~~~~~
+
+Every block deck ends with ``rusage time``, so each run's log closes with its own analysis time in CPU seconds.
+The figures below are user and system CPU seconds of ``signoff sim`` for one run, the old and new deck run side by
+side on the shared machine, and each deck's figures from the same two runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck, run
+     - CPU s before
+     - CPU s after
+     - figures before
+     - figures after
+   * - ``dfe``, ss and 105 C
+     - 75.2
+     - 36.5
+     - settle 527.619 ps (466.057 other way), decision 217.833, latch 70.506, tap DAC 6.247, node 233.033 ps,
+       slicer inputs 29.888, -29.918, 29.997, -29.998 mV, tap steps 771.77, 775.87 mV
+     - settle 527.598 ps (466.059), decision 217.816, latch 70.506, tap DAC 6.247, node 233.029 ps, slicer
+       inputs 29.888, -29.918, 29.997, -29.997 mV, tap steps 771.77, 775.85 mV
+   * - ``monitor``, ss
+     - 170.3
+     - 186.8 (deck unchanged on this path)
+     - gain match 6.5747%, 0 order errors, offset 84.687 mV, thresholds 861.79, -846.03, -3.3511 mV
+     - the same
+   * - ``monitor`` under its planted fault, ss
+     - the whole deck, about 170
+     - 72.7, first run only
+     - not run here
+     - 255 order errors
+   * - ``tapdac``, ff and -40 C
+     - 128
+     - deck unchanged
+     - range 280.33 mV, steps 4.2798 to 4.6688 mV, common mode 1.5675 V
+     - the same
+   * - ``refdac``, tt and -40 C
+     - 17.4
+     - 9.3
+     - range 665.52 mV, steps 5.2321 to 5.247 mV, zero split 0.0083 mV, settling 65 uV, 754.01 uA, common mode
+       1.4563 to 1.4566 V
+     - range 665.56 mV, steps 5.2344 to 5.2446 mV, zero split 0, 754.01 uA, common mode 1.4565 to 1.4566 V
+   * - ``slicer``, ss and 105 C
+     - 8.2
+     - 6.5
+     - resolve 216.974 ps (214.989 other edge), clock pin 16.207 fF
+     - resolve 216.984 ps (214.994), clock pin 16.204 fF
+   * - ``summer``, ff and -40 C
+     - 18.7
+     - 13.0
+     - headroom 93.755 mV, current change 4.2555%, gain 2.5006, common mode 1.5675 V
+     - the same, gain 2.5092
+
+Over all runs of a bench (corners, temperature ends and ten ss samples, ``signoff sim signoff/cliveq.toml BENCH
+-j 1``) the decks now cost 548 CPU s (``dfe``, 16 runs), 461 s (``monitor``, three corners), 385 s (``tapdac``),
+111 s (``refdac``), 61 s (``slicer``) and 49 s (``summer``), against 1661, 519, 496, 310, 166 and 70 s of wall time
+in the clean-clone CI sign-off of 1d65b82, where the machine ran one ngspice a core. Every settling figure of the
+``dfe`` runs lies within 0.11 ps of that sign-off's, every resolve time within 0.013 ps and every clock pin
+charge within 0.032%. The total stays above the 1000 CPU s that these decks are planned for, and the ``monitor``
+and ``tapdac`` decks are the remaining cost.
+
+Cold DC points under the hsa setting
+   Under signoff's hsa setting ngspice solves every point of a DC sweep from the devices' junction guesses, as
+   for an operating point, where it otherwise starts from the previous point. A circuit that Newton cannot solve
+   from that start takes gmin stepping at every point. Starting groups of nodes from their solution found three
+   causes: switched-off pad drivers, whose pre-driver nodes are held by off devices alone and nearly float at
+   -40 C; the StrongARM slicers' output inverters in precharge, mostly at ff and -40 C; and the reference DAC's
+   output network, whose common mode Newton overshoots. The ``summer`` deck now keeps its pad drivers powered
+   with the pads high and starts the slicer's precharge nodes, the pre-drivers and terminations at their rail
+   levels and the bias and summer nodes near their levels (``.nodeset``), which took its gmin steps at ff and
+   -40 C from 97 to 6. The gain moved from 2.5006 to 2.5092, within the 2.5006 to 2.5098 that the same deck gives
+   from other starting points. A nodeset holds Newton in its initialising iterations, and the ``tapdac`` deck's
+   642 cold points then cost about twice the CPU time each: 43 s against 20 s at tt and 105 C in side-by-side
+   runs, against 128 s to 74 s at ff and -40 C, so the ``tapdac`` deck keeps its switched-off drivers and its
+   gmin stepping at ff and -40 C. A block run that sweeps the same cells at DC meets the same causes.
+
+Reference thresholds from a DC sweep
+   The ``refdac`` deck sweeps its 256 code entries at DC, the code pins driven from the sweep through 50 ohm,
+   with the output network and the monitor slicer's precharge nodes started at their levels, so no point needs
+   gmin stepping. It replaces a Gear transient of 20 ns a code. At the corners and temperature ends the figures
+   agree with the transient's within 0.04 mV, but in the ss mismatch samples the steps differ by up to 0.37 mV:
+   the unit sinks' common gate carries about 280 gates of 16 um devices and settles over far more than a dwell,
+   so the transient read some codes early. In sample 2 the smallest step read 5.53 mV at 20 ns a code, 5.65 mV at
+   100 ns and 5.90 mV at DC, and the transient's own check, the drift over the last fifth of each dwell, saw
+   74 uV. The settling figure went with the transient. The ``monitor`` deck's first run still steps its codes
+   10 ns apart.
+
+Flip-flop loads in the DFE deck
+   The fifteen flip-flops on clk_e and clk_o whose data never reaches the loop (divider, reset synchroniser and
+   shift register stages) load the clocks as their own clock inputs: both clock inverters and the gates of the
+   eight pass devices, the pass channels held at the levels of a flip-flop holding a zero or a one, in three
+   multiplied instances. The three retiming flip-flops on the latch outputs and the two of the strobe stand-in
+   stay whole. The stand-ins follow every device of the loop, because the mismatch draws follow the order of
+   the devices. The deck also writes the deciding input into its source from the control block without a reset,
+   starts the strobe 1 ns earlier and ends each run 1.5 ns after the third edge. A 10 ps step ceiling would save
+   a fifth more but moved the settling by 0.24 ps and the latch time by 0.26 ps, against the 0.25 ps that the
+   trim's 0.3 mV tolerance on the 30 mV input allows, so the ceiling stays at 5 ps. The old deck's strobe
+   stand-in and the reset synchroniser both drove net sync1.
+
+Slicer deck step ceiling
+   The ``slicer`` deck ran at a 2 ps ceiling. A 4 ps ceiling halves its time points and keeps the resolve times
+   within 0.02 ps and the clock pin charge within 0.03%. A 5 ps ceiling moved the clock pin charge at ff and -40 C
+   by 0.26%.
+
+Planted fault in the monitor deck
+   A reference out of order at any code already fails ``monitor_ref_order``, so the deck then prints the count
+   from its first run and stops before the clocked search, which is two thirds of its time. The fault
+   ``monitor_refdac_swapped`` reads 255 order errors from the first run alone.
 
