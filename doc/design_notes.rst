@@ -1121,6 +1121,7 @@ Slicer deck step ceiling
 
 Planted fault in the monitor deck
    A reference out of order at any code already fails ``monitor_ref_order``, so the deck then prints the count
-   from its first run and stops before the clocked search, which is two thirds of its time. The fault
-   ``monitor_refdac_swapped`` reads 255 order errors from the first run alone.
+   from its first run and stops before the clocked search, which is two thirds of its time. Under the fault
+   ``monitor_refdac_swapped`` signoff's reruns read 255 order errors at tt, ss and ff, in 52.6, 57.2 and 46.1 s
+   of analysis.
 
