@@ -25,7 +25,7 @@ vck_o clk_o_src 0 pulse({vdd} 0 1n 30p 30p 595p 1250p)
 * where the reset buffer, about 30 ps slower than the clock buffer at tt, brings rb within a
 * few ps of the clk_e edge at 4.75 ns
 vrst rb_src 0 pwl(0 0 5.05n 0 5.08n {vdd})
-vrst_near rb_near 0 pwl(0 0 4.72n 0 4.75n {vdd})
+vrst_near rb_near 0 pwl(0 0 4.72n 0 4.75n {vdd}) td=1u
 
 * data, each bit about 250 ps or 500 ps after its clock edge in turn
 vde de_src 0 pwl(
@@ -54,6 +54,8 @@ vdo do_src 0 pwl(
 + )
 
 * late data, each bit about 560 ps or 590 ps after its clock edge, still 660 ps before the next
+* the stored sources are delayed past the end of every run so that their corners add no breakpoints,
+* and alter copies their points without the delay
 vlate_de de_late 0 pwl(
 + 0p 0 1560p 0 1590p {vdd} 6560p {vdd} 6590p 0 14060p 0
 + 14090p {vdd} 15340p {vdd} 15370p 0 21560p 0 21590p {vdd} 24060p {vdd}
@@ -67,7 +69,7 @@ vlate_de de_late 0 pwl(
 + 75370p {vdd} 76560p {vdd} 76590p 0 81560p 0 81590p {vdd} 85340p {vdd}
 + 85370p 0 89060p 0 89090p {vdd} 90340p {vdd} 90370p 0 92840p 0
 + 92870p {vdd} 94060p {vdd} 94090p 0 96560p 0 96590p {vdd}
-+ )
++ ) td=1u
 vlate_do do_late 0 pwl(
 + 0p 0 2215p 0 2245p {vdd} 5935p {vdd} 5965p 0 9715p 0
 + 9745p {vdd} 10935p {vdd} 10965p 0 13435p 0 13465p {vdd} 14715p {vdd}
@@ -83,7 +85,7 @@ vlate_do do_late 0 pwl(
 + 72245p {vdd} 73435p {vdd} 73465p 0 74715p 0 74745p {vdd} 75935p {vdd}
 + 75965p 0 77215p 0 77245p {vdd} 85935p {vdd} 85965p 0 93435p 0
 + 93465p {vdd} 94715p {vdd} 94745p 0
-+ )
++ ) td=1u
 
 * deserialiser with its buffers and loads
 rck_e clk_e_src clk_e_in 50
