@@ -224,31 +224,6 @@ One late case
    1492 iterations to the nominal run at tt and -40 C (4979 points and 23243 iterations without them), with the
    nominal figures within 1.2 ps. The costs are given under Lane bench, lane runtime by block.
 
-Hold inverters that were not weak
-   A first row flip-flop of twelve devices held each latch with an unclocked inverter of 0.42/0.6 um for its pass
-   gate to overdrive. In the deck at tt and -40 C it read every word as ones (71 bit errors), because velocity
-   saturation leaves a 0.6 um nfet 59% of the current of a 0.15 um one (120 against 203 uA at 1.8 V), so the
-   slave's hold inverter kept q at 1.4 V. The rows keep the dff's clocked keepers.
-
-Row clock phases
-   Each row of four flip-flops in ``deser14`` takes its two clock phases from one pair of inverters, each device
-   four times a dff's own, so the clock pin carries the gate area that it carried before and the phases have the
-   dff's edges. The shift rows have no reset, because the only word that can hold bits shifted in before the
-   release of rb is the first after it, which neither the deck nor the lane reads. ``deser28`` went from 508 to
-   428 MOSFETs and ``deser_monitor`` from 216 to 176. The word latency moved by -5.4 ps at ss and -40 C and by
-   at most 2.5 ps elsewhere (2214.6 ps against 2220.0 ps there). rb lost the shift rows' gates, so the deck's
-   reset buffer became about 20 ps faster, and the near release moved from 4.7 to 4.72 ns to stay within a few
-   ps of the clk_e edge (-7.3 to 2.5 ps at tt and ff, -13.9 and -15.0 ps at ss, against -19.1 to 4.4 ps before).
-
-One late case
-   The late data now runs with the reset released near a clk_e edge, so the deck makes two runs (98 ns and 36 ns)
-   in place of three, and a word clock started on the wrong edge or a late bit lost still fails it. The late run's
-   sources are copied in with ``alter`` rather than ``alterparam`` and ``reset``, because a reset restarts
-   ngspice's analysis time, and the deck ends with ``rusage time`` so that it prints its own CPU seconds. The
-   stored sources are delayed past the end of every run, because their corners had added 562 time points and
-   1492 iterations to the nominal run at tt and -40 C (4979 points and 23243 iterations without them), with the
-   nominal figures within 1.2 ps. The costs are given under Lane bench, lane runtime by block.
-
 Slicer decision wrong in one mismatch sample (attempt 1 on ``slicer_resolve_mismatch``)
    In the sign-off run, sample 8 at ss decided a -20 mV input as a one right after a +20 mV decision, so the bench
    found no crossing of outp. The outputs were still rising from the previous decision when the next evaluation
@@ -631,84 +606,6 @@ Lane runtime by block (attempt 7 on a lane corner under 10 CPU minutes, missed)
    ff, 105 C   113.7       70.5        80.2
    total       659.9       389.9       540.2
    ==========  ==========  ==========  =========
-
-Lane runtime by block (attempt 7 on a lane corner under 10 CPU minutes, missed)
-   A lane run's transient costs about the same for every MOSFET at every Newton iteration, whether its nodes
-   switch or not. The runs below are 20 ns slices of the lane deck of a clean-clone CI sign-off at tt (its
-   ``lane.sp`` on the working tree's cells, ``ngspice -b`` with ``rusage all``, one run at a time a block removed
-   or replaced). Device load takes 75% of the transient, matrix factor 10%, solve 3% and truncation 4%. The
-   10 ps ceiling sets the time points (2235 against 2000 ceiling steps), and each takes 3.95 Newton iterations.
-   With a block removed the points and iterations stay within 2%, so the transient falls with the block's share
-   of the 2368 MOSFETs. CPU seconds move by 10% or more with the load of the machine, so a change is judged against
-   a run of the present deck started at the same moment, and the iterations, which do not move, are given too.
-
-   =========  ==============================================  =======  =====  ==========  ========
-   run        change                                          MOSFETs  CPU s  iterations  ms/point
-   =========  ==============================================  =======  =====  ==========  ========
-   base20     present deck                                    2368     151.6  8818        67.8
-   nodeser20  both deserialisers removed                      1644     107.6  8793        48.2
-   nodline20  delay line as two inverters                     1524     119.6  8977        52.3
-   nochan20   both channels as one RC section a line          2368     143.5  8673        65.2
-   abstol20   ``option abstol=1e-10``                         2368     164.6  8793        73.6
-   base20d    present deck, beside static20                   2368     147.9  8818        66.2
-   static20   deserialisers' clock pins held low              2368     143.1  8796        64.0
-   =========  ==============================================  =======  =====  ==========  ========
-
-   With their clocks held the deserialisers' 724 MOSFETs stop switching and the slice costs 3% less, against 29%
-   with them removed, so clocking a block's flip-flops only when needed saves little in the lane unless devices
-   go with it. Bypass, which would skip quiet devices, stays off (attempts 1 to 6).
-
-   The operating point costs 32 s of the slice (1538 iterations, ending in dynamic gmin stepping under the hsa
-   setting), about 4% of a lane run. Without the delay line it takes 41 iterations and with the lumped channels
-   242. With ``option itl1=400`` plain Newton found an operating point in 220 iterations (3.1 s against 21.8 s
-   for the operating point alone, run beside it) but not the same one, since the complement strobe driver's mux
-   latches sat at the other rail, so it is not used. ``option noopiter`` found the same point in 1437 iterations,
-   about a second less. A looser ``abstol`` left the iterations where they were, as a looser ``reltol`` did before. The
-   channels cost about 5% of the transient, and going from 40 to 20 sections already moved the pad by 1.2 mV rms
-   (Channel, twenty sections in place of forty), so a shorter ladder was not tried.
-
-   The deserialisers now take their flip-flops' clock phases from one driver a row of four and have no reset in
-   their shift rows (Deserialiser, row clock phases), 604 MOSFETs against 724, so the lane has 2248. The whole
-   lane at tt with the changed cells (the CI deck above to 101.75 ns, ``ngspice -b``, 11563 points and 46803
-   iterations against 11563 and 46638) gave the figures below, measured by the lane bench's own code on the CI
-   run's codes (tap 11, reference 62, strobe 77). Against that run, clk_e and clk_o edges moved by at most
-   0.04 ps, the summer outputs at the clk_e edges by 0.03 mV and the pad by 0.007 mV. The numerical noise of
-   the deck, from the base slice against the same slice at a 9.5 ps ceiling, is 0.56 ps on the clock edges,
-   1.3 mV on the summer outputs at the clk_e edges and 0.5 mV on the pad. The energy fell by 0.015 pJ/bit, 0.013
-   of it in the deserialisers, whose clock phases now charge one driver a row.
-
-   =============================  ==========  =========
-   figure                         before      after
-   =============================  ==========  =========
-   prbs_errors (of prbs_bits)     0 (128)     0 (128)
-   monitor_errors (of bits)       0 (31)      0 (31)
-   eye_height_mv                  522.12      522.05
-   eye_width_ui                   0.8833      0.8834
-   sample_offset_ps               24.105      24.137
-   strobe_phase_drift_ps          0.4609      0.4609
-   energy_pj_per_bit              19.929      19.914
-   energy_deser_pj_per_bit        0.609       0.596
-   =============================  ==========  =========
-
-   Run beside a slice of the present deck (base20c, 141.7 s, 8818 iterations), the slice with the changed cells
-   (row20) took 131.6 s and 8851 iterations, 7% less, against 5% of the MOSFETs. On that share a lane run at tt
-   costs about 6% less, about 60 s of the CI run's 985 s, and about 240 s over the sign-off's four lane runs.
-
-   The deserialiser deck (``signoff sim signoff/cliveq.toml deser --corner X --samples 0 -j 1``) was timed as
-   plain ``ngspice -b`` copies of its run decks, the CI sign-off's deck on the old cells beside the new deck at the
-   same point, each old run's three analysis times added. Both gave no bit error over 136 bits at every point.
-
-   ==========  ==========  ==========
-   point       before (s)  after (s)
-   ==========  ==========  ==========
-   tt, -40 C   131.9       83.2
-   tt, 105 C   81.0        54.5
-   ss, -40 C   113.0       59.2
-   ss, 105 C   96.4        57.8
-   ff, -40 C   124.0       64.7
-   ff, 105 C   113.7       70.5
-   total       659.9       389.9
-   ==========  ==========  ==========
 
 Strobe code read before the line took it
    The sweep read one edge 2.1 periods after each code step. The transistor line takes a new code in a low phase of
