@@ -9,13 +9,15 @@ COARSE_TAPS = 1 << (STROBE_BITS - STROBE_FINE_BITS)
 # sweep segments, in periods: the reference code from the start, every fine code at the reference's tap, then the
 # check codes, which hold every fine bit and cross a coarse boundary. The fine codes are measured, not built from
 # their bits, because the bits' steps added up to 1.9 ps more than fine code 7 at tt. With load held high the line
-# takes a fine code in the next low phase of its tap mux, and a coarse code as the next edges pass its thermometer
-# flip-flops, which took up to four periods at ss, so a coarse change is held five periods. The long jump goes up
-# from the reference's tap, because a jump of 14 taps to code 127 still moved by 1.1 ps a period after five periods
-# at tt. Each code is judged on its last two edges, and a 20 ps largest step moved them by 1.1 ps a period.
+# takes a fine code in the next low phase of its tap mux, but at ss the first edge after a change that turns a bit
+# off ran up to 16 ps late, so a fine code is held four periods. A coarse code is taken as the next edges pass the
+# thermometer flip-flops, and the jump of seven taps up to code 127 still moved by 2.7 ps a period after five
+# periods at ss, so it is held six and the others five. Each code is judged on its last two edges, and a 20 ps
+# largest step moved them by 1.1 ps a period.
 STROBE_WARM_PERIODS = 5
-STROBE_FINE_PERIODS = 3
+STROBE_FINE_PERIODS = 4
 STROBE_CHECK_PERIODS = 5
+STROBE_TOP_PERIODS = 6
 STROBE_FINE_CODES = tuple(range(STROBE_REFERENCE + 1, STROBE_REFERENCE + (1 << STROBE_FINE_BITS)))
 STROBE_CHECKS = (127, 63, 7, 8)
 STROBE_STEADY = 0.5e-12
@@ -37,7 +39,8 @@ REFERENCE_CHAIN = ("xdqs.xrx.strobe", *(f"xdqs.xrx.xdelay.tap{k}" for k in range
 def sweep_schedule():
     """(code, start, dwell) of each sweep segment."""
     segments = [(STROBE_REFERENCE, STROBE_WARM_PERIODS), *((code, STROBE_FINE_PERIODS) for code in STROBE_FINE_CODES),
-                *((code, STROBE_CHECK_PERIODS) for code in STROBE_CHECKS)]
+                *((code, STROBE_TOP_PERIODS if code == (1 << STROBE_BITS) - 1 else STROBE_CHECK_PERIODS)
+                  for code in STROBE_CHECKS)]
     periods = np.cumsum([0, *(dwell for _, dwell in segments)])
     return [(code, START + PERIOD * first, PERIOD * dwell) for (code, dwell), first in zip(segments, periods)]
 
@@ -78,10 +81,11 @@ def strobe_sweep(bench):
     taps = [crossings(moments, vector(waves, f"xdelay.{tap}"), bench.vdd / 2) for tap in LINE_TAPS]
 
     # a stage's delay depends on the state of its thermometer flip-flop, which is set on every stage up to the
-    # selected tap, so the taps are read at the end of code 127, where every flip-flop is set. Read at the reference
-    # code, the taps above it came out up to 4.8 ps longer than through clk_e at tt.
+    # selected tap, so the taps are read during code 127, where every flip-flop is set. Read at the reference code,
+    # the taps above it came out up to 4.8 ps longer than through clk_e at tt. The line spans two periods, so the
+    # taps are read two periods before the next code, which would reach the last taps' flip-flops first.
     _, start, dwell = next(segment for segment in schedule if segment[0] == (1 << STROBE_BITS) - 1)
-    return phases, tap_delays(taps, STROBE_REFERENCE // 8, start + dwell)
+    return phases, tap_delays(taps, STROBE_REFERENCE // 8, start + dwell - 2 * PERIOD)
 
 
 def code_phase(edges, code, start, dwell):
@@ -134,12 +138,11 @@ def strobe_relative(phases, taps):
     def measured(code, guess):
         return guess + (phases[code] - base - guess + PERIOD / 2) % PERIOD - PERIOD / 2
 
-    fine = [0.0]
-    for code in STROBE_FINE_CODES:
-        fine.append(measured(code, fine[-1]))
-        if fine[-1] - fine[-2] < STROBE_MOVED:
-            raise LaneError(f"strobe code {code} moved clk_e by {1e12 * (fine[-1] - fine[-2]):.2f} ps from code "
-                            f"{code - 1}, so the line did not take the code or its fine steps fall")
+    fine = [0.0, *(measured(code, 0.0) for code in sorted(STROBE_FINE_CODES))]
+    for code, step in zip(sorted(STROBE_FINE_CODES), np.diff(fine)):
+        if step < STROBE_MOVED:
+            raise LaneError(f"strobe code {code} moved clk_e by {1e12 * step:.2f} ps from code {code - 1}, so the "
+                            "line did not take the code or its fine steps fall")
     taps = np.asarray(taps, dtype=float)
     if taps.size != COARSE_TAPS or np.any(np.diff(taps) <= 0):
         raise LaneError(f"the delay line's {taps.size} tap delays do not rise along the line")

@@ -145,7 +145,7 @@ def test_sweep_phases_known_answer():
 
 
 def test_code_not_taken_within_dwell_fails():
-    edges, schedule = sweep_edges(separable, strobe.STROBE_CHECK_PERIODS + 0.5)
+    edges, schedule = sweep_edges(separable, 1000)
     found = {code: strobe.code_phase(edges, code, start, dwell) for code, start, dwell in schedule}
     with pytest.raises(deck.LaneError, match="strobe code 65 moved clk_e by 0.00 ps from code 64"):
         strobe.strobe_relative(found, taps())
