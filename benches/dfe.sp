@@ -200,9 +200,12 @@ foreach direction 0 1
   set vnv = "$&vn"
   destroy all
 
-  * the run ends 1.5 ns after the deciding slicer's third edge
+  * the run ends 1.5 ns after the deciding slicer's third edge. a pass first stops just after that
+  * edge, where the trim has both its readings, and runs on only when the input fits
   let stop = $tstartv + 2*$tperv + late + 1.8n
   set stopv = "$&stop"
+  let trim_stop = $tstartv + 2*$tperv + late + 0.6n
+  set trimv = "$&trim_stop"
 
   * trim the input until the deciding slicer sees 30 mV at both edges, because the
   * other latch disturbs the deciding node through the shared bias
@@ -225,6 +228,7 @@ foreach direction 0 1
     let start_level = data[1]
     alter $deciding dc = $&start_level
     * a 5 ps step ceiling moved the settling, decision and latch times by under 0.2 ps from a 1 ps one
+    stop when time > $trimv
     tran 1p $stopv 0 5p
     let half = v(vdd)[0]/2
     let vslice = v(sum{$side}_p) - v(sum{$side}_n)
@@ -249,6 +253,8 @@ foreach direction 0 1
     let err2 = 0.03 - vs2
     let err3 = -0.03 - vs3
     if abs(err2) < 0.3m and abs(err3) < 0.3m
+      delete all
+      resume
       set fit = 1
       break
     end
@@ -256,6 +262,7 @@ foreach direction 0 1
     let vn = $vnv + err3/$gainv
     set vpv = "$&vp"
     set vnv = "$&vn"
+    delete all
     destroy all
   end
   if $fit = 0

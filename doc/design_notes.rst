@@ -1073,9 +1073,11 @@ side on the shared machine, and each deck's figures from the same two runs.
      - the same, gain 2.5092
 
 Over all runs of a bench (corners, temperature ends and ten ss samples, ``signoff sim signoff/cliveq.toml BENCH
--j 1``) the decks now cost 548 CPU s (``dfe``, 16 runs), 461 s (``monitor``, three corners), 385 s (``tapdac``),
-111 s (``refdac``), 61 s (``slicer``) and 49 s (``summer``), against 1661, 519, 496, 310, 166 and 70 s of wall time
-in the clean-clone CI sign-off of 1d65b82, where the machine ran one ngspice a core. Every settling figure of the
+-j 1``) the decks now cost 548 CPU s (``dfe``, 16 runs, before the early stop below), 461 s (``monitor``, three
+corners), 385 s (``tapdac``), 111 s (``refdac``), 61 s (``slicer``) and 49 s (``summer``), against 1661, 519, 496,
+310, 166 and 70 s of wall time in the clean-clone CI sign-off of 1d65b82, where the machine ran one ngspice a core.
+The same run's CPU time varied by up to a third with the load of the shared machine, so the time points are
+given where a change is small. Every settling figure of the
 ``dfe`` runs lies within 0.11 ps of that sign-off's, every resolve time within 0.013 ps and every clock pin
 charge within 0.032%. The total stays above the 1000 CPU s that these decks are planned for, and the ``monitor``
 and ``tapdac`` decks are the remaining cost.
@@ -1113,7 +1115,9 @@ Flip-flop loads in the DFE deck
    multiplied instances. The three retiming flip-flops on the latch outputs and the two of the strobe stand-in
    stay whole. The stand-ins follow every device of the loop, because the mismatch draws follow the order of
    the devices. The deck also writes the deciding input into its source from the control block without a reset,
-   starts the strobe 1 ns earlier and ends each run 1.5 ns after the third edge. A 10 ps step ceiling would save
+   starts the strobe 1 ns earlier and ends each run 1.5 ns after the third edge. A trim pass stops just after
+   the third edge and resumes only when the input fits, which cut the time points at tt and 105 C from 3101 to
+   2853 and moved no settling figure by more than 0.04 ps. A 10 ps step ceiling would save
    a fifth more but moved the settling by 0.24 ps and the latch time by 0.26 ps, against the 0.25 ps that the
    trim's 0.3 mV tolerance on the 30 mV input allows, so the ceiling stays at 5 ps. The old deck's strobe
    stand-in and the reset synchroniser both drove net sync1.
