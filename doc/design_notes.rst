@@ -214,6 +214,9 @@ Row clock phases
    at most 2.5 ps elsewhere (2214.6 ps against 2220.0 ps there). rb lost the shift rows' gates, so the deck's
    reset buffer became about 20 ps faster, and the near release moved from 4.7 to 4.72 ns to stay within a few
    ps of the clk_e edge (-7.3 to 2.5 ps at tt and ff, -13.9 and -15.0 ps at ss, against -19.1 to 4.4 ps before).
+   The strobe receiver deck, which loads the clocks with both deserialisers, moved by at most 0.21 ps at tt and
+   both ends against the CI sign-off of 5a4e76b (split skew 11.49 to 11.28 ps at 105 C, path duty error 9.05 to
+   9.08 ps, ``signoff sim signoff/cliveq.toml dqsrx --corner tt --samples 0 -j 2``).
 
 One late case
    The late data now runs with the reset released near a clk_e edge, so the deck makes two runs (98 ns and 36 ns)
