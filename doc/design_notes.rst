@@ -676,80 +676,85 @@ Monitor segments shorter than a word
 Block run cost
 ~~~~~~~~~~~~~~
 
-The model and lane benches make the same block runs at each corner, one module of ``lane/`` for each. The table
-gives each run's CPU seconds from the model bench at tt (``signoff sim signoff/cliveq.toml model --corner tt
---samples 0 -j 1``) on commit 5a4e76b (before) and on commit 5897fd9 (after), both on the committed cells. CPU
-seconds vary by about 10% with the load of the machine. The split of the script into modules (commit b6eb453)
-wrote every deck exactly as before, and every figure that does not come from the delay line agreed to the last
-digit.
+The model and lane benches make the same block runs at each corner, one module of ``lane/`` for each. The tables
+give each run's CPU seconds and the figures that the changes below touch, from the model bench (``signoff sim
+signoff/cliveq.toml model --corner tt --samples 0 -j 1``, and ``--corner ss``) on commit 2479941 (after), against
+the same bench on commit 5a4e76b at tt and the CI sign-off of 5a4e76b at ss (before), all on the same cells. CPU
+seconds vary by about 10% with the load of the machine, and the CI sign-off ran on eight busy cores. The split of
+the script into modules (commit b6eb453) wrote every deck exactly as before, and every figure that does not come
+from the delay line agreed to the last digit. The reference thresholds come from one DC sweep of the reference
+DAC's codes in Gray order, as before, and did not move.
 
-============  ======  ======  ====================================================
-run           before  after   change
-============  ======  ======  ====================================================
-sweep         482.1   211.6   taps read from the line, fine codes at one tap
-reference     133.6   130.6   starts from opposite pad levels, ends 10 periods on
-pulse         127.1   113.8   largest step 7 ps (5 ps)
-aperture      56.7    25.4    largest step 4 ps (2 ps)
-taps          34.7    39.4
-mslicer       27.6    14.5    largest step 4 ps (2 ps)
-wake          29.5    8.8     largest step 200 ps (50 ps)
-slicer        15.5    9.0     largest step 4 ps (2 ps)
-thresholds    10.0    8.9
-settle        7.3     6.9
-transfer      3.1     2.5
-noise         0.9     0.9
-op            0.7     0.8
-total         928.9   572.9
-============  ======  ======  ====================================================
+==========  =========  =========  =========  =========  =============================================
+run         tt before  tt after   ss before  ss after   change
+==========  =========  =========  =========  =========  =============================================
+sweep       482.1      221.1      527.5      204.3      taps read from the line, fine codes at one tap
+reference   133.6      106.3      145.4      105.7      two idle periods, ten after the first launch
+pulse       127.1      97.5       146.1      96.1       largest step 7 ps (5 ps)
+aperture    56.7       33.9       70.7       27.3       largest step 4 ps (2 ps)
+taps        34.7       36.7       42.0       29.5
+mslicer     27.6       12.9       29.0       12.2       largest step 4 ps (2 ps)
+wake        29.5       9.9        38.9       10.7       largest step 200 ps (50 ps)
+slicer      15.5       9.1        16.3       7.0        largest step 4 ps (2 ps)
+thresholds  10.0       9.0        3.2        3.2
+settle      7.3        8.4        8.5        7.1
+transfer    3.1        3.7        3.1        2.9
+noise       0.9        0.6        0.9        0.6
+op          0.7        0.9        0.8        0.5
+total       928.9      549.9      1032.4     507.1
+==========  =========  =========  =========  =========  =============================================
 
-The figures that these changes touch, from the same two runs:
+=============================  =========  =========  =========  =========
+figure                         tt before  tt after   ss before  ss after
+=============================  =========  =========  =========  =========
+strobe table, code 0 (ps)      3271.2     2021.7     3717.5     2468.2
+strobe table, code 7 (ps)      3377.0     2127.2     3878.5     2628.8
+strobe table, code 8 (ps)      3396.1     2146.3     3895.4     2645.7
+strobe table, code 64 (ps)     4264.6     3014.8     5134.5     3884.5
+strobe table, code 127 (ps)    5239.3     3989.6     6535.1     5285.5
+strobe_range_ps                1968.1     1967.9     2817.5     2817.3
+strobe_fine_residual_ps        0.35       0.63       0.20       0.76
+strobe_reference_drift_ps      0.073      0.098      -0.020     0.170
+strobe_reference_lost_edges               0                     0
+clk_o_offset_ps                634.99     634.74     615.49     616.05
+cursor_ps                      1383.60    1383.77    1493.0     1493.1
+h0_mv                          640.49     640.22     702.16     701.84
+h1_mv                          90.44      90.41      137.63     137.61
+h1_pulse_mv                    1.769      1.694
+hm1_mv                         -0.250     -0.304
+slicer_resolve_ps              156.70     156.73
+slicer_tau_ps                  19.41      19.37      25.89      25.87
+slicer_sample_offset_ps        32.99      33.00      48.94      48.96
+slicer_aperture_ps             38.56      38.44      55.84      55.79
+latch_delay_ps                 75.62      75.70      99.64      99.68
+monitor_offset_mv              0.0019     0.0019     0.0026     0.0026
+bias_wake_nbias_ns             26.62      26.95      46.09      46.14
+bias_wake_load_ns              71.21      71.34      87.15      87.19
+ref_full_pos_mv                691.59     691.59     786.01     786.01
+ref_step_min_mv                5.441      5.441      6.122      6.122
+ref_step_max_mv                5.450      5.450      6.235      6.235
+=============================  =========  =========  =========  =========
 
-=============================  =======  =======
-figure                         before   after
-=============================  =======  =======
-strobe table, code 0 (ps)      3271.2   2021.7
-strobe table, code 7 (ps)      3377.0   2127.2
-strobe table, code 8 (ps)      3396.1   2146.3
-strobe table, code 64 (ps)     4264.6   3014.8
-strobe table, code 127 (ps)    5239.3   3989.6
-strobe_range_ps                1968.1   1967.9
-strobe_fine_residual_ps        0.35     0.63
-strobe_reference_drift_ps      0.073    0.098
-strobe_reference_lost_edges             0
-clk_o_offset_ps                634.99   634.74
-cursor_ps                      1383.60  1383.77
-h0_mv                          640.49   640.22
-h1_mv                          90.44    90.41
-h1_pulse_mv                    1.769    1.694
-hm1_mv                         -0.250   -0.304
-summer_zero_mv                 -397.34  -397.14
-slicer_resolve_ps              156.70   156.73
-slicer_tau_ps                  19.41    19.37
-slicer_sample_offset_ps        32.99    33.00
-slicer_aperture_ps             38.56    38.44
-latch_delay_ps                 75.62    75.70
-monitor_offset_mv              0.0019   0.0019
-bias_wake_nbias_ns             26.62    26.95
-bias_wake_load_ns              71.21    71.34
-ref_full_pos_mv                691.59   691.59
-ref_full_neg_mv                -691.59  -691.59
-ref_step_min_mv                5.441    5.441
-ref_step_max_mv                5.450    5.450
-=============================  =======  =======
+The lane bench at tt on commit 5897fd9 (``signoff sim signoff/cliveq.toml lane --corner tt --samples 0 -j 1``)
+cost 2011 CPU s against 3006 s in the CI sign-off of 5a4e76b, 487 s of it the block runs, and its lane figures
+agreed with that sign-off's (eye height 522.0 against 522.1 mV, sample offset 24.15 against 24.10 ps, model eye
+error 12.80 against 12.77%, no PRBS or monitor error).
 
 Strobe table by superposition
-   The sweep holds code 64 for five periods, each fine code of tap 8 (65 to 71) for three, and the check codes
-   127, 63, 7 and 8 for five, 49 periods against 128 before. The coarse part of every code is the delay of its tap
-   from tap 8, read from the line's tap nodes, each tap's edge paired with the nearest edge of its neighbour. Each
-   stage's delay depends on the state of its thermometer flip-flop, so the taps are read at the end of code 127,
-   where every flip-flop is set, as on the path of every code to its own tap. Read at code 64, the taps above tap 8
-   came out up to 4.8 ps longer than through clk_e, and code 127 missed its sum by 4.85 ps. The fine codes are
-   measured rather than built from the three fine bits, because the bits' steps added up to 1.9 ps more than fine
-   code 7. A check code whose delay misses its tap plus its fine step by more than half the mean fine step stops the
-   bench with the residual. On the committed line the table agrees with the every-code-of-five-periods table of
-   the run before within 0.58 ps at every code, relative to code 64, and the largest residual is 0.63 ps (code 8).
-   A 20 ps largest step in the sweep left clk_e moving by 1.1 ps a period at the end of a code, so the sweep keeps
-   10 ps.
+   The sweep holds code 64 for five periods, each fine code of tap 8 (65 to 71) for four, code 127 for six and the
+   check codes 63, 7 and 8 for five, 54 periods of codes against 125 before. The coarse part of every code is the
+   delay of its tap from tap 8, read from the line's tap nodes, each tap's edge paired with the nearest edge of its
+   neighbour. Each stage's delay depends on the state of its thermometer flip-flop, so the taps are read during code
+   127, where every flip-flop is set, as on the path of every code to its own tap. Read at code 64, the taps above
+   tap 8 came out up to 4.8 ps longer than through clk_e at tt, and code 127 missed its sum by 4.85 ps. The fine
+   codes are measured rather than built from the three fine bits, because the bits' steps added up to 1.9 ps more
+   than fine code 7 at tt. A check code whose delay misses its tap plus its fine step by more than half the mean fine
+   step stops the bench with the residual. Relative to code 64 the table agrees with the table of the runs before,
+   stepped through clk_e at every coarse and every fine code, within 0.56 ps at tt and 1.2 ps at ss, and the largest
+   residual is 0.63 ps at tt and 0.76 ps at ss. At ss three periods were too few for a fine code whose change turns a
+   bit off (its first edge ran 16 ps late) and five for the jump up to code 127 (2.7 ps a period still), which set
+   the dwells. A 20 ps largest step left clk_e moving by 1.1 ps a period at the end of a code, so the sweep keeps 10
+   ps. ff was not run.
 
 Strobe reference one period long
    The drivers leave the operating point with both strobe pads low (0.747 V at tt), and the reference run's strobe
@@ -760,19 +765,20 @@ Strobe reference one period long
    traced back through the line output, the tap mux, taps 8 to 0 and the receiver output to its pad edge, each edge
    paired with the latest edge of the node before it within half a period, and the pad edges are counted from the
    first launch, so a clk_e edge lost or added at the receiver or at the line's first code change cannot shift the
-   delay. The bench prints the clk_e edges lost against that count (0 at tt). At tt the table moved by 1249.8 ps,
-   one period, to 3014.8 ps at code 64. Only tt was run.
+   delay. The bench prints the clk_e edges lost against that count (0 at tt and ss). The table moved by 1249.8 ps
+   at tt and 1250.0 ps at ss, one period, to 3014.8 and 3884.5 ps at code 64. ff was not run.
 
 Step ceilings and saves
-   A ceiling was kept where the figures it feeds moved by less than the summer's rms noise (0.89 mV) or by about
-   0.1 ps in time. In the pulse run 7 ps moved the cursor by 0.17 ps and the written shapes by at most 0.7 mV
-   against 5 ps, where 10 ps moved them by 0.64 ps and 2.2 mV. In the slicer runs 4 ps moved the slicer's times by
-   at most 0.12 ps against 2 ps, where 5 ps moved the aperture by 0.29 ps. In the wake run 200 ps moved the wake
-   times by 0.33 ns of 71 ns. Tap table segments of 1.5 and 2.25 ns in place of 3 ns moved the full tap swing by
-   2.0 and 0.85 mV and the superposition error by 2.1 and 0.6 mV, so the segments stay at 3 ns. The slicer runs no
-   longer save their inputs, the monitor slicer and aperture runs no longer save the latch outputs, and the lane
-   run no longer saves the pad, the data and monitor latch outputs, the monitor's reference or the currents of the
-   bench's own aggressor and strobe supplies, none of which a figure reads.
+   A ceiling was kept where the figures it feeds moved by less than the summer's rms noise (0.89 mV) or by about 0.1
+   ps in time, each tried on its own block run at tt against the step before. In the pulse run 7 ps moved the cursor
+   by 0.17 ps and the written shapes by at most 0.7 mV against 5 ps, where 10 ps moved them by 0.64 ps and 2.2 mV. In
+   the slicer runs 4 ps moved the slicer's times by at most 0.12 ps against 2 ps, where 5 ps moved the aperture by
+   0.29 ps. In the wake run 200 ps moved the wake times by 0.33 ns of 71 ns. Tap table segments of 1.5 and 2.25 ns in
+   place of 3 ns moved the full tap swing by 2.0 and 0.85 mV and the superposition error by 2.1 and 0.6 mV, so the
+   segments stay at 3 ns. The slicer runs no longer save their inputs, the monitor slicer and aperture runs no longer
+   save the latch outputs, and the lane run no longer saves the pad, the data and monitor latch outputs, the
+   monitor's reference or the currents of the bench's own aggressor and strobe supplies, none of which a figure
+   reads.
 
 Reference DAC
 -------------
