@@ -529,13 +529,14 @@ Lane runtime (attempts 1 to 6 on a lane corner under 10 CPU minutes, missed)
    because the delay line holds about 40% of the lane's devices. A lighter delay line is the way left.
 
 Lane runtime by block (attempt 7 on a lane corner under 10 CPU minutes, missed)
-   A lane run's transient costs about the same for every MOSFET at every Newton iteration, whether its nodes
-   switch or not. The runs below are 20 ns slices of the lane deck of a clean-clone CI sign-off at tt (its
+   A lane run's transient cost lies in loading its MOSFETs at every Newton iteration, whether their nodes switch
+   or not. The runs below are 20 ns slices of the lane deck of a clean-clone CI sign-off at tt (its
    ``lane.sp`` on the working tree's cells, ``ngspice -b`` with ``rusage all``, one run at a time a block removed
    or replaced). Device load takes 75% of the transient, matrix factor 10%, solve 3% and truncation 4%. The
    10 ps ceiling sets the time points (2235 against 2000 ceiling steps), and each takes 3.95 Newton iterations.
-   With a block removed the points and iterations stay within 2%, so the transient falls with the block's share
-   of the 2368 MOSFETs. CPU seconds move by 10% or more with the load of the machine, so a change is judged against
+   With a block removed the points and iterations stay within 2%, and the transient falls by 29% without the
+   deserialisers (31% of the 2368 MOSFETs), 21% without the delay line (36%) and 1% without the two aggressor
+   transmitters (6%, within the noise of that pair). CPU seconds move by 10% or more with the load of the machine, so a change is judged against
    a run of the present deck started at the same moment, and the iterations, which do not move, are given too.
 
    =========  ==============================================  =======  =====  ==========  ========
@@ -548,6 +549,8 @@ Lane runtime by block (attempt 7 on a lane corner under 10 CPU minutes, missed)
    abstol20   ``option abstol=1e-10``                         2368     164.6  8793        73.6
    base20d    present deck, beside static20                   2368     147.9  8818        66.2
    static20   deserialisers' clock pins held low              2368     143.1  8796        64.0
+   base20e    present deck, beside noagg20b                   2368     153.5  8818        68.7
+   noagg20b   aggressor transmitters as 40 ohm to VDDQ        2228     152.2  8794        67.8
    =========  ==============================================  =======  =====  ==========  ========
 
    With their clocks held the deserialisers' 724 MOSFETs stop switching and the slice costs 3% less, against 29%
