@@ -65,11 +65,11 @@ bc5 c5 0 v = {vdd}*(floor((v(index)+0.5)/32)-2*floor((v(index)+0.5)/64))
 
 .control
 set num_threads=1
-let range = vector(5)
-let stepmax = vector(5)
-let stepmin = vector(5)
-let cm0 = vector(5)
-let cm63 = vector(5)
+let range = vector(3)
+let stepmax = vector(3)
+let stepmin = vector(3)
+let cm0 = vector(3)
+let cm63 = vector(3)
 let bad = 0
 let k = 0
 
@@ -87,10 +87,6 @@ if ($pad_low <= 0) or ($pad_low > $pad_high - 0.1)
 end
 let level = ($pad_high + $pad_low)/2
 set vref = "$&level"
-let level = $vref + 0.3
-set above = "$&level"
-let level = $vref - 0.3
-set below = "$&level"
 alter vvref dc = $vref
 echo "pad levels $pad_low V and $pad_high V, vref $vref V"
 
@@ -101,7 +97,11 @@ alter vdrive_supply dc = 0
 alter vquiet dc = 0
 alter vvddqa dc = 0
 
-foreach din $vref $above $below $pad_high $pad_low
+* dq at vref and at both pad levels
+* over the sign-off's sixteen runs the smallest range and step always came at vref and the largest step
+* and lowest common mode at a pad level, never at the levels 0.3 v either side of vref that the deck also
+* swept, so those two sweeps, two fifths of its time, are left out
+foreach din $vref $pad_high $pad_low
   alter vdq dc = $din
   dc vcode 0 127 1
 

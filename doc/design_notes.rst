@@ -1063,8 +1063,8 @@ side on the shared machine, and each deck's figures from the same two runs.
      - not run here
      - 255 order errors
    * - ``tapdac``, ff and -40 C
-     - 128
-     - deck unchanged
+     - 115.5
+     - 73.0
      - range 280.33 mV, steps 4.2798 to 4.6688 mV, common mode 1.5675 V
      - the same
    * - ``refdac``, tt and -40 C
@@ -1086,13 +1086,14 @@ side on the shared machine, and each deck's figures from the same two runs.
 
 Over all runs of a bench (corners, temperature ends and ten ss samples, ``signoff sim signoff/cliveq.toml BENCH
 -j 1``) the decks now cost 548 CPU s (``dfe``, 16 runs, before the early stop below), 461 s (``monitor``, three
-corners), 385 s (``tapdac``), 111 s (``refdac``), 61 s (``slicer``) and 49 s (``summer``), against 1661, 519, 496,
-310, 166 and 70 s of wall time in the clean-clone CI sign-off of 1d65b82, where the machine ran one ngspice a core.
-The same run's CPU time varied by up to a third with the load of the shared machine, so the time points are
-given where a change is small. Every settling figure of the
-``dfe`` runs lies within 0.11 ps of that sign-off's, every resolve time within 0.013 ps and every clock pin
-charge within 0.032%. The total stays above the 1000 CPU s that these decks are planned for, and the ``monitor``
-and ``tapdac`` decks are the remaining cost.
+corners), 288 s (``tapdac``, two runs at a time), 111 s (``refdac``), 61 s (``slicer``) and 49 s (``summer``),
+against 1661, 519, 496, 310, 166 and 70 s of wall time in the clean-clone CI sign-off of 1d65b82, where the machine
+ran one ngspice a core. The same run's CPU time varied by up to a third with the load of the shared machine, so
+the time points are given where a change is small. Every settling figure of the ``dfe`` runs lies within 0.11 ps
+of that sign-off's, every resolve time within 0.013 ps, every clock pin charge within 0.032%, and every ``tapdac``
+figure is the same. The total, about 1700 CPU s with the planted fault's reruns, stays above the 1000 CPU s that
+these decks are planned for, and the ``monitor`` deck's clocked search and the ``tapdac`` deck's cold DC points
+are the remaining cost.
 
 Cold DC points under the hsa setting
    Under signoff's hsa setting ngspice solves every point of a DC sweep from the devices' junction guesses, as
@@ -1108,6 +1109,12 @@ Cold DC points under the hsa setting
    642 cold points then cost about twice the CPU time each: 43 s against 20 s at tt and 105 C in side-by-side
    runs, against 128 s to 74 s at ff and -40 C, so the ``tapdac`` deck keeps its switched-off drivers and its
    gmin stepping at ff and -40 C. A block run that sweeps the same cells at DC meets the same causes.
+
+Tap DAC deck input levels
+   The ``tapdac`` deck swept every code at five levels of dq: vref, 0.3 V either side of it, and both pad levels.
+   Over the sixteen runs of the sign-off of 1d65b82 the smallest range and step always came at vref and the
+   largest step and lowest common mode at a pad level, so the two levels beside vref are left out, which takes two
+   fifths of the deck's DC points. Every figure of the sixteen runs is unchanged.
 
 Reference thresholds from a DC sweep
    The ``refdac`` deck sweeps its 256 code entries at DC, the code pins driven from the sweep through 50 ohm,
