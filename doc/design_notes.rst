@@ -686,7 +686,8 @@ the same bench on commit 5a4e76b at tt and the CI sign-off of 5a4e76b at ss (bef
 seconds vary by about 10% with the load of the machine, and the CI sign-off ran on eight busy cores. The split of
 the script into modules (commit b6eb453) wrote every deck exactly as before, and every figure that does not come
 from the delay line agreed to the last digit. The reference thresholds come from one DC sweep of the reference
-DAC's codes in Gray order, as before, and did not move.
+DAC's codes in Gray order, as before, and did not move. At ff the block runs cost 582.8 CPU s on commit 2479941
+against 1155.5 s in the CI sign-off of 5a4e76b.
 
 ==========  =========  =========  =========  =========  =============================================
 run         tt before  tt after   ss before  ss after   change
@@ -757,7 +758,8 @@ Strobe table by superposition
    residual is 0.63 ps at tt and 0.76 ps at ss. At ss three periods were too few for a fine code whose change turns a
    bit off (its first edge ran 16 ps late) and five for the jump up to code 127 (2.7 ps a period still), which set
    the dwells. A 20 ps largest step left clk_e moving by 1.1 ps a period at the end of a code, so the sweep keeps 10
-   ps. ff was not run.
+   ps. At ff the table agrees with the CI sign-off's within 0.56 ps relative to code 64 and 0.2 ps absolute, because
+   the old count was right there, and the largest residual is 0.21 ps.
 
 Strobe reference one period long
    The drivers leave the operating point with both strobe pads low (0.747 V at tt), and the reference run's strobe
@@ -768,8 +770,9 @@ Strobe reference one period long
    traced back through the line output, the tap mux, taps 8 to 0 and the receiver output to its pad edge, each edge
    paired with the latest edge of the node before it within half a period, and the pad edges are counted from the
    first launch, so a clk_e edge lost or added at the receiver or at the line's first code change cannot shift the
-   delay. The bench prints the clk_e edges lost against that count (0 at tt and ss). The table moved by 1249.8 ps
-   at tt and 1250.0 ps at ss, one period, to 3014.8 and 3884.5 ps at code 64. ff was not run.
+   delay. The bench prints the clk_e edges lost against that count (0 at tt, ss and ff). The table moved by 1249.8 ps at
+   tt and 1250.0 ps at ss, one period, to 3014.8 and 3884.5 ps at code 64, and at ff it stayed within 0.2 ps (2394.8
+   ps).
 
 Step ceilings and saves
    A ceiling was kept where the figures it feeds moved by less than the summer's rms noise (0.89 mV) or by about 0.1
