@@ -423,8 +423,11 @@ Delay line too costly to sweep in CI (item ``dline-cost`` of the pending list)
 
    The ``dline`` deck now steps every code both ways through the update input and then jumps from 0 to 127 and
    back (258 settings, 1501.6 ns), so rows ``strobe_step`` and ``strobe_glitch`` run in CI at every corner and
-   both temperature ends. COSTLINE A run of about 100 CPU s, the guide of the architecture's cost section,
-   would need a line of about a twentieth of the present cost a ns. Since the time follows the device count, the
+   both temperature ends. At tt a run cost 2727 CPU s at 105 C and 3166 s at -40 C (``signoff sim
+   signoff/cliveq.toml dline --corner tt --at temp=105 --at vdd=1.8 --samples 0 -j 1``, and the same at -40 C,
+   on 4919dcc), so the seven dline runs of the sign-off cost about 20000 CPU s at that rate against the guide of
+   700. A run of about 100 CPU s, the guide of the architecture's cost section,
+   would need a line of about a thirtieth of the present cost a ns. Since the time follows the device count, the
    way left is a code path of far fewer devices that keeps each tap change in its own phase.
 
 Strobe deck cost
@@ -435,6 +438,36 @@ Strobe deck cost
    including its 100 ns operating point. Both parts follow the MOSFET count, so the deck's cost falls only with the
    line's device count, which is unchanged. An absolute tolerance of 1 nA and 100 uV took 5.6% of that run's
    iterations and moved its figures by 0.02 ps at most, too little to be worth a change of the deck.
+
+Delay line figures before and after the every-code deck
+   Before is the old short deck on 5a4e76b (``signoff sim signoff/cliveq.toml dline --corner tt --samples 0 -j
+   1``, three runs, 688.6 CPU s in all) and ``dqsrx`` on 5a4e76b (``signoff sim signoff/cliveq.toml dqsrx
+   --corner tt --samples 0 -j 1``, three runs, 440.9 CPU s). After is the every-code deck on 4919dcc at tt and
+   each temperature end (commands above). The line's cells are unchanged, so ``dqsrx`` was not run again. The
+   boundary figures now come from every adjacent step, where before they came from the few coarse crossings of
+   the short deck.
+
+   =============================  =====================  =====================
+   figure at tt                   before, -40 / 105 C    after, -40 / 105 C
+   =============================  =====================  =====================
+   range_ps                       1936.15 / 2021.53      1938.2 / 2023.8
+   boundary_step_max_ps           18.46 / 28.22          20.57 / 29.52
+   step_max_ps                    not run                20.57 / 29.52
+   step_min_ps                    not run                10.12 / 11.27
+   boundary_edge_errors           1 / 1                  1 / 1
+   word_edge_errors               not run                0 / 0
+   duty_error_64_ps (line alone)  not printed            19.31 / 7.19
+   strobe_duty (dqsrx)            4.63 / 9.05            not run, cells unchanged
+   clksplit_skew (dqsrx, 25 C)    8.35                   not run, cells unchanged
+   CPU s a run, dline             229.5                  3166 / 2727
+   CPU s a run, dqsrx             147.0                  not run, cells unchanged
+   =============================  =====================  =====================
+
+   At 1.71 V and 105 C the old short deck gave a range of 2184.21 ps and a boundary step of 119.41 ps, 26.06 ps
+   when read with the new window. The largest step at tt and 105 C, 29.52 ps from code 55 to 56, is read where
+   the delay at code 55 still moves by 6.4 ps from one edge to the next in its read window, and the cause of that
+   settling is not found yet. The same boundary gave 25.64 ps going down, and the mean fine and coarse steps were
+   14.88 and 23.80 ps.
 
 Fine steps short of a coarse step at low MIM capacitance
    The fine step is switched MIM alone, while MIM is about a third of a coarse stage's load and the rest is
