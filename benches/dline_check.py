@@ -7,11 +7,13 @@ import numpy as np
 from wrdata import CheckError, read_waves
 
 COLUMNS = ["in", "out", "clk_e", "wclk", "load"] + [f"c{bit}" for bit in range(7)]
+TAPS = [f"xdut.tap{stage}" for stage in range(16)]
 SWEEP = list(range(128)) + list(range(126, -1, -1))
 JUMPS = [127, 127, 0]
 CODES = SWEEP + JUMPS
 DUTY_CODES = (0, 64, 127)
 WORD_PERIODS = 4
+CODES_PER_TAP = 8
 
 
 def read_codes(path):
@@ -23,8 +25,11 @@ def read_codes(path):
         codes = [int(word) for word in path.read_text().split()]
     except ValueError as error:
         raise CheckError(f"{path}: {error}") from None
-    if codes != CODES:
-        raise CheckError(f"{path}: not every code from 0 to 127 and back followed by {', '.join(map(str, JUMPS))}")
+    if len(codes) < 4 or any(not 0 <= code <= 127 for code in codes):
+        raise CheckError(f"{path}: not a list of codes from 0 to 127")
+    if codes != CODES and (codes[:4] != [0, 127, 127, 0] or codes.count(127) != 2):
+        raise CheckError(f"{path}: neither every code from 0 to 127 and back followed by "
+                         f"{', '.join(map(str, JUMPS))}, nor a short list that starts 0, 127, 127, 0")
     return codes
 
 
@@ -130,10 +135,29 @@ def settings(waves, high, expected, period):
     return rises, np.array(ends)
 
 
+def tap_delays(waves, strobe, high):
+    """Delay of each line tap from the strobe input, added up stage by stage.
+
+    Tap 0 is taken to be less than a period behind the strobe and each stage less than a period
+    behind the one before, so the sum holds the whole periods that a folded delay loses."""
+    time = waves["time"]
+    delays, earlier = [], strobe
+    for name in TAPS:
+        edges = crossings(time, waves[name], high / 2)
+        edges = edges[edges > earlier[0]]
+        if not len(edges):
+            raise CheckError(f"no edge on {name}")
+        lags = edges - earlier[np.searchsorted(earlier, edges) - 1]
+        delays.append((delays[-1] if delays else 0.0) + float(np.median(lags)))
+        earlier = edges
+    return np.array(delays)
+
+
 def check(path):
     path = Path(path)
     codes = read_codes(path.with_name("dline_codes.txt"))
-    waves = read_waves(path, COLUMNS)
+    every = codes == CODES
+    waves = read_waves(path, COLUMNS if every else COLUMNS + TAPS)
     time = waves["time"]
     high = float(np.max(waves["in"]))
     if high < 1.0:
@@ -168,13 +192,21 @@ def check(path):
     kept = [index for index in range(len(codes)) if index + 1 == len(codes) or codes[index + 1] != codes[index]]
     first = read(0, period)
     delays, chosen = [phase(first)], [first]
+    if not every:
+        # the short deck's jumps take their whole periods from the selected tap, and the fine section
+        # adds less than half a period to it
+        taps = tap_delays(waves, strobe, high)
+        offset = delays[0] - taps[0]
     for index in kept[1:]:
         edge = read(index, delays[0])
         folded = phase(edge)
 
         # a jump can move the delay by several periods, so its whole periods come from the sweep's
         # delay at the same code
-        guess = delays[-1] if index < len(SWEEP) else delays[codes[index]]
+        if not every:
+            guess = taps[codes[index] // CODES_PER_TAP] + offset
+        else:
+            guess = delays[-1] if index < len(SWEEP) else delays[codes[index]]
         delays.append(folded + period * round((guess - folded) / period))
         chosen.append(edge)
     delays = np.array(delays)
@@ -185,7 +217,7 @@ def check(path):
     # runt is a pair of mid-level crossings that are not part of a full swing), clk_e intervals off one
     # period, and word clock intervals that do not hold four clk_e edges. The sweep's own count stops
     # at its last read edge.
-    start, sweep_stop, stop = ends[0], chosen[swept - 1], time[-1]
+    start, stop = ends[0], time[-1]
     words, word_runts = full_edges(time, waves["wclk"], high)
 
     # a jump of many codes moves clk_e by more than half a period, and the line then leaves one long
@@ -199,7 +231,22 @@ def check(path):
         count += word_errors(words, clock, start, until)
         return count + clock_errors(clock, period, start, until, jumps)
 
+    # the short deck's range is code 127 against the later of the code 0 settings around it. It loads
+    # 127 twice, because the jump from 0 leaves it on clk_e for about one edge before the next update.
+    if not every:
+        zeros = [delay for code, delay in zip(taken, delays) if code == 0]
+        adjacent = [abs(after - before) for before, after, step in zip(delays, delays[1:], np.diff(taken))
+                    if abs(step) == 1]
+        if not adjacent:
+            raise CheckError("no setting moves the code by one")
+        return {
+            "range_ps": (delays[taken.index(127)] - max(zeros)) * 1e12,
+            "boundary_step_max_ps": float(max(adjacent)) * 1e12,
+            "boundary_edge_errors": edge_errors(stop),
+        }
+
     # range is code 127 against the code 0 settings around it
+    sweep_stop = chosen[swept - 1]
     up, down = delays[:128], delays[127:swept][::-1]
     steps = np.concatenate([np.diff(up), np.diff(down)])
     span = min(up[-1] - up[0], down[-1] - down[0])

@@ -18,6 +18,7 @@ SETTING = 4.625 * PERIOD
 LOAD_AFTER = 450e-12
 LOAD_HIGH = 3.5 * PERIOD
 SETTLE = 3 * PERIOD
+BOUNDARY = [0, 127, 127, 0, 7, 8, 7, 31, 32, 31, 63, 64, 63, 119, 120, 119]
 
 
 def linear_delay(code):
@@ -128,7 +129,11 @@ class Bench:
                        (rise + 100e-12 + 2 * PERIOD + EDGE, 0.0)]
         return points
 
-    def table(self, clock=None, words=None, pulses=(), loads=None, bus=None):
+    def taps(self, stage):
+        delay = self.delay(dline_check.CODES_PER_TAP * stage) - 500e-12
+        return [(0.0, 0.0)] + [(moment + delay, level) for moment, level in self.strobe()[1:]]
+
+    def table(self, clock=None, words=None, pulses=(), taps=False, loads=None, bus=None):
         clock_points, edges = self.clock() if clock is None else clock
         for start, width, peak in pulses:
             clock_points = clock_points + [(start, 0.0), (start + 10e-12, peak), (start + width - 10e-12, peak),
@@ -143,6 +148,9 @@ class Bench:
         for bit in range(7):
             skew, edge = (bus or {}).get(bit, (30e-12 * bit, EDGE))
             waves[f"c{bit}"] = self.bits(bit, skew=skew, edge=edge)
+        if taps:
+            for stage, name in enumerate(dline_check.TAPS):
+                waves[name] = self.taps(stage)
         time = np.unique(np.round(np.concatenate([[t for t, _ in points] for points in waves.values()] + [[self.stop]]), 15))
         table = {"time": time}
         for name, points in waves.items():
@@ -152,7 +160,7 @@ class Bench:
 
 
 def write(path, table, drop=None, codes=None):
-    names = [name for name in dline_check.COLUMNS if name in table and name != drop]
+    names = [name for name in dline_check.COLUMNS + dline_check.TAPS if name in table and name != drop]
     with open(path, "w") as stream:
         stream.write(" ".join(["time"] + [f"v({name})" for name in names]) + "\n")
         np.savetxt(stream, np.column_stack([table["time"]] + [table[name] for name in names]), fmt="%.12e")
@@ -490,3 +498,110 @@ def test_sweep_without_the_jumps_fails(tmp_path):
     bench = Bench(codes=dline_check.SWEEP)
     with pytest.raises(dline_check.CheckError, match="dline_codes.txt"):
         dline_check.check(write(tmp_path / "w.txt", bench.table(), codes=dline_check.SWEEP))
+
+
+# the short deck
+
+@pytest.fixture(scope="module")
+def short(tmp_path_factory):
+    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW)
+    path = write(tmp_path_factory.mktemp("short") / "w.txt", bench.table(taps=True), codes=BOUNDARY)
+    return bench, path
+
+
+def test_short_deck_known_answer(short):
+    _, path = short
+    figures = dline_check.check(path)
+    assert figures["range_ps"] == pytest.approx(127 * 20, abs=1)
+    assert figures["boundary_step_max_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["boundary_edge_errors"] == 0
+    assert sorted(figures) == ["boundary_edge_errors", "boundary_step_max_ps", "range_ps"]
+
+
+@pytest.mark.parametrize("shift, span", [({3: 30e-12}, 127 * 20 - 30), ({0: 30e-12}, 127 * 20 - 30),
+                                         ({1: -40e-12}, 127 * 20), ({2: -40e-12}, 127 * 20 - 40)])
+def test_short_deck_range(tmp_path, shift, span):
+    # a later code 0 setting shortens the range from either side, and only the second code 127 setting counts
+    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
+    assert figures["range_ps"] == pytest.approx(span, abs=1)
+
+
+@pytest.mark.parametrize("shift, worst", [({5: 9e-12}, 29), ({14: 12e-12}, 32), ({5: 9e-12, 14: 12e-12}, 32),
+                                          ({5: 12e-12, 14: 9e-12}, 32), ({14: -50e-12}, 30)])
+def test_short_deck_largest_boundary_step(tmp_path, shift, worst):
+    # setting 5 is code 8 between two code 7 settings, setting 14 is code 120 between codes 119, and
+    # 50 ps less at code 120 turns its steps to 30 ps backwards
+    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
+    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
+    assert figures["boundary_step_max_ps"] == pytest.approx(worst, abs=0.5)
+
+
+def test_short_deck_runt_counts(short, tmp_path):
+    bench, _ = short
+    table = bench.table(taps=True, pulses=[pulse_after(bench, 40, 250e-12, 60e-12, 0.6 * HIGH)])
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+def test_short_deck_missed_edge_counts(short, tmp_path):
+    bench, _ = short
+    kept, remaining = without_edge(bench, 45)
+    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+def test_short_deck_missed_edge_after_a_jump_counts(short, tmp_path):
+    # the jump from 0 to 127 leaves one interval of a period and 2540 ps, and the edge after it goes
+    bench, _ = short
+    points, edges = bench.clock()
+    gaps = np.diff(edges)
+    lost = edges[int(np.argmax(gaps)) + 1]
+    assert gaps.max() == pytest.approx(PERIOD + 127 * 20e-12, abs=1e-12)
+    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + NARROW + EDGE + 1e-12]
+    remaining = [edge for edge in edges if edge != lost]
+    table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+def test_short_deck_close_pair_counts_once(short, tmp_path):
+    # a full extra edge 560 ps after the edge that makes a word clock edge, which the divider counts,
+    # is one error and not a word interval of five edges next to one of three
+    bench, _ = short
+    edges = bench.clock()[1]
+    extra = (edges[51] + 560e-12, 150e-12, HIGH)
+    table = bench.table(words=Bench.divided(sorted(edges + [extra[0]])), pulses=[extra], taps=True)
+    figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
+    assert figures["boundary_edge_errors"] == 1
+
+
+@pytest.mark.parametrize("loads", [len(BOUNDARY) - 1, len(BOUNDARY) + 1])
+def test_short_deck_wrong_number_of_settings_fails(short, tmp_path, loads):
+    bench, _ = short
+    with pytest.raises(dline_check.CheckError, match="load pulses"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True, loads=loads), codes=BOUNDARY))
+
+
+def test_short_deck_codes_file_of_the_other_deck_fails(short, tmp_path):
+    bench, _ = short
+    with pytest.raises(dline_check.CheckError):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True)))
+
+
+def test_short_deck_without_taps_fails(short, tmp_path):
+    bench, _ = short
+    with pytest.raises(dline_check.CheckError, match="xdut.tap"):
+        dline_check.check(write(tmp_path / "w.txt", bench.table(), codes=BOUNDARY))
+
+
+def test_short_deck_command_prints_figures(short, tmp_path):
+    _, source = short
+    copy(source, tmp_path / "dline_waves.txt")
+    done = subprocess.run([sys.executable, SCRIPT], capture_output=True, text=True,
+                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    assert done.returncode == 0, done.stderr
+    assert "boundary_edge_errors = 0" in done.stdout
+    assert "step_max_ps" not in done.stdout.replace("boundary_step_max_ps", "")
+    assert "word_edge_errors" not in done.stdout
