@@ -379,9 +379,9 @@ Code 127 read too early
 
 Whole periods lost on a long jump
    A jump from code 0 to 127 moves the delay by 2 to 2.8 ns, more than two strobe periods, so a folded delay cannot
-   be unwrapped from the setting before. The short deck saved the sixteen taps, and the check took the whole
-   periods from the tap that each code selects. The ``dline`` deck now makes its jumps after the every-code sweep,
-   so the check takes the whole periods from the sweep's delay at the same code and no tap is saved. A jump of many
+   be unwrapped from the setting before. The short ``dline`` deck saves the sixteen taps, and the check takes the
+   whole periods from the tap that each code selects. The ``dline_sweep`` deck makes its jumps after the every-code
+   sweep, so there the check takes the whole periods from the sweep's delay at the same code. A jump of many
    codes also leaves one long clk_e interval, so the longest interval of a jump may stretch by that jump's delay
    change, and nothing else may.
 
@@ -429,6 +429,14 @@ Delay line too costly to sweep in CI (item ``dline-cost`` of the pending list)
    700. A run of about 100 CPU s, the guide of the architecture's cost section,
    would need a line of about a thirtieth of the present cost a ns. Since the time follows the device count, the
    way left is a code path of far fewer devices that keeps each tap change in its own phase.
+
+   Seven such runs would take a two-core CI past its limit of 120 minutes on their own, so the every-code deck is
+   the ``dline_sweep`` bench again (``make dline-sweep``, no row of its own), and CI runs the short deck across the
+   coarse boundaries (codes 0, 127, 127, 0, 7, 8, 7, 31, 32, 31, 63, 64, 63, 119, 120, 119), read by the same check
+   with the mended window. On the short deck at tt and -40 C the boundary step is 17.32 ps with one edge error, the
+   127 to 0 pair, and 19.99 ps at 1.71 V with none (``signoff sim signoff/cliveq.toml dline --corner tt --at
+   temp=-40 --samples 0 -j 1`` on b7ea609, 276 and 269 CPU s of analysis on a busy machine). Rows ``strobe_step``
+   and ``strobe_glitch`` print no value in CI and are listed with the sweep's figures below.
 
 Strobe deck cost
    The ``dqsrx`` deck costs 441 CPU s at tt for its three runs (25, -40 and 105 C, ``signoff sim
