@@ -438,6 +438,23 @@ Delay line too costly to sweep in CI (item ``dline-cost`` of the pending list)
    temp=-40 --samples 0 -j 1`` on b7ea609, 276 and 269 CPU s of analysis on a busy machine). Rows ``strobe_step``
    and ``strobe_glitch`` print no value in CI and are listed with the sweep's figures below.
 
+   The every-code deck ran at every corner and both temperature ends on commit 4919dcc, where it was the ``dline``
+   bench (``signoff sim signoff/cliveq.toml dline --corner X --at temp=-40,105 --samples 0 -j 2``). No run saw a
+   word clock edge missed or doubled over the sweep. The largest step missed 30 ps at ff, where seven fine steps
+   fall short of a coarse step, the cause already listed under ``strobe_boundary_step_low_supply``. The CPU column is
+   the run folder's wall time with one ngspice a core on a machine running other work.
+
+   ========  ======  ========  =============  =============  ================  ===================  =======
+   corner    temp    range     step_max_ps    step_min_ps    word_edge_errors  boundary_edge_errors  CPU s
+   ========  ======  ========  =============  =============  ================  ===================  =======
+   tt        -40 C   1938.2    20.57          10.12          0                 1                     3165
+   tt        105 C   2023.9    29.52          11.27          0                 1                     2726
+   ss        -40 C   2814.6    27.78          4.55           0                 0                     3003
+   ss        105 C   2822.9    24.45          16.13          0                 0                     2714
+   ff        -40 C   1430.2    32.67          3.25           0                 0                     5339
+   ff        105 C   1535.6    35.79          2.86           0                 0                     3307
+   ========  ======  ========  =============  =============  ================  ===================  =======
+
 Strobe deck cost
    The ``dqsrx`` deck costs 441 CPU s at tt for its three runs (25, -40 and 105 C, ``signoff sim
    signoff/cliveq.toml dqsrx --corner tt --samples 0 -j 1`` on 5a4e76b). It holds 1853 MOSFETs, 848 of them in
