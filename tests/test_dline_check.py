@@ -437,15 +437,20 @@ def test_jumps_over_several_periods_known_answer(steep):
     assert figures["boundary_edge_errors"] == 0
 
 
-def test_missed_edge_after_a_jump_counts(steep, tmp_path):
-    # the jump from 0 to 127 leaves one interval of a period and 2540 ps, and the edge after it goes
-    bench, _ = steep
+def without_edge_after_the_jump(bench):
+    """The narrow clock's points and edges without the edge after the longest interval, the jump from 0 to 127."""
     points, edges = bench.clock()
     gaps = np.diff(edges)
     lost = edges[int(np.argmax(gaps)) + 1]
     assert gaps.max() == pytest.approx(PERIOD + 127 * 20e-12, abs=1e-12)
     kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + NARROW + EDGE + 1e-12]
-    remaining = [edge for edge in edges if edge != lost]
+    return kept, [edge for edge in edges if edge != lost]
+
+
+def test_missed_edge_after_a_jump_counts(steep, tmp_path):
+    # the jump from 0 to 127 leaves one interval of a period and 2540 ps, and the edge after it goes
+    bench, _ = steep
+    kept, remaining = without_edge_after_the_jump(bench)
     table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining))
     figures = dline_check.check(write(tmp_path / "w.txt", table))
     assert figures["boundary_edge_errors"] == 1
@@ -555,12 +560,7 @@ def test_short_deck_missed_edge_counts(short, tmp_path):
 def test_short_deck_missed_edge_after_a_jump_counts(short, tmp_path):
     # the jump from 0 to 127 leaves one interval of a period and 2540 ps, and the edge after it goes
     bench, _ = short
-    points, edges = bench.clock()
-    gaps = np.diff(edges)
-    lost = edges[int(np.argmax(gaps)) + 1]
-    assert gaps.max() == pytest.approx(PERIOD + 127 * 20e-12, abs=1e-12)
-    kept = [point for point in points if not lost - 1e-12 <= point[0] <= lost + NARROW + EDGE + 1e-12]
-    remaining = [edge for edge in edges if edge != lost]
+    kept, remaining = without_edge_after_the_jump(bench)
     table = bench.table(clock=(kept, remaining), words=Bench.divided(remaining), taps=True)
     figures = dline_check.check(write(tmp_path / "w.txt", table, codes=BOUNDARY))
     assert figures["boundary_edge_errors"] == 1

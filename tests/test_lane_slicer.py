@@ -7,26 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
 import deck  # noqa: E402
 import slicer  # noqa: E402
-
-
-class Waves:
-    vdd = 1.8
-
-    def __init__(self, waves):
-        self.waves = waves
-
-    def read(self, name):
-        return self.waves
-
-
-def edge_wave(time, rises, falls, width=20e-12):
-    """A 0 to 1.8 V wave with linear edges centred on the given times."""
-    wave = np.zeros(time.size)
-    for rise in rises:
-        wave += np.clip((time - rise) / width + 0.5, 0, 1)
-    for fall in falls:
-        wave -= np.clip((time - fall) / width + 0.5, 0, 1)
-    return 1.8 * wave
+from lane_waves import Waves, edge_wave  # noqa: E402
 
 
 def test_decisions_from_the_falling_output():

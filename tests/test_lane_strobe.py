@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
 import deck  # noqa: E402
 import strobe  # noqa: E402
+from lane_waves import Waves, edge_wave  # noqa: E402
 
 PERIOD = deck.PERIOD
 COARSE = 124e-12
@@ -248,26 +249,6 @@ def test_reference_with_irregular_pads_fails():
     pads, chain = strobe_path()
     with pytest.raises(deck.LaneError, match="pads crossed"):
         strobe.reference_delay(np.delete(pads, 4), chain, LAUNCH)
-
-
-class Waves:
-    vdd = 1.8
-
-    def __init__(self, waves):
-        self.waves = waves
-
-    def read(self, name):
-        return self.waves
-
-
-def edge_wave(time, rises, falls, width=20e-12):
-    """A 0 to 1.8 V wave with linear edges centred on the given times."""
-    wave = np.zeros(time.size)
-    for rise in rises:
-        wave += np.clip((time - rise) / width + 0.5, 0, 1)
-    for fall in falls:
-        wave -= np.clip((time - fall) / width + 0.5, 0, 1)
-    return 1.8 * wave
 
 
 def test_clk_o_offset_after_clk_e():

@@ -240,10 +240,10 @@ those runs is given.
 | deserialiser bit errors at the designed word boundary | 0 over at least 128 bits | 0 over 136 bits | every corner and end | met |
 | cold training on the model | at most 40 us | 27.11 us | ff | met |
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
-| logic bench failures | 0 | 3 of 18 cases | ff centring cases | missed |
+| logic bench failures | 0 | 2 of 18 cases (on the corner tables of 7fd9171) | ff centring cases | missed |
 | strobe delay range | at least 650 ps | 1425.5 ps | ff, -40 °C | met |
-| strobe delay step over every code | at most 30 ps | 24.6 ps, every-code sweep at ss and 105 °C only | | pending |
-| word clock edges while every code is stepped | 0 | 0, every-code sweep at ss and 105 °C only | | pending |
+| strobe delay step over every code | at most 30 ps | 35.79 ps, every-code sweep outside CI | ff, 105 °C | missed |
+| word clock edges while every code is stepped | 0 | 0, every-code sweep outside CI | every corner and end | met outside CI |
 | strobe delay step over the CI deck's steps | at most 30 ps | 28.9 ps | ff, 105 °C | met |
 | the same at 1.71 V (a crossed corner) | at most 30 ps | 33.1 ps | ff, 105 °C, 1.71 V | missed |
 | clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C | missed |
@@ -293,9 +293,10 @@ The energy splits by block from each block's own supply pins in the lane:
 
 Of the receiver's share, the reference DAC's 0.76 mA is about 0.86 pJ/bit at tt, from its `supply_ua` in the
 `refdac` deck. The lane's CPU time was 2121 s at tt with its quiet run, 1392 s at ss and 1609 s at ff, each with its
-own block runs. The every-code delay line sweep (`make dline-sweep`) ran once, at ss and 105 °C, as a plain ngspice
-run of the same deck with signoff's header, giving a range of 2822 ps, a largest step of 24.6 ps and no word clock
-edge missed or doubled. The one missed edge of the CI deck is a close pair of clk_e edges when the code jumps from
+own block runs. The every-code delay line sweep (`make dline-sweep`) ran at every corner and both temperature ends on
+commit 4919dcc, where it was the `dline` bench. It found no word clock edge missed or doubled. Its largest steps were
+20.6 and 29.5 ps at tt, 27.8 and 24.5 ps at ss, and 32.7 and 35.8 ps at ff (-40 and 105 °C), so the row misses at ff,
+where seven fine steps fall short of a coarse step. The one missed edge of the CI deck is a close pair of clk_e edges when the code jumps from
 127 to 0 in one update at tt. Every open item, with its reason, is in `signoff/pending`.
 
 ![Folded even and odd summer eyes of the transistor lane at tt](doc/lane_eye_tt.png)
@@ -334,11 +335,11 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 | `make test` | builds the model, then the tests of the channel check, the lane and model measurements and the model's unit tests (about a minute) |
 | `make model` | builds the link model and the logic bench with CMake into `build/model` |
 | `make rtl-check` | lint, synthesis, reset test and self-check of the byte-lane logic (under a minute) |
-| `make params` | the model bench's block runs at tt, ss and ff, copied into `tests/cases/params_*.txt` for the logic bench (about 10 CPU minutes a corner) |
+| `make params` | the model bench's block runs at tt, ss and ff, copied into `tests/cases/params_*.txt` for the logic bench (about 9 CPU minutes a corner) |
 | `make lane-tt` | the lane bench at tt through signoff, into `build/signoff/cliveq-lane-tt` (about 30 CPU minutes with its block runs and quiet run) |
 | `make plots` | redraws the channel loss, the tt eye from the run that `make lane-tt` left, and the margin maps and training trace (`make model-plots`, about 2 CPU minutes after `make model`) |
 | `make crossed` | each block's shortest bench at the crossed corners, and `doc/crossed_corners.rst` from them (about 55 CPU minutes, outside CI) |
-| `make dline-sweep` | the every-code delay line sweep at tt, ss and ff and both temperature ends (about 51 CPU minutes a run) |
+| `make dline-sweep` | the every-code delay line sweep at tt, ss and ff and both temperature ends (45 to 90 CPU minutes a run) |
 | `make signoff` | `signoff run signoff/cliveq.toml`, every bench at every corner |
 
 `.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
