@@ -196,6 +196,7 @@ echo "split_skew_ps = $&split_skew_ps"
 echo "duty_error_ps = $&duty_error_ps"
 echo "pad_duty_error_ps = $&pad_duty_error_ps"
 echo "path_duty_error_ps = $&path_duty_error_ps"
+rusage time
 .endc
 
 .end

@@ -200,7 +200,7 @@ Results
 -------
 
 Every figure below is from the schematic-level ngspice runs of the committed cells (no layout is drawn yet) made by
-`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 1d65b82 (its run folders and
+`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 51f58fc (its run folders and
 `spec/table.md`). Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
 fixed-seed samples at ss. The lane and the monitor deck run at each corner's own temperature. The worst value over
 those runs is given.
@@ -232,8 +232,8 @@ those runs is given.
 | summer gain | at least 1.2 | 2.08 | ff, 105 °C | met |
 | summing-node common mode | at least 1.15 V | 1.274 V | ss, 105 °C | met |
 | reference range, either sign | at least 450 mV | 583.9 mV | ff, -40 °C | met |
-| largest reference step, also with mismatch | at most 8 mV | 6.21 mV (7.26 mV with mismatch) | ss | met |
-| smallest reference step (monotonic), also with mismatch | at least 0.1 mV | 4.59 mV (5.07 mV with mismatch) | ff, -40 °C | met |
+| largest reference step, also with mismatch | at most 8 mV | 6.20 mV (7.21 mV with mismatch) | ss | met |
+| smallest reference step (monotonic), also with mismatch | at least 0.1 mV | 4.59 mV (5.36 mV with mismatch) | ff, -40 °C | met |
 | reference output common mode | at least 1.15 V | 1.304 V | ss, 105 °C | met |
 | monitor threshold scale against the reference | within 5% | 7.62% | ff | missed |
 | monitor thresholds out of order | 0 | 0 | tt, ss and ff | met |
@@ -247,7 +247,7 @@ those runs is given.
 | strobe delay step over the CI deck's steps | at most 30 ps | 28.9 ps | ff, 105 °C | met |
 | the same at 1.71 V (a crossed corner) | at most 30 ps | 33.1 ps | ff, 105 °C, 1.71 V | missed |
 | clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C | missed |
-| clock split skew | at most 10 ps at tt | 8.35 ps | tt | met |
+| clock split skew | at most 10 ps at tt | 8.38 ps | tt | met |
 | duty error added by the strobe path | at most 15 ps | 17.67 ps | ff, 105 °C | missed |
 
 The DFE loop takes these times in the `dfe` deck of that run:
@@ -271,28 +271,28 @@ Per corner, the lane gives:
 |---|---|---|---|
 | PRBS7 errors over bits compared | 0 of 128 | 0 of 128 | 0 of 128 |
 | monitor errors over monitor bits that the reference code decides | 0 of 31 | 0 of 24 | 0 of 24 |
-| eye height, transistors | 522.1 mV | 590.4 mV | 458.1 mV |
-| eye height, model on the same bits and codes | 588.8 mV | 627.3 mV | 500.7 mV |
-| model eye error | 12.8% | 6.3% | 9.3% |
+| eye height, transistors | 522.0 mV | 590.2 mV | 458.1 mV |
+| eye height, model on the same bits and codes | 588.7 mV | 628.0 mV | 500.2 mV |
+| model eye error | 12.8% | 6.4% | 9.2% |
 | eye width | 0.883 UI | 0.908 UI | 0.862 UI |
-| sampling offset from the eye's centre | 24.1 ps (1.60 steps) | -8.3 ps (0.36 steps) | 27.7 ps (2.86 steps) |
+| sampling offset from the eye's centre | 24.2 ps (1.60 steps) | -8.2 ps (0.36 steps) | 27.7 ps (2.85 steps) |
 | clk_e phase drift over the compared bits | 0.46 ps (0.03 steps) | 2.11 ps (0.09 steps) | 0.91 ps (0.09 steps) |
 | trained tap, reference and strobe codes of DQ 3 | 11, +62, 77 | 13, +59, 66 | 7, +66, 73 |
-| energy per bit | 19.93 pJ/bit | 17.13 pJ/bit | 23.00 pJ/bit |
+| energy per bit | 19.91 pJ/bit | 17.12 pJ/bit | 22.91 pJ/bit |
 
 The energy splits by block from each block's own supply pins in the lane:
 
 | block | tt | ss | ff |
 |---|---|---|---|
-| data driver and receive termination (VDDQ) | 9.85 pJ/bit | 7.82 pJ/bit | 12.34 pJ/bit |
-| txmux and pre-driver | 0.93 pJ/bit | 0.83 pJ/bit | 1.01 pJ/bit |
+| data driver and receive termination (VDDQ) | 9.85 pJ/bit | 7.82 pJ/bit | 12.24 pJ/bit |
+| txmux and pre-driver | 0.93 pJ/bit | 0.83 pJ/bit | 1.03 pJ/bit |
 | receiver: summers, tap DACs, reference DAC, slicers, latches and bias, with IREF | 5.52 pJ/bit | 5.11 pJ/bit | 5.88 pJ/bit |
-| strobe receiver, delay line, clock split and their bias, with IREF | 3.02 pJ/bit | 2.81 pJ/bit | 3.11 pJ/bit |
-| deserialisers and word clock divider | 0.61 pJ/bit | 0.56 pJ/bit | 0.68 pJ/bit |
-| total | 19.93 pJ/bit | 17.13 pJ/bit | 23.00 pJ/bit |
+| strobe receiver, delay line, clock split and their bias, with IREF | 3.02 pJ/bit | 2.81 pJ/bit | 3.10 pJ/bit |
+| deserialisers and word clock divider | 0.60 pJ/bit | 0.55 pJ/bit | 0.66 pJ/bit |
+| total | 19.91 pJ/bit | 17.12 pJ/bit | 22.91 pJ/bit |
 
 Of the receiver's share, the reference DAC's 0.76 mA is about 0.86 pJ/bit at tt, from its `supply_ua` in the
-`refdac` deck. The lane's CPU time was 2121 s at tt with its quiet run, 1392 s at ss and 1609 s at ff, each with its
+`refdac` deck. The lane's CPU time was 2464 s at tt with its quiet run, 1460 s at ss and 1659 s at ff, each with its
 own block runs. The every-code delay line sweep (`make dline-sweep`) ran at every corner and both temperature ends on
 commit 4919dcc, where it was the `dline` bench. It found no word clock edge missed or doubled. Its largest steps were
 20.6 and 29.5 ps at tt, 27.8 and 24.5 ps at ss, and 32.7 and 35.8 ps at ff (-40 and 105 °C), so the row misses at ff,
@@ -344,14 +344,45 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 
 `.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
 `make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. On a clean clone of
-commit 1d65b82 with 8 cores it took 1939 s (32 minutes), with 358 tests and 22 model unit tests passed, the planted
-fault caught and the sign-off OPEN. The sign-off's runs add up to about 12600 s (lane 4383 s, model 1789 s, dfe
-1661 s, dline 1520 s, dqsrx 828 s, deser 822 s, monitor 519 s, tapdac 496 s, refdac 310 s, slicer 166 s, by the
-wall time of each run folder on 8 busy cores), so on a machine with 2 cores CI takes about 105 minutes, against the
-aim of 30 minutes and the limit of 120. The lane's and the model's block runs, which both benches make, the delay
-line's cost and the `dfe` deck's flip-flop loads are the first to mend, and the cost is an open item in
-`signoff/pending`. The crossed corners and the every-code delay line
-sweep are make targets outside CI.
+commit 51f58fc run on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) it took 6821 s (114 minutes),
+with 396 tests and 22 model unit tests passed, the planted fault caught and the sign-off OPEN. That is within
+the limit of 120 minutes and well past the architecture's plan of 75 minutes with the flow, so the cost is an open
+item in `signoff/pending`. The crossed corners and the every-code delay line sweep are make targets outside CI.
+
+Cost of the sign-off
+--------------------
+
+Each deck ends with `rusage time`, so its log closes with ngspice's analysis time in CPU seconds, and the lane,
+model and logic benches print their own CPU seconds. `tools/cost_table.py` reads these from a sign-off's run
+folders and wrote the table below from the CI run above, against the guide of the architecture (5000 CPU s in
+all).
+
+| bench | runs | tt | ss | ff | all | guide |
+|---|---|---:|---:|---:|---:|---:|
+| lane | 3 | 2464 | 1460 | 1659 | 5583 | 2200 |
+| model | 3 | 558 | 558 | 734 | 1849 | 700 |
+| dline | 7 | 497 | 380 | 802 | 1678 | 700 |
+| dfe | 16 | 87 | 522 | 62 | 671 |  |
+| monitor | 3 | 194 | 193 | 194 | 582 |  |
+| deser | 6 | 186 | 168 | 222 | 577 |  |
+| tapdac | 16 | 33 | 160 | 102 | 295 |  |
+| refdac | 16 | 34 | 111 | 31 | 175 |  |
+| summer | 6 | 45 | 51 | 63 | 158 |  |
+| slicer | 16 | 22 | 104 | 24 | 149 |  |
+| logic | 1 | 47 |  |  | 47 |  |
+| channel | 1 | 0 |  |  | 0 |  |
+| fault monitor_refdac_swapped | | | | | 154 | |
+| other decks and faults | | | | | 2808 | 1400 |
+| **sign-off** | | | | | **11918** | **5000** |
+
+The `dqsrx` deck printed no analysis time in that run and is left out of the table: its seven run folders took
+999 s of wall time with one ngspice a core, so the sign-off's runs add up to about 12900 CPU s. Its last line is
+now `rusage time`, which the CI run did not include.
+
+A transistor lane run costs about 850 to 930 CPU s and the lane bench makes four of them, so the lane alone is over
+its guide. Ngspice loads every device at every Newton iteration, switching or not, so the cost follows the device
+count: the delay line (848 MOSFETs) and the deserialisers (604) are most of the lane's 2248. The every-code delay
+line deck costs 2700 to 5300 CPU s a run, which is why CI runs the short deck across the coarse boundaries.
 
 Sign-off
 --------
