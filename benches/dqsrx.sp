@@ -11,9 +11,9 @@ strobe path duty cycle and clock split skew, driver and channel to clk_e and clk
 .include ../cells/clksplit.spice
 .include ../cells/slicer.spice
 .include ../cells/dff.spice
-.include ../cells/deser.spice
 .include ../cells/rx_dqs.spice
 .include ../channel/channel.spice
+.include clock_loads.spice
 
 * supplies
 vdd vdd 0 {vdd}
@@ -58,14 +58,10 @@ xslce sum_p sum_n clk_e slce_p slce_n vdd vss slicer
 xslco sum_p sum_n clk_o slco_p slco_n vdd vss slicer
 xslcm sum_p sum_n clk_e slcm_p slcm_n vdd vss slicer
 
-* deserialiser with its reset released at 2 ns
-* the whole deser28 is placed, not clkdiv alone, because its shift registers are most of the load on clk_o
-vrb rb_src 0 pwl(0 0 1.985n 0 2.015n {vdd})
-rrb rb_src rb 50
-xdeser code_low code_low clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss deser28
-
-* monitor deserialiser, a flip-flop on clk_e and a shift register on clk_o
-xmonitor code_low clk_e clk_o rb wclk m0 m1 m2 m3 vdd vss deser_monitor
+* deserialisers as their clock pin loads, with their data pins low
+* whole cells cost about 600 MOSFETs that only load clk_e and clk_o here
+xdeser clk_e clk_o vss vdd vdd vss deser28_clocks
+xmonitor clk_e clk_o vss vdd vdd vss deser_monitor_clocks
 
 .save v(pad_t) v(pad_c) v(clk_e) v(clk_o) v(vdd)
 
