@@ -8,28 +8,7 @@ dfe loop settling both ways, 30 mV at the deciding slicer to the opposite summin
 .include ../cells/srlatch.spice
 .include ../cells/dff.spice
 .include ../cells/clksplit.spice
-
-* clock input of a flip-flop whose data does not reach the loop
-* the two clock inverters and the gates of the eight pass devices are the flip-flop's own, with the
-* pass channels held at the levels of a flip-flop holding a zero (low = vss, high = vdd) or a one.
-* whole flip-flops on these pins made two thirds of the deck's run time, and this form moved the
-* settling by under 0.1 ps at every corner and mismatch sample
-.subckt dff_clock clk low high vdd vss copies=1
-xm1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={copies} mult={copies} ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xm2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 m={copies} mult={copies} ad=0.377 as=0.377 pd=3.18 ps=3.18
-xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={copies} mult={copies} ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 m={copies} mult={copies} ad=0.377 as=0.377 pd=3.18 ps=3.18
-xm5 low clkb low vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 m={copies} mult={copies} ad=0.1508 as=0.1508 pd=1.62 ps=1.62
-xm6 low clkp low vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={copies} mult={copies} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm13 low clkp low vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm14 low clkb low vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm15 high clkp high vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 m={copies} mult={copies} ad=0.1508 as=0.1508 pd=1.62 ps=1.62
-xm16 high clkb high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={copies} mult={copies} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xm23 high clkb high vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m={copies} mult={copies} ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xm24 high clkp high vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m={copies} mult={copies} ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_clkb clkb vss {0.6f*copies}
-cw_clkp clkp vss {0.6f*copies}
-.ends dff_clock
+.include clock_loads.spice
 
 * direction 0 has the even slicer decide and the odd node settle, direction 1 the reverse
 .param vref={0.71*vddq}
@@ -120,10 +99,12 @@ xffm qm clk_e rb rm vdd vss dff
 
 * every other clock pin that clk_e and clk_o reach in the lane: the divider and reset synchroniser
 * and the eleven shift register stages, as clock inputs of the flip-flop in a held state
-* the capture rows on wclk are left out, because neither the loop nor the clocks see them
-xclk_e clk_e vss vdd vdd vss dff_clock copies=2
-xclk_o0 clk_o vss vdd vdd vss dff_clock copies=6
-xclk_o1 clk_o vdd vss vdd vss dff_clock copies=7
+* whole flip-flops here made two thirds of the deck's run time, and the clock inputs alone moved the
+* settling by under 0.1 ps at every corner and mismatch sample. the capture rows on wclk are left
+* out, because neither the loop nor the clocks see them
+xclk_e clk_e vss vdd vdd vss flop_clock copies=2
+xclk_o0 clk_o vss vdd vdd vss flop_clock copies=6
+xclk_o1 clk_o vdd vss vdd vss flop_clock copies=7
 cdes_e clk_e vss 6f
 cdes_o clk_o vss 18f
 
@@ -136,6 +117,9 @@ cdes_o clk_o vss 18f
 
 .control
 set num_threads=1
+
+* klu gives the same solution as the default solver in about three quarters of the time
+option klu
 
 * the deciding half's levels are written into its pwl and dc value without a reset, so that the
 * run's own time adds up in one circuit. an operating point takes a pwl source's dc value
