@@ -1,11 +1,15 @@
 import numpy as np
 
-from deck import EDGE, IREF, START, TAP_BITS, UI, LaneError, crossings, vector
+from deck import EDGE, IREF, SPICE_OPTIONS, START, TAP_BITS, UI, LaneError, crossings, vector
 
 # a 7 ps largest step moved the cursor by 0.17 ps and the written shapes by at most 0.7 mV against 5 ps, below the
 # summer's noise, and cost 25% less; 10 ps moved them by 0.64 ps and 2.2 mV
 STEP = 7e-12
 PULSE_STEP = 5e-12
+
+# an absolute tolerance of 1 nA and 100 uV takes a tenth of the iterations and moved the responses by 0.1 mV,
+# where a 6.8 ps ceiling moved them by 0.26 mV
+PULSE_OPTIONS = (*SPICE_OPTIONS, "option abstol=1e-9 vntol=1e-4")
 
 # pulse response, in bits, with an isolated one and then a run of ones
 PULSE_ISOLATED = 6
@@ -39,10 +43,12 @@ def pulse_response(bench, vref, crosstalk=False, shapes=None, balance=None):
     body += bench.data("d", patterns[0]) + bench.data("a", patterns[1]) + bench.data("b", patterns[2])
     body += bench.level("clk_e", False) + bench.level("clk_o", False) + bench.code("t", 0, TAP_BITS)
     body += [*bench.reference_code("dq_link"), bench.instance("dq", "dq_link", vdd_tx="vdd")]
-    stop = START + count * UI
+    # with crosstalk the run ends a UI after the last aggressor's window
+    window = PULSE_RUN - PULSE_ISOLATED
+    stop = START + (aggressor_bits[1] + window + 1 if crosstalk else count) * UI
     nodes = "v(sume_p) v(sume_n) v(pad)"
     control = [f"save {nodes}", f"tran {STEP:.1e} {stop:.4e}", f"write pulse.raw {nodes}"]
-    bench.simulate("pulse", body, control)
+    bench.simulate("pulse", body, control, PULSE_OPTIONS)
     waves = bench.read("pulse")
     grid = np.arange(0, stop, 1e-12)
     summed = np.interp(grid, vector(waves, "time"), vector(waves, "sume_p") - vector(waves, "sume_n"))
@@ -51,8 +57,8 @@ def pulse_response(bench, vref, crosstalk=False, shapes=None, balance=None):
     def response(wave, bit):
         launch = START + bit * UI
         baseline = wave[(grid > launch - 2 * UI) & (grid <= launch)].mean()
-        window = (grid >= launch) & (grid < launch + (PULSE_RUN - PULSE_ISOLATED) * UI)
-        return grid[window] - launch, wave[window] - baseline
+        inside = (grid >= launch) & (grid < launch + window * UI)
+        return grid[inside] - launch, wave[inside] - baseline
 
     # the summer limits, so the eye centre is taken midway between the threshold crossings of the isolated one
     delay, victim = response(summed, PULSE_ISOLATED)

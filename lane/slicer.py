@@ -19,8 +19,8 @@ def slicer_deck(bench, common, levels, starts, edge, name, monitor=False, latch=
     impedance and its clock through a bench buffer.
 
     With monitor, the slicer is the monitor slicer, its reference pair on the reference DAC at code 0 and the data
-    slicer beside it on the same inputs, and its latch drives the monitor's retiming flip-flop. The latch outputs
-    are saved only when asked for."""
+    slicer beside it on the same inputs, and its latch drives the monitor's retiming flip-flop. Only when the latch
+    is asked for are its outputs saved and its tap DAC and summer placed."""
     body = bench.supplies() + [f"iiref iref_supply iref {IREF}", *bench.clock("clk_in"), "vvrefs vref 0 dc 0"]
     for node, sign in (("inp", 1), ("inn", -1)):
         body += segments_pwl(bench, node, [common + sign * level / 2 for level in levels], starts, edge)
@@ -44,8 +44,12 @@ def slicer_deck(bench, common, levels, starts, edge, name, monitor=False, latch=
         ]
         nodes += " v(refp) v(refn)"
     else:
+        body += ["xdut inp inn clk outp outn vdd 0 slicer"]
+
+    # the aperture run reads the slicer's outputs alone, so its latch drives no tap DAC, which is half the run's
+    # devices and moved the aperture by 0.08 ps
+    if latch and not monitor:
         body += [
-            "xdut inp inn clk outp outn vdd 0 slicer",
             f"vcm cm 0 dc {common:.6f}",
             "xsumo cm cm sumo_p sumo_n nbias vdd 0 summer",
             "xtapo q qb vdd vdd vdd vdd vdd vdd sumo_p sumo_n nbias vdd 0 tapdac",

@@ -1,9 +1,13 @@
 import numpy as np
 
 import characterise
-from deck import IREF, LANE_STEP, START, TAP_BITS, LaneError, segment_ends, segments_pwl, vector
+from deck import IREF, LANE_STEP, SPICE_OPTIONS, START, TAP_BITS, LaneError, segment_ends, segments_pwl, vector
 
 TAP_SEGMENT = 3e-9
+
+# an absolute tolerance of 1 nA and 100 uV takes a quarter of the iterations and moved the table by 1 uV, where a
+# 9.5 ps ceiling moved it by 0.3 mV
+TAP_OPTIONS = (*SPICE_OPTIONS, "option abstol=1e-9 vntol=1e-4")
 
 
 def tap_step(bench, vref):
@@ -57,7 +61,8 @@ def tap_table(bench, vref):
     body += [*bench.reference_code("rx_dq"), bench.instance("rx", "rx_dq", pd="0")]
     stop = starts[-1] + TAP_SEGMENT
     nodes = "v(sume_p) v(sume_n) v(sumo_p) v(sumo_n)"
-    bench.simulate("taps", body, [f"save {nodes}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write taps.raw {nodes}"])
+    bench.simulate("taps", body, [f"save {nodes}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write taps.raw {nodes}"],
+                   TAP_OPTIONS)
     waves = bench.read("taps")
     ends = {f"{side}{pole}": segment_ends(waves, f"sum{side}_{pole}", starts, TAP_SEGMENT) for side in "eo" for pole in "pn"}
     output = (ends["ep"] - ends["en"] + ends["op"] - ends["on"]) / 2

@@ -34,6 +34,11 @@ def reference_thresholds(bench):
     full = [n ^ (n >> 1) for n in range(size)].index((1 << REF_BITS) - 1)
     body = bench.supplies() + [f"iiref iref_supply iref dc {IREF} ac 1", "vstep step 0 dc 0", *gray_pins(REF_BITS + 1)]
     body += ["xbias iref 0 nbias pbias vdd 0 bias", "xref rs r0 r1 r2 r3 r4 r5 r6 refp refn pbias vdd 0 refdac"]
+
+    # under the hsa setting every point of the sweep starts from the junction guesses, and about a third of them
+    # took gmin stepping until the dac's loads and output network started near their levels
+    body += [f".nodeset v(xref.loadp)={bench.vdd - 0.17:.4f} v(xref.loadn)={bench.vdd - 0.17:.4f} "
+             f"v(xref.dacp)={bench.vdd - 0.35:.4f} v(xref.dacn)={bench.vdd - 0.35:.4f}"]
     nodes = "v(step) v(refp) v(refn) v(rs) " + " ".join(f"v(r{k})" for k in range(REF_BITS))
     low, high = NOISE_BAND
     control = [f"dc vstep 0 {size - 1} 1", f"write thresholds.raw {nodes}", f"alter vstep dc={full}",

@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
 import deck  # noqa: E402
 import slicer  # noqa: E402
+from lane_decks import Written, cells, deck_bench  # noqa: E402
 from lane_waves import Waves, edge_wave  # noqa: E402
 
 
@@ -32,3 +33,13 @@ def test_decisions_with_both_outputs_falling_fail():
     waves = {"time": time, "clk": edge_wave(time, [clock], [clock + deck.UI]), "outn": low, "outp": low}
     with pytest.raises(deck.LaneError):
         slicer.decisions(Waves(waves), waves, 1)
+
+
+@pytest.mark.parametrize("latch", [True, False])
+def test_tap_dac_only_where_the_latch_is_read(tmp_path, monkeypatch, latch):
+    bench, written = deck_bench(tmp_path, monkeypatch)
+    with pytest.raises(Written):
+        slicer.slicer_deck(bench, 1.4, [20e-3, -20e-3], [0.0, 1e-9], deck.EDGE, "run", latch=latch)
+    body, control = written["run"]
+    assert ("tapdac" in cells(body)) == latch
+    assert ("v(q)" in control[0]) == latch

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "lane"))
 import deck  # noqa: E402
 import thresholds  # noqa: E402
+from lane_decks import Written, deck_bench  # noqa: E402
 
 VDD = 1.8
 CODES = 1 << (deck.REF_BITS + 1)
@@ -129,3 +130,16 @@ def test_gray_pins_step_one_pin_at_a_time():
         if previous is not None:
             assert bin(code ^ previous).count("1") == 1
         previous = code
+
+
+def test_nodeset_names_nodes_of_the_reference_dac(tmp_path, monkeypatch):
+    bench, written = deck_bench(tmp_path, monkeypatch)
+    bench.ports.update({"refdac": [], "mslicer": []})
+    with pytest.raises(Written):
+        thresholds.reference_thresholds(bench)
+    nodeset = next(line for line in written["thresholds"][0] if line.startswith(".nodeset"))
+    names = re.findall(r"v\(xref\.(\w+)\)", nodeset)
+    cell = (deck.ROOT / "cells/refdac.spice").read_text()
+    assert len(names) == 4
+    for name in names:
+        assert re.search(rf"(?m)^\S+\s.*\b{name}\b", cell), name
