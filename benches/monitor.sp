@@ -140,6 +140,9 @@ set num_threads=1
 * the slicer tails float while the clock is low
 option rshunt=1e10
 
+* klu gives the default solver's solution at the same time points, and the clocked search in half the time
+option klu
+
 * trapezoidal integration left the reference ringing by about half a millivolt after a code change
 option method=gear
 

@@ -60,6 +60,9 @@ xff q clk_b vdd word vdd vss dff
 
 .control
 set num_threads=1
+
+* klu gives the default solver's solution in about three quarters of the time
+option klu
 set search = "$&offset_search"
 
 * the input's levels are written into its pwl and dc value without a reset, so that the run's own
