@@ -86,15 +86,19 @@ def lane_main(options, bench, folder):
         except Exception:
             bench.stop()
             raise
-    results, failures, eye_bits = measure(bench, bench.read("lane"), victim, stop, options.words, cursor, schedule,
-                                          chosen["shifts"][0], sample_delay)
+    results, failures, eye_bits, (samples, offset) = measure(bench, bench.read("lane"), victim, stop, options.words,
+                                                             cursor, schedule, chosen["shifts"][0], sample_delay)
     figures.update(results)
+    # the quiet run's energy over the lane run's compared words, which must hold the same bits
     if quiet:
         waves = bench.read("lane_quiet")
-        samples, stream, _, errors, missed = compare(bench, waves, options.words, "lane_quiet")
+        _, stream, quiet_offset, errors, missed = compare(bench, waves, options.words, "lane_quiet")
         failures += missed
         if errors is not None:
             figures["prbs_errors_quiet"] = errors
+        if None not in (offset, quiet_offset) and quiet_offset != offset:
+            failures.append(f"the quiet run's words start at bit {quiet_offset} of the PRBS7 period and the lane run's "
+                            f"at bit {offset}, so their energies cover other bits")
         figures["prbs_bits_quiet"] = prbs.prbs_bits(stream)
         figures["energy_quiet_pj_per_bit"] = lane_energy(bench, waves, samples)
         delta = figures["energy_pj_per_bit"] - figures["energy_quiet_pj_per_bit"]

@@ -6,14 +6,14 @@ import monitor
 import prbs
 import strobe_drift
 from deck import PERIOD, START, UI, LaneError, crossings, vector
-from lane_run import (ENERGY_BLOCKS, FIRST_WORD_BITS, MONITOR_WORD, REF_MIN_BITS, REF_MIN_DECIDED, REF_SETTLE,
-                      SETTLE_BITS, WORD_BITS)
+from lane_run import (ENERGY_BLOCKS, EYE_MIN_BITS, FIRST_WORD_BITS, MONITOR_WORD, REF_MIN_BITS, REF_MIN_DECIDED,
+                      REF_SETTLE, SETTLE_BITS, SETTLE_CHECK_BITS, STROBE_SETTLE, WORD_BITS, WORD_LEAD)
 
 
 def word_samples(bench, waves, words):
     """Instants just before each rising edge of wclk after the first, from the end of the settling time."""
     edges = crossings(vector(waves, "time"), vector(waves, "wclk"), bench.vdd / 2)
-    samples = edges[1:] - 0.1 * WORD_BITS * UI
+    samples = edges[1:] - WORD_LEAD
     samples = samples[samples > START + FIRST_WORD_BITS * UI][:words]
     if samples.size < words:
         raise LaneError(f"only {samples.size} of {words} words arrived before the end of the run")
@@ -102,15 +102,19 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
 
     # eyes over the bits sent after settling, each labelled by the bit whose main cursor it samples, both sides kept
     # to one range of bits. The slicer samples sample_delay after its clock's crossing, which the block runs measure.
+    # The run may end before stop, where it pauses after the last word.
+    end = min(stop, moments[-1])
     instants, labels = {}, {}
     for side, clock in (("even", "clk_e"), ("odd", "clk_o")):
         edges = crossings(moments, vector(waves, clock), bench.vdd / 2) + sample_delay
         index = np.rint((edges - START - cursor) / UI).astype(int)
-        keep = (index >= SETTLE_BITS) & (index < victim.size) & (edges < stop - 1.5 * UI)
+        keep = (index >= SETTLE_BITS) & (index < victim.size) & (edges < end - 1.5 * UI)
         instants[side], labels[side] = edges[keep], index[keep]
     if min(labels[side].size for side in eye.SIDES) == 0:
         raise LaneError("no clock edge falls within the folded bits")
     last = min(labels[side].max() for side in eye.SIDES) + 1
+    if last - SETTLE_BITS < EYE_MIN_BITS:
+        failures.append(f"the eyes fold bits {SETTLE_BITS} to {last - 1} only, fewer than {EYE_MIN_BITS}")
     bits = {}
     for side in eye.SIDES:
         keep = labels[side] < last
@@ -122,10 +126,11 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
     results["eye_width_ui"] = eye.eye_width_ui(eyes, UI)
     results["sample_offset_ps"] = eye.sample_offset_ps(eyes)
 
-    # clk_e phase over the same bits
+    # clk_e phase over the same bits, and settled from the first of them
     window = START + cursor + (np.array([SETTLE_BITS, last]) - 0.5) * UI
     clock_edges = crossings(moments, vector(waves, "clk_e"), bench.vdd / 2) + sample_delay
     results["strobe_phase_drift_ps"] = 1e12 * strobe_drift.phase_drift(clock_edges, PERIOD, *window)
+    failures += settle_check(clock_edges, cursor)
 
     segments = {side: eye.fold(moments, waves_by_side[side], instants[side], UI)[1] for side in eye.SIDES}
     np.savez_compressed(bench.folder / "eye.npz", offsets=eyes["even"][0], even=segments["even"], odd=segments["odd"],
@@ -134,7 +139,20 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
     results["energy_pj_per_bit"] = lane_energy(bench, waves, samples)
     for block in ENERGY_BLOCKS:
         results[f"energy_{block}_pj_per_bit"] = lane_energy(bench, waves, samples, (block,))
-    return results, failures, (SETTLE_BITS, int(last))
+    return results, failures, (SETTLE_BITS, int(last)), (samples, offset)
+
+
+def settle_check(clock_edges, cursor):
+    """Failures when clk_e still moves over the first folded bits, which would put the eye on a lane not settled."""
+    window = START + cursor + (np.array([SETTLE_BITS, SETTLE_BITS + SETTLE_CHECK_BITS]) - 0.5) * UI
+    try:
+        spread = strobe_drift.phase_drift(clock_edges, PERIOD, *window)
+    except ValueError as error:
+        return [f"clk_e over the first folded bits: {error}"]
+    if spread > STROBE_SETTLE:
+        return [f"clk_e moves by {1e12 * spread:.2f} ps over bits {SETTLE_BITS} to {SETTLE_BITS + SETTLE_CHECK_BITS - 1}, "
+                f"more than {1e12 * STROBE_SETTLE:g} ps, so the lane has not settled before the first folded bit"]
+    return []
 
 
 def lane_energy(bench, waves, samples, blocks=tuple(ENERGY_BLOCKS)):

@@ -7,8 +7,19 @@ from deck import IREF, LANE_STEP, REF_BITS, START, STROBE_BITS, TAP_BITS, UI, se
 RESET_BITS = 2
 SETTLE_BITS = 16
 FIRST_WORD_BITS = 24
-TAIL_BITS = 4
 WORD_BITS = 8
+WORD_LEAD = 0.1 * WORD_BITS * UI
+
+# the run pauses at the word clock's edge after the last compared word, which is read before FIRST_WORD_BITS +
+# WORD_BITS * words at any phase of the word clock, so one bit more bounds the run if wclk never rises. The eyes fold
+# the bits from SETTLE_BITS to the pause, at least EYE_MIN_BITS of them.
+TAIL_BITS = 1
+EYE_MIN_BITS = 120
+
+# clk_e must hold its phase within STROBE_SETTLE over the first SETTLE_CHECK_BITS folded bits, so a lead-in cut too
+# short fails rather than moving the eye
+SETTLE_CHECK_BITS = 16
+STROBE_SETTLE = 2e-12
 
 # the lane carries the model's DQ 3, an inner bit with both neighbours in the byte, and its aggressors a and b are
 # the model's DQ 2 and DQ 4
@@ -88,6 +99,14 @@ def run_lane(bench, name, vref, chosen, schedule, words, aggressors=True):
     nodes = " ".join(f"v({node})" for node in ["sume_p", "sume_n", "sumo_p", "sumo_n", "clk_e", "clk_o", "wclk",
                                               *(f"w{bit}" for bit in range(WORD_BITS)), *MONITOR_WORD])
     currents = " ".join(LANE_CURRENTS)
-    control = [f"save {nodes} {currents}", f"tran {LANE_STEP:.1e} {stop:.4e}", f"write {name}.raw {nodes} {currents}"]
+
+    # pause one word before the latest instant at which the last compared word can be read, then at the next fall
+    # and the next rise of wclk, which is the edge just after the last compared word at any phase
+    pause = START + FIRST_WORD_BITS * UI + WORD_LEAD + WORD_BITS * (words - 1) * UI
+    level = bench.vdd / 2
+    control = [f"save {nodes} {currents}", f"stop when time > {pause:.5e}", f"tran {LANE_STEP:.1e} {stop:.4e}",
+               "delete all", f"stop when v(wclk) < {level:.4f}", "resume",
+               "delete all", f"stop when v(wclk) > {level:.4f}", "resume",
+               f"write {name}.raw {nodes} {currents}"]
     bench.simulate(name, body, control)
     return victim, stop
