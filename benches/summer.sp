@@ -1,6 +1,5 @@
 summer: tail saturation with the pad at its dc high and low
 
-.include ../channel/channel.spice
 .include ../cells/txdrv.spice
 .include ../cells/term.spice
 .include ../cells/esd.spice
@@ -29,7 +28,12 @@ xdrv drive dq_near vddq vdd_drive vss txdrv
 xesdn dq_near vddq vss esd
 xdrva quiet agg_a_near vddq_agg vddq_agg vss txdrv
 xdrvb quiet agg_b_near vddq_agg vddq_agg vss txdrv
-xchannel agg_a_near dq_near agg_b_near agg_a_far pad agg_b_far 0 dq_channel
+* the deck reads the pads at dc only, where each line of the channel is its series resistance (20
+* sections of 0.15 ohm and the package's 0.1 ohm at each end). the whole ladder in the matrix made
+* every cold dc point about a third dearer
+rchannel_a agg_a_near agg_a_far 3.2
+rchannel dq_near pad 3.2
+rchannel_b agg_b_near agg_b_far 3.2
 xesd pad vddq vss esd
 xterm pad vdd vddq vss term
 xterma agg_a_far vddq_agg vddq_agg vss term
