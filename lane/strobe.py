@@ -10,13 +10,15 @@ COARSE_TAPS = 1 << (STROBE_BITS - STROBE_FINE_BITS)
 # sweep segments, in periods: the reference code from the start, every fine code at the reference's tap, then the
 # check codes, which hold every fine bit and cross a coarse boundary. The fine codes are measured, not built from
 # their bits, because the bits' steps added up to 1.9 ps more than fine code 7 at tt. With load held high the line
-# takes a fine code in the next low phase of its tap mux, but at ss the first edge after a change that turns a bit
-# off ran up to 16 ps late, so a fine code is held four periods. A coarse code is taken as the next edges pass the
-# thermometer flip-flops, and the jump of seven taps up to code 127 still moved by 2.7 ps a period after five
-# periods at ss, so it is held six and the others five. Each code is judged on its last two edges, and a 20 ps
-# largest step moved them by 1.1 ps a period.
+# takes a fine code in the next low phase of its tap mux, but at ss the first edge after a change that turns a bit off
+# ran up to 16 ps late, so such a fine code is held four periods. After a change that only turns bits on, the second
+# edge lay within 0.3 ps of the fourth at tt, ss and ff, so those codes are held three. A coarse code is taken as the
+# next edges pass the thermometer flip-flops, and the jump of seven taps up to code 127 still moved by 2.7 ps a period
+# after five periods at ss, so it is held six and the others five. Each code is judged on its last two edges, and a 20
+# ps largest step moved them by 1.1 ps a period.
 STROBE_WARM_PERIODS = 5
 STROBE_FINE_PERIODS = 4
+STROBE_FINE_RISING_PERIODS = 3
 STROBE_CHECK_PERIODS = 5
 STROBE_TOP_PERIODS = 6
 STROBE_FINE_CODES = tuple(range(STROBE_REFERENCE + 1, STROBE_REFERENCE + (1 << STROBE_FINE_BITS)))
@@ -45,7 +47,9 @@ REFERENCE_CHAIN = ("xdqs.xrx.strobe", *(f"xdqs.xrx.xdelay.tap{k}" for k in range
 
 def sweep_schedule():
     """(code, start, dwell) of each sweep segment."""
-    segments = [(STROBE_REFERENCE, STROBE_WARM_PERIODS), *((code, STROBE_FINE_PERIODS) for code in STROBE_FINE_CODES),
+    fine = [(code, STROBE_FINE_PERIODS if previous & ~code else STROBE_FINE_RISING_PERIODS)
+            for previous, code in zip((STROBE_REFERENCE, *STROBE_FINE_CODES), STROBE_FINE_CODES)]
+    segments = [(STROBE_REFERENCE, STROBE_WARM_PERIODS), *fine,
                 *((code, STROBE_TOP_PERIODS if code == (1 << STROBE_BITS) - 1 else STROBE_CHECK_PERIODS)
                   for code in STROBE_CHECKS)]
     periods = np.cumsum([0, *(dwell for _, dwell in segments)])
@@ -197,7 +201,8 @@ def strobe_reference(bench):
 
     # the monitor's slicer and deserialiser load the clocks too, and without them the table ran about 10 ps early.
     # Discrete slicers stand for rx_dq, because the whole receiver's operating point failed in this run at ff.
-    body += ["xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer", "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch"]
+    body += ["xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer",
+             "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch"]
 
     # both deserialisers stand as their clock pins, which draw the cells' charge and cost a fifth of their devices.
     # Every slicer decides one all the time, so the shift flip-flops are held as ones

@@ -293,3 +293,9 @@ def test_reference_run_without_the_clock_loads_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(strobe, "CLOCK_LOADS", tmp_path / "missing.spice")
     with pytest.raises(deck.LaneError, match="clock loads"):
         strobe.strobe_reference(bench)
+
+
+def test_fine_codes_that_turn_a_bit_off_are_held_longer():
+    dwells = {code: round(dwell / PERIOD) for code, _, dwell in strobe.sweep_schedule()}
+    assert [dwells[code] for code in strobe.STROBE_FINE_CODES] == [3, 4, 3, 4, 3, 4, 3]
+    assert [dwells[code] for code in strobe.STROBE_CHECKS] == [6, 5, 5, 5]
