@@ -1213,3 +1213,84 @@ Planted fault in the monitor deck
    ``monitor_refdac_swapped`` signoff's reruns read 255 order errors at tt, ss and ff, in 52.6, 57.2 and 46.1 s
    of analysis.
 
+
+Block deck solver and channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``dfe``, ``monitor`` and ``slicer`` decks solve with KLU (``option klu``), and the ``tapdac`` and ``summer``
+decks hold each line of the channel as its DC resistance. Every figure of the runs below came out the same to
+the last printed digit, with the same time points and trim passes, so only the CPU time changed. Before and
+after are ``signoff sim`` runs of copies of the decks at 78b2d71 in a configuration of their own, on the same
+cells, made one after the other (``--samples 0 -j 1``, and ``--samples 2`` for the DFE samples), and the CPU
+seconds are each log's analysis time. Six to nine other simulations ran on the eight cores meanwhile, so a run's
+CPU time moved by up to a third between repeats, and the DFE runs at ss are given twice.
+
+==========================================  ===========  ===========  ============================================
+run                                         CPU s        CPU s        figures, the same before and after
+                                            before       after
+==========================================  ===========  ===========  ============================================
+``monitor``, ss                             181.2        110.5        gain match 6.5747%, 0 order errors, offset
+                                                                      84.687 mV, thresholds 861.79, -846.03 and
+                                                                      -3.3511 mV, 5049 and 8343 time points
+``monitor``, first run alone                48.3         45.5
+``monitor``, clocked search alone           132.9        65.0
+``dfe``, ss and 105 C                       40.4         29.8         settle 527.598 ps (466.059 other way),
+                                                                      decision 217.816, latch 70.506, tap DAC
+                                                                      6.247, node 233.029 ps, slicer inputs
+                                                                      29.888, -29.918, 29.9975, -29.9975 mV, tap
+                                                                      steps 771.773, 775.854 mV
+``dfe``, ss at -40 and 105 C, samples 1, 2  129.4        121.3        settle 472.313, 527.598, 526.933 and
+                                                                      531.150 ps
+the same, repeated                          159.1        128.5
+``slicer``, ss and 105 C                    2.86         2.14         resolve 216.98 ps (214.99), clock pin
+                                                                      16.204 fF
+``tapdac``, ss and 105 C                    12.84        8.88         range 383.3 mV, steps 5.9181 to 6.3818 mV,
+                                                                      common mode 1.2735 V
+``tapdac``, ff and -40 C                    80.3         44.3         range 280.33 mV, steps 4.2798 to 4.6688 mV,
+                                                                      common mode 1.5675 V
+``summer``, ff and -40 C                    10.84        6.72         headroom 93.755 mV, current change
+                                                                      4.2555%, gain 2.5092, common mode 1.5675 V
+==========================================  ===========  ===========  ============================================
+
+KLU in the transient decks
+   KLU gave the default solver's Newton iterations at every point of the three transient decks, and about a
+   quarter of their time (two fifths of the monitor's) went with it. With KLU the ``monitor`` deck also gave the
+   figures of the unchanged deck's earlier runs at tt and ff, in 147.0 and 126.8 s on the busy machine, and
+   under its planted fault it read 255 order errors at tt in 38.7 s. The DC decks keep the default solver,
+   because each of their sweep points is a cold operating point under signoff's hsa setting, and there KLU cost
+   more: 22.68 s against 12.84 s for the ``tapdac`` deck at ss and 105 C, with the same figures.
+
+Channel at DC in the tap DAC and summer decks
+   These two decks read the pads at DC only, where a line of the channel is its series resistance: 20 sections
+   of 0.15 ohm and the package's 0.1 ohm at each end, 3.2 ohm, since the inductors short the skin branches and
+   the dielectric branches end in capacitors. The decks hold three 3.2 ohm resistors in place of the ladder,
+   whose 1400 elements took 31 to 45% of each run, and the pad levels came out the same
+   (0.775138 and 1.89 V at ff and -40 C). A test computes each line's DC resistance from the channel's netlist
+   and compares it with the decks' resistors, so a new channel cannot leave them behind.
+
+DFE trim passes
+   At ss and 105 C each direction takes two trim passes and a resumed run. The first pass missed the 30 mV
+   input by 4.3 mV in one direction and 0.66 mV in the other, because the other latch moves the deciding node
+   through the shared bias, and the second landed within 0.11 mV. A pass costs about a quarter of the run, but
+   the first miss is not known before a transient, so the trim is unchanged. The deck's clock pin stand-ins now
+   come from the shared clock loads (``flop_clock``, the same devices in the same order), and the two mismatch
+   samples gave the same figures. They still give each flip-flop on clk_o its own clock inverters, as the
+   deserialiser had before its rows shared one driver (Deserialiser, row clock phases).
+
+Monitor search length
+   The clocked search halves its move ten times from 0.2 V. A search of eight moves from 0.05 V would end on the
+   same grid of 0.39 mV in ten cycles a code in place of twelve, but at ss the balance at codes -127 and 127 lay
+   0.196 and 0.217 V from the first guess, where the summer compresses, beyond the 0.1 V that such a search
+   reaches. The search and its nine codes are unchanged.
+
+Delay line deck
+   The short ``dline`` deck is unchanged. At tt and -40 C it cost 239.9 s in 7039 time points, 3449 of them at
+   its 20 ps ceiling, with a range of 1936.2 ps, a boundary step of 17.32 ps and one edge error. A 40 ps
+   ceiling took 5660 points but 250.3 s, 44 ms a point against 34, and moved the range to 1946.0 ps, the
+   step to 17.07 ps and the edge errors to 0. The sweep deck's absolute tolerance (1 nA and 100 uV) took 7056
+   points and 266.0 s with a step of 17.44 ps. The operating point, which ends in true gmin stepping after the
+   dynamic one fails, is 16.0 s of a run. The settings cannot be a period shorter, which would keep every load
+   edge's phase: load would be high for 2.5 periods, and the enable, raised two synchroniser edges after load,
+   would last half a period to one and a half, less than the whole period that a flip-flop clocked at any phase
+   needs. Of the bench's own 136 MOSFETs, the clock split, the divider and the source inverters make the edges
+   that the check reads, and the two slicers are the clock split's load.
