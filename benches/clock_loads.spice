@@ -47,16 +47,15 @@ cw_clkp clkp vss {0.6f*flops}
 
 * deser28 on clk_e and clk_o
 * clk_e carries the retiming flip-flop and the two divider stages, which hold ones half the time, and clk_o the
-* reset synchroniser, which holds ones out of reset, and both shift rows. half the shift flip-flops hold zeros,
+* reset synchroniser, which holds ones out of reset, and the shift rows. half the shift flip-flops hold zeros,
 * and the other half are held at low and high: vss and vdd for streams of zeros, vdd and vss for changing data
 .subckt deser28_clocks clk_e clk_o low high vdd vss
 xflop_e0 clk_e vss vdd vdd vss flop_clock copies=2
 xflop_e1 clk_e vdd vss vdd vss flop_clock copies=1
-xsync clk_o vdd vss vdd vss flop_clock copies=2
-xeven clk_o vss vdd low high vdd vss row_clock
-xodd clk_o vss vdd low high vdd vss row_clock
+xsync clk_o vdd vss vdd vss vdd vss row_clock flops=2
+xshift clk_o vss vdd low high vdd vss row_clock flops=8
 cw_clk_e clk_e vss 4f $ as deser28
-cw_clk_o clk_o vss 12f $ both shift rows' 6f
+cw_clk_o clk_o vss 12f $ as deser28
 .ends deser28_clocks
 
 
@@ -65,5 +64,5 @@ cw_clk_o clk_o vss 12f $ both shift rows' 6f
 xflop_e clk_e vss vdd vdd vss flop_clock copies=1
 xshift clk_o vss vdd low high vdd vss row_clock
 cw_clk_e clk_e vss 2f $ as deser_monitor
-cw_clk_o clk_o vss 6f $ the shift row's
+cw_clk_o clk_o vss 6f $ as deser_monitor
 .ends deser_monitor_clocks

@@ -21,11 +21,11 @@ vgnd vss 0 0
 vck_e clk_e_src 0 pulse(0 {vdd} 1n 30p 30p 595p 1250p)
 vck_o clk_o_src 0 pulse({vdd} 0 1n 30p 30p 595p 1250p)
 
-* reset, released at 5.05 ns between a clk_e and a clk_o edge, or at 4.72 ns for the late case
-* where the reset buffer, about 30 ps slower than the clock buffer at tt, brings rb within a
-* few ps of the clk_e edge at 4.75 ns
+* reset, released at 5.05 ns between a clk_e and a clk_o edge, or at 4.745 ns for the late case
+* where the reset buffer, a few ps slower than the clock buffer at tt, brings rb within a few ps
+* of the clk_e edge at 4.75 ns
 vrst rb_src 0 pwl(0 0 5.05n 0 5.08n {vdd})
-vrst_near rb_near 0 pwl(0 0 4.72n 0 4.75n {vdd}) td=1u
+vrst_near rb_near 0 pwl(0 0 4.745n 0 4.775n {vdd}) td=1u
 
 * data, each bit about 250 ps or 500 ps after its clock edge in turn
 vde de_src 0 pwl(

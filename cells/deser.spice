@@ -15,18 +15,18 @@ cw_wclk wclk vss 16f $ 80 um across both capture rows
 .ends
 
 
-* clock phases shared by a row of four flip-flops, each device four times a dff's own
-.subckt rowclk clk clkb clkp vdd vss
-xm1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ sixteen tg gates, and the clock sees four dff inputs
-xm2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ twice n for mobility
-xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ sixteen tg gates
-xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ twice n for mobility
-cw_clkb clkb vss 2.4f $ 12 um along the row
-cw_clkp clkp vss 2.4f $ 12 um along the row
+* clock phases shared by a group of flip-flops, each device the dff's own times the group's size
+.subckt rowclk clk clkb clkp vdd vss flops=4
+xm1 clkb clk vss vss sky130_fd_pr__nfet_01v8 w={0.65*flops} l=0.15 ad={0.1885*flops} as={0.1885*flops} pd={1.3*flops+0.58} ps={1.3*flops+0.58} $ four tg gates a flip-flop
+xm2 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w={1.3*flops} l=0.15 ad={0.377*flops} as={0.377*flops} pd={2.6*flops+0.58} ps={2.6*flops+0.58} $ twice n for mobility
+xm3 clkp clkb vss vss sky130_fd_pr__nfet_01v8 w={0.65*flops} l=0.15 ad={0.1885*flops} as={0.1885*flops} pd={1.3*flops+0.58} ps={1.3*flops+0.58} $ four tg gates a flip-flop
+xm4 clkp clkb vdd vdd sky130_fd_pr__pfet_01v8 w={1.3*flops} l=0.15 ad={0.377*flops} as={0.377*flops} pd={2.6*flops+0.58} ps={2.6*flops+0.58} $ twice n for mobility
+cw_clkb clkb vss {0.6f*flops} $ 3 um a flip-flop
+cw_clkp clkp vss {0.6f*flops} $ 3 um a flip-flop
 .ends
 
 
-* dff on its row's clock phases, without reset
+* dff on shared clock phases, without reset
 .subckt rowff d clkb clkp q vdd vss
 
 * master, open while clk is low
@@ -56,7 +56,7 @@ cw_q q vss 0.8f $ 4 um to the cell edge
 .ends
 
 
-* dff on its row's clock phases
+* dff on shared clock phases
 .subckt rowffr d clkb clkp rb q vdd vss
 
 * master, open while clk is low
@@ -90,29 +90,25 @@ cw_q q vss 0.8f $ 4 um to the cell edge
 .ends
 
 
-.subckt deser14 d clk wclk rb q0 q1 q2 q3 vdd vss
+* four-bit shift row and its capture row, oldest bit on q0
+.subckt deser14 d sclkb sclkp cclkb cclkp q0 q1 q2 q3 vdd vss
 
-* shift register
-* without reset, because the only word that can hold bits shifted in before the release of rb is the
-* first after it, which is never read
-xsclk clk sclkb sclkp vdd vss rowclk
+* shift
 xs0 d sclkb sclkp s0 vdd vss rowff
 xs1 s0 sclkb sclkp s1 vdd vss rowff
 xs2 s1 sclkb sclkp s2 vdd vss rowff
 xs3 s2 sclkb sclkp s3 vdd vss rowff
 
-* capture, oldest bit on q0
-xcclk wclk cclkb cclkp vdd vss rowclk
-xc0 s3 cclkb cclkp rb q0 vdd vss rowffr
-xc1 s2 cclkb cclkp rb q1 vdd vss rowffr
-xc2 s1 cclkb cclkp rb q2 vdd vss rowffr
-xc3 s0 cclkb cclkp rb q3 vdd vss rowffr
+* capture
+xc0 s3 cclkb cclkp q0 vdd vss rowff
+xc1 s2 cclkb cclkp q1 vdd vss rowff
+xc2 s1 cclkb cclkp q2 vdd vss rowff
+xc3 s0 cclkb cclkp q3 vdd vss rowff
 
 cw_s0 s0 vss 2f $ 10 um
 cw_s1 s1 vss 2f $ 10 um
 cw_s2 s2 vss 2f $ 10 um
 cw_s3 s3 vss 2f $ 10 um
-cw_clk clk vss 6f $ 30 um along the shift register
 .ends
 
 
@@ -120,23 +116,31 @@ cw_clk clk vss 6f $ 30 um along the shift register
 
 * each stream is sampled on the next edge of its own clock, 750 ps after
 * its latest change and 250 ps before its earliest
-xre de clk_e rb re vdd vss dff
+xreclk clk_e reclkb reclkp vdd vss rowclk flops=1
+xre de reclkb reclkp re vdd vss rowff
 
 * reset synchroniser for the divider
 * rb is released on clk_o, half a period from every clk_e edge, so a release of rb close to a
 * clk_e edge can no longer start the word clock on either of two edges
-xsync1 vdd clk_o rb sync vdd vss dff
-xsync2 sync clk_o rb rbs vdd vss dff
+xsyncclk clk_o syncclkb syncclkp vdd vss rowclk flops=2
+xsync1 vdd syncclkb syncclkp rb sync vdd vss rowffr
+xsync2 sync syncclkb syncclkp rb rbs vdd vss rowffr
 
-* both shift registers run on clk_o while wclk follows clk_e, so every
+* both shift rows run on clk_o while wclk follows clk_e, so every
 * capture lands half a clock period from a shift
-xeven re clk_o wclk rb w0 w2 w4 w6 vdd vss deser14
-xodd do clk_o wclk rb w1 w3 w5 w7 vdd vss deser14
+* the even and odd rows lie side by side and share their shift and capture phases
+* no row is reset, because every capture overwrites the whole word and the first word after the
+* release of rb, the only one that can hold bits from before it, is never read
+xsclk clk_o sclkb sclkp vdd vss rowclk flops=8
+xcclk wclk cclkb cclkp vdd vss rowclk flops=8
+xeven re sclkb sclkp cclkb cclkp w0 w2 w4 w6 vdd vss deser14
+xodd do sclkb sclkp cclkb cclkp w1 w3 w5 w7 vdd vss deser14
 
 xdiv clk_e rbs wclk vdd vss clkdiv
 
 cw_re re vss 2f $ 10 um
 cw_clk_e clk_e vss 4f $ 20 um to the divider
+cw_clk_o clk_o vss 12f $ 60 um along both shift rows
 cw_sync sync vss 1f $ 5 um
 cw_rbs rbs vss 2f $ 10 um to the divider
 .ends
@@ -146,10 +150,15 @@ cw_rbs rbs vss 2f $ 10 um to the divider
 
 * the monitor stream is retimed and shifted as the even stream is in deser28, so
 * m0..m3 land on the same wclk edge as w0, w2, w4 and w6
-xre dm clk_e rb re vdd vss dff
-xshift re clk_o wclk rb m0 m1 m2 m3 vdd vss deser14
+* rb is kept as a port, and nothing here is reset, for the reasons given in deser28
+xreclk clk_e reclkb reclkp vdd vss rowclk flops=1
+xre dm reclkb reclkp re vdd vss rowff
+xsclk clk_o sclkb sclkp vdd vss rowclk flops=4
+xcclk wclk cclkb cclkp vdd vss rowclk flops=4
+xshift re sclkb sclkp cclkb cclkp m0 m1 m2 m3 vdd vss deser14
 
 cw_re re vss 2f $ 10 um
 cw_clk_e clk_e vss 2f $ 10 um to the retiming flip-flop
+cw_clk_o clk_o vss 6f $ 30 um along the shift row
 cw_wclk wclk vss 8f $ 40 um, the capture row beside the even and odd rows
 .ends
