@@ -671,6 +671,73 @@ Lane runtime by block (attempt 7 on a lane corner under 10 CPU minutes, missed)
    total       659.9       389.9       540.2
    ==========  ==========  ==========  =========
 
+Lane run's lead-in and tail (attempt 8 on a lane corner under 10 CPU minutes)
+   A lane run sent 156 bits from 4.25 ns, 101.75 ns in all. It compares the first 16 words read after bit 24, each
+   read 0.8 UI before a rising edge of the word clock, about 13 UI after its last bit was sent (bits 5 to 132 at tt,
+   4 to 131 at ss and 12 to 139 at ff in the CI sign-off of 51f58fc), and its eyes folded every bit from 16 to the
+   end of the run. Where the last word falls depends on the word clock's phase, 144.8 UI after the data start at
+   tt, 144.1 at ss and 151.6 at ff, so a run of fixed length must reach 152 UI, and the run at tt went on for 11 UI
+   after its last word for the eyes alone.
+
+   The run now pauses on the word clock with ngspice's ``stop when`` and ``resume``: first one word before the
+   latest instant at which the last word can be read, then at the next fall and the next rise of wclk. That rise is
+   the edge just after the last word at any phase of the word clock. The fixed length, one bit past that latest
+   instant, bounds the run if wclk stops. The eyes fold every bit from 16 to the pause, at least 120 bits or the
+   bench fails. On the CI sign-off's own waves cut where the new run pauses (145.6 UI at tt, 144.9 at ss and 152.4
+   at ff), every lane figure at every corner stayed the same to six digits except the clk_e drift at ss, 2.045
+   against 2.108 ps over the shorter span, and the model's eye over bits 16 to 145 was the same as over 16 to 151
+   (588.744 mV at tt). The CI runs give 6.4%, 6.8% and 2.2% less simulated time at tt, ss and ff.
+
+   The lead-in stays. clk_e's first edge comes at 3.71 ns and its second at 6.23 ns, because the first strobe launch
+   is lost as in the reference run (Strobe reference one period long). Over 16 bits its phase spreads by 3.3, 1.0
+   and 0.17 ps from bits 2, 4 and 16 at tt, by 6.7, 0.60 and 0.68 ps from bits 4, 8 and 16 at ss, and by 1.9 and
+   0.86 ps from bits 2 and 16 at ff. On the CI waves, folding from bit 12 left every eye figure the same at all
+   three corners, while folding from bit 8 narrowed the eye at tt from 0.883 to 0.843 UI and lowered it at ff from
+   473.9 to 447.5 mV with the clock already settled, so the first folded bits need the channel's history as well as
+   a settled clock. A run whose data started two clock periods earlier, at 1.75 ns, cost 760.8 against 837.0 CPU s
+   beside the present deck (10672 points and 43221 iterations against 11563 and 46798). Its deserialisers' reset
+   then ended before clk_e's first edge, the word clock started one period earlier, the words held bits 7 to 134,
+   the energy moved by 0.016 pJ/bit (0.020 pJ/bit less in the txmux) and the first compared word fell on clk_e's
+   first regular edges, so it was not kept. The bench now fails if clk_e's phase spreads by more than 2 ps over the
+   first 16 folded bits, which catches a lead-in cut by about 12 bits at tt and ss. It does not see the channel's
+   history, so the eyes still start at bit 16. At ss the first compared word (bits 4 to 11) is already decided while
+   clk_e moves by 6.7 ps, which leaves its decisions right.
+
+   The quiet run keeps its 16 words, because the project's row ``prbs_bits_quiet`` asks for at least 127 bits, and
+   a shorter quiet run would fail it. Its energy is now taken over the lane run's own compared words, and the bench
+   fails if its words start at another bit of the PRBS7 period than the lane run's.
+
+   The pairs below were run at tt on the working tree's cells, the bench of commit 78b2d71 and the changed bench
+   started at the same moment, one ngspice run each (``lane/lane.py`` on the block parameters, header and codes of
+   the CI sign-off's tt lane: tap 11, reference 62, strobe 77). Up to the pause the changed run's clk_e, clk_o and
+   wclk edges and summer outputs at the clk_e edges were identical to the present run's.
+
+   ==========  ==========  =========  ===========  ===========  ================  ================
+   run         CPU s       CPU s      points       points       iterations        iterations
+               before      after      before       after        before            after
+   ==========  ==========  =========  ===========  ===========  ================  ================
+   lane        806.1       725.6      11563        10813        46798             43771
+   lane_quiet  758.3       703.9      11464        10732        46399             43433
+   ==========  ==========  =========  ===========  ===========  ================  ================
+
+   ===============================  ===========  ===========
+   figure                           before       after
+   ===============================  ===========  ===========
+   prbs_errors (of prbs_bits)       0 (128)      0 (128)
+   monitor_errors (of bits)         0 (31)       0 (31)
+   eye_height_mv                    521.964      521.964
+   eye_width_ui                     0.883351     0.883351
+   sample_offset_ps                 24.151       24.151
+   strobe_phase_drift_ps            0.461373     0.461373
+   energy_pj_per_bit                19.9145      19.9145
+   model_eye_mv                     588.744      588.744
+   model_eye_error_pct              12.794       12.794
+   prbs_errors_quiet (of bits)      0 (128)      0 (128)
+   energy_quiet_pj_per_bit          19.9149      19.9149
+   energy_quiet_delta_pj_per_bit    0.000418     0.000395
+   folded bits                      16 to 151    16 to 140
+   ===============================  ===========  ===========
+
 Strobe code read before the line took it
    The sweep read one edge 2.1 periods after each code step. The transistor line takes a new code in a low phase of
    its own output, which can take about four periods at ss. Each code is now held five periods, and the sweep stops

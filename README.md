@@ -381,8 +381,10 @@ now `rusage time`, which the CI run did not include.
 
 A transistor lane run costs about 850 to 930 CPU s and the lane bench makes four of them, so the lane alone is over
 its guide. Ngspice loads every device at every Newton iteration, switching or not, so the cost follows the device
-count: the delay line (848 MOSFETs) and the deserialisers (604) are most of the lane's 2248. The every-code delay
-line deck costs 2700 to 5300 CPU s a run, which is why CI runs the short deck across the coarse boundaries.
+count: the delay line (848 MOSFETs) and the deserialisers (604) are most of the lane's 2248. Each lane run now
+pauses at the word clock edge after its last compared word, which takes 6.5% of the time points from a run at tt
+with every figure the same (design notes, lane bench). The every-code delay line deck costs 2700 to 5300 CPU s a
+run, which is why CI runs the short deck across the coarse boundaries.
 
 Sign-off
 --------
@@ -403,6 +405,15 @@ Every such error is added into `prbs_errors`. The eyes of both benches are folde
 (the clock crossing plus the slicer's sampling offset from the block runs), and `model_eye_error_pct` compares the
 model's eye height with the transistors' over the same bits. `lane/lane.py --own-codes` keeps the script's earlier
 code choice from a pulse response for debugging, and no sign-off bench uses it.
+
+The compared words are the first 16 words that the deserialiser delivers after bit 24 of the run, 128 bits (bits 5
+to 132 of DQ 3's pattern at tt in the CI sign-off of 51f58fc). `prbs_errors`, `prbs_bits`, the monitor check and
+`energy_pj_per_bit` cover them, and the run pauses at the word clock edge after the last of them. The eyes,
+`sample_offset_ps`, `strobe_phase_drift_ps` and `model_eye_error_pct` cover every bit from bit 16 to that pause, at
+least 120 bits, and the bench fails if clk_e's phase moves by more than 2 ps over the first 16 of them. At tt a
+second run holds both aggressors high. `prbs_errors_quiet` and `prbs_bits_quiet` count that run's own 16 words,
+which must start at the same bit of the PRBS7 period as the first run's, and `energy_quiet_pj_per_bit` is taken over
+the first run's compared words, so `energy_quiet_delta_pj_per_bit` compares the same bits over the same span.
 
 Layout
 ------
