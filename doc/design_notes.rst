@@ -270,6 +270,104 @@ Offset search runtime
    At a 1 ps step the slicer deck's offset search made a tt run take 225 CPU s. At 4 ps the thresholds agreed to
    0.01 mV in 110 CPU s.
 
+Deserialiser cost
+~~~~~~~~~~~~~~~~~
+
+Clock pin stand-ins
+   Decks that need the deserialisers only as loads on clk_e and clk_o place the bench stand-ins
+   ``deser28_clocks`` and ``deser_monitor_clocks`` in place of the cells. As in the DFE deck's flip-flop loads,
+   every flip-flop keeps its clock inverters, or its share of its row's, and the gates of its eight pass devices,
+   with the channels held at the levels of a stored zero or one. Half the shift flip-flops are held at the levels
+   of two ports, tied one way for streams of zeros and the other way for changing data. rb, wclk and the data
+   pins carry no load. The ``clock_loads`` deck, which has no row (``signoff sim signoff/cliveq.toml clock_loads
+   --corner tt --samples 0 -j 1``), drives each cell and its stand-in through the deser deck's clock buffers, with
+   all data low and with changing data, and compares the charge drawn into each clock pin while it rises over
+   eight periods and every edge of the loaded clocks at half the supply. At tt and 25 C, on the cells of 7c17a31:
+
+   ======================  ===========  =========  =============  =========
+   charge a period (fC)    zeros, cell  stand-in   changing data  stand-in
+   ======================  ===========  =========  =============  =========
+   deser28, clk_e          45.666       45.685     45.645         45.685
+   deser28, clk_o          73.133       73.162     73.127         73.151
+   deser_monitor, clk_e    17.224       17.225     17.193         17.225
+   deser_monitor, clk_o    30.826       30.823     30.843         30.810
+   ======================  ===========  =========  =============  =========
+
+   The charge agrees within 0.19% and every clk_e and clk_o edge within 0.001 ps.
+
+Strobe deck with the stand-ins
+   The ``dqsrx`` deck loads its clocks with the two stand-ins, data low as before, and its MOSFET instances went
+   from 1853 to 1357 (108 in the stand-ins, repeated devices written once with ``m``). The deck before (a copy of
+   78b2d71) and after (46866c3) ran side by side, one ngspice each (``signoff sim signoff/cliveq.toml dqsrx
+   --corner tt --samples 0 -j 1``, and ``--corner ff``). CPU seconds are the user and system time of ``signoff
+   sim`` for the corner, and the analysis time is what each run prints. At ff, ``--corner ff`` adds a third run
+   at the corner's own -40 C, which is included in the CPU seconds and gave the same figures as the -40 C run.
+
+   ==========================  =======================  =======================  ===============  ===============
+   figure                      tt before, 25/-40/105 C  tt after                 ff before,       ff after
+                                                                                 -40/105 C
+   ==========================  =======================  =======================  ===============  ===============
+   split_skew_ps               8.38 / 12.01 / 11.28     8.38 / 12.01 / 11.28     11.54 / 8.37     11.54 / 8.37
+   duty_error_ps               4.50 / 9.50 / 1.76       4.50 / 9.50 / 1.78       17.46 / 8.11     17.46 / 8.11
+   pad_duty_error_ps           2.67 / 5.00 / 10.84      2.67 / 5.00 / 10.84      3.48 / 9.85      3.48 / 9.85
+   path_duty_error_ps          7.14 / 4.65 / 9.08       7.14 / 4.65 / 9.06       14.05 / 17.67    14.05 / 17.66
+   analysis time a run (s)     123.5 / 125.6 / 117.9    83.1 / 85.9 / 85.8       130.4 / 116.5    86.6 / 93.1
+   CPU s for the corner        394.6                    271.2                    378.7            279.1
+   ==========================  =======================  =======================  ===============  ===============
+
+Fewer devices in the deserialiser
+   Three changes took ``deser28`` from 428 to 380 MOSFETs and ``deser_monitor`` from 176 to 156, so the lane's
+   deserialisers went from 604 to 536 of its 2248. The capture rows and the retiming flip-flops lost their reset,
+   because every capture overwrites the whole word and the first word after the release of rb, the only one that
+   can hold bits from before it, is never read (the read FIFO also keeps its write side in reset for two word
+   clock edges after rb). The divider and its synchroniser keep theirs, because they set the word boundary. The
+   even and odd shift rows now share one pair of phase inverters, each device eight times a dff's own, and so do
+   the two capture rows, while the synchroniser's two flip-flops share a pair twice a dff's own. The gate area on
+   clk_o and wclk is unchanged, and every stored bit is still held by a clocked keeper. The ports are unchanged,
+   and ``deser_monitor`` keeps rb although nothing in it is reset now. The stand-ins follow the new
+   grouping. On the new cells (43556cd) the ``clock_loads`` deck at tt gave a charge within 0.19% of the cells' on
+   every pin (deser28 45.562 and 72.660 fC on clk_e and clk_o with zeros, deser_monitor 17.188 and 31.133 fC) and
+   every edge within 0.01 ps. With them the ``dqsrx`` deck at tt gave a split skew of 8.41, 12.03 and 11.29 ps at
+   25, -40 and 105 C and a path duty error of 7.14, 4.65 and 9.06 ps, in 244.7 CPU s.
+
+   rb now reaches only four flip-flops against thirteen, so the deser deck's reset buffer became about 26 ps
+   faster, and the near release of the late case moved from 4.72 to 4.745 ns to keep rb within a few ps of the
+   clk_e edge. The deck before (a copy of 78b2d71) and after ran side by side, one ngspice each (``signoff sim
+   signoff/cliveq.toml deser --corner X --samples 0 -j 1``), with 0 bit errors in 136 bits and 0 in the late
+   case's 32 bits at every corner and temperature end, before and after.
+
+   =============================  ==================  ==================  ==================
+   figure, before / after         tt, -40 C           tt, 105 C           ss, -40 C
+   =============================  ==================  ==================  ==================
+   nominal_word_latency_ps        2136.2 / 2134.2     2149.8 / 2148.5     2215.6 / 2216.4
+   late_word_latency_ps           2137.2 / 2135.8     2153.6 / 2151.2     2216.8 / 2219.4
+   nominal_data_delay_min_ps      223.62 / 224.54     219.74 / 220.00     221.01 / 222.37
+   nominal_data_delay_max_ps      506.78 / 507.97     499.97 / 500.01     510.66 / 510.63
+   late_reset_to_clk_e_ps         -2.74 / -5.57       -7.34 / -6.74       -13.90 / -8.92
+   deser_idd_ua                   398.90 / 394.34     426.38 / 420.97     377.45 / 373.23
+   =============================  ==================  ==================  ==================
+
+   =============================  ==================  ==================  ==================
+   figure, before / after         ss, 105 C           ff, -40 C           ff, 105 C
+   =============================  ==================  ==================  ==================
+   nominal_word_latency_ps        2231.1 / 2232.4     2079.6 / 2078.9     2097.2 / 2095.8
+   late_word_latency_ps           2231.6 / 2233.6     2082.3 / 2079.8     2099.8 / 2098.8
+   nominal_data_delay_min_ps      222.45 / 218.83     227.04 / 229.19     225.05 / 223.42
+   nominal_data_delay_max_ps      499.35 / 500.77     504.99 / 504.98     499.97 / 499.99
+   late_reset_to_clk_e_ps         -14.99 / -8.45      2.62 / -1.93        -1.25 / -3.04
+   deser_idd_ua                   399.24 / 394.77     421.54 / 415.41     460.21 / 456.52
+   =============================  ==================  ==================  ==================
+
+   The CPU seconds of ``signoff sim`` for the two runs of a corner went from 211.6 to 185.4 at tt, 215.5 to 205.4
+   at ss and 242.8 to 227.1 at ff, a change within the spread of the shared machine.
+
+   Because that change is small, the nominal run of the deck at tt and -40 C was repeated by hand from the run
+   folders' netlists with ``rusage all`` (before and after side by side). The new cells have 2285 circuit
+   equations against 2549, but the run took 5681 time points and 25819 iterations against 4979 and 23243, with
+   963 rejected points against 575. On netlists edited by hand to hold either change alone, the reset removal gave
+   5327 points and 24512 iterations, and the shared phase drivers 5594 and 25557. The deck's cost therefore did not fall, and a
+   lane run can be expected to gain at most the 3% of its MOSFETs that left.
+
 Strobe path
 -----------
 
