@@ -330,8 +330,8 @@ Fewer devices in the deserialiser
    every edge within 0.01 ps. With them the ``dqsrx`` deck at tt gave a split skew of 8.41, 12.03 and 11.29 ps at
    25, -40 and 105 C and a path duty error of 7.14, 4.65 and 9.06 ps, in 244.7 CPU s, and at ff a split skew of
    11.65 and 8.37 ps and a path duty error of 14.07 and 17.66 ps at -40 and 105 C. The split skew at ff and -40 C
-   rose by 0.11 ps, because the new deser28 draws 0.6% less charge on clk_o (72.66 against 73.13 fC at tt) and
-   deser_monitor 1% more (31.13 against 30.83 fC).
+   rose by 0.11 ps. The stand-ins are the deck's only change, and on clk_o the new deser28 draws 0.6% less charge
+   than the old (72.66 against 73.13 fC at tt) and deser_monitor 1% more (31.13 against 30.83 fC).
 
    rb now reaches only four flip-flops against thirteen, so the deser deck's reset buffer became about 26 ps
    faster, and the near release of the late case moved from 4.72 to 4.745 ns to keep rb within a few ps of the
