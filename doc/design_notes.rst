@@ -1410,6 +1410,7 @@ run                                         CPU s        CPU s        figures, t
 ``dfe``, ss at -40 and 105 C, samples 1, 2  129.4        121.3        settle 472.313, 527.598, 526.933 and
                                                                       531.150 ps
 the same, repeated                          159.1        128.5
+the same, a third time                      233.8        196.5
 ``slicer``, ss and 105 C                    2.86         2.14         resolve 216.98 ps (214.99), clock pin
                                                                       16.204 fF
 ``tapdac``, ss and 105 C                    12.84        8.88         range 383.3 mV, steps 5.9181 to 6.3818 mV,
@@ -1426,7 +1427,10 @@ KLU in the transient decks
    figures of the unchanged deck's earlier runs at tt and ff, in 147.0 and 126.8 s on the busy machine, and
    under its planted fault it read 255 order errors at tt in 38.7 s. The DC decks keep the default solver,
    because each of their sweep points is a cold operating point under signoff's hsa setting, and there KLU cost
-   more: 22.68 s against 12.84 s for the ``tapdac`` deck at ss and 105 C, with the same figures.
+   more: 22.68 s against 12.84 s for the ``tapdac`` deck at ss and 105 C, with the same figures. In the third
+   pair of DFE runs at ss, made with ngspice's own breakdown (``rusage all``), loading the devices took 34 to 42 s
+   a run either way, while reordering, factoring and solving the matrix took 10.7 to 13.8 s before and 5.1 to
+   6.2 s after, in the mismatch samples as at the temperature ends.
 
 Channel at DC in the tap DAC and summer decks
    These two decks read the pads at DC only, where a line of the channel is its series resistance: 20 sections
