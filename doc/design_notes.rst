@@ -772,7 +772,7 @@ Lane runtime by block (attempt 7 on a lane corner under 10 CPU minutes, missed)
    total       659.9       389.9       540.2
    ==========  ==========  ==========  =========
 
-Lane run's lead-in and tail (attempt 8 on a lane corner under 10 CPU minutes)
+Lane run's lead-in and tail (attempt 8 on a lane corner under 10 CPU minutes, missed)
    A lane run sent 156 bits from 4.25 ns, 101.75 ns in all. It compares the first 16 words read after bit 24, each
    read 0.8 UI before a rising edge of the word clock, about 13 UI after its last bit was sent (bits 5 to 132 at tt,
    4 to 131 at ss and 12 to 139 at ff in the CI sign-off of 51f58fc), and its eyes folded every bit from 16 to the
@@ -838,6 +838,11 @@ Lane run's lead-in and tail (attempt 8 on a lane corner under 10 CPU minutes)
    energy_quiet_delta_pj_per_bit    0.000418     0.000395
    folded bits                      16 to 151    16 to 140
    ===============================  ===========  ===========
+
+   The whole lane bench at tt on the changed bench (``signoff sim signoff/cliveq.toml lane --corner tt --samples 0
+   -j 1``, on a working tree whose block run modules were being changed) cost 2221.6 CPU s, 827.1 and 830.7 s of it
+   the lane and quiet runs with 10813 and 10732 points on a busy machine, trained the same codes and met every lane
+   row but ``sample_offset``. A lane run at tt still costs over 10 CPU minutes.
 
 Strobe code read before the line took it
    The sweep read one edge 2.1 periods after each code step. The transistor line takes a new code in a low phase of
