@@ -778,7 +778,9 @@ Lane run's lead-in and tail (attempt 8 on a lane corner under 10 CPU minutes, mi
    4 to 131 at ss and 12 to 139 at ff in the CI sign-off of 51f58fc), and its eyes folded every bit from 16 to the
    end of the run. Where the last word falls depends on the word clock's phase, 144.8 UI after the data start at
    tt, 144.1 at ss and 151.6 at ff, so a run of fixed length must reach 152 UI, and the run at tt went on for 11 UI
-   after its last word for the eyes alone.
+   after its last word for the eyes alone. The same deck at tt stopped after reading its netlist (``rusage all``,
+   run by hand) took 10.2 s, 9.2 s of it expanding subcircuits and parameters, about 4 ms a MOSFET, so a run's cost
+   lies in its simulated time.
 
    The run now pauses on the word clock with ngspice's ``stop when`` and ``resume``: first one word before the
    latest instant at which the last word can be read, then at the next fall and the next rise of wclk. That rise is
