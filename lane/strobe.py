@@ -204,8 +204,8 @@ def strobe_reference(bench):
     body += ["xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer",
              "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch"]
 
-    # both deserialisers stand as their clock pins, which draw the cells' charge and cost a fifth of their devices.
-    # Every slicer decides one all the time, so the shift flip-flops are held as ones
+    # both deserialisers stand as their clock pins, which draw the cells' charge with a fifth of their devices.
+    # Every slicer decides one all the time, so the shift flip-flops are held as ones.
     if not CLOCK_LOADS.is_file():
         raise LaneError(f"{CLOCK_LOADS} is missing, so the strobe reference run has no deserialiser clock loads")
     body += [f".include {CLOCK_LOADS}", "xdeser clk_e clk_o vdd 0 vdd 0 deser28_clocks",
