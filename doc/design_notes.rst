@@ -556,6 +556,77 @@ Delay line too costly to sweep in CI (item ``dline-cost`` of the pending list)
    ff        105 C   1535.6    35.79          2.86           0                 0                     3307
    ========  ======  ========  =============  =============  ================  ===================  =======
 
+   Attempt 2 replaced the whole code path with one set of code latches and a two-level mux, at 400 MOSFETs. It
+   halved the CPU time of the short deck at tt but did not pass the strobe at ss, so the code path is unchanged.
+   The design and its figures are under the next heading.
+
+Delay line with one set of code latches (attempt 2 of ``dline-cost``)
+   The fifteen thermometer flip-flops, the decoder, the priority chain and the per-tap selects were replaced by
+   nine latches (three fine bits, three in-group bits and three group bits) and a two-level tri-state mux. The
+   in-group position and the group are each a three-bit thermometer code, decoded from c3 to c6 ahead of the
+   latches. The position is shared by the four groups and runs backwards in the odd ones (group 1 holds taps 7, 6,
+   5 and 4 at positions 0 to 3), so every one-code step flips exactly one latch and moves between adjacent taps.
+   Each tap and group drives its node through a stack of three devices whose selects are the position bit and the
+   next one, so no select logic sits between the latches and the mux. The latches open for a pulse that starts as
+   the mux node falls and lasts three half stages. A blanking latch, set when the mux node rises during the pulse,
+   holds the mux output low until the newly selected tap is low, so a jump of many codes loses edges instead of
+   sending a runt. The synchroniser (two flip-flops of the same latches), the enable and the fine section were
+   kept. The line had 400 MOSFETs and 42 MIM capacitors, against 848 and 40.
+
+   The figures come from the short deck at -40 C, run by hand with ngspice on the netlist that ``signoff sim
+   signoff/cliveq.toml dline --corner X --at temp=-40 --samples 0 -j 1`` wrote on 78b2d71, with the trial line in
+   place of ``dline`` (and ``rusage all`` in the runs side by side), and read by ``benches/dline_check.py``. The trial netlist is not
+   committed. At tt both lines ran side by side on a busy machine.
+
+   =====================================  ==============  ==============
+   figure, tt and -40 C, 1.8 V            present line    attempt 2
+   =====================================  ==============  ==============
+   MOSFETs in the line                    848             400
+   analysis CPU s                         292.0           141.3
+   of which loading the devices           230.0           110.6
+   transient iterations                   35890           34675
+   time points                            7436            7449
+   range_ps                               1936.2          1937.7
+   boundary_step_max_ps                   17.32           28.05
+   step 7 to 8 (ps)                       +14.88          +15.15
+   step 31 to 32 (ps)                     +16.87          -0.07
+   step 63 to 64 (ps)                     +17.32          -9.18
+   step 119 to 120 (ps)                   +16.12          +28.05
+   boundary_edge_errors                   1               0
+   line_power_uw                          2908            3675
+   =====================================  ==============  ==============
+
+   The time per iteration followed the MOSFET count, as before. The jumps from 0 to 127 and back gave no edge
+   error at tt, and the close clk_e pair of the present line was gone. At ff and -40 C (249.7 CPU s of analysis,
+   not beside a run of the present line) the range was 1421.0 ps with no edge error, and the steps ran from +3.58
+   ps (63 to 64) to +41.46 ps (119 to 120). The attempt failed for three reasons.
+
+   - The select moves a fixed time after the selected tap's fall, the path through the mux to the latch pulse and
+     back through the latches to the stacks. A step down is clean only while that time is less than half a period
+     less one stage, 442 ps at ss and -40 C (stage 183 ps), since the tap below rises then. At tt the two stacks
+     alone took 350 to 500 ps from a tap to the mux node, and the pulse and the latches add about 150 ps. A
+     single select time cannot serve every corner with a mux this slow, which is why the present line clocks each
+     boundary from its own stage.
+   - At ss and -40 C the stacks of three did not pass the strobe. The group nodes swung from 0 to 1.34 V and the
+     mux node from 0.4 to 1.66 V, the mux output stayed high, the synchroniser was never clocked, and the deck saw
+     no clk_e edge (106.4 CPU s of analysis).
+   - At tt the delay through the mux depended on the tap's place in it, so the steps across group boundaries fell
+     to -0.07 and -9.18 ps and the code-to-delay order was lost there. The pulse also delayed the rising edge that
+     followed it by up to 6 ps while the load was high, so settings did not settle within 1 ps.
+
+   A variant with static gates in place of the tri-states (a NAND3 on each tap with its position bit and the next,
+   a NAND4 for each group, a NAND3 for each group select and a NAND4 for the mux node, 428 MOSFETs) settled within
+   4 ps and gave no edge error at tt, but the place of a group's input in its four-device stack moved the coarse
+   step by about 34 ps (steps of +39.38 ps from 7 to 8 and -27.76 ps from 119 to 120), as the first NAND-tree mux
+   did, and the latch pulse rose 215 to 340 ps after a 230 to 260 ps path from the tap to the mux node, which
+   leaves no window at ss either.
+
+   The fine steps were not changed in this attempt (the trim units changed on their own, under Trim units with a
+   gate load). A cheaper line has to keep the local timing of the present
+   one, each boundary switched in its own stage's low phase, with a state element of fewer devices, or use a mux
+   fast enough that the select time stays within the window at ss, which stacks of three with select-sized
+   devices are not.
+
 Strobe deck cost
    The ``dqsrx`` deck costs 441 CPU s at tt for its three runs (25, -40 and 105 C, ``signoff sim
    signoff/cliveq.toml dqsrx --corner tt --samples 0 -j 1`` on 5a4e76b). It holds 1853 MOSFETs, 848 of them in
@@ -604,6 +675,44 @@ Fine steps short of a coarse step at low MIM capacitance
    trim units) and held 0.81 to 0.90 at all six corners (27.2 and 16.5 ps at those crossings), but raised the
    line's power from 2.5 to 6.4 mW and the strobe path's duty error at tt and -40 C from 12.4 to 17.4 ps, so it is
    not in. The crossing with fast devices at 1.71 V is kept as the row ``strobe_boundary_step_low_supply``.
+
+   Attempt 2 put a gate beside the MIM in each trim unit (next heading). It met 30 ps at every point of the short
+   deck, but the every-code deck at ff had not finished, so the cell is unchanged.
+
+Trim units with a gate load (attempt 2, not in)
+   Each trim unit would switch an nfet gate beside its MIM. The MIM is 1.4 by 2 um a unit instead of 2 by 2 um, and
+   an nfet of 1.4 by 0.6 um has its gate on the fine node and its source and drain on the switched plate, so the
+   switched load is mostly device capacitance, as a coarse stage's is. The line would have 854 MOSFETs (six more)
+   and 40 MIM capacitors. A first cut with 1 by 2 um of MIM and a 1 by 0.6 um gate tracked as well but was a third too
+   small (boundary steps of 36 ps at ff and 60 ps at ss, -40 C).
+
+   Seven fine steps made 0.87 of a coarse step at ff, 0.90 at tt and 0.90 at ss (-40 C, from the taps and the
+   boundary steps of the short deck), against 0.74, 0.87 and 0.94 before. The figures below come from the short
+   deck, run by hand with ngspice on the netlists that ``signoff sim signoff/cliveq.toml dline --corner X --at
+   temp=-40 --samples 0 -j 1`` wrote on 78b2d71, with the new cell in place of the line and ``.temp`` set to 105
+   for the hot runs, read by ``benches/dline_check.py``. Before and after ran on the same netlists, two runs at a
+   time beside other work, so the CPU column moves with the load of the machine; the iterations and time points do
+   not.
+
+   ====================  =================  =================  ==============  ===============  ===============
+   corner, temp, supply  range_ps           step_max_ps        edge errors     analysis CPU s   iterations
+   ====================  =================  =================  ==============  ===============  ===============
+   tt, -40 C, 1.8 V      1936.2 / 1939.9    17.32 / 14.78      1 / 1           239.5 / 334.1    not counted
+   tt, 105 C, 1.8 V      2023.6 / 2034.4    24.60 / 16.28      1 / 0           175.8 / 171.8    31198 / 31143
+   ss, -40 C, 1.71 V     2814.6 / 2807.1    12.77 / 19.96      0 / 0           200.7 / 249.2    not counted
+   ss, 105 C, 1.71 V     2822.3 / 2819.6    18.75 / 21.33      0 / 0           152.1 / 154.0    28773 / 28396
+   ff, -40 C, 1.89 V     1424.1 / 1435.8    26.40 / 13.55      0 / 0           421.4 / 488.6    not counted
+   ff, 105 C, 1.89 V     1535.2 / 1548.8    28.87 / 15.93      0 / 0           194.7 / 205.6    34114 / 34025
+   ff, 105 C, 1.71 V     1738.9 / 1753.1    33.14 / 17.06      0 / 1           175.0 / 282.7    31737 / not counted
+   ====================  =================  =================  ==============  ===============  ===============
+
+   Each pair is before / after. The step column is ``boundary_step_max_ps`` and the errors column
+   ``boundary_edge_errors``. The time points moved by less than 1.1% where they were counted, and the line's power
+   rose by about 3.5% (2908 to 3009 uW at tt and -40 C, 3247 to 3362 uW at ff and 105 C). The one edge error
+   stays the close clk_e pair on the jump from 127 to 0 (Close clk_e edge pair on a jump from code 127 to 0). It
+   moved with the line's phases: gone at tt and 105 C, where it was 599.5 ps, and new at ff, 105 C and 1.71 V,
+   where the pair is 584.5 ps apart. Row ``strobe_boundary_step_low_supply`` is met there with 17.06 ps against
+   33.14 ps before.
 
 Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    In a lane run at ss on the cells of a76f49a, made by hand (``lane/lane.py --codes 19 65``) on the codes that the
@@ -978,21 +1087,22 @@ agreed with that sign-off's (eye height 522.0 against 522.1 mV, sample offset 24
 error 12.80 against 12.77%, no PRBS or monitor error).
 
 Strobe table by superposition
-   The sweep holds code 64 for five periods, each fine code of tap 8 (65 to 71) for four, code 127 for six and the
-   check codes 63, 7 and 8 for five, 54 periods of codes against 125 before. The coarse part of every code is the
-   delay of its tap from tap 8, read from the line's tap nodes, each tap's edge paired with the nearest edge of its
-   neighbour. Each stage's delay depends on the state of its thermometer flip-flop, so the taps are read during code
-   127, where every flip-flop is set, as on the path of every code to its own tap. Read at code 64, the taps above
-   tap 8 came out up to 4.8 ps longer than through clk_e at tt, and code 127 missed its sum by 4.85 ps. The fine
-   codes are measured rather than built from the three fine bits, because the bits' steps added up to 1.9 ps more
-   than fine code 7 at tt. A check code whose delay misses its tap plus its fine step by more than half the mean fine
-   step stops the bench with the residual. Relative to code 64 the table agrees with the table of the runs before,
-   stepped through clk_e at every coarse and every fine code, within 0.56 ps at tt and 1.2 ps at ss, and the largest
-   residual is 0.63 ps at tt and 0.76 ps at ss. At ss three periods were too few for a fine code whose change turns a
-   bit off (its first edge ran 16 ps late) and five for the jump up to code 127 (2.7 ps a period still), which set
-   the dwells. A 20 ps largest step left clk_e moving by 1.1 ps a period at the end of a code, so the sweep keeps 10
-   ps. At ff the table agrees with the CI sign-off's within 0.56 ps relative to code 64 and 0.2 ps absolute, because
-   the old count was right there, and the largest residual is 0.21 ps.
+   The sweep holds code 64 for five periods, each fine code of tap 8 (65 to 71) for four (three where its change only
+   turns bits on, as under Block run devices and tolerances), code 127 for six and the check codes 63, 7 and 8 for
+   five, 54 periods of codes against 125 before. The coarse part of every code is the delay of its tap from tap 8, read
+   from the line's tap nodes, each tap's edge paired with the nearest edge of its neighbour. Each stage's delay depends
+   on the state of its thermometer flip-flop, so the taps are read during code 127, where every flip-flop is set, as on
+   the path of every code to its own tap. Read at code 64, the taps above tap 8 came out up to 4.8 ps longer than
+   through clk_e at tt, and code 127 missed its sum by 4.85 ps. The fine codes are measured rather than built from the
+   three fine bits, because the bits' steps added up to 1.9 ps more than fine code 7 at tt. A check code whose delay
+   misses its tap plus its fine step by more than half the mean fine step stops the bench with the residual. Relative
+   to code 64 the table agrees with the table of the runs before, stepped through clk_e at every coarse and every fine
+   code, within 0.56 ps at tt and 1.2 ps at ss, and the largest residual is 0.63 ps at tt and 0.76 ps at ss. At ss
+   three periods were too few for a fine code whose change turns a bit off (its first edge ran 16 ps late) and five for
+   the jump up to code 127 (2.7 ps a period still), which set the dwells. A 20 ps largest step left clk_e moving by 1.1
+   ps a period at the end of a code, so the sweep keeps 10 ps. At ff the table agrees with the CI sign-off's within
+   0.56 ps relative to code 64 and 0.2 ps absolute, because the old count was right there, and the largest residual is
+   0.21 ps.
 
 Strobe reference one period long
    The drivers leave the operating point with both strobe pads low (0.747 V at tt), and the reference run's strobe
@@ -1018,6 +1128,123 @@ Step ceilings and saves
    save the latch outputs, and the lane run no longer saves the pad, the data and monitor latch outputs, the
    monitor's reference or the currents of the bench's own aggressor and strobe supplies, none of which a figure
    reads.
+
+Block run devices and tolerances
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A block run's cost is almost all transient analysis. The sweep run at tt, run by hand with ``rusage all``, spent
+6.2 of its 205 CPU s reading the netlist (0.6 s loading, 4.0 s expanding subcircuits and parameters, 1.5 s
+parsing), because the header loads the kit's combined library, and 77% of its analysis loading the devices. Runs
+that shared one ngspice process would save a few seconds, so every run keeps its own deck. The cost follows the
+MOSFETs times the Newton iterations, and each change below takes one or the other. Each was first tried on its own
+deck at tt against the deck before it, and the figures it moved are set against the same deck at a slightly
+smaller step ceiling, which gives the run's numerical noise.
+
+Clock pin stand-ins in the strobe reference run
+   The reference run carried ``deser28`` and ``deser_monitor`` whole as clock loads, 604 of its 1758 MOSFETs. They
+   are now ``deser28_clocks`` and ``deser_monitor_clocks`` of the clock load file, 108 MOSFETs, with the shift
+   flip-flops held as ones, because every slicer of the run decides a one. The reference delay moved by 0.0004 ps
+   and clk_o's offset by 0.0025 ps, where a 9.5 ps ceiling moves them by 0.47 and 0.10 ps.
+
+Absolute tolerance
+   The sweep, reference, pulse and tap table runs solve with ``abstol=1e-9 vntol=1e-4``, as the ``dline`` deck
+   does. Their Newton iterations fell by 4.7% (sweep), 4.3% (reference), 11% (pulse) and 26% (taps). The sweep's
+   delays moved by 0.04 ps at most, against 0.22 ps for a 9.5 ps ceiling, the pulse responses by 0.10 mV, against
+   0.26 mV for a 6.8 ps ceiling, and the tap table by 1.2 uV, against 0.32 mV for a 9.5 ps ceiling. The aperture
+   run saved 7% of its iterations for 0.02 ps and the wake run 29% (2 s) for 0.14 ns, and both keep the default.
+
+Sweep fine codes held three periods
+   A fine code whose change only turns bits on (65, 67, 69 and 71) has its second clk_e edge within 0.01 ps (ss),
+   0.05 ps (tt) and 0.26 ps (ff) of its fourth in model bench runs on the present cells, so it is held three
+   periods. Codes 66, 68 and 70, whose second edge ran up to 16 ps late at ss, keep four. The sweep spans 53.4
+   periods against 57.4, and each code is still judged on its last two edges.
+
+Pulse run end
+   The pulse run ends one UI after the last aggressor's window, 63 UI after the first bit against 66. Every figure
+   and written shape came out the same to the last digit.
+
+Aperture run without the tap DAC
+   The aperture run reads the slicer's outputs alone, so its latch no longer drives a tap DAC and summer, 67 of the
+   run's 135 MOSFETs. The aperture moved from 38.443 to 38.369 ps and the sampling offset by 0.002 ps. Ceilings of
+   3.8 and 4.2 ps move the aperture by 0.04 and 0.06 ps, and the 4 ps ceiling moved it by up to 0.12 ps against
+   2 ps (Step ceilings and saves). The slicer run keeps the tap DAC, whose load sets the latch delay.
+
+Reference thresholds
+   Every point of the reference sweep starts cold under the hsa setting (Cold DC points under the hsa setting), and
+   77 of the 256 took gmin stepping. The DAC's loads and output nodes now start near their levels, as in the
+   ``refdac`` deck, and no point takes gmin stepping. The two solutions lie within Newton's tolerance of each
+   other: the thresholds differ by 7.3 uV at most, and the smallest step moved from 5.4408 to 5.4344 mV at tt.
+
+Tried and not taken
+   Ceilings of 12.5 and 15 ps on the sweep cost 12% and 24% less and moved its delays by 1.44 and 2.08 ps. Ceilings
+   of 20 and 40 ps on the tap table moved it by 3.2 and 6.6 mV, with opposite signs for the two decisions, because
+   the segments' ends still depend on the step. Starting the pulse patterns four bits earlier took 6% of that run's
+   iterations and moved each figure by less than a 6.8 ps ceiling does, but moved the summer's level with every
+   bit zero by 0.09 mV, a start-up drift rather than numerical noise, so it is not in.
+
+The tables compare the model bench on commit 78b2d71 (before) with commit de7cdd4 (after), each run from a copy of
+its commit with one ngspice at a time (``signoff sim signoff/cliveq.toml model --corner tt --samples 0 -j 1``, and
+``--corner ff``), the two started together on the shared machine. The machine ran other benches, so the seconds of
+one run moved by up to a third (the slicer and monitor slicer runs, unchanged, took 9.5 and 16.5 s before and 10.9
+and 22.6 s after), and the Newton iterations at tt, which do not move with the load, are given too. The totals
+include the script's own 0.6 s.
+
+==========  =========  =========  =========  =========  =================  ================  ==========
+run         tt before  tt after   ff before  ff after   iterations before  iterations after  MOSFETs
+==========  =========  =========  =========  =========  =================  ================  ==========
+sweep       204.9      178.0      191.9      174.8      31483              27953             958
+reference   127.4      77.7       122.6      81.8       6658               6375              1758, 1262
+pulse       119.6      94.0       71.9       74.0       21600              18434             574
+taps        35.8       23.3       20.3       19.6       15616              11606             354
+aperture    45.5       16.2       22.1       10.0       50989              51634             135, 68
+mslicer     16.5       22.6       9.8        9.7        12369              12369             216
+wake        15.7       11.8       9.0        7.0        4595               4595              354
+thresholds  11.7       5.4        16.2       2.3                                             131
+slicer      9.5        10.9       5.4        6.5        12111              12111             135
+settle      9.0        7.5        4.3        4.6        13200              13200             107
+transfer    3.8        4.0        5.9        5.8                                             99
+noise       0.9        1.0        0.6        0.6                                             104
+op          0.5        0.9        1.0        1.0                                             43
+total       601.5      453.9      481.5      398.2
+==========  =========  =========  =========  =========  =================  ================  ==========
+
+==============================  ==========  ==========  ==========  ==========
+figure                          tt before   tt after    ff before   ff after
+==============================  ==========  ==========  ==========  ==========
+strobe table, code 0 (ps)       2021.72     2021.71     1676.03     1676.03
+strobe table, code 7 (ps)       2127.23     2127.22     1744.03     1744.04
+strobe table, code 8 (ps)       2146.33     2146.33     1765.73     1765.71
+strobe table, code 64 (ps)      3014.75     3014.75     2394.79     2394.79
+strobe table, code 127 (ps)     3989.61     3989.57     3092.08     3091.96
+strobe table, largest move (ps)              0.043                   0.128
+strobe_range_ps                 1967.89     1967.86     1416.06     1415.92
+strobe_fine_residual_ps         0.633181    0.643192    0.21311     0.171173
+strobe_reference_drift_ps       0.0980849   0.0977956   0.0130111   0.0156938
+clk_o_offset_ps                 634.744     634.759     651.284     651.291
+cursor_ps                       1383.77     1383.78     1289.46     1289.48
+h0_mv                           640.221     640.235     546.99      546.996
+h1_mv                           90.4104     90.4076     65.0116     65.0045
+h1_pulse_mv                     1.69371     1.67079     0.519955    0.520457
+hm1_mv                          -0.303663   -0.303652   -0.116661   -0.116422
+tap_swing_full_mv               661.515     661.515     558.122     558.122
+tap_superposition_error_mv      4.82337     4.82282     4.15154     4.15156
+slicer_sample_offset_ps         33.0015     32.9998     21.2805     21.2791
+slicer_aperture_ps              38.4434     38.3686     29.0991     29.0561
+ref_step_min_mv                 5.44076     5.4344      4.62004     4.62003
+ref_step_max_mv                 5.44989     5.4499      4.6251      4.62503
+ref_full_pos_mv                 691.593     691.592     587.078     587.078
+summer_tau_ps                   59.2326     59.2167     48.5449     48.5449
+eye_height_mv                   583.114     583.121     485.248     485.245
+eye_width_ui                    0.864478    0.864462    0.863496    0.863485
+timing_margin_ui                0.574651    0.574685    0.501705    0.501725
+strobe_code                     77          77          73          73
+cold_train_us                   26.47       26.47       27.11       27.11
+retrain_us                      0.74        0.74        0.74        0.74
+==============================  ==========  ==========  ==========  ==========
+
+Of the 92 figures that the bench prints, 59 at tt and 65 at ff came out the same to the last digit, and every
+trained code, training time and error count is unchanged. The figures that moved did so by less than the
+numerical noise given above for their run, the aperture by about its own ceiling's error.
 
 Reference DAC
 -------------
