@@ -7,6 +7,7 @@ dfe loop settling both ways, 30 mV at the deciding slicer to the opposite summin
 .include ../cells/mslicer.spice
 .include ../cells/srlatch.spice
 .include ../cells/dff.spice
+.include ../cells/deser.spice
 .include ../cells/clksplit.spice
 .include clock_loads.spice
 
@@ -90,21 +91,27 @@ vtapo_n sumo_n tapo_n 0
 xslco sumo_p sumo_n clk_o slco_p slco_n vdd vss slicer
 xlato slco_n slco_p qo qob vdd vss srlatch
 
-* deserialiser flip-flops on the latch outputs, out of reset
-vrb rb_src 0 {vdd}
-rrb rb_src rb 50
-xffe qe clk_e rb re vdd vss dff
-xffo qo clk_o rb so vdd vss dff
-xffm qm clk_e rb rm vdd vss dff
+* deserialiser flip-flops on the latch outputs, as deser28 and deser_monitor place them
+xreclk_e clk_e reclkb_e reclkp_e vdd vss rowclk flops=1
+xre_e qe reclkb_e reclkp_e re vdd vss rowff
+xsclk clk_o sclkb sclkp vdd vss rowclk flops=8
+xso qo sclkb sclkp so vdd vss rowff
+xreclk_m clk_e reclkb_m reclkp_m vdd vss rowclk flops=1
+xre_m qm reclkb_m reclkp_m rm vdd vss rowff
+cw_re re vss 2f
+cw_so so vss 2f
+cw_rm rm vss 2f
 
-* every other clock pin that clk_e and clk_o reach in the lane: the divider and reset synchroniser
-* and the eleven shift register stages, as clock inputs of the flip-flop in a held state
-* whole flip-flops here made two thirds of the deck's run time, and the clock inputs alone moved the
-* settling by under 0.1 ps at every corner and mismatch sample. the capture rows on wclk are left
-* out, because neither the loop nor the clocks see them
-xclk_e clk_e vss vdd vdd vss flop_clock copies=2
-xclk_o0 clk_o vss vdd vdd vss flop_clock copies=6
-xclk_o1 clk_o vdd vss vdd vss flop_clock copies=7
+* every other clock pin that clk_e and clk_o reach in deser28, deser_monitor and clkdiv, as clock inputs
+* of flip-flops held at a zero (vss, vdd) or a one (vdd, vss), the divider and the reset synchroniser as
+* deser28_clocks holds them. the whole cells here tripled the run time and moved the settling by under 0.01 ps
+* at ss and 105 c. the capture rows on wclk are left out, because neither the loop nor the clocks see them
+xdiv0 clk_e vss vdd vdd vss flop_clock
+xdiv1 clk_e vdd vss vdd vss flop_clock
+xsync clk_o vdd vss vdd vss vdd vss row_clock flops=2
+xshift0 sclkb sclkp vss vdd vdd vss pass_gates copies=4
+xshift1 sclkb sclkp vdd vss vdd vss pass_gates copies=3
+xshift_m clk_o vss vdd vdd vss vdd vss row_clock flops=4
 cdes_e clk_e vss 6f
 cdes_o clk_o vss 18f
 

@@ -1680,8 +1680,100 @@ DFE trim passes
    through the shared bias, and the second landed within 0.11 mV. A pass costs about a quarter of the run, but
    the first miss is not known before a transient, so the trim is unchanged. The deck's clock pin stand-ins now
    come from the shared clock loads (``flop_clock``, the same devices in the same order), and the two mismatch
-   samples gave the same figures. They still give each flip-flop on clk_o its own clock inverters, as the
+   samples gave the same figures. They gave each flip-flop on clk_o its own clock inverters, as the
    deserialiser had before its rows shared one driver (Deserialiser, row clock phases).
+
+Deserialiser flip-flops in the DFE deck
+   The deck's deserialiser loads follow the cells of 43556cd. The three flip-flops on the latch outputs are the
+   cells' own devices: the even and monitor retiming flip-flops (``rowff``, each on a ``rowclk`` of one on clk_e)
+   and the first stage of the odd shift row (``rowff`` on the ``rowclk`` of eight that both shift rows share on
+   clk_o), with the cells' 2 fF routes on their outputs. The other seven flip-flops of the shift rows are the
+   gates of their pass devices on the shared phases (``pass_gates``, four held at a zero and three at a one). The
+   divider (``flop_clock``, one flip-flop at a zero and one at a one), the reset synchroniser and the monitor's
+   shift row (``row_clock``) are held as ``deser28_clocks`` holds them. These loads hold 140 MOSFET instances
+   against 108, and the deck no longer has a reset source. The loop's devices keep their place and order, so
+   every mismatch sample draws the same loop.
+
+   The deck before (a copy of c29d17f in a configuration of its own, on the same cells) and after ran side by
+   side, one ngspice each (``signoff sim signoff/cliveq.toml dfe --corner X --samples 0 -j 1``). The CPU seconds
+   of ``signoff sim`` for a corner went from 41.0 to 44.5 at tt, 52.4 to 54.3 at ss and 42.4 to 48.3 at ff. The
+   run at ff and -40 C repeated from both netlists with ``rusage all`` took 22.7 s before and 21.9 s after, with
+   2853 time points in its last transient either way, 9778 and 9676 iterations and 2297 and 2450 equations, so
+   these differences lie within the spread of the shared machine. The decision to node times belong to the odd
+   to even direction, which is the heavier one in every run.
+
+   ======================  =================  =================  =================
+   figure, before / after  tt, -40 C          tt, 105 C          ss, -40 C
+   ======================  =================  =================  =================
+   settle_odd_to_even_ps   371.805 / 371.439  419.243 / 418.719  472.313 / 471.677
+   settle_even_to_odd_ps   322.230 / 322.072  364.320 / 364.085  419.243 / 418.892
+   decide_ps               149.537 / 149.453  174.274 / 174.203  195.215 / 195.210
+   latch_ps                55.846 / 55.843    56.693 / 56.692    72.239 / 72.240
+   dac_ps                  9.033 / 9.012      6.769 / 6.762      8.308 / 8.303
+   node_ps                 157.389 / 157.131  181.507 / 181.062  196.551 / 195.924
+   slice_up_eo_mv          29.960 / 29.960    29.984 / 29.984    29.849 / 29.849
+   slice_down_eo_mv        -29.977 / -29.977  -29.978 / -29.978  -29.885 / -29.885
+   slice_up_oe_mv          30.235 / 30.236    30.168 / 30.169    30.075 / 30.076
+   slice_down_oe_mv        -30.043 / -30.043  -30.123 / -30.123  -30.014 / -30.015
+   tap_step_eo_mv          636.57 / 636.48    663.44 / 663.28    738.63 / 738.35
+   tap_step_oe_mv          640.20 / 640.09    668.98 / 668.75    738.66 / 738.26
+   analysis time (s)       18.9 / 20.8        17.8 / 18.9        24.0 / 25.4
+   ======================  =================  =================  =================
+
+   ======================  =================  =================  =================
+   figure, before / after  ss, 105 C          ff, -40 C          ff, 105 C
+   ======================  =================  =================  =================
+   settle_odd_to_even_ps   527.598 / 526.808  309.738 / 309.521  350.322 / 350.120
+   settle_even_to_odd_ps   466.059 / 465.655  263.981 / 263.951  303.640 / 303.603
+   decide_ps               217.816 / 217.761  120.290 / 120.151  148.208 / 148.069
+   latch_ps                70.506 / 70.505    42.922 / 42.911    45.044 / 45.039
+   dac_ps                  6.247 / 6.236      8.355 / 8.340      6.382 / 6.387
+   node_ps                 233.029 / 232.306  138.171 / 138.119  150.688 / 150.625
+   slice_up_eo_mv          29.888 / 29.888    29.991 / 29.991    29.991 / 29.991
+   slice_down_eo_mv        -29.918 / -29.918  -29.999 / -29.999  -29.998 / -29.998
+   slice_up_oe_mv          29.997 / 29.997    30.193 / 30.194    30.135 / 30.136
+   slice_down_oe_mv        -29.997 / -29.998  -29.995 / -29.996  -29.994 / -29.994
+   tap_step_eo_mv          771.77 / 771.53    550.27 / 550.28    568.36 / 568.34
+   tap_step_oe_mv          775.85 / 775.48    552.12 / 552.12    571.27 / 571.22
+   analysis time (s)       23.6 / 23.5        20.5 / 23.4        17.3 / 19.8
+   ======================  =================  =================  =================
+
+   The odd to even settling fell by 0.37 to 0.79 ps at tt and ss and the even to odd by up to 0.40 ps, against 0.03
+   to 0.22 ps at ff. The loop did not get faster. The settling time is the first entry into a 5% band around the
+   level averaged 1000 to 1200 ps after the decision, and that window lies 400 to 600 ps after the next edges of
+   clk_e and clk_o. At those edges the master of a flip-flop on the latch outputs opens onto the latch output that
+   steers the tap DAC, the tap current swings by about 60 uA either way, and in the window it is still recovering.
+   At ss and 105 C, from netlists of the same runs with the waves written out, the node's approach to the band
+   moved by at most 0.10 mV from 200 ps before the clock edge to 600 ps after it (0.005 mV at the crossing), while
+   the late level moved by 0.34 mV (the tap current by 0.76 uA of 680 uA). With the node's slope of 0.43 mV/ps at
+   the band this predicts 0.76 ps of the 0.79 ps. The tap steps moved with the late levels. Netlists edited by hand
+   split the 0.79 ps into 0.43 ps from the ``rowff`` itself in place of a ``dff`` with reset (with the old
+   stand-ins and each ``rowff`` on its own driver), 0.15 ps from the new stand-ins and 0.21 ps from the odd stage's
+   share of the common shift phases. The even to odd direction moved by 0.36, 0.05 and 0 ps from the same three.
+   The same deck with the whole ``deser28`` and ``deser_monitor`` in place of these loads (divider running, capture
+   rows and reset included) gave 526.814 and 465.655 ps at ss and 105 C, within 0.006 ps of the deck, in 69.0 s of
+   analysis against 23.5 s.
+
+   The ten mismatch samples at ss (``signoff sim signoff/cliveq.toml dfe --corner ss -j 1``, before and after side
+   by side) moved alike, by 0.16 to 0.95 ps in the odd to even direction, and sample 4 stays the worst at 541.228
+   ps. The decision, latch and tap DAC times of every sample moved by at most 0.094 ps and the slicer inputs by at
+   most 0.0004 mV. The whole run cost 288.9 CPU s before and 336.3 s after (311.0 s in a first run of the new
+   deck), and the analysis times below are those of the side-by-side runs.
+
+   ======  =====================  =====================  =================  ===============  =================
+   sample  settle_odd_to_even_ps  settle_even_to_odd_ps  node_ps            tap_step_oe_mv   analysis time (s)
+   ======  =====================  =====================  =================  ===============  =================
+   1       526.933 / 526.655      464.976 / 464.608      233.147 / 232.977  786.14 / 785.76  22.3 / 24.1
+   2       531.150 / 530.362      465.421 / 465.376      240.210 / 239.446  800.11 / 799.74  20.1 / 21.5
+   3       525.070 / 524.303      469.350 / 468.845      229.050 / 228.351  780.70 / 780.33  20.7 / 21.5
+   4       541.442 / 541.228      468.196 / 467.778      249.214 / 249.026  774.70 / 774.34  20.1 / 25.4
+   5       527.765 / 527.607      471.143 / 471.056      235.385 / 235.217  764.23 / 763.84  21.1 / 27.8
+   6       531.416 / 530.768      470.150 / 469.735      236.854 / 236.250  793.79 / 793.49  23.7 / 24.8
+   7       528.614 / 527.765      470.215 / 469.843      231.656 / 230.912  788.51 / 788.11  23.3 / 31.6
+   8       528.127 / 527.946      471.459 / 471.078      235.420 / 235.274  776.66 / 776.28  23.2 / 30.5
+   9       534.720 / 533.858      473.043 / 472.591      239.271 / 238.462  792.90 / 792.52  26.9 / 29.3
+   10      533.888 / 532.938      468.022 / 467.752      237.396 / 236.520  782.76 / 782.34  25.7 / 30.5
+   ======  =====================  =====================  =================  ===============  =================
 
 Monitor search length
    The clocked search halves its move ten times from 0.2 V. A search of eight moves from 0.05 V would end on the
