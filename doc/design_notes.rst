@@ -714,6 +714,11 @@ Trim units with a gate load (attempt 2, not in)
    where the pair is 584.5 ps apart. Row ``strobe_boundary_step_low_supply`` is met there with 17.06 ps against
    33.14 ps before.
 
+   The strobe receiver deck (``signoff sim signoff/cliveq.toml dqsrx --corner X --at temp=Y --samples 0 -j 1`` on
+   78b2d71, then the same netlist with the new cell) moved little. At tt and -40 C the path's duty error went from
+   4.65 to 4.30 ps and the split skew from 12.03 to 12.07 ps (80.9 and 76.8 CPU s). At ff and 105 C the path's
+   duty error went from 17.66 to 17.10 ps, still short of row ``strobe_duty``, and the skew from 8.37 to 8.42 ps.
+
 Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    In a lane run at ss on the cells of a76f49a, made by hand (``lane/lane.py --codes 19 65``) on the codes that the
    CI sign-off had trained there, clk_e's phase against the strobe period moved by 37.0 ps over the compared bits
