@@ -1145,15 +1145,9 @@ MOSFETs times the Newton iterations, and each change below takes one or the othe
 deck at tt against the deck before it, and the figures it moved are set against the same deck at a slightly
 smaller step ceiling, which gives the run's numerical noise.
 
-Clock pin stand-ins in the strobe reference run
-   The reference run carried ``deser28`` and ``deser_monitor`` whole as clock loads, 604 of its 1758 MOSFETs. They
-   are now ``deser28_clocks`` and ``deser_monitor_clocks`` of the clock load file, 108 MOSFETs, with the shift
-   flip-flops held as ones, because every slicer of the run decides a one. The reference delay moved by 0.0004 ps
-   and clk_o's offset by 0.0025 ps, where a 9.5 ps ceiling moves them by 0.47 and 0.10 ps.
-
 Absolute tolerance
    The sweep, reference, pulse and tap table runs solve with ``abstol=1e-9 vntol=1e-4``, as the ``dline`` deck
-   does. Their Newton iterations fell by 4.7% (sweep), 4.3% (reference), 11% (pulse) and 26% (taps). The sweep's
+   does. Their Newton iterations fell by 4.7% (sweep), 4.0% (reference), 11% (pulse) and 26% (taps). The sweep's
    delays moved by 0.04 ps at most, against 0.22 ps for a 9.5 ps ceiling, the pulse responses by 0.10 mV, against
    0.26 mV for a 6.8 ps ceiling, and the tap table by 1.2 uV, against 0.32 mV for a 9.5 ps ceiling. The aperture
    run saved 7% of its iterations for 0.02 ps and the wake run 29% (2 s) for 0.14 ns, and both keep the default.
@@ -1187,69 +1181,82 @@ Tried and not taken
    iterations and moved each figure by less than a 6.8 ps ceiling does, but moved the summer's level with every
    bit zero by 0.09 mV, a start-up drift rather than numerical noise, so it is not in.
 
-The tables compare the model bench on commit 78b2d71 (before) with commit de7cdd4 (after), each run from a copy of
-its commit with one ngspice at a time (``signoff sim signoff/cliveq.toml model --corner tt --samples 0 -j 1``, and
-``--corner ff``), the two started together on the shared machine. The machine ran other benches, so the seconds of
-one run moved by up to a third (the slicer and monitor slicer runs, unchanged, took 9.5 and 16.5 s before and 10.9
-and 22.6 s after), and the Newton iterations at tt, which do not move with the load, are given too. The totals
-include the script's own 0.6 s.
+Clock pin stand-ins in the strobe reference run (not in)
+   The stand-ins of the clock load file in place of ``deser28`` and ``deser_monitor`` (108 MOSFETs against 604 of
+   the run's 1758) took a third of the reference run's time and moved its delay by 0.0004 ps and clk_o's offset by
+   0.0025 ps at tt, and both by less than 0.01 ps at ff. At ss they moved clk_o's offset from 616.05 to 621.30 ps
+   and the delay by 2.6 ps (the reference deck at ss with that change alone, run by hand), against the
+   deserialisers of commit 78b2d71, whose capture rows and retiming flip-flops were still reset. The present
+   deserialisers, without that reset, give 621.30 ps whole, as the stand-ins did, but the stand-ins were taken out
+   before this was seen, and the run keeps the whole cells until the present stand-ins are checked in it at every
+   corner.
 
-==========  =========  =========  =========  =========  =================  ================  ==========
-run         tt before  tt after   ff before  ff after   iterations before  iterations after  MOSFETs
-==========  =========  =========  =========  =========  =================  ================  ==========
-sweep       204.9      178.0      191.9      174.8      31483              27953             958
-reference   127.4      77.7       122.6      81.8       6658               6375              1758, 1262
-pulse       119.6      94.0       71.9       74.0       21600              18434             574
-taps        35.8       23.3       20.3       19.6       15616              11606             354
-aperture    45.5       16.2       22.1       10.0       50989              51634             135, 68
-mslicer     16.5       22.6       9.8        9.7        12369              12369             216
-wake        15.7       11.8       9.0        7.0        4595               4595              354
-thresholds  11.7       5.4        16.2       2.3                                             131
-slicer      9.5        10.9       5.4        6.5        12111              12111             135
-settle      9.0        7.5        4.3        4.6        13200              13200             107
-transfer    3.8        4.0        5.9        5.8                                             99
-noise       0.9        1.0        0.6        0.6                                             104
-op          0.5        0.9        1.0        1.0                                             43
-total       601.5      453.9      481.5      398.2
-==========  =========  =========  =========  =========  =================  ================  ==========
+The tables compare the model bench on commit 78b2d71 (before) with the changes above, each run from a copy of its
+commit with one ngspice at a time (``signoff sim signoff/cliveq.toml model --corner tt --samples 0 -j 1``, and the
+same at ss and ff). The CPU seconds come from pairs of runs started together on the shared machine, the after run
+on commit de7cdd4, whose reference run still had the clock pin stand-ins (1262 MOSFETs). Commit 0502647 puts the
+whole cells back, so its reference run costs as before less its 4% of iterations. The machine's load changed from
+pair to pair, so the seconds of an unchanged run moved by up to a third, and the Newton iterations at tt of commit
+0502647, which do not move with the load, are given too. The totals include the script's own 0.6 s.
 
-==============================  ==========  ==========  ==========  ==========
-figure                          tt before   tt after    ff before   ff after
-==============================  ==========  ==========  ==========  ==========
-strobe table, code 0 (ps)       2021.72     2021.71     1676.03     1676.03
-strobe table, code 7 (ps)       2127.23     2127.22     1744.03     1744.04
-strobe table, code 8 (ps)       2146.33     2146.33     1765.73     1765.71
-strobe table, code 64 (ps)      3014.75     3014.75     2394.79     2394.79
-strobe table, code 127 (ps)     3989.61     3989.57     3092.08     3091.96
-strobe table, largest move (ps)              0.043                   0.128
-strobe_range_ps                 1967.89     1967.86     1416.06     1415.92
-strobe_fine_residual_ps         0.633181    0.643192    0.21311     0.171173
-strobe_reference_drift_ps       0.0980849   0.0977956   0.0130111   0.0156938
-clk_o_offset_ps                 634.744     634.759     651.284     651.291
-cursor_ps                       1383.77     1383.78     1289.46     1289.48
-h0_mv                           640.221     640.235     546.99      546.996
-h1_mv                           90.4104     90.4076     65.0116     65.0045
-h1_pulse_mv                     1.69371     1.67079     0.519955    0.520457
-hm1_mv                          -0.303663   -0.303652   -0.116661   -0.116422
-tap_swing_full_mv               661.515     661.515     558.122     558.122
-tap_superposition_error_mv      4.82337     4.82282     4.15154     4.15156
-slicer_sample_offset_ps         33.0015     32.9998     21.2805     21.2791
-slicer_aperture_ps              38.4434     38.3686     29.0991     29.0561
-ref_step_min_mv                 5.44076     5.4344      4.62004     4.62003
-ref_step_max_mv                 5.44989     5.4499      4.6251      4.62503
-ref_full_pos_mv                 691.593     691.592     587.078     587.078
-summer_tau_ps                   59.2326     59.2167     48.5449     48.5449
-eye_height_mv                   583.114     583.121     485.248     485.245
-eye_width_ui                    0.864478    0.864462    0.863496    0.863485
-timing_margin_ui                0.574651    0.574685    0.501705    0.501725
-strobe_code                     77          77          73          73
-cold_train_us                   26.47       26.47       27.11       27.11
-retrain_us                      0.74        0.74        0.74        0.74
-==============================  ==========  ==========  ==========  ==========
+==========  =========  =========  =========  =========  =========  =========  =================  ================  ==========
+run         tt before  tt after   ss before  ss after   ff before  ff after   iterations before  iterations after  MOSFETs
+==========  =========  =========  =========  =========  =========  =========  =================  ================  ==========
+sweep       204.9      178.0      167.2      145.5      191.9      174.8      31483              27953             958
+reference   127.4      77.7       88.4       54.3       122.6      81.8       6658               6392              1758, 1262
+pulse       119.6      94.0       77.4       64.7       71.9       74.0       21600              18434             574
+taps        35.8       23.3       20.7       22.1       20.3       19.6       15616              11606             354
+aperture    45.5       16.2       21.0       10.6       22.1       10.0       50989              51634             135, 68
+mslicer     16.5       22.6       9.2        8.9        9.8        9.7        12369              12369             216
+wake        15.7       11.8       6.9        7.4        9.0        7.0        4595               4595              354
+thresholds  11.7       5.4        2.1        2.7        16.2       2.3                                             131
+slicer      9.5        10.9       5.0        6.5        5.4        6.5        12111              12111             135
+settle      9.0        7.5        4.6        4.9        4.3        4.6        13200              13200             107
+transfer    3.8        4.0        1.6        1.7        5.9        5.8                                             99
+noise       0.9        1.0        0.5        0.6        0.6        0.6                                             104
+op          0.5        0.9        0.7        0.7        1.0        1.0                                             43
+total       601.5      453.9      405.6      331.1      481.5      398.2
+==========  =========  =========  =========  =========  =========  =========  =================  ================  ==========
 
-Of the 92 figures that the bench prints, 59 at tt and 65 at ff came out the same to the last digit, and every
-trained code, training time and error count is unchanged. The figures that moved did so by less than the
-numerical noise given above for their run, the aperture by about its own ceiling's error.
+===============================  =========  =========  =========  =========  =========  =========
+figure                           tt before  tt after   ss before  ss after   ff before  ff after
+===============================  =========  =========  =========  =========  =========  =========
+strobe table, code 0 (ps)        2021.72    2021.71    2468.22    2465.63    1676.03    1676.03
+strobe table, code 64 (ps)       3014.75    3014.75    3884.48    3881.89    2394.79    2394.79
+strobe table, code 127 (ps)      3989.61    3989.58    5285.49    5282.91    3092.08    3091.96
+largest move less code 64 (ps)              0.037                 0.049                 0.130
+strobe_range_ps                  1967.89    1967.86    2817.26    2817.28    1416.06    1415.92
+strobe_fine_residual_ps          0.63318    0.64319    0.75628    0.73081    0.21311    0.17117
+strobe_reference_drift_ps        0.098085   0.10019    0.17015    0.33678    0.013011   0.010899
+clk_o_offset_ps                  634.744    634.78     616.052    621.304    651.284    651.395
+cursor_ps                        1383.77    1383.78    1493.15    1493.12    1289.46    1289.48
+h0_mv                            640.221    640.235    701.839    701.867    546.99     546.996
+h1_mv                            90.4104    90.4076    137.609    137.627    65.0116    65.0045
+h1_pulse_mv                      1.6937     1.6708     12.2071    12.0924    0.51995    0.52046
+hm1_mv                           -0.30366   -0.30365   -0.59745   -0.59641   -0.11666   -0.11642
+tap_swing_full_mv                661.515    661.515    763.647    763.648    558.122    558.122
+tap_superposition_error_mv       4.8234     4.8228     6.8017     6.8884     4.1515     4.1516
+slicer_sample_offset_ps          33.0015    32.9998    48.9619    48.96      21.2805    21.2791
+slicer_aperture_ps               38.4434    38.3686    55.7845    55.6572    29.0991    29.0561
+ref_step_min_mv                  5.4408     5.4344     6.1219     6.1223     4.62       4.62
+ref_step_max_mv                  5.4499     5.4499     6.235      6.2365     4.6251     4.625
+summer_tau_ps                    59.2326    59.2167    73.3311    73.271     48.5449    48.5449
+eye_height_mv                    583.114    583.124    626.122    628.699    485.248    485.247
+timing_margin_ui                 0.57465    0.57469    0.59726    0.59731    0.5017     0.50172
+strobe_code                      77         77         66         66         73         73
+tap_code_0                       9          9          12         11         7          7
+ref_code_0                       63         63         61         60         66         66
+cold_train_us                    26.47      26.47      26.28      26.28      27.11      27.11
+===============================  =========  =========  =========  =========  =========  =========
+
+The figures are those of commit 0502647. Its runs also carry the deserialisers of commit 43556cd, which moved
+clk_o's offset at ss by 5.25 ps and the whole strobe table by -2.6 ps, and with them the trained tap and reference
+codes at ss. With the tolerance alone, the reference deck at ss moved them by 0.014 and 0.012 ps. Of the 92
+figures that the bench prints, 59 at tt and 65 at ff came out the same to the last digit, and every trained code,
+training time and error count at tt and ff is unchanged. Apart from the deserialisers' move at ss, the figures
+that moved did so by less than the numerical noise given above for their run, the aperture by about its own
+ceiling's error. At ss the first post-cursor of the pulse moved by 0.11 mV of 12.2 mV and the tap superposition
+error by 0.09 mV, where no ceiling run at ss was made.
 
 Reference DAC
 -------------
