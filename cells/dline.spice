@@ -269,8 +269,11 @@ cw_mid mid vss 1f $ 5 um
 cw_y y vss 2f $ 10 um to the next stage and its tap gate
 .ends dline_stage
 
+* a gate beside the MIM makes the switched load mostly device capacitance, as a coarse stage's is, so the
+* fine step follows the coarse step across the device and capacitor corners
 .subckt dline_trim node en vss units=1
-xc node bottom sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m={units} mult={units} $ half a fine step each
+xc node bottom sky130_fd_pr__cap_mim_m3_1 w=1.4 l=2 m={units} mult={units} $ half a fine step each, with the gate
+xg bottom node bottom vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.6 m={units} mult={units} ad=0.406 as=0.406 pd=3.38 ps=3.38 $ gate load, source and drain on the switched plate
 xs bottom en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={units} mult={units} ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low resistance against the cap
 .ends dline_trim
 

@@ -676,17 +676,16 @@ Fine steps short of a coarse step at low MIM capacitance
    line's power from 2.5 to 6.4 mW and the strobe path's duty error at tt and -40 C from 12.4 to 17.4 ps, so it is
    not in. The crossing with fast devices at 1.71 V is kept as the row ``strobe_boundary_step_low_supply``.
 
-   Attempt 2 put a gate beside the MIM in each trim unit (next heading). It met 30 ps at every point of the short
-   deck, but the every-code deck at ff had not finished, so the cell is unchanged.
+   Attempt 2 put a gate beside the MIM in each trim unit, which is now in (next heading).
 
-Trim units with a gate load (attempt 2, not in)
-   Each trim unit would switch an nfet gate beside its MIM. The MIM is 1.4 by 2 um a unit instead of 2 by 2 um, and
+Trim units with a gate load
+   Each trim unit switches an nfet gate beside its MIM. The MIM is 1.4 by 2 um a unit instead of 2 by 2 um, and
    an nfet of 1.4 by 0.6 um has its gate on the fine node and its source and drain on the switched plate, so the
-   switched load is mostly device capacitance, as a coarse stage's is. The line would have 854 MOSFETs (six more)
-   and 40 MIM capacitors. A first cut with 1 by 2 um of MIM and a 1 by 0.6 um gate tracked as well but was a third too
+   switched load is mostly device capacitance, as a coarse stage's is. The line has 854 MOSFETs (six more) and 40
+   MIM capacitors. A first cut with 1 by 2 um of MIM and a 1 by 0.6 um gate tracked as well but was a third too
    small (boundary steps of 36 ps at ff and 60 ps at ss, -40 C).
 
-   Seven fine steps made 0.87 of a coarse step at ff, 0.90 at tt and 0.90 at ss (-40 C, from the taps and the
+   Seven fine steps now make 0.87 of a coarse step at ff, 0.90 at tt and 0.90 at ss (-40 C, from the taps and the
    boundary steps of the short deck), against 0.74, 0.87 and 0.94 before. The figures below come from the short
    deck, run by hand with ngspice on the netlists that ``signoff sim signoff/cliveq.toml dline --corner X --at
    temp=-40 --samples 0 -j 1`` wrote on 78b2d71, with the new cell in place of the line and ``.temp`` set to 105
@@ -718,6 +717,12 @@ Trim units with a gate load (attempt 2, not in)
    78b2d71, then the same netlist with the new cell) moved little. At tt and -40 C the path's duty error went from
    4.65 to 4.30 ps and the split skew from 12.03 to 12.07 ps (80.9 and 76.8 CPU s). At ff and 105 C the path's
    duty error went from 17.66 to 17.10 ps, still short of row ``strobe_duty``, and the skew from 8.37 to 8.42 ps.
+
+   The every-code deck at ff and 105 C, run by hand on the netlist of ``benches/dline_sweep.sp`` built from the ff
+   short deck's with ``.temp`` set to 105 and the new cell, gave a range of 1548.9 ps, steps from 5.87 to
+   17.91 ps and 0 word clock edge errors over the sweep (0 with the jumps), in 2933.5 CPU s of analysis.
+   The same deck on the line before gave 1535.6 ps and a largest step of 35.79 ps on commit 4919dcc (3307 CPU
+   s). The sweep was not run at the other corners.
 
 Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    In a lane run at ss on the cells of a76f49a, made by hand (``lane/lane.py --codes 19 65``) on the codes that the
