@@ -40,8 +40,8 @@ that offset no longer moves the clock phase (`strobe_phase_drift` in the lane).
 The delay line (`dline`) has an input stage, 15 coarse buffer-pair stages and a fine section of binary-weighted
 switched loads, each a `cap_mim_m3_1` unit with an nfet gate beside it. Every coarse node carries MIM units of the
 same kind, and the gates give the fine loads a coarse node's share of device capacitance, so that the fine step
-follows the coarse step across the capacitor and device corners. The taps reach the output through a two-level tri-state mux, so every
-tap sees the same path. The 7-bit code (c6 to c3 coarse, c2 to c0 fine) is taken only while the update input
+follows the coarse step across the capacitor and device corners. The taps reach the output through a two-level
+tri-state mux, so every tap sees the same path. The 7-bit code (c6 to c3 coarse, c2 to c0 fine) is taken only while the update input
 `load` is high. `load` is synchronised by two flip-flops on the line's output, and each thermometer bit of the
 coarse select is a flip-flop clocked from the middle of its own stage, so that a tap changes while both
 neighbouring taps are low. The clock split (`clksplit`) gives `clk_e` in phase with the line's output and `clk_o`
