@@ -1186,23 +1186,25 @@ Tried and not taken
    iterations and moved each figure by less than a 6.8 ps ceiling does, but moved the summer's level with every
    bit zero by 0.09 mV, a start-up drift rather than numerical noise, so it is not in.
 
-Clock pin stand-ins in the strobe reference run (not in)
+Clock pin stand-ins in the strobe reference run
    The stand-ins of the clock load file in place of ``deser28`` and ``deser_monitor`` (108 MOSFETs against 604 of
    the run's 1758) took a third of the reference run's time and moved its delay by 0.0004 ps and clk_o's offset by
    0.0025 ps at tt, and both by less than 0.01 ps at ff. At ss they moved clk_o's offset from 616.05 to 621.30 ps
    and the delay by 2.6 ps (the reference deck at ss with that change alone, run by hand), against the
    deserialisers of commit 78b2d71, whose capture rows and retiming flip-flops were still reset. The present
-   deserialisers, without that reset, give 621.30 ps whole, as the stand-ins did, but the stand-ins were taken out
-   before this was seen, and the run keeps the whole cells until the present stand-ins are checked in it at every
-   corner.
+   deserialisers, without that reset, give 621.30 ps whole, as the stand-ins did. Commit 0502647 took the
+   stand-ins out before this was seen. With them back, the model bench at ss and ff (``signoff sim
+   signoff/cliveq.toml model --corner ss --samples 0 -j 1``, and ff) gave every figure within 0.006 ps and 0.01 mV
+   of the same bench with the whole present cells (clk_o's offset 621.298 against 621.304 ps at ss and 651.394
+   against 651.395 ps at ff, the reference drift 0.330 against 0.337 ps at ss), and every trained code the same,
+   so the run uses the stand-ins.
 
 The tables compare the model bench on commit 78b2d71 (before) with the changes above, each run from a copy of its
 commit with one ngspice at a time (``signoff sim signoff/cliveq.toml model --corner tt --samples 0 -j 1``, and the
 same at ss and ff). The CPU seconds come from pairs of runs started together on the shared machine, the after run
-on commit de7cdd4, whose reference run still had the clock pin stand-ins (1262 MOSFETs). Commit 0502647 puts the
-whole cells back, so its reference run costs as before less its 4% of iterations. The machine's load changed from
-pair to pair, so the seconds of an unchanged run moved by up to a third, and the Newton iterations at tt of commit
-0502647, which do not move with the load, are given too. The totals include the script's own 0.6 s.
+on commit de7cdd4, whose reference run has the clock pin stand-ins (1262 MOSFETs), as the present one has again.
+The machine's load changed from pair to pair, so the seconds of an unchanged run moved by up to a third, and the
+Newton iterations at tt of commit 0502647, which do not move with the load, are given too. The totals include the script's own 0.6 s.
 
 ==========  =========  =========  =========  =========  =========  =========  =================  ================  ==========
 run         tt before  tt after   ss before  ss after   ff before  ff after   iterations before  iterations after  MOSFETs

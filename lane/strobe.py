@@ -1,6 +1,7 @@
 import numpy as np
 
-from deck import CLOCK_START, IREF, PERIOD, SPICE_OPTIONS, START, STROBE_BITS, UI, LaneError, crossings, vector
+from deck import (CLOCK_START, IREF, PERIOD, ROOT, SPICE_OPTIONS, START, STROBE_BITS, UI, LaneError, crossings,
+                  vector)
 
 STROBE_FINE_BITS = 3
 STROBE_REFERENCE = 64
@@ -24,6 +25,8 @@ STROBE_FINE_CODES = tuple(range(STROBE_REFERENCE + 1, STROBE_REFERENCE + (1 << S
 STROBE_CHECKS = (127, 63, 7, 8)
 STROBE_STEADY = 0.5e-12
 STROBE_MOVED = 0.2e-12
+
+CLOCK_LOADS = ROOT / "benches/clock_loads.spice"
 
 # an absolute tolerance of 1 nA and 100 uV takes about 5% of the iterations and moved no sweep delay by more than
 # 0.04 ps, where a 9.5 ps ceiling moved them by 0.22 ps
@@ -185,7 +188,6 @@ def strobe_reference(bench):
     body += bench.pwl("dqs_t_even", [(0.0, 0.0), (launch - 2 * UI, bench.vdd)]) + bench.level("dqs_t_odd", False)
     body += bench.pwl("dqs_c_even", [(0.0, bench.vdd), (launch - 2 * UI, 0.0)]) + bench.level("dqs_c_odd", True)
     body += bench.code("c", STROBE_REFERENCE, STROBE_BITS) + bench.level("load", True)
-    body += bench.pwl("rb", [(0.0, 0.0), (launch, bench.vdd)])
     body += [
         "xdqs clk dqs_t_even dqs_t_odd dqs_c_even dqs_c_odd iref c0 c1 c2 c3 c4 c5 c6 load clk_e clk_o vddq_dqs vdd 0 "
         "dqs_link",
@@ -195,14 +197,19 @@ def strobe_reference(bench):
         "xslco sum_p sum_n clk_o slco_p slco_n vdd 0 slicer",
         "xlate slce_n slce_p qe qeb vdd 0 srlatch",
         "xlato slco_n slco_p qo qob vdd 0 srlatch",
-        "xdeser qe qo clk_e clk_o rb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd 0 deser28",
     ]
 
     # the monitor's slicer and deserialiser load the clocks too, and without them the table ran about 10 ps early.
-    # Discrete slicers stand for rx_dq, because the whole receiver's operating point failed in this run at ff. The
-    # deserialisers stay whole, because their clock pin stand-ins moved clk_o here by 5.2 ps at ss.
-    body += ["xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer", "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch",
-             bench.instance("monitor", "deser_monitor", dm="qm")]
+    # Discrete slicers stand for rx_dq, because the whole receiver's operating point failed in this run at ff.
+    body += ["xslcm sum_p sum_n sum_n sum_p clk_e slcm_p slcm_n vdd 0 mslicer",
+             "xlatm slcm_n slcm_p qm qmb vdd 0 srlatch"]
+
+    # both deserialisers stand as their clock pins, which draw the cells' charge with a fifth of their devices.
+    # Every slicer decides one all the time, so the shift flip-flops are held as ones.
+    if not CLOCK_LOADS.is_file():
+        raise LaneError(f"{CLOCK_LOADS} is missing, so the strobe reference run has no deserialiser clock loads")
+    body += [f".include {CLOCK_LOADS}", "xdeser clk_e clk_o vdd 0 vdd 0 deser28_clocks",
+             "xmonitor clk_e clk_o vdd 0 vdd 0 deser_monitor_clocks"]
     stop = launch + STROBE_REFERENCE_PERIODS * PERIOD
     nodes = " ".join(f"v({node})" for node in ("xdqs.dqs_t_far", "xdqs.dqs_c_far", *REFERENCE_CHAIN, "clk_o"))
     control = [f"save {nodes}", f"tran {bench.strobe_step:.1e} {stop:.4e}", f"write reference.raw {nodes}"]

@@ -274,11 +274,25 @@ def test_fine_step_of_the_trained_group():
         strobe.fine_step(table, 75)
 
 
-def test_reference_run_keeps_the_whole_deserialisers(tmp_path, monkeypatch):
+def test_reference_run_loads_the_clocks_with_the_deserialisers_clock_pins(tmp_path, monkeypatch):
     bench, written = deck_bench(tmp_path, monkeypatch)
     with pytest.raises(Written):
         strobe.strobe_reference(bench)
-    assert {"deser28", "deser_monitor"} <= set(cells(written["reference"][0]))
+    body = written["reference"][0]
+    assert f".include {strobe.CLOCK_LOADS}" in body
+    assert {"deser28_clocks", "deser_monitor_clocks"} <= set(cells(body))
+    assert not {"deser28", "deser_monitor"} & set(cells(body))
+    ports = deck.subckt_ports([strobe.CLOCK_LOADS])
+    for line in body:
+        if line.startswith("x") and line.split()[-1] in ports:
+            assert len(line.split()) - 2 == len(ports[line.split()[-1]])
+
+
+def test_reference_run_without_the_clock_loads_fails(tmp_path, monkeypatch):
+    bench, _ = deck_bench(tmp_path, monkeypatch)
+    monkeypatch.setattr(strobe, "CLOCK_LOADS", tmp_path / "missing.spice")
+    with pytest.raises(deck.LaneError, match="clock loads"):
+        strobe.strobe_reference(bench)
 
 
 def test_fine_codes_that_turn_a_bit_off_are_held_longer():
