@@ -189,10 +189,10 @@ limit than the zeros, so it lies 4 to 6 codes from the code of the averaged post
 
 The margin maps (`doc/margin_map_tt.png`, `_ss.png` and `_ff.png`) come from the logic's own margin scan in the
 link model on each corner's parameter file, over every strobe code and every second reference code of DQ 0 with
-128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 24
-codes (373 ps) by 577 mV at tt, 17 codes (378 ps) by 620 mV at ss and 31 codes (349 ps) by 490 mV at ff, each
+128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 25
+codes (385 ps) by 577 mV at tt, 18 codes (400 ps) by 645 mV at ss and 30 codes (336 ps) by 481 mV at ff, each
 measured between its outermost error-free points. In the training trace at tt (`doc/training_trace_tt.png`) the
-strobe search ends at 19.5 us, the adaptation at 23.3 us and the re-centring at 26.0 us, and cold training is done
+strobe search ends at 19.6 us, the adaptation at 23.4 us and the re-centring at 26.0 us, and cold training is done
 at 26.7 us. These come from `make model-plots` on the tables of this commit. `make plots` redraws them.
 
 ![Cold training at tt in the link model](doc/training_trace_tt.png)
@@ -241,7 +241,7 @@ those runs is given.
 | deserialiser bit errors at the designed word boundary | 0 over at least 128 bits | 0 over 136 bits | every corner and end | met |
 | cold training on the model | at most 40 us | 27.11 us | ff | met |
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
-| logic bench failures | 0 | 2 of 18 cases (on the corner tables of 7fd9171) | ff centring cases | missed |
+| logic bench failures | 0 | 1 of 18 cases (on the corner tables of dd48ca2) | ff centring case skew_ff_0 | missed |
 | strobe delay range | at least 650 ps | 1425.5 ps | ff, -40 °C | met |
 | strobe delay step over every code | at most 30 ps | 35.79 ps, every-code sweep outside CI | ff, 105 °C | missed |
 | word clock edges while every code is stepped | 0 | 0, every-code sweep outside CI | every corner and end | met outside CI |
