@@ -1502,6 +1502,36 @@ Breakpoints of idle pulses
 Sign-off cost
 -------------
 
+Sign-off cost by bench, two CI runs
+   The two clean-clone CI runs on two cores (``taskset -c 0,1 bash .ci/run`` with an empty HOME) before and after
+   the cuts of the block runs, the lane runs, the decks and the deserialisers give each bench's CPU seconds as
+   ``tools/cost_table.py`` reads them from the run folders. The whole CI took 6821 s on 51f58fc and 5590 s on
+   dd48ca2, against the aim of 3600 s. The ``dqsrx`` deck printed no analysis time on 51f58fc, so its wall time
+   with one ngspice a core stands there.
+
+   ==========================  ========  ========  ======
+   bench                       51f58fc   dd48ca2   guide
+   ==========================  ========  ========  ======
+   lane                        5583      4490      2200
+   model                       1849      1420      700
+   dline                       1678      1779      700
+   dqsrx                       999       641
+   deser                       577       535
+   dfe                         671       472
+   monitor                     582       355
+   refdac                      175       193
+   tapdac                      295       160
+   summer                      158       93
+   slicer                      149       71
+   logic                       47        36
+   planted fault               154       124
+   total                       12917     10369     5000
+   ==========================  ========  ========  ======
+
+   The delay line is most of the ``dline`` and ``dqsrx`` decks, of the strobe sweep and reference block runs that
+   the model and lane benches each make, and about two fifths of a lane run's MOSFETs, so its device count is what stands
+   between the sign-off and its budget.
+
 Slow DC points at -40 C in the summer and tap DAC decks
    Under signoff's hsa compatibility setting, a lone ``txdrv`` at -40 C failed Newton at every DC point, so the tap
    DAC deck went through gmin stepping at all 642 points. The decks switch the pad drivers off once the pad levels
