@@ -210,9 +210,10 @@ loop, from the waveforms of a clean-clone sign-off, and from the pending list an
        logic's engines shared.
      - ``.ci/run`` under ``taskset -c 0,1``, each bench's CPU time in the README.
      - open (``ci-runtime``, ``model-cost``, ``lane-runtime``). The strobe table is built from the line's taps and
-       fine steps with a superposition check, the reference thresholds come from a DC sweep, and the short decks
-       cost about half as much; a lane run still costs about 900 CPU s, because ngspice loads every device at every
-       iteration whether it switches or not
+       fine steps with a superposition check, the reference thresholds come from a DC sweep, the decks solve with
+       KLU and the deserialisers stand as their clock pins where they are only loads. CI on two cores took 93
+       minutes on dd48ca2 (114 on 51f58fc), and the sign-off's runs add up to 10369 CPU s; a lane run still costs
+       about 700 to 800 CPU s, because ngspice loads every device at every iteration whether it switches or not
    * - M6
      - ``strobe_step`` and ``strobe_glitch`` are judged outside CI, because stepping every code costs 51 CPU
        minutes a run.
@@ -220,7 +221,8 @@ loop, from the waveforms of a clean-clone sign-off, and from the pending list an
      - A delay line that is cheap to simulate, and every code stepped both ways in CI.
      - Rows ``strobe_step`` and ``strobe_glitch`` in CI.
      - open (``dline-cost``). Clocking the flip-flops only on a change cost more than it saved, since the cost
-       follows the device count. The every-code deck ran outside CI at every corner and both temperature ends
+       follows the device count, and a line of 400 MOSFETs with one set of code latches failed at ss. The
+       every-code deck runs outside CI (``make dline-sweep``)
    * - M7
      - The summing node dips as a slicer fires (956 mV at the clock edge and 716 mV 49 ps later in the tt lane),
        so a reference pair that is not compressed alike scales the monitor's threshold.
