@@ -201,7 +201,7 @@ Results
 -------
 
 Every figure below is from the schematic-level ngspice runs of the committed cells (no layout is drawn yet) made by
-`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit 51f58fc (its run folders and
+`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit dd48ca2 (its run folders and
 `spec/table.md`). Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
 fixed-seed samples at ss. The lane and the monitor deck run at each corner's own temperature. The worst value over
 those runs is given.
@@ -211,18 +211,18 @@ those runs is given.
 | channel loss at 800 MHz | 7.8 to 8.2 dB | 8.00 dB | channel model | met |
 | lane PRBS7 errors with the monitor's errors, both aggressors switching | 0 | 0 over 128 bits | tt, ss and ff | met |
 | lane PRBS7 errors, aggressors quiet | 0 | 0 over 128 bits | tt | met |
-| eye height at the summer output after the DFE | at least 120 mV | 458.1 mV | ff | met |
+| eye height at the summer output after the DFE | at least 120 mV | 458.7 mV | ff | met |
 | eye width at the summer output | at least 0.4 UI | 0.862 UI | ff | met |
 | energy per bit | at most 45 pJ/bit | 19.93 pJ/bit | tt | met |
-| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0004 pJ/bit | tt | met |
-| model eye height against the transistors' | at most 20% | 12.8% | tt | met |
-| sampling instant from the transistor eye's centre | at most 1 fine step | 2.86 steps (27.7 ps) | ff | missed |
-| clk_e phase drift over the compared bits | at most 1 fine step | 0.094 steps (0.91 ps) | ff | met |
+| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0007 pJ/bit | tt | met |
+| model eye height against the transistors' | at most 20% | 13.1% | tt | met |
+| sampling instant from the transistor eye's centre | at most 1 fine step | 2.90 steps (33.2 ps) | ff | missed |
+| clk_e phase drift over the compared bits | at most 1 fine step | 0.077 steps (0.88 ps) | ff | met |
 | slicer resolves 20 mV | at most 350 ps | 217.0 ps | ss, 105 °C | met |
 | slicer resolves 20 mV, mismatch | at most 350 ps | 226.7 ps | ss, sample 1 | met |
-| DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 527.6 ps | ss, 105 °C | met |
-| DFE loop settles, mismatch | at most 625 ps | 541.5 ps | ss, sample 4 | met |
-| DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 541.5 ps | ss, sample 4 | met |
+| DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 526.8 ps | ss, 105 °C | met |
+| DFE loop settles, mismatch | at most 625 ps | 541.2 ps | ss, sample 4 | met |
+| DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 541.2 ps | ss, sample 4 | met |
 | tap range at the summing node | at least 240 mV | 280.3 mV | ff, -40 °C | met |
 | largest tap step | at most 10 mV | 6.38 mV | ss, 105 °C | met |
 | largest tap step, mismatch | at most 10 mV | 7.08 mV | ss, sample 2 | met |
@@ -235,36 +235,36 @@ those runs is given.
 | reference range, either sign | at least 450 mV | 583.9 mV | ff, -40 °C | met |
 | largest reference step, also with mismatch | at most 8 mV | 6.20 mV (7.21 mV with mismatch) | ss | met |
 | smallest reference step (monotonic), also with mismatch | at least 0.1 mV | 4.59 mV (5.36 mV with mismatch) | ff, -40 °C | met |
-| reference output common mode | at least 1.15 V | 1.304 V | ss, 105 °C | met |
+| reference output common mode | at least 1.15 V | 1.305 V | ss, 105 °C | met |
 | monitor threshold scale against the reference | within 5% | 7.62% | ff | missed |
 | monitor thresholds out of order | 0 | 0 | tt, ss and ff | met |
 | deserialiser bit errors at the designed word boundary | 0 over at least 128 bits | 0 over 136 bits | every corner and end | met |
-| cold training on the model | at most 40 us | 27.11 us | ff | met |
+| cold training on the model | at most 40 us | 27.39 us | ff | met |
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
 | logic bench failures | 0 | 1 of 18 cases (on the corner tables of dd48ca2) | ff centring case skew_ff_0 | missed |
-| strobe delay range | at least 650 ps | 1425.5 ps | ff, -40 °C | met |
-| strobe delay step over every code | at most 30 ps | 35.79 ps, every-code sweep outside CI | ff, 105 °C | missed |
-| word clock edges while every code is stepped | 0 | 0, every-code sweep outside CI | every corner and end | met outside CI |
-| strobe delay step over the CI deck's steps | at most 30 ps | 28.9 ps | ff, 105 °C | met |
-| the same at 1.71 V (a crossed corner) | at most 30 ps | 33.1 ps | ff, 105 °C, 1.71 V | missed |
-| clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C | missed |
-| clock split skew | at most 10 ps at tt | 8.38 ps | tt | met |
-| duty error added by the strobe path | at most 15 ps | 17.67 ps | ff, 105 °C | missed |
+| strobe delay range | at least 650 ps | 1435.8 ps | ff, -40 °C | met |
+| strobe delay step over every code | at most 30 ps | 35.79 ps, every-code sweep of commit 4919dcc outside CI | ff, 105 °C | missed |
+| word clock edges while every code is stepped | 0 | 0, every-code sweep of commit 4919dcc outside CI | every corner and end | met outside CI |
+| strobe delay step over the CI deck's steps | at most 30 ps | 21.3 ps | ss, 105 °C | met |
+| the same at 1.71 V (a crossed corner) | at most 30 ps | 17.1 ps | ff, 105 °C, 1.71 V | met |
+| clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C, and ff, 105 °C, 1.71 V | missed |
+| clock split skew | at most 10 ps at tt | 8.42 ps | tt | met |
+| duty error added by the strobe path | at most 15 ps | 17.10 ps | ff, 105 °C | missed |
 
 The DFE loop takes these times in the `dfe` deck of that run:
 
 | figure | ss, 105 °C | ss, -40 °C | tt, 105 °C | ff, -40 °C | ss, ten mismatch samples |
 |---|---|---|---|---|---|
-| odd latch to even summer (heavier) | 527.6 ps | 472.2 ps | 419.2 ps | 309.7 ps | 525.0 to 541.5 ps |
-| even latch to odd summer | 466.1 ps | 419.3 ps | 364.3 ps | 263.9 ps | 465.0 to 473.0 ps |
-| slicer decision, heavier direction | 217.8 ps | 195.0 ps | 174.2 ps | 120.3 ps | |
+| odd latch to even summer (heavier) | 526.8 ps | 471.7 ps | 418.7 ps | 309.5 ps | 524.3 to 541.2 ps |
+| even latch to odd summer | 465.7 ps | 418.9 ps | 364.1 ps | 264.0 ps | 464.6 to 472.6 ps |
+| slicer decision, heavier direction | 217.8 ps | 195.2 ps | 174.2 ps | 120.2 ps | |
 | SR latch | 70.5 ps | 72.2 ps | 56.7 ps | 42.9 ps | |
-| tap DAC switching | 6.2 ps | 8.3 ps | 6.8 ps | 8.4 ps | |
-| summing node within 5% | 233.0 ps | 196.7 ps | 181.5 ps | 138.2 ps | |
+| tap DAC switching | 6.2 ps | 8.3 ps | 6.8 ps | 8.3 ps | |
+| summing node within 5% | 232.3 ps | 195.9 ps | 181.1 ps | 138.1 ps | |
 
 The monitor deck of that run gives a threshold scale within 3.15% of the reference at tt, 6.57% at ss and 7.62% at
 ff, no threshold out of order, and a decision-dependent offset of 31.0, 84.7 and 26.6 mV. The reference DAC draws
-754 to 768 uA over the corners.
+736 to 783 uA over the corners.
 
 Per corner, the lane gives:
 
@@ -272,33 +272,36 @@ Per corner, the lane gives:
 |---|---|---|---|
 | PRBS7 errors over bits compared | 0 of 128 | 0 of 128 | 0 of 128 |
 | monitor errors over monitor bits that the reference code decides | 0 of 31 | 0 of 24 | 0 of 24 |
-| eye height, transistors | 522.0 mV | 590.2 mV | 458.1 mV |
-| eye height, model on the same bits and codes | 588.7 mV | 628.0 mV | 500.2 mV |
-| model eye error | 12.8% | 6.4% | 9.2% |
-| eye width | 0.883 UI | 0.908 UI | 0.862 UI |
-| sampling offset from the eye's centre | 24.2 ps (1.60 steps) | -8.2 ps (0.36 steps) | 27.7 ps (2.85 steps) |
-| clk_e phase drift over the compared bits | 0.46 ps (0.03 steps) | 2.11 ps (0.09 steps) | 0.91 ps (0.09 steps) |
-| trained tap, reference and strobe codes of DQ 3 | 11, +62, 77 | 13, +59, 66 | 7, +66, 73 |
-| energy per bit | 19.91 pJ/bit | 17.12 pJ/bit | 22.91 pJ/bit |
+| eye height, transistors | 522.7 mV | 578.7 mV | 458.7 mV |
+| eye height, model on the same bits and codes | 591.1 mV | 645.2 mV | 502.1 mV |
+| model eye error | 13.1% | 11.5% | 9.4% |
+| eye width | 0.883 UI | 0.909 UI | 0.862 UI |
+| sampling offset from the eye's centre | 28.0 ps (1.74 steps) | 10.0 ps (0.44 steps) | 33.2 ps (2.90 steps) |
+| clk_e phase drift over the compared bits | 0.62 ps (0.04 steps) | 1.56 ps (0.07 steps) | 0.88 ps (0.08 steps) |
+| trained tap, reference and strobe codes of DQ 3 | 11, +62, 75 | 14, +59, 65 | 7, +66, 71 |
+| energy per bit | 19.93 pJ/bit | 17.15 pJ/bit | 23.20 pJ/bit |
 
 The energy splits by block from each block's own supply pins in the lane:
 
 | block | tt | ss | ff |
 |---|---|---|---|
-| data driver and receive termination (VDDQ) | 9.85 pJ/bit | 7.82 pJ/bit | 12.24 pJ/bit |
-| txmux and pre-driver | 0.93 pJ/bit | 0.83 pJ/bit | 1.03 pJ/bit |
-| receiver: summers, tap DACs, reference DAC, slicers, latches and bias, with IREF | 5.52 pJ/bit | 5.11 pJ/bit | 5.88 pJ/bit |
-| strobe receiver, delay line, clock split and their bias, with IREF | 3.02 pJ/bit | 2.81 pJ/bit | 3.10 pJ/bit |
-| deserialisers and word clock divider | 0.60 pJ/bit | 0.55 pJ/bit | 0.66 pJ/bit |
-| total | 19.91 pJ/bit | 17.12 pJ/bit | 22.91 pJ/bit |
+| data driver and receive termination (VDDQ) | 9.85 pJ/bit | 7.82 pJ/bit | 12.34 pJ/bit |
+| txmux and pre-driver | 0.93 pJ/bit | 0.83 pJ/bit | 1.01 pJ/bit |
+| receiver: summers, tap DACs, reference DAC, slicers, latches and bias, with IREF | 5.54 pJ/bit | 5.12 pJ/bit | 5.88 pJ/bit |
+| strobe receiver, delay line, clock split and their bias, with IREF | 3.03 pJ/bit | 2.83 pJ/bit | 3.33 pJ/bit |
+| deserialisers and word clock divider | 0.58 pJ/bit | 0.55 pJ/bit | 0.65 pJ/bit |
+| total | 19.93 pJ/bit | 17.15 pJ/bit | 23.20 pJ/bit |
 
 Of the receiver's share, the reference DAC's 0.76 mA is about 0.86 pJ/bit at tt, from its `supply_ua` in the
-`refdac` deck. The lane's CPU time was 2464 s at tt with its quiet run, 1460 s at ss and 1659 s at ff, each with its
+`refdac` deck. The lane's CPU time was 1989 s at tt with its quiet run, 1178 s at ss and 1322 s at ff, each with its
 own block runs. The every-code delay line sweep (`make dline-sweep`) ran at every corner and both temperature ends on
-commit 4919dcc, where it was the `dline` bench. It found no word clock edge missed or doubled. Its largest steps were
-20.6 and 29.5 ps at tt, 27.8 and 24.5 ps at ss, and 32.7 and 35.8 ps at ff (-40 and 105 °C), so the row misses at ff,
-where seven fine steps fall short of a coarse step. The one missed edge of the CI deck is a close pair of clk_e edges when the code jumps from
-127 to 0 in one update at tt. Every open item, with its reason, is in `signoff/pending`.
+commit 4919dcc, where it was the `dline` bench, on the line before its trim units carried a gate load. It found no
+word clock edge missed or doubled. Its largest steps were 20.6 and 29.5 ps at tt, 27.8 and 24.5 ps at ss, and 32.7
+and 35.8 ps at ff (-40 and 105 °C), so the row missed at ff on that line, where seven fine steps fell short of a
+coarse step.
+EVERY-CODE SWEEP OF THE PRESENT LINE: TO BE FILLED
+Each missed edge of the CI deck is a close pair of clk_e edges when the code jumps from 127 to 0 in one update, one
+at tt and -40 °C and one at ff, 105 °C and 1.71 V. Every open item, with its reason, is in `signoff/pending`.
 
 ![Folded even and odd summer eyes of the transistor lane at tt](doc/lane_eye_tt.png)
 
@@ -345,10 +348,11 @@ Each target builds the Python environment it needs (`build/venv`, from `requirem
 
 `.ci/run` installs what the project uses, rebuilds the channel, builds the model, runs `make rtl-check`,
 `make test` and `signoff run` on every configuration in `signoff/`, and prints the open items. On a clean clone of
-commit 51f58fc run on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) it took 6821 s (114 minutes),
-with 396 tests and 22 model unit tests passed, the planted fault caught and the sign-off OPEN. That is within
-the limit of 120 minutes and well past the architecture's plan of 75 minutes with the flow, so the cost is an open
-item in `signoff/pending`. The crossed corners and the every-code delay line sweep are make targets outside CI.
+commit dd48ca2 run on two cores (`taskset -c 0,1 bash .ci/run`, empty HOME) it took 5590 s (93 minutes),
+with 436 tests and 22 model unit tests passed, the planted fault caught and the sign-off OPEN with 44 of 55
+specification items passed. That is 33 minutes over the aim of 60 minutes for this stage on two cores, so the cost
+is an open item in `signoff/pending`. The crossed corners and the every-code delay line sweep are make targets
+outside CI.
 
 Cost of the sign-off
 --------------------
@@ -360,29 +364,29 @@ all).
 
 | bench | runs | tt | ss | ff | all | guide |
 |---|---|---:|---:|---:|---:|---:|
-| lane | 3 | 2464 | 1460 | 1659 | 5583 | 2200 |
-| model | 3 | 558 | 558 | 734 | 1849 | 700 |
-| dline | 7 | 497 | 380 | 802 | 1678 | 700 |
-| dfe | 16 | 87 | 522 | 62 | 671 |  |
-| monitor | 3 | 194 | 193 | 194 | 582 |  |
-| deser | 6 | 186 | 168 | 222 | 577 |  |
-| tapdac | 16 | 33 | 160 | 102 | 295 |  |
-| refdac | 16 | 34 | 111 | 31 | 175 |  |
-| summer | 6 | 45 | 51 | 63 | 158 |  |
-| slicer | 16 | 22 | 104 | 24 | 149 |  |
-| logic | 1 | 47 |  |  | 47 |  |
+| lane | 3 | 1989 | 1178 | 1322 | 4490 | 2200 |
+| dline | 7 | 448 | 433 | 898 | 1779 | 700 |
+| model | 3 | 448 | 430 | 542 | 1420 | 700 |
+| dqsrx | 7 | 275 | 192 | 174 | 641 |  |
+| deser | 6 | 192 | 180 | 163 | 535 |  |
+| dfe | 16 | 52 | 365 | 55 | 472 |  |
+| monitor | 3 | 118 | 103 | 134 | 355 |  |
+| refdac | 16 | 20 | 145 | 29 | 193 |  |
+| tapdac | 16 | 20 | 93 | 47 | 160 |  |
+| summer | 6 | 29 | 34 | 30 | 93 |  |
+| slicer | 16 | 13 | 44 | 13 | 71 |  |
+| logic | 1 | 36 |  |  | 36 |  |
 | channel | 1 | 0 |  |  | 0 |  |
-| fault monitor_refdac_swapped | | | | | 154 | |
-| other decks and faults | | | | | 2808 | 1400 |
-| **sign-off** | | | | | **11918** | **5000** |
+| fault monitor_refdac_swapped | | | | | 124 | |
+| other decks and faults | | | | | 2680 | 1400 |
+| **sign-off** | | | | | **10369** | **5000** |
 
-The `dqsrx` deck printed no analysis time in that run and is left out of the table: its seven run folders took
-999 s of wall time with one ngspice a core, so the sign-off's runs add up to about 12900 CPU s. Its last line is
-now `rusage time`, which the CI run did not include.
+The `dqsrx` deck now prints its own analysis time, so the sign-off's runs add up to the table's total of 10369
+CPU s.
 
-A transistor lane run costs about 850 to 930 CPU s and the lane bench makes four of them, so the lane alone is over
+A transistor lane run costs about 710 to 800 CPU s and the lane bench makes four of them, so the lane alone is over
 its guide. Ngspice loads every device at every Newton iteration, switching or not, so the cost follows the device
-count: the delay line (848 MOSFETs) and the deserialisers (604) are most of the lane's 2248. Each lane run now
+count: the delay line (854 MOSFETs) and the deserialisers (536) are most of the lane's 2186. Each lane run now
 pauses at the word clock edge after its last compared word, which takes 6.5% of the time points from a run at tt
 with every figure the same (design notes, lane bench). The every-code delay line deck costs 2700 to 5300 CPU s a
 run, which is why CI runs the short deck across the coarse boundaries.
