@@ -322,8 +322,11 @@ The table was made on the cells of commit a76f49a, before the monitor slicer, th
 the loop's resizing and the strobe receiver's lead network, and `make crossed` has not been run on the present
 cells. On those cells every block kept working at the crossings. The delay line's step across a coarse boundary
 reached 32.95 ps with fast devices at 1.71 V and 105 °C and 44.4 ps with slow devices and low passives, against 30
-ps, because its fine step is switched MIM alone while MIM is a third of a coarse stage's load. The first case is
-kept as the row `strobe_boundary_step_low_supply`. The strobe path's duty error missed at the fast crossings as it
+ps, because its fine step was switched MIM alone while MIM is a third of a coarse stage's load. The first case is
+kept as the row `strobe_boundary_step_low_supply`. With the trim units that carry a gate load, the short `dline` deck
+gives 17.1 ps in that case (CI of dd48ca2) and 28.8 and 30.8 ps at -40 and 105 °C with slow devices and low
+passives (`signoff sim benches/crossed.toml dline --corner ss_passive_low --at temp=-40,105 --at vdd=1.71`), the
+second still over 30 ps. The strobe path's duty error missed at the fast crossings as it
 does at ff, and the clock split's skew, a row at tt only, reached 11.7 and 13.8 ps. These misses are open items.
 The new reference DAC alone was run at the crossing of fast devices with high passives
 (`signoff sim benches/crossed.toml refdac --corner ff_passive_high` at both temperature ends), where its largest
