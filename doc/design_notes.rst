@@ -722,7 +722,26 @@ Trim units with a gate load
    short deck's with ``.temp`` set to 105 and the new cell, gave a range of 1548.9 ps, steps from 5.87 to
    17.91 ps and 0 word clock edge errors over the sweep (0 with the jumps), in 2933.5 CPU s of analysis.
    The same deck on the line before gave 1535.6 ps and a largest step of 35.79 ps on commit 4919dcc (3307 CPU
-   s). The sweep was not run at the other corners.
+   s).
+
+   The every-code deck then ran on dd48ca2 at tt and at ss at both temperature ends (``signoff sim
+   signoff/cliveq.toml dline_sweep --corner tt --at temp=-40,105 --at vdd=1.8 --samples 0 -j 2``, and ``--corner
+   ss --at temp=-40,105`` at the corner's own 1.71 V). A run at ff and -40 C was started and had not finished when
+   these notes were written. Analysis CPU seconds are given; the runs shared the machine with a CI run.
+
+   ========  ======  ========  =============  =============  ================  ===================  =======
+   corner    temp    range     step_max_ps    step_min_ps    word_edge_errors  boundary_edge_errors  CPU s
+   ========  ======  ========  =============  =============  ================  ===================  =======
+   tt        -40 C   1942.0    21.48          7.28           0                 1                     3229
+   tt        105 C   2034.3    19.92          11.95          0                 0                     2867
+   ss        -40 C   2808.6    26.68          13.23          0                 0                     3027
+   ss        105 C   2821.2    24.87          17.49          0                 0                     2736
+   ff        105 C   1548.9    17.91          5.87           0                 0                     2934
+   ========  ======  ========  =============  =============  ================  ===================  =======
+
+   Against the line before (commit 4919dcc) the largest step moved from 20.57 to 21.48 ps at tt and -40 C, from
+   29.52 to 19.92 ps at tt and 105 C, from 27.78 to 26.68 ps and from 24.45 to 24.87 ps at ss, and from 35.79 to
+   17.91 ps at ff and 105 C.
 
 Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    In a lane run at ss on the cells of a76f49a, made by hand (``lane/lane.py --codes 19 65``) on the codes that the

@@ -299,7 +299,9 @@ commit 4919dcc, where it was the `dline` bench, on the line before its trim unit
 word clock edge missed or doubled. Its largest steps were 20.6 and 29.5 ps at tt, 27.8 and 24.5 ps at ss, and 32.7
 and 35.8 ps at ff (-40 and 105 °C), so the row missed at ff on that line, where seven fine steps fell short of a
 coarse step.
-EVERY-CODE SWEEP OF THE PRESENT LINE: TO BE FILLED
+On the present line, the same sweep (run by `signoff sim signoff/cliveq.toml dline_sweep` on dd48ca2, outside CI)
+gives largest steps of 21.5 and 19.9 ps at tt, 26.7 and 24.9 ps at ss (-40 and 105 °C) and 17.9 ps at ff and
+105 °C, with no word clock edge missed or doubled. The run at ff and -40 °C had not finished when this was written.
 Each missed edge of the CI deck is a close pair of clk_e edges when the code jumps from 127 to 0 in one update, one
 at tt and -40 °C and one at ff, 105 °C and 1.71 V. Every open item, with its reason, is in `signoff/pending`.
 
