@@ -243,8 +243,8 @@ those runs is given.
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
 | logic bench failures | 0 | 1 of 18 cases (on the corner tables of dd48ca2) | ff centring case skew_ff_0 | missed |
 | strobe delay range | at least 650 ps | 1435.8 ps | ff, -40 °C | met |
-| strobe delay step over every code | at most 30 ps | 35.79 ps, every-code sweep of commit 4919dcc outside CI | ff, 105 °C | missed |
-| word clock edges while every code is stepped | 0 | 0, every-code sweep of commit 4919dcc outside CI | every corner and end | met outside CI |
+| strobe delay step over every code | at most 30 ps | 26.68 ps, every-code sweep of dd48ca2 outside CI, ff at -40 °C not finished | ss, -40 °C | not judged in CI |
+| word clock edges while every code is stepped | 0 | 0, every-code sweep of dd48ca2 outside CI, ff at -40 °C not finished | tt, ss, ff at 105 °C | not judged in CI |
 | strobe delay step over the CI deck's steps | at most 30 ps | 21.3 ps | ss, 105 °C | met |
 | the same at 1.71 V (a crossed corner) | at most 30 ps | 17.1 ps | ff, 105 °C, 1.71 V | met |
 | clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C, and ff, 105 °C, 1.71 V | missed |
