@@ -545,16 +545,16 @@ Delay line too costly to sweep in CI (item ``dline-cost`` of the pending list)
    fall short of a coarse step, the cause already listed under ``strobe_boundary_step_low_supply``. The CPU column is
    the run folder's wall time with one ngspice a core on a machine running other work.
 
-   ========  ======  ========  =============  =============  ================  ===================  =======
+   ========  ======  ========  =============  =============  ================  ====================  =======
    corner    temp    range     step_max_ps    step_min_ps    word_edge_errors  boundary_edge_errors  CPU s
-   ========  ======  ========  =============  =============  ================  ===================  =======
+   ========  ======  ========  =============  =============  ================  ====================  =======
    tt        -40 C   1938.2    20.57          10.12          0                 1                     3165
    tt        105 C   2023.9    29.52          11.27          0                 1                     2726
    ss        -40 C   2814.6    27.78          4.55           0                 0                     3003
    ss        105 C   2822.9    24.45          16.13          0                 0                     2714
    ff        -40 C   1430.2    32.67          3.25           0                 0                     5339
    ff        105 C   1535.6    35.79          2.86           0                 0                     3307
-   ========  ======  ========  =============  =============  ================  ===================  =======
+   ========  ======  ========  =============  =============  ================  ====================  =======
 
    Attempt 2 replaced the whole code path with one set of code latches and a two-level mux, at 400 MOSFETs. It
    halved the CPU time of the short deck at tt but did not pass the strobe at ss, so the code path is unchanged.
@@ -729,15 +729,15 @@ Trim units with a gate load
    ss --at temp=-40,105`` at the corner's own 1.71 V). A run at ff and -40 C was started and had not finished when
    these notes were written. Analysis CPU seconds are given; the runs shared the machine with a CI run.
 
-   ========  ======  ========  =============  =============  ================  ===================  =======
+   ========  ======  ========  =============  =============  ================  ====================  =======
    corner    temp    range     step_max_ps    step_min_ps    word_edge_errors  boundary_edge_errors  CPU s
-   ========  ======  ========  =============  =============  ================  ===================  =======
+   ========  ======  ========  =============  =============  ================  ====================  =======
    tt        -40 C   1942.0    21.48          7.28           0                 1                     3229
    tt        105 C   2034.3    19.92          11.95          0                 0                     2867
    ss        -40 C   2808.6    26.68          13.23          0                 0                     3027
    ss        105 C   2821.2    24.87          17.49          0                 0                     2736
    ff        105 C   1548.9    17.91          5.87           0                 0                     2934
-   ========  ======  ========  =============  =============  ================  ===================  =======
+   ========  ======  ========  =============  =============  ================  ====================  =======
 
    Against the line before (commit 4919dcc) the largest step moved from 20.57 to 21.48 ps at tt and -40 C, from
    29.52 to 19.92 ps at tt and 105 C, from 27.78 to 26.68 ps and from 24.45 to 24.87 ps at ss, and from 35.79 to
