@@ -726,8 +726,8 @@ Trim units with a gate load
 
    The every-code deck then ran on dd48ca2 at tt and at ss at both temperature ends (``signoff sim
    signoff/cliveq.toml dline_sweep --corner tt --at temp=-40,105 --at vdd=1.8 --samples 0 -j 2``, and ``--corner
-   ss --at temp=-40,105`` at the corner's own 1.71 V). A run at ff and -40 C was started and had not finished when
-   these notes were written. Analysis CPU seconds are given; the runs shared the machine with a CI run.
+   ss --at temp=-40,105`` at the corner's own 1.71 V, and ``--corner ff --at temp=-40`` at 1.89 V). Analysis CPU
+   seconds are given; the runs shared the machine with a CI run.
 
    ========  ======  ========  =============  =============  ================  ====================  =======
    corner    temp    range     step_max_ps    step_min_ps    word_edge_errors  boundary_edge_errors  CPU s
@@ -736,12 +736,13 @@ Trim units with a gate load
    tt        105 C   2034.3    19.92          11.95          0                 0                     2867
    ss        -40 C   2808.6    26.68          13.23          0                 0                     3027
    ss        105 C   2821.2    24.87          17.49          0                 0                     2736
+   ff        -40 C   1438.3    18.70          5.80           0                 0                     5224
    ff        105 C   1548.9    17.91          5.87           0                 0                     2934
    ========  ======  ========  =============  =============  ================  ====================  =======
 
    Against the line before (commit 4919dcc) the largest step moved from 20.57 to 21.48 ps at tt and -40 C, from
-   29.52 to 19.92 ps at tt and 105 C, from 27.78 to 26.68 ps and from 24.45 to 24.87 ps at ss, and from 35.79 to
-   17.91 ps at ff and 105 C.
+   29.52 to 19.92 ps at tt and 105 C, from 27.78 to 26.68 ps and from 24.45 to 24.87 ps at ss, from 32.67 to 18.70
+   ps at ff and -40 C, and from 35.79 to 17.91 ps at ff and 105 C.
 
 Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    In a lane run at ss on the cells of a76f49a, made by hand (``lane/lane.py --codes 19 65``) on the codes that the

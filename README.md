@@ -243,8 +243,8 @@ those runs is given.
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
 | logic bench failures | 0 | 1 of 18 cases (on the corner tables of dd48ca2) | ff centring case skew_ff_0 | missed |
 | strobe delay range | at least 650 ps | 1435.8 ps | ff, -40 °C | met |
-| strobe delay step over every code | at most 30 ps | 26.68 ps, every-code sweep of dd48ca2 outside CI, ff at -40 °C not finished | ss, -40 °C | not judged in CI |
-| word clock edges while every code is stepped | 0 | 0, every-code sweep of dd48ca2 outside CI, ff at -40 °C not finished | tt, ss, ff at 105 °C | not judged in CI |
+| strobe delay step over every code | at most 30 ps | 26.68 ps, every-code sweep of dd48ca2 outside CI | ss, -40 °C | met outside CI |
+| word clock edges while every code is stepped | 0 | 0, every-code sweep of dd48ca2 outside CI | every corner and end | met outside CI |
 | strobe delay step over the CI deck's steps | at most 30 ps | 21.3 ps | ss, 105 °C | met |
 | the same at 1.71 V (a crossed corner) | at most 30 ps | 17.1 ps | ff, 105 °C, 1.71 V | met |
 | clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C, and ff, 105 °C, 1.71 V | missed |
@@ -300,8 +300,8 @@ word clock edge missed or doubled. Its largest steps were 20.6 and 29.5 ps at tt
 and 35.8 ps at ff (-40 and 105 °C), so the row missed at ff on that line, where seven fine steps fell short of a
 coarse step.
 On the present line, the same sweep (run by `signoff sim signoff/cliveq.toml dline_sweep` on dd48ca2, outside CI)
-gives largest steps of 21.5 and 19.9 ps at tt, 26.7 and 24.9 ps at ss (-40 and 105 °C) and 17.9 ps at ff and
-105 °C, with no word clock edge missed or doubled. The run at ff and -40 °C had not finished when this was written.
+gives largest steps of 21.5 and 19.9 ps at tt, 26.7 and 24.9 ps at ss, and 18.7 and 17.9 ps at ff (-40 and
+105 °C), with no word clock edge missed or doubled.
 Each missed edge of the CI deck is a close pair of clk_e edges when the code jumps from 127 to 0 in one update, one
 at tt and -40 °C and one at ff, 105 °C and 1.71 V. Every open item, with its reason, is in `signoff/pending`.
 
