@@ -1,6 +1,7 @@
 module bytelane (
     input  logic        clk_ctl,
     input  logic        rst_n,
+    input  logic        por_n,
     input  logic        wclk,
     input  logic [63:0] dq_word,
     input  logic [31:0] mon_word,
@@ -19,18 +20,26 @@ module bytelane (
     output logic [15:0] reg_rdata
 );
 
-    // controller reset, released on clk_ctl
-    logic [1:0] reset_sync;
-    logic       rst_ctl_n;
+    // controller reset, also asserted by the power-on reset, released on clk_ctl
+    logic [1:0] reset_sync, power_sync;
+    logic       rst_any_n, rst_ctl_n, por_ctl_n;
 
-    always_ff @(posedge clk_ctl or negedge rst_n)
-        if (!rst_n) reset_sync <= 2'b00;
-        else        reset_sync <= {reset_sync[0], 1'b1};
+    assign rst_any_n = rst_n && por_n;
+
+    always_ff @(posedge clk_ctl or negedge rst_any_n)
+        if (!rst_any_n) reset_sync <= 2'b00;
+        else            reset_sync <= {reset_sync[0], 1'b1};
+
+    always_ff @(posedge clk_ctl or negedge por_n)
+        if (!por_n) power_sync <= 2'b00;
+        else        power_sync <= {power_sync[0], 1'b1};
 
     assign rst_ctl_n = reset_sync[1];
+    assign por_ctl_n = power_sync[1];
 
     // word path per bit
     logic [7:0][15:0] data, expect_bits, errors, words;
+    logic [7:0][4:0]  bits_wrong;
     logic [7:0][7:0]  mon;
     logic [7:0]       valid, lost, reseed, checking, word_error;
 
@@ -40,7 +49,7 @@ module bytelane (
     for (genvar i = 0; i < 8; i++) begin : bits
         rdfifo fifo (
             .wclk      (wclk),
-            .rst_n     (rst_n),
+            .rst_n     (rst_any_n),
             .data_in   (dq_word[8 * i +: 8]),
             .mon_in    (mon_word[4 * i +: 4]),
             .clk_ctl   (clk_ctl),
@@ -54,17 +63,18 @@ module bytelane (
         assign reseed[i] = measure_reseed || (scan_reseed && scan_dq == 3'(i));
 
         prbs7 check (
-            .clk         (clk_ctl),
-            .rst_n       (rst_ctl_n),
-            .valid       (valid[i]),
-            .data        (data[i]),
-            .reseed      (reseed[i]),
-            .clear       (cmd_clear),
-            .expect_bits (expect_bits[i]),
-            .checking    (checking[i]),
-            .word_error  (word_error[i]),
-            .errors      (errors[i]),
-            .words       (words[i])
+            .clk             (clk_ctl),
+            .rst_n           (rst_ctl_n),
+            .valid           (valid[i]),
+            .data            (data[i]),
+            .reseed          (reseed[i]),
+            .clear           (cmd_clear),
+            .expect_bits     (expect_bits[i]),
+            .checking        (checking[i]),
+            .word_error      (word_error[i]),
+            .word_bits_wrong (bits_wrong[i]),
+            .errors          (errors[i]),
+            .words           (words[i])
         );
     end
 
@@ -149,6 +159,7 @@ module bytelane (
     logic [3:0] measure_settle;
     logic [6:0] measure_target;
     logic [7:0] measure_pass, toggled, pinned;
+    logic [11:0] measure_bits_wrong;
     logic       load_preset, load_stored, adapt, adapt_start;
 
     train sequencer (
@@ -193,19 +204,21 @@ module bytelane (
     );
 
     measure window (
-        .clk        (clk_ctl),
-        .rst_n      (rst_ctl_n),
-        .start      (search_measure || train_measure),
-        .stop       (measure_stop),
-        .settle     (measure_settle),
-        .target     (measure_target),
-        .checking   (checking),
-        .word_error (word_error),
-        .lost       (lost),
-        .reseed     (measure_reseed),
-        .done       (measure_done),
-        .pass       (measure_pass),
-        .timed_out  (measure_timed_out)
+        .clk             (clk_ctl),
+        .rst_n           (rst_ctl_n),
+        .start           (search_measure || train_measure),
+        .stop            (measure_stop),
+        .settle          (measure_settle),
+        .target          (measure_target),
+        .checking        (checking),
+        .word_error      (word_error),
+        .word_bits_wrong (bits_wrong),
+        .lost            (lost),
+        .reseed          (measure_reseed),
+        .done            (measure_done),
+        .pass            (measure_pass),
+        .bits_wrong      (measure_bits_wrong),
+        .timed_out       (measure_timed_out)
     );
 
     // strobe code, moved by the search, the scan, the wake-up or a register write
@@ -217,22 +230,24 @@ module bytelane (
     assign move_code    = search_goto ? dly_stored : scan_move ? scan_move_code : reg_wdata[6:0];
 
     dly_search search (
-        .clk        (clk_ctl),
-        .rst_n      (rst_ctl_n),
-        .cmd_full   (search_full),
-        .cmd_near   (search_near),
-        .cmd_goto   (move_request),
-        .goto_code  (move_code),
-        .cancel     (search_cancel),
-        .meas_start (search_measure),
-        .meas_done  (measure_done),
-        .meas_pass  (&measure_pass),
-        .dly_code   (dly_code),
-        .dly_load   (dly_load),
-        .idle       (search_idle),
-        .finished   (search_finished),
-        .found      (search_found),
-        .ui_codes   (ui_codes)
+        .clk             (clk_ctl),
+        .rst_n           (rst_ctl_n),
+        .por_n           (por_ctl_n),
+        .cmd_full        (search_full),
+        .cmd_near        (search_near),
+        .cmd_goto        (move_request),
+        .goto_code       (move_code),
+        .cancel          (search_cancel),
+        .meas_start      (search_measure),
+        .meas_done       (measure_done),
+        .meas_pass       (&measure_pass),
+        .meas_bits_wrong (measure_bits_wrong),
+        .dly_code        (dly_code),
+        .dly_load        (dly_load),
+        .idle            (search_idle),
+        .finished        (search_finished),
+        .found           (search_found),
+        .ui_codes        (ui_codes)
     );
 
     // margin scan on one bit

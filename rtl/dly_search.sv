@@ -2,22 +2,24 @@ module dly_search #(
     parameter int MARGIN = 4,
     parameter int MIN_WIDTH = 2
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cmd_full,
-    input  logic       cmd_near,
-    input  logic       cmd_goto,
-    input  logic [6:0] goto_code,
-    input  logic       cancel,
-    output logic       meas_start,
-    input  logic       meas_done,
-    input  logic       meas_pass,
-    output logic [6:0] dly_code,
-    output logic       dly_load,
-    output logic       idle,
-    output logic       finished,
-    output logic       found,
-    output logic [7:0] ui_codes
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        por_n,
+    input  logic        cmd_full,
+    input  logic        cmd_near,
+    input  logic        cmd_goto,
+    input  logic [6:0]  goto_code,
+    input  logic        cancel,
+    output logic        meas_start,
+    input  logic        meas_done,
+    input  logic        meas_pass,
+    input  logic [11:0] meas_bits_wrong,
+    output logic [6:0]  dly_code,
+    output logic        dly_load,
+    output logic        idle,
+    output logic        finished,
+    output logic        found,
+    output logic [7:0]  ui_codes
 );
 
     typedef enum logic [4:0] {
@@ -55,6 +57,10 @@ module dly_search #(
     logic signed [11:0] window_low, window_high, centre2;
     logic signed [11:0] low_edge, high_edge, new_low, new_high, edge_here;
     logic              low_seen, high_seen;
+
+    // bit errors at the failing code beside each edge found, and at the code measured last on the walk
+    logic [11:0] low_depth, high_depth, last_wrong, depth_here;
+    logic        round_up, round_down;
 
     // re-search walks, first from inside the lower edge, then from inside the upper edge
     logic       side, walk_started, walk_first, walk_up, walk_up_now, edge_found, walk_over;
@@ -107,11 +113,12 @@ module dly_search #(
     assign edge_found  = walk_started && meas_pass != walk_first;
     assign edge_here   = meas_pass ? here : side ? here - 1 : here + 1;
     assign walk_over   = (walk_up_now ? dly_code == 127 : dly_code == 0) || walk_count == ui;
+    assign depth_here  = meas_pass ? last_wrong : meas_bits_wrong;
 
-    // the centre rounds towards mid-range
-    function automatic logic [6:0] half_code(input logic signed [11:0] twice);
+    // a centre between two codes rounds as told, otherwise towards mid-range
+    function automatic logic [6:0] half_code(input logic signed [11:0] twice, input logic up, input logic down);
         logic signed [11:0] rounded;
-        rounded = (twice < 127) ? (twice + 1) >>> 1 : twice >>> 1;
+        rounded = up || (!down && twice < 127) ? (twice + 1) >>> 1 : twice >>> 1;
         if (rounded < 0)   return 7'd0;
         if (rounded > 127) return 7'd127;
         return rounded[6:0];
@@ -123,16 +130,26 @@ module dly_search #(
 
     assign new_low    = low_seen ? low_edge : window_low;
     assign new_high   = high_seen ? high_edge : window_high;
+
+    // the window reaches further past the edge whose failing neighbour fails less deeply
+    assign round_up   = low_seen && high_seen && low_depth > high_depth;
+    assign round_down = low_seen && high_seen && low_depth < high_depth;
     assign meas_start = state == MEASURE;
     assign idle       = state == IDLE;
+
+    // the line holds its code through a controller reset, so the code register keeps it as well
+    always_ff @(posedge clk or negedge por_n)
+        if (!por_n)
+            dly_code <= '0;
+        else if (state == CHANGE && !cancel)
+            dly_code <= target > dly_code ? dly_code + 1'b1 : dly_code - 1'b1;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             state        <= IDLE;
             after_move   <= AFTER_FINISH;
             target       <= '0;
-            dly_code     <= '0;
-            dly_load     <= 1'b1;
+            dly_load     <= 1'b0;
             finished     <= 1'b0;
             found        <= 1'b0;
             ui_codes     <= '0;
@@ -169,6 +186,9 @@ module dly_search #(
             high_edge    <= '0;
             low_seen     <= 1'b0;
             high_seen    <= 1'b0;
+            low_depth    <= '0;
+            high_depth   <= '0;
+            last_wrong   <= '0;
             side         <= 1'b0;
             walk_started <= 1'b0;
             walk_first   <= 1'b0;
@@ -181,7 +201,9 @@ module dly_search #(
                 state    <= IDLE;
                 dly_load <= 1'b1;
             end else case (state)
-                IDLE:
+                // the update stays low through a reset and rises on the code the line already holds
+                IDLE: begin
+                    dly_load <= 1'b1;
                     if (cmd_full) begin
                         near_mode   <= 1'b0;
                         found       <= 1'b0;
@@ -212,6 +234,7 @@ module dly_search #(
                         after_move <= AFTER_FINISH;
                         state      <= MOVE;
                     end
+                end
 
                 // one code a step, dly_load low across the change
                 MOVE:
@@ -222,10 +245,8 @@ module dly_search #(
                         state    <= CHANGE;
                     end
 
-                CHANGE: begin
-                    dly_code <= target > dly_code ? dly_code + 1'b1 : dly_code - 1'b1;
-                    state    <= RISE;
-                end
+                CHANGE:
+                    state <= RISE;
 
                 RISE: begin
                     dly_load <= 1'b1;
@@ -243,12 +264,14 @@ module dly_search #(
                         walk_count <= walk_count + 1'b1;
                         if (edge_found || walk_over) begin
                             if (edge_found && !side) begin
-                                low_seen <= 1'b1;
-                                low_edge <= edge_here;
+                                low_seen  <= 1'b1;
+                                low_edge  <= edge_here;
+                                low_depth <= depth_here;
                             end
                             if (edge_found && side) begin
-                                high_seen <= 1'b1;
-                                high_edge <= edge_here;
+                                high_seen  <= 1'b1;
+                                high_edge  <= edge_here;
+                                high_depth <= depth_here;
                             end
                             side         <= 1'b1;
                             walk_started <= 1'b0;
@@ -258,6 +281,7 @@ module dly_search #(
                         end else begin
                             walk_started <= 1'b1;
                             walk_first   <= walk_started ? walk_first : meas_pass;
+                            last_wrong   <= meas_bits_wrong;
                             walk_up      <= walk_up_now;
                             target       <= walk_up_now ? dly_code + 1'b1 : dly_code - 1'b1;
                             dly_load     <= 1'b0;
@@ -368,7 +392,7 @@ module dly_search #(
                     else begin
                         window_low  <= (centre2 - $signed({5'd0, best_length}) + 1) >>> 1;
                         window_high <= (centre2 + $signed({5'd0, best_length}) - 1) >>> 1;
-                        target      <= half_code(centre2);
+                        target      <= half_code(centre2, 1'b0, 1'b0);
                         found       <= 1'b1;
                         after_move  <= AFTER_FINISH;
                         state       <= MOVE;
@@ -381,7 +405,7 @@ module dly_search #(
                     else begin
                         window_low  <= new_low;
                         window_high <= new_high;
-                        target      <= half_code(new_low + new_high);
+                        target      <= half_code(new_low + new_high, round_up, round_down);
                         found       <= 1'b1;
                         after_move  <= AFTER_FINISH;
                         state       <= MOVE;

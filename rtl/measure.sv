@@ -1,19 +1,21 @@
 module measure #(
     parameter int SLACK = 16
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       start,
-    input  logic       stop,
-    input  logic [3:0] settle,
-    input  logic [6:0] target,
-    input  logic [7:0] checking,
-    input  logic [7:0] word_error,
-    input  logic [7:0] lost,
-    output logic       reseed,
-    output logic       done,
-    output logic [7:0] pass,
-    output logic       timed_out
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            start,
+    input  logic            stop,
+    input  logic [3:0]      settle,
+    input  logic [6:0]      target,
+    input  logic [7:0]      checking,
+    input  logic [7:0]      word_error,
+    input  logic [7:0][4:0] word_bits_wrong,
+    input  logic [7:0]      lost,
+    output logic            reseed,
+    output logic            done,
+    output logic [7:0]      pass,
+    output logic [11:0]     bits_wrong,
+    output logic            timed_out
 );
 
     typedef enum logic [1:0] {IDLE, SETTLE, SEED, COUNT} state_t;
@@ -23,7 +25,18 @@ module measure #(
     logic [6:0] count [8];
     logic [7:0] failed, reached;
 
-    logic [7:0] reached_next, failed_next;
+    logic [7:0]  reached_next, failed_next;
+    logic [11:0] wrong_now;
+    logic [12:0] wrong_sum;
+
+    // bit errors over every bit still counting, saturating
+    always_comb begin
+        wrong_now = '0;
+        for (int i = 0; i < 8; i++)
+            if (!reached[i]) wrong_now = wrong_now + 12'(word_bits_wrong[i]);
+    end
+
+    assign wrong_sum = {1'b0, bits_wrong} + {1'b0, wrong_now};
 
     always_comb
         for (int i = 0; i < 8; i++) begin
@@ -36,12 +49,13 @@ module measure #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state     <= IDLE;
-            timer     <= '0;
-            failed    <= '0;
-            done      <= 1'b0;
-            pass      <= '0;
-            timed_out <= 1'b0;
+            state      <= IDLE;
+            timer      <= '0;
+            failed     <= '0;
+            done       <= 1'b0;
+            pass       <= '0;
+            timed_out  <= 1'b0;
+            bits_wrong <= '0;
             for (int i = 0; i < 8; i++) count[i] <= '0;
         end else begin
             done <= 1'b0;
@@ -57,9 +71,10 @@ module measure #(
                     else            timer <= timer - 1'b1;
 
                 SEED: begin
-                    state  <= COUNT;
-                    timer  <= 8'({1'b0, target} + 8'(SLACK));
-                    failed <= '0;
+                    state      <= COUNT;
+                    timer      <= 8'({1'b0, target} + 8'(SLACK));
+                    failed     <= '0;
+                    bits_wrong <= '0;
                     for (int i = 0; i < 8; i++) count[i] <= '0;
                 end
 
@@ -69,7 +84,8 @@ module measure #(
                             if (checking[i]) count[i] <= count[i] + 1'b1;
                             if (word_error[i] || lost[i]) failed[i] <= 1'b1;
                         end
-                    timer <= timer - 1'b1;
+                    bits_wrong <= wrong_sum[12] ? 12'hfff : wrong_sum[11:0];
+                    timer      <= timer - 1'b1;
                     if (&reached_next || timer == 0) begin
                         state     <= IDLE;
                         done      <= 1'b1;

@@ -8,6 +8,7 @@ module prbs7 (
     output logic [15:0] expect_bits,
     output logic        checking,
     output logic        word_error,
+    output logic [4:0]  word_bits_wrong,
     output logic [15:0] errors,
     output logic [15:0] words
 );
@@ -45,7 +46,8 @@ module prbs7 (
     end
 
     assign checking   = valid && !reseed;
-    assign word_error = checking && mismatches != 0;
+    assign word_error      = checking && mismatches != 0;
+    assign word_bits_wrong = checking ? mismatches : 5'd0;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin

@@ -59,6 +59,9 @@ module train #(
     localparam logic [6:0] VERIFY_WORDS = 7'd65;
     localparam logic [2:0] WORDS_RUN = 3'd4;
 
+    // the re-search counts two PRBS periods a bit, so that every bit of the pattern meets both slicers at an edge
+    localparam logic [6:0] CENTRE_WORDS = 7'd17;
+
     typedef enum logic [1:0] {STEP_ENTER, STEP_RUN, STEP_WAIT} step_t;
 
     step_t       step;
@@ -89,7 +92,8 @@ module train #(
     assign measure_start  = busy && (phase == PH_CHECK || phase == PH_VERIFY) && step == STEP_ENTER;
     assign measure_stop   = search_cancel;
     assign measure_settle = (phase == PH_SEARCH || phase == PH_CENTRE) ? SEARCH_SETTLE : CHECK_SETTLE;
-    assign measure_target = phase == PH_CHECK ? CHECK_WORDS : phase == PH_VERIFY ? VERIFY_WORDS : SEARCH_WORDS;
+    assign measure_target = phase == PH_CHECK ? CHECK_WORDS : phase == PH_VERIFY ? VERIFY_WORDS
+                          : phase == PH_CENTRE ? CENTRE_WORDS : SEARCH_WORDS;
     assign load_stored    = busy && phase == PH_RESTORE && step == STEP_ENTER;
     assign load_preset    = busy && phase == PH_PRESET && step == STEP_ENTER;
     assign adapt_start    = busy && phase == PH_ADAPT && step == STEP_ENTER;

@@ -2,7 +2,7 @@
 
 module reset_test;
 
-    logic        clk_ctl = 1'b0, wclk = 1'b0, rst_n = 1'b1;
+    logic        clk_ctl = 1'b0, wclk = 1'b0, rst_n = 1'b1, por_n = 1'b1;
     logic [63:0] dq_word = 64'h0f1e_2d3c_4b5a_6978;
     logic [31:0] mon_word = 32'h5a5a_a5a5;
     logic [6:0]  dly_code;
@@ -48,21 +48,24 @@ module reset_test;
         reg_read = 1'b0;
     endtask
 
-    task automatic reset_pulse();
+    task automatic reset_pulse(input bit power_on);
         @(negedge clk_ctl);
         rst_n = 1'b0;
+        if (power_on) por_n = 1'b0;
         repeat (5) @(negedge clk_ctl);
         rst_n = 1'b1;
+        por_n = 1'b1;
     endtask
 
+    // the power-on reset first, then the controller reset alone, which keeps the strobe code
     initial begin
         repeat (3) @(negedge clk_ctl);
-        reset_pulse();
+        reset_pulse(1'b1);
         count_cycles(200);
 
         wclk_run = 1'b0;
         repeat (3) @(negedge clk_ctl);
-        reset_pulse();
+        reset_pulse(1'b0);
         count_cycles(200);
 
         $display("reset_unknowns = %0d", unknowns);

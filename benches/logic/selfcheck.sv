@@ -10,7 +10,7 @@ module selfcheck;
     localparam int NOISE = 10;
     localparam int LATENCY = 3;
 
-    logic        clk_ctl = 1'b0, wclk = 1'b0, rst_n = 1'b0;
+    logic        clk_ctl = 1'b0, wclk = 1'b0, rst_n = 1'b0, por_n = 1'b0;
     logic [63:0] dq_word;
     logic [31:0] mon_word;
     logic [6:0]  dly_code;
@@ -284,6 +284,7 @@ module selfcheck;
         dq_word  = '0;
         mon_word = '0;
         #53 rst_n = 1'b1;
+        por_n = 1'b1;
         repeat (10) @(negedge clk_ctl);
 
         // the lone FIFO at exactly twice the read rate loses nothing at any phase
@@ -454,6 +455,20 @@ module selfcheck;
         read_register(8'h01, value);
         judge("abort", !busy && fail && !done && dly_load, $sformatf("status %h", value));
         cold_training("cold_after_abort", 1'b1);
+
+        // a controller reset keeps the code, with dly_load low until the reset is released
+        begin
+            logic [6:0] trained;
+            logic       held;
+            trained = dly_code;
+            rst_n   = 1'b0;
+            repeat (5) @(negedge clk_ctl);
+            held  = dly_code == trained && !dly_load;
+            rst_n = 1'b1;
+            repeat (10) @(negedge clk_ctl);
+            judge("reset_holds_code", held && dly_code == trained && applied_code == trained && dly_load && !busy,
+                  $sformatf("code %0d, %0d before, dly_load %0d", dly_code, trained, dly_load));
+        end
 
         $display("failures = %0d", failures);
         $display("cases = %0d", cases);

@@ -26,6 +26,7 @@ constexpr long cold_cap = 8000;
 constexpr long wake_cap = 400;
 constexpr long sleep_cycles = 300;
 constexpr int skew_steps = 8;
+constexpr long reset_into_search = 600;
 
 struct Miss {
     std::string reason;
@@ -142,6 +143,51 @@ std::string centred(const Params& params, double skew_s, bool straddle = false)
     return detail + ", " + text;
 }
 
+// controller resets while the strobe runs, at rest on the trained code and in the middle of the search, must
+// never move the code presented with the update high by more than one code
+std::string reset_while_running(const Params& params)
+{
+    const Pattern pattern;
+    Session session(params, pattern, {});
+    session.reset();
+    const Training cold = run_training(session, ctrl::cold, cold_cap);
+    if (!cold.passed())
+        throw Miss{"cold training: " + cold.verdict()};
+    const int trained = session.link().strobe_code();
+
+    session.run(50);
+    session.controller_reset();
+    session.run(50);
+    const int held = session.link().strobe_code();
+    if (session.largest_update_step() > 1)
+        throw Miss{"a reset at code " + std::to_string(trained) + " changed the code presented with the update high by " +
+                   std::to_string(session.largest_update_step()) + " codes, the line now at code " +
+                   std::to_string(held)};
+
+    session.write(reg::ctrl, ctrl::cold);
+    session.run(reset_into_search);
+    const int moving = session.dly_code();
+    session.controller_reset();
+    session.run(50);
+    const int stopped = session.link().strobe_code();
+    if (session.largest_update_step() > 1)
+        throw Miss{"a reset in the search at code " + std::to_string(moving) +
+                   " changed the code presented with the update high by " +
+                   std::to_string(session.largest_update_step()) + " codes"};
+
+    const Training again = run_training(session, ctrl::cold, cold_cap);
+    if (!again.passed())
+        throw Miss{"cold training after the resets: " + again.verdict()};
+    if (session.largest_update_step() > 1)
+        throw Miss{"the cold training after the resets changed the code presented with the update high by " +
+                   std::to_string(session.largest_update_step()) + " codes"};
+    return "trained code " + std::to_string(trained) + ", held at " + std::to_string(held) +
+           " through a reset, reset in the search at code " + std::to_string(moving) + " and held at " +
+           std::to_string(stopped) + ", cold again in " + cycles_text(again) + " to code " +
+           std::to_string(session.link().strobe_code()) + ", largest step with the update high " +
+           std::to_string(session.largest_update_step());
+}
+
 Params dead(Params params)
 {
     for (auto* row : {&params.pulse_victim_v, &params.pulse_aggressor_a_v, &params.pulse_aggressor_b_v,
@@ -197,6 +243,11 @@ std::vector<Case> cases(const Bench& bench)
         list.push_back({"skew_ff_" + std::to_string(step), [&bench, step] {
                             const Params params = bench.params("params_ff.txt");
                             return centred(params, params.ui_s * step / skew_steps);
+                        }});
+
+    for (const char* corner : {"tt", "ff"})
+        list.push_back({std::string("reset_while_running_") + corner, [&bench, corner] {
+                            return reset_while_running(bench.params(std::string("params_") + corner + ".txt"));
                         }});
 
     list.push_back({"wclk_stopped_in_pd", [&bench] {

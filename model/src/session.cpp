@@ -3,6 +3,8 @@
 #include "Vbytelane.h"
 #include "verilated.h"
 
+#include <algorithm>
+#include <cstdlib>
 #include <sstream>
 
 namespace cliveq {
@@ -21,6 +23,7 @@ Session::Session(const Params& params, const Pattern& pattern, const LinkOptions
     top_->clk_ctl = 0;
     top_->wclk = 0;
     top_->rst_n = 0;
+    top_->por_n = 0;
     top_->dq_word = 0;
     top_->mon_word = 0;
     top_->reg_addr = 0;
@@ -43,6 +46,17 @@ bool Session::pd() const { return top_->pd; }
 int Session::tap_code(int dq) const { return static_cast<int>(top_->tap_code >> (6 * dq) & 63); }
 int Session::ref_code(int dq) const { return static_cast<int>(top_->ref_code >> (8 * dq) & 255); }
 int Session::dly_code() const { return top_->dly_code; }
+bool Session::dly_load() const { return top_->dly_load; }
+
+void Session::watch_update()
+{
+    if (!top_->dly_load)
+        return;
+    const int code = top_->dly_code;
+    if (presented_ >= 0)
+        largest_update_step_ = std::max(largest_update_step_, std::abs(code - presented_));
+    presented_ = code;
+}
 
 void Session::outputs_to_link(double t)
 {
@@ -51,6 +65,7 @@ void Session::outputs_to_link(double t)
         link_.set_ref(dq, ref_code(dq));
     }
     link_.set_pd(top_->pd, t);
+    watch_update();
 }
 
 void Session::strobe_event()
@@ -130,15 +145,29 @@ void Session::bus_cycle(Bus op, int address, int data)
         write_trace();
 }
 
-void Session::reset(int cycles)
+void Session::hold_reset(bool power_on, int cycles)
 {
     top_->rst_n = 0;
+    if (power_on)
+        top_->por_n = 0;
     top_->eval();
+    watch_update();
     run(cycles);
     top_->rst_n = 1;
+    top_->por_n = 1;
     top_->eval();
-    for (int n = 0; n < cycles; ++n)
-        cycle();
+    watch_update();
+    run(cycles);
+}
+
+void Session::reset(int cycles)
+{
+    hold_reset(true, cycles);
+}
+
+void Session::controller_reset(int cycles)
+{
+    hold_reset(false, cycles);
 }
 
 void Session::cycle()

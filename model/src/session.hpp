@@ -45,7 +45,9 @@ public:
 
     static constexpr double ctl_period_s = 10e-9;
 
+    // power-on reset, which also clears the strobe code, and the controller reset alone
     void reset(int cycles = 8);
+    void controller_reset(int cycles = 8);
     void cycle();
     void run(long cycles);
     void write(int address, int data);
@@ -60,6 +62,10 @@ public:
     int tap_code(int dq) const;
     int ref_code(int dq) const;
     int dly_code() const;
+    bool dly_load() const;
+
+    // largest change between successive codes presented with the update high
+    int largest_update_step() const { return largest_update_step_; }
     Link& link() { return link_; }
 
     void trace_to(std::ostream* out);
@@ -71,6 +77,8 @@ private:
     void strobe_event();
     void outputs_to_link(double t);
     void write_trace();
+    void watch_update();
+    void hold_reset(bool power_on, int cycles);
 
     Link link_;
     std::unique_ptr<VerilatedContext> context_;
@@ -84,6 +92,8 @@ private:
     long edge_ = 0;
     bool odd_next_ = false;
     std::array<bool, 3> load_sync_{};
+    int presented_ = -1;
+    int largest_update_step_ = 0;
 
     std::ostream* trace_ = nullptr;
     std::string last_trace_;
