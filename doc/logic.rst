@@ -29,7 +29,12 @@ Ports of the top
      - in
      - 1
      - asynchronous
-     - reset, low active; released inside on ``clk_ctl`` and on ``wclk``
+     - controller reset, low active; released inside on ``clk_ctl`` and on ``wclk``; keeps the strobe code
+   * - ``por_n``
+     - in
+     - 1
+     - asynchronous
+     - power-on reset, low active; acts as ``rst_n`` and also clears the strobe code; released inside on ``clk_ctl``
    * - ``wclk``
      - in
      - 1
@@ -54,7 +59,8 @@ Ports of the top
      - out
      - 1
      - ``clk_ctl``
-     - high while ``dly_code`` is stable; it falls before the code changes and rises one cycle after
+     - high while ``dly_code`` is stable; it falls before the code changes and rises one cycle after, and it is low
+       during either reset
    * - ``tap_code``
      - out
      - 48
@@ -138,7 +144,7 @@ low.
      - ``DLY``
      - read, write when idle
      - 6:0 strobe code. A write moves the code to the value written one code at a time.
-     - 0
+     - 0 after ``por_n``, kept by ``rst_n``
    * - 0x03
      - ``DLY_STORED``
      - read, write
@@ -258,7 +264,8 @@ Modules
      - register map
 
 Every flip-flop is reset asynchronously. The FIFO's storage is the exception, because no entry is read before it
-has been written.
+has been written. The strobe code register of ``dly_search`` is reset by ``por_n`` alone, so that a controller
+reset leaves it equal to the code that the delay line holds.
 
 Word path
 ---------
@@ -348,6 +355,13 @@ The strobe code only ever moves by one code. For each step ``dly_load`` falls, t
 and ``dly_load`` rises one edge later, so a step takes three cycles when nothing is measured. The search, the
 re-search, the scan, the wake-up and a ``DLY`` write all move the code this way.
 
+Resets follow the same rule. Either reset takes ``dly_load`` low at once, so the delay line keeps the code it
+holds, and ``rst_n`` leaves the code register as it is. One cycle after the reset is released ``dly_load`` rises
+on that code, which differs from the line's by at most the one step that the reset may have interrupted, and the
+next move walks from there. A reset while the strobe runs therefore never jumps the line, whose jump from a
+trained code to 0 would give a close pair of ``clk_e`` edges that reaches the clock divider and the deserialiser.
+Only ``por_n`` sets the code to 0, at power-up, when the line holds no code yet.
+
 Search
 ~~~~~~
 
@@ -392,6 +406,15 @@ failing one. The upper edge is found the same way from 4 codes below the old upp
 or 127, or has measured one UI of codes without a change, leaves its edge in its old place. This keeps a window cut
 by the end of the range centred on its folded edges. The strobe code then moves to the centre of the new edges.
 
+Each code of the walks counts 17 words on every bit (265 bits a DQ), against 4 in the search, so that every bit
+of the PRBS7 period is decided by both data slicers. A count of 57 bits often misses the pattern that fails first
+at an edge and takes the code outside the edge as passing. A code of the walks takes 26 cycles.
+
+When the two edges are an odd number of codes apart, the centre lies between two codes. The bit errors counted at
+the failing code beside each edge then decide: the window is taken to reach further past the edge whose failing
+neighbour has fewer errors, and the code on that side is chosen. With equal counts, or where a walk left an edge
+in its old place, the centre rounds towards mid-range.
+
 Wake-up
 ~~~~~~~
 
@@ -433,13 +456,13 @@ window in codes.
    * - adaptation
      - 384
    * - re-search
-     - 13 for each code measured on the two walks (5 and the widening of that edge), and about 6 w for the moves
+     - 26 for each code measured on the two walks (5 and the widening of that edge), and about 6 w for the moves
        between them
    * - verify
      - about 75
 
-These give about 3300 cycles in the worst case with a UI of 64 codes and a 50-code window, and the longest case
-of the self-check took 3166 cycles. A cold training from power-down adds ``WAKE_WAIT``. The wake-up takes
+These give about 3450 cycles in the worst case with a UI of 64 codes and a 50-code window, and the longest case
+of the self-check took 3336 cycles. A cold training from power-down adds ``WAKE_WAIT``. The wake-up takes
 ``WAKE_WAIT`` plus about 30 cycles once words flow.
 
 Verification
@@ -449,8 +472,9 @@ Verification
 which must give no latch), the reset test and the self-check, in about 50 seconds on one core.
 
 The reset test (``benches/logic/reset_test.sv``, Icarus Verilog) drives every input to a known value, resets the
-logic with both clocks running and again with ``wclk`` stopped, reads every register address in turn, and counts
-the output bits that are X or Z over 200 cycles after each release. It prints ``reset_unknowns``, which must be 0.
+logic with ``por_n`` and ``rst_n`` with both clocks running and again with ``rst_n`` alone and ``wclk`` stopped,
+reads every register address in turn, and counts the output bits that are X or Z over 200 cycles after each
+release. It prints ``reset_unknowns``, which must be 0.
 
 The self-check (``benches/logic/selfcheck.sv``, Verilator) closes the loop through a stand-in link. Each bit sends
 its own PRBS7, a strobe code passes when it lies inside a window of a given width repeating every UI, and the
@@ -523,3 +547,6 @@ of the whole passing run nearest mid-range.
    * - ``abort``, ``cold_after_abort``
      - ``abort`` during the search, then a cold training
      - fail with ``dly_load`` high, then done with ``fail`` cleared
+   * - ``reset_holds_code``
+     - ``rst_n`` alone for five cycles at the trained code
+     - ``dly_load`` low and the code unchanged during the reset, then ``dly_load`` high on the same code

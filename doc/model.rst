@@ -438,6 +438,11 @@ every case on ``model_synthetic.txt``, a hand-made input, while the corner files
    * - ``skew_ff_0`` to ``skew_ff_7``
      - ff with the skew at 0 to 7/8 UI
      - as ``cold_wake``, and the trained code lies within one code of the centre of a passing window
+   * - ``reset_while_running_tt``, ``reset_while_running_ff``
+     - that corner, with ``rst_n`` alone pulsed for 8 cycles at the trained code and again 600 cycles into a second
+       cold training, while the strobe runs
+     - the code presented with ``dly_load`` high never changes by more than one code between successive updates,
+       over the whole session, and a third cold training after the resets ends in ``done``
    * - ``wclk_stopped_in_pd``
      - tt with the strobe stopped in power-down
      - as ``cold_wake``
