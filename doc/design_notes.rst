@@ -1384,7 +1384,7 @@ Search time-out near mid-range
    A measured code first took 19 cycles, so a search started near mid-range ran into its time-out. ``dly_load`` now
    falls as a measurement ends and the next one starts as it rises, so a code takes 13 cycles.
 
-Strobe centring at ff on the new corner table (open, row ``logic_failures``)
+Strobe centring at ff on the new corner table (row ``logic_failures``, mended by the next two entries)
    On the ff table of ``make params`` after the loop, monitor and strobe receiver changes, three of the logic
    bench's ff cases trained the strobe 1.12 to 1.33 codes from the passing window's centre, against one code
    (``skew_ff_0``, ``skew_ff_4``, ``window_at_code_0_ff``). The same binary on the ff table of commit a76f49a put
@@ -1394,6 +1394,75 @@ Strobe centring at ff on the new corner table (open, row ``logic_failures``)
    The search takes whole-code edges and rounds its centre towards mid-range, and at ff a coarse boundary step is
    2.26 fine steps (21.9 against 9.7 ps), so a centre by code count can lie over half a code from the centre in time.
    These were runs of ``build/model/cliveq_logic_bench --only`` on edited copies of the table, not committed.
+
+Edge codes passing on a short count (row ``logic_failures``, attempt 1)
+   On the ff table of commit dd48ca2, ``skew_ff_0`` trained code 71 against a window centre of 72.13. The re-search
+   found the lower edge at code 57, while the noise-free window starts at 57.98. The 4 words counted at each code
+   (57 bits a DQ) did not hold the pattern that fails first there, so code 57 passed. The re-search now counts 17
+   words a code (265 bits a DQ), so every bit of the PRBS7 period meets both data slicers, and ``skew_ff_0``
+   trains code 72. A code of the walks takes 26 cycles against 13.
+
+Centre between two codes (row ``logic_failures``, attempt 2)
+   Whole-code edges can each lie up to a code inside the true edges, so their centre can be off by up to half a
+   code, and where the edges are an odd number of codes apart the rounding towards mid-range can add another
+   half. The bit errors counted at the failing code beside each edge now choose the side: the window is taken to
+   reach further past the edge whose neighbour has fewer errors. These counts are not a measure of the distance.
+   At tt with a skew of 11/24 UI the lower neighbour lies 0.96 codes outside the noise-free window and the upper
+   one 0.19 codes, yet the noise-free loop fails 12 and 8 decisions there over the eight DQs, both slicers and one
+   PRBS period, because the eye closes more steeply on its late side. That skew still trains 1.05 codes below the centre. The coarse boundary
+   step adds to it, being 11.7 ps at tt against about 16 ps for the other steps, so the centre by code count lies
+   0.17 codes below the centre in time in that case. The logic sees pass and fail per code only, so it cannot
+   weigh the codes by their delay.
+
+Centring over one UI of skew
+   The table gives the trained code less the nearest window centre over 24 skews, 0 to 23/24 UI, at each corner
+   table of commit dd48ca2: the largest error, the mean of the errors' sizes, and the skews more than one code off.
+   These come from a program outside the tree that runs the bench's cold training and its window centres, linked
+   against the model's libraries built from each version of ``rtl/`` and not committed.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - logic
+        - tt
+        - ss
+        - ff
+      * - before (commit c20f567)
+        - 1.17, 0.50, 2
+        - 0.93, 0.47, 0
+        - 1.13, 0.53, 1
+      * - attempt 1
+        - 1.17, 0.54, 2
+        - 0.93, 0.53, 0
+        - 0.96, 0.45, 0
+      * - attempts 1 and 2 (commit 6fa346c)
+        - 1.05, 0.38, 1
+        - 0.67, 0.26, 0
+        - 0.66, 0.30, 0
+
+   The logic bench passes all its centring cases on commit 6fa346c (``skew_ff_0`` to ``skew_ff_7`` within 0.22 codes,
+   ``window_at_code_0_ss`` and ``_ff`` 0.34 and 0.59 codes off). Whole-code edges still leave up to just under one
+   code, plus the step differences and the noise, so a regenerated table can give a miss again.
+
+   Cold training on the model (``build/model/cliveq_model --params tests/cases/params_CORNER.txt``) took 26.72,
+   26.47 and 27.39 us at tt, ss and ff before and takes 27.73, 27.45 and 27.76 us on commit 6fa346c, against
+   40 us. The wake-up takes 0.74 us at every corner, against 2 us.
+
+Controller reset jumped the delay line
+   ``dly_search`` set the strobe code to 0 with ``dly_load`` high as soon as ``rst_n`` fell, so a reset while the
+   strobe ran moved the line from its trained code to 0 in one update. Such a jump gives a close pair of ``clk_e``
+   edges (584.5 ps apart at ff, 105 C and 1.71 V in the delay line deck's jump from code 127 to 0), which reaches
+   the clock divider and the deserialisers. Either reset now holds ``dly_load`` low, ``rst_n`` leaves the code
+   register as it is, and ``dly_load`` rises on the held code one cycle after the release. A new input ``por_n``,
+   the power-on reset, is the only one that clears the code.
+
+   The logic bench's cases ``reset_while_running_tt`` and ``reset_while_running_ff`` reset the lane at the trained
+   code and again in the middle of the search, and miss if the code presented with the update high ever changes by
+   more than one code. Built outside the tree against the ``rtl/`` of commit c20f567, with an unused ``por_n``
+   input added to its top, they missed with jumps of 75 and 71 codes. On commit 6fa346c the largest step is one
+   code, and the cold training after the resets ends in ``done`` in 2937 and 2936 cycles. ``make rtl-check`` gave
+   22268 cells and 3646 flip-flops before and gives 22804 cells and 3696 flip-flops with this change and the two
+   attempts above.
 
 Link model
 ----------

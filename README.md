@@ -148,8 +148,9 @@ Training logic
 The byte-lane logic in `rtl/` trains the strobe delay of a byte and the tap and monitor reference of each of its
 eight DQ bits on the controller clock, behind an asynchronous 8:16 FIFO a bit. Its ports, register map, training
 phases and time-outs are in `doc/logic.rst`. `make rtl-check` lints it with Verilator, synthesises it with Yosys
-(22268 cells, 3646 flip-flops, no latches), runs the Icarus reset test (`reset_unknowns = 0`) and the logic's own
-self-check of 26 cases around an idealised link.
+(22804 cells, 3696 flip-flops, no latches), runs the Icarus reset test (`reset_unknowns = 0`) and the logic's own
+self-check of 27 cases around an idealised link. A controller reset (`rst_n`) holds the strobe code and the
+delay line's update low, so the line never jumps, and only the power-on reset (`por_n`) clears the code.
 
 Link model
 ----------
@@ -162,13 +163,13 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold training (limit 40 us) | 26.73 us | 26.28 us | 27.11 us |
+| cold training (limit 40 us) | 27.73 us | 27.45 us | 27.76 us |
 | wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | 0.74 us |
-| trained strobe code | 77 | 66 | 73 |
-| trained tap code of DQ 0, ideal code | 10, 5 | 12, 7 | 7, 4 |
-| trained reference code of DQ 0 | 64 | 61 | 66 |
-| eye height at the summer output, noise-free | 583.2 mV | 625.5 mV | 485.8 mV |
-| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.567 UI | 0.597 UI | 0.502 UI |
+| trained strobe code | 75 | 65 | 72 |
+| trained tap code of DQ 0, ideal code | 10, 5 | 12, 6 | 8, 4 |
+| trained reference code of DQ 0 | 64 | 60 | 66 |
+| eye height at the summer output, noise-free | 585.6 mV | 642.4 mV | 495.0 mV |
+| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.575 UI | 0.606 UI | 0.508 UI |
 | PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | 0 of 257024 |
 
 These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, which
@@ -179,9 +180,11 @@ output less the reference DAC's threshold, with the monitor slicer's own offset 
 The logic bench (`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files:
 cold training and wake-up at each corner, a dead, a stuck-high and a stuck-low channel and a monitor that never
 toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in eight
-steps over one UI at ff, and the word clock stopped in power-down. Three of its 18 cases miss on these tables, all
-at ff, where the trained strobe code lies 1.12 to 1.33 codes from the passing window's centre against one code
-(row `logic_failures`, an open item with its cause in `doc/design_notes.rst`). The reset test gives
+steps over one UI at ff, controller resets while the strobe runs at tt and ff, and the word clock stopped in
+power-down. All 20 cases pass on these tables. The trained strobe code lies within 0.22 codes of the passing
+window's centre in the eight skew cases and 0.59 codes in the window cases, against one code, and a reset never
+changes the code that the line takes by more than one code. Whole-code centring can still be up to about one code
+off, as `doc/design_notes.rst` records under Training logic. The reset test gives
 `reset_unknowns = 0`. The LMS tap settles near the first post-cursor of the ones, which lie higher in the summer's
 limit than the zeros, so it lies 4 to 6 codes from the code of the averaged post-cursor (stretch row `lms_tap`).
 
@@ -190,10 +193,10 @@ limit than the zeros, so it lies 4 to 6 codes from the code of the averaged post
 The margin maps (`doc/margin_map_tt.png`, `_ss.png` and `_ff.png`) come from the logic's own margin scan in the
 link model on each corner's parameter file, over every strobe code and every second reference code of DQ 0 with
 128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 25
-codes (385 ps) by 577 mV at tt, 18 codes (400 ps) by 645 mV at ss and 30 codes (336 ps) by 481 mV at ff, each
+codes (385 ps) by 577 mV at tt, 18 codes (400 ps) by 632 mV at ss and 30 codes (336 ps) by 499 mV at ff, each
 measured between its outermost error-free points. In the training trace at tt (`doc/training_trace_tt.png`) the
-strobe search ends at 19.6 us, the adaptation at 23.4 us and the re-centring at 26.0 us, and cold training is done
-at 26.7 us. These come from `make model-plots` on the tables of this commit. `make plots` redraws them.
+strobe search ends at 19.6 us, the adaptation at 23.4 us and the re-centring at 27.0 us, and cold training is done
+at 27.7 us. These come from `make model-plots` on the tables of this commit. `make plots` redraws them.
 
 ![Cold training at tt in the link model](doc/training_trace_tt.png)
 
@@ -239,9 +242,9 @@ those runs is given.
 | monitor threshold scale against the reference | within 5% | 7.62% | ff | missed |
 | monitor thresholds out of order | 0 | 0 | tt, ss and ff | met |
 | deserialiser bit errors at the designed word boundary | 0 over at least 128 bits | 0 over 136 bits | every corner and end | met |
-| cold training on the model | at most 40 us | 27.39 us | ff | met |
+| cold training on the model | at most 40 us | 27.76 us | ff | met |
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
-| logic bench failures | 0 | 1 of 18 cases (on the corner tables of dd48ca2) | ff centring case skew_ff_0 | missed |
+| logic bench failures | 0 | 0 of 20 cases (on the corner tables of dd48ca2) | every case | met |
 | strobe delay range | at least 650 ps | 1435.8 ps | ff, -40 °C | met |
 | strobe delay step over every code | at most 30 ps | 26.68 ps, every-code sweep of dd48ca2 outside CI | ss, -40 °C | met outside CI |
 | word clock edges while every code is stepped | 0 | 0, every-code sweep of dd48ca2 outside CI | every corner and end | met outside CI |
