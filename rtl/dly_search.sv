@@ -134,6 +134,7 @@ module dly_search #(
     // the window reaches further past the edge whose failing neighbour fails less deeply
     assign round_up   = low_seen && high_seen && low_depth > high_depth;
     assign round_down = low_seen && high_seen && low_depth < high_depth;
+
     assign meas_start = state == MEASURE;
     assign idle       = state == IDLE;
 
