@@ -139,8 +139,12 @@ balances for nine listed codes (0, ±8, ±32, ±96, ±127), with the data slicer
 summing node, and reads the threshold on the even summer's output just before the clock edge. `gain_match_pct` is
 the difference from 1 of the threshold's slope against the reference from code 32 to codes 96 and 127, and
 `ref_order_errors` counts codes on the wrong side of zero or out of order. From code 8 up the data slicer decides
-firmly while the monitor balances, and its pair's charge moves the summing node alone, so the monitor's threshold
-lies beyond the reference by tens of millivolts in the direction of the data decision (`offset_mv`, an open item).
+firmly while the monitor balances, and the gate-drain charge of its pair kicks the summing node but not the
+reference, so the monitor's threshold lies beyond the reference in the direction of the data decision. `offset_mv`,
+the largest such offset over the listed codes, is 31 mV at tt, 85 mV at ss and 27 mV at ff, and at -40 C 66 mV at
+tt and 80 mV at ss. The reference's DC table does not hold it, so the model's monitor must carry it. A copy of the data
+slicer on the reference cancels the kick only where the reference's outputs have the summing node's impedance,
+which the reference DAC's loads do not give (design notes, Monitor path).
 
 Training logic
 --------------
