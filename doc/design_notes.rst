@@ -1555,7 +1555,7 @@ Copy of the data slicer on the reference (attempts 1 to 6 on item ``monitor``)
             halves), without and with 8 fF on each output
    5        as 2, 6 fF on each output                                   28.4       3.4%        ss, 105 C: 96.7 mV,
                                                                                                2 codes unbalanced
-   5a       as 5 with the 0.25 pF halved                                37.4       11.4%
+   5a       as 5 with 60 fF in place of the 0.25 pF                     37.4       11.4%
    5b       as 5, outputs on the DAC nodes (no resistor or 0.25 pF),    105, 39.3  none, 4.3%  2 codes unbalanced
             with and without 18 fF on each                                                     with 18 fF
    5c       as 5b, 250 ohm on each output                               89.9       18.3%
