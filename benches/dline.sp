@@ -27,59 +27,64 @@ vrst rb_src 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)
 rrst rb_src rb_in 50
 xrst rb_in rb vdd vss bench_inv
 
-* code bus, 16 settings every 5781 ps, so the load edge moves five eighths of a
-* strobe period from one setting to the next and visits eight phases. Each source carries the
-* complement, since one bench inverter stands behind it.
+* code bus, 22 settings every 5781 ps, so the load edge moves five eighths of a strobe period from one
+* setting to the next and visits eight phases. Each source carries the complement, since one bench
+* inverter stands behind it.
 vc0 c0_src 0 pwl(
 + 0p {vdd} 11781p {vdd} 11831p 0 23344p 0 23394p {vdd} 29125p {vdd}
-+ 29175p 0 34906p 0 34956p {vdd} 40688p {vdd} 40738p 0 52250p 0
-+ 52300p {vdd} 58031p {vdd} 58081p 0 69594p 0 69644p {vdd} 75375p {vdd}
-+ 75425p 0 86938p 0 86988p {vdd} 92719p {vdd} 92769p 0
++ 29175p 0 34906p 0 34956p {vdd} 40688p {vdd} 40738p 0 46469p 0
++ 46519p {vdd} 52250p {vdd} 52300p 0 58031p 0 58081p {vdd} 63812p {vdd}
++ 63862p 0 69594p 0 69644p {vdd} 75375p {vdd} 75425p 0 86938p 0
++ 86988p {vdd} 92719p {vdd} 92769p 0 104281p 0 104331p {vdd}
++ 110062p {vdd} 110112p 0 121625p 0 121675p {vdd} 127406p {vdd}
++ 127456p 0
 + )
 rc0 c0_src c0_in 50
 xc0 c0_in c0 vdd vss bench_inv
 vc1 c1_src 0 pwl(
-+ 0p {vdd} 11981p {vdd} 12031p 0 23544p 0 23594p {vdd} 29325p {vdd}
-+ 29375p 0 35106p 0 35156p {vdd} 40888p {vdd} 40938p 0 52450p 0
-+ 52500p {vdd} 58231p {vdd} 58281p 0 69794p 0 69844p {vdd} 75575p {vdd}
-+ 75625p 0 87138p 0 87188p {vdd} 92919p {vdd} 92969p 0
++ 0p {vdd} 11981p {vdd} 12031p 0 23544p 0 23594p {vdd} 35106p {vdd}
++ 35156p 0 46669p 0 46719p {vdd} 58231p {vdd} 58281p 0 69794p 0
++ 69844p {vdd} 75575p {vdd} 75625p 0 87138p 0 87188p {vdd} 92919p {vdd}
++ 92969p 0 104481p 0 104531p {vdd} 110262p {vdd} 110312p 0 121825p 0
++ 121875p {vdd} 127606p {vdd} 127656p 0
 + )
 rc1 c1_src c1_in 50
 xc1 c1_in c1 vdd vss bench_inv
 vc2 c2_src 0 pwl(
-+ 0p {vdd} 11841p {vdd} 11891p 0 23404p 0 23454p {vdd} 29185p {vdd}
-+ 29235p 0 34966p 0 35016p {vdd} 40748p {vdd} 40798p 0 52310p 0
-+ 52360p {vdd} 58091p {vdd} 58141p 0 69654p 0 69704p {vdd} 75435p {vdd}
-+ 75485p 0 86998p 0 87048p {vdd} 92779p {vdd} 92829p 0
++ 0p {vdd} 11841p {vdd} 11891p 0 23404p 0 23454p {vdd} 46529p {vdd}
++ 46579p 0 69654p 0 69704p {vdd} 75435p {vdd} 75485p 0 86998p 0
++ 87048p {vdd} 92779p {vdd} 92829p 0 104341p 0 104391p {vdd}
++ 110122p {vdd} 110172p 0 121685p 0 121735p {vdd} 127466p {vdd}
++ 127516p 0
 + )
 rc2 c2_src c2_in 50
 xc2 c2_in c2 vdd vss bench_inv
 vc3 c3_src 0 pwl(
-+ 0p {vdd} 11921p {vdd} 11971p 0 23484p 0 23534p {vdd} 35046p {vdd}
-+ 35096p 0 40828p 0 40878p {vdd} 46609p {vdd} 46659p 0 52390p 0
-+ 52440p {vdd} 58171p {vdd} 58221p 0 69734p 0 69784p {vdd} 75515p {vdd}
-+ 75565p 0 81296p 0 81346p {vdd} 87078p {vdd} 87128p 0 92859p 0
-+ 92909p {vdd}
++ 0p {vdd} 11921p {vdd} 11971p 0 23484p 0 23534p {vdd} 69734p {vdd}
++ 69784p 0 75515p 0 75565p {vdd} 81296p {vdd} 81346p 0 87078p 0
++ 87128p {vdd} 92859p {vdd} 92909p 0 104421p 0 104471p {vdd}
++ 110202p {vdd} 110252p 0 115984p 0 116034p {vdd} 121765p {vdd}
++ 121815p 0 127546p 0 127596p {vdd}
 + )
 rc3 c3_src c3_in 50
 xc3 c3_in c3 vdd vss bench_inv
 vc4 c4_src 0 pwl(
-+ 0p {vdd} 11881p {vdd} 11931p 0 23444p 0 23494p {vdd} 46569p {vdd}
-+ 46619p 0 52350p 0 52400p {vdd} 58131p {vdd} 58181p 0 69694p 0
-+ 69744p {vdd} 75475p {vdd} 75525p 0
++ 0p {vdd} 11881p {vdd} 11931p 0 23444p 0 23494p {vdd} 81256p {vdd}
++ 81306p 0 87038p 0 87088p {vdd} 92819p {vdd} 92869p 0 104381p 0
++ 104431p {vdd} 110162p {vdd} 110212p 0
 + )
 rc4 c4_src c4_in 50
 xc4 c4_in c4 vdd vss bench_inv
 vc5 c5_src 0 pwl(
-+ 0p {vdd} 11801p {vdd} 11851p 0 23364p 0 23414p {vdd} 52270p {vdd}
-+ 52320p 0 58051p 0 58101p {vdd} 63832p {vdd} 63882p 0 69614p 0
-+ 69664p {vdd} 75395p {vdd} 75445p 0
++ 0p {vdd} 11801p {vdd} 11851p 0 23364p 0 23414p {vdd} 86958p {vdd}
++ 87008p 0 92739p 0 92789p {vdd} 98520p {vdd} 98570p 0 104301p 0
++ 104351p {vdd} 110082p {vdd} 110132p 0
 + )
 rc5 c5_src c5_in 50
 xc5 c5_in c5 vdd vss bench_inv
 vc6 c6_src 0 pwl(
-+ 0p {vdd} 11961p {vdd} 12011p 0 23524p 0 23574p {vdd} 69774p {vdd}
-+ 69824p 0 75555p 0 75605p {vdd} 81336p {vdd} 81386p 0
++ 0p {vdd} 11961p {vdd} 12011p 0 23524p 0 23574p {vdd} 104461p {vdd}
++ 104511p 0 110242p 0 110292p {vdd} 116024p {vdd} 116074p 0
 + )
 rc6 c6_src c6_in 50
 xc6 c6_in c6 vdd vss bench_inv
@@ -96,7 +101,12 @@ vload load_src 0 pwl(
 + 64312p 0 68638p 0 68688p {vdd} 70044p {vdd} 70094p 0 74419p 0
 + 74469p {vdd} 75825p {vdd} 75875p 0 80200p 0 80250p {vdd} 81606p {vdd}
 + 81656p 0 85981p 0 86031p {vdd} 87388p {vdd} 87438p 0 91762p 0
-+ 91812p {vdd} 93169p {vdd} 93219p 0 97544p 0 97594p {vdd}
++ 91812p {vdd} 93169p {vdd} 93219p 0 97544p 0 97594p {vdd} 98950p {vdd}
++ 99000p 0 103325p 0 103375p {vdd} 104731p {vdd} 104781p 0 109106p 0
++ 109156p {vdd} 110512p {vdd} 110562p 0 114888p 0 114938p {vdd}
++ 116294p {vdd} 116344p 0 120669p 0 120719p {vdd} 122075p {vdd}
++ 122125p 0 126450p 0 126500p {vdd} 127856p {vdd} 127906p 0 132231p 0
++ 132281p {vdd}
 + )
 rload load_src load_in 50
 xload load_in load vdd vss bench_inv
@@ -104,6 +114,15 @@ xload load_in load vdd vss bench_inv
 xdut in out c0 c1 c2 c3 c4 c5 c6 load vdd_line vss dline
 xsplit out clk_e clk_o vdd vss clksplit
 xdiv clk_e rb wclk vdd vss clkdiv
+
+* the idle strobe holds each thermometer flip-flop's dynamic master shut, so its node floats at the
+* operating point and the 10 gohm shunt against leakage picks the line's state. That failed gmin and
+* source stepping at ff and -40 c. The state nodes are held at code 0 with load low instead.
+.ic v(xdut.xbit1.xm)={vdd} v(xdut.xbit2.xm)={vdd} v(xdut.xbit3.xm)={vdd} v(xdut.xbit4.xm)={vdd}
++ v(xdut.xbit5.xm)={vdd} v(xdut.xbit6.xm)={vdd} v(xdut.xbit7.xm)={vdd} v(xdut.xbit8.xm)={vdd}
++ v(xdut.xbit9.xm)={vdd} v(xdut.xbit10.xm)={vdd} v(xdut.xbit11.xm)={vdd} v(xdut.xbit12.xm)={vdd}
++ v(xdut.xbit13.xm)={vdd} v(xdut.xbit14.xm)={vdd} v(xdut.xbit15.xm)={vdd}
+.ic v(xdut.xlf0.m)=0 v(xdut.xlf1.m)=0 v(xdut.xlf2.m)=0 v(xdut.xsync1.c)={vdd} v(xdut.xsync2.c)={vdd}
 
 * slicer clocks, and the capture rows on the word clock
 vsum_p sum_p 0 {vdd-0.40}
@@ -124,14 +143,17 @@ set num_threads=1
 option klu
 option rshunt=1e10
 
-* where gmin and source stepping fail, the operating point is a 100 ns transient in 1 ns steps,
+* 1 na and 100 uv of tolerance take 6% of the newton iterations and move clk_e by 0.2 ps
+option abstol=1e-9 vntol=1e-4
+
+* should gmin and source stepping fail, the operating point is a 100 ns transient in 1 ns steps,
 * because the default 10 us one in 100 ns steps took minutes at some corners
 optran 1 1 1 1n 100n 0
-tran 20p 102.500n
+tran 20p 137.188n
 
 * average power of the line
-meas tran line_current avg i(vline) from=5n to=101.500n
-meas tran line_volts avg v(vdd_line) from=5n to=101.500n
+meas tran line_current avg i(vline) from=5n to=136.188n
+meas tran line_volts avg v(vdd_line) from=5n to=136.188n
 let line_power_uw = -line_current * line_volts * 1e6
 if (line_power_uw > 0)
   echo "line_power_uw = $&line_power_uw"
@@ -143,7 +165,7 @@ wrdata dline_waves.txt v(in) v(out) v(clk_e) v(wclk) v(load) v(c0) v(c1) v(c2) v
 
 * the codes in the order they were set, for the check
 * code 127 is loaded twice, because the jump from 0 reaches clk_e about one edge before the next update
-echo 0 127 127 0 7 8 7 31 32 31 63 64 63 119 120 119 > dline_codes.txt
+echo 0 127 127 0 1 2 3 4 5 6 7 8 7 31 32 31 63 64 63 119 120 119 > dline_codes.txt
 rusage time
 .endc
 

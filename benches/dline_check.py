@@ -15,6 +15,17 @@ DUTY_CODES = (0, 64, 127)
 WORD_PERIODS = 4
 CODES_PER_TAP = 8
 
+# the short deck: a jump to 127 and back, every fine code on tap 0, then the coarse boundaries both ways
+SHORT = [0, 127, 127, 0, 1, 2, 3, 4, 5, 6, 7, 8, 7, 31, 32, 31, 63, 64, 63, 119, 120, 119]
+TOP = 2
+FINE = 3
+
+# a check code off its tap and fine code by more than this voids the table
+RESIDUAL_LIMIT = 5e-12
+
+# the edges of a tap at code 127 must agree this closely
+TAP_STEADY = 5e-12
+
 
 def read_codes(path):
     """The codes in the order the deck set them, as the deck wrote them."""
@@ -25,11 +36,9 @@ def read_codes(path):
         codes = [int(word) for word in path.read_text().split()]
     except ValueError as error:
         raise CheckError(f"{path}: {error}") from None
-    if len(codes) < 4 or any(not 0 <= code <= 127 for code in codes):
-        raise CheckError(f"{path}: not a list of codes from 0 to 127")
-    if codes != CODES and (codes[:4] != [0, 127, 127, 0] or codes.count(127) != 2):
+    if codes not in (CODES, SHORT):
         raise CheckError(f"{path}: neither every code from 0 to 127 and back followed by "
-                         f"{', '.join(map(str, JUMPS))}, nor a short list that starts 0, 127, 127, 0")
+                         f"{', '.join(map(str, JUMPS))}, nor the short list {' '.join(map(str, SHORT))}")
     return codes
 
 
@@ -135,22 +144,63 @@ def settings(waves, high, expected, period):
     return rises, np.array(ends)
 
 
-def tap_delays(waves, strobe, high):
-    """Delay of each line tap from the strobe input, added up stage by stage.
+def tap_delays(waves, high, start, stop):
+    """Delay of each line tap from tap 0, the mean over the edges that leave tap 0 from start and
+    reach the tap by stop, each followed along the line to the next stage's first edge after it.
 
-    Tap 0 is taken to be less than a period behind the strobe and each stage less than a period
-    behind the one before, so the sum holds the whole periods that a folded delay loses."""
-    time = waves["time"]
-    delays, earlier = [], strobe
-    for name in TAPS:
-        edges = crossings(time, waves[name], high / 2)
-        edges = edges[edges > earlier[0]]
-        if not len(edges):
-            raise CheckError(f"no edge on {name}")
-        lags = edges - earlier[np.searchsorted(earlier, edges) - 1]
-        delays.append((delays[-1] if delays else 0.0) + float(np.median(lags)))
-        earlier = edges
+    Each stage is taken to be less than a period behind the one before."""
+    edges = [crossings(waves["time"], waves[name], high / 2) for name in TAPS]
+    launches = edges[0][edges[0] >= start]
+    delays = [0.0]
+    for stage in range(1, len(TAPS)):
+        lags = []
+        for launch in launches:
+            moment = launch
+            for later in edges[1:stage + 1]:
+                after = later[later > moment]
+                if not len(after):
+                    break
+                moment = after[0]
+            else:
+                if moment <= stop:
+                    lags.append(moment - launch)
+        if len(lags) < 2:
+            raise CheckError(f"{TAPS[stage]} has {len(lags)} edges from tap 0 between {start * 1e9:.3f} and "
+                             f"{stop * 1e9:.3f} ns")
+        if np.ptp(lags) > TAP_STEADY:
+            raise CheckError(f"{TAPS[stage]} moved by {np.ptp(lags) * 1e12:.2f} ps from tap 0 at code 127")
+        delays.append(float(np.mean(lags)))
     return np.array(delays)
+
+
+def table_steps(taps, fine, measured):
+    """Largest and smallest step between adjacent codes of a table built from the tap delays and the
+    fine codes of tap 0, with every measured delay of a code taken as well, and the largest residual
+    of the measured delays against the table.
+
+    taps holds each tap's delay and fine each fine code's delay from fine code 0, and measured maps a
+    code to its delays through clk_e, fine codes 0 and 7 of tap 0 included. The table is placed on
+    the first delay of code 0."""
+    taps, fine = np.asarray(taps, float), np.asarray(fine, float)
+    if taps.size != len(TAPS) or fine.size != CODES_PER_TAP or fine[0] != 0.0:
+        raise CheckError("a table needs 16 taps and 8 fine codes from fine code 0")
+    codes = np.arange(128)
+    table = measured[0][0] + taps[codes // CODES_PER_TAP] - taps[0] + fine[codes % CODES_PER_TAP]
+    residual = 0.0
+    for code, delays in measured.items():
+        for delay in delays:
+            error = delay - table[code]
+            if abs(error) > RESIDUAL_LIMIT:
+                raise CheckError(f"code {code} lies {error * 1e12:+.2f} ps from its tap and fine code, beyond "
+                                 f"{RESIDUAL_LIMIT * 1e12:.1f} ps, so the tables do not add up")
+            residual = max(residual, abs(error))
+
+    # a code that was measured keeps its table value and each measured one, and a step takes the worst pair
+    choices = [[table[code], *measured.get(code, [])] for code in codes]
+    steps = [np.subtract.outer(after, before).ravel() for before, after in zip(choices, choices[1:])]
+    largest = max(float(np.max(np.abs(step))) for step in steps)
+    least = min(float(np.min(step)) for step in steps)
+    return largest, least, residual
 
 
 def check(path):
@@ -194,9 +244,10 @@ def check(path):
     delays, chosen = [phase(first)], [first]
     if not every:
         # the short deck's jumps take their whole periods from the selected tap, and the fine section
-        # adds less than half a period to it
-        taps = tap_delays(waves, strobe, high)
-        offset = delays[0] - taps[0]
+        # adds less than half a period to it. The taps are read at code 127, where every thermometer
+        # flip-flop is set, from the end of its first load pulse until the next code can reach them.
+        taps = tap_delays(waves, high, ends[TOP - 1], rises[TOP + 1] + period)
+        offset = delays[0]
     for index in kept[1:]:
         edge = read(index, delays[0])
         folded = phase(edge)
@@ -239,8 +290,21 @@ def check(path):
                     if abs(step) == 1]
         if not adjacent:
             raise CheckError("no setting moves the code by one")
+
+        # the step over every code, from the taps and the fine codes of tap 0, which the other
+        # settings check
+        found = dict(zip(kept, delays))
+        fine = [found[FINE + code] - found[FINE] for code in range(CODES_PER_TAP)]
+        measured = {0: [found[FINE]]}
+        for index in kept:
+            if index != FINE:
+                measured.setdefault(codes[index], []).append(found[index])
+        largest, least, residual = table_steps(taps, fine, measured)
         return {
             "range_ps": (delays[taken.index(127)] - max(zeros)) * 1e12,
+            "step_max_ps": largest * 1e12,
+            "step_min_ps": least * 1e12,
+            "table_residual_ps": residual * 1e12,
             "boundary_step_max_ps": float(max(adjacent)) * 1e12,
             "boundary_edge_errors": edge_errors(stop),
         }

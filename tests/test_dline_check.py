@@ -18,7 +18,7 @@ SETTING = 4.625 * PERIOD
 LOAD_AFTER = 450e-12
 LOAD_HIGH = 3.5 * PERIOD
 SETTLE = 3 * PERIOD
-BOUNDARY = [0, 127, 127, 0, 7, 8, 7, 31, 32, 31, 63, 64, 63, 119, 120, 119]
+BOUNDARY = dline_check.SHORT
 
 
 def linear_delay(code):
@@ -38,7 +38,7 @@ class Bench:
     """Piecewise-linear bench waves with a known delay for every setting of a list of codes."""
 
     def __init__(self, codes=None, delay=linear_delay, down_delay=None, duty_extra=None, shift=None, high=PERIOD / 2,
-                 settle=None):
+                 settle=None, tap_drift=None, inverted=()):
         self.codes = list(dline_check.CODES if codes is None else codes)
         self.high = high
         self.stop = START + len(self.codes) * SETTING + 4e-9
@@ -47,6 +47,8 @@ class Bench:
         self.duty_extra = duty_extra or {}
         self.shift = shift or {}
         self.settle = settle or {}
+        self.tap_drift = tap_drift or {}
+        self.inverted = inverted
 
     def setting_delay(self, index):
         code = self.codes[index]
@@ -130,8 +132,12 @@ class Bench:
         return points
 
     def taps(self, stage):
+        """A tap's wave, the strobe delayed by the tap's code less 500 ps, moving by its drift each period."""
         delay = self.delay(dline_check.CODES_PER_TAP * stage) - 500e-12
-        return [(0.0, 0.0)] + [(moment + delay, level) for moment, level in self.strobe()[1:]]
+        drift = self.tap_drift.get(stage, 0.0)
+        points = [(0.0, 0.0)] + [(moment + delay + drift * (n // 4), level)
+                                 for n, (moment, level) in enumerate(self.strobe()[1:])]
+        return [(moment, HIGH - level) for moment, level in points] if stage in self.inverted else points
 
     def table(self, clock=None, words=None, pulses=(), taps=False, loads=None, bus=None):
         clock_points, edges = self.clock() if clock is None else clock
@@ -514,32 +520,120 @@ def short(tmp_path_factory):
     return bench, path
 
 
+def short_figures(tmp_path, **options):
+    bench = Bench(codes=BOUNDARY, high=NARROW, **{"delay": steep_delay, **options})
+    return dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
+
+
 def test_short_deck_known_answer(short):
     _, path = short
     figures = dline_check.check(path)
     assert figures["range_ps"] == pytest.approx(127 * 20, abs=1)
-    assert figures["boundary_step_max_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["step_max_ps"] == pytest.approx(20, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(20, abs=0.1)
+    assert figures["table_residual_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["boundary_step_max_ps"] == pytest.approx(20, abs=0.1)
     assert figures["boundary_edge_errors"] == 0
-    assert sorted(figures) == ["boundary_edge_errors", "boundary_step_max_ps", "range_ps"]
+    assert sorted(figures) == ["boundary_edge_errors", "boundary_step_max_ps", "range_ps", "step_max_ps",
+                               "step_min_ps", "table_residual_ps"]
 
 
-@pytest.mark.parametrize("shift, span", [({3: 30e-12}, 127 * 20 - 30), ({0: 30e-12}, 127 * 20 - 30),
-                                         ({1: -40e-12}, 127 * 20), ({2: -40e-12}, 127 * 20 - 40)])
+@pytest.mark.parametrize("shift, span", [({3: 2e-12}, 127 * 20 - 2), ({0: 2e-12}, 127 * 20 - 2),
+                                         ({1: -40e-12}, 127 * 20), ({2: -2e-12}, 127 * 20 - 2)])
 def test_short_deck_range(tmp_path, shift, span):
     # a later code 0 setting shortens the range from either side, and only the second code 127 setting counts
-    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
-    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
-    assert figures["range_ps"] == pytest.approx(span, abs=1)
+    figures = short_figures(tmp_path, shift=shift)
+    assert figures["range_ps"] == pytest.approx(span, abs=0.1)
 
 
-@pytest.mark.parametrize("shift, worst", [({5: 9e-12}, 29), ({14: 12e-12}, 32), ({5: 9e-12, 14: 12e-12}, 32),
-                                          ({5: 12e-12, 14: 9e-12}, 32), ({14: -50e-12}, 30)])
-def test_short_deck_largest_boundary_step(tmp_path, shift, worst):
-    # setting 5 is code 8 between two code 7 settings, setting 14 is code 120 between codes 119, and
-    # 50 ps less at code 120 turns its steps to 30 ps backwards
-    bench = Bench(codes=BOUNDARY, delay=steep_delay, high=NARROW, shift=shift)
-    figures = dline_check.check(write(tmp_path / "w.txt", bench.table(taps=True), codes=BOUNDARY))
-    assert figures["boundary_step_max_ps"] == pytest.approx(worst, abs=0.5)
+@pytest.mark.parametrize("shift, worst", [({5: 9e-12}, 29), ({7: 12e-12}, 32), ({5: 9e-12, 7: 12e-12}, 32),
+                                          ({5: 12e-12, 7: 9e-12}, 32), ({7: -50e-12}, 70)])
+def test_short_deck_largest_adjacent_step(tmp_path, shift, worst):
+    # settings 5 and 7 are fine codes 2 and 4 of the sweep on tap 0, and 50 ps less at code 4 turns
+    # the step from 3 to 30 ps backwards and makes the next one 70 ps
+    figures = short_figures(tmp_path, shift=shift)
+    assert figures["boundary_step_max_ps"] == pytest.approx(worst, abs=0.1)
+    assert figures["step_max_ps"] == pytest.approx(worst, abs=0.1)
+
+
+# the table of every code from the taps and the fine codes of tap 0
+
+def test_table_finds_a_step_that_no_setting_crosses(tmp_path):
+    # 12 ps more from tap 11 on, a boundary that the deck never steps across
+    figures = short_figures(tmp_path, delay=lambda code: steep_delay(code) + 12e-12 * (code >= 88))
+    assert figures["step_max_ps"] == pytest.approx(32, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(20, abs=0.1)
+    assert figures["boundary_step_max_ps"] == pytest.approx(20, abs=0.1)
+    assert figures["table_residual_ps"] == pytest.approx(0, abs=0.05)
+
+
+def test_table_step_backwards_at_a_boundary(tmp_path):
+    # taps 90 ps apart under seven fine steps of 20 ps fall back by 50 ps at every boundary
+    figures = short_figures(tmp_path, delay=lambda code: 600e-12 + 90e-12 * (code // 8) + 20e-12 * (code % 8))
+    assert figures["step_max_ps"] == pytest.approx(50, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(-50, abs=0.1)
+
+
+@pytest.mark.parametrize("step", [10e-12, 20e-12])
+def test_table_step_known_answer(tmp_path, step):
+    figures = short_figures(tmp_path, delay=lambda code: 600e-12 + step * code)
+    assert figures["step_max_ps"] == pytest.approx(step * 1e12, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(step * 1e12, abs=0.1)
+    assert figures["range_ps"] == pytest.approx(127 * step * 1e12, abs=0.1)
+
+
+@pytest.mark.parametrize("index", [0, 2, 11, 12, 15, 17, 21])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_check_code_off_the_table_fails(tmp_path, index, sign):
+    # code 0 first, code 127 read, code 8, code 7 again, code 31 again, code 64 and code 119 again
+    shift = {index: sign * (dline_check.RESIDUAL_LIMIT + 0.5e-12)}
+    with pytest.raises(dline_check.CheckError, match="do not add up"):
+        short_figures(tmp_path, shift=shift)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_residual_within_the_limit_is_printed(tmp_path, sign):
+    residual = dline_check.RESIDUAL_LIMIT - 0.5e-12
+    figures = short_figures(tmp_path, shift={17: sign * residual})
+    assert figures["table_residual_ps"] == pytest.approx(residual * 1e12, abs=0.05)
+    assert figures["step_max_ps"] == pytest.approx(20 + residual * 1e12, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(20 - residual * 1e12, abs=0.1)
+
+
+@pytest.mark.parametrize("shift", [{13: 2e-12, 15: -2e-12}, {13: -2e-12, 15: 2e-12}])
+def test_table_takes_the_worst_of_two_readings(tmp_path, shift):
+    # code 31 read 2 ps early once and 2 ps late once, in either order
+    figures = short_figures(tmp_path, shift=shift)
+    assert figures["step_max_ps"] == pytest.approx(22, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(18, abs=0.1)
+    assert figures["table_residual_ps"] == pytest.approx(2, abs=0.05)
+
+
+def test_tap_read_on_its_falling_edge_fails(tmp_path):
+    # taps 8 to 15 inverted, so their rising edges lie half a period away from the line's
+    with pytest.raises(dline_check.CheckError):
+        short_figures(tmp_path, inverted=range(8, 16))
+
+
+@pytest.mark.parametrize("stage", [1, 9, 15])
+def test_tap_that_still_moves_fails(tmp_path, stage):
+    # a tap that drifts by the whole tolerance each period spreads by more than it over its edges
+    with pytest.raises(dline_check.CheckError, match="moved by"):
+        short_figures(tmp_path, tap_drift={stage: dline_check.TAP_STEADY})
+
+
+def test_tap_read_late_moves_its_own_codes(tmp_path):
+    delay = lambda code: steep_delay(code) + 2e-12 * (code // 8 == 10)  # noqa: E731
+    figures = short_figures(tmp_path, delay=delay)
+    assert figures["step_max_ps"] == pytest.approx(22, abs=0.1)
+    assert figures["step_min_ps"] == pytest.approx(18, abs=0.1)
+
+
+def test_table_steps_need_sixteen_taps_and_eight_fine_codes():
+    with pytest.raises(dline_check.CheckError):
+        dline_check.table_steps(np.zeros(15), np.zeros(8), {0: [0.0]})
+    with pytest.raises(dline_check.CheckError):
+        dline_check.table_steps(np.zeros(16), np.zeros(7), {0: [0.0]})
 
 
 def test_short_deck_runt_counts(short, tmp_path):
@@ -596,6 +690,15 @@ def test_short_deck_without_taps_fails(short, tmp_path):
         dline_check.check(write(tmp_path / "w.txt", bench.table(), codes=BOUNDARY))
 
 
+def test_short_deck_old_list_fails(short, tmp_path):
+    # the list of the deck before the fine codes of tap 0
+    bench, source = short
+    path = copy(source, tmp_path / "w.txt")
+    path.with_name("dline_codes.txt").write_text("0 127 127 0 7 8 7 31 32 31 63 64 63 119 120 119\n")
+    with pytest.raises(dline_check.CheckError, match="dline_codes.txt"):
+        dline_check.check(path)
+
+
 def test_short_deck_command_prints_figures(short, tmp_path):
     _, source = short
     copy(source, tmp_path / "dline_waves.txt")
@@ -603,5 +706,6 @@ def test_short_deck_command_prints_figures(short, tmp_path):
                           env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"})
     assert done.returncode == 0, done.stderr
     assert "boundary_edge_errors = 0" in done.stdout
-    assert "step_max_ps" not in done.stdout.replace("boundary_step_max_ps", "")
+    assert "\nstep_max_ps = 20" in done.stdout
+    assert "table_residual_ps = " in done.stdout
     assert "word_edge_errors" not in done.stdout
