@@ -699,6 +699,19 @@ def test_short_deck_old_list_fails(short, tmp_path):
         dline_check.check(path)
 
 
+SHORT_TEXT = " ".join(map(str, BOUNDARY))
+
+
+@pytest.mark.parametrize("text", [SHORT_TEXT.replace(" 3 4 ", " 4 3 "), SHORT_TEXT + " 0", SHORT_TEXT.rsplit(" ", 1)[0],
+                                  SHORT_TEXT.replace(" 5 ", " x "), ""])
+def test_short_deck_garbled_codes_fail(short, tmp_path, text):
+    _, source = short
+    path = copy(source, tmp_path / "w.txt")
+    path.with_name("dline_codes.txt").write_text(text)
+    with pytest.raises(dline_check.CheckError):
+        dline_check.check(path)
+
+
 def test_short_deck_command_prints_figures(short, tmp_path):
     _, source = short
     copy(source, tmp_path / "dline_waves.txt")
