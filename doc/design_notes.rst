@@ -560,6 +560,34 @@ Delay line too costly to sweep in CI (item ``dline-cost`` of the pending list)
    halved the CPU time of the short deck at tt but did not pass the strobe at ss, so the code path is unchanged.
    The design and its figures are under the next heading.
 
+   The sweep of commit c20f567 measured the line's cost, each run holding about 99% of a core. Its analysis took
+   2822 to 5150 CPU s a run for 1501.6 ns, 1.9 to 3.4 CPU s a simulated ns (``make dline-sweep``, every point under
+   Every-code sweep of the final line). A code needs at
+   least four and a half strobe periods through the update protocol: one period of ``load`` low, so that the
+   synchroniser's first stage sees it and the bus can change, up to two periods for the two synchroniser
+   stages, since ``load`` is asynchronous to the strobe, half a period to the mux's low phase, where the
+   transfer happens, and one settled period to measure. The flight through the line, up to 2.8 ns at ss,
+   overlaps the next setting. Every code both ways is 255 settings, so the shortest sweep spans 1434 ns
+   against the deck's 1491 ns at 4.625 periods, and costs 2700 to 5000 CPU s a point, about 20000 CPU s
+   for the six points. That is more than a two-core CI of 120 minutes holds in all (14400 CPU s), and more
+   than the 9000 CPU s that the architecture's cost section gives the whole models sign-off, of which the
+   ``dline`` bench has 1500 for its seven runs. To fit that share the sweep would need about 0.17 CPU s a
+   ns, more than ten times less than the line costs, and the shortest protocol timing saves 3%.
+
+   Attempt 3 coarsened the time step. The sweep deck's netlist at tt and -40 C on c20f567 was run by hand for
+   its first 24 settings (codes 0 to 23, 146.5 ns) with a largest time step of 40 ps instead of 20 ps, and
+   its delays were read as the check reads them and compared with the sweep's own at the same codes. It took
+   7588 accepted time points against the sweep's 9635 over the same span (21% fewer), with 1581 rejected
+   points and 45945 Newton iterations (314 a ns, against 331 a ns at 20 ps on the short deck before). The
+   code delays moved by up to 16.5 ps and the largest step over those codes went from 21.47 to 27.29 ps, so
+   the step figure does not survive the coarser step, and the time saved is at most a fifth. Its analysis
+   time (1395 s) is not a CPU figure, because ngspice's analysis time follows the wall clock and the run
+   shared its core. Splitting the sweep into segments that each start from a defined state (the start of
+   the ``dline`` deck below gives one for any code) shortens the wall time on two cores but not the CPU
+   time, which grows by an operating point and a lead-in a segment, and the budget is CPU time. None of the
+   three attempts brings the sweep near the budget, so the glitch row is judged by ``make dline-sweep`` and
+   stays listed.
+
 Delay line with one set of code latches (attempt 2 of ``dline-cost``)
    The fifteen thermometer flip-flops, the decoder, the priority chain and the per-tap selects were replaced by
    nine latches (three fine bits, three in-group bits and three group bits) and a two-level tri-state mux. The
@@ -743,6 +771,111 @@ Trim units with a gate load
    Against the line before (commit 4919dcc) the largest step moved from 20.57 to 21.48 ps at tt and -40 C, from
    29.52 to 19.92 ps at tt and 105 C, from 27.78 to 26.68 ps and from 24.45 to 24.87 ps at ss, from 32.67 to 18.70
    ps at ff and -40 C, and from 35.79 to 17.91 ps at ff and 105 C.
+
+Step over every code from the line's tables (row ``strobe_step``)
+   The ``dline`` deck measures the step over all 127 adjacent codes from the line's own tables, as the model's
+   strobe table is built, so that the row runs in CI at every corner and both temperature ends. Its 22 settings
+   are 0, 127, 127, 0, then every fine code of tap 0 (1 to 7), then 8, 7, 31, 32, 31, 63, 64, 63, 119, 120 and
+   119, all through the update input with the skewed bus and the asynchronous ``load`` of before. The tables are:
+
+   - the delay of every tap from tap 0, read on the tap nodes at code 127, where every thermometer flip-flop
+     is set, as the mean over the edges that leave tap 0 after the first code 127 setting has ended and reach
+     the tap by one period after the next load rise. A tap whose edges there spread by more than 5 ps fails
+     the check. Read edge by edge at ss and -40 C, tap 15 moved by about 3 ps, and its edges that passed while
+     the enable was high for the second code 127 setting came out about 2 ps early.
+   - the delay of every fine code of tap 0 from code 0, read through clk_e on the settings 0 to 7.
+
+   Each code's delay in the table is its tap's plus its fine code's. Every other setting is a check code (code
+   0 before the jump, 127, 8, 7 again, 31 and 63 and 119 twice, 32, 64 and 120), whose delay through clk_e must
+   lie within 5 ps of the table, or the check exits non-zero and prints no figure. A check code keeps its
+   measured delays beside the table's, and each step takes the worst pair of the two codes' delays.
+   ``step_max_ps`` and ``step_min_ps`` come from that table, and ``table_residual_ps`` is the largest residual.
+   The limit of 5 ps lies above the spread of repeated reads (code 119 read 3.2 ps apart after a jump of seven
+   taps and after a step of one tap at ss and -40 C) and below the smallest fine step (9.7 ps at ff and -40 C),
+   so a code that was not taken, a tap read a period off or a mux path that depends on the tap's place fails. The
+   boundary crossings and jumps, with ``boundary_step_max_ps``, ``boundary_edge_errors`` and ``range_ps``, are
+   read as before, and the fine codes of tap 0 add seven adjacent steps to the boundary figure.
+
+   The six settings more cost 26% more Newton iterations. The old and the new deck ran side by side by hand at
+   tt, -40 C and 1.8 V on the netlists of ``signoff sim``, with ``rusage all`` in place of ``rusage time``: 35795
+   iterations and 7011 accepted time points over 102.5 ns before, 45258 and 9291 over 137.2 ns after, with
+   gmin stepping for the operating point in both. The absolute tolerance of 1 nA and 100 uV that the sweep
+   deck uses (6% of the iterations) is now in the deck, and the transient operating point at ff and -40 C is
+   gone (next heading). The remaining way to find time in the deck, a coarser time step, moved the sweep's
+   delays by up to 16.5 ps (attempt 3 of ``dline-cost``), and the slot of 4.625 periods is within 3% of the
+   shortest legal protocol timing, so the deck costs about a quarter more than before.
+
+Line state at the operating point
+   The ``dline`` deck reached its operating point at ff and -40 C only through ngspice's transient fallback, after
+   gmin and source stepping failed. The node that floats is the master of each thermometer flip-flop
+   (``xdut.xbitK.xm``). The master is dynamic, and with the strobe idle low every stage middle is high, so every
+   master is shut and its node has only the off pass gate, an inverter gate and the 10 Gohm shunt. The shunt
+   against the leakage of the pass gates sets its level, which through the open slave sets the thermometer bit,
+   so the operating point left every bit set (tap 15 selected) at tt and ss, where gmin stepping found it, and
+   with the master node at 0.83 V after 100 ns of transient at ff and -40 C. ``.nodeset`` on the bits and their
+   slaves did not help, since the bits follow the floating node. The deck now holds the state nodes with
+   ``.ic`` during the operating point at code 0 with ``load`` low: the fifteen master nodes high (bit cleared),
+   the three fine latches low and both synchroniser stages low. The line then starts at code 0, as its bus
+   does, and the operating point converged by gmin stepping at ff and -40 C and at tt and -40 C. The nodes are
+   free from the first time step, and the strobe's first edges refresh every master.
+
+Every-code sweep of the final line
+   The sweep (``make dline-sweep``, commit c20f567) and the ``dline`` deck (``taskset -c 0,1 signoff sim
+   signoff/cliveq.toml dline --corner tt,ss,ff --at temp=-40,105 --samples 0 --out build/signoff/dline-final`` on
+   0c5257a) ran on the same cells. The sweep's CPU column is its analysis time, each run holding about 99% of a core.
+
+   =========  ===================  =================  ==================  =======================  ===========
+   point      tables, step_max_ps  table_residual_ps  sweep, step_max_ps  sweep, word_edge_errors  sweep CPU s
+   =========  ===================  =================  ==================  =======================  ===========
+   tt, -40 C  18.62                4.00               21.48               0                        3515
+   tt, 105 C  18.65                2.80               19.92               0                        3006
+   ss, -40 C  26.47                3.67               26.68               0                        3116
+   ss, 105 C  24.23                1.16               24.86               0                        2822
+   ff, -40 C  14.69                3.50               18.70               0                        5150
+   ff, 105 C  14.98                3.28               17.91               0                        3305
+   =========  ===================  =================  ==================  =======================  ===========
+
+   The tables give a largest step 0.2 to 4.0 ps below the sweep's. The sweep reads each step twice, going up and
+   coming down, and the two readings of one step differ by up to 6.5 ps at tt and -40 C (code 16 to 17: 11.86 ps
+   up, 18.36 ps down), 5.6 ps at tt and 105 C, 6.3 ps at ss and -40 C, 2.2 ps at ss and 105 C, 6.7 ps at ff and
+   -40 C and 5.4 ps at ff and 105 C, so its largest step is the largest of 254 readings with that spread, while the tables read each
+   fine step once. The delays themselves agree: over every code, the sweep's lie within 4.8 ps of the table's at
+   tt and -40 C, 5.9 ps at tt and 105 C, 4.3 ps at ss and -40 C, 4.1 ps at ss and 105 C, 7.6 ps at ff and -40 C
+   and 4.8 ps at ff and 105 C (the waves of both runs read by the check's own functions, with a script that is not committed). At
+   ff the sweep's largest steps lie on boundaries that no setting of the deck crosses, from code 87 to 88 at
+   -40 C (18.70 ps up, 12.48 ps down, 13.17 ps in the table) and from 79 to 80 at 105 C (17.91 and 15.30 ps
+   against 12.44 ps), so there the sweep reads the boundary higher than the tables by 3 to 5 ps going up.
+
+   The ``dline`` deck gave these figures in that run. Before is the old short deck on the same cells (the after
+   column of the table under Trim units with a gate load) and, for the CPU time, the CI sign-off of dd48ca2
+   (tt 448, ss 433 and ff 898 CPU s for its two, two and three runs). After, the CPU column is the CPU time of
+   each ngspice run read from the process while it ran, on cores shared with other work, and ngspice's own
+   analysis time there followed the wall clock (1052 s for 338 CPU s at tt and -40 C).
+
+   =================  ===============  ====================  ====================  ===========  ===========  =================  =====
+   point              range_ps         boundary_step_max_ps  boundary_edge_errors  step_max_ps  step_min_ps  table_residual_ps  CPU s
+   =================  ===============  ====================  ====================  ===========  ===========  =================  =====
+   tt, -40 C          1939.9 / 1941.1  14.78 / 18.62         1 / 1                 18.62        9.67         4.00               338
+   tt, 105 C          2034.4 / 2034.5  16.28 / 17.43         0 / 0                 18.65        12.39        2.80               294
+   ss, -40 C          2807.1 / 2807.3  19.96 / 24.73         0 / 0                 26.47        12.79        3.67               282
+   ss, 105 C          2819.6 / 2819.5  21.33 / 24.11         0 / 0                 24.23        18.04        1.16               266
+   ff, -40 C          1435.8 / 1435.4  13.55 / 12.30         0 / 0                 14.69        8.11         3.50               485
+   ff, 105 C          1548.8 / 1548.8  15.93 / 13.65         0 / 0                 14.98        9.17         3.28               292
+   ff, 105 C, 1.71 V  1753.1 / 1753.0  17.06 / 15.76         1 / 1                 16.76        10.82        3.08               271
+   =================  ===============  ====================  ====================  ===========  ===========  =================  =====
+
+   Each pair is before / after. The boundary figure rose at tt and ss because the fine codes of tap 0 add their
+   steps (18.62 ps from code 3 to 4 at tt and -40 C), and the boundary settings now come six slots later and meet
+   the strobe at other phases. The seven runs took 2228 CPU s, against 1779 s in the CI sign-off of dd48ca2, 25%
+   more, as the iteration count above predicts.
+
+   The same command also ran every corner at 1.71 V at both temperature ends, because ``--at temp`` widens row
+   ``strobe_boundary_step_low_supply`` (ff, 105 C, 1.71 V) to every corner and temperature it names, and at ss
+   those runs repeat the corner's own supply. At ff, -40 C and 1.71 V, a point that no row holds, the check
+   stopped: code 120 lay 5.22 ps from its tap and fine code, beyond the limit of 5 ps, while the other check
+   codes lay within 3.0 ps and the table would give 18.31 ps. At the row's own point (ff, 105 C, 1.71 V) the
+   tables give 16.76 ps with a residual of 3.08 ps, and the close pair on the jump from 127 to 0 remains. At tt
+   and 1.71 V they give 18.73 ps at -40 C and 19.34 ps at 105 C.
 
 Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    In a lane run at ss on the cells of a76f49a, made by hand (``lane/lane.py --codes 19 65``) on the codes that the

@@ -243,10 +243,10 @@ those runs is given.
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
 | logic bench failures | 0 | 1 of 18 cases (on the corner tables of dd48ca2) | ff centring case skew_ff_0 | missed |
 | strobe delay range | at least 650 ps | 1435.8 ps | ff, -40 °C | met |
-| strobe delay step over every code | at most 30 ps | 26.68 ps, every-code sweep of dd48ca2 outside CI | ss, -40 °C | met outside CI |
-| word clock edges while every code is stepped | 0 | 0, every-code sweep of dd48ca2 outside CI | every corner and end | met outside CI |
-| strobe delay step over the CI deck's steps | at most 30 ps | 21.3 ps | ss, 105 °C | met |
-| the same at 1.71 V (a crossed corner) | at most 30 ps | 17.1 ps | ff, 105 °C, 1.71 V | met |
+| strobe delay step over every code, from the line's tables | at most 30 ps | 26.47 ps (`dline` deck on 0c5257a, outside CI; 26.68 ps in the every-code sweep of c20f567) | ss, -40 °C | met |
+| word clock edges while every code is stepped | 0 | 0, every-code sweep of c20f567 outside CI | every corner and end | met outside CI |
+| strobe delay step over the CI deck's steps | at most 30 ps | 24.73 ps (`dline` deck on 0c5257a, outside CI) | ss, -40 °C | met |
+| the same at 1.71 V (a crossed corner) | at most 30 ps | 15.76 ps (`dline` deck on 0c5257a, outside CI) | ff, 105 °C, 1.71 V | met |
 | clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C, and ff, 105 °C, 1.71 V | missed |
 | clock split skew | at most 10 ps at tt | 8.42 ps | tt | met |
 | duty error added by the strobe path | at most 15 ps | 17.10 ps | ff, 105 °C | missed |
@@ -299,9 +299,27 @@ commit 4919dcc, where it was the `dline` bench, on the line before its trim unit
 word clock edge missed or doubled. Its largest steps were 20.6 and 29.5 ps at tt, 27.8 and 24.5 ps at ss, and 32.7
 and 35.8 ps at ff (-40 and 105 °C), so the row missed at ff on that line, where seven fine steps fell short of a
 coarse step.
-On the present line, the same sweep (run by `signoff sim signoff/cliveq.toml dline_sweep` on dd48ca2, outside CI)
-gives largest steps of 21.5 and 19.9 ps at tt, 26.7 and 24.9 ps at ss, and 18.7 and 17.9 ps at ff (-40 and
-105 °C), with no word clock edge missed or doubled.
+
+CI judges the step row from the line's own tables. The `dline` deck reads every tap's delay on the tap nodes at code
+127 and every fine code of tap 0 through clk_e, builds all 128 codes from them, and fails unless its check codes at
+the coarse boundaries lie within 5 ps of that table. The every-code sweep ran on the final line at commit c20f567
+(`make dline-sweep`, outside CI), and the `dline` deck on the same cells (`signoff sim signoff/cliveq.toml dline
+--corner tt,ss,ff --at temp=-40,105 --samples 0` on 0c5257a, outside CI). The sweep's CPU time is the analysis time
+of each run.
+
+| point | largest step, tables | check code residual | largest step, sweep | word clock edge errors, sweep | sweep CPU s |
+|---|---:|---:|---:|---:|---:|
+| tt, -40 °C | 18.62 ps | 4.00 ps | 21.48 ps | 0 | 3515 |
+| tt, 105 °C | 18.65 ps | 2.80 ps | 19.92 ps | 0 | 3006 |
+| ss, -40 °C | 26.47 ps | 3.67 ps | 26.68 ps | 0 | 3116 |
+| ss, 105 °C | 24.23 ps | 1.16 ps | 24.86 ps | 0 | 2822 |
+| ff, -40 °C | 14.69 ps | 3.50 ps | 18.70 ps | 0 | 5150 |
+| ff, 105 °C | 14.98 ps | 3.28 ps | 17.91 ps | 0 | 3305 |
+
+The sweep reads each step going up and coming down, and the two readings of one step differ by up to 6.7 ps, so its
+largest step lies 0.2 to 4.0 ps above the tables', whose delays agree with the sweep's within 7.6 ps at every code
+(`doc/design_notes.rst`, Every-code sweep of the final line).
+
 Each missed edge of the CI deck is a close pair of clk_e edges when the code jumps from 127 to 0 in one update, one
 at tt and -40 °C and one at ff, 105 °C and 1.71 V. Every open item, with its reason, is in `signoff/pending`.
 
