@@ -3,6 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from deck import UI
+from kick import monitor_kick
 from mslicer import monitor_offset
 from noise import summer_noise
 from operating_point import operating_point
@@ -34,6 +35,7 @@ def block_runs(bench):
         levels = pool.submit(reference_thresholds, bench)
         transfer = pool.submit(summer_transfer, bench, vref)
         monitor_slicer = pool.submit(lambda: monitor_offset(bench, taps.result()[1], levels.result()[0][0]))
+        kick = pool.submit(lambda: monitor_kick(bench, vref, levels.result()[0], *transfer.result()[:2]))
 
         absolute, drift, lost = reference.result()
         relative, residual = strobe_relative(*sweep.result())
@@ -47,6 +49,7 @@ def block_runs(bench):
         ref_level, ref_noise, ref_figures = levels.result()
         transfer_in, transfer_out, transfer_figures = transfer.result()
         monitor_offset_v, monitor_figures = monitor_slicer.result()
+        kick_v, kick_figures = kick.result()
         offset = clk_o_offset(bench)
     except BaseException:
         pool.shutdown(wait=False, cancel_futures=True)
@@ -55,7 +58,7 @@ def block_runs(bench):
     pool.shutdown()
 
     for part in (tap_figures, timing_figures, settle_figures, wake_figures, ref_figures, transfer_figures,
-                 monitor_figures):
+                 monitor_figures, kick_figures):
         figures.update(part)
     figures.update({
         "summer_common_v": common, "strobe_range_ps": 1e12 * (delays.max() - delays.min()),
@@ -79,7 +82,8 @@ def block_runs(bench):
         "tap_swing_v": tap_swing, "ref_level_v": ref_level, "strobe_delay_s": delays, "clk_o_offset_s": [offset],
         **{name: [value] for name, value in timing.items()},
         "tap_settle_tau_s": [settle_tau], "noise_v_rms": [noise_rms],
-        "monitor_offset_v": [monitor_offset_v], "monitor_noise_v_rms": [float(np.hypot(noise_rms, ref_noise))],
+        "monitor_offset_v": [monitor_offset_v], "monitor_kick_v": [kick_v],
+        "monitor_noise_v_rms": [float(np.hypot(noise_rms, ref_noise))],
         "bias_wake_s": [wake_time],
     }
     return values, figures

@@ -34,6 +34,7 @@ COUNTS = {
     "tap_settle_tau_s": 1,
     "noise_v_rms": 1,
     "monitor_offset_v": 1,
+    "monitor_kick_v": 1,
     "monitor_noise_v_rms": 1,
     "bias_wake_s": 1,
 }

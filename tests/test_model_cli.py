@@ -73,7 +73,7 @@ def test_params_without_monitor_rows_fail(tmp_path):
     old.write_text("\n".join(kept) + "\n")
     result = run(old, tmp_path)
     assert result.returncode == 1
-    assert "shared.txt: missing monitor_noise_v_rms, monitor_offset_v" in result.stderr
+    assert "shared.txt: missing monitor_kick_v, monitor_noise_v_rms, monitor_offset_v" in result.stderr
     assert "cold_train_us" not in result.stdout
 
 

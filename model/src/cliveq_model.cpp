@@ -9,6 +9,7 @@
 #include <fstream>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 
 using namespace cliveq;
@@ -30,6 +31,7 @@ struct Options {
     int scan_log2 = 7;
     int lane_dq = -1;
     int lane_first = 0, lane_last = 0;
+    std::string lane_monitor;
 };
 
 constexpr long cold_limit = 20000;
@@ -42,7 +44,7 @@ constexpr long scan_limit = 2000000;
               << "usage: cliveq_model --params FILE --out DIR [--jitter-ps S] [--skew-ps T] [--seed N]\n"
               << "       [--prbs-cycles N] [--sleep-cycles N] [--trace] [--scan] [--scan-dq I]\n"
               << "       [--scan-dly FIRST:LAST] [--scan-dly-step N] [--scan-ref FIRST:LAST] [--scan-ref-step N]\n"
-              << "       [--scan-log2 K] [--lane-dq I --lane-bits FIRST:LAST]\n";
+              << "       [--scan-log2 K] [--lane-dq I --lane-bits FIRST:LAST [--lane-monitor FILE]]\n";
     std::exit(2);
 }
 
@@ -116,6 +118,8 @@ Options parse(int argc, char** argv)
             options.lane_dq = integer(flag, value());
         else if (flag == "--lane-bits")
             range(flag, value(), options.lane_first, options.lane_last);
+        else if (flag == "--lane-monitor")
+            options.lane_monitor = value();
         else
             usage("unknown option " + flag);
     }
@@ -136,6 +140,8 @@ Options parse(int argc, char** argv)
     if (options.lane_dq != -1 && (options.lane_first < 0 || options.lane_last <= options.lane_first ||
                                   options.lane_last - options.lane_first > 2 * prbs_period))
         usage("--lane-bits must give FIRST:LAST with 0 <= FIRST < LAST <= FIRST + " + std::to_string(2 * prbs_period));
+    if (!options.lane_monitor.empty() && options.lane_dq == -1)
+        usage("--lane-monitor needs --lane-dq");
     return options;
 }
 
@@ -225,6 +231,49 @@ void write_codes(const std::filesystem::path& file, const Params& params, const 
         fail("cannot write " + file.string());
 }
 
+// bit and signed reference code of each lane monitor bit, one pair a line
+std::vector<std::pair<long, int>> read_lane_monitor(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        fail(path + ": cannot open the lane monitor bits");
+    std::vector<std::pair<long, int>> requests;
+    std::string line;
+    for (int number = 1; std::getline(file, line); ++number) {
+        std::istringstream words(line);
+        std::string first;
+        if (!(words >> first) || first[0] == '#')
+            continue;
+        std::istringstream pair(line);
+        long bit = 0;
+        int code = 0;
+        std::string extra;
+        if (!(pair >> bit >> code) || (pair >> extra))
+            fail(path + ":" + std::to_string(number) + ": a line must hold a bit and a reference code");
+        requests.emplace_back(bit, code);
+    }
+    if (requests.empty())
+        fail(path + ": no lane monitor bits");
+    return requests;
+}
+
+void write_lane_monitor(const std::filesystem::path& file, const Params& params, int dq,
+                        const std::vector<MonitorBit>& bits)
+{
+    std::ofstream out(file);
+    out << "# cliveq_model lane monitor bits of DQ " << dq << " at corner " << params.corner << "\n";
+    out << "# bit code data level_v threshold_v\n";
+    char text[96];
+    for (const MonitorBit& bit : bits) {
+        std::snprintf(text, sizeof text, "%ld %d %d %.9g %.9g\n", bit.bit, bit.code, bit.data, bit.level_v,
+                      bit.threshold_v);
+        out << text;
+    }
+    out.close();
+    if (!out)
+        fail("cannot write " + file.string());
+}
+
 }
 
 int run_model(const Options& options)
@@ -248,6 +297,7 @@ int run_model(const Options& options)
     print("jitter_rms_ps", options.jitter_ps);
     print("noise_rms_mv", params.noise_v_rms * 1e3);
     print("monitor_noise_rms_mv", params.monitor_noise_v_rms * 1e3);
+    print("monitor_kick_mv", params.monitor_kick_v * 1e3);
     print("skew_ps", options.skew_ps);
     print("seed", static_cast<double>(options.seed));
 
@@ -336,6 +386,10 @@ int run_model(const Options& options)
         print("lane_eye_height_mv", lane_eye_v * 1e3);
     }
     write_codes(out / "codes.txt", params, pattern, codes, options, lane_eye_v);
+    if (!options.lane_monitor.empty())
+        write_lane_monitor(out / "lane_monitor.txt", params, options.lane_dq,
+                           lane_monitor_bits(params, pattern, codes, options.lane_dq,
+                                             read_lane_monitor(options.lane_monitor)));
 
     return 0;
 }

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <string>
 
 namespace cliveq {
 
@@ -124,6 +125,58 @@ double lane_eye_height_v(const Params& params, const Pattern& pattern, const Cod
     for (const Fold& fold : fold_bits(summer, params, pattern, dq, timing, eye_points, first_bit, last_bit))
         eyes.push_back(open_eye(fold));
     return eye_height_v(eyes);
+}
+
+std::vector<MonitorBit> lane_monitor_bits(const Params& params, const Pattern& pattern, const Codes& codes, int dq,
+                                          const std::vector<std::pair<long, int>>& requests)
+{
+    constexpr long repeat = 2 * prbs_period;
+    constexpr long first = 64, lead = 8;
+    const Summer summer(params, pattern);
+    const double ui = params.ui_s;
+    const double base = params.strobe_delay_s[codes.strobe];
+    const double tap_half = params.tap_swing_v[codes.tap[dq]] / 2;
+    auto clock = [&](long m, int side) {
+        return 2.0 * static_cast<double>(m) * ui + base + (side ? params.clk_o_offset_s : 0.0);
+    };
+    auto input = [&](const TapTrack& track, double t_sample) {
+        constexpr int points = 5;
+        double sum = 0;
+        for (int j = 0; j < points; ++j) {
+            const double t = t_sample + params.slicer_aperture_s * (static_cast<double>(j) / (points - 1) - 0.5);
+            sum += summer.value(dq, t) + tap_half * track.state(t);
+        }
+        return sum / points;
+    };
+
+    // the loop without noise over one period of edges, which holds every even bit of the repeat once
+    std::array<TapTrack, 2> tracks{TapTrack(params.tap_settle_tau_s), TapTrack(params.tap_settle_tau_s)};
+    std::vector<double> level(repeat, std::numeric_limits<double>::quiet_NaN());
+    for (long m = first - lead; m < first + prbs_period; ++m)
+        for (int side = 0; side < 2; ++side) {
+            const double t_clk = clock(m, side);
+            const double t_sample = t_clk + params.slicer_sample_offset_s;
+            const double v = input(tracks[side], t_sample);
+            if (side == 0 && m >= first)
+                level[((summer.cursor_bit(t_sample) % repeat) + repeat) % repeat] = v;
+            const double margin = v - params.slicer_offset_v;
+            const double resolve = std::max(
+                0.0, params.slicer_resolve_s + params.slicer_tau_s * std::log(0.02 / std::max(std::fabs(margin), 1e-30)));
+            tracks[1 - side].decide(margin > 0, t_clk + resolve + params.latch_delay_s);
+        }
+
+    std::vector<MonitorBit> found;
+    for (const auto& [bit, code] : requests) {
+        if (bit < 0 || code < -127 || code > 127)
+            throw MeasureError("a lane monitor bit needs a bit from 0 and a code from -127 to 127");
+        const double v = level[bit % repeat];
+        if (!std::isfinite(v))
+            throw MeasureError("bit " + std::to_string(bit) + " is not sampled by clk_e in the model");
+        const int data = v - params.slicer_offset_v > 0;
+        const int index = code < 0 ? 128 | -code : code;
+        found.push_back({bit, code, data, v, monitor_threshold(params, index, data)});
+    }
+    return found;
 }
 
 double worst_margin_v(const Summer& summer, const Params& params, const Pattern& pattern,

@@ -3,6 +3,7 @@
 #include "eye.hpp"
 
 #include <array>
+#include <utility>
 #include <vector>
 
 namespace cliveq {
@@ -50,6 +51,18 @@ LinkFigures link_figures(const Params& params, const Pattern& pattern, const Cod
 // noise-free eye height of one DQ over the lane's bits, as the transistor lane measures its own
 double lane_eye_height_v(const Params& params, const Pattern& pattern, const Codes& codes, int dq, long first_bit,
                          long last_bit);
+
+// the even summer's noise-free input at the monitor, aperture included, on each given bit of one DQ that clk_e
+// samples, with the data decision beside it and the monitor's threshold at the given signed reference code
+struct MonitorBit {
+    long bit;
+    int code;
+    int data;
+    double level_v;
+    double threshold_v;
+};
+std::vector<MonitorBit> lane_monitor_bits(const Params& params, const Pattern& pattern, const Codes& codes, int dq,
+                                          const std::vector<std::pair<long, int>>& requests);
 
 // worst signed slicer margin over every DQ, both phases and one PRBS period, for a clk_e base time
 double worst_margin_v(const Summer& summer, const Params& params, const Pattern& pattern,

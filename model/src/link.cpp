@@ -214,12 +214,14 @@ void Link::sample_even(long m, double t_clk)
     t_clk += options_.jitter_rms_s * gauss_(jitter_random_);
     const int slot = static_cast<int>(m & 3);
     for (int dq = 0; dq < dq_bits; ++dq) {
-        word_bits_[dq][2 * slot] = decide(dq, 0, t_clk, params_.clk_o_offset_s);
+        const int data = decide(dq, 0, t_clk, params_.clk_o_offset_s);
+        word_bits_[dq][2 * slot] = data;
 
-        // the monitor slicer sits on the even summer beside the data slicer, with an offset and noise of its own
+        // the monitor slicer sits on the even summer beside the data slicer, with an offset and noise of its own,
+        // and the data slicer's kick on the shared node moves its threshold towards the data decision
         const double t_sample = t_clk + params_.slicer_sample_offset_s;
-        const double v = slicer_input(dq, 0, t_sample) - params_.ref_level_v[ref_code_[dq]] -
-                         params_.monitor_offset_v + params_.monitor_noise_v_rms * gauss_(noise_random_);
+        const double v = slicer_input(dq, 0, t_sample) - monitor_threshold_v(ref_code_[dq], data) +
+                         params_.monitor_noise_v_rms * gauss_(noise_random_);
         int monitor = v > 0;
         if (path_asleep(t_sample))
             monitor = static_cast<int>(coin_random_() & 1);

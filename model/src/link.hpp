@@ -76,6 +76,12 @@ private:
     std::vector<Switch> switches_;
 };
 
+// the monitor's threshold at the even summer's output for a reference code (bit 7 the sign) beside a data decision
+inline double monitor_threshold(const Params& params, int ref_code, int data)
+{
+    return params.ref_level_v[ref_code] + params.monitor_offset_v + (data ? 1.0 : -1.0) * params.monitor_kick_v;
+}
+
 struct LinkOptions {
     double jitter_rms_s = 2e-12;
     double skew_s = 0;
@@ -110,6 +116,7 @@ public:
     const Word& last_word() const { return last_word_; }
 
     double tap_v(int dq, int side, double t) const;
+    double monitor_threshold_v(int ref_code, int data) const { return monitor_threshold(params_, ref_code, data); }
     long decisions() const { return decisions_; }
     long decision_errors() const { return decision_errors_; }
     void clear_counts() { decisions_ = decision_errors_ = 0; }

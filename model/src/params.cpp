@@ -55,6 +55,7 @@ const std::map<std::string, Field>& fields()
         {"tap_settle_tau_s", {1, [](Params& p, const auto& v) { p.tap_settle_tau_s = v[0]; }}},
         {"noise_v_rms", {1, [](Params& p, const auto& v) { p.noise_v_rms = v[0]; }}},
         {"monitor_offset_v", {1, [](Params& p, const auto& v) { p.monitor_offset_v = v[0]; }}},
+        {"monitor_kick_v", {1, [](Params& p, const auto& v) { p.monitor_kick_v = v[0]; }}},
         {"monitor_noise_v_rms", {1, [](Params& p, const auto& v) { p.monitor_noise_v_rms = v[0]; }}},
         {"bias_wake_s", {1, [](Params& p, const auto& v) { p.bias_wake_s = v[0]; }}},
     };

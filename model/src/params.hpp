@@ -44,6 +44,7 @@ struct Params {
     double tap_settle_tau_s = 0;
     double noise_v_rms = 0;
     double monitor_offset_v = 0;
+    double monitor_kick_v = 0;
     double monitor_noise_v_rms = 0;
     double bias_wake_s = 0;
 

@@ -170,6 +170,7 @@ void params_good()
     near(params.bias_wake_s, 150e-9, 1e-15, "bias_wake_s");
     near(params.monitor_offset_v, -0.4e-3, 1e-12, "monitor_offset_v");
     near(params.monitor_noise_v_rms, 2.3e-3, 1e-12, "monitor_noise_v_rms");
+    near(params.monitor_kick_v, 3.1e-3, 1e-12, "monitor_kick_v");
     near(params.pad_zero_v, 1.03, 1e-9, "pad_zero_v");
     check(params.pad_victim_v.size() == 1251 && params.pad_aggressor_a_v.size() == 1251, "pad pulse length");
     check(params.summer_input_v.size() == 121 && params.summer_output_v.size() == 121, "transfer length");
@@ -200,6 +201,8 @@ void params_missing()
     const std::string shared = drop_line(drop_line(synthetic_text(), "monitor_offset_v"), "monitor_noise_v_rms");
     throws<ParamsError>([&] { parse_params(shared, "case"); }, "case: missing monitor_noise_v_rms, monitor_offset_v",
                         "file without the monitor rows");
+    throws<ParamsError>([&] { parse_params(drop_line(synthetic_text(), "monitor_kick_v"), "case"); },
+                        "case: missing monitor_kick_v", "file without the monitor's decision term");
     throws<ParamsError>([&] { read_params("/nonexistent/params.txt"); }, "cannot open", "missing file");
 }
 
@@ -240,6 +243,12 @@ void params_garbled()
     text = replace_line(synthetic_text(), "monitor_offset_v", "monitor_offset_v 1e-3 2e-3");
     throws<ParamsError>([&] { parse_params(text, "case"); }, "monitor_offset_v takes 1 values, found 2",
                         "two monitor offsets");
+    text = replace_line(synthetic_text(), "monitor_kick_v", "monitor_kick_v 3.1mV");
+    throws<ParamsError>([&] { parse_params(text, "case"); }, "value 1 of monitor_kick_v is not a number",
+                        "garbled decision term");
+    text = replace_line(synthetic_text(), "monitor_kick_v", "monitor_kick_v");
+    throws<ParamsError>([&] { parse_params(text, "case"); }, "monitor_kick_v takes 1 values, found 0",
+                        "empty decision term");
     text = replace_line(synthetic_text(), "summer_input_v", "summer_input_v -0.1 0.1 0.1");
     text = replace_line(text, "summer_output_v", "summer_output_v -0.1 0.1 0.2");
     throws<ParamsError>([&] { parse_params(text, "case"); }, "summer_input_v must rise, but value 3 does not",
@@ -636,6 +645,7 @@ void link_monitor()
     params.noise_v_rms = 0;
     params.monitor_noise_v_rms = 0;
     params.monitor_offset_v = 0;
+    params.monitor_kick_v = 0;
     const int below_ones = 60, above_zeros = 128 + 44;
 
     // 228 mV, 2 mV under the ones, repeats the data; the monitor's own offset of 5 mV moves it above them
@@ -675,6 +685,79 @@ void link_monitor()
     check(count.zeros_high == 0 && count.data_errors == 0, "monitor noise reached the zeros or the data");
 }
 
+void link_monitor_kick()
+{
+    // the thresholds of link_monitor, 2 mV under the ones at code 60 and 2.8 mV over the zeros at code -44
+    Params params = rectangle_params(0.4, 0.06);
+    params.strobe_delay_s.fill(0.45 * ui);
+    params.noise_v_rms = 0;
+    params.monitor_noise_v_rms = 0;
+    params.monitor_offset_v = 0;
+    const int below_ones = 60, above_zeros = 128 + 44;
+
+    // 1.5 mV towards each decision leaves both margins
+    params.monitor_kick_v = 1.5e-3;
+    MonitorCount ones = monitor_count(params, below_ones), zeros = monitor_count(params, above_zeros);
+    check(ones.ones > 20 && zeros.zeros > 20 && ones.data_errors == 0, "too few even bits or data wrong");
+    check(ones.ones_high == ones.ones && ones.zeros_high == 0, "a term of 1.5 mV moved the monitor over the ones");
+    check(zeros.ones_high == zeros.ones && zeros.zeros_high == 0, "a term of 1.5 mV moved the monitor under the zeros");
+
+    // 3 mV raises the threshold over the ones and lowers it under the zeros, each on its own decision
+    params.monitor_kick_v = 3e-3;
+    ones = monitor_count(params, below_ones);
+    zeros = monitor_count(params, above_zeros);
+    check(ones.ones_high == 0 && ones.zeros_high == 0, "a term of 3 mV left a one above 231 mV");
+    check(zeros.ones_high == zeros.ones && zeros.zeros_high == zeros.zeros, "a term of 3 mV kept a zero under -170.2 mV");
+
+    // of the other sign it moves the threshold away from each decision, so neither flips
+    params.monitor_kick_v = -3e-3;
+    ones = monitor_count(params, below_ones);
+    zeros = monitor_count(params, above_zeros);
+    check(ones.ones_high == ones.ones && zeros.zeros_high == 0, "a term of -3 mV flipped the monitor");
+
+    // the threshold function itself
+    params.monitor_offset_v = 0.5e-3;
+    params.monitor_kick_v = 20e-3;
+    near(monitor_threshold(params, below_ones, 1), params.ref_level_v[below_ones] + 20.5e-3, 1e-12,
+         "threshold beside a one");
+    near(monitor_threshold(params, below_ones, 0), params.ref_level_v[below_ones] - 19.5e-3, 1e-12,
+         "threshold beside a zero");
+}
+
+void lane_monitor_levels()
+{
+    // ones at +0.23 V and zeros at -0.17 V with the matching tap, as link_monitor
+    Params params = rectangle_params(0.4, 0.06);
+    params.strobe_delay_s.fill(0.45 * ui);
+    params.monitor_offset_v = 1e-3;
+    params.monitor_kick_v = 10e-3;
+    const Pattern pattern;
+    Codes codes;
+    codes.tap.fill(15);
+    std::vector<std::pair<long, int>> requests;
+    for (long bit = 16; bit < 156; bit += 2)
+        requests.emplace_back(bit, bit % 4 ? 60 : -44);
+    const auto bits = lane_monitor_bits(params, pattern, codes, 3, requests);
+    check(bits.size() == requests.size(), "one answer a bit");
+    for (std::size_t n = 0; n < bits.size(); ++n) {
+        const MonitorBit& bit = bits[n];
+        const int sent = pattern.bit(3, bit.bit);
+        check(bit.bit == requests[n].first && bit.code == requests[n].second, "bits out of order");
+        check(bit.data == sent, "data decision differs from the bit sent at " + std::to_string(bit.bit));
+        near(bit.level_v, sent ? 0.23 : -0.17, 1e-6, "level of bit " + std::to_string(bit.bit));
+        const int index = bit.code < 0 ? 128 | -bit.code : bit.code;
+        near(bit.threshold_v, params.ref_level_v[index] + 1e-3 + (sent ? 10e-3 : -10e-3), 1e-12, "threshold");
+    }
+
+    // an odd bit, or a code out of range, has no answer
+    throws<MeasureError>([&] { lane_monitor_bits(params, pattern, codes, 3, {{17, 60}}); }, "not sampled by clk_e",
+                         "odd bit");
+    throws<MeasureError>([&] { lane_monitor_bits(params, pattern, codes, 3, {{16, 128}}); }, "code from -127 to 127",
+                         "code out of range");
+    throws<MeasureError>([&] { lane_monitor_bits(params, pattern, codes, 3, {{-2, 60}}); }, "a bit from 0",
+                         "negative bit");
+}
+
 }
 
 int main(int argc, char** argv)
@@ -702,6 +785,8 @@ int main(int argc, char** argv)
         {"link_eye_synthetic", link_eye_synthetic},
         {"lane_eye_bits", lane_eye_bits},
         {"link_monitor", link_monitor},
+        {"link_monitor_kick", link_monitor_kick},
+        {"lane_monitor_levels", lane_monitor_levels},
     };
     int failures = 0;
     for (auto& [name, run] : cases) {

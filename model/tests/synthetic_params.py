@@ -116,6 +116,7 @@ def rows(dead, linear):
         ("tap_settle_tau_s", [60e-12]),
         ("noise_v_rms", [2e-3]),
         ("monitor_offset_v", [-0.4e-3]),
+        ("monitor_kick_v", [3.1e-3]),
         ("monitor_noise_v_rms", [2.3e-3]),
         ("bias_wake_s", [150e-9]),
     ]
