@@ -9,13 +9,15 @@ from pathlib import Path
 import numpy as np
 
 import eye
+import monitor
 import params
 import prbs
+from balance import balance_figures, monitor_balance
 from blocks import block_runs
 from deck import COMPOSITES, ROOT, STROBE_STEP, Bench, LaneError, behavioural_cells
 from lane_measure import compare, lane_energy, measure
 from lane_run import LANE_DQ, reference_schedule, run_lane
-from link_model import model_codes, model_eye_mv, run_model
+from link_model import lane_model, model_codes, run_model
 from own_codes import own_codes
 from strobe import fine_step
 
@@ -86,8 +88,8 @@ def lane_main(options, bench, folder):
         except Exception:
             bench.stop()
             raise
-    results, failures, eye_bits, (samples, offset) = measure(bench, bench.read("lane"), victim, stop, options.words,
-                                                             cursor, schedule, chosen["shifts"][0], sample_delay)
+    results, failures, eye_bits, (samples, offset), monitor_bits = measure(
+        bench, bench.read("lane"), victim, stop, options.words, cursor, schedule, chosen["shifts"][0], sample_delay)
     figures.update(results)
     # the quiet run's energy over the lane run's compared words, which must hold the same bits
     if quiet:
@@ -110,13 +112,28 @@ def lane_main(options, bench, folder):
         figures["strobe_fine_step_ps"] = 1e12 * step
         figures["sample_offset_steps"] = abs(figures["sample_offset_ps"]) * 1e-12 / step
         figures["strobe_phase_drift_steps"] = figures["strobe_phase_drift_ps"] * 1e-12 / step
+    # the model's eye on the same bits, and its monitor on the same monitor bits and codes
     if parameters is not None:
-        figures["model_eye_mv"] = model_eye_mv(folder, parameters, chosen, eye_bits)
+        requests = [(bit, code) for bit, code, _, _ in monitor_bits] if monitor_bits else None
+        figures["model_eye_mv"], model_monitor = lane_model(folder, parameters, chosen, eye_bits, requests)
         try:
             figures["model_eye_error_pct"] = eye.model_eye_error_pct(figures["model_eye_mv"], figures["eye_height_mv"])
         except ValueError as error:
             failures.append(str(error))
         notes.append(f"eyes compared over bits {eye_bits[0]} to {eye_bits[1] - 1} of DQ {LANE_DQ}")
+        if model_monitor is None:
+            failures.append("no monitor bits were read, so the monitor's balance is not compared with the model's")
+        else:
+            try:
+                balance, missed = monitor_balance(monitor_bits, model_monitor, params.read(parameters)["ref_level_v"])
+            except monitor.MonitorError as error:
+                failures.append(str(error))
+            else:
+                failures += missed
+                figures.update(balance_figures(balance))
+                notes += [f"monitor balance on the {level}: {found['agree']} of {found['bits']} agree, lane shift "
+                          f"{found['low']:+.2f} to {found['high']:+.2f} codes from the model's balance"
+                          for level, found in balance.items()]
 
     report(bench, folder, "lane", figures, {**cpu, **bench.cpu}, notes)
     for failure in failures:

@@ -56,8 +56,9 @@ def first_sent_bit(offset, shift, first_sample, cursor):
 
 
 def monitor_check(bench, waves, samples, stream, first_bit, cursor, schedule):
-    """Monitor errors, monitor bits whose outcome the code's rule fixes, and the counts of each code, over the
-    compared words."""
+    """Monitor errors, monitor bits whose outcome the code's rule fixes, the counts of each code, and the sent bit,
+    code, even data decision and monitor decision of every monitor bit with a code in force, over the compared
+    words."""
     if not set(MONITOR_WORD) <= set(bench.ports["lane"]):
         raise LaneError("the lane has no monitor words m0 to m3, so the monitor cannot be checked")
     words = samples.size
@@ -72,12 +73,15 @@ def monitor_check(bench, waves, samples, stream, first_bit, cursor, schedule):
             raise LaneError(f"reference code {code:+d} holds {count['bits']} monitor bits after its settle time, "
                             f"{count['decided']} of them fixed by its rule, against at least {REF_MIN_BITS} and "
                             f"{REF_MIN_DECIDED}")
-    return errors, bits, counted
+    even = stream.reshape(words, WORD_BITS)[:, ::2]
+    kept = [(int(sent[index]), int(in_force[index]), int(even[index]), int(monitor_words[index]))
+            for index in np.ndindex(in_force.shape) if in_force[index] is not None]
+    return errors, bits, counted, kept
 
 
 def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_delay):
     moments = vector(waves, "time")
-    results = {}
+    results, monitor_bits = {}, None
     samples, stream, offset, errors, failures = compare(bench, waves, words, "lane")
     results["prbs_bits"] = prbs.prbs_bits(stream)
 
@@ -87,13 +91,13 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
     else:
         first_bit = first_sent_bit(offset, shift, samples[0], cursor)
         try:
-            monitor_errors, monitor_bits, counted = monitor_check(bench, waves, samples, stream, first_bit, cursor,
-                                                                  schedule)
+            monitor_errors, decided, counted, monitor_bits = monitor_check(bench, waves, samples, stream, first_bit,
+                                                                           cursor, schedule)
         except (LaneError, monitor.MonitorError) as error:
             failures.append(str(error))
         else:
             results["monitor_errors"] = monitor_errors
-            results["monitor_bits"] = monitor_bits
+            results["monitor_bits"] = decided
             results["prbs_errors"] = errors + monitor_errors
             print("note: monitor bits compared " + ", ".join(f"{count['decided']} of {count['bits']} at code "
                                                                 f"{code:+d} ({count['errors']} wrong)"
@@ -139,7 +143,7 @@ def measure(bench, waves, victim, stop, words, cursor, schedule, shift, sample_d
     results["energy_pj_per_bit"] = lane_energy(bench, waves, samples)
     for block in ENERGY_BLOCKS:
         results[f"energy_{block}_pj_per_bit"] = lane_energy(bench, waves, samples, (block,))
-    return results, failures, (SETTLE_BITS, int(last)), (samples, offset)
+    return results, failures, (SETTLE_BITS, int(last)), (samples, offset), monitor_bits
 
 
 def settle_check(clock_edges, cursor):

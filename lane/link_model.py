@@ -2,6 +2,7 @@ import re
 import subprocess
 import sys
 
+import balance
 import codes
 from deck import ROOT, LaneError
 from lane_run import LANE_DQ
@@ -37,12 +38,19 @@ def model_codes(folder, parameters):
     return chosen
 
 
-def model_eye_mv(folder, parameters, chosen, eye_bits):
-    """The model's eye of the lane's DQ over the bits that the lane folded, from a second model run, which must
-    train to the same codes."""
+def lane_model(folder, parameters, chosen, eye_bits, monitor_bits=None):
+    """The model's eye of the lane's DQ over the bits that the lane folded, and the model's monitor on the lane's
+    monitor bits and codes where given, from a second model run, which must train to the same codes."""
     again = folder / "model_eye"
+    again.mkdir(exist_ok=True)
+    extra = []
+    if monitor_bits:
+        requests = again / "lane_monitor_bits.txt"
+        requests.write_text("".join(f"{bit} {code}\n" for bit, code in monitor_bits))
+        extra = ["--lane-monitor", str(requests)]
+        (again / "lane_monitor.txt").unlink(missing_ok=True)
     done = subprocess.run([str(MODEL), "--params", str(parameters), "--out", str(again), "--lane-dq", str(LANE_DQ),
-                           "--lane-bits", f"{eye_bits[0]}:{eye_bits[1]}"], capture_output=True, text=True)
+                           "--lane-bits", f"{eye_bits[0]}:{eye_bits[1]}", *extra], capture_output=True, text=True)
     if again.is_dir():
         (again / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
@@ -52,4 +60,5 @@ def model_eye_mv(folder, parameters, chosen, eye_bits):
         raise LaneError("the link model's eye run trained other codes than its first run")
     if values["lane_dq"] != LANE_DQ or tuple(values["lane_bits"]) != tuple(eye_bits):
         raise LaneError("the link model's eye run names another DQ or other bits")
-    return 1e3 * values["lane_eye_height_v"]
+    rows = balance.read_model_bits(again / "lane_monitor.txt") if monitor_bits else None
+    return 1e3 * values["lane_eye_height_v"], rows

@@ -94,9 +94,10 @@ def test_schedule_keeps_enough_bits_at_every_word_phase(first, settle):
 
 
 def test_reference_codes_alternate_in_sign():
-    assert lane_run.reference_codes(96) == [96, -96, 100, -100, 92, -92]
-    assert lane_run.reference_codes(-40) == [-40, 40, -44, 44, -36, 36]
-    assert lane_run.reference_codes(125) == [125, -125, 127, -127, 121, -121]
+    assert lane_run.reference_codes(96) == [96, -96, 98, -98, 94, -94]
+    assert lane_run.reference_codes(-40) == [-40, 40, -42, 42, -38, 38]
+    assert lane_run.reference_codes(126) == [126, -126, 127, -127, 124, -124]
+    assert lane_run.reference_codes(2) == [2, -2, 4, -4, 1, -1]
     schedule = lane_run.reference_schedule(96, CURSOR)
     moments = [moment for moment, _ in schedule]
     assert moments[0] == 0
