@@ -105,6 +105,14 @@ or the strobe edge.
      - 1
      - input-referred offset of the monitor slicer without mismatch: its balance with the reference DAC at code 0,
        found as ``slicer_offset_v`` is, less ``ref_level_v`` at code 0
+   * - ``monitor_kick_v``
+     - 1
+     - shift of the monitor's threshold towards the even data decision beside it, from ``rx_dq`` with the data slicer
+       deciding on the shared summing node. A bench search moves the pad against the monitor's decision every
+       ``clk_e`` cycle until it balances at codes +64 and -64, near the data level, where the data slicer decides
+       one and zero. The threshold is the even summer's output 25 ps before the last edge less ``ref_level_v`` of
+       the code, and the term is half the difference of the two codes' thresholds, so their common part (printed
+       as ``monitor_kick_common_mv``) drops out. The tap DAC is at code 0.
    * - ``monitor_noise_v_rms``
      - 1
      - rms noise at the monitor's decision, ``noise_v_rms`` and the reference DAC's differential output noise at
@@ -183,8 +191,12 @@ sign(v - ``slicer_offset_v``). It resolves after ``slicer_resolve_s`` + ``slicer
 that is too late for the latch to switch the opposite tap before the next sampling instant, the decision is drawn
 at random and the tap switches at that instant. The monitor slicer sits on the even summer's output beside the even
 data slicer and sees the same input, tap and aperture included. On every ``clk_e`` edge it decides
-sign(v - ``ref_level_v[code]`` - ``monitor_offset_v`` + n), where n is Gaussian with ``monitor_noise_v_rms`` and is
-drawn apart from the data slicer's.
+sign(v - ``ref_level_v[code]`` - ``monitor_offset_v`` - ``monitor_kick_v`` s + n), where s is +1 when the even data
+slicer beside it decides one on that edge and -1 when it decides zero, and n is Gaussian with
+``monitor_noise_v_rms`` and is drawn apart from the data slicer's. The term s moves the threshold towards the data
+decision, because the data slicer's input pair kicks the summing node that the monitor's signal pair sees and not
+its reference pair. The level adaptation therefore settles ``monitor_kick_v`` short of the data level, as in the
+transistors.
 
 Words and codes
 ---------------
@@ -260,13 +272,17 @@ the seed, so a run is repeatable.
    * - ``--lane-dq I``, ``--lane-bits FIRST:LAST``
      - off
      - prints ``lane_eye_height_mv`` for DQ I over bits FIRST to LAST - 1, and adds it to the codes file
+   * - ``--lane-monitor FILE``
+     - off
+     - with ``--lane-dq``, writes ``lane_monitor.txt`` for the bits and signed reference codes listed in FILE, one
+       pair a line (see Lane monitor bits)
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - meaning
-   * - ``jitter_rms_ps``, ``noise_rms_mv``, ``monitor_noise_rms_mv``, ``skew_ps``, ``seed``
+   * - ``jitter_rms_ps``, ``noise_rms_mv``, ``monitor_noise_rms_mv``, ``monitor_kick_mv``, ``skew_ps``, ``seed``
      - the assumptions of every estimate in the run
    * - ``summer_tau_ps``, ``summer_fit_rms_mv``
      - the fitted pole of the summer and the rms error of the fit
@@ -385,6 +401,23 @@ segments whose bit lies in the range are kept, and the height is the worse openi
 the sampling instant. The transistor lane folds its summer outputs about the ``clk_e`` and ``clk_o`` crossings
 delayed by ``slicer_sample_offset_s`` from the same block runs, so both eyes are taken at the same instant.
 
+Lane monitor bits
+-----------------
+
+With ``--lane-monitor`` the model writes one line for each listed bit: the bit, its code, the even data decision,
+the monitor's input (the even summer's output and tap over the aperture at the sampling instant) and the monitor's
+threshold at that code beside that decision, the last two in volts. They come from the same noise-free loop as the
+lane's eye, at the trained codes. A bit that ``clk_e`` does not sample in the model, a code outside -127 to 127 or
+a line that does not hold two integers fails the run.
+
+The lane bench uses them to place the monitor's balance on each data level. A bit's own balance is the code at
+which the model's threshold, moved along ``ref_level_v``, meets its input, and at a code short of it the monitor
+agrees with the data. The model's balance on a level is the median of its bits' own balances, the code at which
+half of them agree. The lane counts its monitor bits that agree with the data on each level, the ones at the
+positive codes and the zeros at the negative ones, and its balance lies d codes from the model's for every d at
+which the model, with each own balance moved by d, agrees on as many. That interval lies between two bits' own
+balances, and the lane takes its middle.
+
 Assumptions
 -----------
 
@@ -468,7 +501,8 @@ inputs:
      - The synthetic file reads back its values. A missing name, a short row, two values for one, a garbled or
        non-finite number, an unknown or repeated name, a negative time constant or monitor noise, a transfer whose
        input does not rise and rows of unequal length each fail, naming the line. A file without the pad and
-       transfer rows names all six, and one without the monitor slicer's rows names both.
+       transfer rows names all six, and one without the monitor slicer's rows names all three. A file without
+       ``monitor_kick_v``, or with it garbled or empty, fails.
    * - ``summer_fit``
      - The fit finds the generator's pole of 80 ps within 10% on both synthetic files, and finds poles of 40 ps
        and 160 ps within 10% on pulses rebuilt through the chain.
@@ -511,6 +545,15 @@ inputs:
        either level, decides zeros only with a monitor offset of +5 mV at the upper one and ones only with -5 mV at
        the lower one, and ignores a data slicer offset of 5 mV. Data path noise of 20 mV leaves it unchanged, and
        monitor noise of 20 mV puts 54% (within 10%) of the ones above a threshold 2 mV under them.
+   * - ``link_monitor_kick``
+     - With the thresholds of ``link_monitor``, a term of 1.5 mV leaves the monitor repeating the data, 3 mV
+       lifts the threshold above every one at the upper code and below every zero at the lower code, and -3 mV
+       flips neither. The threshold beside a one and a zero is the reference plus the offset, plus or minus the
+       term.
+   * - ``lane_monitor_levels``
+     - On the lane's bits 16 to 154, each even bit's data decision is the bit sent, its input is 230 or -170 mV
+       and its threshold is the reference plus a 1 mV offset plus or minus a 10 mV term. An odd bit, a code of 128
+       and a negative bit fail.
 
 ``tests/cases/model_synthetic.txt``, ``tests/cases/model_synthetic_linear.txt`` and
 ``tests/cases/model_dead_channel.txt`` are hand-made inputs written by ``model/tests/synthetic_params.py`` from

@@ -115,7 +115,13 @@ def lane_main(options, bench, folder):
     # the model's eye on the same bits, and its monitor on the same monitor bits and codes
     if parameters is not None:
         requests = [(bit, code) for bit, code, _, _ in monitor_bits] if monitor_bits else None
-        figures["model_eye_mv"], model_monitor = lane_model(folder, parameters, chosen, eye_bits, requests)
+        try:
+            figures["model_eye_mv"], model_monitor = lane_model(folder, parameters, chosen, eye_bits, requests)
+        except (LaneError, monitor.MonitorError) as error:
+            if requests is None:
+                raise
+            failures.append(f"the model's monitor on the lane's bits: {error}")
+            figures["model_eye_mv"], model_monitor = lane_model(folder, parameters, chosen, eye_bits)
         try:
             figures["model_eye_error_pct"] = eye.model_eye_error_pct(figures["model_eye_mv"], figures["eye_height_mv"])
         except ValueError as error:

@@ -32,6 +32,7 @@ def test_synthetic_link_trains(tmp_path):
     assert found["prbs_bits"] > 100000
     assert found["jitter_rms_ps"] == 2
     assert found["monitor_noise_rms_mv"] == pytest.approx(2.3)
+    assert found["monitor_kick_mv"] == pytest.approx(3.1)
     assert abs(found["summer_tau_ps"] - 80) < 8
     assert abs(found["ones_level_high_mv"] - found["ones_level_low_mv"]) < 1
 
@@ -126,3 +127,42 @@ def test_bad_lane_options_fail(tmp_path):
                     ("--lane-dq", "3", "--lane-bits", "0:300"), ("--lane-dq", "3")):
         result = run(CASES / "model_synthetic.txt", tmp_path, *options)
         assert result.returncode == 2, options
+
+
+def test_lane_monitor_bits(tmp_path):
+    outcomes = {}
+    for parity in (0, 1):
+        requests = tmp_path / f"requests_{parity}.txt"
+        requests.write_text("".join(f"{bit} {40 if bit % 4 < 2 else -40}\n" for bit in range(16 + parity, 60, 2)))
+        out = tmp_path / f"run_{parity}"
+        outcomes[parity] = run(CASES / "model_synthetic.txt", out, "--lane-dq", "3", "--lane-bits", "16:150",
+                               "--lane-monitor", str(requests)), out
+    passed = [parity for parity, (result, _) in outcomes.items() if result.returncode == 0]
+    assert len(passed) == 1
+    failed, _ = outcomes[1 - passed[0]]
+    assert failed.returncode == 1 and "is not sampled by clk_e in the model" in failed.stderr
+    lines = [line.split() for line in (outcomes[passed[0]][1] / "lane_monitor.txt").read_text().splitlines()
+             if not line.startswith("#")]
+    assert len(lines) == 22
+    table = [float(value) for value in next(line for line in (CASES / "model_synthetic.txt").read_text().splitlines()
+                                            if line.startswith("ref_level_v ")).split()[1:]]
+    for bit, code, data, level, threshold in lines:
+        assert int(bit) % 2 == passed[0] and abs(int(code)) == 40 and data in ("0", "1")
+        assert (float(level) > 0) == (data == "1")
+        # the synthetic file's offset of -0.4 mV and term of 3.1 mV towards the decision
+        reference = table[40 if int(code) > 0 else 128 + 40]
+        assert float(threshold) == pytest.approx(reference - 0.4e-3 + (3.1e-3 if data == "1" else -3.1e-3), abs=1e-9)
+
+
+def test_lane_monitor_garbled_or_alone_fails(tmp_path):
+    requests = tmp_path / "requests.txt"
+    requests.write_text("16 40\n18 forty\n")
+    result = run(CASES / "model_synthetic.txt", tmp_path, "--lane-dq", "3", "--lane-bits", "16:150",
+                 "--lane-monitor", str(requests))
+    assert result.returncode == 1 and "requests.txt:2: a line must hold a bit and a reference code" in result.stderr
+    requests.write_text("# no bits\n")
+    result = run(CASES / "model_synthetic.txt", tmp_path, "--lane-dq", "3", "--lane-bits", "16:150",
+                 "--lane-monitor", str(requests))
+    assert result.returncode == 1 and "no lane monitor bits" in result.stderr
+    result = run(CASES / "model_synthetic.txt", tmp_path, "--lane-monitor", str(requests))
+    assert result.returncode == 2 and "--lane-monitor needs --lane-dq" in result.stderr

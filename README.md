@@ -141,6 +141,8 @@ the difference from 1 of the threshold's slope against the reference from code 3
 `ref_order_errors` counts codes on the wrong side of zero or out of order. From code 8 up the data slicer decides
 firmly while the monitor balances, and its pair's charge moves the summing node alone, so the monitor's threshold
 lies beyond the reference by tens of millivolts in the direction of the data decision (`offset_mv`, an open item).
+The model and lane benches measure this term at codes 64 and -64 in a block run of `rx_dq` of their own
+(`monitor_kick_v` of the parameter file), and the link model's monitor carries it.
 
 Training logic
 --------------
@@ -174,8 +176,9 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, which
 `make params` wrote from the model bench's block runs at each corner on the cells of this commit, from
 `build/model/cliveq_model --params tests/cases/params_CORNER.txt`. The model's monitor decides on the even summer's
-output less the reference DAC's threshold, with the monitor slicer's own offset and input-referred noise (1.23,
-1.43 and 1.05 mV rms at tt, ss and ff, the summer path's noise and the reference DAC's output noise added in power).
+output less the reference DAC's threshold, less the data slicer's kick towards the data decision beside it
+(`monitor_kick_v`), with the monitor slicer's own offset and input-referred noise (1.23, 1.43 and 1.05 mV rms at tt,
+ss and ff, the summer path's noise and the reference DAC's output noise added in power).
 The logic bench (`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files:
 cold training and wake-up at each corner, a dead, a stuck-high and a stuck-low channel and a monitor that never
 toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in eight
@@ -408,10 +411,19 @@ The `lane` bench runs exactly what the `model` bench runs first (the block runs 
 then the corner's whole transistor lane with the codes that the logic trained on the model. The lane carries the
 model's DQ 3 with DQ 2 and DQ 4 as its aggressors, each with its pattern offset from the model's codes file, and
 applies DQ 3's tap and reference codes and the byte's strobe code. Over the compared words the monitor's reference
-runs the trained level code L, then -L, L+4, -(L+4), L-4 and -(L-4), changing every 17 bits. Each monitor bit is judged
+runs the trained level code L, then -L, L+2, -(L+2), L-2 and -(L-2), changing every 17 bits. Each monitor bit is judged
 by the code in force 1 ns after a change: at a positive code a monitor one on a data zero is an error, at a
 negative code a monitor zero on a data one, so a reference whose outputs are swapped or whose thresholds lag fails.
-Every such error is added into `prbs_errors`. The eyes of both benches are folded about the slicer's sampling instant
+Every such error is added into `prbs_errors`. The same bits place the monitor's balance on each data level, the
+code at which half its decisions agree with the data, against the model's on the same bits and codes (row
+`monitor_balance`, at most 2 codes). The model gives each bit's input and threshold, so each bit has its own balance
+code, and the lane's count of agreeing bits on a level (the ones at L-2, L and L+2, the zeros at their negatives)
+fixes how far the lane's balance lies from the model's to an interval between two bits' own balances. The figure is
+the larger distance of the two levels, each taken at the middle of its interval, and a level on which the monitor
+agreed on every bit or on none fails. The zeros sit in the summer's limit, most of them within a tenth of a code of
+one level near L, so their balance is located only to the spacing of the codes. At tt on the model's bits, steps of 4
+codes left a lane that matches the model 3.3 codes from its balance, and steps of 2 leave it within 1.3 codes, so
+the level codes lie two codes either side of L. The eyes of both benches are folded about the slicer's sampling instant
 (the clock crossing plus the slicer's sampling offset from the block runs), and `model_eye_error_pct` compares the
 model's eye height with the transistors' over the same bits. `lane/lane.py --own-codes` keeps the script's earlier
 code choice from a pulse response for debugging, and no sign-off bench uses it.
