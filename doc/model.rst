@@ -412,11 +412,14 @@ a line that does not hold two integers fails the run.
 
 The lane bench uses them to place the monitor's balance on each data level. A bit's own balance is the code at
 which the model's threshold, moved along ``ref_level_v``, meets its input, and at a code short of it the monitor
-agrees with the data. The model's balance on a level is the median of its bits' own balances, the code at which
-half of them agree. The lane counts its monitor bits that agree with the data on each level, the ones at the
-positive codes and the zeros at the negative ones, and its balance lies d codes from the model's for every d at
-which the model, with each own balance moved by d, agrees on as many. That interval lies between two bits' own
-balances, and the lane takes its middle.
+agrees with the data. A bit whose own balance lies more than 8 codes from its code agrees or disagrees whatever
+the shift within that reach, so it is left out (the zeros beyond the summer's limit lie about 20 codes out). The
+model's balance on a level is the median of the remaining bits' own balances, the code at which half of them
+agree. The lane counts its monitor bits that agree with the data on each level, the ones at the positive codes and
+the zeros at the negative ones, and its balance lies d codes from the model's for every d at which the model, with
+each own balance moved by d, agrees on as many. That interval lies between two bits' own balances, and the lane
+takes its middle. Where the lane agreed on all the bits of a level or on none, the interval is open, the balance
+lies beyond the codes run, and the lane bench fails without printing the row's figure.
 
 Assumptions
 -----------

@@ -5,6 +5,10 @@ from monitor import FULL, MonitorError
 LEVELS = ("ones", "zeros")
 HALF = 1 << 7
 
+# a bit whose own balance lies more than REACH codes from its code agrees or disagrees at every shift within REACH,
+# so it cannot place the balance and is left out; the zeros beyond the summer's limit lie about 20 codes out
+REACH = 8
+
 
 def judged(code, data):
     """The level that a monitor bit at this code and data decision judges, or None: the ones at a positive code and
@@ -36,27 +40,29 @@ def balance_magnitude(levels, target, level):
     return float(np.interp(target, half, magnitudes))
 
 
-def level_balance(model_bits, agree, levels, level):
-    """Balance of one level from the lane's count of agreeing monitor bits and the model's bits.
+def level_balance(model_bits, levels, level):
+    """Balance of one level from the model's bits and the lane's decisions on them.
 
-    model_bits holds (code, level_v, threshold_v) for each judged bit and agree the lane's count of them on which the
+    model_bits holds (code, level_v, threshold_v, agreed) for each judged bit, agreed being 1 where the lane's
     monitor agreed with the data. Each bit's own balance code is where the model's threshold, its reference part
-    moved along the table, meets the bit's level, and the monitor agrees at any code short of it. The model's
-    balance is the median of the bits' own balances. A lane whose balance lies d codes beyond the model's agrees on
-    the bits whose own balance, moved by d, still lies beyond their code, so the lane's count fixes d to an interval
-    between two bits' distances from their codes."""
-    count = len(model_bits)
-    if count == 0:
-        raise MonitorError(f"no monitor bit judges the {level}")
-    if not 0 <= agree <= count:
-        raise MonitorError(f"{agree} of {count} monitor bits on the {level} agree")
-    own, shifts = [], []
-    for code, level_v, threshold_v in model_bits:
+    moved along the table, meets the bit's level, and the monitor agrees at any code short of it. Only the bits
+    within REACH of their code are counted. The model's balance is the median of their own balances. A lane whose
+    balance lies d codes beyond the model's agrees on the bits whose own balance, moved by d, still lies beyond
+    their code, so the lane's count fixes d to an interval between two bits' distances from their codes."""
+    own, shifts, agree = [], [], 0
+    for code, level_v, threshold_v, agreed in model_bits:
         magnitude = abs(code)
         index = magnitude if code > 0 else HALF + magnitude
         rest = threshold_v - levels[index]
-        own.append(balance_magnitude(levels, level_v - rest, level))
-        shifts.append(own[-1] - magnitude)
+        balance = balance_magnitude(levels, level_v - rest, level)
+        if abs(balance - magnitude) > REACH:
+            continue
+        own.append(balance)
+        shifts.append(balance - magnitude)
+        agree += int(agreed)
+    count = len(own)
+    if count == 0:
+        raise MonitorError(f"no monitor bit on the {level} lies within {REACH} codes of its balance")
     shifts = np.sort(shifts)[::-1]
     low = -shifts[agree - 1] if agree > 0 else -np.inf
     high = -shifts[agree] if agree < count else np.inf
@@ -71,12 +77,12 @@ def monitor_balance(lane_bits, model_bits, levels):
     lane_bits holds (bit, code, data, monitor) of the lane and model_bits (bit, code, data, level_v, threshold_v) of
     the model, in the same order. A lane bit whose data decision differs from the model's fails, because the
     threshold's term follows that decision. The lane's balance is taken at the middle of its interval, whose width
-    is the resolution. An interval open on one side, where the monitor agreed on every bit of the level or on none,
-    fails, and its closed end is kept as the shift."""
+    is the resolution. An interval open on one side, where the monitor agreed on all the level's bits within reach
+    or on none, fails, and its closed end is kept as the shift, with no error."""
     lane_bits, model_bits = list(lane_bits), list(model_bits)
     if len(lane_bits) != len(model_bits):
         raise MonitorError(f"{len(lane_bits)} lane monitor bits against {len(model_bits)} of the model")
-    grouped = {level: ([], 0) for level in LEVELS}
+    grouped = {level: [] for level in LEVELS}
     for (bit, code, data, monitor), (model_bit, model_code, model_data, level_v, threshold_v) in zip(lane_bits,
                                                                                                    model_bits):
         if (bit, code) != (model_bit, model_code):
@@ -90,21 +96,18 @@ def monitor_balance(lane_bits, model_bits, levels):
             continue
         if model_data != data:
             raise MonitorError(f"the lane decided {data} on bit {bit} and the model {model_data}")
-        rows, agree = grouped[level]
-        rows.append((code, level_v, threshold_v))
-        grouped[level] = (rows, agree + int(monitor == data))
+        grouped[level].append((code, level_v, threshold_v, int(monitor == data)))
 
     results, failures = {}, []
     for level in LEVELS:
-        rows, agree = grouped[level]
-        found = level_balance(rows, agree, levels, level)
+        found = level_balance(grouped[level], levels, level)
         low, high = found["low"], found["high"]
         if not np.isfinite(low) or not np.isfinite(high):
-            side = "every" if agree == found["bits"] else "none"
+            side = "all" if found["agree"] == found["bits"] else "none of"
             end = high if np.isfinite(high) else low
-            failures.append(f"the monitor agreed on {side} of the {found['bits']} {level} at its codes, so its balance "
-                            f"lies beyond {end:+.2f} codes from the model's and is not located")
-            found.update(shift=end, error=abs(end), width=np.inf)
+            failures.append(f"the monitor agreed with the data on {side} the {found['bits']} {level} within reach at its "
+                            f"codes, so its balance lies beyond {end:+.2f} codes from the model's and is not located")
+            found.update(shift=end, error=np.inf, width=np.inf)
         else:
             shift = (low + high) / 2
             found.update(shift=shift, error=abs(shift), width=high - low)
@@ -134,14 +137,15 @@ def read_model_bits(path):
 
 
 def balance_figures(results):
-    """Figures of both levels' balance: the larger error, each level's balance in the lane and the model, and the
-    wider interval where both are closed."""
-    figures = {"monitor_balance_error_codes": max(results[level]["error"] for level in LEVELS)}
+    """Figures of both levels' balance: each level's balance in the model and, where located, in the lane, and where
+    both are located, the larger error and the wider interval."""
+    figures = {}
     for level in LEVELS:
         found = results[level]
-        figures[f"monitor_balance_{level}_code"] = found["model_code"] + found["shift"]
         figures[f"model_monitor_balance_{level}_code"] = found["model_code"]
-    widths = [results[level]["width"] for level in LEVELS]
-    if all(np.isfinite(widths)):
-        figures["monitor_balance_width_codes"] = max(widths)
+        if np.isfinite(found["error"]):
+            figures[f"monitor_balance_{level}_code"] = found["model_code"] + found["shift"]
+    if all(np.isfinite(results[level]["error"]) for level in LEVELS):
+        figures["monitor_balance_error_codes"] = max(results[level]["error"] for level in LEVELS)
+        figures["monitor_balance_width_codes"] = max(results[level]["width"] for level in LEVELS)
     return figures

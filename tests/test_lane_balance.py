@@ -98,7 +98,8 @@ def test_lane_matching_the_model_balances_where_it_does():
     figures = balance.balance_figures(results)
     assert figures["monitor_balance_error_codes"] < 1.5
     assert figures["monitor_balance_width_codes"] <= 2
-    assert results["ones"]["bits"] >= 10 and results["zeros"]["bits"] >= 10
+    assert results["ones"]["bits"] >= 10 and results["zeros"]["bits"] >= 8
+    assert results["zeros"]["model_code"] == pytest.approx(TRAINED + 0.7, abs=0.1)
     for level in balance.LEVELS:
         assert results[level]["low"] <= 0 < results[level]["high"]
 
@@ -129,16 +130,30 @@ def test_worst_level_is_taken_in_both_orders(shifts):
 
 def test_balance_beyond_the_codes_is_not_located():
     results, failures = measure(2.5)
-    assert len(failures) == 1 and "agreed on every of the 16 zeros" in failures[0]
+    assert len(failures) == 1 and "on all the" in failures[0] and "zeros within reach" in failures[0]
     assert results["zeros"]["high"] == np.inf
-    assert "monitor_balance_width_codes" not in balance.balance_figures(results)
+    figures = balance.balance_figures(results)
+    assert "monitor_balance_error_codes" not in figures and "monitor_balance_zeros_code" not in figures
+    assert "monitor_balance_ones_code" in figures
+
+
+def test_bits_far_from_their_codes_are_left_out():
+    # the zeros beyond the summer's limit agree at every code, so they neither count nor move the model's balance
+    bits, schedule = monitor_bits()
+    own = own_balances(bits)
+    rows = model_rows(bits, own)
+    results, _ = balance.monitor_balance(lane_rows(bits, rows, schedule), rows, LEVELS)
+    near = [magnitude for (_, code, data), magnitude in zip(bits, own) if code < 0 and not data
+            and abs(magnitude - abs(code)) <= balance.REACH]
+    assert results["zeros"]["bits"] == len(near) < sum(1 for _, code, data in bits if code < 0 and not data)
+    assert results["zeros"]["model_code"] == pytest.approx(np.median(near))
 
 
 def test_term_that_the_model_lacks_fails():
     bits, schedule = monitor_bits()
     rows = model_rows(bits, own_balances(bits), kick=0.0)
     results, failures = balance.monitor_balance(lane_rows(bits, rows, schedule), rows, LEVELS)
-    assert balance.balance_figures(results)["monitor_balance_error_codes"] > 2 or failures
+    assert failures and "monitor_balance_error_codes" not in balance.balance_figures(results)
     assert results["ones"]["high"] <= 0 and results["zeros"]["high"] <= 0
     assert results["ones"]["shift"] == pytest.approx(-KICK_V / STEP_V, abs=1)
 
@@ -148,23 +163,24 @@ def test_offset_that_the_model_lacks_fails():
     rows = model_rows(bits, own_balances(bits))
     lane = lane_rows(bits, rows, schedule, shift=3.0)
     results, failures = balance.monitor_balance(lane, rows, LEVELS)
-    assert balance.balance_figures(results)["monitor_balance_error_codes"] > 2 or failures
+    assert failures and "monitor_balance_error_codes" not in balance.balance_figures(results)
+    assert results["ones"]["low"] >= 1.5
 
 
 def test_swapped_reference_fails():
     results, failures = measure(swapped=True)
     assert len(failures) == 2
-    assert all("agreed on every" in failure for failure in failures)
-    assert balance.balance_figures(results)["monitor_balance_error_codes"] > 2
-    assert "monitor_balance_width_codes" not in balance.balance_figures(results)
+    assert all("agreed with the data on all the" in failure for failure in failures)
+    assert "monitor_balance_error_codes" not in balance.balance_figures(results)
+    assert all(results[level]["agree"] == results[level]["bits"] for level in balance.LEVELS)
 
 
 @pytest.mark.parametrize("faults", [{"lag": 8e-9}, {"tau": 2e-9}])
 def test_reference_lagging_over_much_of_each_segment_fails(faults):
     # a hard lag of 8 ns, or a reference settling with 2 ns, holds the previous code's sign over about half a segment
     results, failures = measure(**faults)
-    assert balance.balance_figures(results)["monitor_balance_error_codes"] > 1.2
-    assert len(failures) == 1 and "agreed on every of the 16 zeros" in failures[0]
+    assert "monitor_balance_error_codes" not in balance.balance_figures(results)
+    assert len(failures) == 1 and "on all the" in failures[0] and "zeros" in failures[0]
     assert results["ones"]["agree"] > measure()[0]["ones"]["agree"]
 
 

@@ -164,18 +164,20 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold training (limit 40 us) | 26.73 us | 26.28 us | 27.11 us |
+| cold training (limit 40 us) | 26.72 us | 26.47 us | 27.39 us |
 | wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | 0.74 us |
-| trained strobe code | 77 | 66 | 73 |
-| trained tap code of DQ 0, ideal code | 10, 5 | 12, 7 | 7, 4 |
-| trained reference code of DQ 0 | 64 | 61 | 66 |
-| eye height at the summer output, noise-free | 583.2 mV | 625.5 mV | 485.8 mV |
-| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.567 UI | 0.597 UI | 0.502 UI |
+| trained strobe code | 75 | 65 | 71 |
+| trained tap code of DQ 0, ideal code | 10, 5 | 12, 6 | 8, 4 |
+| trained reference code of DQ 0 | 61 | 54 | 64 |
+| monitor's threshold term towards the data decision | 16.26 mV | 39.11 mV | 11.04 mV |
+| eye height at the summer output, noise-free | 585.6 mV | 642.4 mV | 487.2 mV |
+| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.575 UI | 0.606 UI | 0.508 UI |
 | PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | 0 of 257024 |
 
-These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, which
-`make params` wrote from the model bench's block runs at each corner on the cells of this commit, from
-`build/model/cliveq_model --params tests/cases/params_CORNER.txt`. The model's monitor decides on the even summer's
+These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, copied as
+`make params` copies them from the model bench's block runs at each corner on the cells of this commit (`signoff sim
+signoff/cliveq.toml model --corner tt,ss,ff --samples 0 -j 1`), from `build/model/cliveq_model --params
+tests/cases/params_CORNER.txt`. The model's monitor decides on the even summer's
 output less the reference DAC's threshold, less the data slicer's kick towards the data decision beside it
 (`monitor_kick_v`), with the monitor slicer's own offset and input-referred noise (1.23, 1.43 and 1.05 mV rms at tt,
 ss and ff, the summer path's noise and the reference DAC's output noise added in power).
@@ -419,8 +421,9 @@ code at which half its decisions agree with the data, against the model's on the
 `monitor_balance`, at most 2 codes). The model gives each bit's input and threshold, so each bit has its own balance
 code, and the lane's count of agreeing bits on a level (the ones at L-2, L and L+2, the zeros at their negatives)
 fixes how far the lane's balance lies from the model's to an interval between two bits' own balances. The figure is
-the larger distance of the two levels, each taken at the middle of its interval, and a level on which the monitor
-agreed on every bit or on none fails. The zeros sit in the summer's limit, most of them within a tenth of a code of
+the larger distance of the two levels, each taken at the middle of its interval. Bits whose own balance lies more
+than 8 codes from their code are left out, and a level on which the monitor agreed on every bit or on none lies
+beyond the codes run, so the bench fails without the figure. The zeros sit in the summer's limit, most of them within a tenth of a code of
 one level near L, so their balance is located only to the spacing of the codes. At tt on the model's bits, steps of 4
 codes left a lane that matches the model 3.3 codes from its balance, and steps of 2 leave it within 1.3 codes, so
 the level codes lie two codes either side of L. The eyes of both benches are folded about the slicer's sampling instant
