@@ -194,9 +194,10 @@ limit than the zeros, so it lies 4 to 6 codes from the code of the averaged post
 
 The margin maps (`doc/margin_map_tt.png`, `_ss.png` and `_ff.png`) come from the logic's own margin scan in the
 link model on each corner's parameter file, over every strobe code and every second reference code of DQ 0 with
-128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 25
-codes (385 ps) by 577 mV at tt, 18 codes (400 ps) by 645 mV at ss and 30 codes (336 ps) by 481 mV at ff, each
-measured between its outermost error-free points. In the training trace at tt (`doc/training_trace_tt.png`) the
+128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 24
+codes (373 ps) by 545 mV at tt, 16 codes (354 ps) by 558 mV at ss and 30 codes (336 ps) by 462 mV at ff, each
+measured between its outermost error-free points. The monitor's term towards the data decision takes about twice
+itself from each height, as in the transistors. In the training trace at tt (`doc/training_trace_tt.png`) the
 strobe search ends at 19.6 us, the adaptation at 23.4 us and the re-centring at 26.0 us, and cold training is done
 at 26.7 us. These come from `make model-plots` on the tables of this commit. `make plots` redraws them.
 
