@@ -31,8 +31,9 @@ LANE_DQ = 3
 # later. The changes were placed so that every segment keeps at least 7 monitor bits, 2 of them fixed by the code's
 # rule, with the first compared bit anywhere from 0 to 20 (5 in the lane at tt) and a settle time up to 2 ns.
 # The zeros sit in the summer's limit, most of them within a tenth of a code of one level near the trained code, so
-# the monitor's balance on them is located only to the spacing of the codes; REF_STEPS of 2 locates it within 2
-# codes, where 4 left a lane that matches the model 3.3 codes from its balance at tt.
+# the monitor's balance on them is located only to the spacing of the codes. On the lane's bits at tt, steps of 4
+# read 1.9 codes on the zeros for a lane that matches the model, the same as for one whose balance lies 2 codes
+# nearer zero, and steps of 2 read 0.9 codes and fail that shift.
 REF_FIRST_CHANGE_BITS = 35
 REF_SEGMENT_BITS = 17
 REF_STEPS = 2

@@ -184,9 +184,9 @@ ss and ff, the summer path's noise and the reference DAC's output noise added in
 The logic bench (`benches/logic/logic_bench.py`) closes the logic's loops around the model on those three files:
 cold training and wake-up at each corner, a dead, a stuck-high and a stuck-low channel and a monitor that never
 toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in eight
-steps over one UI at ff, and the word clock stopped in power-down. Three of its 18 cases miss on these tables, all
-at ff, where the trained strobe code lies 1.12 to 1.33 codes from the passing window's centre against one code
-(row `logic_failures`, an open item with its cause in `doc/design_notes.rst`). The reset test gives
+steps over one UI at ff, and the word clock stopped in power-down. One of its 18 cases misses on these tables, at
+ff, where the trained strobe code lies 1.13 codes from the passing window's centre against one code (`skew_ff_0`,
+row `logic_failures`, an open item with its cause in `doc/design_notes.rst`). The reset test gives
 `reset_unknowns = 0`. The LMS tap settles near the first post-cursor of the ones, which lie higher in the summer's
 limit than the zeros, so it lies 4 to 6 codes from the code of the averaged post-cursor (stretch row `lms_tap`).
 
@@ -425,9 +425,9 @@ fixes how far the lane's balance lies from the model's to an interval between tw
 the larger distance of the two levels, each taken at the middle of its interval. Bits whose own balance lies more
 than 8 codes from their code are left out, and a level on which the monitor agreed on every bit or on none lies
 beyond the codes run, so the bench fails without the figure. The zeros sit in the summer's limit, most of them within a tenth of a code of
-one level near L, so their balance is located only to the spacing of the codes. At tt on the model's bits, steps of 4
-codes left a lane that matches the model 3.3 codes from its balance, and steps of 2 leave it within 1.3 codes, so
-the level codes lie two codes either side of L. The eyes of both benches are folded about the slicer's sampling instant
+one level near L, so their balance is located only to the spacing of the codes. On the lane's bits at tt, steps of 4
+codes read 1.9 codes on the zeros for a lane that matches the model, the same as for one whose balance lies 2 codes
+nearer zero, and steps of 2 read 0.9 codes and fail that shift, so the level codes lie two codes either side of L. The eyes of both benches are folded about the slicer's sampling instant
 (the clock crossing plus the slicer's sampling offset from the block runs), and `model_eye_error_pct` compares the
 model's eye height with the transistors' over the same bits. `lane/lane.py --own-codes` keeps the script's earlier
 code choice from a pulse response for debugging, and no sign-off bench uses it.
