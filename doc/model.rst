@@ -419,7 +419,7 @@ agree. The lane counts its monitor bits that agree with the data on each level, 
 the zeros at the negative ones, and its balance lies d codes from the model's for every d at which the model, with
 each own balance moved by d, agrees on as many. That interval lies between two bits' own balances, and the lane
 takes its middle. Where the lane agreed on all the bits of a level or on none, the interval is open, the balance
-lies beyond the codes run, and the lane bench fails without printing the row's figure.
+lies beyond the codes run, and the lane bench prints no figure for the row, which fails it, and says why.
 
 Assumptions
 -----------

@@ -71,14 +71,14 @@ def level_balance(model_bits, levels, level):
 
 
 def monitor_balance(lane_bits, model_bits, levels):
-    """Each level's balance from the lane's monitor bits and the model's on the same bits and codes, and the lane's
-    failures.
+    """Each level's balance from the lane's monitor bits and the model's on the same bits and codes, and a message
+    for each level whose balance lies beyond the codes run.
 
     lane_bits holds (bit, code, data, monitor) of the lane and model_bits (bit, code, data, level_v, threshold_v) of
     the model, in the same order. A lane bit whose data decision differs from the model's fails, because the
     threshold's term follows that decision. The lane's balance is taken at the middle of its interval, whose width
     is the resolution. An interval open on one side, where the monitor agreed on all the level's bits within reach
-    or on none, fails, and its closed end is kept as the shift, with no error."""
+    or on none, has its closed end kept as the shift and no error."""
     lane_bits, model_bits = list(lane_bits), list(model_bits)
     if len(lane_bits) != len(model_bits):
         raise MonitorError(f"{len(lane_bits)} lane monitor bits against {len(model_bits)} of the model")
@@ -98,21 +98,21 @@ def monitor_balance(lane_bits, model_bits, levels):
             raise MonitorError(f"the lane decided {data} on bit {bit} and the model {model_data}")
         grouped[level].append((code, level_v, threshold_v, int(monitor == data)))
 
-    results, failures = {}, []
+    results, beyond = {}, []
     for level in LEVELS:
         found = level_balance(grouped[level], levels, level)
         low, high = found["low"], found["high"]
         if not np.isfinite(low) or not np.isfinite(high):
             side = "all" if found["agree"] == found["bits"] else "none of"
             end = high if np.isfinite(high) else low
-            failures.append(f"the monitor agreed with the data on {side} the {found['bits']} {level} within reach at its "
+            beyond.append(f"the monitor agreed with the data on {side} the {found['bits']} {level} within reach at its "
                             f"codes, so its balance lies beyond {end:+.2f} codes from the model's and is not located")
             found.update(shift=end, error=np.inf, width=np.inf)
         else:
             shift = (low + high) / 2
             found.update(shift=shift, error=abs(shift), width=high - low)
         results[level] = found
-    return results, failures
+    return results, beyond
 
 
 def read_model_bits(path):

@@ -135,7 +135,9 @@ def lane_main(options, bench, folder):
             except monitor.MonitorError as error:
                 failures.append(str(error))
             else:
-                failures += missed
+                # a balance beyond the codes run is a result, so it leaves its row without a figure, which fails it,
+                # and the bench's other rows stand
+                notes += [f"{message}, so monitor_balance_error_codes is not printed" for message in missed]
                 figures.update(balance_figures(balance))
                 notes += [f"monitor balance on the {level}: {found['agree']} of {found['bits']} agree, lane shift "
                           f"{found['low']:+.2f} to {found['high']:+.2f} codes from the model's balance"

@@ -424,7 +424,7 @@ code, and the lane's count of agreeing bits on a level (the ones at L-2, L and L
 fixes how far the lane's balance lies from the model's to an interval between two bits' own balances. The figure is
 the larger distance of the two levels, each taken at the middle of its interval. Bits whose own balance lies more
 than 8 codes from their code are left out, and a level on which the monitor agreed on every bit or on none lies
-beyond the codes run, so the bench fails without the figure. The zeros sit in the summer's limit, most of them within a tenth of a code of
+beyond the codes run, so the bench prints no figure for the row, which fails it. The zeros sit in the summer's limit, most of them within a tenth of a code of
 one level near L, so their balance is located only to the spacing of the codes. On the lane's bits at tt, steps of 4
 codes read 1.9 codes on the zeros for a lane that matches the model, the same as for one whose balance lies 2 codes
 nearer zero, and steps of 2 read 0.9 codes and fail that shift, so the level codes lie two codes either side of L. The eyes of both benches are folded about the slicer's sampling instant
