@@ -1507,7 +1507,8 @@ Threshold offset beside a deciding data slicer (open, item ``monitor`` of the pe
    firmly while the monitor balances, and its input pair's charge moves the summing node alone, so the
    threshold lies 13.5 mV beyond the reference at code 8 and 20 to 31 mV beyond it from code 32 to 127 at tt, of
    the sign of the data decision, up to 66 mV at tt and -40 C, 85 mV at ss and 27 mV at ff. The reference's DC
-   table does not hold this offset.
+   table does not hold this offset, and the link model carries it from a block run of its own (Decision term in
+   the model and balance in the lane, below).
 
 Odd latch held by a bench nfet in a transient
    In the ``monitor`` deck a 1 um bench nfet that set the held odd latch in a DC point could only pull the latch's
@@ -1518,6 +1519,87 @@ Breakpoints of idle pulses
    The ``monitor`` deck's first run, with the clocks held low, took about 69000 time points because the clock,
    window and reset pulses still set breakpoints every 625 ps. Those pulses start after 1 s in the first run and
    are moved to the start for the second.
+
+Decision term in the model and balance in the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The circuit still moves the monitor's threshold towards the data decision (the open item above), so the link model
+carries the term, and the lane checks the monitor's balance on each data level against the model's (row
+``monitor_balance``, at most 2 codes).
+
+Decision term as a block run
+   The model and lane benches run ``rx_dq`` with the even data slicer deciding beside the monitor (module
+   ``lane/kick.py``, run ``kick``). The pad is driven through 40 ohm from the summer's DC transfer at the reference
+   DAC's threshold of code 64, then of code -64, and a bench search moves the driver against the monitor's decision
+   every ``clk_e`` cycle, by 0.2 V halving over ten cycles, as the ``monitor`` deck does. The threshold is the even
+   summer's output 25 ps before the last edge, less the DC threshold of the code. At +64 the data slicer decides one
+   and at -64 zero, so half the difference of the two is the term (``monitor_kick_v``) and half their sum the part
+   common to both (``monitor_kick_common_mv``), which the monitor's own offset does not hold because it is measured
+   without the summer. Code 64 lies near the data level at every corner (trained codes 54 to 64). The tap DAC is at
+   code 0, nearer the trained taps of 8 to 14 than the deck's full code. On the model bench (``signoff sim
+   signoff/cliveq.toml model --corner tt,ss,ff --samples 0 -j 1``, commit 6dd7462 and cf85205):
+
+   ======  ==============  ==================  ===========  ===========================
+   corner  term (mV)       common part (mV)    kick run     trained reference of DQ 0
+   ======  ==============  ==================  ===========  ===========================
+   tt      16.26           3.00                39.9 CPU s   61 (64 without the term)
+   ss      39.11           11.07               39.5 CPU s   54 (60)
+   ff      11.04           1.20                34.6 CPU s   64 (66)
+   ======  ==============  ==================  ===========  ===========================
+
+   The run has 394 MOSFETs and 26 clock cycles. With a 10 ps step ceiling, as the lane's, it gave 16.26 mV at tt,
+   against 18.80 mV at 25 ps and 17.42 mV at 50 ps (12712, 9381 and 9287 Newton iterations), so the ceiling is
+   kept at 10 ps. The whole model bench cost 518.1, 523.8 and 621.7 CPU s at tt, ss and ff on a machine whose load
+   stood at 13 to 15 on eight cores, against 448, 430 and 542 CPU s in the CI sign-off of dd48ca2. Every other
+   parameter came out the same to the last digit as in the corner tables of the commit before, so the term moves
+   only the trained reference codes.
+   The ``monitor`` deck on the same cells (``signoff sim signoff/cliveq.toml monitor --corner tt,ss --samples
+   0``), whose tap DAC is at full code, gives half the difference of the offsets at +c and -c of 28.8 and 20.7 mV
+   at codes 32 and 96 at tt, and 45.2 and 57.8 mV at ss (``offset_mv`` 31.05 and 84.69 mV), so about 25 and 51 mV
+   near code 64 against the block run's 16.3 and 39.1 mV. The term thus depends on the tap DAC's setting as well as
+   on the code. The block run keeps the setting nearer the lane's, and the lane's balance row judges the result.
+
+Codes of the lane's monitor check
+   The lane's monitor ran L, -L, L+4, -(L+4), L-4 and -(L-4). Most zeros lie in the summer's limit within 0.1 code
+   of one level near L, and the rest about 20 codes beyond it, so the zeros' balance is located only to the
+   spacing of the codes. On the monitor bits of the lane at tt (below, 10 ones and 9 zeros within reach), with the
+   model's decisions standing in for the lane's, steps of 4 read 1.94 codes on the zeros for a lane that matches
+   the model and the same for one whose balance lies 2 codes nearer zero. Steps of 2 read 0.94 codes, 1.08 and 0.94
+   for shifts of one code either way, 2.73 for 2 codes outwards, and fail 2 codes inwards as not located. These
+   come from a script on that run's files that is not committed. ``REF_STEPS`` is
+   therefore 2. The segments keep their 17 bits, so the compared span is unchanged.
+
+Balance measurement
+   The model (``--lane-monitor``) gives each lane monitor bit's input and threshold on the same noise-free loop as
+   the lane's eye, so each bit has its own balance code, and the lane's count of agreeing bits on a level fixes the
+   lane's shift from the model's balance to an interval between two bits' own balances (``lane/balance.py``). The
+   figure is the larger shift of the two levels, each at the middle of its interval. On synthetic bits
+   (``tests/test_lane_balance.py``) a known shift of 1 or 2 codes is found within its interval, the worse level is
+   taken in both orders, a term that the model lacks, an offset of 3 codes and a swapped reference fail, and a
+   reference that holds its previous code for 8 ns, or settles with a 2 ns time constant, leaves every zero
+   agreeing and fails. A lag confined to the first judged bit of a segment (5 ns) moves both levels outwards by
+   about a code, and a reference settling with a 1 ns time constant moves the zeros by about a code, and neither is
+   caught by this row. The monitor error count catches that hard lag. A direct check of the reference's outputs
+   (``refm_p``, ``refm_n``, which the lane composite brings out) at each settle instant is not built.
+
+Balance at tt on the present cells (open, row ``monitor_balance``)
+   The lane at tt (``signoff sim signoff/cliveq.toml lane --corner tt --samples 0``) was run on commit 4f75e82 and
+   again on ebcd64f, with the same trained codes (L of 59) and the same decisions: no monitor bit broke its code's
+   rule and the data words held no error. On the ones 4 of the 10 bits within reach agreed, and the lane's balance
+   (59.43) lay 0.49 to 0.68 codes beyond the model's (58.84). On the zeros none of the 9 within reach agreed at
+   -57, -59 or -61, so the lane's balance lies beyond the codes run, at least 1.97 codes nearer zero than the
+   model's (58.92). The first run printed 10.19 codes, the middle of an interval closed only by the zeros beyond
+   the summer's limit, about 20 codes out, which is why those bits are now left out. The second run failed the
+   bench on the open interval, and signoff then gave none of the lane's rows a figure, so from commit ca02123 a
+   balance beyond the codes leaves only its own row without a figure. The bench cost 2045.6 and 1988.9 CPU s
+   (the kick run 34.8 and 23.9 s), against 1989 CPU s in the CI sign-off of dd48ca2. The lane was not run at ss
+   or ff.
+   The readings point at the model's level of the zeros at the monitor's decision rather than at the term. On
+   those zeros the first run's even summer output 25 ps before the clock edge is -311 to -328 mV, and -248 to -275 mV at the
+   sampling instant while the slicers fire, against the model's input of -337 mV, which has no compression of the
+   summing node. On the ones the same readings are 383 to 395 mV and 305 to 317 mV (one bit 450 and 383 mV)
+   against the model's 323 to 344 mV, and there the two balances agree. These readings come from the run's waves,
+   read by a script that is not committed.
 
 Sign-off cost
 -------------

@@ -106,7 +106,7 @@ def monitor_balance(lane_bits, model_bits, levels):
             side = "all" if found["agree"] == found["bits"] else "none of"
             end = high if np.isfinite(high) else low
             beyond.append(f"the monitor agreed with the data on {side} the {found['bits']} {level} within reach at its "
-                            f"codes, so its balance lies beyond {end:+.2f} codes from the model's and is not located")
+                          f"codes, so its balance lies beyond {end:+.2f} codes from the model's and is not located")
             found.update(shift=end, error=np.inf, width=np.inf)
         else:
             shift = (low + high) / 2
