@@ -1583,17 +1583,18 @@ Balance measurement
    (``refm_p``, ``refm_n``, which the lane composite brings out) at each settle instant is not built.
 
 Balance at tt on the present cells (open, row ``monitor_balance``)
-   The lane at tt (``signoff sim signoff/cliveq.toml lane --corner tt --samples 0``) was run on commit 4f75e82 and
-   again on ebcd64f, with the same trained codes (L of 59) and the same decisions: no monitor bit broke its code's
+   The lane at tt (``signoff sim signoff/cliveq.toml lane --corner tt --samples 0``) was run on commits 4f75e82,
+   ebcd64f and ca02123, with the same trained codes (L of 59) and the same decisions: no monitor bit broke its code's
    rule and the data words held no error. On the ones 4 of the 10 bits within reach agreed, and the lane's balance
    (59.43) lay 0.49 to 0.68 codes beyond the model's (58.84). On the zeros none of the 9 within reach agreed at
    -57, -59 or -61, so the lane's balance lies beyond the codes run, at least 1.97 codes nearer zero than the
    model's (58.92). The first run printed 10.19 codes, the middle of an interval closed only by the zeros beyond
    the summer's limit, about 20 codes out, which is why those bits are now left out. The second run failed the
    bench on the open interval, and signoff then gave none of the lane's rows a figure, so from commit ca02123 a
-   balance beyond the codes leaves only its own row without a figure. The bench cost 2045.6 and 1988.9 CPU s
-   (the kick run 34.8 and 23.9 s), against 1989 CPU s in the CI sign-off of dd48ca2. The lane was not run at ss
-   or ff.
+   balance beyond the codes leaves only its own row without a figure. On that commit every other lane row had its
+   figure as in the first run (eye 523.5 mV, model eye 12.9% off, sampling instant 1.74 fine steps from the eye's
+   centre, the one row missed). The bench cost 2045.6, 1988.9 and 2022.9 CPU s (the kick run 34.8, 23.9 and 29.7
+   s), against 1989 CPU s in the CI sign-off of dd48ca2. The lane was not run at ss or ff.
    The readings point at the model's level of the zeros at the monitor's decision rather than at the term. On
    those zeros the first run's even summer output 25 ps before the clock edge is -311 to -328 mV, and -248 to -275 mV at the
    sampling instant while the slicers fire, against the model's input of -337 mV, which has no compression of the
