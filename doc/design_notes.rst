@@ -1712,8 +1712,8 @@ Threshold offset beside a deciding data slicer (open, item ``monitor`` of the pe
    charge of its pair pulls down the summing node on the side of its decision while the monitor is still deciding.
    In that time the summing node's difference falls from 201 to 146 mV, and the reference's, which only the
    monitor's own pairs kick, from 183 to 153 mV. The threshold therefore lies beyond the reference in the direction
-   of the data decision. The reference's DC table, which the model and the lane take, does not hold this offset, so
-   the model's monitor must carry it.
+   of the data decision. The reference's DC table does not hold this offset, and the link model carries it from a block run of its own
+   (Decision term in the model and balance in the lane, below).
 
    The offsets below are those of the ``monitor`` deck, each threshold less the reference and less the same
    difference at code 0. ``offset_mv`` is the largest over the listed codes and includes the scale error of row
@@ -1721,75 +1721,7 @@ Threshold offset beside a deciding data slicer (open, item ``monitor`` of the pe
    ``signoff sim signoff/cliveq.toml monitor --corner tt,ss,ff --samples 0`` and the same with
    ``--at temp=-40,105``, on the committed cells.
 
-   ======  =====  ==========  ===============  ================  ==============  ===============
-   corner  temp   offset_mv   codes -8 and 8   codes -32 and 32  code 0          gain_match_pct
-   ======  =====  ==========  ===============  ================  ==============  ===============
-   tt      25 C   31.05       -16.95, 14.24    -31.05, 26.63     1.38            3.15
-   tt      -40 C  66.25       -17.36, 15.05    -32.16, 29.32     1.11            6.85
-   tt      105 C  39.30       -14.79, 12.13    -34.25, 26.64     1.47            1.25
-   ss      -40 C  80.12       -16.92, 31.26    -37.86, 52.34     -8.45           5.07
-   ss      105 C  84.69       -18.69, 19.01    -44.13, 46.33     -3.35           6.57
-   ff      -40 C  26.60       -13.99, 13.97    -26.60, 25.83     0.47            7.62
-   ff      105 C  23.84       -13.08, 11.64    -23.84, 23.07     0.82            3.05
-   ======  =====  ==========  ===============  ================  ==============  ===============
-
-   Offsets and the threshold at code 0 are in mV. The runs cost 110.6, 163.8 and 146.2 CPU s at tt, ss and ff at
-   their own temperatures and 241 to 367 CPU s at the temperature ends, on two cores with other simulations
-   running on the machine, against 103 to 134 CPU s in the CI sign-off of dd48ca2.
-
-Copy of the data slicer on the reference (attempts 1 to 6 on item ``monitor``)
-   A copy of the data slicer in the monitor cell, its pair on the reference, should decide as the data slicer does,
-   because at the monitor's balance the reference equals the summing node's difference, and so kick the reference
-   alike. Every attempt below kept the monitor's load on the summing node. The tt figures come from a copy of the
-   ``monitor`` deck (from attempt 3 on with the first run's guesses held and the first run skipped), and the ss and
-   ff figures from ``signoff sim signoff/cliveq.toml monitor`` on the edited cells. These variants were run while
-   designing and are not committed, and the cells are unchanged.
-
-   =======  ==========================================================  =========  ==========  ====================
-   attempt  change                                                      offset_mv  gain        other runs
-                                                                        at tt      at tt
-   =======  ==========================================================  =========  ==========  ====================
-   1        full-size copy, outputs as committed (1 kohm from 0.25 pF)  150.2      28.7%
-   2        as 1, one summer load (500 ohm) on each output              35.4       11.6%
-   3        as 2, 32 or 72 fF on each output                            144, 232   none        2 and 4 codes
-                                                                                               unbalanced
-   4        as 2, outputs at the summing node's common mode (23 sink    201, 167   39, 33%
-            halves), without and with 8 fF on each output
-   5        as 2, 6 fF on each output                                   28.4       3.4%        ss, 105 C: 96.7 mV,
-                                                                                               2 codes unbalanced
-   5a       as 5 with 60 fF in place of the 0.25 pF                     37.4       11.4%
-   5b       as 5, outputs on the DAC nodes (no resistor or 0.25 pF),    105, 39.3  none, 4.3%  2 codes unbalanced
-            with and without 18 fF on each                                                     with 18 fF
-   5c       as 5b, 250 ohm on each output                               89.9       18.3%
-   6        quarter-size copy, outputs as committed, 4 fF from each     11.2       6.3%        ss, 105 C: 96.4 mV,
-            foot of the copy to the reference on its side                                      2 codes unbalanced;
-                                                                                               ff, -40 C: 47.4 mV,
-                                                                                               14.3%
-   6a       as 6 with 8 fF                                              28.7       2.7%
-   6b       as 6 with 4 fF more from the clock to each output           232        none        4 codes unbalanced;
-                                                                                               ss, 105 C: 280 mV,
-                                                                                               4 codes unbalanced
-   =======  ==========================================================  =========  ==========  ====================
-
-   A code counts as unbalanced when the monitor never decided both ways during its search, so no gain match is
-   printed and ``ref_order_errors`` counts it.
-
-   In attempt 5 the copy's feet followed the data slicer's within 0.03 V, and at code 32 the summing node's
-   difference less the reference's stayed within 6 mV of its value before the edge until 100 ps after it, so the
-   kick itself was matched. The reference before each edge, however, lay 10 mV (code 32) to 44 mV (code 127) above
-   its DC value, because an output's 0.25 pF node (1 kohm to the supply, about 310 ps) has not recovered from the
-   previous cycle's charge, which the summing node (500 ohm with about 100 fF) sheds within the cycle. An AC run at
-   tt with the clocks low gave each output of attempt 2 1040 ohm at 0.5 GHz and 449 ohm at 3 GHz, against 491 and
-   363 ohm on the summing node. The threshold also follows the reference's common mode during the decision very
-   closely, so each extra capacitor on an output moved the scale by tens of percent. In attempt 6 the copy's kick
-   took the offsets at codes 8 and 32 from 14 to 31 mV down to 5 to 11 mV at tt, but moved them by less than 9 mV
-   at ss and 105 C, where two listed codes then did not balance.
-
-   A copy of the data slicer cancels the kick only on an output whose impedance equals the summing node's from a
-   few hundred megahertz up, and the reference DAC's 1 kohm loads and 0.25 pF cannot give that while a code still
-   settles within a UI. Loads of the summer's 500 ohm keep the full scale only with twice the unit current (about
-   0.76 mA more at tt), which was not tried.
-
+   ======  =====  ==========  ===============  ================  ==============  ========
 Odd latch held by a bench nfet in a transient
    In the ``monitor`` deck a 1 um bench nfet that set the held odd latch in a DC point could only pull the latch's
    high side to 1.26 V in a transient, against the latch's keeper, so the tap stayed on one side for both signs.
@@ -1799,6 +1731,88 @@ Breakpoints of idle pulses
    The ``monitor`` deck's first run, with the clocks held low, took about 69000 time points because the clock,
    window and reset pulses still set breakpoints every 625 ps. Those pulses start after 1 s in the first run and
    are moved to the start for the second.
+
+Decision term in the model and balance in the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The circuit still moves the monitor's threshold towards the data decision (the open item above), so the link model
+carries the term, and the lane checks the monitor's balance on each data level against the model's (row
+``monitor_balance``, at most 2 codes).
+
+Decision term as a block run
+   The model and lane benches run ``rx_dq`` with the even data slicer deciding beside the monitor (module
+   ``lane/kick.py``, run ``kick``). The pad is driven through 40 ohm from the summer's DC transfer at the reference
+   DAC's threshold of code 64, then of code -64, and a bench search moves the driver against the monitor's decision
+   every ``clk_e`` cycle, by 0.2 V halving over ten cycles, as the ``monitor`` deck does. The threshold is the even
+   summer's output 25 ps before the last edge, less the DC threshold of the code. At +64 the data slicer decides one
+   and at -64 zero, so half the difference of the two is the term (``monitor_kick_v``) and half their sum the part
+   common to both (``monitor_kick_common_mv``), which the monitor's own offset does not hold because it is measured
+   without the summer. Code 64 lies near the data level at every corner (trained codes 54 to 64). The tap DAC is at
+   code 0, nearer the trained taps of 8 to 14 than the deck's full code. On the model bench (``signoff sim
+   signoff/cliveq.toml model --corner tt,ss,ff --samples 0 -j 1``, commit 6dd7462 and cf85205):
+
+   ======  ==============  ==================  ===========  ===========================
+   corner  term (mV)       common part (mV)    kick run     trained reference of DQ 0
+   ======  ==============  ==================  ===========  ===========================
+   tt      16.26           3.00                39.9 CPU s   61 (64 without the term)
+   ss      39.11           11.07               39.5 CPU s   54 (60)
+   ff      11.04           1.20                34.6 CPU s   64 (66)
+   ======  ==============  ==================  ===========  ===========================
+
+   The run has 394 MOSFETs and 26 clock cycles. With a 10 ps step ceiling, as the lane's, it gave 16.26 mV at tt,
+   against 18.80 mV at 25 ps and 17.42 mV at 50 ps (12712, 9381 and 9287 Newton iterations), so the ceiling is
+   kept at 10 ps. The whole model bench cost 518.1, 523.8 and 621.7 CPU s at tt, ss and ff on a machine whose load
+   stood at 13 to 15 on eight cores, against 448, 430 and 542 CPU s in the CI sign-off of dd48ca2. Every other
+   parameter came out the same to the last digit as in the corner tables of the commit before, so the term moves
+   only the trained reference codes.
+   The ``monitor`` deck on the same cells (``signoff sim signoff/cliveq.toml monitor --corner tt,ss --samples
+   0``), whose tap DAC is at full code, gives half the difference of the offsets at +c and -c of 28.8 and 20.7 mV
+   at codes 32 and 96 at tt, and 45.2 and 57.8 mV at ss (``offset_mv`` 31.05 and 84.69 mV), so about 25 and 51 mV
+   near code 64 against the block run's 16.3 and 39.1 mV. The term thus depends on the tap DAC's setting as well as
+   on the code. The block run keeps the setting nearer the lane's, and the lane's balance row judges the result.
+
+Codes of the lane's monitor check
+   The lane's monitor ran L, -L, L+4, -(L+4), L-4 and -(L-4). Most zeros lie in the summer's limit within 0.1 code
+   of one level near L, and the rest about 20 codes beyond it, so the zeros' balance is located only to the
+   spacing of the codes. On the monitor bits of the lane at tt (below, 10 ones and 9 zeros within reach), with the
+   model's decisions standing in for the lane's, steps of 4 read 1.94 codes on the zeros for a lane that matches
+   the model and the same for one whose balance lies 2 codes nearer zero. Steps of 2 read 0.94 codes, 1.08 and 0.94
+   for shifts of one code either way, 2.73 for 2 codes outwards, and fail 2 codes inwards as not located. These
+   come from a script on that run's files that is not committed. ``REF_STEPS`` is
+   therefore 2. The segments keep their 17 bits, so the compared span is unchanged.
+
+Balance measurement
+   The model (``--lane-monitor``) gives each lane monitor bit's input and threshold on the same noise-free loop as
+   the lane's eye, so each bit has its own balance code, and the lane's count of agreeing bits on a level fixes the
+   lane's shift from the model's balance to an interval between two bits' own balances (``lane/balance.py``). The
+   figure is the larger shift of the two levels, each at the middle of its interval. On synthetic bits
+   (``tests/test_lane_balance.py``) a known shift of 1 or 2 codes is found within its interval, the worse level is
+   taken in both orders, a term that the model lacks, an offset of 3 codes and a swapped reference fail, and a
+   reference that holds its previous code for 8 ns, or settles with a 2 ns time constant, leaves every zero
+   agreeing and fails. A lag confined to the first judged bit of a segment (5 ns) moves both levels outwards by
+   about a code, and a reference settling with a 1 ns time constant moves the zeros by about a code, and neither is
+   caught by this row. The monitor error count catches that hard lag. A direct check of the reference's outputs
+   (``refm_p``, ``refm_n``, which the lane composite brings out) at each settle instant is not built.
+
+Balance at tt on the present cells (open, row ``monitor_balance``)
+   The lane at tt (``signoff sim signoff/cliveq.toml lane --corner tt --samples 0``) was run on commits 4f75e82,
+   ebcd64f and ca02123, with the same trained codes (L of 59) and the same decisions: no monitor bit broke its code's
+   rule and the data words held no error. On the ones 4 of the 10 bits within reach agreed, and the lane's balance
+   (59.43) lay 0.49 to 0.68 codes beyond the model's (58.84). On the zeros none of the 9 within reach agreed at
+   -57, -59 or -61, so the lane's balance lies beyond the codes run, at least 1.97 codes nearer zero than the
+   model's (58.92). The first run printed 10.19 codes, the middle of an interval closed only by the zeros beyond
+   the summer's limit, about 20 codes out, which is why those bits are now left out. The second run failed the
+   bench on the open interval, and signoff then gave none of the lane's rows a figure, so from commit ca02123 a
+   balance beyond the codes leaves only its own row without a figure. On that commit every other lane row had its
+   figure as in the first run (eye 523.5 mV, model eye 12.9% off, sampling instant 1.74 fine steps from the eye's
+   centre, the one row missed). The bench cost 2045.6, 1988.9 and 2022.9 CPU s (the kick run 34.8, 23.9 and 29.7
+   s), against 1989 CPU s in the CI sign-off of dd48ca2. The lane was not run at ss or ff.
+   The readings point at the model's level of the zeros at the monitor's decision rather than at the term. On
+   those zeros the first run's even summer output 25 ps before the clock edge is -311 to -328 mV, and -248 to -275 mV at the
+   sampling instant while the slicers fire, against the model's input of -337 mV, which has no compression of the
+   summing node. On the ones the same readings are 383 to 395 mV and 305 to 317 mV (one bit 450 and 383 mV)
+   against the model's 323 to 344 mV, and there the two balances agree. These readings come from the run's waves,
+   read by a script that is not committed.
 
 Sign-off cost
 -------------
