@@ -7,7 +7,7 @@ LANE_RUN := build/signoff/cliveq-lane-tt
 # signoff's command benches run python3 from PATH, so the environment comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all env channel channel-check model test lane-tt dline-sweep params signoff plots
+.PHONY: all env channel channel-check model test lane-tt dline-sweep line-path params signoff plots
 
 all: channel-check test
 
@@ -38,6 +38,9 @@ lane-tt: env
 
 dline-sweep: env
 	signoff sim $(CONFIG) dline_sweep --corner tt,ss,ff --at temp=-40,105 --samples 0 --out build/signoff/cliveq-dline-sweep
+
+line-path: env
+	signoff sim $(CONFIG) line_path --corner tt,ss,ff --at temp=-40,105 --samples 0 --out build/signoff/cliveq-line-path
 
 # the model bench's block runs alone, for the logic bench's parameter files; signoff's verdict is left aside,
 # because the model's rows have no figures in this mode, and a corner whose block runs failed writes no params.txt

@@ -1,4 +1,4 @@
-dfe loop settling both ways, 30 mV at the deciding slicer to the opposite summing node
+dfe loop settling and window both ways, 30 mV at the deciding slicer to the opposite summing node, clocked through the strobe path
 
 .include ../cells/bias.spice
 .include ../cells/summer.spice
@@ -9,16 +9,19 @@ dfe loop settling both ways, 30 mV at the deciding slicer to the opposite summin
 .include ../cells/dff.spice
 .include ../cells/deser.spice
 .include ../cells/clksplit.spice
+.include ../cells/esd.spice
+.include ../cells/term.spice
+.include ../cells/dqsrx.spice
+.include ../cells/dline.spice
 .include clock_loads.spice
+.include line_path.spice
 
 * direction 0 has the even slicer decide and the odd node settle, direction 1 the reverse
 .param vref={0.71*vddq}
-.param tper=1.25n tedge=0.6n tstart=0.3n
+.param tper=1.25n tedge=250p
 .csparam vref_level={vref}
 .csparam vdd_level={vdd}
 .csparam tper_level={tper}
-.csparam tedge_level={tedge}
-.csparam tstart_level={tstart}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -45,13 +48,12 @@ rdata_o odd_src odd 50
 vcode_e code_e 0 0
 vcode_o code_o 0 {vdd}
 
-* delayed strobe from a stand-in for the delay line's output stage
-vstrobe strobe_src 0 pulse(0 {vdd} {tstart} 50p 50p {tper/2-50p} {tper})
-rstrobe strobe_src strobe 50
-xdl1n strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdl1p strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
-xdl2n delayed strobe_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xdl2p delayed strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
+* the delay line's output stage and load synchroniser, fed by the strobe path at the end of the deck, which
+* comes after every device of the loop so that each mismatch sample draws the same loop
+xdl1n out_b fine_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdl1p out_b fine_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xdl2n delayed out_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xdl2p delayed out_b vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98
 xdls1 vdd delayed vdd sync1 vdd vss dff
 xdls2 sync1 delayed vdd update vdd vss dff
 cdelayed delayed vss 10f
@@ -115,6 +117,28 @@ xshift_m clk_o vss vdd vdd vss vdd vss row_clock flops=4
 cdes_e clk_e vss 6f
 cdes_o clk_o vss 18f
 
+* strobe pair from a 40 ohm driver into the terminated pads. both legs start at the middle of the swing, the mean
+* of the running strobe, so the receiver's coupling network starts where the running strobe holds it. dqs_t
+* falls first, so that its first rise reaches clk_e whatever the receiver's rest state
+vdqs vddq_dqs 0 {vddq}
+vdqs_t dqs_t 0 pwl(0 {vddq/2} {tedge/2} 0 {tper/2-tedge/2} 0 {tper/2+tedge/2} {vddq}
++ {tper-tedge/2} {vddq} {tper+tedge/2} 0) r={tedge/2}
+vdqs_c dqs_c 0 pwl(0 {vddq/2} {tedge/2} {vddq} {tper/2-tedge/2} {vddq} {tper/2+tedge/2} 0
++ {tper-tedge/2} 0 {tper+tedge/2} {vddq}) r={tedge/2}
+rdqs_t dqs_t pad_t 40
+rdqs_c dqs_c pad_c 40
+
+* strobe receiver with its own bias, and the delay line at code 64 as rx_dqs joins them
+xesdt pad_t vddq_dqs vss esd
+xesdc pad_c vddq_dqs vss esd
+xtermt pad_t vdd vddq_dqs vss term
+xtermc pad_c vdd vddq_dqs vss term
+xmout_dqs iref_dqs mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+xbias_dqs iref_dqs vss nbias_dqs pbias_dqs vdd vss bias
+xrx pad_t pad_c nbias_dqs strobe vdd vss dqsrx
+cw_strobe strobe vss 4f
+xline strobe fine_b vdd vss line_path
+
 * latches start as the first decisions leave them
 .ic v(qe)=0 v(qeb)={vdd} v(qo)=0 v(qob)={vdd}
 
@@ -125,16 +149,44 @@ cdes_o clk_o vss 18f
 .control
 set num_threads=1
 
-* klu gives the same solution as the default solver in about three quarters of the time
+* klu gives the same solution as the default solver in about three quarters of the time. it misses the
+* operating point while the line's idle trim plates float, so every node gets a 10 gohm shunt
 option klu
+option rshunt=1e10
 
 * the deciding half's levels are written into its pwl and dc value without a reset, so that the
 * run's own time adds up in one circuit. an operating point takes a pwl source's dc value
 set vrefv = "$&vref_level"
 set vddv = "$&vdd_level"
 set tperv = "$&tper_level"
-set tedgev = "$&tedge_level"
-set tstartv = "$&tstart_level"
+
+* first clk_e and clk_o edges from the strobe, with the loop at rest, to place the data on them
+let rest = vector(4)
+let rest[0] = 0
+let rest[1] = $vrefv
+let rest[2] = 1n
+let rest[3] = $vrefv
+alter @vdata_e[pwl] = rest
+alter vdata_e dc = $vrefv
+alter @vdata_o[pwl] = rest
+alter vdata_o dc = $vrefv
+let clock_stop = 4*$tperv
+set clockv = "$&clock_stop"
+tran 1p $clockv 0 5p
+let half = v(vdd)[0]/2
+let first_e = -1
+let first_o = -1
+meas tran first_e when v(clk_e)=half rise=1
+if first_e > 0
+  meas tran first_o when v(clk_o)=half rise=1 td=$&first_e
+end
+if first_e < 0 or first_o < 0
+  echo "error: the strobe path gave no clk_e or clk_o edge"
+  quit 1
+end
+set first_0 = "$&first_e"
+set first_1 = "$&first_o"
+destroy all
 
 foreach direction 0 1
   if $direction = 0
@@ -142,19 +194,21 @@ foreach direction 0 1
     set other = o
     set deciding = vdata_e
     set resting = vdata_o
+    set firstv = "$first_0"
   else
     set side = o
     set other = e
     set deciding = vdata_o
     set resting = vdata_e
+    set firstv = "$first_1"
   end
-  let late = $direction*$tperv/2
   let code_level = $direction*$vddv
   alter vcode_e dc = $&code_level
   let code_level = (1 - $direction)*$vddv
   alter vcode_o dc = $&code_level
   let step_times = vector(4)
-  let step_times[0] = $tedgev + late + 0.7n
+  * the data moves half a period before the deciding slicer's second edge
+  let step_times[0] = $firstv + $tperv/2
   let step_times[1] = step_times[0] + 50p
   let step_times[2] = step_times[0] + $tperv
   let step_times[3] = step_times[1] + $tperv
@@ -191,11 +245,11 @@ foreach direction 0 1
   set vnv = "$&vn"
   destroy all
 
-  * the run ends 1.5 ns after the deciding slicer's third edge. a pass first stops just after that
+  * the run ends 1.45 ns after the deciding slicer's third edge. a pass first stops just after that
   * edge, where the trim has both its readings, and runs on only when the input fits
-  let stop = $tstartv + 2*$tperv + late + 1.8n
+  let stop = $firstv + 2*$tperv + 1.45n
   set stopv = "$&stop"
-  let trim_stop = $tstartv + 2*$tperv + late + 0.6n
+  let trim_stop = $firstv + 2*$tperv + 0.25n
   set trimv = "$&trim_stop"
 
   * trim the input until the deciding slicer sees 30 mV at both edges, because the
@@ -225,10 +279,18 @@ foreach direction 0 1
     let vslice = v(sum{$side}_p) - v(sum{$side}_n)
     let tck2 = -1
     let tck3 = -1
-    meas tran tck2 when v(clk_{$side})=half rise=2
-    meas tran tck3 when v(clk_{$side})=half rise=3
+    let from2 = $firstv + $tperv/2
+    let from3 = $firstv + 3*$tperv/2
+    meas tran tck2 when v(clk_{$side})=half rise=1 td=$&from2
+    meas tran tck3 when v(clk_{$side})=half rise=1 td=$&from3
     if tck2 < 0 or tck3 < 0
       echo "error: clock edges not found"
+      quit 1
+    end
+    let drift2 = tck2 - $firstv - $tperv
+    let drift3 = tck3 - tck2 - $tperv
+    if abs(drift2) > 20p or abs(drift3) > 20p
+      echo "error: the deciding clock did not keep the strobe period"
       quit 1
     end
     let at2 = tck2 - 40p
@@ -318,24 +380,37 @@ foreach direction 0 1
     quit 1
   end
 
-  * it must stay there until the next edge of its own slicer
-  let h2 = tck2 + 600p
-  let h3 = tck3 + 600p
-  if ts2 > h2 or ts3 > h3
-    echo "error: the settling node reached its band only after its slicer's edge"
+  * the settling side's own slicer edge after each decision closes the window
+  let tn2 = -1
+  let tn3 = -1
+  meas tran tn2 when v(clk_{$other})=half rise=1 td=$&tck2
+  meas tran tn3 when v(clk_{$other})=half rise=1 td=$&tck3
+  if tn2 < 0 or tn3 < 0 or tn2 > tck2 + $tperv or tn3 > tck3 + $tperv
+    echo "error: the settling side's clock edge after a decision was not found"
     quit 1
   end
-  let mx2 = 99
-  let mn2 = -99
-  let mx3 = 99
-  let mn3 = -99
-  meas tran mx2 max vdiff from=$&ts2 to=$&h2
-  meas tran mn2 min vdiff from=$&ts2 to=$&h2
-  meas tran mx3 max vdiff from=$&ts3 to=$&h3
-  meas tran mn3 min vdiff from=$&ts3 to=$&h3
-  if mx2 > hi2 + 1m or mn2 < lo2 or mx3 > hi3 or mn3 < lo3 - 1m
-    echo "error: the settling node left its band before its slicer's edge"
-    quit 1
+
+  * the node must stay in its band until that edge. an entry after the edge is left to the margin, which
+  * comes out negative
+  if ts2 < tn2
+    let mx2 = 99
+    let mn2 = -99
+    meas tran mx2 max vdiff from=$&ts2 to=$&tn2
+    meas tran mn2 min vdiff from=$&ts2 to=$&tn2
+    if mx2 > hi2 + 1m or mn2 < lo2
+      echo "error: the settling node left its band before its slicer's edge"
+      quit 1
+    end
+  end
+  if ts3 < tn3
+    let mx3 = 99
+    let mn3 = -99
+    meas tran mx3 max vdiff from=$&ts3 to=$&tn3
+    meas tran mn3 min vdiff from=$&ts3 to=$&tn3
+    if mx3 > hi3 or mn3 < lo3 - 1m
+      echo "error: the settling node left its band before its slicer's edge"
+      quit 1
+    end
   end
 
   * decision, latch crossing and the tap current half way between its sides
@@ -377,6 +452,9 @@ foreach direction 0 1
     let d_node = (ts3 - ti3)*1e12
   end
   let settle = max(up, down)
+  let window = min(tn2 - tck2, tn3 - tck3)*1e12
+  let margin = min(tn2 - ts2, tn3 - ts3)*1e12
+  let offset_mean = (tn2 - tck2 + tn3 - tck3)*0.5e12
   let slice_up = vs2*1e3
   let slice_down = vs3*1e3
   let tap_step = min(abs(step2), abs(step3))*1e3
@@ -390,6 +468,9 @@ foreach direction 0 1
   set slice_up_{$direction} = "$&slice_up"
   set slice_down_{$direction} = "$&slice_down"
   set step_{$direction} = "$&tap_step"
+  set window_{$direction} = "$&window"
+  set margin_{$direction} = "$&margin"
+  set split_{$direction} = "$&offset_mean"
   destroy all
 end
 
@@ -414,10 +495,21 @@ else
   let node_ps = $node_0
 end
 let settle_ps = max(settle_even_to_odd_ps, settle_odd_to_even_ps)
+
+* each direction's window runs from its deciding edge to the settling side's next edge, and clk_o's
+* offset from clk_e is the even to odd window of direction 0's two edges
+let clk_o_offset_ps = $split_0
+let window_even_to_odd_ps = $window_0
+let window_odd_to_even_ps = $window_1
+let margin_even_to_odd_ps = $margin_0
+let margin_odd_to_even_ps = $margin_1
+let margin_min_ps = min(margin_even_to_odd_ps, margin_odd_to_even_ps)
 print slice_up_eo_mv slice_down_eo_mv slice_up_oe_mv slice_down_oe_mv tap_step_eo_mv tap_step_oe_mv
 print settle_even_to_odd_ps settle_odd_to_even_ps
 print decide_ps latch_ps dac_ps node_ps
 print settle_ps
+print clk_o_offset_ps window_even_to_odd_ps window_odd_to_even_ps
+print margin_even_to_odd_ps margin_odd_to_even_ps margin_min_ps
 rusage time
 .endc
 .end
