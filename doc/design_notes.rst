@@ -170,6 +170,83 @@ Summing node time constant (attempt 2 on ``dfe_settle_schematic``, met)
    sigma over 30 samples at tt is 4.07 mV (``signoff sim signoff/cliveq.toml slicer --corner tt --samples 30 --at
    offset_search=1``) against 3.96 mV before.
 
+DFE loop window
+---------------
+
+Clock split driven from an ideal strobe
+   The ``dfe`` deck drove the clock split from a 50% pulse through 50 ohm and a copy of the delay line's output
+   stage, so each direction had exactly half a period from its deciding edge to the settling side's next edge. The
+   strobe path places clk_o 634.7 ps after clk_e at tt, 616 to 621 ps at ss and 651.3 ps at ff (``clk_o_offset_ps``
+   of the model bench's strobe reference run), so the even to odd direction has that offset and the odd to even
+   direction the period less it, 599 ps at ff. The deck now clocks the loop through the strobe path in the same run,
+   measures each direction's window from its deciding edge to the settling side's next edge, and prints the window
+   less the settling as that direction's margin. The project rows ``dfe_margin`` and ``dfe_margin_mismatch`` hold
+   the smaller margin to 62.5 ps.
+
+Strobe path in the DFE deck
+   A 40 ohm source with 250 ps edges drives the strobe pair into the pads' ESD and termination, then the strobe
+   receiver with its own bias from the deck's mirror, the delay line's edge path at code 64
+   (``benches/line_path.spice``), the line's output stage and load synchroniser, and the clock split. Both legs
+   start at the middle of the swing, which is the running strobe's mean, so the receiver's coupling network needs
+   no settling, and dqs_t falls first, so its first rise reaches clk_e whatever the receiver's rest state. A first
+   transient with the loop at rest finds the first clk_e and clk_o edges, and the data, the trim passes and the
+   windows are placed on them. The strobe path's devices follow every device of the loop, and the output stage and
+   synchroniser keep the place of the old stand-in, so each mismatch sample draws the same loop as before, while
+   the strobe path's own devices get their own draws.
+
+Whole delay line in the DFE deck (attempt 1 on the deck's cost)
+   With the whole ``rx_dqs`` the deck holds 1310 MOSFETs against 449 before, 854 of them the line's. The line takes
+   its code only after its load synchroniser has seen two edges, so the first settled clk_e edge came at 7.67 ns at
+   tt and every trim pass ran that far. One run at tt and 25 C cost 1142 CPU s of analysis
+   (``signoff sim`` of that deck in a configuration of its own), against 150 s for the edge path below on the same
+   busy machine, with settling within 0.5 ps, windows within 0.8 ps and the margin within 0.4 ps of the edge
+   path's.
+
+Edge path of the line (attempt 2, kept)
+   ``line_path`` keeps every device that the edge passes from the line's input to the fine section, the gates that
+   the taps, the stage middles, the mux and the fine nodes drive (tap and group tri-states, the thermometer
+   flip-flops on the path, the fine code latches), as dline's own cells, and holds the code logic at the levels
+   that code 64 settles to: 315 MOSFETs of the line's 854. It needs no warm-up. The ``line_path`` deck
+   (``make line-path``, no row) drives the whole ``rx_dqs`` and ``rx_dqs`` with the edge path side by side from one
+   source, each with the data and monitor slicers and the deserialisers' clock pins on its clocks, and reads
+   clk_o's offset from clk_e over two periods from 10.2 ns, after the whole line has taken its code. The edge path
+   places clk_o within 0.8 ps of the whole line at every point. Its clk_e edges run 3.3 to 6.9 ps ahead of the
+   whole line's, which moves both clocks alike.
+
+   =============  ===========  ==========  ==========  ============
+   corner, temp   whole line   edge path   difference  CPU s of run
+   =============  ===========  ==========  ==========  ============
+   tt, -40 C      646.495      647.115     +0.620      241.5
+   tt, 105 C      632.975      633.255     +0.280      183.8
+   ss, -40 C      641.925      642.725     +0.800      263.1
+   ss, 105 C      623.875      624.375     +0.500      248.0
+   ff, -40 C      653.480      653.860     +0.380      251.3
+   ff, 105 C      645.335      645.525     +0.190      285.7
+   =============  ===========  ==========  ==========  ============
+
+   Offsets in ps, from ``signoff sim signoff/cliveq.toml line_path`` on the committed deck, one run at a time on
+   a busy machine. The ss runs and the ff run at 105 C were made before the deck's transient operating point
+   fallback was added, which acts only where gmin and source stepping fail, as they did for the whole line at ff
+   and -40 C.
+
+Shorter path from tap 0 (attempt 3, dropped)
+   A path from tap 0 through group 0, without the eight coarse stages, placed clk_o at 646.94 ps against 641.36 ps
+   for the whole line and 641.89 ps for the edge path at tt and 25 C (an earlier form of the ``line_path`` deck with
+   a third copy, its strobe rising first from the middle level, read after eight periods). The coarse stages add
+   about 5.6 ps to the offset, so the selected tap stays at code 64.
+
+Channel in front of the receiver (attempt 4, dropped)
+   With the channel model between the 40 ohm source and the pads (100 ps source edges), the strobe's first periods
+   carry the channel's slow tail: at ss and -40 C the even to odd window read 644.1 and 653.2 ps at the two
+   deciding edges of one run, and the run cost 676.8 CPU s. The deck keeps the source at the pads, whose windows
+   differ by about 1 to 2 ps between edges. Its clk_o offset lies 2 to 8 ps above the model bench's strobe
+   reference run, which drives the strobe through the driver and the channel.
+
+Floating trim plates
+   The idle trim units' plates float, and KLU misses the operating point without the 10 Gohm shunts that every
+   deck holding the line sets. The plate's starting level moves the trim units' gate load: at tt and 25 C the
+   clk_o offset read 640.97 ps with the shunts and 639.46 ps without them, from the same netlist run by hand.
+
 Deserialiser
 ------------
 

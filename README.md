@@ -99,6 +99,18 @@ net of the loop carries the wire load of the floorplan sketch in `doc/loop_floor
 follow, and the project row `dfe_settle_schematic` holds the loop to 560 ps with mismatch at ss, so that the drawn
 loop keeps 10% of the UI.
 
+The deck clocks the loop through the strobe path as `rx_dqs` joins it. A 40 ohm source drives the strobe pair into
+the pads' ESD and termination, and the strobe receiver, with its own bias, feeds the delay line at code 64, its
+output stage and the clock split, so clk_o lies at the strobe path's own offset from clk_e at each corner and in
+each mismatch sample. The line is its edge path (`benches/line_path.spice`): every device that the edge passes and
+every gate that it drives, with the code logic held at the levels of code 64. Side by side with the whole line in
+the `line_path` deck (`make line-path`), it places clk_o within 0.8 ps of the whole line's at every corner and
+temperature end. Each direction's window runs from its deciding edge to the next edge of the settling side's
+clock, so the even to odd window is clk_o's offset from clk_e and the odd to even window the period less it. The
+window less that direction's settling is its margin, and the project rows `dfe_margin` and `dfe_margin_mismatch`
+hold the smaller margin to at least 62.5 ps (10% of the UI) on the schematic, at every corner and both
+temperature ends and over ten mismatch samples at ss.
+
 Reference DAC
 -------------
 
