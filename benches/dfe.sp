@@ -149,8 +149,8 @@ xline strobe fine_b vdd vss line_path
 .control
 set num_threads=1
 
-* klu gives the same solution as the default solver in about three quarters of the time. it misses the
-* operating point while the line's idle trim plates float, so every node gets a 10 gohm shunt
+* klu gives the same solution as the default solver in about three quarters of the time. every node gets a
+* 10 gohm shunt, as in every deck that holds the delay line, because the line's idle trim plates float
 option klu
 option rshunt=1e10
 

@@ -199,7 +199,7 @@ Whole delay line in the DFE deck (attempt 1 on the deck's cost)
    its code only after its load synchroniser has seen two edges, so the first settled clk_e edge came at 7.67 ns at
    tt and every trim pass ran that far. One run at tt and 25 C cost 1142 CPU s of analysis
    (``signoff sim`` of that deck in a configuration of its own), against 150 s for the edge path below on the same
-   busy machine, with settling within 0.5 ps, windows within 0.8 ps and the margin within 0.4 ps of the edge
+   busy machine, with settling within 0.9 ps, windows within 0.8 ps and the margin within 0.4 ps of the edge
    path's.
 
 Edge path of the line (attempt 2, kept)
@@ -236,16 +236,77 @@ Shorter path from tap 0 (attempt 3, dropped)
    about 5.6 ps to the offset, so the selected tap stays at code 64.
 
 Channel in front of the receiver (attempt 4, dropped)
-   With the channel model between the 40 ohm source and the pads (100 ps source edges), the strobe's first periods
-   carry the channel's slow tail: at ss and -40 C the even to odd window read 644.1 and 653.2 ps at the two
-   deciding edges of one run, and the run cost 676.8 CPU s. The deck keeps the source at the pads, whose windows
-   differ by about 1 to 2 ps between edges. Its clk_o offset lies 2 to 8 ps above the model bench's strobe
-   reference run, which drives the strobe through the driver and the channel.
+   With the channel model between the 40 ohm source and the pads (100 ps source edges), the strobe had not settled
+   by the deciding edges: at ss and -40 C the even to odd window read 644.1 and 653.2 ps at the two deciding edges
+   of one run, and the run cost 676.8 CPU s. The deck keeps the source at the pads, whose windows differ by about
+   1 to 2 ps between edges. Its clk_o offset lies 2 to 9 ps above that of the model bench's strobe reference run,
+   which drives the strobe through the driver and the channel: 640.97 ps at tt and 25 C (an early run of the deck)
+   against 634.7 ps, 624.48 ps at ss and 105 C against 616 to 621 ps, and 653.09 ps at ff and -40 C against
+   651.3 ps.
 
 Floating trim plates
-   The idle trim units' plates float, and KLU misses the operating point without the 10 Gohm shunts that every
-   deck holding the line sets. The plate's starting level moves the trim units' gate load: at tt and 25 C the
-   clk_o offset read 640.97 ps with the shunts and 639.46 ps without them, from the same netlist run by hand.
+   The idle trim units' plates float, and the deck sets 10 Gohm shunts on every node as every deck that holds
+   the line does (Strobe path, floating trim plates). The plate's starting level moves the trim units' gate load:
+   at tt and 25 C the clk_o offset read 640.97 ps with the shunts and 639.46 ps without them, from the same
+   netlist run by hand, whose operating point converged either way.
+
+First strobe edges
+   In the deck's first run at every point, samples 1, 3 and 5 of the mismatch samples at ss stopped at the check
+   that the deciding clock keeps the strobe period, and the run was stopped after sample 7. The strobe path's first
+   clk_e edge lay 16 to 20 ps off its period (either way, by corner and sample) and the next period ran 0.7 to 3.0
+   ps long, where the check allowed 20 ps. The first edge only places the data and the first decision, so the check
+   now allows it 100 ps and keeps 20 ps for the deciding edges. The deck's clk_o offset, read at its deciding
+   edges, lies within 2.4 ps of the edge path's offset that the ``line_path`` deck reads after 10 ns on its own
+   clock loads.
+
+Windows and margins
+   On the schematic every margin meets 62.5 ps. The smallest is the heavier odd to even direction at ss and 105 C,
+   95.7 ps, where the window is 626.6 ps and the settling 530.9 ps, and over the ten mismatch samples at ss it is
+   71.6 ps at worst (odd to even in sample 6, window 596.8 ps, settling 525.2 ps). The odd to even window, on the
+   heavier direction, is the shorter one at every point but ss and 105 C, where clk_o's offset falls to 624.5 ps,
+   so the smaller margin is odd to even everywhere. Figures in ps from ``taskset -c 3,4 signoff sim
+   signoff/cliveq.toml dfe --out build/signoff/dfe-final`` on e449c79, with each run's CPU seconds of analysis.
+
+
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======
+   run          settle,    settle,    clk_o      window,    window,    margin,    margin,    CPU s
+                odd to     even to    offset     even to    odd to     even to    odd to
+                even       odd                   odd        even       odd        even
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======
+   tt, -40 C    371.253    322.514    646.161    645.211    604.479    324.302    233.226    244.6
+   tt, 105 C    418.521    363.894    632.476    631.323    618.206    268.267    199.685    211.1
+   ss, -40 C    472.502    417.661    642.340    640.704    608.990    225.215    136.488    255.6
+   ss, 105 C    530.901    462.038    624.480    622.604    626.582    162.268    95.681     195.8
+   ff, -40 C    309.917    263.773    653.091    652.706    597.316    388.933    287.427    168.2
+   ff, 105 C    350.092    303.777    643.140    642.619    607.265    338.842    257.334    119.7
+   ss, 1        534.567    456.981    603.571    601.815    647.343    148.346    114.097    214.0
+   ss, 2        530.779    464.024    630.438    628.606    620.640    164.582    89.861     230.9
+   ss, 3        521.971    471.706    649.001    647.278    601.933    179.019    79.962     159.3
+   ss, 4        545.920    465.328    623.836    622.080    627.137    160.264    82.470     179.5
+   ss, 5        534.473    464.693    625.068    623.235    625.819    158.542    92.777     158.8
+   ss, 6        525.187    472.975    654.306    652.489    596.766    183.149    71.579     177.1
+   ss, 7        530.164    468.686    632.283    630.371    618.799    165.510    88.635     220.4
+   ss, 8        530.255    468.083    634.596    632.734    616.461    168.375    87.469     174.1
+   ss, 9        540.471    466.649    617.628    615.878    633.249    152.728    92.778     190.3
+   ss, 10       535.884    466.571    626.352    624.505    624.704    161.628    88.820     177.4
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======
+
+Settling on the strobe path's clocks
+   Against the same deck on the ideal strobe (the CI sign-off of dd48ca2) the settling moved by at most 1.2 ps at
+   tt, at ss and -40 C and at ff. At ss and 105 C it moved by +4.1 ps odd to even (530.9 ps) and -3.7 ps even to
+   odd (462.0 ps), and the late levels averaged 1000 to 1200 ps after the decision lie about 1.9 mV further out
+   (tap step 778.68 against 775.48 mV odd to even, the latter from the old deck run the same day), which the node's
+   slope at the band turns into about 4 ps. The cause was not found. Over the ten mismatch samples the odd to even
+   settling moved by -5.6 to +7.9 ps against the deck on the ideal strobe (sample 4 reads 545.9 ps against 541.2
+   ps), while the strobe path's own mismatch moves clk_o's offset from 603.6 to 654.3 ps.
+
+Deck cost
+   The deck holds 823 MOSFETs against 449. On two busy cores its sixteen runs cost 3077 CPU s of analysis, 120 to
+   256 s a run, against 40.8 and 44.8 s a run for the deck on the ideal strobe at ss on the same cores the same day
+   and 472 s for its sixteen runs in the CI sign-off of dd48ca2. The clock transient and every trim pass run
+   through the strobe path's first 2.1 to 3.5 ns before the loop's first edge. The cost stands in
+   ``signoff/pending`` (``dfe-cost``).
+
 
 Deserialiser
 ------------

@@ -102,7 +102,7 @@ loop keeps 10% of the UI.
 The deck clocks the loop through the strobe path as `rx_dqs` joins it. A 40 ohm source drives the strobe pair into
 the pads' ESD and termination, and the strobe receiver, with its own bias, feeds the delay line at code 64, its
 output stage and the clock split, so clk_o lies at the strobe path's own offset from clk_e at each corner and in
-each mismatch sample. The line is its edge path (`benches/line_path.spice`): every device that the edge passes and
+each mismatch sample. The line there is its edge path (`benches/line_path.spice`): every device that the edge passes and
 every gate that it drives, with the code logic held at the levels of code 64. Side by side with the whole line in
 the `line_path` deck (`make line-path`), it places clk_o within 0.8 ps of the whole line's at every corner and
 temperature end. Each direction's window runs from its deciding edge to the next edge of the settling side's
@@ -235,6 +235,8 @@ those runs is given.
 | DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 526.8 ps | ss, 105 °C | met |
 | DFE loop settles, mismatch | at most 625 ps | 541.2 ps | ss, sample 4 | met |
 | DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 541.2 ps | ss, sample 4 | met |
+| DFE loop margin, window less settling, smaller direction, on the schematic | at least 62.5 ps | 95.7 ps, dfe deck of e449c79 outside CI | ss, 105 °C | met |
+| DFE loop margin, mismatch, on the schematic | at least 62.5 ps | 71.6 ps, dfe deck of e449c79 outside CI | ss, sample 6 | met |
 | tap range at the summing node | at least 240 mV | 280.3 mV | ff, -40 °C | met |
 | largest tap step | at most 10 mV | 6.38 mV | ss, 105 °C | met |
 | largest tap step, mismatch | at most 10 mV | 7.08 mV | ss, sample 2 | met |
@@ -263,20 +265,27 @@ those runs is given.
 | clock split skew | at most 10 ps at tt | 8.42 ps | tt | met |
 | duty error added by the strobe path | at most 15 ps | 17.10 ps | ff, 105 °C | missed |
 
-The DFE loop takes these times in the `dfe` deck of that run:
+The DFE loop takes these times in the `dfe` deck clocked through the strobe path (`taskset -c 3,4 signoff sim
+signoff/cliveq.toml dfe` on e449c79, outside CI). Each window runs from the deciding clock edge to the settling
+side's next edge, and each margin is that window less the direction's settling.
 
-| figure | ss, 105 °C | ss, -40 °C | tt, 105 °C | ff, -40 °C | ss, ten mismatch samples |
-|---|---|---|---|---|---|
-| odd latch to even summer (heavier) | 526.8 ps | 471.7 ps | 418.7 ps | 309.5 ps | 524.3 to 541.2 ps |
-| even latch to odd summer | 465.7 ps | 418.9 ps | 364.1 ps | 264.0 ps | 464.6 to 472.6 ps |
-| slicer decision, heavier direction | 217.8 ps | 195.2 ps | 174.2 ps | 120.2 ps | |
-| SR latch | 70.5 ps | 72.2 ps | 56.7 ps | 42.9 ps | |
-| tap DAC switching | 6.2 ps | 8.3 ps | 6.8 ps | 8.3 ps | |
-| summing node within 5% | 232.3 ps | 195.9 ps | 181.1 ps | 138.1 ps | |
+| figure | tt, -40 °C | tt, 105 °C | ss, -40 °C | ss, 105 °C | ff, -40 °C | ff, 105 °C | ss, ten mismatch samples |
+|---|---|---|---|---|---|---|---|
+| odd latch to even summer (heavier) | 371.3 ps | 418.5 ps | 472.5 ps | 530.9 ps | 309.9 ps | 350.1 ps | 522.0 to 545.9 ps |
+| even latch to odd summer | 322.5 ps | 363.9 ps | 417.7 ps | 462.0 ps | 263.8 ps | 303.8 ps | 457.0 to 473.0 ps |
+| slicer decision, heavier direction | 149.5 ps | 174.1 ps | 195.0 ps | 217.7 ps | 120.2 ps | 148.1 ps |  |
+| SR latch | 55.8 ps | 56.7 ps | 72.3 ps | 70.5 ps | 42.9 ps | 45.0 ps |  |
+| tap DAC switching | 9.2 ps | 6.8 ps | 8.2 ps | 6.5 ps | 7.8 ps | 6.6 ps |  |
+| summing node within 5% | 156.8 ps | 181.0 ps | 197.1 ps | 236.2 ps | 139.0 ps | 150.3 ps |  |
+| clk_o after clk_e | 646.2 ps | 632.5 ps | 642.3 ps | 624.5 ps | 653.1 ps | 643.1 ps | 603.6 to 654.3 ps |
+| window, even to odd | 645.2 ps | 631.3 ps | 640.7 ps | 622.6 ps | 652.7 ps | 642.6 ps | 601.8 to 652.5 ps |
+| window, odd to even | 604.5 ps | 618.2 ps | 609.0 ps | 626.6 ps | 597.3 ps | 607.3 ps | 596.8 to 647.3 ps |
+| margin, even to odd | 324.3 ps | 268.3 ps | 225.2 ps | 162.3 ps | 388.9 ps | 338.8 ps | 148.3 to 183.1 ps |
+| margin, odd to even | 233.2 ps | 199.7 ps | 136.5 ps | 95.7 ps | 287.4 ps | 257.3 ps | 71.6 to 114.1 ps |
 
-The monitor deck of that run gives a threshold scale within 3.15% of the reference at tt, 6.57% at ss and 7.62% at
-ff, no threshold out of order, and a decision-dependent offset of 31.0, 84.7 and 26.6 mV. The reference DAC draws
-736 to 783 uA over the corners.
+The monitor deck of the CI sign-off gives a threshold scale within 3.15% of the reference at tt, 6.57% at ss and
+7.62% at ff, no threshold out of order, and a decision-dependent offset of 31.0, 84.7 and 26.6 mV. The reference
+DAC draws 736 to 783 uA over the corners.
 
 Per corner, the lane gives:
 
@@ -400,6 +409,9 @@ all).
 
 The `dqsrx` deck now prints its own analysis time, so the sign-off's runs add up to the table's total of 10369
 CPU s.
+
+The `dfe` deck is now clocked through the strobe receiver and the delay line's edge path, which costs about seven
+times as much: 3077 CPU s for its sixteen runs on two busy cores (design notes, DFE loop window).
 
 A transistor lane run costs about 710 to 800 CPU s and the lane bench makes four of them, so the lane alone is over
 its guide. Ngspice loads every device at every Newton iteration, switching or not, so the cost follows the device
