@@ -160,7 +160,8 @@ set vrefv = "$&vref_level"
 set vddv = "$&vdd_level"
 set tperv = "$&tper_level"
 
-* first clk_e and clk_o edges from the strobe, with the loop at rest, to place the data on them
+* first clk_e and clk_o edges from the strobe, with the loop at rest, to place the data on them. a 20 ps step
+* ceiling moves these edges by about 13 ps from a 5 ps one, which only moves the data against the deciding edges
 let rest = vector(4)
 let rest[0] = 0
 let rest[1] = $vrefv
@@ -172,7 +173,7 @@ alter @vdata_o[pwl] = rest
 alter vdata_o dc = $vrefv
 let clock_stop = 4*$tperv
 set clockv = "$&clock_stop"
-tran 1p $clockv 0 5p
+tran 1p $clockv 0 20p
 let half = v(vdd)[0]/2
 let first_e = -1
 let first_o = -1
@@ -253,9 +254,11 @@ foreach direction 0 1
   set trimv = "$&trim_stop"
 
   * trim the input until the deciding slicer sees 30 mV at both edges, because the
-  * other latch disturbs the deciding node through the shared bias
+  * other latch disturbs the deciding node through the shared bias. the first pass runs at a 20 ps step
+  * ceiling, whose readings lie within 0.05 mV of a 5 ps pass, and only a 5 ps pass is accepted
   set fit = 0
-  repeat 4
+  let coarse = 1
+  repeat 5
     let data = vector(12)
     let data[0] = 0
     let data[1] = $vrefv + $vnv
@@ -274,7 +277,11 @@ foreach direction 0 1
     alter $deciding dc = $&start_level
     * a 5 ps step ceiling moved the settling, decision and latch times by under 0.2 ps from a 1 ps one
     stop when time > $trimv
-    tran 1p $stopv 0 5p
+    if coarse > 0
+      tran 1p $stopv 0 20p
+    else
+      tran 1p $stopv 0 5p
+    end
     let half = v(vdd)[0]/2
     let vslice = v(sum{$side}_p) - v(sum{$side}_n)
     let tck2 = -1
@@ -306,7 +313,7 @@ foreach direction 0 1
     end
     let err2 = 0.03 - vs2
     let err3 = -0.03 - vs3
-    if abs(err2) < 0.3m and abs(err3) < 0.3m
+    if coarse = 0 and abs(err2) < 0.3m and abs(err3) < 0.3m
       delete all
       resume
       set fit = 1
@@ -316,6 +323,7 @@ foreach direction 0 1
     let vn = $vnv + err3/$gainv
     set vpv = "$&vp"
     set vnv = "$&vn"
+    let coarse = 0
     delete all
     destroy all
   end
