@@ -255,7 +255,7 @@ foreach direction 0 1
 
   * trim the input until the deciding slicer sees 30 mV at both edges, because the
   * other latch disturbs the deciding node through the shared bias. the first pass runs at a 20 ps step
-  * ceiling, whose readings lie within 0.05 mV of a 5 ps pass, and only a 5 ps pass is accepted
+  * ceiling, whose readings lie within 0.08 mV of a 5 ps pass, and only a 5 ps pass is accepted
   set fit = 0
   let coarse = 1
   repeat 5

@@ -262,34 +262,35 @@ First strobe edges
 Windows and margins
    On the schematic every margin meets 62.5 ps. The smallest is the heavier odd to even direction at ss and 105 C,
    95.7 ps, where the window is 626.6 ps and the settling 530.9 ps, and over the ten mismatch samples at ss it is
-   71.6 ps at worst (odd to even in sample 6, window 596.8 ps, settling 525.2 ps). The odd to even window, on the
+   71.5 ps at worst (odd to even in sample 6, window 596.8 ps, settling 525.2 ps). The odd to even window, on the
    heavier direction, is the shorter one at every point but ss and 105 C, where clk_o's offset falls to 624.5 ps,
-   so the smaller margin is odd to even everywhere. Figures in ps from ``taskset -c 3,4 signoff sim
-   signoff/cliveq.toml dfe --out build/signoff/dfe-final`` on e449c79, with each run's CPU seconds of analysis.
+   so the smaller margin is odd to even everywhere. Figures in ps from ``taskset -c 3,1 signoff sim
+   signoff/cliveq.toml dfe --out build/signoff/dfe-final2`` on 0fe0a64, with each run's CPU seconds of analysis
+   there (after) and in the same command on e449c79 (before), both on two busy cores.
 
 
-   ===========  =========  =========  =========  =========  =========  =========  =========  ======
-   run          settle,    settle,    clk_o      window,    window,    margin,    margin,    CPU s
-                odd to     even to    offset     even to    odd to     even to    odd to
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======  ======
+   run          settle,    settle,    clk_o      window,    window,    margin,    margin,    CPU s   CPU s
+                odd to     even to    offset     even to    odd to     even to    odd to     before  after
                 even       odd                   odd        even       odd        even
-   ===========  =========  =========  =========  =========  =========  =========  =========  ======
-   tt, -40 C    371.253    322.514    646.161    645.211    604.479    324.302    233.226    244.6
-   tt, 105 C    418.521    363.894    632.476    631.323    618.206    268.267    199.685    211.1
-   ss, -40 C    472.502    417.661    642.340    640.704    608.990    225.215    136.488    255.6
-   ss, 105 C    530.901    462.038    624.480    622.604    626.582    162.268    95.681     195.8
-   ff, -40 C    309.917    263.773    653.091    652.706    597.316    388.933    287.427    168.2
-   ff, 105 C    350.092    303.777    643.140    642.619    607.265    338.842    257.334    119.7
-   ss, 1        534.567    456.981    603.571    601.815    647.343    148.346    114.097    214.0
-   ss, 2        530.779    464.024    630.438    628.606    620.640    164.582    89.861     230.9
-   ss, 3        521.971    471.706    649.001    647.278    601.933    179.019    79.962     159.3
-   ss, 4        545.920    465.328    623.836    622.080    627.137    160.264    82.470     179.5
-   ss, 5        534.473    464.693    625.068    623.235    625.819    158.542    92.777     158.8
-   ss, 6        525.187    472.975    654.306    652.489    596.766    183.149    71.579     177.1
-   ss, 7        530.164    468.686    632.283    630.371    618.799    165.510    88.635     220.4
-   ss, 8        530.255    468.083    634.596    632.734    616.461    168.375    87.469     174.1
-   ss, 9        540.471    466.649    617.628    615.878    633.249    152.728    92.778     190.3
-   ss, 10       535.884    466.571    626.352    624.505    624.704    161.628    88.820     177.4
-   ===========  =========  =========  =========  =========  =========  =========  =========  ======
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======  ======
+   tt, -40 C    371.362    322.496    646.181    645.252    604.501    324.309    233.139    244.6   116.2
+   tt, 105 C    418.630    363.903    632.504    631.378    618.186    268.201    199.556    211.1   104.4
+   ss, -40 C    472.524    417.654    642.352    640.740    608.976    225.206    136.452    255.6   109.0
+   ss, 105 C    530.919    462.055    624.491    622.627    626.582    162.261    95.663     195.8   100.6
+   ff, -40 C    309.922    263.680    653.042    652.654    597.323    388.999    287.515    168.2   119.2
+   ff, 105 C    350.100    303.741    643.159    642.647    607.242    338.906    257.275    119.7   95.6
+   ss, 1        534.356    457.030    603.566    601.806    647.345    148.295    114.159    214.0   169.2
+   ss, 2        530.801    464.028    630.433    628.603    620.640    164.575    89.839     230.9   102.1
+   ss, 3        522.005    471.726    649.017    647.303    601.938    179.006    79.933     159.3   120.5
+   ss, 4        545.804    465.335    623.832    622.069    627.140    160.260    82.602     179.5   118.4
+   ss, 5        534.365    464.707    625.078    623.252    625.812    158.545    92.882     158.8   120.9
+   ss, 6        525.222    472.953    654.321    652.507    596.755    183.183    71.533     177.1   111.1
+   ss, 7        530.472    468.683    632.281    630.376    618.818    165.504    88.346     220.4   147.9
+   ss, 8        530.113    468.093    634.602    632.751    616.471    168.361    87.603     174.1   110.8
+   ss, 9        540.487    466.690    617.625    615.875    633.253    152.685    92.766     190.3   111.3
+   ss, 10       535.869    466.581    626.347    624.492    624.715    161.621    88.846     177.4   121.8
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======  ======
 
 Settling on the strobe path's clocks
    Against the same deck on the ideal strobe (the CI sign-off of dd48ca2) the settling moved by at most 1.2 ps at
@@ -301,12 +302,74 @@ Settling on the strobe path's clocks
    ps), while the strobe path's own mismatch moves clk_o's offset from 603.6 to 654.3 ps.
 
 Deck cost
-   The deck holds 823 MOSFETs against 449. On two busy cores its sixteen runs cost 3077 CPU s of analysis, 120 to
-   256 s a run, against 40.8 and 44.8 s a run for the deck on the ideal strobe at ss on the same cores the same day
-   and 472 s for its sixteen runs in the CI sign-off of dd48ca2. The clock transient and every trim pass run
-   through the strobe path's first 2.1 to 3.5 ns before the loop's first edge. The cost stands in
-   ``signoff/pending`` (``dfe-cost``).
+   The deck holds 823 MOSFETs against 449. Its sixteen runs on e449c79 cost 3077 CPU s of analysis on two busy
+   cores, 120 to 256 s a run, against 40.8 and 44.8 s a run for the deck on the ideal strobe at ss on the same cores
+   the same day and 472 s for its sixteen runs in the CI sign-off of dd48ca2. Every transient sits at its 5 ps step
+   ceiling, with about 3.2 Newton iterations a time point, so a run's cost follows the time it simulates. At ss and
+   105 C the run on e449c79 simulated 5 ns for the first strobe edges and, for each direction, two trim passes from
+   time zero (6.2 and 6.8 ns) and 1.2 ns more on the accepted pass: 7127 time points and 22689 iterations. The clock
+   transient took 1061 of those points, and every pass runs through the strobe path's first 2.1 to 3.5 ns and half a
+   period before the data moves. The cost stands in ``signoff/pending`` (``dfe-cost``).
 
+Coarse first edges and first trim pass (attempt 5, kept)
+   The transient that finds the first clk_e and clk_o edges runs at a 20 ps step ceiling. It moves those edges by
+   about 13 ps, clk_e and clk_o alike, and they only place the data. The first trim pass of each direction also runs
+   at 20 ps, and its correction is always applied. Its readings of the deciding slicer's input lay within 0.08 mV of
+   a 5 ps pass with the same levels at the five points below, so the next pass, at 5 ps, normally fits, and only a
+   5 ps pass is accepted. A
+   direction now costs one 5 ps run through the loop where it cost two, less where its first pass fitted. At tt and
+   25 C a run takes 4145 time points and 15117 iterations against 5185 and 17412, and at ss and 105 C with mismatch
+   sample 6, 4505 and 15417 against 7128 and 22639. In sample 1 the odd to even trim needed three 5 ps passes, as
+   the first read 30.65 mV after a correction that gave 30.00 mV on e449c79, so that sample gained less.
+
+   The noise of each figure was taken from the committed deck at tt and 25 C with a 2.5 ps step ceiling on every
+   trim pass: the settling moved by up to 0.29 ps, the summing node's share of the split by 0.52 ps, the tap DAC's
+   by 0.17 ps, the margins by 0.20 ps and the windows and clk_o's offset by 0.03 ps. The trim accepts the slicer's
+   input within 0.3 mV of 30 mV, and 0.2 mV there moves the decision by about 0.1 ps. Against e449c79 the settling
+   moved by at most 0.21 ps at these five points, the node's share by 0.28 ps, the margins by 0.09 ps and the
+   slicer's input by 0.23 mV. Over all sixteen runs of ``build/signoff/dfe-final2`` the largest move was sample 7's
+   odd to even settling, +0.31 ps (530.47 against 530.16 ps), at the step noise, and no margin moved by more than
+   0.29 ps. The sixteen runs cost 1879 CPU s against 3077 s, 96 to 169 s a run, under another load.
+   The windows and clk_o's offset moved by at most 0.05 ps (ff and -40 C) through the data's new place, a little
+   over their step noise and far below the 1 to 2 ps by which a run's two deciding edges differ.
+
+   ===================  =========  =========  =========  =========  =========  =========  =========  ======
+   run                  settle,    settle,    clk_o      window,    window,    margin,    margin,    CPU s
+                        odd to     even to    offset     even to    odd to     odd to     even to
+                        even       odd                   odd        even       even       odd
+   ===================  =========  =========  =========  =========  =========  =========  =========  ======
+   tt, 25 C, before     392.260    342.680    640.973    639.980    611.185    218.925    299.242    116.0
+   tt, 25 C, after      392.365    342.706    640.995    640.024    611.196    218.831    299.260    110.7
+   ss, 105 C, before    530.901    462.038    624.480    622.604    626.582    95.681     162.268    168.5
+   ss, 105 C, after     530.919    462.055    624.491    622.627    626.582    95.663     162.261    106.4
+   ff, -40 C, before    309.917    263.773    653.091    652.706    597.316    287.427    388.933    168.2
+   ff, -40 C, after     309.922    263.680    653.042    652.654    597.323    287.515    388.999    118.3
+   ss, 1, before        534.567    456.981    603.571    601.815    647.343    114.097    148.346    214.0
+   ss, 1, after         534.356    457.030    603.566    601.806    647.345    114.159    148.295    171.2
+   ss, 6, before        525.187    472.975    654.306    652.489    596.766    71.579     183.149    172.6
+   ss, 6, after         525.222    472.953    654.321    652.507    596.755    71.533     183.183    114.9
+   ===================  =========  =========  =========  =========  =========  =========  =========  ======
+
+   Figures in ps. Every run was ngspice on the netlist that ``signoff sim signoff/cliveq.toml dfe`` writes, with
+   the deck of e449c79 (before) or of this change (after), one thread on one of two busy cores. The two runs at
+   sample 6 ran side by side. The runs at tt and 25 C and at ss and 105 C ran beside another run of the
+   same length, and the earlier figures at ff and -40 C and at sample 1 are those of ``build/signoff/dfe-final``
+   on e449c79, whose CPU seconds came under another load.
+
+10 ps step ceiling (attempt 6, dropped)
+   A 10 ps ceiling on every pass halved the time points (2549 against 5185 at tt and 25 C, 76 against 116 CPU s)
+   and kept the trim's readings within 0.02 mV, but at ss and 105 C the settling moved by +1.06 ps and the
+   smaller margin by -1.08 ps, several times its step noise.
+
+Looser Newton tolerance (attempt 7, dropped)
+   ``reltol`` of 3e-3 on top of attempt 5's clock transient took 5% of the iterations at tt and 25 C with every
+   figure within 0.01 ps, and no CPU time.
+
+Not tried
+   Fewer devices in the strobe path need the ``line_path`` deck at six points, about 250 CPU s each, to show the
+   same clk_o offset. Deciding on the first clk_e edge would save a period of every pass, but the first clk_e and
+   clk_o edges lie 20 to 25 ps from the later offset (678.1 ps against 654.3 ps in sample 6), so the windows
+   would move.
 
 Deserialiser
 ------------

@@ -235,8 +235,8 @@ those runs is given.
 | DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 526.8 ps | ss, 105 °C | met |
 | DFE loop settles, mismatch | at most 625 ps | 541.2 ps | ss, sample 4 | met |
 | DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 541.2 ps | ss, sample 4 | met |
-| DFE loop margin, window less settling, smaller direction, on the schematic | at least 62.5 ps | 95.7 ps, dfe deck of e449c79 outside CI | ss, 105 °C | met |
-| DFE loop margin, mismatch, on the schematic | at least 62.5 ps | 71.6 ps, dfe deck of e449c79 outside CI | ss, sample 6 | met |
+| DFE loop margin, window less settling, smaller direction, on the schematic | at least 62.5 ps | 95.7 ps, dfe deck of 0fe0a64 outside CI | ss, 105 °C | met |
+| DFE loop margin, mismatch, on the schematic | at least 62.5 ps | 71.5 ps, dfe deck of 0fe0a64 outside CI | ss, sample 6 | met |
 | tap range at the summing node | at least 240 mV | 280.3 mV | ff, -40 °C | met |
 | largest tap step | at most 10 mV | 6.38 mV | ss, 105 °C | met |
 | largest tap step, mismatch | at most 10 mV | 7.08 mV | ss, sample 2 | met |
@@ -265,23 +265,23 @@ those runs is given.
 | clock split skew | at most 10 ps at tt | 8.42 ps | tt | met |
 | duty error added by the strobe path | at most 15 ps | 17.10 ps | ff, 105 °C | missed |
 
-The DFE loop takes these times in the `dfe` deck clocked through the strobe path (`taskset -c 3,4 signoff sim
-signoff/cliveq.toml dfe` on e449c79, outside CI). Each window runs from the deciding clock edge to the settling
+The DFE loop takes these times in the `dfe` deck clocked through the strobe path (`taskset -c 3,1 signoff sim
+signoff/cliveq.toml dfe` on 0fe0a64, outside CI). Each window runs from the deciding clock edge to the settling
 side's next edge, and each margin is that window less the direction's settling.
 
 | figure | tt, -40 °C | tt, 105 °C | ss, -40 °C | ss, 105 °C | ff, -40 °C | ff, 105 °C | ss, ten mismatch samples |
 |---|---|---|---|---|---|---|---|
-| odd latch to even summer (heavier) | 371.3 ps | 418.5 ps | 472.5 ps | 530.9 ps | 309.9 ps | 350.1 ps | 522.0 to 545.9 ps |
-| even latch to odd summer | 322.5 ps | 363.9 ps | 417.7 ps | 462.0 ps | 263.8 ps | 303.8 ps | 457.0 to 473.0 ps |
-| slicer decision, heavier direction | 149.5 ps | 174.1 ps | 195.0 ps | 217.7 ps | 120.2 ps | 148.1 ps |  |
+| odd latch to even summer (heavier) | 371.4 ps | 418.6 ps | 472.5 ps | 530.9 ps | 309.9 ps | 350.1 ps | 522.0 to 545.8 ps |
+| even latch to odd summer | 322.5 ps | 363.9 ps | 417.7 ps | 462.1 ps | 263.7 ps | 303.7 ps | 457.0 to 473.0 ps |
+| slicer decision, heavier direction | 149.6 ps | 174.2 ps | 195.0 ps | 217.7 ps | 120.2 ps | 148.1 ps |  |
 | SR latch | 55.8 ps | 56.7 ps | 72.3 ps | 70.5 ps | 42.9 ps | 45.0 ps |  |
 | tap DAC switching | 9.2 ps | 6.8 ps | 8.2 ps | 6.5 ps | 7.8 ps | 6.6 ps |  |
 | summing node within 5% | 156.8 ps | 181.0 ps | 197.1 ps | 236.2 ps | 139.0 ps | 150.3 ps |  |
-| clk_o after clk_e | 646.2 ps | 632.5 ps | 642.3 ps | 624.5 ps | 653.1 ps | 643.1 ps | 603.6 to 654.3 ps |
-| window, even to odd | 645.2 ps | 631.3 ps | 640.7 ps | 622.6 ps | 652.7 ps | 642.6 ps | 601.8 to 652.5 ps |
-| window, odd to even | 604.5 ps | 618.2 ps | 609.0 ps | 626.6 ps | 597.3 ps | 607.3 ps | 596.8 to 647.3 ps |
-| margin, even to odd | 324.3 ps | 268.3 ps | 225.2 ps | 162.3 ps | 388.9 ps | 338.8 ps | 148.3 to 183.1 ps |
-| margin, odd to even | 233.2 ps | 199.7 ps | 136.5 ps | 95.7 ps | 287.4 ps | 257.3 ps | 71.6 to 114.1 ps |
+| clk_o after clk_e | 646.2 ps | 632.5 ps | 642.4 ps | 624.5 ps | 653.0 ps | 643.2 ps | 603.6 to 654.3 ps |
+| window, even to odd | 645.3 ps | 631.4 ps | 640.7 ps | 622.6 ps | 652.7 ps | 642.6 ps | 601.8 to 652.5 ps |
+| window, odd to even | 604.5 ps | 618.2 ps | 609.0 ps | 626.6 ps | 597.3 ps | 607.2 ps | 596.8 to 647.3 ps |
+| margin, even to odd | 324.3 ps | 268.2 ps | 225.2 ps | 162.3 ps | 389.0 ps | 338.9 ps | 148.3 to 183.2 ps |
+| margin, odd to even | 233.1 ps | 199.6 ps | 136.5 ps | 95.7 ps | 287.5 ps | 257.3 ps | 71.5 to 114.2 ps |
 
 The monitor deck of the CI sign-off gives a threshold scale within 3.15% of the reference at tt, 6.57% at ss and
 7.62% at ff, no threshold out of order, and a decision-dependent offset of 31.0, 84.7 and 26.6 mV. The reference
@@ -410,8 +410,10 @@ all).
 The `dqsrx` deck now prints its own analysis time, so the sign-off's runs add up to the table's total of 10369
 CPU s.
 
-The `dfe` deck is now clocked through the strobe receiver and the delay line's edge path, which costs about seven
-times as much: 3077 CPU s for its sixteen runs on two busy cores (design notes, DFE loop window).
+The `dfe` deck is now clocked through the strobe receiver and the delay line's edge path, which costs about four
+times as much: 1879 CPU s for its sixteen runs on two busy cores, 96 to 169 s a run. Its first strobe edges and
+the first trim pass of each direction run at a 20 ps step ceiling, and only the accepted pass at 5 ps, which took
+3077 s down to that with every figure within its step noise (design notes, DFE loop window).
 
 A transistor lane run costs about 710 to 800 CPU s and the lane bench makes four of them, so the lane alone is over
 its guide. Ngspice loads every device at every Newton iteration, switching or not, so the cost follows the device
