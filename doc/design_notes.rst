@@ -170,6 +170,207 @@ Summing node time constant (attempt 2 on ``dfe_settle_schematic``, met)
    sigma over 30 samples at tt is 4.07 mV (``signoff sim signoff/cliveq.toml slicer --corner tt --samples 30 --at
    offset_search=1``) against 3.96 mV before.
 
+DFE loop window
+---------------
+
+Clock split driven from an ideal strobe
+   The ``dfe`` deck drove the clock split from a 50% pulse through 50 ohm and a copy of the delay line's output
+   stage, so each direction had exactly half a period from its deciding edge to the settling side's next edge. The
+   strobe path places clk_o 634.7 ps after clk_e at tt, 616 to 621 ps at ss and 651.3 ps at ff (``clk_o_offset_ps``
+   of the model bench's strobe reference run), so the even to odd direction has that offset and the odd to even
+   direction the period less it, 599 ps at ff. The deck now clocks the loop through the strobe path in the same run,
+   measures each direction's window from its deciding edge to the settling side's next edge, and prints the window
+   less the settling as that direction's margin. The project rows ``dfe_margin`` and ``dfe_margin_mismatch`` hold
+   the smaller margin to 62.5 ps.
+
+Strobe path in the DFE deck
+   A 40 ohm source with 250 ps edges drives the strobe pair into the pads' ESD and termination, then the strobe
+   receiver with its own bias from the deck's mirror, the delay line's edge path at code 64
+   (``benches/line_path.spice``), the line's output stage and load synchroniser, and the clock split. Both legs
+   start at the middle of the swing, which is the running strobe's mean, so the receiver's coupling network needs
+   no settling, and dqs_t falls first, so its first rise reaches clk_e whatever the receiver's rest state. A first
+   transient with the loop at rest finds the first clk_e and clk_o edges, and the data, the trim passes and the
+   windows are placed on them. The strobe path's devices follow every device of the loop, and the output stage and
+   synchroniser keep the place of the old stand-in, so each mismatch sample draws the same loop as before, while
+   the strobe path's own devices get their own draws.
+
+Whole delay line in the DFE deck (attempt 1 on the deck's cost)
+   With the whole ``rx_dqs`` the deck holds 1310 MOSFETs against 449 before, 854 of them the line's. The line takes
+   its code only after its load synchroniser has seen two edges, so the first settled clk_e edge came at 7.67 ns at
+   tt and every trim pass ran that far. One run at tt and 25 C cost 1142 CPU s of analysis
+   (``signoff sim`` of that deck in a configuration of its own), against 150 s for the edge path below on the same
+   busy machine, with settling within 0.9 ps, windows within 0.8 ps and the margin within 0.4 ps of the edge
+   path's.
+
+Edge path of the line (attempt 2, kept)
+   ``line_path`` keeps every device that the edge passes from the line's input to the fine section, the gates that
+   the taps, the stage middles, the mux and the fine nodes drive (tap and group tri-states, the thermometer
+   flip-flops on the path, the fine code latches), as dline's own cells, and holds the code logic at the levels
+   that code 64 settles to: 315 MOSFETs of the line's 854. It needs no warm-up. The ``line_path`` deck
+   (``make line-path``, no row) drives the whole ``rx_dqs`` and ``rx_dqs`` with the edge path side by side from one
+   source, each with the data and monitor slicers and the deserialisers' clock pins on its clocks, and reads
+   clk_o's offset from clk_e over two periods from 10.2 ns, after the whole line has taken its code. The edge path
+   places clk_o within 0.8 ps of the whole line at every point. Its clk_e edges run 3.3 to 6.9 ps ahead of the
+   whole line's, which moves both clocks alike.
+
+   =============  ===========  ==========  ==========  ============
+   corner, temp   whole line   edge path   difference  CPU s of run
+   =============  ===========  ==========  ==========  ============
+   tt, -40 C      646.495      647.115     +0.620      241.5
+   tt, 105 C      632.975      633.255     +0.280      183.8
+   ss, -40 C      641.925      642.725     +0.800      263.1
+   ss, 105 C      623.875      624.375     +0.500      248.0
+   ff, -40 C      653.480      653.860     +0.380      251.3
+   ff, 105 C      645.335      645.525     +0.190      285.7
+   =============  ===========  ==========  ==========  ============
+
+   Offsets in ps, from ``signoff sim signoff/cliveq.toml line_path`` on the committed deck, one run at a time on
+   a busy machine. The ss runs and the ff run at 105 C were made before the deck's transient operating point
+   fallback was added, which acts only where gmin and source stepping fail, as they did for the whole line at ff
+   and -40 C.
+
+Shorter path from tap 0 (attempt 3, dropped)
+   A path from tap 0 through group 0, without the eight coarse stages, placed clk_o at 646.94 ps against 641.36 ps
+   for the whole line and 641.89 ps for the edge path at tt and 25 C (an earlier form of the ``line_path`` deck with
+   a third copy, its strobe rising first from the middle level, read after eight periods). The coarse stages add
+   about 5.6 ps to the offset, so the selected tap stays at code 64.
+
+Channel in front of the receiver (attempt 4, dropped)
+   With the channel model between the 40 ohm source and the pads (100 ps source edges), the strobe had not settled
+   by the deciding edges: at ss and -40 C the even to odd window read 644.1 and 653.2 ps at the two deciding edges
+   of one run, and the run cost 676.8 CPU s. The deck keeps the source at the pads, whose windows differ by about
+   1 to 2 ps between edges. Its clk_o offset lies 2 to 9 ps above that of the model bench's strobe reference run,
+   which drives the strobe through the driver and the channel: 640.97 ps at tt and 25 C (an early run of the deck)
+   against 634.7 ps, 624.48 ps at ss and 105 C against 616 to 621 ps, and 653.09 ps at ff and -40 C against
+   651.3 ps.
+
+Floating trim plates
+   The idle trim units' plates float, and the deck sets 10 Gohm shunts on every node as every deck that holds
+   the line does (Strobe path, floating trim plates). The plate's starting level moves the trim units' gate load:
+   at tt and 25 C the clk_o offset read 640.97 ps with the shunts and 639.46 ps without them, from the same
+   netlist run by hand, whose operating point converged either way.
+
+First strobe edges
+   In the deck's first run at every point, samples 1, 3 and 5 of the mismatch samples at ss stopped at the check
+   that the deciding clock keeps the strobe period, and the run was stopped after sample 7. The strobe path's first
+   clk_e edge lay 16 to 20 ps off its period (either way, by corner and sample) and the next period ran 0.7 to 3.0
+   ps long, where the check allowed 20 ps. The first edge only places the data and the first decision, so the check
+   now allows it 100 ps and keeps 20 ps for the deciding edges. The deck's clk_o offset, read at its deciding
+   edges, lies within 2.4 ps of the edge path's offset that the ``line_path`` deck reads after 10 ns on its own
+   clock loads.
+
+Windows and margins
+   On the schematic every margin meets 62.5 ps. The smallest is the heavier odd to even direction at ss and 105 C,
+   95.7 ps, where the window is 626.6 ps and the settling 530.9 ps, and over the ten mismatch samples at ss it is
+   71.5 ps at worst (odd to even in sample 6, window 596.8 ps, settling 525.2 ps). The odd to even window, on the
+   heavier direction, is the shorter one at every point but ss and 105 C, where clk_o's offset falls to 624.5 ps,
+   so the smaller margin is odd to even everywhere. Figures in ps from ``taskset -c 3,1 signoff sim
+   signoff/cliveq.toml dfe --out build/signoff/dfe-final2`` on 0fe0a64, with each run's CPU seconds of analysis
+   there (after) and in the same command on e449c79 (before), both on two busy cores.
+
+
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======  ======
+   run          settle,    settle,    clk_o      window,    window,    margin,    margin,    CPU s   CPU s
+                odd to     even to    offset     even to    odd to     even to    odd to     before  after
+                even       odd                   odd        even       odd        even
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======  ======
+   tt, -40 C    371.362    322.496    646.181    645.252    604.501    324.309    233.139    244.6   116.2
+   tt, 105 C    418.630    363.903    632.504    631.378    618.186    268.201    199.556    211.1   104.4
+   ss, -40 C    472.524    417.654    642.352    640.740    608.976    225.206    136.452    255.6   109.0
+   ss, 105 C    530.919    462.055    624.491    622.627    626.582    162.261    95.663     195.8   100.6
+   ff, -40 C    309.922    263.680    653.042    652.654    597.323    388.999    287.515    168.2   119.2
+   ff, 105 C    350.100    303.741    643.159    642.647    607.242    338.906    257.275    119.7   95.6
+   ss, 1        534.356    457.030    603.566    601.806    647.345    148.295    114.159    214.0   169.2
+   ss, 2        530.801    464.028    630.433    628.603    620.640    164.575    89.839     230.9   102.1
+   ss, 3        522.005    471.726    649.017    647.303    601.938    179.006    79.933     159.3   120.5
+   ss, 4        545.804    465.335    623.832    622.069    627.140    160.260    82.602     179.5   118.4
+   ss, 5        534.365    464.707    625.078    623.252    625.812    158.545    92.882     158.8   120.9
+   ss, 6        525.222    472.953    654.321    652.507    596.755    183.183    71.533     177.1   111.1
+   ss, 7        530.472    468.683    632.281    630.376    618.818    165.504    88.346     220.4   147.9
+   ss, 8        530.113    468.093    634.602    632.751    616.471    168.361    87.603     174.1   110.8
+   ss, 9        540.487    466.690    617.625    615.875    633.253    152.685    92.766     190.3   111.3
+   ss, 10       535.869    466.581    626.347    624.492    624.715    161.621    88.846     177.4   121.8
+   ===========  =========  =========  =========  =========  =========  =========  =========  ======  ======
+
+Settling on the strobe path's clocks
+   Against the same deck on the ideal strobe (the CI sign-off of dd48ca2) the settling moved by at most 1.2 ps at
+   tt, at ss and -40 C and at ff. At ss and 105 C it moved by +4.1 ps odd to even (530.9 ps) and -3.7 ps even to
+   odd (462.0 ps), and the late levels averaged 1000 to 1200 ps after the decision lie about 1.9 mV further out
+   (tap step 778.68 against 775.48 mV odd to even, the latter from the old deck run the same day), which the node's
+   slope at the band turns into about 4 ps. The cause was not found. Over the ten mismatch samples the odd to even
+   settling moved by -5.6 to +7.9 ps against the deck on the ideal strobe (sample 4 reads 545.9 ps against 541.2
+   ps), while the strobe path's own mismatch moves clk_o's offset from 603.6 to 654.3 ps.
+
+Deck cost
+   The deck holds 823 MOSFETs against 449. Its sixteen runs on e449c79 cost 3077 CPU s of analysis on two busy
+   cores, 120 to 256 s a run, against 40.8 and 44.8 s a run for the deck on the ideal strobe at ss on the same cores
+   the same day and 472 s for its sixteen runs in the CI sign-off of dd48ca2. Every transient sits at its 5 ps step
+   ceiling, with about 3.2 Newton iterations a time point, so a run's cost follows the time it simulates. At ss and
+   105 C the run on e449c79 simulated 5 ns for the first strobe edges and, for each direction, two trim passes from
+   time zero (6.2 and 6.8 ns) and 1.2 ns more on the accepted pass: 7127 time points and 22689 iterations. The clock
+   transient took 1061 of those points, and every pass runs through the strobe path's first 2.1 to 3.5 ns and half a
+   period before the data moves. The cost stands in ``signoff/pending`` (``dfe-cost``).
+
+Coarse first edges and first trim pass (attempt 5, kept)
+   The transient that finds the first clk_e and clk_o edges runs at a 20 ps step ceiling. It moves those edges by
+   about 13 ps, clk_e and clk_o alike, and they only place the data. The first trim pass of each direction also runs
+   at 20 ps, and its correction is always applied. Its readings of the deciding slicer's input lay within 0.08 mV of
+   a 5 ps pass with the same levels at the five points below, so the next pass, at 5 ps, normally fits, and only a
+   5 ps pass is accepted. A
+   direction now costs one 5 ps run through the loop where it cost two, less where its first pass fitted. At tt and
+   25 C a run takes 4145 time points and 15117 iterations against 5185 and 17412, and at ss and 105 C with mismatch
+   sample 6, 4505 and 15417 against 7128 and 22639. In sample 1 the odd to even trim needed three 5 ps passes, as
+   the first read 30.65 mV after a correction that gave 30.00 mV on e449c79, so that sample gained less.
+
+   The noise of each figure was taken from the committed deck at tt and 25 C with a 2.5 ps step ceiling on every
+   trim pass: the settling moved by up to 0.29 ps, the summing node's share of the split by 0.52 ps, the tap DAC's
+   by 0.17 ps, the margins by 0.20 ps and the windows and clk_o's offset by 0.03 ps. The trim accepts the slicer's
+   input within 0.3 mV of 30 mV, and 0.2 mV there moves the decision by about 0.1 ps. Against e449c79 the settling
+   moved by at most 0.21 ps at these five points, the node's share by 0.28 ps, the margins by 0.09 ps and the
+   slicer's input by 0.23 mV. Over all sixteen runs of ``build/signoff/dfe-final2`` the largest move was sample 7's
+   odd to even settling, +0.31 ps (530.47 against 530.16 ps), at the step noise, and no margin moved by more than
+   0.29 ps. The sixteen runs cost 1879 CPU s against 3077 s, 96 to 169 s a run, under another load.
+   The windows and clk_o's offset moved by at most 0.05 ps (ff and -40 C) through the data's new place, a little
+   over their step noise and far below the 1 to 2 ps by which a run's two deciding edges differ.
+
+   ===================  =========  =========  =========  =========  =========  =========  =========  ======
+   run                  settle,    settle,    clk_o      window,    window,    margin,    margin,    CPU s
+                        odd to     even to    offset     even to    odd to     odd to     even to
+                        even       odd                   odd        even       even       odd
+   ===================  =========  =========  =========  =========  =========  =========  =========  ======
+   tt, 25 C, before     392.260    342.680    640.973    639.980    611.185    218.925    299.242    116.0
+   tt, 25 C, after      392.365    342.706    640.995    640.024    611.196    218.831    299.260    110.7
+   ss, 105 C, before    530.901    462.038    624.480    622.604    626.582    95.681     162.268    168.5
+   ss, 105 C, after     530.919    462.055    624.491    622.627    626.582    95.663     162.261    106.4
+   ff, -40 C, before    309.917    263.773    653.091    652.706    597.316    287.427    388.933    168.2
+   ff, -40 C, after     309.922    263.680    653.042    652.654    597.323    287.515    388.999    118.3
+   ss, 1, before        534.567    456.981    603.571    601.815    647.343    114.097    148.346    214.0
+   ss, 1, after         534.356    457.030    603.566    601.806    647.345    114.159    148.295    171.2
+   ss, 6, before        525.187    472.975    654.306    652.489    596.766    71.579     183.149    172.6
+   ss, 6, after         525.222    472.953    654.321    652.507    596.755    71.533     183.183    114.9
+   ===================  =========  =========  =========  =========  =========  =========  =========  ======
+
+   Figures in ps. Every run was ngspice on the netlist that ``signoff sim signoff/cliveq.toml dfe`` writes, with
+   the deck of e449c79 (before) or of this change (after), one thread on one of two busy cores. The two runs at
+   sample 6 ran side by side. The runs at tt and 25 C and at ss and 105 C ran beside another run of the
+   same length, and the earlier figures at ff and -40 C and at sample 1 are those of ``build/signoff/dfe-final``
+   on e449c79, whose CPU seconds came under another load.
+
+10 ps step ceiling (attempt 6, dropped)
+   A 10 ps ceiling on every pass halved the time points (2549 against 5185 at tt and 25 C, 76 against 116 CPU s)
+   and kept the trim's readings within 0.02 mV, but at ss and 105 C the settling moved by +1.06 ps and the
+   smaller margin by -1.08 ps, several times its step noise.
+
+Looser Newton tolerance (attempt 7, dropped)
+   ``reltol`` of 3e-3 on top of attempt 5's clock transient took 5% of the iterations at tt and 25 C with every
+   figure within 0.01 ps, and no CPU time.
+
+Not tried
+   Fewer devices in the strobe path need the ``line_path`` deck at six points, about 250 CPU s each, to show the
+   same clk_o offset. Deciding on the first clk_e edge would save a period of every pass, but the first clk_e and
+   clk_o edges lie 20 to 25 ps from the later offset (678.1 ps against 654.3 ps in sample 6), so the windows
+   would move.
+
 Deserialiser
 ------------
 
