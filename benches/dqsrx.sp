@@ -29,15 +29,21 @@ xmout iref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 
 vclk clk_src 0 pulse(0 {vdd} 0.485n 30p 30p 595p 1250p)
 rclk clk_src clk 50
 
-* both legs idle high, then dqs_t rises with every even bit
-* a start from complementary levels leaves a slow differential tail in the channel that skews
-* the pad crossings for tens of nanoseconds, so the bench starts from the idle level
-vhigh high_src 0 {vdd}
-rhigh high_src high 50
-vlow low_src 0 pwl(0 {vdd} 0.485n {vdd} 0.515n 0)
-rlow low_src low 50
-xdqst high low clk dqs_t_near vddq_dqs vdd vss tx
-xdqsc low high clk dqs_c_near vddq_dqs vdd vss tx
+* the pads rest at the idle level, where the termination holds them when the drivers let go, then a
+* one-period preamble (dqs_t low), a burst with dqs_t rising on every even bit, dqs_t low for half a
+* period and idle again. the operating point is the long idle. pairs change on the rising bench clock
+* edge, 0.485 ns + k 1.25 ns, and a start from complementary levels would leave a slow differential
+* tail in the channel that skews the pad crossings for tens of nanoseconds
+vt_even t_even_src 0 pwl(0 {vdd} 0.485n {vdd} 0.515n 0 1.735n 0 1.765n {vdd})
+rt_even t_even_src t_even 50
+vt_odd t_odd_src 0 pwl(0 {vdd} 0.485n {vdd} 0.515n 0 17.985n 0 18.015n {vdd})
+rt_odd t_odd_src t_odd 50
+vc_even c_even_src 0 pwl(0 {vdd} 1.735n {vdd} 1.765n 0 17.985n 0 18.015n {vdd})
+rc_even c_even_src c_even 50
+vc_odd c_odd_src 0 {vdd}
+rc_odd c_odd_src c_odd 50
+xdqst t_even t_odd clk dqs_t_near vddq_dqs vdd vss tx
+xdqsc c_even c_odd clk dqs_c_near vddq_dqs vdd vss tx
 
 xchannel dqs_t_near dqs_c_near pad_t pad_c vss dqs_channel
 
@@ -63,7 +69,7 @@ xslcm sum_p sum_n clk_e slcm_p slcm_n vdd vss slicer
 xdeser clk_e clk_o vss vdd vdd vss deser28_clocks
 xmonitor clk_e clk_o vss vdd vdd vss deser_monitor_clocks
 
-.save v(pad_t) v(pad_c) v(clk_e) v(clk_o) v(vdd)
+.save v(pad_t) v(pad_c) v(clk_e) v(clk_o) v(vdd) v(xrx.strobe)
 
 .control
 set num_threads=1
@@ -71,10 +77,12 @@ option klu
 
 * the idle trim plates of the line float, and at -40 c gmin and source stepping fail and the
 * default transient fallback stalled at tt, so the operating point is a 100 ns transient in 1 ns
-* steps at every corner. from that start the line's load synchroniser and code settle by about
-* 11.8 ns at ss, so the measured cycles start at 12 ns
+* steps at every corner. the receiver rests low there, held by its idle clamp, while the line's tap
+* flip-flops, fine latches and load synchroniser come up in no set state: they take the bench's code
+* by about 11.8 ns at ss, so the measured cycles start at 12 ns and the idle case is read at the
+* receiver output
 optran 0 0 0 1n 100n 0
-tran 10p 19n
+tran 10p 24.5n
 
 let pad = v(pad_t) - v(pad_c)
 let even = v(clk_e) - v(vdd)/2
@@ -192,6 +200,9 @@ echo "split_skew_ps = $&split_skew_ps"
 echo "duty_error_ps = $&duty_error_ps"
 echo "pad_duty_error_ps = $&pad_duty_error_ps"
 echo "path_duty_error_ps = $&path_duty_error_ps"
+set wr_singlescale
+set wr_vecnames
+wrdata dqsrx_waves.txt v(pad_t) v(pad_c) v(xrx.strobe) v(vdd)
 rusage time
 .endc
 
