@@ -79,15 +79,15 @@ option klu
 * default transient fallback stalled at tt, so the operating point is a 100 ns transient in 1 ns
 * steps at every corner. the receiver rests low there, held by its idle clamp, while the line's tap
 * flip-flops, fine latches and load synchroniser come up in no set state: they take the bench's code
-* by about 11.8 ns at ss, so the measured cycles start at 12 ns and the idle case is read at the
-* receiver output
+* by about 11.8 ns at ss, so the measured cycles start at 13.25 ns, 12 ns after the burst's first
+* edge as before the preamble came in, and the idle case is read at the receiver output
 optran 0 0 0 1n 100n 0
 tran 10p 24.5n
 
 let pad = v(pad_t) - v(pad_c)
 let even = v(clk_e) - v(vdd)/2
 let odd = v(clk_o) - v(vdd)/2
-let start = 12e-9
+let start = 13.25e-9
 let window = 300e-12
 let half = 625e-12
 
