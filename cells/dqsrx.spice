@@ -16,7 +16,7 @@ xrbn gn vss vss sky130_fd_pr__res_high_po w=0.35 l=13.3 $ 13.3 kohm
 
 * idle clamp
 * with both pads at the terminated idle level their common mode sits at the supply, against about two thirds
-* of it while the strobe runs. a second pair then steers more than the main tail's current into the inn side,
+* of it while the strobe runs. a second pair then steers three times the main tail's current into the inn side,
 * so the output rests low and the preamble's first edge is its rising one. the lead network turns the pads'
 * return from the postamble to idle into a full rising step at the gates, so an offset or hysteresis alone
 * would not hold the output there
@@ -26,10 +26,10 @@ xccp inp cm sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, the common mode's 
 xccn inn cm sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, the common mode's edge ahead of the pair's
 xrft vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=14.35 $ 14 kohm, with the lower leg 0.86 vdd
 xrfb ref vss vss sky130_fd_pr__res_high_po w=0.35 l=91.9 $ 86 kohm
-xitail itail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=30 mult=30 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 30 unit halves, 1.5 times the main tail
-xion dn cm itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ steered fully by 0.15 vdd
-xioff vdd ref itail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ steered fully by 0.15 vdd
-xidum dp vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ off, gives dp the drain of xion
+xitail itail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=60 mult=60 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 60 unit halves, three times the main tail, so oa and ob rest near the rails
+xion dn cm itail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ steered fully by 0.1 vdd
+xioff vdd ref itail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ steered fully by 0.1 vdd
+xidum dp vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ off, gives dp the drain of xion
 
 * tail
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=20 mult=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 20 unit halves, 77 ua
