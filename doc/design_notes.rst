@@ -777,7 +777,7 @@ Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    grew by 1.3 ps while the pad's own duty error stayed at 9.85 ps, so row ``strobe_duty`` is still missed at ff
    and 105 C (attempt 2, a change made for the phase drift).
 
-Receiver at rest with both pads at one level (open, item ``strobe-reference-count`` of the pending list)
+Receiver at rest with both pads at one level
    With equal pads the receiver's chain rests wherever the operating point leaves its latches, and the lane's
    reference run, whose pads start at one level, counts clk_e edges from the first launch. With the lead network
    alone the output rested high in a hand run of that reference at ss, the first rising pad crossing gave no clk_e
@@ -792,6 +792,132 @@ Receiver at rest with both pads at one level (open, item ``strobe-reference-coun
    and ff counted right. A hand run of the reference at tt on the receiver before the network read two periods
    long (5566.6 ps), so the count was already fragile there. The reference run should count launches by time, or
    start its pads apart.
+
+Receiver at rest after idle (rows ``strobe_idle_edges``, ``strobe_idle_lost_added`` and ``strobe_first_edges``)
+   When the strobe drivers let go, the termination pulls both pads to VDDQ, and the pair sees 0.1 to 2 mV (M10
+   of the design review). The lead network makes this worse than a plain offset. When dqs_t returns from the
+   postamble to the idle level the gates see most of a rising step, and when the preamble begins they see a full
+   falling one. In a hand run of the dqsrx deck at tt and -40 C with 60 ns of idle between two bursts, on the
+   cells of c20f567, clk_e rose 2.97 ns after the last pad crossing (one path delay after the pads' return),
+   stayed high through the idle and fell 2.05 ns after the preamble began, two edges that no pad crossing makes.
+   Its first rising edge after the preamble came 68 ps early against clk_e's steady grid, while the pads' first
+   crossing came 47 ps late.
+
+   An offset that outweighs the chain's own at every corner with mismatch would add about 0.9 ps of duty error
+   per mV (the 4 mV divider offset moved the path duty error by 3 to 4 ps), and neither an offset nor hysteresis
+   of a few mV holds the output through the gates' step at the postamble's end. The idle level differs from
+   every driven state in its common mode, which is VDDQ at idle against 0.73 to 0.79 of it while the strobe runs
+   or in the preamble (tt, -40 C). The receiver now has an idle clamp. 20 kohm and 35 fF from each pad give a
+   node at the pads' common mode without lag, and a pair compares it with 0.86 VDD from a divider and steers 230
+   uA, three times the main tail, into the inn side's diode while the pads idle. The output then rests low, so
+   the preamble's start makes no edge and its end makes the first rising one. The clamp's tail runs at all times
+   (about 0.4 mW), and xion's drain on dn is matched by an off device on dp.
+
+   The deck starts from the idle (its operating point is a 100 ns transient at the idle levels), gives a one-period
+   preamble (dqs_t low), a burst, dqs_t low for half a period and 4.5 ns of idle, in 24.5 ns against 19 ns
+   before. A burst between two idles of 60 ns cost 841 CPU s to 79 ns at tt, nearly all of it in the idle,
+   where every time point took six Newton iterations, so the long idle is the operating point. The line's tap
+   flip-flops, fine latches and load synchroniser come up in no set state there and take the bench's code within
+   the first 8 ns, losing a clk_e cycle on the way, so the idle case is read at the receiver's output (the line's
+   input), where the line cannot move it. An ``.ic`` on the thermometer, fine and synchroniser nodes did not hold
+   the line at code 64 through the transient operating point. ``benches/dqsrx_idle.py`` reads the pads and the
+   output: pad crossings pass from below -0.1 V to above 0.1 V or back, the steady grids are the mean phases of
+   the crossings and edges from 12 ns to the burst's end, the receiver delay pairs the last pad crossing with its
+   output edge, and every pad crossing must find its own output edge one delay later and every output edge its
+   crossing. ``first_edge_excess_ps`` is the largest, over the first four edges, of the output's distance from its
+   grid less the pad crossing's from the pads' grid less 11 ps, the fine step at ff, the smallest of the line,
+   taken at every corner. The measured duty cycles start at 13.25 ns, 12 ns after the burst's first edge as before
+   the preamble came in.
+
+   The first rising edge after the preamble comes early at the receiver's output, because the lead network
+   settles towards the low level through the whole preamble period, 2.8 of its 0.45 ns time constants, against
+   1.4 between steady edges. At the next rising edge the gates are then nearer the threshold than in steady
+   running (about 0.94 against 0.6 of the low-frequency swing, from the network alone), so the pair fires about
+   60 ps early, while the pads' own first crossing comes about 50 ps late from the channel's memory of the idle
+   level. The second edge overshoots the other way by 5 to 40 ps. The wider clamp of attempt 4 still carries some
+   current at the burst's start, where the common mode sits highest, and took the first rising edge at tt from
+   61.4 to 49.9 ps early. Over the first four edges the output lies up to 13.45 ps (ss, -40 C), 0.73 ps (ff, -40
+   C) and 0.43 ps (tt, -40 C) farther from its grid than the pads from theirs plus 11 ps, so row
+   ``strobe_first_edges`` is listed. A shorter lead time constant would cut the difference (0.25 ns about 2.4
+   times) but fires the pair nearer the foot of the pad edge and moves the duty error and the phase drift, and a
+   clamp that releases over about a period would delay the first rising edge. Neither is tried yet.
+
+   The clamp took four attempts, each run with ``signoff sim signoff/cliveq.toml dqsrx`` (attempts 1 and 2
+   stopped before their mismatch samples, attempt 3 ran at ss alone).
+
+   ========  ======  ==========================  ==========================  ==========================
+   corner    temp    attempt 1 (8dffe68)         attempt 2 (53c3785)         attempt 4 (54f6cc5)
+   ========  ======  ==========================  ==========================  ==========================
+   tt        25 C    0 / 0 / 1.31 / 5.67         0 / 0 / -11.72 / 0.96       0 / 0 / -10.20 / 6.41
+   tt        -40 C   0 / 0 / 5.69 / 6.88         0 / 0 / -2.24 / 5.27        0 / 0 / 0.43 / 8.44
+   tt        105 C   0 / 0 / -2.54 / 1.89        0 / 0 / -11.55 / 16.68      0 / 0 / -12.04 / 5.49
+   ss        -40 C   0 / 1 / 404.55 / 3.93       0 / 0 / 3.28 / 5.18         0 / 0 / 13.45 / 4.63
+   ss        105 C   0 / 0 / 1.04 / 13.42        0 / 0 / -6.71 / 31.40       0 / 0 / -3.77 / 15.5
+   ff        -40 C   0 / 0 / 7.49 / 17.42 (a)    0 / 0 / -1.14 / 15.86       0 / 0 / 0.73 / 17.51
+   ff        105 C   0 / 0 / 1.85 / 9.91 (a)     not finished                0 / 0 / -8.42 / 7
+   ========  ======  ==========================  ==========================  ==========================
+
+   Each cell gives idle_edges, edges_lost_added, first_edge_excess_ps and path_duty_error_ps. (a) marks runs
+   on bcdb86d, whose measured cycles started 1.25 ns earlier in the burst. Attempt 1 steered 115 uA, 1.5 times
+   the main tail, and held oa and ob at only 0.27 and 1.22 V at tt, because each output's pull-up and pull-down
+   mirror the two sides at a ratio of two. At ss and -40 C the output came out of the operating point high and
+   fell when the preamble began. Attempt 2 steered 230 uA through a pair twice as wide, which held the rest at
+   every corner but leaked into dn while the strobe ran, where the pads' common mode sits 0.07 to 0.13 VDD below
+   the 0.86 VDD reference: the path duty error rose to 31.40 ps at ss and 105 C and 16.68 ps at tt and 105 C.
+   Attempt 3 kept 230 uA, doubled the pair's width again and set the reference at 0.9 VDD. It brought the path
+   duty error at ss and 105 C back to 1.11 ps, but at ss and -40 C the pads' return from the postamble reached
+   the pair before the clamp and gave one output edge in the idle (``idle_edges = 1``, first_edge_excess_ps
+   24.62). Attempt 4 keeps the wide pair and returns the reference to 0.86 VDD, so that the pair is fully
+   steered at 0.09 VDD, within the 0.07 to 0.13 VDD below the reference where the common mode runs.
+
+   Attempt 4 at every point its rows ask for (``taskset -c 4,1 signoff sim signoff/cliveq.toml dqsrx --out
+   build/signoff/dqsrx-final`` on 54f6cc5) gave the figures below. The output and pad columns are the first four
+   edges' distances from their own steady grids (rising, falling, rising, falling), excess is
+   first_edge_excess_ps, duty is path_duty_error_ps and skew split_skew_ps.
+
+   ========  ======  ====  ====  ==============================  ============================  ======  ======  =====  =====
+   corner    temp    idle  lost  output, first four edges (ps)   pads, first four (ps)         excess  duty    skew   CPU s
+   ========  ======  ====  ====  ==============================  ============================  ======  ======  =====  =====
+   tt        25 C    0     0     -49.9 14.1 -10.0 -1.0           49.1 -21.8 12.7 -8.1          -10.20    6.41   8.43  185
+   tt        -40 C   0     0     -60.2 24.6 -12.4 4.0            48.8 -22.1 13.0 -8.6            0.43    8.44  11.99  194
+   tt        105 C   0     0     -37.0 4.0 -6.3 -6.5             49.8 -21.5 12.2 -7.5          -12.04    5.49  11.28  134
+   ss        -40 C   0     0     -68.0 49.3 -26.1 14.6           58.7 -24.8 12.8 -8.0           13.45    4.63  15.90  168
+   ss        105 C   0     0     -38.4 19.4 -19.0 0.4            58.0 -23.7 11.7 -6.9           -3.77   15.50  12.90  156
+   ff        -40 C   0     0     -52.3 7.7 -3.9 -0.1             40.6 -21.4 14.3 -9.5            0.73   17.51  11.60  150
+   ff        105 C   0     0     -29.4 -10.3 4.5 -11.2           42.4 -20.5 13.3 -8.6           -8.42    7.00   8.44  109
+   ========  ======  ====  ====  ==============================  ============================  ======  ======  =====  =====
+
+   Over the mismatch samples at ss and 105 C no output edge came in the idle and none was lost or added, and the
+   first edges' excess stayed between -6.21 and -2.09 ps in the nine samples that measured. In sample 4
+   the strobe driver's mux came out of the operating point with dqs_t low (0.72 V against 1.71 V on dqs_c), so
+   the pads did not start at the idle level and the post script stopped the run, which leaves the three
+   mismatch rows unmeasured. The path duty error read 14.51 to 115.56 ps over the nine, against
+   15.50 ps without mismatch, because the clamp's pair then leaks into dn while the strobe runs. No row judges
+   the duty error with mismatch, and the leak is listed as ``strobe-idle-clamp-leak``.
+
+   ======  ====  ====  ======  ======  =====
+   sample  idle  lost  excess  duty    CPU s
+   ======  ====  ====  ======  ======  =====
+   1       0     0      -6.21  115.56  103
+   2       0     0      -5.54   74.30  95
+   3       0     0      -4.41   73.59  132
+   4       none  none  none     63.38  164
+   5       0     0      -4.68   68.88  212
+   6       0     0      -2.09   15.38  193
+   7       0     0      -3.39   53.68  184
+   8       0     0      -4.74   37.29  154
+   9       0     0      -2.23   22.31  102
+   10      0     0      -3.28   14.51  104
+   ======  ====  ====  ======  ======  =====
+
+   The CPU times are ngspice's analysis time on two cores shared with other runs. The deck before
+   these changes cost 106, 109 and 92 CPU s at tt and 25, -40 and 105 C on the same cores at a lighter load
+   earlier that day (641 CPU s for its seven runs in the CI sign-off of dd48ca2), and a run of the new deck at tt
+   and 25 C cost 189 CPU s under the same heavy load that gave 187 CPU s for the first 12 ns of the new deck on
+   the receiver without the clamp, so most of the rise is the load. The new deck simulates 24.5 ns against 19 ns,
+   about 29% more time points, and the mismatch rows add ten runs at ss. The lane and model block runs include
+   the receiver too, and their sample offset, strobe phase drift, clk_o offset and strobe reference count are not
+   rerun on these cells.
 
 Lane bench
 ----------

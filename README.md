@@ -32,10 +32,14 @@ The strobe pads carry the same `esd` and `term` cells as the DQ pad, terminated 
 strobe receiver (`dqsrx`) is an nfet pair with pfet diode loads and two complementary mirror outputs, each followed
 by two latched inverter stages, so that the rise and fall asymmetry of the mirrors cancels. It runs from a `bias`
 instance of its own with power-down tied off, so that power-down of the DQ path never stops the strobe. Each pad
-reaches its gate through a 100 fF MIM capacitor, which passes the edges, and a 45 kohm resistor against a divider
-at 0.62 VDD, which passes a tenth of the pads' slow swing. A strobe that starts after a static level leaves a
+reaches its gate through a 100 fF MIM capacitor, which passes the edges, and a 45 kohm resistor against a divider at
+0.62 VDD, which passes a tenth of the pads' slow swing. A strobe that starts after a static level leaves a
 differential offset at the pads that the channel's long tail lets decay over about 19 ns, and at the pair's gates
-that offset no longer moves the clock phase (`strobe_phase_drift` in the lane).
+that offset no longer moves the clock phase (`strobe_phase_drift` in the lane). When the drivers let go, the
+termination holds both pads at VDDQ, a common mode that no driven state reaches. An idle clamp in the receiver
+compares the pads' common mode, taken through 20 kohm and 35 fF from each pad, with 0.86 VDD, and while the pads
+idle it steers three times the main tail's current into the inn side. The output then rests low, so the preamble's
+start (DQS_t low) makes no edge and its end makes the first rising one.
 
 The delay line (`dline`) has an input stage, 15 coarse buffer-pair stages and a fine section of binary-weighted
 switched loads, each a `cap_mim_m3_1` unit with an nfet gate beside it. Every coarse node carries MIM units of the
