@@ -27,8 +27,8 @@ xccn inn cm sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, the common mode's 
 xrft vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=14.35 $ 14 kohm, with the lower leg 0.86 vdd
 xrfb ref vss vss sky130_fd_pr__res_high_po w=0.35 l=91.9 $ 86 kohm
 xitail itail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=60 mult=60 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 60 unit halves, three times the main tail, so oa and ob rest near the rails
-xion dn cm itail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ steered fully by 0.09 vdd, so no current leaks into dn while the strobe runs
-xioff vdd ref itail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ steered fully by 0.09 vdd, so no current leaks into dn while the strobe runs
+xion dn cm itail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ steered fully by 0.09 vdd
+xioff vdd ref itail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ steered fully by 0.09 vdd
 xidum dp vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ off, gives dp the drain of xion
 
 * tail
