@@ -15,21 +15,38 @@ xrtn vdd gn vss sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.9 kohm, sets the 4 mV
 xrbn gn vss vss sky130_fd_pr__res_high_po w=0.35 l=13.3 $ 13.3 kohm
 
 * idle clamp
-* with both pads at the terminated idle level their common mode sits at the supply, against about two thirds
-* of it while the strobe runs. a second pair then steers three times the main tail's current into the inn side,
-* so the output rests low and the preamble's first edge is its rising one. the lead network turns the pads'
-* return from the postamble to idle into a full rising step at the gates, so an offset or hysteresis alone
-* would not hold the output there
+* with both pads at the terminated idle level their common mode sits at the supply, against 0.73 to 0.79 of it
+* while the strobe runs. a comparator on the common mode switches a steered current of three times the main
+* tail into the inn side at idle, so the output rests low and the preamble's first edge is its rising one.
+* the steering gates swing rail to rail, so no clamp current reaches dn while the strobe runs, and the tail
+* runs at all times so that the clamp comes on within the pads' return from the postamble
 xcmp inp cm vss sky130_fd_pr__res_high_po w=0.35 l=20.8 $ 20 kohm, 40 kohm across the pads
 xcmn inn cm vss sky130_fd_pr__res_high_po w=0.35 l=20.8 $ 20 kohm, 40 kohm across the pads
 xccp inp cm sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, the common mode's edge ahead of the pair's
 xccn inn cm sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 35 fF, the common mode's edge ahead of the pair's
 xrft vdd ref vss sky130_fd_pr__res_high_po w=0.35 l=14.35 $ 14 kohm, with the lower leg 0.86 vdd
 xrfb ref vss vss sky130_fd_pr__res_high_po w=0.35 l=91.9 $ 86 kohm
+
+* common mode comparator
+xctail ctail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=32 mult=32 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 32 unit halves, 123 ua
+xcref ca ref ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ wide for gain, offset sigma about 4 mV
+xccm cb cm ctail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ wide for gain, offset sigma about 4 mV
+xcla ca ca vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ mirror diode
+xclb cb ca vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ mirror output, cb falls at idle
+
+* cb swings between about 0.5 V and the supply. the inverters are skewed so that the clamp comes on fast
+xs2p idle cb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ strong, trips early as cb falls
+xs2n idle cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, threshold well above the low of cb
+xi1p idle_n idle vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the release may be slow
+xi1n idle_n idle vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ strong, trips early as idle rises
+xi2p idle_p idle_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, trips early as idle_n falls
+xi2n idle_p idle_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the release may be slow
+
+* steered current
 xitail itail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=60 mult=60 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 60 unit halves, three times the main tail, so oa and ob rest near the rails
-xion dn cm itail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ steered fully by 0.09 vdd
-xioff vdd ref itail vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ steered fully by 0.09 vdd
-xidum dp vss vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ off, gives dp the drain of xion
+xion dn idle_p itail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, full gate swing
+xioff vdd idle_n itail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, full gate swing
+xidum dp vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ off, gives dp the drain of xion
 
 * tail
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=20 mult=20 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ 20 unit halves, 77 ua
@@ -96,5 +113,10 @@ cw_outb outb vss 2f $ stub matching the out route
 cw_cm cm vss 2f $ local
 cw_ref ref vss 1f $ local
 cw_itail itail vss 1f $ local
+cw_ctail ctail vss 1f $ local
+cw_cb cb vss 1f $ local
+cw_idle idle vss 1f $ local
+cw_idle_n idle_n vss 2f $ to xioff and the second inverter
+cw_idle_p idle_p vss 1f $ local
 
 .ends dqsrx
