@@ -808,10 +808,11 @@ Receiver at rest after idle (rows ``strobe_idle_edges``, ``strobe_idle_lost_adde
    of a few mV holds the output through the gates' step at the postamble's end. The idle level differs from
    every driven state in its common mode, which is VDDQ at idle against 0.73 to 0.79 of it while the strobe runs
    or in the preamble (tt, -40 C). The receiver now has an idle clamp. 20 kohm and 35 fF from each pad give a
-   node at the pads' common mode without lag, and a pair compares it with 0.86 VDD from a divider and steers 230
-   uA, three times the main tail, into the inn side's diode while the pads idle. The output then rests low, so
-   the preamble's start makes no edge and its end makes the first rising one. The clamp's tail runs at all times
-   (about 0.4 mW), and xion's drain on dn is matched by an off device on dp.
+   node at the pads' common mode without lag, and a comparator sets 230 uA, three times the main tail, into the
+   inn side's diode while the pads idle. The output then rests low, so the preamble's start makes no edge and its
+   end makes the first rising one. The clamp's tail runs at all times (about 0.4 mW), and xion's drain on dn is
+   matched by an off device on dp. Attempts 1 to 4 steered the current with a plain pair against 0.86 VDD, and
+   attempt 5 onward switches it with a comparator (below).
 
    The deck starts from the idle (its operating point is a 100 ns transient at the idle levels), gives a one-period
    preamble (dqs_t low), a burst, dqs_t low for half a period and 4.5 ns of idle, in 24.5 ns against 19 ns
@@ -918,6 +919,100 @@ Receiver at rest after idle (rows ``strobe_idle_edges``, ``strobe_idle_lost_adde
    about 29% more time points, and the mismatch rows add ten runs at ss. The lane and model block runs include
    the receiver too, and their sample offset, strobe phase drift, clk_o offset and strobe reference count are not
    rerun on these cells.
+
+Idle clamp with a comparator (attempt 5 onward)
+   The pair of attempt 4 is never fully steered while the strobe runs, because the pads' common mode sits only
+   0.07 to 0.13 VDD below its reference, so part of the clamp's current reaches dn in every cycle, and how much
+   moves with mismatch. From attempt 5 on the clamp's current is switched. An nfet pair (w=8, l=0.15, offset
+   sigma about 4 mV) with a pfet mirror compares the common mode with 0.86 VDD. An inverter squares its output
+   cb, and two more drive the steering pair's gates rail to rail, so while the strobe runs xion's gate sits at 0 V
+   and none of the clamp's current reaches dn. The steered tail runs at all times. The inverters are skewed so
+   that the clamp comes on fast, because at the postamble's end the clamp must take the output before the lead
+   network's step reaches it, while the release has the preamble's period.
+
+   The hand runs took the sign-off's netlists of the run on 54f6cc5 with the cell replaced and the deck's new
+   ``.nodeset`` added, and ran them with the sign-off's ngspice settings (hand runs without those settings read
+   other figures and are not used). Each figure gives path_duty_error_ps, then idle_edges and edges_lost_added.
+
+   ==========  ===============================================  ==========================================
+   attempt     change                                           result
+   ==========  ===============================================  ==========================================
+   5           mirror loads w=2 l=0.5, 62 uA tail               at ss and 105 C the loads carry less than
+                                                                31 uA, cb falls to the tail node, the clamp
+                                                                stays on and clk_e never toggles
+   6           loads w=4 l=0.3                                  ss, -40 C: 5.70 ps, 0, 8 (the clamp stays on
+                                                                into the burst); ff, -40 C: 17.95 ps, 0, 0;
+                                                                ss, 105 C, samples 1 to 3: 9.59, 47.48 and
+                                                                53.43 ps, 0, 0
+   7           loads w=4 l=0.15, plain inverters                sign-off with three samples, below
+   8           92 uA tail, skewed inverters, switches w=2       tt: 11.01 ps, 0, 2; ff, 105 C: 21.69 ps, 0, 2
+   9           123 uA tail, cb inverter's pfet w=4              tt: 10.99 ps, 0, 0; ff, 105 C: 21.69 ps, 0,
+                                                                2; ss, -40 C: 3.88 ps, 0, 0 with a
+                                                                first-edge excess of 108.28 ps; ss, 105 C,
+                                                                sample 1: 9.59 ps, 0, 0
+   ==========  ===============================================  ==========================================
+
+   Attempt 7 ran as ``taskset -c 4,5,6,7 signoff sim signoff/cliveq.toml dqsrx --samples 3 --out
+   build/signoff/dqsrx-b1``. It gave 11.12, 8.04 and 12.72 ps at tt (25, -40 and 105 C), 3.77 and 4.45 ps at ss
+   (-40 and 105 C), 17.89 and 21.42 ps at ff, and 9.62, 47.58 and 53.53 ps over samples 1 to 3 at ss and 105 C.
+   Two to four edges were lost or added at every point but samples 2 and 3, and at ff and 105 C two idle edges
+   came after the burst. The clamp came on about 0.2 ns too late at the postamble's end there.
+
+   A DC sweep of the cell of attempt 9 with its bias puts the comparator's trip (xion's gate high) at a common
+   mode of 0.830 VDD at ss and -40 C, 0.848 at ss and 105 C, 0.844 at tt and -40 C, 0.852 at ff and -40 C and
+   0.857 at ff and 105 C. cb moves over about 0.09 VDD of common mode (0.76 to 0.85 at ss and -40 C), so the
+   comparator's gain is only about 8, and the pair's overdrive sets it rather than the loads: the same sweep with
+   a pair of l=0.3 or with cross-coupled pfets beside the mirror moved the span by less than 0.01 VDD. That low gain sets both failures left. In the preamble at ss and -40 C the
+   common mode sits at 0.80 to 0.82 VDD, from the channel's memory of the idle level, so cb rises slowly and the
+   clamp releases just before the first rising crossing, which it delays. At the postamble's end the common mode
+   creeps up the tail of the pad's edge, and the clamp comes on as the pair's own step arrives (ff, 105 C). A
+   comparator with gain enough to swing cb within 0.02 VDD, or a second stage of gain ahead of the inverters, is
+   the way left. Hysteresis does not help, because the preamble's common mode lies above the running one.
+
+   The receiver of c20f567, without any clamp, on this deck (hand runs as above) gave 10.70 ps at tt and 21.43 ps
+   at ff and 105 C, each with one idle edge and one edge lost or added. The 17.10 ps at ff and 105 C recorded
+   before the clamp came from the deck before the preamble, whose measured cycles lay 1.25 ns earlier in a burst
+   that started from opposite levels. The plain pair of attempt 4 read 7.00 ps there only because its leak moved
+   the duty cycle.
+
+   Attempt 9 ran at every point its rows ask for (``taskset -c 4,5,6,7 signoff sim signoff/cliveq.toml dqsrx
+   --out build/signoff/dqsrx-final2`` on 9a8922b). Excess is first_edge_excess_ps, duty path_duty_error_ps and
+   skew split_skew_ps, and the CPU seconds are ngspice's analysis time with four runs on four cores.
+
+   ========  ======  ====  ====  ======  ======  =====  =====
+   corner    temp    idle  lost  excess  duty    skew   CPU s
+   ========  ======  ====  ====  ======  ======  =====  =====
+   tt        25 C    0     0      15.56   10.99   8.42  123
+   tt        -40 C   0     0      18.00    8.00  12.08  132
+   tt        105 C   0     0      13.72   12.64  11.30  121
+   ss        -40 C   0     0     108.28    3.88  15.90  126
+   ss        105 C   0     0      13.35    4.49  12.93  120
+   ff        -40 C   0     2      16.14   17.75  11.63  123
+   ff        105 C   0     2      17.41   21.69   8.36  118
+   ========  ======  ====  ====  ======  ======  =====  =====
+
+   The first rising output edge after the preamble comes 68 to 78 ps early at tt, ss and 105 C and ff, where
+   attempt 4's partly steered pair had held it back by about 10 ps, and 178 ps late at ss and -40 C, where the
+   clamp releases late. Over the mismatch samples at ss and 105 C the path duty error read 9.59, 46.65, 52.36,
+   29.50, 20.33, 54.18, 2.81, 6.38, 58.39 and 14.36 ps (samples 1 to 10, 105 to 121 CPU s each). No sample gave
+   an idle edge or an edge lost or added, and the first-edge excess lay between 12.95 and 16.72 ps. In sample 4
+   the strobe driver's mux again came out of the operating point with dqs_t low (0.67 V), in spite of the deck's
+   ``.nodeset`` on its latches, so the three mismatch rows were not measured. On that sample's netlist the
+   transient operating point alone kept dqs_t low, and a first plain iteration ahead of it (``optran 1 0 0``),
+   which takes the nodeset, brought dqs_t up to 1.71 V. The deck now does that. That sample's netlist with the
+   new deck, run by hand, gave no idle edge, none lost or added, a first-edge excess of 12.34 ps and a path duty
+   error of 20.70 ps (104 CPU s). The deck has not run at every point since.
+
+   The large duty errors with mismatch do not come from the clamp. The same netlists of samples 2, 3 and 9 with
+   the clamp's tail gate tied to ground, so that every device and every mismatch draw stays as it was and only
+   the clamp's current is gone, gave 47.53, 53.50 and 58.94 ps against 46.65, 52.36 and 58.39 ps with the clamp
+   (hand runs, 105 to 109 CPU s). They come from the mismatch of the receiver, delay line and clock split
+   themselves or from the clamp's other parts, and no row judges the duty error with mismatch. The receiver of
+   c20f567 on samples 2 and 9 of this deck gave 19.63 and 11.59 ps (hand runs, 112 and 106 CPU s), but its
+   netlist holds fewer devices, so its draws differ from the clamp's in every block and these are not the same
+   samples. Whether the clamp's network on the pads (20 kohm and 35 fF from each) or its devices' draws widen the
+   spread is not settled, so the comparator clamp is not shown to keep the duty error with mismatch near the
+   receiver's without a clamp.
 
 Lane bench
 ----------

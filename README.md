@@ -37,9 +37,12 @@ reaches its gate through a 100 fF MIM capacitor, which passes the edges, and a 4
 differential offset at the pads that the channel's long tail lets decay over about 19 ns, and at the pair's gates
 that offset no longer moves the clock phase (`strobe_phase_drift` in the lane). When the drivers let go, the
 termination holds both pads at VDDQ, a common mode that no driven state reaches. An idle clamp in the receiver
-compares the pads' common mode, taken through 20 kohm and 35 fF from each pad, with 0.86 VDD, and while the pads
-idle it steers three times the main tail's current into the inn side. The output then rests low, so the preamble's
-start (DQS_t low) makes no edge and its end makes the first rising one.
+takes the pads' common mode through 20 kohm and 35 fF from each pad, and a comparator (an nfet pair against 0.86
+VDD, a pfet mirror and three inverters) switches three times the main tail's current into the inn side while the
+pads idle. The switch's gates swing rail to rail, so none of that current reaches the receiver while the strobe
+runs. The output then rests low, so the preamble's start (DQS_t low) makes no edge and its end makes the first
+rising one. The comparator's gain is low, so the clamp releases late in the preamble at ss and -40 C and comes
+on late at the postamble's end at ff and 105 C (see the design notes under Receiver at rest after idle).
 
 The delay line (`dline`) has an input stage, 15 coarse buffer-pair stages and a fine section of binary-weighted
 switched loads, each a `cap_mim_m3_1` unit with an nfet gate beside it. Every coarse node carries MIM units of the
