@@ -999,9 +999,11 @@ Idle clamp with a comparator (attempt 5 onward)
    the strobe driver's mux again came out of the operating point with dqs_t low (0.67 V), in spite of the deck's
    ``.nodeset`` on its latches, so the three mismatch rows were not measured. On that sample's netlist the
    transient operating point alone kept dqs_t low, and a first plain iteration ahead of it (``optran 1 0 0``),
-   which takes the nodeset, brought dqs_t up to 1.71 V. The deck now does that. That sample's netlist with the
-   new deck, run by hand, gave no idle edge, none lost or added, a first-edge excess of 12.34 ps and a path duty
-   error of 20.70 ps (104 CPU s). The deck has not run at every point since.
+   which takes the nodeset, brought dqs_t up to 1.71 V. That sample's netlist so changed, run by hand, gave no
+   idle edge, none lost or added, a first-edge excess of 12.34 ps and a path duty error of 20.70 ps (104 CPU s).
+   At tt and -40 C the same change made the transient operating point fail (timestep too small), so the deck keeps
+   the transient operating point alone, and sample 4's start is still open. A reset input on the bench's mux or
+   a preamble of clock cycles with the pads held at idle before the operating point are the ways left.
 
    The large duty errors with mismatch do not come from the clamp. The same netlists of samples 2, 3 and 9 with
    the clamp's tail gate tied to ground, so that every device and every mismatch draw stays as it was and only
