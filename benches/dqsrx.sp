@@ -46,9 +46,7 @@ xdqst t_even t_odd clk dqs_t_near vddq_dqs vdd vss tx
 xdqsc c_even c_odd clk dqs_c_near vddq_dqs vdd vss tx
 
 * the mux latches hold whatever state the operating point leaves with the clock static, and in
-* one mismatch sample dqs_t came out low, so they start from the idle bits. with the transient
-* operating point alone that sample still came out low, so a first plain iteration, which takes the
-* nodeset, comes before it
+* one mismatch sample dqs_t came out low, so they start from the idle bits
 .nodeset v(xdqst.xmux.even_x1)={vdd} v(xdqst.xmux.even_1)=0 v(xdqst.xmux.even_x2)=0 v(xdqst.xmux.even_2)={vdd} v(xdqst.xmux.odd_x1)={vdd} v(xdqst.xmux.odd_1)=0 v(xdqst.xmux.odd_x2)=0 v(xdqst.xmux.odd_2)={vdd} v(xdqst.xmux.odd_x3)={vdd} v(xdqst.xmux.odd_3)=0
 .nodeset v(xdqsc.xmux.even_x1)={vdd} v(xdqsc.xmux.even_1)=0 v(xdqsc.xmux.even_x2)=0 v(xdqsc.xmux.even_2)={vdd} v(xdqsc.xmux.odd_x1)={vdd} v(xdqsc.xmux.odd_1)=0 v(xdqsc.xmux.odd_x2)=0 v(xdqsc.xmux.odd_2)={vdd} v(xdqsc.xmux.odd_x3)={vdd} v(xdqsc.xmux.odd_3)=0
 
@@ -88,7 +86,7 @@ option klu
 * flip-flops, fine latches and load synchroniser come up in no set state: they take the bench's code
 * by about 11.8 ns at ss, so the measured cycles start at 13.25 ns, 12 ns after the burst's first
 * edge as before the preamble came in, and the idle case is read at the receiver output
-optran 1 0 0 1n 100n 0
+optran 0 0 0 1n 100n 0
 tran 10p 24.5n
 
 let pad = v(pad_t) - v(pad_c)
