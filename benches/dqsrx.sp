@@ -45,11 +45,6 @@ rc_odd c_odd_src c_odd 50
 xdqst t_even t_odd clk dqs_t_near vddq_dqs vdd vss tx
 xdqsc c_even c_odd clk dqs_c_near vddq_dqs vdd vss tx
 
-* the mux latches hold whatever state the operating point leaves with the clock static, and in
-* one mismatch sample dqs_t came out low, so they start from the idle bits
-.nodeset v(xdqst.xmux.even_x1)={vdd} v(xdqst.xmux.even_1)=0 v(xdqst.xmux.even_x2)=0 v(xdqst.xmux.even_2)={vdd} v(xdqst.xmux.odd_x1)={vdd} v(xdqst.xmux.odd_1)=0 v(xdqst.xmux.odd_x2)=0 v(xdqst.xmux.odd_2)={vdd} v(xdqst.xmux.odd_x3)={vdd} v(xdqst.xmux.odd_3)=0
-.nodeset v(xdqsc.xmux.even_x1)={vdd} v(xdqsc.xmux.even_1)=0 v(xdqsc.xmux.even_x2)=0 v(xdqsc.xmux.even_2)={vdd} v(xdqsc.xmux.odd_x1)={vdd} v(xdqsc.xmux.odd_1)=0 v(xdqsc.xmux.odd_x2)=0 v(xdqsc.xmux.odd_2)={vdd} v(xdqsc.xmux.odd_x3)={vdd} v(xdqsc.xmux.odd_3)=0
-
 xchannel dqs_t_near dqs_c_near pad_t pad_c vss dqs_channel
 
 * mid code 64 with load high
