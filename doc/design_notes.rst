@@ -1002,7 +1002,8 @@ Idle clamp with a comparator (attempt 5 onward)
    which takes the nodeset, brought dqs_t up to 1.71 V. That sample's netlist so changed, run by hand, gave no
    idle edge, none lost or added, a first-edge excess of 12.34 ps and a path duty error of 20.70 ps (104 CPU s).
    At tt and -40 C the same change made the transient operating point fail (timestep too small), so the deck keeps
-   the transient operating point alone, and sample 4's start is still open. A reset input on the bench's mux or
+   the transient operating point alone and no longer carries the nodeset, which that operating point ignores
+   (the run above had it), and sample 4's start is still open. A reset input on the bench's mux or
    a preamble of clock cycles with the pads held at idle before the operating point are the ways left.
 
    The large duty errors with mismatch do not come from the clamp. The same netlists of samples 2, 3 and 9 with
