@@ -1111,7 +1111,7 @@ Strobe phase drift after a static strobe (row ``strobe_phase_drift``)
    grew by 1.3 ps while the pad's own duty error stayed at 9.85 ps, so row ``strobe_duty`` is still missed at ff
    and 105 C (attempt 2, a change made for the phase drift).
 
-Receiver at rest with both pads at one level (open, item ``strobe-reference-count`` of the pending list)
+Receiver at rest with both pads at one level
    With equal pads the receiver's chain rests wherever the operating point leaves its latches, and the lane's
    reference run, whose pads start at one level, counts clk_e edges from the first launch. With the lead network
    alone the output rested high in a hand run of that reference at ss, the first rising pad crossing gave no clk_e
@@ -1126,6 +1126,230 @@ Receiver at rest with both pads at one level (open, item ``strobe-reference-coun
    and ff counted right. A hand run of the reference at tt on the receiver before the network read two periods
    long (5566.6 ps), so the count was already fragile there. The reference run should count launches by time, or
    start its pads apart.
+
+Receiver at rest after idle (rows ``strobe_idle_edges``, ``strobe_idle_lost_added`` and ``strobe_first_edges``)
+   When the strobe drivers let go, the termination pulls both pads to VDDQ, and the pair sees 0.1 to 2 mV (M10
+   of the design review). The lead network makes this worse than a plain offset. When dqs_t returns from the
+   postamble to the idle level the gates see most of a rising step, and when the preamble begins they see a full
+   falling one. In a hand run of the dqsrx deck at tt and -40 C with 60 ns of idle between two bursts, on the
+   cells of c20f567, clk_e rose 2.97 ns after the last pad crossing (one path delay after the pads' return),
+   stayed high through the idle and fell 2.05 ns after the preamble began, two edges that no pad crossing makes.
+   Its first rising edge after the preamble came 68 ps early against clk_e's steady grid, while the pads' first
+   crossing came 47 ps late.
+
+   An offset that outweighs the chain's own at every corner with mismatch would add about 0.9 ps of duty error
+   per mV (the 4 mV divider offset moved the path duty error by 3 to 4 ps), and neither an offset nor hysteresis
+   of a few mV holds the output through the gates' step at the postamble's end. The idle level differs from
+   every driven state in its common mode, which is VDDQ at idle against 0.73 to 0.79 of it while the strobe runs
+   or in the preamble (tt, -40 C). The receiver now has an idle clamp. 20 kohm and 35 fF from each pad give a
+   node at the pads' common mode without lag, and a comparator sets 230 uA, three times the main tail, into the
+   inn side's diode while the pads idle. The output then rests low, so the preamble's start makes no edge and its
+   end makes the first rising one. The clamp's tail runs at all times (about 0.4 mW), and xion's drain on dn is
+   matched by an off device on dp. Attempts 1 to 4 steered the current with a plain pair against 0.86 VDD, and
+   attempt 5 onward switches it with a comparator (below).
+
+   The deck starts from the idle (its operating point is a 100 ns transient at the idle levels), gives a one-period
+   preamble (dqs_t low), a burst, dqs_t low for half a period and 4.5 ns of idle, in 24.5 ns against 19 ns
+   before. A burst between two idles of 60 ns cost 841 CPU s to 79 ns at tt, nearly all of it in the idle,
+   where every time point took six Newton iterations, so the long idle is the operating point. The line's tap
+   flip-flops, fine latches and load synchroniser come up in no set state there and take the bench's code within
+   the first 8 ns, losing a clk_e cycle on the way, so the idle case is read at the receiver's output (the line's
+   input), where the line cannot move it. An ``.ic`` on the thermometer, fine and synchroniser nodes did not hold
+   the line at code 64 through the transient operating point. ``benches/dqsrx_idle.py`` reads the pads and the
+   output: pad crossings pass from below -0.1 V to above 0.1 V or back, the steady grids are the mean phases of
+   the crossings and edges from 12 ns to the burst's end, the receiver delay pairs the last pad crossing with its
+   output edge, and every pad crossing must find its own output edge one delay later and every output edge its
+   crossing. ``first_edge_excess_ps`` is the largest, over the first four edges, of the output's distance from its
+   grid less the pad crossing's from the pads' grid less 11 ps, the fine step at ff, the smallest of the line,
+   taken at every corner. The measured duty cycles start at 13.25 ns, 12 ns after the burst's first edge as before
+   the preamble came in.
+
+   The first rising edge after the preamble comes early at the receiver's output, because the lead network
+   settles towards the low level through the whole preamble period, 2.8 of its 0.45 ns time constants, against
+   1.4 between steady edges. At the next rising edge the gates are then nearer the threshold than in steady
+   running (about 0.94 against 0.6 of the low-frequency swing, from the network alone), so the pair fires about
+   60 ps early, while the pads' own first crossing comes about 50 ps late from the channel's memory of the idle
+   level. The second edge overshoots the other way by 5 to 40 ps. The wider clamp of attempt 4 still carries some
+   current at the burst's start, where the common mode sits highest, and took the first rising edge at tt from
+   61.4 to 49.9 ps early. Over the first four edges the output lies up to 13.45 ps (ss, -40 C), 0.73 ps (ff, -40
+   C) and 0.43 ps (tt, -40 C) farther from its grid than the pads from theirs plus 11 ps, so row
+   ``strobe_first_edges`` is listed. A shorter lead time constant would cut the difference (0.25 ns about 2.4
+   times) but fires the pair nearer the foot of the pad edge and moves the duty error and the phase drift, and a
+   clamp that releases over about a period would delay the first rising edge. Neither is tried yet.
+
+   The clamp took four attempts, each run with ``signoff sim signoff/cliveq.toml dqsrx`` (attempts 1 and 2
+   stopped before their mismatch samples, attempt 3 ran at ss alone).
+
+   ========  ======  ==========================  ==========================  ==========================
+   corner    temp    attempt 1 (8dffe68)         attempt 2 (53c3785)         attempt 4 (54f6cc5)
+   ========  ======  ==========================  ==========================  ==========================
+   tt        25 C    0 / 0 / 1.31 / 5.67         0 / 0 / -11.72 / 0.96       0 / 0 / -10.20 / 6.41
+   tt        -40 C   0 / 0 / 5.69 / 6.88         0 / 0 / -2.24 / 5.27        0 / 0 / 0.43 / 8.44
+   tt        105 C   0 / 0 / -2.54 / 1.89        0 / 0 / -11.55 / 16.68      0 / 0 / -12.04 / 5.49
+   ss        -40 C   0 / 1 / 404.55 / 3.93       0 / 0 / 3.28 / 5.18         0 / 0 / 13.45 / 4.63
+   ss        105 C   0 / 0 / 1.04 / 13.42        0 / 0 / -6.71 / 31.40       0 / 0 / -3.77 / 15.5
+   ff        -40 C   0 / 0 / 7.49 / 17.42 (a)    0 / 0 / -1.14 / 15.86       0 / 0 / 0.73 / 17.51
+   ff        105 C   0 / 0 / 1.85 / 9.91 (a)     not finished                0 / 0 / -8.42 / 7
+   ========  ======  ==========================  ==========================  ==========================
+
+   Each cell gives idle_edges, edges_lost_added, first_edge_excess_ps and path_duty_error_ps. (a) marks runs
+   on bcdb86d, whose measured cycles started 1.25 ns earlier in the burst. Attempt 1 steered 115 uA, 1.5 times
+   the main tail, and held oa and ob at only 0.27 and 1.22 V at tt, because each output's pull-up and pull-down
+   mirror the two sides at a ratio of two. At ss and -40 C the output came out of the operating point high and
+   fell when the preamble began. Attempt 2 steered 230 uA through a pair twice as wide, which held the rest at
+   every corner but leaked into dn while the strobe ran, where the pads' common mode sits 0.07 to 0.13 VDD below
+   the 0.86 VDD reference: the path duty error rose to 31.40 ps at ss and 105 C and 16.68 ps at tt and 105 C.
+   Attempt 3 kept 230 uA, doubled the pair's width again and set the reference at 0.9 VDD. It brought the path
+   duty error at ss and 105 C back to 1.11 ps, but at ss and -40 C the pads' return from the postamble reached
+   the pair before the clamp and gave one output edge in the idle (``idle_edges = 1``, first_edge_excess_ps
+   24.62). Attempt 4 keeps the wide pair and returns the reference to 0.86 VDD, so that the pair is fully
+   steered at 0.09 VDD, within the 0.07 to 0.13 VDD below the reference where the common mode runs.
+
+   Attempt 4 at every point its rows ask for (``taskset -c 4,1 signoff sim signoff/cliveq.toml dqsrx --out
+   build/signoff/dqsrx-final`` on 54f6cc5) gave the figures below. The output and pad columns are the first four
+   edges' distances from their own steady grids (rising, falling, rising, falling), excess is
+   first_edge_excess_ps, duty is path_duty_error_ps and skew split_skew_ps.
+
+   ========  ======  ====  ====  ==============================  ============================  ======  ======  =====  =====
+   corner    temp    idle  lost  output, first four edges (ps)   pads, first four (ps)         excess  duty    skew   CPU s
+   ========  ======  ====  ====  ==============================  ============================  ======  ======  =====  =====
+   tt        25 C    0     0     -49.9 14.1 -10.0 -1.0           49.1 -21.8 12.7 -8.1          -10.20    6.41   8.43  185
+   tt        -40 C   0     0     -60.2 24.6 -12.4 4.0            48.8 -22.1 13.0 -8.6            0.43    8.44  11.99  194
+   tt        105 C   0     0     -37.0 4.0 -6.3 -6.5             49.8 -21.5 12.2 -7.5          -12.04    5.49  11.28  134
+   ss        -40 C   0     0     -68.0 49.3 -26.1 14.6           58.7 -24.8 12.8 -8.0           13.45    4.63  15.90  168
+   ss        105 C   0     0     -38.4 19.4 -19.0 0.4            58.0 -23.7 11.7 -6.9           -3.77   15.50  12.90  156
+   ff        -40 C   0     0     -52.3 7.7 -3.9 -0.1             40.6 -21.4 14.3 -9.5            0.73   17.51  11.60  150
+   ff        105 C   0     0     -29.4 -10.3 4.5 -11.2           42.4 -20.5 13.3 -8.6           -8.42    7.00   8.44  109
+   ========  ======  ====  ====  ==============================  ============================  ======  ======  =====  =====
+
+   Over the mismatch samples at ss and 105 C no output edge came in the idle and none was lost or added, and the
+   first edges' excess stayed between -6.21 and -2.09 ps in the nine samples that measured. In sample 4
+   the strobe driver's mux came out of the operating point with dqs_t low (0.72 V against 1.71 V on dqs_c), so
+   the pads did not start at the idle level and the post script stopped the run, which leaves the three
+   mismatch rows unmeasured. The path duty error read 14.51 to 115.56 ps over the nine, against
+   15.50 ps without mismatch, because the clamp's pair then leaks into dn while the strobe runs. No row judges
+   the duty error with mismatch, and the leak is listed as ``strobe-idle-clamp-leak``.
+
+   ======  ====  ====  ======  ======  =====
+   sample  idle  lost  excess  duty    CPU s
+   ======  ====  ====  ======  ======  =====
+   1       0     0      -6.21  115.56  103
+   2       0     0      -5.54   74.30  95
+   3       0     0      -4.41   73.59  132
+   4       none  none  none     63.38  164
+   5       0     0      -4.68   68.88  212
+   6       0     0      -2.09   15.38  193
+   7       0     0      -3.39   53.68  184
+   8       0     0      -4.74   37.29  154
+   9       0     0      -2.23   22.31  102
+   10      0     0      -3.28   14.51  104
+   ======  ====  ====  ======  ======  =====
+
+   The CPU times are ngspice's analysis time on two cores shared with other runs. The deck before
+   these changes cost 106, 109 and 92 CPU s at tt and 25, -40 and 105 C on the same cores at a lighter load
+   earlier that day (641 CPU s for its seven runs in the CI sign-off of dd48ca2), and a run of the new deck at tt
+   and 25 C cost 189 CPU s under the same heavy load that gave 187 CPU s for the first 12 ns of the new deck on
+   the receiver without the clamp, so most of the rise is the load. The new deck simulates 24.5 ns against 19 ns,
+   about 29% more time points, and the mismatch rows add ten runs at ss. The lane and model block runs include
+   the receiver too, and their sample offset, strobe phase drift, clk_o offset and strobe reference count are not
+   rerun on these cells.
+
+Idle clamp with a comparator (attempt 5 onward)
+   The pair of attempt 4 is never fully steered while the strobe runs, because the pads' common mode sits only
+   0.07 to 0.13 VDD below its reference, so part of the clamp's current reaches dn in every cycle, and how much
+   moves with mismatch. From attempt 5 on the clamp's current is switched. An nfet pair (w=8, l=0.15, offset
+   sigma about 4 mV) with a pfet mirror compares the common mode with 0.86 VDD. An inverter squares its output
+   cb, and two more drive the steering pair's gates rail to rail, so while the strobe runs xion's gate sits at 0 V
+   and none of the clamp's current reaches dn. The steered tail runs at all times. The inverters are skewed so
+   that the clamp comes on fast, because at the postamble's end the clamp must take the output before the lead
+   network's step reaches it, while the release has the preamble's period.
+
+   The hand runs took the sign-off's netlists of the run on 54f6cc5 with the cell replaced and the deck's new
+   ``.nodeset`` added, and ran them with the sign-off's ngspice settings (hand runs without those settings read
+   other figures and are not used). Each figure gives path_duty_error_ps, then idle_edges and edges_lost_added.
+
+   ==========  ===============================================  ==========================================
+   attempt     change                                           result
+   ==========  ===============================================  ==========================================
+   5           mirror loads w=2 l=0.5, 62 uA tail               at ss and 105 C the loads carry less than
+                                                                31 uA, cb falls to the tail node, the clamp
+                                                                stays on and clk_e never toggles
+   6           loads w=4 l=0.3                                  ss, -40 C: 5.70 ps, 0, 8 (the clamp stays on
+                                                                into the burst); ff, -40 C: 17.95 ps, 0, 0;
+                                                                ss, 105 C, samples 1 to 3: 9.59, 47.48 and
+                                                                53.43 ps, 0, 0
+   7           loads w=4 l=0.15, plain inverters                sign-off with three samples, below
+   8           92 uA tail, skewed inverters, switches w=2       tt: 11.01 ps, 0, 2; ff, 105 C: 21.69 ps, 0, 2
+   9           123 uA tail, cb inverter's pfet w=4              tt: 10.99 ps, 0, 0; ff, 105 C: 21.69 ps, 0,
+                                                                2; ss, -40 C: 3.88 ps, 0, 0 with a
+                                                                first-edge excess of 108.28 ps; ss, 105 C,
+                                                                sample 1: 9.59 ps, 0, 0
+   ==========  ===============================================  ==========================================
+
+   Attempt 7 ran as ``taskset -c 4,5,6,7 signoff sim signoff/cliveq.toml dqsrx --samples 3 --out
+   build/signoff/dqsrx-b1``. It gave 11.12, 8.04 and 12.72 ps at tt (25, -40 and 105 C), 3.77 and 4.45 ps at ss
+   (-40 and 105 C), 17.89 and 21.42 ps at ff, and 9.62, 47.58 and 53.53 ps over samples 1 to 3 at ss and 105 C.
+   Two to four edges were lost or added at every point but samples 2 and 3, and at ff and 105 C two idle edges
+   came after the burst. The clamp came on about 0.2 ns too late at the postamble's end there.
+
+   A DC sweep of the cell of attempt 9 with its bias puts the comparator's trip (xion's gate high) at a common
+   mode of 0.830 VDD at ss and -40 C, 0.848 at ss and 105 C, 0.844 at tt and -40 C, 0.852 at ff and -40 C and
+   0.857 at ff and 105 C. cb moves over about 0.09 VDD of common mode (0.76 to 0.85 at ss and -40 C), so the
+   comparator's gain is only about 8, and the pair's overdrive sets it rather than the loads: the same sweep with
+   a pair of l=0.3 or with cross-coupled pfets beside the mirror moved the span by less than 0.01 VDD. That low gain sets both failures left. In the preamble at ss and -40 C the
+   common mode sits at 0.80 to 0.82 VDD, from the channel's memory of the idle level, so cb rises slowly and the
+   clamp releases just before the first rising crossing, which it delays. At the postamble's end the common mode
+   creeps up the tail of the pad's edge, and the clamp comes on as the pair's own step arrives (ff, 105 C). A
+   comparator with gain enough to swing cb within 0.02 VDD, or a second stage of gain ahead of the inverters, is
+   the way left. Hysteresis does not help, because the preamble's common mode lies above the running one.
+
+   The receiver of c20f567, without any clamp, on this deck (hand runs as above) gave 10.70 ps at tt and 21.43 ps
+   at ff and 105 C, each with one idle edge and one edge lost or added. The 17.10 ps at ff and 105 C recorded
+   before the clamp came from the deck before the preamble, whose measured cycles lay 1.25 ns earlier in a burst
+   that started from opposite levels. The plain pair of attempt 4 read 7.00 ps there only because its leak moved
+   the duty cycle.
+
+   Attempt 9 ran at every point its rows ask for (``taskset -c 4,5,6,7 signoff sim signoff/cliveq.toml dqsrx
+   --out build/signoff/dqsrx-final2`` on 9a8922b). Excess is first_edge_excess_ps, duty path_duty_error_ps and
+   skew split_skew_ps, and the CPU seconds are ngspice's analysis time with four runs on four cores.
+
+   ========  ======  ====  ====  ======  ======  =====  =====
+   corner    temp    idle  lost  excess  duty    skew   CPU s
+   ========  ======  ====  ====  ======  ======  =====  =====
+   tt        25 C    0     0      15.56   10.99   8.42  123
+   tt        -40 C   0     0      18.00    8.00  12.08  132
+   tt        105 C   0     0      13.72   12.64  11.30  121
+   ss        -40 C   0     0     108.28    3.88  15.90  126
+   ss        105 C   0     0      13.35    4.49  12.93  120
+   ff        -40 C   0     2      16.14   17.75  11.63  123
+   ff        105 C   0     2      17.41   21.69   8.36  118
+   ========  ======  ====  ====  ======  ======  =====  =====
+
+   The first rising output edge after the preamble comes 68 to 78 ps early at tt, ss and 105 C and ff, where
+   attempt 4's partly steered pair had held it back by about 10 ps, and 178 ps late at ss and -40 C, where the
+   clamp releases late. Over the mismatch samples at ss and 105 C the path duty error read 9.59, 46.65, 52.36,
+   29.50, 20.33, 54.18, 2.81, 6.38, 58.39 and 14.36 ps (samples 1 to 10, 105 to 121 CPU s each). No sample gave
+   an idle edge or an edge lost or added, and the first-edge excess lay between 12.95 and 16.72 ps. In sample 4
+   the strobe driver's mux again came out of the operating point with dqs_t low (0.67 V), in spite of the deck's
+   ``.nodeset`` on its latches, so the three mismatch rows were not measured. On that sample's netlist the
+   transient operating point alone kept dqs_t low, and a first plain iteration ahead of it (``optran 1 0 0``),
+   which takes the nodeset, brought dqs_t up to 1.71 V. That sample's netlist so changed, run by hand, gave no
+   idle edge, none lost or added, a first-edge excess of 12.34 ps and a path duty error of 20.70 ps (104 CPU s).
+   At tt and -40 C the same change made the transient operating point fail (timestep too small), so the deck keeps
+   the transient operating point alone and no longer carries the nodeset, which that operating point ignores
+   (the run above had it), and sample 4's start is still open. A reset input on the bench's mux or
+   a preamble of clock cycles with the pads held at idle before the operating point are the ways left.
+
+   The large duty errors with mismatch do not come from the clamp. The same netlists of samples 2, 3 and 9 with
+   the clamp's tail gate tied to ground, so that every device and every mismatch draw stays as it was and only
+   the clamp's current is gone, gave 47.53, 53.50 and 58.94 ps against 46.65, 52.36 and 58.39 ps with the clamp
+   (hand runs, 105 to 109 CPU s). They come from the mismatch of the receiver, delay line and clock split
+   themselves or from the clamp's other parts, and no row judges the duty error with mismatch. The receiver of
+   c20f567 on samples 2 and 9 of this deck gave 19.63 and 11.59 ps (hand runs, 112 and 106 CPU s), but its
+   netlist holds fewer devices, so its draws differ from the clamp's in every block and these are not the same
+   samples. Whether the clamp's network on the pads (20 kohm and 35 fF from each) or its devices' draws widen the
+   spread is not settled, so the comparator clamp is not shown to keep the duty error with mismatch near the
+   receiver's without a clamp.
 
 Lane bench
 ----------
