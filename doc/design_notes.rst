@@ -1124,8 +1124,9 @@ Receiver at rest with both pads at one level
    steps. The offset is kept because it took 3 to 4 ps off the path duty error at tt, ss and ff
    (5.25 to 1.09 ps at ss and 105 C). The lane at tt read the table one period long too (4264.6 ps at code 64),
    and ff counted right. A hand run of the reference at tt on the receiver before the network read two periods
-   long (5566.6 ps), so the count was already fragile there. The reference run should count launches by time, or
-   start its pads apart.
+   long (5566.6 ps), so the count was already fragile there. The strobe reference run now traces each clk_e edge
+   back to the pad edge that launched it, so the table no longer reads a period long, and the rest state itself is
+   taken up under Receiver at rest after idle below.
 
 Receiver at rest after idle (rows ``strobe_idle_edges``, ``strobe_idle_lost_added`` and ``strobe_first_edges``)
    When the strobe drivers let go, the termination pulls both pads to VDDQ, and the pair sees 0.1 to 2 mV (M10
@@ -2146,7 +2147,75 @@ Threshold offset beside a deciding data slicer (open, item ``monitor`` of the pe
    ``signoff sim signoff/cliveq.toml monitor --corner tt,ss,ff --samples 0`` and the same with
    ``--at temp=-40,105``, on the committed cells.
 
-   ======  =====  ==========  ===============  ================  ==============  ========
+   ======  =====  ==========  ===============  ================  ==============  ===============
+   corner  temp   offset_mv   codes -8 and 8   codes -32 and 32  code 0          gain_match_pct
+   ======  =====  ==========  ===============  ================  ==============  ===============
+   tt      25 C   31.05       -16.95, 14.24    -31.05, 26.63     1.38            3.15
+   tt      -40 C  66.25       -17.36, 15.05    -32.16, 29.32     1.11            6.85
+   tt      105 C  39.30       -14.79, 12.13    -34.25, 26.64     1.47            1.25
+   ss      -40 C  80.12       -16.92, 31.26    -37.86, 52.34     -8.45           5.07
+   ss      105 C  84.69       -18.69, 19.01    -44.13, 46.33     -3.35           6.57
+   ff      -40 C  26.60       -13.99, 13.97    -26.60, 25.83     0.47            7.62
+   ff      105 C  23.84       -13.08, 11.64    -23.84, 23.07     0.82            3.05
+   ======  =====  ==========  ===============  ================  ==============  ===============
+
+   Offsets and the threshold at code 0 are in mV. The runs cost 110.6, 163.8 and 146.2 CPU s at tt, ss and ff at
+   their own temperatures and 241 to 367 CPU s at the temperature ends, on two cores with other simulations
+   running on the machine, against 103 to 134 CPU s in the CI sign-off of dd48ca2.
+
+Copy of the data slicer on the reference (attempts 1 to 6 on item ``monitor``)
+   A copy of the data slicer in the monitor cell, its pair on the reference, should decide as the data slicer does,
+   because at the monitor's balance the reference equals the summing node's difference, and so kick the reference
+   alike. Every attempt below kept the monitor's load on the summing node. The tt figures come from a copy of the
+   ``monitor`` deck (from attempt 3 on with the first run's guesses held and the first run skipped), and the ss and
+   ff figures from ``signoff sim signoff/cliveq.toml monitor`` on the edited cells. These variants were run while
+   designing and are not committed, and the cells are unchanged.
+
+   =======  ==========================================================  =========  ==========  ====================
+   attempt  change                                                      offset_mv  gain        other runs
+                                                                        at tt      at tt
+   =======  ==========================================================  =========  ==========  ====================
+   1        full-size copy, outputs as committed (1 kohm from 0.25 pF)  150.2      28.7%
+   2        as 1, one summer load (500 ohm) on each output              35.4       11.6%
+   3        as 2, 32 or 72 fF on each output                            144, 232   none        2 and 4 codes
+                                                                                               unbalanced
+   4        as 2, outputs at the summing node's common mode (23 sink    201, 167   39, 33%
+            halves), without and with 8 fF on each output
+   5        as 2, 6 fF on each output                                   28.4       3.4%        ss, 105 C: 96.7 mV,
+                                                                                               2 codes unbalanced
+   5a       as 5 with 60 fF in place of the 0.25 pF                     37.4       11.4%
+   5b       as 5, outputs on the DAC nodes (no resistor or 0.25 pF),    105, 39.3  none, 4.3%  2 codes unbalanced
+            with and without 18 fF on each                                                     with 18 fF
+   5c       as 5b, 250 ohm on each output                               89.9       18.3%
+   6        quarter-size copy, outputs as committed, 4 fF from each     11.2       6.3%        ss, 105 C: 96.4 mV,
+            foot of the copy to the reference on its side                                      2 codes unbalanced;
+                                                                                               ff, -40 C: 47.4 mV,
+                                                                                               14.3%
+   6a       as 6 with 8 fF                                              28.7       2.7%
+   6b       as 6 with 4 fF more from the clock to each output           232        none        4 codes unbalanced;
+                                                                                               ss, 105 C: 280 mV,
+                                                                                               4 codes unbalanced
+   =======  ==========================================================  =========  ==========  ====================
+
+   A code counts as unbalanced when the monitor never decided both ways during its search, so no gain match is
+   printed and ``ref_order_errors`` counts it.
+
+   In attempt 5 the copy's feet followed the data slicer's within 0.03 V, and at code 32 the summing node's
+   difference less the reference's stayed within 6 mV of its value before the edge until 100 ps after it, so the
+   kick itself was matched. The reference before each edge, however, lay 10 mV (code 32) to 44 mV (code 127) above
+   its DC value, because an output's 0.25 pF node (1 kohm to the supply, about 310 ps) has not recovered from the
+   previous cycle's charge, which the summing node (500 ohm with about 100 fF) sheds within the cycle. An AC run at
+   tt with the clocks low gave each output of attempt 2 1040 ohm at 0.5 GHz and 449 ohm at 3 GHz, against 491 and
+   363 ohm on the summing node. The threshold also follows the reference's common mode during the decision very
+   closely, so each extra capacitor on an output moved the scale by tens of percent. In attempt 6 the copy's kick
+   took the offsets at codes 8 and 32 from 14 to 31 mV down to 5 to 11 mV at tt, but moved them by less than 9 mV
+   at ss and 105 C, where two listed codes then did not balance.
+
+   A copy of the data slicer cancels the kick only on an output whose impedance equals the summing node's from a
+   few hundred megahertz up, and the reference DAC's 1 kohm loads and 0.25 pF cannot give that while a code still
+   settles within a UI. Loads of the summer's 500 ohm keep the full scale only with twice the unit current (about
+   0.76 mA more at tt), which was not tried.
+
 Odd latch held by a bench nfet in a transient
    In the ``monitor`` deck a 1 um bench nfet that set the held odd latch in a DC point could only pull the latch's
    high side to 1.26 V in a transient, against the latch's keeper, so the tap stayed on one side for both signs.

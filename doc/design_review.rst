@@ -6,7 +6,8 @@ failing case worked through the plan's own numbers, and the plan was fixed befor
 reading of the plan and the specification added the cases R1 to R3, and a review of the first landed blocks, in
 which each failing case was shown by simulation of the committed cells, added L1 to L5. A review of the landed lane,
 logic and model added M1 to M8, from simulations of the committed cells with the loads that ``rx_dq`` puts on the
-loop, from the waveforms of a clean-clone sign-off, and from the pending list and the sign-off's costs. The column
+loop, from the waveforms of a clean-clone sign-off, and from the pending list and the sign-off's costs. A review of
+the monitor and loop repair and of the sign-off's cost added M9 to M13. The column
 "state" says whether the fix and the test or run that covers it exist in this repository (built) or not yet
 (pending or open, with its row in ``signoff/pending``).
 
@@ -242,3 +243,65 @@ loop, from the waveforms of a clean-clone sign-off, and from the pending list an
      - The lane prints ``strobe_phase_drift_ps`` and ``strobe_phase_drift_steps`` over the compared bits, with the
        project row ``strobe_phase_drift`` (one fine step) at every corner.
      - built
+   * - M9
+     - The monitor's threshold moved with the data decision beside it. The even data slicer's pair kicks the summing
+       node that the monitor's signal pair sees and nothing kicks the reference pair, so the threshold lay beyond
+       the reference by 31 mV at tt, 66 mV at tt and -40 C and 85 mV at ss, of the decision's sign. The scan's
+       opening read twice that short and the level adaptation settled about 14 codes from the model's.
+     - serious
+     - Cancelling the kick in the circuit was tried with a copy of the data slicer on the reference in nine
+       variants, none of which held at every corner (design notes, Monitor path). The model and lane benches now
+       measure the term in a block run of ``rx_dq`` at codes 64 and -64 (``monitor_kick_v``), and the link
+       model's monitor carries it. The lane finds the monitor's balance on each data level from its decisions at
+       the trained level code and two codes either side, and compares it with the model's on the same bits.
+     - Project row ``monitor_balance`` in the lane at every corner; ``tests/test_lane_kick.py``,
+       ``tests/test_lane_balance.py`` and the model's ``link_monitor_kick`` test.
+     - open (``monitor``, ``monitor_balance``). The term is carried by the model, the circuit still has it, and
+       the balance of the zeros at tt lies beyond the codes run, nearer zero than the model's
+   * - M10
+     - The strobe receiver had no defined state at rest, and its input network turned a late first pad crossing
+       after idle into an early clk_e edge (68 ps at tt).
+     - serious
+     - An idle clamp in the receiver takes the pads' common mode through 20 kohm and 35 fF from each pad, and a
+       comparator against 0.86 VDD switches three times the main tail's current into the inn side while the pads
+       idle at VDDQ, so the output rests low and the preamble's end makes the first rising edge. The switch's gates
+       swing rail to rail, so no clamp current reaches the receiver while the strobe runs.
+     - The ``dqsrx`` deck's idle case (``benches/dqsrx_idle.py``, ``tests/test_dqsrx_idle.py``) with rows
+       ``strobe_idle_edges``, ``strobe_idle_lost_added`` and ``strobe_first_edges`` at every corner and both
+       temperature ends, and the same with ten mismatch samples at ss.
+     - open (``strobe_idle_lost_added``, ``strobe_first_edges``, the mismatch rows). No edge during the idle at any
+       point, but the clamp comes on late at the postamble's end at ff and adds two edges, the first edges lie 13
+       to 18 ps beyond the pads' own plus a fine step (108 ps at ss and -40 C), and one mismatch sample's strobe
+       driver does not start at idle in the deck
+   * - M11
+     - A controller reset set the strobe code to 0 with the update high, so the line jumped from its trained code
+       to 0 in one update and gave a close pair of clk_e edges.
+     - moderate
+     - A controller reset holds the code and drives the update low, and the update rises on the held code after
+       release. Only the power-on reset ``por_n`` clears the code. The re-search counts 17 words a code and
+       settles a centre between two codes by the bit errors beside each edge.
+     - Logic-bench cases ``reset_while_running_tt`` and ``reset_while_running_ff`` (largest code change under the
+       update at most one code; both failed with jumps of 75 and 71 codes on the old logic), the self-check case
+       ``reset_holds_code`` and the Icarus reset test.
+     - built
+   * - M12
+     - The DFE deck judged the loop against an ideal 50% clock, while the strobe path places clk_o 616 to 651 ps
+       after clk_e, so one direction's real window is as short as 599 ps.
+     - moderate
+     - The ``dfe`` deck clocks its loop through a strobe receiver and the delay line's signal path at code 64
+       (``benches/line_path.spice``, which places clk_o within 0.8 ps of the whole line, ``make line-path``), and
+       prints each direction's window and margin.
+     - Project rows ``dfe_margin`` (both temperature ends) and ``dfe_margin_mismatch`` (ten samples at ss), at
+       least 62.5 ps.
+     - built, the deck's cost open (``dfe-cost``)
+   * - M13
+     - Stepping every delay code both ways costs about 3000 CPU s a run, so rows ``strobe_step`` and
+       ``strobe_glitch`` could not both be judged in CI.
+     - serious
+     - The ``dline`` deck builds the line's own tables (every tap from the tap nodes, fine codes 0 to 7 on tap 0
+       through clk_e) and checks 13 settings against them within 5 ps, and ``strobe_step`` is judged on the
+       tables. The every-code sweep is the make target ``dline-sweep``, run on the final line at all six points.
+     - Row ``strobe_step`` in CI at every corner and both temperature ends; ``make dline-sweep`` recorded in the
+       design notes; ``tests/test_dline_check.py``.
+     - built for ``strobe_step``; ``strobe_glitch`` open, met by the sweep outside CI at all six points, with
+       three recorded attempts at a CI-sized sweep

@@ -187,19 +187,19 @@ timing margin are estimates with 2 ps rms of random jitter (an assumption) and t
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| cold training (limit 40 us) | 27.73 us | 27.45 us | 27.76 us |
+| cold training (limit 40 us) | 27.70 us | 27.45 us | 28.08 us |
 | wake-up from stored codes (limit 2 us) | 0.74 us | 0.74 us | 0.74 us |
-| trained strobe code | 75 | 65 | 72 |
-| trained tap code of DQ 0, ideal code | 10, 5 | 12, 6 | 8, 4 |
-| trained reference code of DQ 0 | 64 | 60 | 66 |
+| trained strobe code | 75 | 65 | 71 |
+| trained tap code of DQ 0, ideal code | 9, 5 | 11, 6 | 8, 4 |
+| trained reference code of DQ 0 | 61 | 55 | 64 |
 | monitor's threshold term towards the data decision | 16.26 mV | 39.11 mV | 11.04 mV |
-| eye height at the summer output, noise-free | 585.6 mV | 642.4 mV | 495.0 mV |
-| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.575 UI | 0.606 UI | 0.508 UI |
+| eye height at the summer output, noise-free | 592.7 mV | 646.9 mV | 491.6 mV |
+| timing margin at 1e-12 (estimate, stretch row 0.25 UI) | 0.575 UI | 0.597 UI | 0.508 UI |
 | PRBS errors over the model's bits | 0 of 257024 | 0 of 257024 | 0 of 257024 |
 
 These are the model's figures on `tests/cases/params_tt.txt`, `params_ss.txt` and `params_ff.txt`, copied as
 `make params` copies them from the model bench's block runs at each corner on the cells of this commit (`signoff sim
-signoff/cliveq.toml model --corner tt,ss,ff --samples 0 -j 1`), from `build/model/cliveq_model --params
+signoff/cliveq.toml model --corner tt,ss,ff --samples 0 -j 3` with `CLIVEQ_PARAMS_ONLY=1`), from `build/model/cliveq_model --params
 tests/cases/params_CORNER.txt`. The model's monitor decides on the even summer's
 output less the reference DAC's threshold, less the data slicer's kick towards the data decision beside it
 (`monitor_kick_v`), with the monitor slicer's own offset and input-referred noise (1.23, 1.43 and 1.05 mV rms at tt,
@@ -208,8 +208,8 @@ The logic bench (`benches/logic/logic_bench.py`) closes the logic's loops around
 cold training and wake-up at each corner, a dead, a stuck-high and a stuck-low channel and a monitor that never
 toggles (each ending in the fail status), windows straddling code 0 at ss and ff, the strobe-to-data skew in eight
 steps over one UI at ff, controller resets while the strobe runs at tt and ff, and the word clock stopped in
-power-down. All 20 cases pass on these tables. The trained strobe code lies within 0.22 codes of the passing
-window's centre in the eight skew cases and 0.59 codes in the window cases, against one code, and a reset never
+power-down. All 20 cases pass on these tables. The trained strobe code lies within 0.72 codes of the passing
+window's centre in the eight skew cases and 0.38 codes in the window cases, against one code, and a reset never
 changes the code that the line takes by more than one code. Whole-code centring can still be up to about one code
 off, as `doc/design_notes.rst` records under Training logic. The reset test gives
 `reset_unknowns = 0`. The LMS tap settles near the first post-cursor of the ones, which lie higher in the summer's
@@ -219,10 +219,11 @@ limit than the zeros, so it lies 4 to 6 codes from the code of the averaged post
 
 The margin maps (`doc/margin_map_tt.png`, `_ss.png` and `_ff.png`) come from the logic's own margin scan in the
 link model on each corner's parameter file, over every strobe code and every second reference code of DQ 0 with
-128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 25
-codes (385 ps) by 577 mV at tt, 18 codes (400 ps) by 632 mV at ss and 30 codes (336 ps) by 499 mV at ff, each
-measured between its outermost error-free points. In the training trace at tt (`doc/training_trace_tt.png`) the
-strobe search ends at 19.6 us, the adaptation at 23.4 us and the re-centring at 27.0 us, and cold training is done
+128 monitor decisions a point. The opening through the trained strobe code and the reference nearest 0 mV is 24
+codes (372 ps) by 555 mV at tt, 16 codes (354 ps) by 570 mV at ss and 30 codes (335 ps) by 472 mV at ff, each
+measured between its outermost error-free points. The monitor's term towards the data decision takes about twice
+itself from each height, as in the transistors. In the training trace at tt (`doc/training_trace_tt.png`) the
+strobe search ends at 19.5 us, the adaptation at 23.4 us and the re-centring at 27.0 us, and cold training is done
 at 27.7 us. These come from `make model-plots` on the tables of this commit. `make plots` redraws them.
 
 ![Cold training at tt in the link model](doc/training_trace_tt.png)
