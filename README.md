@@ -422,42 +422,42 @@ Cost of the sign-off
 
 Each deck ends with `rusage time`, so its log closes with ngspice's analysis time in CPU seconds, and the lane,
 model and logic benches print their own CPU seconds. `tools/cost_table.py` reads these from a sign-off's run
-folders and wrote the table below from the CI run above, against the guide of the architecture (5000 CPU s in
-all).
+folders. The table below gives each bench in the clean-clone CI run of commit e971b7f on an 8-core machine (2271 s
+for the whole `.ci/run`), beside the two-core CI run of dd48ca2, whose benches and cells are those of c20f567. CPU
+seconds swell when eight cores are busy, so only the totals of runs made alike compare: 15176 CPU s for e971b7f
+against 14110 for c20f567, both on 8 cores. The per-bench figures of that 8-core run of c20f567 are not on record,
+and no two-core run of e971b7f was made.
 
-| bench | runs | tt | ss | ff | all | guide |
-|---|---|---:|---:|---:|---:|---:|
-| lane | 3 | 1989 | 1178 | 1322 | 4490 | 2200 |
-| dline | 7 | 448 | 433 | 898 | 1779 | 700 |
-| model | 3 | 448 | 430 | 542 | 1420 | 700 |
-| dqsrx | 7 | 275 | 192 | 174 | 641 |  |
-| deser | 6 | 192 | 180 | 163 | 535 |  |
-| dfe | 16 | 52 | 365 | 55 | 472 |  |
-| monitor | 3 | 118 | 103 | 134 | 355 |  |
-| refdac | 16 | 20 | 145 | 29 | 193 |  |
-| tapdac | 16 | 20 | 93 | 47 | 160 |  |
-| summer | 6 | 29 | 34 | 30 | 93 |  |
-| slicer | 16 | 13 | 44 | 13 | 71 |  |
-| logic | 1 | 36 |  |  | 36 |  |
-| channel | 1 | 0 |  |  | 0 |  |
-| fault monitor_refdac_swapped | | | | | 124 | |
-| other decks and faults | | | | | 2680 | 1400 |
-| **sign-off** | | | | | **10369** | **5000** |
+| bench | runs | tt | ss | ff | all, e971b7f on 8 cores | all, dd48ca2 on 2 cores | guide |
+|---|---|---:|---:|---:|---:|---:|---:|
+| lane | 3 | 2104 | 1285 | 1489 | 4878 | 4490 | 2200 |
+| dline | 7 | 731 | 657 | 1268 | 2655 | 1779 | 700 |
+| dfe | 16 | 312 | 1726 | 318 | 2357 | 472 |  |
+| dqsrx | 17 | 363 | 1178 | 213 | 1754 | 641 |  |
+| model | 3 | 486 | 491 | 557 | 1534 | 1420 | 700 |
+| deser | 6 | 280 | 252 | 259 | 792 | 535 |  |
+| monitor | 3 | 204 | 200 | 201 | 605 | 355 |  |
+| tapdac | 16 | 20 | 106 | 59 | 185 | 160 |  |
+| refdac | 16 | 13 | 94 | 16 | 122 | 193 |  |
+| slicer | 16 | 9 | 61 | 15 | 85 | 71 |  |
+| summer | 6 | 17 | 19 | 19 | 54 | 93 |  |
+| logic | 1 | 36 |  |  | 36 | 36 |  |
+| channel | 1 | 0 |  |  | 0 | 0 |  |
+| fault monitor_refdac_swapped | | | | | 118 | 124 | |
+| **sign-off** | | | | | **15176** | **10369** | **5000** |
 
-The `dqsrx` deck now prints its own analysis time, so the sign-off's runs add up to the table's total of 10369
-CPU s.
-
-The `dfe` deck is now clocked through the strobe receiver and the delay line's edge path, which costs about four
-times as much: 1879 CPU s for its sixteen runs on two busy cores, 96 to 169 s a run. Its first strobe edges and
-the first trim pass of each direction run at a 20 ps step ceiling, and only the accepted pass at 5 ps, which took
-3077 s down to that with every figure within its step noise (design notes, DFE loop window).
+Three benches grew by design. The `dfe` deck is clocked through the strobe receiver and the delay line's edge path,
+and its first strobe edges and the first trim pass of each direction run at a 20 ps step ceiling, so that only the
+accepted pass runs at 5 ps (design notes, DFE loop window). The `dqsrx` deck runs the idle case and ten mismatch
+samples at ss. The `dline` deck steps 22 settings in place of 16 to build the line's tables. The lane and model
+benches each add the monitor's decision-term run (24 to 40 CPU s a corner).
 
 A transistor lane run costs about 710 to 800 CPU s and the lane bench makes four of them, so the lane alone is over
 its guide. Ngspice loads every device at every Newton iteration, switching or not, so the cost follows the device
 count: the delay line (854 MOSFETs) and the deserialisers (536) are most of the lane's 2186. Each lane run now
 pauses at the word clock edge after its last compared word, which takes 6.5% of the time points from a run at tt
-with every figure the same (design notes, lane bench). The every-code delay line deck costs 2700 to 5300 CPU s a
-run, which is why CI runs the short deck across the coarse boundaries.
+with every figure the same (design notes, lane bench). The every-code delay line deck costs 2800 to 5200 CPU s a
+run, which is why CI measures the step from the line's tables.
 
 Sign-off
 --------
