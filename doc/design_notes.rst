@@ -1308,7 +1308,10 @@ Idle clamp with a comparator (attempt 5 onward)
    at ff and 105 C, each with one idle edge and one edge lost or added. The 17.10 ps at ff and 105 C recorded
    before the clamp came from the deck before the preamble, whose measured cycles lay 1.25 ns earlier in a burst
    that started from opposite levels. The plain pair of attempt 4 read 7.00 ps there only because its leak moved
-   the duty cycle.
+   the duty cycle. The same deck on the receiver of c20f567 at every point (``signoff sim signoff/cliveq.toml dqsrx
+   --out build/signoff/dqsrx-oldcell``) gave one idle edge at all six points, an edge lost or added at four of them,
+   and a first-edge excess of 10.1 to 477.4 ps, against no idle edge anywhere with attempt 9, which is the cell
+   committed.
 
    Attempt 9 ran at every point its rows ask for (``taskset -c 4,5,6,7 signoff sim signoff/cliveq.toml dqsrx
    --out build/signoff/dqsrx-final2`` on 9a8922b). Excess is first_edge_excess_ps, duty path_duty_error_ps and
