@@ -232,8 +232,8 @@ Results
 -------
 
 Every figure below is from the schematic-level ngspice runs of the committed cells (no layout is drawn yet) made by
-`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit dd48ca2 (its run folders and
-`spec/table.md`). Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
+`signoff run signoff/cliveq.toml` in `.ci/run` on a clean clone of commit e971b7f on an 8-core machine (its run
+folders and `spec/table.md`). Block rows run at tt, ss and ff, each at -40 and 105 °C, and the mismatch rows with ten
 fixed-seed samples at ss. The lane and the monitor deck run at each corner's own temperature. The worst value over
 those runs is given.
 
@@ -242,20 +242,20 @@ those runs is given.
 | channel loss at 800 MHz | 7.8 to 8.2 dB | 8.00 dB | channel model | met |
 | lane PRBS7 errors with the monitor's errors, both aggressors switching | 0 | 0 over 128 bits | tt, ss and ff | met |
 | lane PRBS7 errors, aggressors quiet | 0 | 0 over 128 bits | tt | met |
-| eye height at the summer output after the DFE | at least 120 mV | 458.7 mV | ff | met |
-| eye width at the summer output | at least 0.4 UI | 0.862 UI | ff | met |
-| energy per bit | at most 45 pJ/bit | 19.93 pJ/bit | tt | met |
-| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0007 pJ/bit | tt | met |
-| model eye height against the transistors' | at most 20% | 13.1% | tt | met |
-| sampling instant from the transistor eye's centre | at most 1 fine step | 2.90 steps (33.2 ps) | ff | missed |
-| clk_e phase drift over the compared bits | at most 1 fine step | 0.077 steps (0.88 ps) | ff | met |
+| eye height at the summer output after the DFE | at least 120 mV | 452.0 mV | ff | met |
+| eye width at the summer output | at least 0.4 UI | 0.865 UI | ff | met |
+| energy per bit | at most 45 pJ/bit | 20.33 pJ/bit | tt | met |
+| energy, aggressors quiet against switching | within 1 pJ/bit | 0.0004 pJ/bit | tt | met |
+| model eye height against the transistors' | at most 20% | 14.4% | tt | met |
+| sampling instant from the transistor eye's centre | at most 1 fine step | 3.40 steps | ff | missed |
+| clk_e phase drift over the compared bits | at most 1 fine step | 0.046 steps | ss | met |
 | slicer resolves 20 mV | at most 350 ps | 217.0 ps | ss, 105 °C | met |
 | slicer resolves 20 mV, mismatch | at most 350 ps | 226.7 ps | ss, sample 1 | met |
-| DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 526.8 ps | ss, 105 °C | met |
-| DFE loop settles, mismatch | at most 625 ps | 541.2 ps | ss, sample 4 | met |
-| DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 541.2 ps | ss, sample 4 | met |
-| DFE loop margin, window less settling, smaller direction, on the schematic | at least 62.5 ps | 95.7 ps, dfe deck of 0fe0a64 outside CI | ss, 105 °C | met |
-| DFE loop margin, mismatch, on the schematic | at least 62.5 ps | 71.5 ps, dfe deck of 0fe0a64 outside CI | ss, sample 6 | met |
+| DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 529.8 ps | ss, 105 °C | met |
+| DFE loop settles, mismatch | at most 625 ps | 540.0 ps | ss, sample 2 | met |
+| DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 540.0 ps | ss, sample 2 | met |
+| DFE loop margin, window less settling, smaller direction, on the schematic | at least 62.5 ps | 95.2 ps | ss, 105 °C | met |
+| DFE loop margin, mismatch, on the schematic | at least 62.5 ps | 52.6 ps | ss, sample 4 | missed |
 | tap range at the summing node | at least 240 mV | 280.3 mV | ff, -40 °C | met |
 | largest tap step | at most 10 mV | 6.38 mV | ss, 105 °C | met |
 | largest tap step, mismatch | at most 10 mV | 7.08 mV | ss, sample 2 | met |
@@ -271,18 +271,23 @@ those runs is given.
 | reference output common mode | at least 1.15 V | 1.305 V | ss, 105 °C | met |
 | monitor threshold scale against the reference | within 5% | 7.62% | ff | missed |
 | monitor thresholds out of order | 0 | 0 | tt, ss and ff | met |
+| monitor balance, lane against model on the same bits | at most 2 codes | 2.64 codes at ss; the zeros' balance beyond the codes run at tt and ff, so no figure | tt, ss and ff | missed |
 | deserialiser bit errors at the designed word boundary | 0 over at least 128 bits | 0 over 136 bits | every corner and end | met |
-| cold training on the model | at most 40 us | 27.76 us | ff | met |
+| cold training on the model | at most 40 us | 28.08 us | ff | met |
 | wake-up from stored codes on the model | at most 2 us | 0.74 us | every corner | met |
-| logic bench failures | 0 | 0 of 20 cases (on the corner tables of dd48ca2) | every case | met |
-| strobe delay range | at least 650 ps | 1435.8 ps | ff, -40 °C | met |
-| strobe delay step over every code, from the line's tables | at most 30 ps | 26.47 ps (`dline` deck on 0c5257a, outside CI; 26.68 ps in the every-code sweep of c20f567) | ss, -40 °C | met |
+| logic bench failures | 0 | 0 of 20 cases | every case | met |
+| strobe delay range | at least 650 ps | 1435.4 ps | ff, -40 °C | met |
+| strobe delay step over every code, from the line's tables | at most 30 ps | 26.47 ps (26.68 ps in the every-code sweep of c20f567) | ss, -40 °C | met |
 | word clock edges while every code is stepped | 0 | 0, every-code sweep of c20f567 outside CI | every corner and end | met outside CI |
-| strobe delay step over the CI deck's steps | at most 30 ps | 24.73 ps (`dline` deck on 0c5257a, outside CI) | ss, -40 °C | met |
-| the same at 1.71 V (a crossed corner) | at most 30 ps | 15.76 ps (`dline` deck on 0c5257a, outside CI) | ff, 105 °C, 1.71 V | met |
+| strobe delay step over the CI deck's steps | at most 30 ps | 24.73 ps | ss, -40 °C | met |
+| the same at 1.71 V (a crossed corner) | at most 30 ps | 15.76 ps | ff, 105 °C, 1.71 V | met |
 | clock edges over the CI deck's steps and jumps | 0 | 1 | tt, -40 °C, and ff, 105 °C, 1.71 V | missed |
 | clock split skew | at most 10 ps at tt | 8.42 ps | tt | met |
-| duty error added by the strobe path | at most 15 ps | 17.10 ps | ff, 105 °C | missed |
+| duty error added by the strobe path | at most 15 ps | 21.69 ps | ff, 105 °C | missed |
+| receiver output edges while the pads idle | 0 | 0 | every corner and end | met |
+| receiver output edges lost or added after idle | 0 | 2 | ff, -40 and 105 °C | missed |
+| first four receiver edges after idle, beyond the pads' own plus 11 ps | at most 0 ps | 108.3 ps (13.4 to 18.0 ps elsewhere) | ss, -40 °C | missed |
+| the three idle rows with mismatch | as above | no figure (sample 4's strobe driver does not start at idle) | ss | not measured |
 
 The DFE loop takes these times in the `dfe` deck clocked through the strobe path (`taskset -c 3,1 signoff sim
 signoff/cliveq.toml dfe` on 0fe0a64, outside CI). Each window runs from the deciding clock edge to the settling
@@ -302,6 +307,11 @@ side's next edge, and each margin is that window less the direction's settling.
 | margin, even to odd | 324.3 ps | 268.2 ps | 225.2 ps | 162.3 ps | 389.0 ps | 338.9 ps | 148.3 to 183.2 ps |
 | margin, odd to even | 233.1 ps | 199.6 ps | 136.5 ps | 95.7 ps | 287.5 ps | 257.3 ps | 71.5 to 114.2 ps |
 
+That run had the strobe receiver without its idle clamp. In the CI sign-off of e971b7f, with the clamp, every
+figure at the six points lies within 1.3 ps of these, while the clamp's devices redraw every mismatch sample:
+clk_o then sits 585.3 to 678.0 ps after clk_e, the settling is 516.5 to 540.0 ps and the smaller margin is 52.6
+(sample 4) to 125.2 ps, so row `dfe_margin_mismatch` is missed.
+
 The monitor deck of the CI sign-off gives a threshold scale within 3.15% of the reference at tt, 6.57% at ss and
 7.62% at ff, no threshold out of order, and a decision-dependent offset of 31.0, 84.7 and 26.6 mV. The reference
 DAC draws 736 to 783 uA over the corners.
@@ -312,29 +322,33 @@ Per corner, the lane gives:
 |---|---|---|---|
 | PRBS7 errors over bits compared | 0 of 128 | 0 of 128 | 0 of 128 |
 | monitor errors over monitor bits that the reference code decides | 0 of 31 | 0 of 24 | 0 of 24 |
-| eye height, transistors | 522.7 mV | 578.7 mV | 458.7 mV |
-| eye height, model on the same bits and codes | 591.1 mV | 645.2 mV | 502.1 mV |
-| model eye error | 13.1% | 11.5% | 9.4% |
-| eye width | 0.883 UI | 0.909 UI | 0.862 UI |
-| sampling offset from the eye's centre | 28.0 ps (1.74 steps) | 10.0 ps (0.44 steps) | 33.2 ps (2.90 steps) |
-| clk_e phase drift over the compared bits | 0.62 ps (0.04 steps) | 1.56 ps (0.07 steps) | 0.88 ps (0.08 steps) |
-| trained tap, reference and strobe codes of DQ 3 | 11, +62, 75 | 14, +59, 65 | 7, +66, 71 |
-| energy per bit | 19.93 pJ/bit | 17.15 pJ/bit | 23.20 pJ/bit |
+| eye height, transistors | 522.7 mV | 589.2 mV | 452.0 mV |
+| eye height, model on the same bits and codes | 598.0 mV | 650.5 mV | 506.4 mV |
+| model eye error | 14.4% | 10.4% | 12.0% |
+| eye width | 0.883 UI | 0.893 UI | 0.865 UI |
+| sampling offset from the eye's centre | 34.8 ps (2.17 steps) | 17.6 ps (0.77 steps) | 39.1 ps (3.40 steps) |
+| clk_e phase drift over the compared bits | 0.63 ps (0.04 steps) | 1.05 ps (0.05 steps) | 0.53 ps (0.05 steps) |
+| trained tap, reference and strobe codes of DQ 3 | 11, +59, 75 | 13, +53, 65 | 8, +64, 71 |
+| monitor balance on the ones, lane and model (codes) | 59.17, 58.86 | 51.14, 52.49 | 64.22, 63.81 |
+| monitor balance on the zeros, lane and model (codes) | beyond the codes run, 58.92 | 51.05, 53.69 | beyond the codes run, 62.62 |
+| energy per bit | 20.33 pJ/bit | 17.68 pJ/bit | 23.65 pJ/bit |
 
 The energy splits by block from each block's own supply pins in the lane:
 
 | block | tt | ss | ff |
 |---|---|---|---|
-| data driver and receive termination (VDDQ) | 9.85 pJ/bit | 7.82 pJ/bit | 12.34 pJ/bit |
+| data driver and receive termination (VDDQ) | 9.85 pJ/bit | 7.95 pJ/bit | 12.34 pJ/bit |
 | txmux and pre-driver | 0.93 pJ/bit | 0.83 pJ/bit | 1.01 pJ/bit |
-| receiver: summers, tap DACs, reference DAC, slicers, latches and bias, with IREF | 5.54 pJ/bit | 5.12 pJ/bit | 5.88 pJ/bit |
-| strobe receiver, delay line, clock split and their bias, with IREF | 3.03 pJ/bit | 2.83 pJ/bit | 3.33 pJ/bit |
-| deserialisers and word clock divider | 0.58 pJ/bit | 0.55 pJ/bit | 0.65 pJ/bit |
-| total | 19.93 pJ/bit | 17.15 pJ/bit | 23.20 pJ/bit |
+| receiver: summers, tap DACs, reference DAC, slicers, latches and bias, with IREF | 5.52 pJ/bit | 5.12 pJ/bit | 5.88 pJ/bit |
+| strobe receiver, delay line, clock split and their bias, with IREF | 3.44 pJ/bit | 3.22 pJ/bit | 3.77 pJ/bit |
+| deserialisers and word clock divider | 0.59 pJ/bit | 0.56 pJ/bit | 0.66 pJ/bit |
+| total | 20.33 pJ/bit | 17.68 pJ/bit | 23.65 pJ/bit |
 
+The strobe path's share rose by about 0.4 pJ/bit with the receiver's idle clamp, whose tail runs at all times.
+The sampling offset grew at tt and ff with the clamp, which moved the strobe table by up to 11 ps.
 Of the receiver's share, the reference DAC's 0.76 mA is about 0.86 pJ/bit at tt, from its `supply_ua` in the
-`refdac` deck. The lane's CPU time was 1989 s at tt with its quiet run, 1178 s at ss and 1322 s at ff, each with its
-own block runs. The every-code delay line sweep (`make dline-sweep`) ran at every corner and both temperature ends on
+`refdac` deck. The lane's CPU time was 2104 s at tt with its quiet run, 1285 s at ss and 1489 s at ff, each with its own block
+runs, on 8 busy cores. The every-code delay line sweep (`make dline-sweep`) ran at every corner and both temperature ends on
 commit 4919dcc, where it was the `dline` bench, on the line before its trim units carried a gate load. It found no
 word clock edge missed or doubled. Its largest steps were 20.6 and 29.5 ps at tt, 27.8 and 24.5 ps at ss, and 32.7
 and 35.8 ps at ff (-40 and 105 °C), so the row missed at ff on that line, where seven fine steps fell short of a
