@@ -95,13 +95,18 @@ its own wide diode, so the tail stays saturated over the pad's whole DC range. E
 5.4 uA half sources. The opposite latch's outputs drive the DAC's steering pairs directly, and the 6-bit tap code
 joins a bit's two halves into its pair through series switches, while an unselected bit sends one half to each
 side, so the common mode does not move with code. The even summing node carries the even data slicer and the
-monitor slicer's signal pair, so the loop from the odd latch to the even summer is the heavier direction.
+monitor slicer's signal pair, so the loop from the odd latch to the even summer is the heavier direction. Each iref
+pin (`iref_dq` and `iref_dqs` of the lane, `iref` of `rx_dq` and `rx_dqs`) takes 50 uA into its `bias` cell. Every
+bias current of the slice is mirrored from it, so the summer tails, the tap DAC units and the tap range scale with it.
 
 The `dfe` deck builds both halves of the loop with every load that `rx_dq` puts on the latches and summing nodes,
 the monitor slicer and its routes on the even node, the clocks through `clksplit` and every flip-flop that the
 latches and clocks reach in the lane. It drives 30 mV at the deciding slicer and measures each direction from the
 clock edge until the opposite summing node stays within 5% of its full-scale tap step, printing both directions
-and the split of the heavier one into slicer decision, latch, tap DAC switching and summing-node settling. Every
+and the split of the heavier one into slicer decision, latch, tap DAC switching and summing-node settling. The
+deck drives data into the deciding half only and holds the settling summer's input at VREF. In use both summers
+share the pad, which always sits at a data level, so the settling summer never sees VREF. The loop has not been
+measured with a data level there, and its times, windows and margins hold for the deck's condition only. Every
 net of the loop carries the wire load of the floorplan sketch in `doc/loop_floorplan.rst`, which the layout will
 follow, and the project row `dfe_settle_schematic` holds the loop to 560 ps with mismatch at ss, so that the drawn
 loop keeps 10% of the UI.
@@ -243,7 +248,7 @@ those runs is given.
 | lane PRBS7 errors with the monitor's errors, both aggressors switching | 0 | 0 over 128 bits | tt, ss and ff | met |
 | lane PRBS7 errors, aggressors quiet | 0 | 0 over 128 bits | tt | met |
 | eye height at the summer output after the DFE | at least 120 mV | 452.0 mV | ff | met |
-| eye width at the summer output | at least 0.4 UI | 0.865 UI | ff | met |
+| eye width at the summer output, the span around the sampling instant where the eye is open at some level (not at the slicer's 0 V threshold) | at least 0.4 UI | 0.865 UI | ff | met |
 | energy per bit | at most 45 pJ/bit | 20.33 pJ/bit | tt | met |
 | energy, aggressors quiet against switching | within 1 pJ/bit | 0.0004 pJ/bit | tt | met |
 | model eye height against the transistors' | at most 20% | 14.4% | tt | met |
@@ -251,7 +256,7 @@ those runs is given.
 | clk_e phase drift over the compared bits | at most 1 fine step | 0.046 steps | ss | met |
 | slicer resolves 20 mV | at most 350 ps | 217.0 ps | ss, 105 °C | met |
 | slicer resolves 20 mV, mismatch | at most 350 ps | 226.7 ps | ss, sample 1 | met |
-| DFE loop settles, 30 mV at the slicer, heavier direction | at most 625 ps | 529.8 ps | ss, 105 °C | met |
+| DFE loop settles, 30 mV at the slicer, heavier direction, settling summer's input held at VREF (no data level there) | at most 625 ps | 529.8 ps | ss, 105 °C | met |
 | DFE loop settles, mismatch | at most 625 ps | 540.0 ps | ss, sample 2 | met |
 | DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 540.0 ps | ss, sample 2 | met |
 | DFE loop margin, window less settling, smaller direction, on the schematic | at least 62.5 ps | 95.2 ps | ss, 105 °C | met |
@@ -290,8 +295,9 @@ those runs is given.
 | the three idle rows with mismatch | as above | no figure (sample 4's strobe driver does not start at idle) | ss | not measured |
 
 The DFE loop takes these times in the `dfe` deck clocked through the strobe path (`taskset -c 3,1 signoff sim
-signoff/cliveq.toml dfe` on 0fe0a64, outside CI). Each window runs from the deciding clock edge to the settling
-side's next edge, and each margin is that window less the direction's settling.
+signoff/cliveq.toml dfe` on 0fe0a64, outside CI), which holds the settling summer's input at VREF, a level that
+the pad never takes in use. The loop was not measured with a data level there. Each window runs from the deciding
+clock edge to the settling side's next edge, and each margin is that window less the direction's settling.
 
 | figure | tt, -40 °C | tt, 105 °C | ss, -40 °C | ss, 105 °C | ff, -40 °C | ff, 105 °C | ss, ten mismatch samples |
 |---|---|---|---|---|---|---|---|
@@ -325,7 +331,7 @@ Per corner, the lane gives:
 | eye height, transistors | 522.7 mV | 589.2 mV | 452.0 mV |
 | eye height, model on the same bits and codes | 598.0 mV | 650.5 mV | 506.4 mV |
 | model eye error | 14.4% | 10.4% | 12.0% |
-| eye width | 0.883 UI | 0.893 UI | 0.865 UI |
+| eye width, the span around the sampling instant where the eye is open at some level (not at the slicer's 0 V threshold) | 0.883 UI | 0.893 UI | 0.865 UI |
 | sampling offset from the eye's centre | 34.8 ps (2.17 steps) | 17.6 ps (0.77 steps) | 39.1 ps (3.40 steps) |
 | clk_e phase drift over the compared bits | 0.63 ps (0.04 steps) | 1.05 ps (0.05 steps) | 0.53 ps (0.05 steps) |
 | trained tap, reference and strobe codes of DQ 3 | 11, +59, 75 | 13, +53, 65 | 8, +64, 71 |
