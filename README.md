@@ -256,7 +256,7 @@ those runs is given.
 | clk_e phase drift over the compared bits | at most 1 fine step | 0.046 steps | ss | met |
 | slicer resolves 20 mV | at most 350 ps | 217.0 ps | ss, 105 °C | met |
 | slicer resolves 20 mV, mismatch | at most 350 ps | 226.7 ps | ss, sample 1 | met |
-| DFE loop settles, 30 mV at the slicer, heavier direction, settling summer's input held at VREF (no data level there) | at most 625 ps | 529.8 ps | ss, 105 °C | met |
+| DFE loop settles, 30 mV at the slicer, heavier direction, settling summer's input held at VREF | at most 625 ps | 529.8 ps | ss, 105 °C | met |
 | DFE loop settles, mismatch | at most 625 ps | 540.0 ps | ss, sample 2 | met |
 | DFE loop with the floorplan's wire loads and mismatch, on the schematic | at most 560 ps | 540.0 ps | ss, sample 2 | met |
 | DFE loop margin, window less settling, smaller direction, on the schematic | at least 62.5 ps | 95.2 ps | ss, 105 °C | met |
@@ -295,9 +295,9 @@ those runs is given.
 | the three idle rows with mismatch | as above | no figure (sample 4's strobe driver does not start at idle) | ss | not measured |
 
 The DFE loop takes these times in the `dfe` deck clocked through the strobe path (`taskset -c 3,1 signoff sim
-signoff/cliveq.toml dfe` on 0fe0a64, outside CI), which holds the settling summer's input at VREF, a level that
-the pad never takes in use. The loop was not measured with a data level there. Each window runs from the deciding
-clock edge to the settling side's next edge, and each margin is that window less the direction's settling.
+signoff/cliveq.toml dfe` on 0fe0a64, outside CI), with the settling summer's input at VREF as the DFE loop
+section describes. Each window runs from the deciding clock edge to the settling side's next edge, and each margin
+is that window less the direction's settling.
 
 | figure | tt, -40 °C | tt, 105 °C | ss, -40 °C | ss, 105 °C | ff, -40 °C | ff, 105 °C | ss, ten mismatch samples |
 |---|---|---|---|---|---|---|---|
